@@ -1,0 +1,144 @@
+# Ring tuning table
+# Sourced after common.sh. ring_table FOLDER TABLE "BANDS" "VOLTAGES" runs the ring,
+# loaded by the Miller divider and by the TSPC divider's first clock inverter,
+# free-running with SEL low, at each band and VCTRL, and writes rows
+# "band vctrl_v freq_ghz" to TABLE. A voltage is an expression that may use
+# vref_lo, vmid and vref_hi, read from the bias block.
+
+ring_table() {
+    local folder=$1 table=$2 bands=$3 voltages=$4
+    local vdd=$SIGNOFF_VDD half deck=ring_table.sp
+    half=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
+    mkdir -p "$folder"
+    write_spiceinit "$folder"
+
+    # Read the reference levels from the bias block alone
+    bias_levels "$folder"
+    local vref_lo vmid vref_hi
+    vref_lo=$(figure vref_lo "$folder/bias_levels.txt")
+    vmid=$(figure vmid "$folder/bias_levels.txt")
+    vref_hi=$(figure vref_hi "$folder/bias_levels.txt")
+
+    # Write the deck head
+    cat > "$folder/$deck" <<DECK
+Ring tuning table
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.param miller_wire=${SIGNOFF_MILLER_WIRE:-1}
+.option method=trap
+
+Vdd vdd 0 {vdd}
+Vlogic vlogic 0 {vdd}
+
+* bias and ring
+Xbias ibias_cp ibias_cml ibias_ring vmid vref_hi vref_lo vdd 0 bias
+Xring ref sel vctrl band3 band2 band1 band0 ibias_ring ckp ckn inj_edge nat_edge sel_pd vdd 0 ring
+
+* next stages as loads
+* The TSPC divider is replaced by a copy of its first clock inverter, to keep
+* the 48 free-running points of a corner within a CI run.
+Xmiller ckp ckn m_p m_n vdd 0 miller_div2 wire={miller_wire}
+Nload_ckp_p ckp_load ckp vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nload_ckp_n ckp_load ckp 0 0 nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Cload_ckp ckp_load 0 0.5f
+Cload_m_p m_p 0 2f
+Cload_m_n m_n 0 2f
+Cload_inj inj_edge 0 1f
+Cload_nat nat_edge 0 1f
+Cload_selpd sel_pd 0 1f
+
+* bias consumers that are not in this bench
+Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2
+Ncml ibias_cml ibias_cml 0 0 nmos_lvt l=20n nfin=2
+
+* control voltage and logic inputs through source resistance
+Vctl vctl_src 0 dc 0.35
+Rctl vctl_src vctrl 100
+Vband3 band3_src 0 dc 0
+Vband2 band2_src 0 dc 0
+Vband1 band1_src 0 dc 0
+Vband0 band0_src 0 dc 0
+Rband3 band3_src band3 1k
+Rband2 band2_src band2 1k
+Rband1 band1_src band1 1k
+Rband0 band0_src band0 1k
+Vref ref_src 0 dc 0
+Rref ref_src ref 100
+Vsel sel_src 0 dc 0
+Rsel sel_src sel 1k
+
+.control
+DECK
+
+    # Add one transient for each band and voltage
+    local band voltage bit level
+    for band in $bands; do
+        for voltage in $voltages; do
+            echo "let vset = $(awk -v vref_lo="$vref_lo" -v vmid="$vmid" -v vref_hi="$vref_hi" \
+                "BEGIN { printf \"%.5f\", $voltage }")"
+            echo "alter Vctl dc = \$&vset"
+            for bit in 0 1 2 3; do
+                if (( (band >> bit) & 1 )); then level=$vdd; else level=0; fi
+                echo "alter Vband$bit dc = $level"
+            done
+            # Run six periods of the slowest ring that this band can be
+            echo "tran 1p $(awk -v b="$band" 'BEGIN { printf "%.3gn", 0.4 + 6 / (2.2 * 1.062 ^ b) }') uic"
+            echo "let ta = -1"
+            echo "let tb = -1"
+            echo "meas tran ta when v(ckp)=$half rise=3"
+            echo "meas tran tb when v(ckp)=$half rise=8"
+            echo "if ta > 0 and tb > ta"
+            echo "  let freq = 5 / (tb - ta) / 1e9"
+            echo "  echo \"row $band \$&vset \$&freq\""
+            echo "else"
+            echo "  echo \"row_failed $band $voltage\""
+            echo "end"
+            echo "setplot const"
+            echo "destroy all"
+        done
+    done >> "$folder/$deck"
+
+    # Close the deck
+    cat >> "$folder/$deck" <<DECK
+echo deck_complete
+.endc
+.end
+DECK
+
+    run_deck "$folder" "$deck"
+    if grep -q "^row_failed" "$folder/${deck%.sp}.log"; then
+        grep "^row_failed" "$folder/${deck%.sp}.log" >&2
+        fail "the ring did not run at every point"
+    fi
+    {
+        echo "band vctrl_v freq_ghz"
+        sed -n 's/^row //p' "$folder/${deck%.sp}.log"
+    } > "$table"
+}
+
+# Operating point of the bias block, loaded as in the IP
+bias_levels() {
+    local folder=$1 deck=bias_op.sp
+    mkdir -p "$folder"
+    write_spiceinit "$folder"
+    cat > "$folder/$deck" <<DECK
+Bias operating point
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+Vdd vdd 0 {vdd}
+Xbias ibias_cp ibias_cml ibias_ring vmid vref_hi vref_lo vdd 0 bias
+Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2
+Ncml ibias_cml ibias_cml 0 0 nmos_lvt l=20n nfin=2
+Nring ibias_ring ibias_ring 0 0 nmos_lvt l=40n nfin=1
+.control
+op
+echo "vref_lo = \$&v(vref_lo)"
+echo "vmid = \$&v(vmid)"
+echo "vref_hi = \$&v(vref_hi)"
+echo deck_complete
+.endc
+.end
+DECK
+    run_deck "$folder" "$deck"
+    grep "^v[rm]" "$folder/${deck%.sp}.log" > "$folder/bias_levels.txt"
+}

@@ -1,0 +1,289 @@
+* Seiquad charge pump
+
+.subckt charge_pump up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 hold vmid vref_hi vref_lo ibias_cp vctrl vhi vlo vdd vss cw=0.15f
+
+* Terminate the bias current in the NMOS diode
+* 8 fins give 2.5 uA per fin for every NMOS mirror below
+Nnbias ibias_cp ibias_cp vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+
+* Invert hold
+Npholdb holdb hold vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nnholdb holdb hold vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Choldb holdb vss {cw*cscale}
+
+* Gate the UP steering drive with hold
+* Each switch gate is one gate away from the opposite PFD output, so the pairs keep the PFD's crossing.
+Npupi1 upi_x hold vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
+Npupi2 upi upb upi_x vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
+Nnupi1 upi upb vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-07 pdej=2.7e-07
+Nnupi2 upi hold vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-07 pdej=2.7e-07
+Cupi_x upi_x vss {cw*cscale}
+Cupi upi vss {cw*cscale}
+Npupbi1 upbi up vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-07 pdej=2.7e-07
+Npupbi2 upbi holdb vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-07 pdej=2.7e-07
+Nnupbi1 upbi up upbi_x vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
+Nnupbi2 upbi_x holdb vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
+Cupbi_x upbi_x vss {cw*cscale}
+Cupbi upbi vss {cw*cscale}
+
+* Gate the DN steering drive with hold
+Npdni1 dni_x hold vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
+Npdni2 dni dnb dni_x vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
+Nndni1 dni dnb vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-07 pdej=2.7e-07
+Nndni2 dni hold vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-07 pdej=2.7e-07
+Cdni_x dni_x vss {cw*cscale}
+Cdni dni vss {cw*cscale}
+Npdnbi1 dnbi dn vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-07 pdej=2.7e-07
+Npdnbi2 dnbi holdb vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-07 pdej=2.7e-07
+Nndnbi1 dnbi dn dnbi_x vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
+Nndnbi2 dnbi_x holdb vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
+Cdnbi_x dnbi_x vss {cw*cscale}
+Cdnbi dnbi vss {cw*cscale}
+
+* Source and sink the pump current
+* The PMOS carries 120 fins so that it stays out of deep triode at 0.5 V on ss_hot. The NMOS copies the diode tenfold.
+Npmain sp pbias vdd vdd pmos_slvt l=20n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
+Nnmain sn ibias_cp vss vss nmos_lvt l=20n nfin=80 asej=1.166e-13 adej=1.166e-13 psej=4.428e-06 pdej=4.428e-06
+Csp sp vss {cw*cscale}
+Csn sn vss {cw*cscale}
+
+* Steer each current between vctrl and the dump node
+* Near either end of the range one switch of each pair runs as a cascode rather than a closed switch.
+* The switches are lvt because slvt leaks about 100 nA onto vctrl at 125 C.
+Npsup vctrl upbi sp vdd pmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
+Npsud dump upi sp vdd pmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
+Nnsdn vctrl dni sn vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
+Nnsdd dump dnbi sn vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
+
+* Hold the dump node against the steering steps
+Cdump dump vss {500f*cscale}
+
+* Match UP to DN at vctrl with the replica-bias amplifier
+* The idle pump itself is the replica. Both currents meet in the dump node, and the amplifier sets the PMOS gate until dump sits at vctrl.
+Nnota1 pbias vctrl otatail vss nmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nnota2 otab dump otatail vss nmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Npota1 pbias otab vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Npota2 otab otab vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nnotatail otatail ibias_cp vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Cpbias pbias vss {cw*cscale}
+Cotab otab vss {cw*cscale}
+Cotatail otatail vss {cw*cscale}
+Cdumpw dump vss {cw*cscale}
+
+* Compensate the replica loop
+* The dump node integrates, so the amplifier output carries the dominant pole with a zero below the crossover.
+Rcomp pbias pcomp {2k*rscale}
+Ccomp pcomp vdd {3p*cscale}
+Cpcomp pcomp vss {cw*cscale}
+
+* Derive the DAC biases at 0.625 uA per fin
+Nndacref pdac ibias_cp vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nppdac pdac pdac vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Npndac ndac pdac vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nnndac ndac ndac vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Cpdac pdac vss {cw*cscale}
+Cndac ndac vss {cw*cscale}
+
+* Steady the DAC bias lines against the unit source steps
+Cpdacdec pdac vdd {100f*cscale}
+Cndacdec ndac vss {100f*cscale}
+
+* Decode the two's complement trim code
+* Positive codes enable UP units by their bits. Negative codes enable DN units by the inverted bits plus one extra unit, which makes the DN total equal to minus the code.
+Npt6b t6b trim6 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnt6b t6b trim6 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ct6b t6b vss {cw*cscale}
+Npenp0a enp0 trim0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenp0b enp0 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenp0a enp0 trim0 enpx0 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenp0b enpx0 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenn0a ennx0 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenn0b enn0 trim0 ennx0 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenn0a enn0 trim0 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenn0b enn0 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cenpx0 enpx0 vss {cw*cscale}
+Cennx0 ennx0 vss {cw*cscale}
+
+Npenp1a enp1 trim1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenp1b enp1 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenp1a enp1 trim1 enpx1 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenp1b enpx1 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenn1a ennx1 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenn1b enn1 trim1 ennx1 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenn1a enn1 trim1 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenn1b enn1 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cenpx1 enpx1 vss {cw*cscale}
+Cennx1 ennx1 vss {cw*cscale}
+
+Npenp2a enp2 trim2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenp2b enp2 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenp2a enp2 trim2 enpx2 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenp2b enpx2 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenn2a ennx2 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenn2b enn2 trim2 ennx2 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenn2a enn2 trim2 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenn2b enn2 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cenpx2 enpx2 vss {cw*cscale}
+Cennx2 ennx2 vss {cw*cscale}
+
+Npenp3a enp3 trim3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenp3b enp3 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenp3a enp3 trim3 enpx3 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenp3b enpx3 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenn3a ennx3 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenn3b enn3 trim3 ennx3 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenn3a enn3 trim3 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenn3b enn3 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cenpx3 enpx3 vss {cw*cscale}
+Cennx3 ennx3 vss {cw*cscale}
+
+Npenp4a enp4 trim4 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenp4b enp4 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenp4a enp4 trim4 enpx4 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenp4b enpx4 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenn4a ennx4 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenn4b enn4 trim4 ennx4 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenn4a enn4 trim4 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenn4b enn4 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cenpx4 enpx4 vss {cw*cscale}
+Cennx4 ennx4 vss {cw*cscale}
+
+Npenp5a enp5 trim5 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenp5b enp5 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenp5a enp5 trim5 enpx5 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenp5b enpx5 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenn5a ennx5 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenn5b enn5 trim5 ennx5 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenn5a enn5 trim5 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenn5b enn5 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cenpx5 enpx5 vss {cw*cscale}
+Cennx5 ennx5 vss {cw*cscale}
+Cenp0 enp0 vss {cw*cscale}
+Cenp1 enp1 vss {cw*cscale}
+Cenp2 enp2 vss {cw*cscale}
+Cenp3 enp3 vss {cw*cscale}
+Cenp4 enp4 vss {cw*cscale}
+Cenp5 enp5 vss {cw*cscale}
+Cenn0 enn0 vss {cw*cscale}
+Cenn1 enn1 vss {cw*cscale}
+Cenn2 enn2 vss {cw*cscale}
+Cenn3 enn3 vss {cw*cscale}
+Cenn4 enn4 vss {cw*cscale}
+Cenn5 enn5 vss {cw*cscale}
+
+* Add the UP offset units during the UP pulse
+* One fin is one LSB. The switches are scaled down by four above bit 2.
+Npdu0 pus0 pdac vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npdu1 pus1 pdac vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Npdu2 pus2 pdac vdd vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
+Npdu3 pus3 pdac vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Npdu4 pus4 pdac vdd vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Npdu5 pus5 pdac vdd vdd pmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
+Npsu0 pum0 upbi pus0 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npsu1 pum1 upbi pus1 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npsu2 pum2 upbi pus2 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npsu3 pum3 upbi pus3 vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Npsu4 pum4 upbi pus4 vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
+Npsu5 pum5 upbi pus5 vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Npeu0 vctrl enp0 pum0 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npeu1 vctrl enp1 pum1 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npeu2 vctrl enp2 pum2 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npeu3 vctrl enp3 pum3 vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Npeu4 vctrl enp4 pum4 vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
+Npeu5 vctrl enp5 pum5 vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Cpus0 pus0 vss {cw*cscale}
+Cpus1 pus1 vss {cw*cscale}
+Cpus2 pus2 vss {cw*cscale}
+Cpus3 pus3 vss {cw*cscale}
+Cpus4 pus4 vss {cw*cscale}
+Cpus5 pus5 vss {cw*cscale}
+Cpum0 pum0 vss {cw*cscale}
+Cpum1 pum1 vss {cw*cscale}
+Cpum2 pum2 vss {cw*cscale}
+Cpum3 pum3 vss {cw*cscale}
+Cpum4 pum4 vss {cw*cscale}
+Cpum5 pum5 vss {cw*cscale}
+
+* Add the DN offset units during the DN pulse
+Nndd0 nds0 ndac vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nndd1 nds1 ndac vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nndd2 nds2 ndac vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
+Nndd3 nds3 ndac vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nndd4 nds4 ndac vss vss nmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Nndd5 nds5 ndac vss vss nmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
+Nndd6 nds6 ndac vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnsd0 ndm0 dni nds0 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnsd1 ndm1 dni nds1 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnsd2 ndm2 dni nds2 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnsd3 ndm3 dni nds3 vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nnsd4 ndm4 dni nds4 vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
+Nnsd5 ndm5 dni nds5 vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nnsd6 ndm6 dni nds6 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nned0 vctrl enn0 ndm0 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nned1 vctrl enn1 ndm1 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nned2 vctrl enn2 ndm2 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nned3 vctrl enn3 ndm3 vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nned4 vctrl enn4 ndm4 vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
+Nned5 vctrl enn5 ndm5 vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nned6 vctrl trim6 ndm6 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cnds0 nds0 vss {cw*cscale}
+Cnds1 nds1 vss {cw*cscale}
+Cnds2 nds2 vss {cw*cscale}
+Cnds3 nds3 vss {cw*cscale}
+Cnds4 nds4 vss {cw*cscale}
+Cnds5 nds5 vss {cw*cscale}
+Cnds6 nds6 vss {cw*cscale}
+Cndm0 ndm0 vss {cw*cscale}
+Cndm1 ndm1 vss {cw*cscale}
+Cndm2 ndm2 vss {cw*cscale}
+Cndm3 ndm3 vss {cw*cscale}
+Cndm4 ndm4 vss {cw*cscale}
+Cndm5 ndm5 vss {cw*cscale}
+Cndm6 ndm6 vss {cw*cscale}
+
+* Integrate onto the loop capacitor
+Cloop vctrl vss {2.5p*cscale} $ loop gain near 0.12 with the measured ring gain
+
+* Tie vctrl to vmid during hold
+* 8 fins each settle 1 pF within 20 ns at ss_hot together with the ladder
+Nnhold vctrl hold vmid vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nphold vctrl holdb vmid vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+
+* Compare vctrl with vref_hi
+* The second stage copies the load device and its bias, so the trip point sits at vref_hi without a systematic offset.
+Nnhitail hitail ndac vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nnhia hia vref_hi hitail vss nmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nnhib hib vctrl hitail vss nmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nphia hia hia vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nphib hib hia vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nphi2 hi2 hib vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nnhi2 hi2 ndac vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nphi3 hi3 hi2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnhi3 hi3 hi2 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nphiout vhi hi3 vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nnhiout vhi hi3 vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Chitail hitail vss {cw*cscale}
+Chia hia vss {cw*cscale}
+Chib hib vss {cw*cscale}
+Chi2 hi2 vss {cw*cscale}
+Chi3 hi3 vss {cw*cscale}
+
+* Compare vctrl with vref_lo
+Nplotail lotail pdac vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nploa loa vctrl lotail vdd pmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nplob lob vref_lo lotail vdd pmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nnloa loa loa vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nnlob lob loa vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nnlo2 lo2 lob vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nplo2 lo2 pdac vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nplo3 lo3 lo2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnlo3 lo3 lo2 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nploout vlo lo3 vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nnloout vlo lo3 vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Clotail lotail vss {cw*cscale}
+Cloa loa vss {cw*cscale}
+Clob lob vss {cw*cscale}
+Clo2 lo2 vss {cw*cscale}
+Clo3 lo3 vss {cw*cscale}
+
+.ends charge_pump

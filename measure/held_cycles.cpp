@@ -1,0 +1,68 @@
+// Held lock cycles from an error list
+#include <cmath>
+#include <cstdio>
+#include <exception>
+#include <string>
+#include <vector>
+
+#include "program.hpp"
+#include "waveform.hpp"
+
+using namespace measure;
+
+namespace {
+
+struct ListedError {
+    bool missing;
+    double error_ps;
+};
+
+std::vector<ListedError> read_errors(const std::string& path)
+{
+    RawTable raw = read_raw_table(path);
+    std::size_t column = raw.index_of("error_ps");
+
+    // accept a number or the word "missing"
+    std::vector<ListedError> errors;
+    for (std::size_t row = 0; row < raw.rows.size(); ++row) {
+        const std::string& field = raw.rows[row][column];
+        if (field == "missing")
+            errors.push_back({true, 0});
+        else
+            errors.push_back({false, parse_number(field, path + ": line " + std::to_string(raw.line_numbers[row]))});
+    }
+    return errors;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    try {
+        Options options(argc, argv, {"errors", "lock-ps"});
+        double lock_ps = options.number("lock-ps");
+        if (!(lock_ps >= 0))
+            throw MeasureError("option --lock-ps must not be negative");
+        std::vector<ListedError> errors = read_errors(options.text("errors"));
+
+        // count back from the last cycle while each one is locked
+        long held = 0;
+        double sum_ps = 0;
+        for (auto cycle = errors.rbegin(); cycle != errors.rend(); ++cycle) {
+            if (cycle->missing || std::fabs(cycle->error_ps) > lock_ps)
+                break;
+            ++held;
+            sum_ps += cycle->error_ps;
+        }
+
+        // print
+        print_detail("cycles in list: " + std::to_string(errors.size()));
+        print_count("held_cycles", held);
+        if (held > 0)
+            print_figure("settled_error_ps", sum_ps / held);
+        return 0;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "held_cycles: %s\n", error.what());
+        return 2;
+    }
+}
