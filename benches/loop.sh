@@ -65,6 +65,35 @@ DECK
 run_deck "$run" receiver.sp
 receiver=$(figure receiver_delay "$run/receiver.log")
 
+# Start the pump at its operating point for the start voltage
+# Its replica amplifier slews a 3 pF compensation capacitor with a few microamperes, so
+# from zero it would take far longer than the run to reach its working point.
+cat > "$run/pump_op.sp" <<DECK
+Charge pump operating point
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+Vdd vdd 0 {vdd}
+Xbias ibias_cp ibias_cml ibias_ring vmid vref_hi vref_lo vdd 0 bias
+Ncml ibias_cml ibias_cml 0 0 nmos_lvt l=20n nfin=2
+Nring ibias_ring ibias_ring 0 0 nmos_lvt l=40n nfin=1
+Xcp up upb dn dnb 0 0 0 0 0 0 0 0 vmid vref_hi vref_lo ibias_cp vctrl vhi vlo vdd 0 charge_pump
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Vctrl vctrl 0 $vctrl_start
+.control
+op
+echo "pump_ic .ic v(xtop.xcp.dump)=\$&v(xcp.dump) v(xtop.xcp.pbias)=\$&v(xcp.pbias) v(xtop.xcp.pcomp)=\$&v(xcp.pcomp)"
+echo "pump_ic .ic v(xtop.xcp.sp)=\$&v(xcp.sp) v(xtop.xcp.sn)=\$&v(xcp.sn) v(xtop.xcp.pdac)=\$&v(xcp.pdac) v(xtop.xcp.ndac)=\$&v(xcp.ndac)"
+echo deck_complete
+.endc
+.end
+DECK
+run_deck "$run" pump_op.sp
+pump_ic=$(sed -n 's/^pump_ic //p' "$run/pump_op.log")
+[ "$(echo "$pump_ic" | grep -c '^\.ic ')" = 2 ] || fail "no pump operating point in $run/pump_op.log"
+
 # Write the loop deck around a reference waveform
 loop_deck() {
     local deck=$1 stop=$2 reference=$3 outputs=$4
@@ -118,7 +147,10 @@ Rswap swap_src swap 1k
 * start the coupled clock and buffer nodes at their operating points, slightly off
 * balance, because they would take about 10 ns to charge from zero and an uneven
 * start skews I against Q until then
-.ic v(xtop.vctrl)=$vctrl_start
+* start the supply at its level, because with uic an unlisted node starts at zero and the
+* supply's first step would couple into every capacitor to vdd
+.ic v(vdd)={vdd} v(xtop.vctrl)=$vctrl_start
+$pump_ic
 .ic v(xtop.xcml.ckbias)={0.6*vdd} v(xtop.xcml.ckpi)={0.6*vdd+0.015} v(xtop.xcml.ckni)={0.6*vdd-0.015}
 .ic v(xtop.m_p)={0.65*vdd+0.015} v(xtop.m_n)={0.65*vdd-0.015} v(xtop.ip)={vdd-0.14} v(xtop.in)={vdd-0.16}
 .ic v(xtop.qp)={vdd-0.14} v(xtop.qn)={vdd-0.16}
@@ -160,7 +192,7 @@ echo "# transistor loop run of $cycles reference cycles took $(( $(date +%s) - s
 
 # Reduce the waveforms to the loop figures
 "$bin/injected_error" --wave "$run/loop.txt" --inj "v(xtop.inj_edge)" --nat "v(xtop.nat_edge)" \
-    --window "v(xtop.sel_pd)" --threshold "$half" --list "$run/errors.txt"
+    --window "v(xtop.sel_pd)" --threshold "$half" --from "$first_edge" --list "$run/errors.txt"
 "$bin/held_cycles" --errors "$run/errors.txt" --lock-ps "$lock_window_ps"
 "$bin/period_spread" --wave "$run/loop.txt" --clock "v(xtop.ckp)" --ref "v(ref)" --threshold "$half" \
     --last 10 > "$run/spread.fig"

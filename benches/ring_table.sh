@@ -81,8 +81,8 @@ DECK
                 if (( (band >> bit) & 1 )); then level=$vdd; else level=0; fi
                 echo "alter Vband$bit dc = $level"
             done
-            # Run six periods of the slowest ring that this band can be
-            echo "tran 1p $(awk -v b="$band" 'BEGIN { printf "%.3gn", 0.4 + 6 / (2.2 * 1.062 ^ b) }') uic"
+            # Run seven periods of the slowest ring that this band can be, with margin
+            echo "tran 1p $(awk -v b="$band" 'BEGIN { printf "%.3gn", 0.6 + 7 / (2.0 * 1.06 ^ b) }') uic"
             echo "let ta = -1"
             echo "let tb = -1"
             echo "meas tran ta when v(ckp)=$half rise=3"

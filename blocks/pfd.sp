@@ -66,19 +66,16 @@ Nrstb_p rstb rst vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 pse
 Nrstb_n rstb rst vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 
 * Flag either flop set
-* Three inverters, two of them rvt, and the NAND set the flag late enough to place the lock window near 8 ps.
-Nda1_p qad1 qa vdd vdd pmos_rvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7 $ rvt for delay
-Nda1_n qad1 qa vss vss nmos_rvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nda2_p qad2 qad1 vdd vdd pmos_rvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nda2_n qad2 qad1 vss vss nmos_rvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nqan_p qa_n qad2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nqan_n qa_n qad2 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Ndb1_p qbd1 qb vdd vdd pmos_rvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Ndb1_n qbd1 qb vss vss nmos_rvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Ndb2_p qbd2 qbd1 vdd vdd pmos_rvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Ndb2_n qbd2 qbd1 vss vss nmos_rvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nqbn_p qb_n qbd2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nqbn_n qb_n qbd2 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+* An RC sets the lock window, because gate delays alone stretch it beyond 20 ps at ss_hot.
+* Each side has an inverter and the NAND, as many gates as the path to both, so their delays cancel.
+Nda1_p qad1 qa vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7 $ light load on qa
+Nda1_n qad1 qa vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Rda qad1 qa_n {15k*rscale} $ lock window near 8 ps
+Cda qa_n vss {0.55f*cscale}
+Ndb1_p qbd1 qb vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Ndb1_n qbd1 qb vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Rdb qbd1 qb_n {15k*rscale}
+Cdb qb_n vss {0.55f*cscale}
 Nflag_pa flag qa_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
 Nflag_pb flag qb_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
 Nflag_na flag qa_n flag_k vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
@@ -171,9 +168,7 @@ Crst rst vss {cw*cscale}
 Crst_k rst_k vss {cw*cscale}
 Crstb rstb vss {cw*cscale}
 Cqad1 qad1 vss {cw*cscale}
-Cqad2 qad2 vss {cw*cscale}
 Cqbd1 qbd1 vss {cw*cscale}
-Cqbd2 qbd2 vss {cw*cscale}
 Cqa_n qa_n vss {cw*cscale}
 Cqb_n qb_n vss {cw*cscale}
 Cflag flag vss {cw*cscale}

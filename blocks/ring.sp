@@ -11,10 +11,10 @@ Nref2p ref_in ref_bar vdd vdd pmos_lvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14
 * receive the select and make overlapping selects
 * The selects overlap high when SEL falls, so the mux never floats high while reference and
 * feedback are both high. When SEL rises both inputs are low, so a short gap is harmless.
-Nsel1n sel_bar sel vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
-Nsel1p sel_bar sel vdd vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
-Nsel2n sel_early sel_bar vss vss nmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
-Nsel2p sel_early sel_bar vdd vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Nsel1n sel_bar sel vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nsel1p sel_bar sel vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nsel2n sel_early sel_bar vss vss nmos_lvt l=20n nfin=48 asej=6.998e-14 adej=6.998e-14 psej=2.7e-06 pdej=2.7e-06
+Nsel2p sel_early sel_bar vdd vdd pmos_lvt l=20n nfin=48 asej=6.998e-14 adej=6.998e-14 psej=2.7e-06 pdej=2.7e-06
 Nsel3n sel_mid sel_early vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
 Nsel3p sel_mid sel_early vdd vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
 Nsel4n sel_late sel_mid vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
@@ -33,14 +33,16 @@ Nselfp sel_fb sel_early vdd vdd pmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666
 Nbias ibias_ring ibias_ring vss vss nmos_lvt l=40n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ 20 uA diode
 
 * inject through the mux stage
-Nmuxna1 inject ref_in mux_ref vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06 $ many fins for edge matching
-Nmuxna2 mux_ref sel_ref vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
+* Each branch is a series pair. The reference branch has its enable next to the output, so
+* the idle reference never changes the drive or the load of the feedback branch.
+Nmuxna1 mux_ref ref_in vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.968e-06 pdej=4.968e-06 $ many fins for edge matching
+Nmuxna2 inject sel_ref mux_ref vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.968e-06 pdej=4.968e-06
 Nmuxnb1 inject feedback mux_fb vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
 Nmuxnb2 mux_fb sel_fb vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
-Nmuxpa1 mux_up ref_in vdd vdd pmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
-Nmuxpa2 mux_up sel_ref vdd vdd pmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
-Nmuxpb1 inject feedback mux_up vdd pmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
-Nmuxpb2 inject sel_fb mux_up vdd pmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
+Nmuxpa1 mux_upr ref_in vdd vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06 $ series pairs keep the drive free of the idle input
+Nmuxpa2 inject sel_fb mux_upr vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06 $ enable at the output hides the idle input
+Nmuxpb1 inject feedback mux_upf vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
+Nmuxpb2 mux_upf sel_ref vdd vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
 
 * invert twice to close the ring
 Nstg2n ring2 inject ring_foot vss nmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.59e-06 pdej=6.59e-06 $ l=40n for flicker
@@ -64,10 +66,10 @@ Nrepna1 natural vss rep_ref vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312
 Nrepna2 rep_ref vss vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
 Nrepnb1 natural feedback rep_fb vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
 Nrepnb2 rep_fb vdd vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
-Nreppa1 rep_up vss vdd vdd pmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
-Nreppa2 rep_up vss vdd vdd pmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
-Nreppb1 natural feedback rep_up vdd pmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
-Nreppb2 natural vdd rep_up vdd pmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
+Nreppa1 natural vdd rep_upr vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
+Nreppa2 rep_upr vss vdd vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
+Nreppb1 natural feedback rep_upf vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
+Nreppb2 rep_upf vss vdd vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
 Nrepln natural_load natural ring_foot vss nmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.59e-06 pdej=6.59e-06 $ copy of stage 2
 Nreplp natural_load natural vdd vdd pmos_lvt l=40n nfin=150 asej=2.187e-13 adej=2.187e-13 psej=8.21e-06 pdej=8.21e-06
 
@@ -79,14 +81,16 @@ Ntaplp vdd natural_tap vdd vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e
 Cw_natural_tap natural_tap vss {cw*cscale}
 
 * delay the select through a mux copy
+* The copy takes the early select, so SEL_PD opens about 37 ps before the gated edges and
+* the PFD flops have recovered from the window reset when they arrive.
 Nsdlna1 sel_copy vdd sdl_ref vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
-Nsdlna2 sdl_ref sel_ref vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
+Nsdlna2 sdl_ref sel_early vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
 Nsdlnb1 sel_copy vss sdl_fb vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
 Nsdlnb2 sdl_fb sel_fb vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
-Nsdlpa1 sdl_up vdd vdd vdd pmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
-Nsdlpa2 sdl_up sel_ref vdd vdd pmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
-Nsdlpb1 sel_copy vss sdl_up vdd pmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
-Nsdlpb2 sel_copy sel_fb sdl_up vdd pmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
+Nsdlpa1 sel_copy vdd sdl_upr vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
+Nsdlpa2 sdl_upr vdd vdd vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
+Nsdlpb1 sel_copy vss sdl_upf vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
+Nsdlpb2 sdl_upf sel_early vdd vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
 Nsdlln sel_copy_load sel_copy ring_foot vss nmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.59e-06 pdej=6.59e-06 $ copy of stage 2
 Nsdllp sel_copy_load sel_copy vdd vdd pmos_lvt l=40n nfin=150 asej=2.187e-13 adej=2.187e-13 psej=8.21e-06 pdej=8.21e-06
 
@@ -344,19 +348,22 @@ Cw_low3 low3 vss {cw*cscale}
 Cw_low3_bar low3_bar vss {cw*cscale}
 Cw_mux_fb mux_fb vss {cw*cscale}
 Cw_mux_ref mux_ref vss {cw*cscale}
-Cw_mux_up mux_up vss {cw*cscale}
+Cw_mux_upr mux_upr vss {cw*cscale}
+Cw_mux_upf mux_upf vss {cw*cscale}
 Cw_natural natural vss {cw*cscale}
 Cw_natural_load natural_load vss {cw*cscale}
 Cw_ref_bar ref_bar vss {cw*cscale}
 Cw_ref_in ref_in vss {cw*cscale}
 Cw_rep_fb rep_fb vss {cw*cscale}
 Cw_rep_ref rep_ref vss {cw*cscale}
-Cw_rep_up rep_up vss {cw*cscale}
+Cw_rep_upr rep_upr vss {cw*cscale}
+Cw_rep_upf rep_upf vss {cw*cscale}
 Cw_ring2 ring2 vss {cw*cscale}
 Cw_ring_foot ring_foot vss {cw*cscale}
 Cw_sdl_fb sdl_fb vss {cw*cscale}
 Cw_sdl_ref sdl_ref vss {cw*cscale}
-Cw_sdl_up sdl_up vss {cw*cscale}
+Cw_sdl_upr sdl_upr vss {cw*cscale}
+Cw_sdl_upf sdl_upf vss {cw*cscale}
 Cw_sel_bar sel_bar vss {cw*cscale}
 Cw_sel_copy sel_copy vss {cw*cscale}
 Cw_sel_copy_load sel_copy_load vss {cw*cscale}

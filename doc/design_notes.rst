@@ -42,6 +42,15 @@ Select reached the mux 60 ps late
     the feedback side is now off from 28 ps before the replaced edge to 32 ps
     after it, and both selects still overlap high when SEL falls.
 
+Ring slowed while REF was high
+    The first injection stage was an AOI22 whose pull-up had the reference and
+    select devices in parallel. With SEL low, a low REF added a second pull-up
+    path, so the ring ran at 156.5 ps with REF low and 173 ps with REF high
+    (tt, band 10). The closed loop then saw a 17 ps period step in every
+    reference period and lost lock. Each branch is now a series pair like a
+    clocked inverter, with the reference branch's enable next to the output.
+    The period is 159.7 ps with REF either way, to within 0.01 ps.
+
 Double SEL pulse from a distorted ckp
     A tap with the wrong inverter threshold gave ckp a 66% duty cycle, a 53 ps
     SEL, and in one trial two SEL pulses a ring period apart. The tap inverter
@@ -124,6 +133,16 @@ Slow precharge at ss_hot
 Charge pump and bias
 --------------------
 
+Pump started with its UP source off
+    In the first closed-loop runs every window lowered VCTRL by about 4 mV,
+    even when only UP fired. Started from zero, the replica amplifier's output
+    (pbias) sat near the supply, so the UP source was off and the dump node
+    at ground. The amplifier's tail of a few microamperes slews the 3 pF
+    compensation capacitor at about 2 mV/ns, so it needs over 100 ns to reach
+    its working point. The loop bench now starts the pump's internal nodes at
+    the operating point for the start voltage. The slow start is on the
+    pending list for the design itself.
+
 Replica loop gain too low
     With the OTA current fed into a PMOS diode the dump node settled 21 mV below
     VCTRL. A five-transistor OTA drives the PMOS gate directly, compensated by
@@ -154,6 +173,13 @@ Uneven start of the coupled clock skewed I against Q
     ngspice takes the last definition whatever the condition, so a bench ran at
     the wrong supply. Benches select a corner by explicit lines, and the command
     benches take every corner value from the sign-off header.
+
+Supply step under uic
+    With ``uic`` every node without an initial condition starts at zero, the
+    supply node included, so the supply's first step coupled 0.7 V into every
+    capacitor to vdd and threw the pump's compensation node above the supply.
+    The closed-loop deck gives the supply node its level as an initial
+    condition.
 
 Title line of an included block
     ngspice reads the first line of an included file as a device when it is not

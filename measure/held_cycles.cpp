@@ -10,32 +10,6 @@
 
 using namespace measure;
 
-namespace {
-
-struct ListedError {
-    bool missing;
-    double error_ps;
-};
-
-std::vector<ListedError> read_errors(const std::string& path)
-{
-    RawTable raw = read_raw_table(path);
-    std::size_t column = raw.index_of("error_ps");
-
-    // accept a number or the word "missing"
-    std::vector<ListedError> errors;
-    for (std::size_t row = 0; row < raw.rows.size(); ++row) {
-        const std::string& field = raw.rows[row][column];
-        if (field == "missing")
-            errors.push_back({true, 0});
-        else
-            errors.push_back({false, parse_number(field, path + ": line " + std::to_string(raw.line_numbers[row]))});
-    }
-    return errors;
-}
-
-}  // namespace
-
 int main(int argc, char** argv)
 {
     try {
@@ -43,7 +17,7 @@ int main(int argc, char** argv)
         double lock_ps = options.number("lock-ps");
         if (!(lock_ps >= 0))
             throw MeasureError("option --lock-ps must not be negative");
-        std::vector<ListedError> errors = read_errors(options.text("errors"));
+        std::vector<ListedError> errors = read_error_list(options.text("errors"));
 
         // count back from the last cycle while each one is locked
         long held = 0;

@@ -43,9 +43,12 @@ std::vector<Cycle> measure_cycles(const Table& table, const Options& options)
     if (windows.empty())
         throw MeasureError("no complete window on " + options.text("window"));
 
-    // take the first edge of each kind inside each window
+    // take the first edge of each kind inside each window that opens after the start
+    double from = options.number_or("from", time.front());
     std::vector<Cycle> cycles;
     for (const Pulse& window : windows) {
+        if (window.rise < from)
+            continue;
         std::optional<double> t_injected = first_in(injected, window);
         std::optional<double> t_natural = first_in(natural, window);
         Cycle cycle{window.rise, !(t_injected && t_natural), 0};
@@ -53,6 +56,8 @@ std::vector<Cycle> measure_cycles(const Table& table, const Options& options)
             cycle.error_ps = (*t_natural - *t_injected) * 1e12;
         cycles.push_back(cycle);
     }
+    if (cycles.empty())
+        throw MeasureError("no complete window after " + format_number(from));
     return cycles;
 }
 
@@ -74,7 +79,7 @@ void write_list(const std::string& path, const std::vector<Cycle>& cycles)
 int main(int argc, char** argv)
 {
     try {
-        Options options(argc, argv, {"wave", "inj", "nat", "window", "threshold", "hysteresis", "list"});
+        Options options(argc, argv, {"wave", "inj", "nat", "window", "threshold", "hysteresis", "list", "from"});
         Table table = Table::read(options.text("wave"));
         std::vector<Cycle> cycles = measure_cycles(table, options);
 

@@ -12,27 +12,6 @@ using namespace measure;
 
 namespace {
 
-struct ListedError {
-    bool missing;
-    double error_ps;
-};
-
-std::vector<ListedError> read_errors(const std::string& path)
-{
-    RawTable raw = read_raw_table(path);
-    std::size_t column = raw.index_of("error_ps");
-
-    // accept a number or the word "missing"
-    std::vector<ListedError> errors;
-    for (std::size_t row = 0; row < raw.rows.size(); ++row) {
-        const std::string& field = raw.rows[row][column];
-        if (field == "missing")
-            errors.push_back({true, 0});
-        else
-            errors.push_back({false, parse_number(field, path + ": line " + std::to_string(raw.line_numbers[row]))});
-    }
-    return errors;
-}
 
 bool locked(const ListedError& error, double lock_ps)
 {
@@ -51,7 +30,7 @@ int main(int argc, char** argv)
             throw MeasureError("option --lock-ps must not be negative");
         if (!(floor_ps > 0))
             throw MeasureError("option --fit-below-ps must be positive");
-        std::vector<ListedError> errors = read_errors(options.text("errors"));
+        std::vector<ListedError> errors = read_error_list(options.text("errors"));
         if (errors.front().missing)
             throw MeasureError("the first cycle has a missing edge");
 

@@ -83,9 +83,31 @@ double parse_number(const std::string& text, const std::string& where)
     char* end = nullptr;
     errno = 0;
     double value = std::strtod(begin, &end);
-    if (end == begin || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+    if (end == begin || *end != '\0' || !std::isfinite(value))
         throw MeasureError(where + ": '" + text + "' is not a number");
+
+    // ngspice writes settled nodes as tiny subnormals such as -6.24e-309, which strtod
+    // flags as underflow; only an overflow is an error
+    if (errno == ERANGE && std::fabs(value) > 1.0)
+        throw MeasureError(where + ": '" + text + "' is out of range");
     return value;
+}
+
+std::vector<ListedError> read_error_list(const std::string& path)
+{
+    RawTable raw = read_raw_table(path);
+    std::size_t column = raw.index_of("error_ps");
+
+    // accept a number or the word "missing"
+    std::vector<ListedError> errors;
+    for (std::size_t row = 0; row < raw.rows.size(); ++row) {
+        const std::string& field = raw.rows[row][column];
+        if (field == "missing")
+            errors.push_back({true, 0});
+        else
+            errors.push_back({false, parse_number(field, path + ": line " + std::to_string(raw.line_numbers[row]))});
+    }
+    return errors;
 }
 
 Table Table::read(const std::string& path)

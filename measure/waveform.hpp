@@ -28,6 +28,14 @@ RawTable read_raw_table(const std::string& path);
 
 double parse_number(const std::string& text, const std::string& where);
 
+// One row of an injected-error list, where "missing" stands for a lost edge
+struct ListedError {
+    bool missing;
+    double error_ps;
+};
+
+std::vector<ListedError> read_error_list(const std::string& path);
+
 // Table of numbers with named columns
 class Table {
 public:

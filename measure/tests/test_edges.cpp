@@ -140,6 +140,13 @@ int main(int argc, char** argv)
                 throws_with([&] { measure::Table::read(setup.work + "/header_only.txt"); }, "no data rows"));
     write_text(setup.work + "/nan.txt", "time v(a)\n0 nan\n");
     cases.check("nan fails", throws_with([&] { measure::Table::read(setup.work + "/nan.txt"); }, "not a number"));
+    write_text(setup.work + "/huge.txt", "time v(a)\n0 1e999\n");
+    cases.check("overflow fails", throws_with([&] { measure::Table::read(setup.work + "/huge.txt"); }, "not a number"));
+
+    // keep the subnormals that ngspice writes for settled nodes
+    write_text(setup.work + "/tiny.txt", "time v(a)\n0 -6.24e-309\n1e-12 0.7\n");
+    measure::Table tiny = measure::Table::read(setup.work + "/tiny.txt");
+    cases.check("subnormal reads as a tiny number", std::fabs(tiny.column("v(a)")[0]) < 1e-300);
 
     return cases.finish();
 }

@@ -74,6 +74,13 @@ int main(int argc, char** argv)
                 std::to_string(lines.size()) + " lines");
     cases.check("list row of a natural edge first", lines.size() == 6 && lines[3] == "3 6 -3.25", lines.size() == 6 ? lines[3] : "");
 
+    // skip windows that open before the start time
+    run = run_program(setup, "injected_error", with(args, "--from", "2e-9"));
+    cases.check_figure("windows after the start counted", run, "cycles", 4, 0);
+    cases.check_figure("first error after the start", run, "first_error_ps", 12.5, 0.01);
+    cases.check_fails("no window after the start fails",
+                      run_program(setup, "injected_error", with(args, "--from", "20e-9")), "no complete window after");
+
     // list a window without a natural edge as missing
     write_wave(wave, make_signals({20.0, missing_edge, 4.0}), 8.5 * ns, 1 * ps);
     run = run_program(setup, "injected_error", args);
