@@ -43,6 +43,16 @@ run_deck() {
     grep -q "^deck_complete" "$folder/$log" || fail "$deck stopped before its end (see $folder/$log)"
 }
 
+# Print the band code as sources through 1 kohm, as the logic drives it
+band_sources() {
+    local band=$1 bit level
+    for bit in 3 2 1 0; do
+        if (( (band >> bit) & 1 )); then level="{vdd}"; else level=0; fi
+        echo "Vband$bit band${bit}_src 0 dc $level"
+        echo "Rband$bit band${bit}_src band$bit 1k"
+    done
+}
+
 # Read one "name = value" figure from a file
 figure() {
     local name=$1 file=$2 value

@@ -128,11 +128,7 @@ Vref ref_src 0 pwl($reference)
 Rref ref_src ref 100
 
 * logic inputs: band $band, trim 0, loop closed, injection on
-$(for bit in 3 2 1 0; do
-    if (( (band >> bit) & 1 )); then level="{vdd}"; else level=0; fi
-    echo "Vband$bit band${bit}_src 0 dc $level"
-    echo "Rband$bit band${bit}_src band$bit 1k"
-done)
+$(band_sources "$band")
 $(for bit in 6 5 4 3 2 1 0; do
     echo "Vtrim$bit trim${bit}_src 0 dc 0"
     echo "Rtrim$bit trim${bit}_src trim$bit 1k"
@@ -144,13 +140,14 @@ Rinj inj_src inj_en 1k
 Vswap swap_src 0 dc 0
 Rswap swap_src swap 1k
 
-* start the coupled clock and buffer nodes at their operating points, slightly off
-* balance, because they would take about 10 ns to charge from zero and an uneven
-* start skews I against Q until then
 * start the supply at its level, because with uic an unlisted node starts at zero and the
 * supply's first step would couple into every capacitor to vdd
 .ic v(vdd)={vdd} v(xtop.vctrl)=$vctrl_start
 $pump_ic
+
+* start the coupled clock and buffer nodes at their operating points, slightly off
+* balance, because they would take about 10 ns to charge from zero and an uneven
+* start skews I against Q until then
 .ic v(xtop.xcml.ckbias)={0.6*vdd} v(xtop.xcml.ckpi)={0.6*vdd+0.015} v(xtop.xcml.ckni)={0.6*vdd-0.015}
 .ic v(xtop.m_p)={0.65*vdd+0.015} v(xtop.m_n)={0.65*vdd-0.015} v(xtop.ip)={vdd-0.14} v(xtop.in)={vdd-0.16}
 .ic v(xtop.qp)={vdd-0.14} v(xtop.qn)={vdd-0.16}

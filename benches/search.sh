@@ -47,11 +47,7 @@ Cload_selpd sel_pd 0 1f
 Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=8
 
 * logic inputs through source resistance, injection off
-$(for bit in 3 2 1 0; do
-    if (( (band >> bit) & 1 )); then level="{vdd}"; else level=0; fi
-    echo "Vband$bit band${bit}_src 0 dc $level"
-    echo "Rband$bit band${bit}_src band$bit 1k"
-done)
+$(band_sources "$band")
 Vinj inj_src 0 dc 0
 Rinj inj_src inj_en 1k
 Vref ref_src 0 dc 0

@@ -54,11 +54,7 @@ Iring 0 ibias_ring 20u
 
 * control voltage, band code, reference and select held
 Vctl vctrl 0 dc $vctrl_lock
-$(for bit in 3 2 1 0; do
-    if (( (band >> bit) & 1 )); then level="{vdd}"; else level=0; fi
-    echo "Vband$bit band${bit}_src 0 dc $level"
-    echo "Rband$bit band${bit}_src band$bit 1k"
-done)
+$(band_sources "$band")
 Vref ref_src 0 dc 0
 Rref ref_src ref 100
 Vsel sel_src 0 dc 0
@@ -190,11 +186,7 @@ Vref ref_src 0 pulse(0 {vdd} {ref_delay} 20p 20p {1.25n-20p} 2.5n)
 Rref ref_src ref 100
 
 * logic inputs: band $band, trim 0, loop closed, injection on
-$(for bit in 3 2 1 0; do
-    if (( (band >> bit) & 1 )); then level="{vdd}"; else level=0; fi
-    echo "Vband$bit band${bit}_src 0 dc $level"
-    echo "Rband$bit band${bit}_src band$bit 1k"
-done)
+$(band_sources "$band")
 $(for bit in 6 5 4 3 2 1 0; do
     echo "Vtrim$bit trim${bit}_src 0 dc 0"
     echo "Rtrim$bit trim${bit}_src trim$bit 1k"

@@ -24,8 +24,10 @@ the case today, and says so plainly where none exists yet.
      - high
      - The PFD and arbiter take SEL_PD, which is SEL delayed through a copy of the
        injection stage. The PFD resets both outputs when SEL_PD falls.
-     - ``search`` bench figure ``sel_margin_ps`` (row sel_margin), and the
-       transistor ``loop`` run.
+     - The row sel_margin is not measured yet (pending). The transistor ``loop``
+       run at tt prints SEL_PD margins of 27 ps (opening) and 34 ps (closing)
+       about the gated edges, and it found the two faults of the first SEL
+       timing that the design notes describe.
    * - R2
      - A 32-cycle count of fb_clk resolves 3.1%, close to the 4% band step, so the
        search could keep a band that needs VCTRL outside its range and never lock
@@ -71,7 +73,8 @@ the case today, and says so plainly where none exists yet.
      - G near 0.12 shortens settling. The 10-cycle run time is recorded and the
        two-run form is used if the whole run exceeds 25 minutes a corner. Faults go
        on rows of short benches.
-     - Run times recorded in the README.
+     - Run times recorded in the README: 899 s for 12 transistor cycles at tt,
+       so the loop bench uses the two-run form.
    * - R7
      - Judging the end bands at vmid fails references inside the range (at ss_hot
        band 0 reaches 6.8 GHz only near 0.5 V) and lets a reference below range

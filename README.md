@@ -29,7 +29,23 @@ on ASAP7 (BSIM-CMG, predictive) at 0.7 V +-5% from -40 to 125 C.
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | Measured | Source and run |
+|---|---|---|---|
+| lock_typical, cycles held in lock at tt | at least 10 | 13 | schematic, `loop` at tt |
+| power at tt | at most 8 mW | 3.22 mW | schematic, `loop` at tt, last 10 reference periods |
+| period error, peak to peak, trim code 0 | at most 2 ps | 6.5 ps (open) | schematic, `loop` at tt |
+| ring_low, lowest ring frequency | at most 5.6 GHz | 3.32 (tt), RING_SS_LOW (ss_hot), 4.99 (ff_cold) GHz | schematic, `ring` at each corner |
+| ring_high, highest ring frequency | at least 6.8 GHz | 9.17 (tt), RING_SS_HIGH (ss_hot), 11.70 (ff_cold) GHz | schematic, `ring` at each corner |
+| band_overlap, least overlap of adjacent bands | at least 20% | 48.9 (tt), RING_SS_OVERLAP (ss_hot), 60.4 (ff_cold) % | schematic, `ring` at each corner |
+| search_path, bands miscounted at vmid | 0 | 2 (tt), 13 (ss_hot), 0 (ff_cold) (open) | schematic, `search` at each corner |
+| lock at ss_hot and ff_cold | at least 10 cycles | not reached (open) | schematic, `loop` |
+| every model row (jitter, spur, bandwidth, lock and trim time, agreement) | see the limits | not built (open) | model |
+| divider range, Miller margin, I/Q error and duty | see the limits | no bench yet (open) | schematic |
+
+The runs are `signoff sim signoff/seiquad.toml BENCH --corner CORNER` made on
+2026-12-20 on the design as committed, and the CI run of the same design
+printed the same rows. The trim code is preset at zero in the loop run until
+the model, which finds the code at each corner, exists.
 
 Every figure comes from the transistor schematics (pre-layout, ideal resistors
 and capacitors with the corner's spread, 0.15 fF on every internal net,
@@ -61,7 +77,24 @@ datasheet plots from the last tt runs (it needs matplotlib).
 | search | ring, Miller, CML divider, buffers and TSPC divider free-running at every band with VCTRL on the bias block's vmid | band_miscounts |
 | loop | the band nearest 6.4 GHz at vmid, its tuning fit, then the whole transistor deck of `blocks/mdll_top.sp` started in lock | held_cycles, period_error_pp_ps, power_mw |
 
-LOOP_TEXT
+The whole transistor loop costs about 28 s of CPU per nanosecond at a 1 ps
+step (a 1 ns run of the top level at tt). The 12-cycle transistor run of the
+loop bench took 899 s at tt (31 ns of simulated time), about 75 s a reference cycle, so ten
+cycles take about 12.5 minutes and a 40-cycle settling run would take about
+50 minutes a corner, beyond the 25 minutes that the plan allows. The loop bench therefore uses
+the two-run form: its transistor part starts in lock (VCTRL set from the ring's
+measured tuning 5 ps of error away from lock, the first reference edge 5 ps
+ahead of the replaced edge) and runs 12 reference cycles. The settling part,
+with a behavioural ring and dividers fitted at the corner around the
+transistor PFD, arbiter, pump and bias, is in `benches/settle.sh`. One run of it
+at tt settled from a 20 ps error within the 8 ps lock window in 7 cycles
+(G of 0.155) and held the last 34 cycles, but at 26 minutes a corner it is
+not yet part of the loop bench, and the pending list says so.
+
+Lock means an injected error within 8 ps (the lock window of the PFD's wide
+flag) in every one of the trailing reference cycles. In the tt run the errors
+were 5.7, 7.4, 3.9, 5.9, 3.2, 4.6, 2.7, 3.4, 2.2, 2.5, 1.8, 1.8 and 1.3 ps, with
+16 ring periods in every reference period.
 
 ## Repository
 
