@@ -85,7 +85,80 @@ the benches these pins are driven from sources through 1 kohm.
 Performance
 -----------
 
-DATASHEET_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Source
+   * - ring_low (GHz)
+     - at most 5.6
+     - 3.32
+     - 2.23
+     - 4.99
+     - schematic, ring bench
+   * - ring_high (GHz)
+     - at least 6.8
+     - 9.17
+     - 6.83
+     - 11.70
+     - schematic, ring bench
+   * - band_overlap (%)
+     - at least 20
+     - 48.9
+     - 29.3
+     - 60.4
+     - schematic, ring bench
+   * - search_path (bands)
+     - 0
+     - 2 (open)
+     - 13 (open)
+     - 0
+     - schematic, search bench
+   * - lock_typical, lock (cycles)
+     - at least 10
+     - 13
+     - no value (open)
+     - no value (open)
+     - schematic, loop bench, transistor part of the two-run form
+   * - period_error (ps)
+     - at most 2
+     - 6.5, trim code 0 (open)
+     - no value (open)
+     - no value (open)
+     - schematic, loop bench
+   * - power (mW)
+     - at most 8, tt
+     - 3.22
+     - 
+     - 
+     - schematic, loop bench, last 10 reference periods
+   * - sel_margin, division range, Miller margin, I/Q error, duty
+     - see the limits
+     - open
+     - open
+     - open
+     - benches not built
+   * - jitter, spur, bandwidth, lock_time, trim_time, model agreement
+     - see the limits
+     - open
+     - open
+     - open
+     - model, not built
+   * - logic bench, reset test, flow slack and violations
+     - see the limits
+     - open
+     -
+     -
+     - logic, not built
+
+All figures are from the CI run of 2026-12-20 (``.ci/run`` on a clean clone).
+At ss_hot the loop bench found no feedback edge inside the first SEL window, and
+at ff_cold the receiver deck's operating point did not converge, so neither
+corner gave a loop figure.
 
 Each figure names the bench and corner of the run that made it. "Schematic"
 means the transistor netlists of ``blocks/`` with ideal passives at the

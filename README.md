@@ -34,18 +34,25 @@ on ASAP7 (BSIM-CMG, predictive) at 0.7 V +-5% from -40 to 125 C.
 | lock_typical, cycles held in lock at tt | at least 10 | 13 | schematic, `loop` at tt |
 | power at tt | at most 8 mW | 3.22 mW | schematic, `loop` at tt, last 10 reference periods |
 | period error, peak to peak, trim code 0 | at most 2 ps | 6.5 ps (open) | schematic, `loop` at tt |
-| ring_low, lowest ring frequency | at most 5.6 GHz | 3.32 (tt), RING_SS_LOW (ss_hot), 4.99 (ff_cold) GHz | schematic, `ring` at each corner |
-| ring_high, highest ring frequency | at least 6.8 GHz | 9.17 (tt), RING_SS_HIGH (ss_hot), 11.70 (ff_cold) GHz | schematic, `ring` at each corner |
-| band_overlap, least overlap of adjacent bands | at least 20% | 48.9 (tt), RING_SS_OVERLAP (ss_hot), 60.4 (ff_cold) % | schematic, `ring` at each corner |
+| ring_low, lowest ring frequency | at most 5.6 GHz | 3.32 (tt), 2.23 (ss_hot), 4.99 (ff_cold) GHz | schematic, `ring` at each corner |
+| ring_high, highest ring frequency | at least 6.8 GHz | 9.17 (tt), 6.83 (ss_hot), 11.70 (ff_cold) GHz | schematic, `ring` at each corner |
+| band_overlap, least overlap of adjacent bands | at least 20% | 48.9 (tt), 29.3 (ss_hot), 60.4 (ff_cold) % | schematic, `ring` at each corner |
 | search_path, bands miscounted at vmid | 0 | 2 (tt), 13 (ss_hot), 0 (ff_cold) (open) | schematic, `search` at each corner |
 | lock at ss_hot and ff_cold | at least 10 cycles | not reached (open) | schematic, `loop` |
 | every model row (jitter, spur, bandwidth, lock and trim time, agreement) | see the limits | not built (open) | model |
 | divider range, Miller margin, I/Q error and duty | see the limits | no bench yet (open) | schematic |
 
-The runs are `signoff sim signoff/seiquad.toml BENCH --corner CORNER` made on
-2026-12-20 on the design as committed, and the CI run of the same design
-printed the same rows. The trim code is preset at zero in the loop run until
-the model, which finds the code at each corner, exists.
+Every figure comes from the CI run of 2026-12-20 (`.ci/run` on a clean clone,
+`signoff run signoff/seiquad.toml`, last line `SIGNOFF OPEN`). The tt figures
+repeat, digit for digit, those of the `signoff sim` runs made while designing.
+Note that ring_high at ss_hot clears its limit by only 0.5%. The trim code is
+preset at zero in the loop run until the model, which finds the code at each
+corner, exists.
+
+![Ring tuning by band at tt](doc/plots/tuning_curves.png)
+![Transistor loop at tt: VCTRL and the injected error per reference cycle](doc/plots/lock_transient.png)
+
+The plots come from the same CI run, drawn by `doc/plots/make_plots.py`.
 
 Every figure comes from the transistor schematics (pre-layout, ideal resistors
 and capacitors with the corner's spread, 0.15 fF on every internal net,
