@@ -125,6 +125,26 @@ Arbiter capture too early
     The latch let go when SEL_PD fell, before its output had settled. The
     capture is taken two inverters later, with the gate held open past it.
 
+Arbiter lost a decision at ss_hot
+    The capture clock came two inverters after window close, but at ss_hot the
+    latch decided after the master had closed, and the latch reset on the
+    ring's falling edge. The latch inputs now hold themselves until the gate
+    closes, and the master closes four inverters after window close.
+
+Lock window drifted over the corners
+    The wide flag's window was set by rvt gate delays and grew from 9 ps at tt to
+    over 18 ps at ss_hot. An RC between two gate-matched paths sets it now
+    (about 6.5 ps at tt and 8.5 ps at ss_hot). At ss_hot the flag still reads
+    "not wide" at -14 ps while it reads wide at -12 ps, which is open.
+
+PFD missed edges early in the window
+    In the closed loop an injected edge 20 ps after SEL_PD opened gave no UP
+    pulse, because the set flops recharge their first node only after the
+    window reset is released. The loop saw DN alone and ran away. SEL_PD is now
+    taken from the early select and opens about 37 ps before the edges at tt.
+    A PFD that catches an edge 8 ps after the window opens was simulated but is
+    not merged.
+
 Slow precharge at ss_hot
     The set flops recovered too slowly after the window opened, so the earlier
     edge was cut and a 1 ps input read as about 6 ps. The precharge PMOS and the
