@@ -23,7 +23,7 @@ int main(int argc, char** argv)
         long held = 0;
         double sum_ps = 0;
         for (auto cycle = errors.rbegin(); cycle != errors.rend(); ++cycle) {
-            if (cycle->missing || std::fabs(cycle->error_ps) > lock_ps)
+            if (!locked(*cycle, lock_ps))
                 break;
             ++held;
             sum_ps += cycle->error_ps;

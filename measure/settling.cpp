@@ -10,16 +10,6 @@
 
 using namespace measure;
 
-namespace {
-
-
-bool locked(const ListedError& error, double lock_ps)
-{
-    return !error.missing && std::fabs(error.error_ps) <= lock_ps;
-}
-
-}  // namespace
-
 int main(int argc, char** argv)
 {
     try {

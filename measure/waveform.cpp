@@ -1,7 +1,6 @@
 // Waveform tables
 #include "waveform.hpp"
 
-#include <cerrno>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
@@ -81,15 +80,11 @@ double parse_number(const std::string& text, const std::string& where)
     // convert the whole field; strtod alone would accept "0.7x" and "nan"
     const char* begin = text.c_str();
     char* end = nullptr;
-    errno = 0;
     double value = std::strtod(begin, &end);
+    // errno is not checked: ngspice writes settled nodes as subnormals such as -6.24e-309,
+    // which strtod flags as underflow, while an overflow already fails as infinite
     if (end == begin || *end != '\0' || !std::isfinite(value))
         throw MeasureError(where + ": '" + text + "' is not a number");
-
-    // ngspice writes settled nodes as tiny subnormals such as -6.24e-309, which strtod
-    // flags as underflow; only an overflow is an error
-    if (errno == ERANGE && std::fabs(value) > 1.0)
-        throw MeasureError(where + ": '" + text + "' is out of range");
     return value;
 }
 
@@ -108,6 +103,11 @@ std::vector<ListedError> read_error_list(const std::string& path)
             errors.push_back({false, parse_number(field, path + ": line " + std::to_string(raw.line_numbers[row]))});
     }
     return errors;
+}
+
+bool locked(const ListedError& error, double lock_ps)
+{
+    return !error.missing && std::fabs(error.error_ps) <= lock_ps;
 }
 
 Table Table::read(const std::string& path)

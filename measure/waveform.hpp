@@ -36,6 +36,8 @@ struct ListedError {
 
 std::vector<ListedError> read_error_list(const std::string& path);
 
+bool locked(const ListedError& error, double lock_ps);
+
 // Table of numbers with named columns
 class Table {
 public:
