@@ -38,7 +38,7 @@ settle_run() {
     cat > "$folder/ring_fit.sp" <<DECK
 Behavioural ring fit
 .include $SIGNOFF_HEADER
-.include $root/benches/behavioural_blocks.sp
+.include $root/model/behavioural/behavioural_blocks.sp
 .param ring_trim=1
 $options
 
@@ -120,7 +120,7 @@ DECK
 Seiquad settling loop
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $root/benches/behavioural_blocks.sp
+.include $root/model/behavioural/behavioural_blocks.sp
 .param ring_trim=$ring_trim ref_delay=1n
 $options
 

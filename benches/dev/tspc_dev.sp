@@ -9,8 +9,7 @@ TSPC divide-by-4 development bench
 .param fring=6.4g tring={1/fring} tdiv=80p tedge=15p
 .param tstart=100p tstop=15.1n
 
-.include /work/brief/kitcells_R.sp
-.include /work/main/blocks/tspc_div4.sp
+.include ../../blocks/tspc_div4.sp
 
 * Supplies, the block on its own rail for power
 Vsup vdd 0 {vdd}

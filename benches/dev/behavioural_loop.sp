@@ -3,7 +3,7 @@ Seiquad behavioural MDLL loop
 .temp 25
 .option method=trap
 .param ref_delay=50n vctrl_start=0.3158
-.include behavioural_blocks.sp
+.include ../../model/behavioural/behavioural_blocks.sp
 
 * Connect the stand-ins as the top level does. Drop the _model suffix on one
 * instance to put a transistor block in its place.

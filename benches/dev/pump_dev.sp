@@ -5,8 +5,8 @@ Seiquad charge pump and bias development bench
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1
 
-.include /work/main/blocks/bias.sp
-.include /work/main/blocks/charge_pump.sp
+.include ../../blocks/bias.sp
+.include ../../blocks/charge_pump.sp
 
 .param tedge=15p tpulse=25p tper=2.5n
 

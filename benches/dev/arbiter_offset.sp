@@ -5,8 +5,8 @@
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1
 
-.include ../blocks/pfd.sp
-.include ../blocks/arbiter.sp
+.include ../../blocks/pfd.sp
+.include ../../blocks/arbiter.sp
 
 .param tring=156.25p tedge=15p wwin=80p
 

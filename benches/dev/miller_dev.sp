@@ -1,7 +1,7 @@
 Miller divider development bench
 * For another corner, change the model file, .temp and vdd, rscale, cscale below.
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include ../blocks/miller_div2.sp
+.include ../../blocks/miller_div2.sp
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1 miller_wire=1
 .param fin=6.4g edge=15p stop={4n+20/fin}

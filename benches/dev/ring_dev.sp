@@ -5,8 +5,7 @@ Ring development bench
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1
 
-.include /work/brief/kitcells_R.sp
-.include ../blocks/ring.sp
+.include ../../blocks/ring.sp
 
 .param band=8 vc=0.35 sel_on=0 ref_on=0
 .param b3={floor(band/8)} b2={floor(band/4)-2*floor(band/8)}

@@ -6,8 +6,8 @@
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1
 
-.include ../blocks/pfd.sp
-.include ../blocks/arbiter.sp
+.include ../../blocks/pfd.sp
+.include ../../blocks/arbiter.sp
 
 * Case parameters, changed by the control loop
 * off is t_b - t_a. A positive off means a leads, so the PFD should pump UP.

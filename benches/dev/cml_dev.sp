@@ -19,8 +19,8 @@ CML divider and buffers development bench
 .param rscale={corner == 1 ? 1 : corner == 2 ? 1.15 : 0.85}
 .param cscale=rscale
 
-.include /work/main/blocks/cml_div2.sp
-.include /work/main/blocks/cml2cmos.sp
+.include ../../blocks/cml_div2.sp
+.include ../../blocks/cml2cmos.sp
 .option method=trap
 
 * Supplies, split for power
