@@ -3,6 +3,7 @@
 #include <cmath>
 #include <cstdio>
 #include <exception>
+#include <fstream>
 #include <string>
 #include <vector>
 
@@ -18,6 +19,7 @@ struct ReferencePeriod {
     double start;
     long ring_periods;
     double spread_ps;
+    std::vector<double> lengths;
 };
 
 long whole_count(const Options& options, const std::string& name)
@@ -60,9 +62,47 @@ std::vector<ReferencePeriod> measure_periods(const Table& table, const Options& 
             auto [shortest, longest] = std::minmax_element(lengths.begin(), lengths.end());
             spread_ps = (*longest - *shortest) * 1e12;
         }
-        periods.push_back({reference[i], static_cast<long>(lengths.size()), spread_ps});
+        periods.push_back({reference[i], static_cast<long>(lengths.size()), spread_ps, lengths});
     }
     return periods;
+}
+
+// Keep the last periods, or those that start inside a time span
+std::vector<ReferencePeriod> select(const std::vector<ReferencePeriod>& periods, const Options& options)
+{
+    if (options.has("last") == (options.has("from") || options.has("to")))
+        throw MeasureError("give either --last or --from and --to");
+    if (options.has("last")) {
+        long last = whole_count(options, "last");
+        if (static_cast<long>(periods.size()) < last)
+            throw MeasureError("only " + std::to_string(periods.size()) + " complete reference periods, need "
+                               + std::to_string(last));
+        return std::vector<ReferencePeriod>(periods.end() - last, periods.end());
+    }
+    double from = options.number("from");
+    double to = options.number("to");
+    if (!(to > from))
+        throw MeasureError("option --to must come after --from");
+    std::vector<ReferencePeriod> kept;
+    for (const ReferencePeriod& period : periods)
+        if (period.start >= from && period.start < to)
+            kept.push_back(period);
+    if (kept.empty())
+        throw MeasureError("no complete reference period starts between --from and --to");
+    return kept;
+}
+
+void write_list(const std::string& path, const std::vector<ReferencePeriod>& periods)
+{
+    std::ofstream list(path);
+    list << "reference start_ns ring period_ps\n";
+    for (std::size_t i = 0; i < periods.size(); ++i)
+        for (std::size_t j = 0; j < periods[i].lengths.size(); ++j)
+            list << i + 1 << ' ' << format_number(periods[i].start * 1e9, 9) << ' ' << j + 1 << ' '
+                 << format_number(periods[i].lengths[j] * 1e12, 9) << '\n';
+    list.close();
+    if (!list)
+        throw MeasureError(path + ": cannot write");
 }
 
 }  // namespace
@@ -70,16 +110,14 @@ std::vector<ReferencePeriod> measure_periods(const Table& table, const Options& 
 int main(int argc, char** argv)
 {
     try {
-        Options options(argc, argv, {"wave", "clock", "ref", "threshold", "hysteresis", "last"});
-        long last = whole_count(options, "last");
+        Options options(argc, argv, {"wave", "clock", "ref", "threshold", "hysteresis", "last", "from", "to",
+                                     "expect", "list"});
         Table table = Table::read(options.text("wave"));
-        std::vector<ReferencePeriod> periods = measure_periods(table, options);
-        if (static_cast<long>(periods.size()) < last)
-            throw MeasureError("only " + std::to_string(periods.size()) + " complete reference periods, need "
-                               + std::to_string(last));
+        std::vector<ReferencePeriod> kept = select(measure_periods(table, options), options);
+        if (options.has("list"))
+            write_list(options.text("list"), kept);
 
-        // take the worst spread and the count range over the last periods
-        std::vector<ReferencePeriod> kept(periods.end() - last, periods.end());
+        // take the worst spread and the count range over the kept periods
         double worst_ps = 0;
         long fewest = kept.front().ring_periods;
         long most = fewest;
@@ -104,6 +142,13 @@ int main(int argc, char** argv)
             print_detail("ring periods per reference period vary");
         print_count("ring_periods_per_ref_min", fewest);
         print_count("ring_periods_per_ref_max", most);
+        if (options.has("expect")) {
+            long expected = whole_count(options, "expect");
+            long miscounted = 0;
+            for (const ReferencePeriod& period : kept)
+                miscounted += period.ring_periods != expected ? 1 : 0;
+            print_count("miscounted_cycles", miscounted);
+        }
         return 0;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "period_spread: %s\n", error.what());

@@ -92,22 +92,36 @@ std::vector<ListedError> read_error_list(const std::string& path)
 {
     RawTable raw = read_raw_table(path);
     std::size_t column = raw.index_of("error_ps");
+    bool has_wide = false;
+    std::size_t wide_column = 0;
+    for (std::size_t i = 0; i < raw.names.size(); ++i)
+        if (raw.names[i] == "wide") {
+            has_wide = true;
+            wide_column = i;
+        }
 
-    // accept a number or the word "missing"
+    // accept a number or the word "missing", and a flag of 0 or 1
     std::vector<ListedError> errors;
     for (std::size_t row = 0; row < raw.rows.size(); ++row) {
+        std::string where = path + ": line " + std::to_string(raw.line_numbers[row]);
         const std::string& field = raw.rows[row][column];
-        if (field == "missing")
-            errors.push_back({true, 0});
-        else
-            errors.push_back({false, parse_number(field, path + ": line " + std::to_string(raw.line_numbers[row]))});
+        ListedError error{field == "missing", 0};
+        if (!error.missing)
+            error.error_ps = parse_number(field, where);
+        if (has_wide) {
+            const std::string& flag = raw.rows[row][wide_column];
+            if (flag != "0" && flag != "1")
+                throw MeasureError(where + ": wide flag '" + flag + "' is not 0 or 1");
+            error.wide = flag == "1" ? 1 : 0;
+        }
+        errors.push_back(error);
     }
     return errors;
 }
 
 bool locked(const ListedError& error, double lock_ps)
 {
-    return !error.missing && std::fabs(error.error_ps) <= lock_ps;
+    return !error.missing && std::fabs(error.error_ps) <= lock_ps && error.wide != 1;
 }
 
 Table Table::read(const std::string& path)

@@ -29,9 +29,11 @@ RawTable read_raw_table(const std::string& path);
 double parse_number(const std::string& text, const std::string& where);
 
 // One row of an injected-error list, where "missing" stands for a lost edge
+// and wide is the PFD's flag for that window (-1 where the list has no flag)
 struct ListedError {
     bool missing;
     double error_ps;
+    int wide = -1;
 };
 
 std::vector<ListedError> read_error_list(const std::string& path);

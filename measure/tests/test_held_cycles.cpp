@@ -49,6 +49,20 @@ int main(int argc, char** argv)
     cases.check_figure("unlocked last cycle holds none", run, "held_cycles", 0, 0);
     cases.check_absent("no settled error without held cycles", run, "settled_error_ps");
 
+    // stop at a window that the PFD flagged wide, whatever its error
+    write_text(setup.work + "/flags.txt",
+               "cycle time_ns error_ps wide\n1 1 1 0\n2 3.5 2 1\n3 6 1 0\n4 8.5 -1 0\n");
+    run = run_program(setup, "held_cycles", {"--errors", setup.work + "/flags.txt", "--lock-ps", "3"});
+    cases.check_figure("wide flag breaks the run", run, "held_cycles", 2, 0);
+    write_text(setup.work + "/flags.txt",
+               "cycle time_ns error_ps wide\n1 1 1 0\n2 3.5 5 0\n3 6 1 0\n4 8.5 -1 0\n");
+    run = run_program(setup, "held_cycles", {"--errors", setup.work + "/flags.txt", "--lock-ps", "3"});
+    cases.check_figure("error beyond the window breaks it with the flag low", run, "held_cycles", 2, 0);
+    write_text(setup.work + "/flags.txt", "cycle time_ns error_ps wide\n1 1 1 0\n2 3.5 2 yes\n");
+    cases.check_fails("garbled flag fails",
+                      run_program(setup, "held_cycles", {"--errors", setup.work + "/flags.txt", "--lock-ps", "3"}),
+                      "line 3: wide flag 'yes' is not 0 or 1");
+
     // fail on an empty list, a missing column and bad files
     list = write_list(setup, {});
     cases.check_fails("empty list fails", run_program(setup, "held_cycles", {"--errors", list, "--lock-ps", "3"}),

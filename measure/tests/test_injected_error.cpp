@@ -95,6 +95,25 @@ int main(int argc, char** argv)
     cases.check_absent("missing last window has no last error", run, "last_error_ps");
     cases.check_figure("first error before a missing last window", run, "first_error_ps", 20.0, 0.01);
 
+    // read the wide flag after each window, and list it
+    std::vector<Logic> flagged = make_signals({20.0, 12.5, -3.25});
+    Logic wide{"v(xdut.wide)", {1 * ns + 140 * ps, 6 * ns + 140 * ps}, {3.5 * ns + 140 * ps}};
+    flagged.push_back(wide);
+    write_wave(wave, flagged, 8.5 * ns, 1 * ps);
+    run = run_program(setup, "injected_error", with(args, "--wide", "v(xdut.wide)"));
+    cases.check_figure("two wide windows", run, "wide_cycles", 2, 0);
+    lines = read_lines(list);
+    cases.check("list carries the flag", lines.size() == 4 && lines[0] == "cycle time_ns error_ps wide"
+                && lines[1] == "1 1 20 1" && lines[2] == "2 3.5 12.5 0" && lines[3] == "3 6 -3.25 1",
+                lines.size() == 4 ? lines[1] + " | " + lines[2] + " | " + lines[3] : "");
+
+    // sample the flag later, where the first window's flag has fallen
+    run = run_program(setup, "injected_error", with(with(args, "--wide", "v(xdut.wide)"), "--wide-delay", "2.6e-9"));
+    cases.check_figure("later sample sees one flag", run, "wide_cycles", 1, 0);
+    cases.check_figure("window whose flag is past the end dropped", run, "cycles", 2, 0);
+    cases.check_fails("missing flag column fails",
+                      run_program(setup, "injected_error", with(args, "--wide", "v(wide)")), "no column 'v(wide)'");
+
     // fail without a complete window
     write_wave(wave, {Logic{"v(xdut.sel_pd)", {1 * ns}, {}}, Logic{"v(xdut.inj_edge)", {1.1 * ns}, {}},
                       Logic{"v(xdut.nat_edge)", {1.2 * ns}, {}}},

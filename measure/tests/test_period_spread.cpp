@@ -1,4 +1,7 @@
 // Period spread tests
+#include <cmath>
+#include <fstream>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -56,6 +59,22 @@ std::vector<std::vector<double>> spreads(const std::vector<double>& spreads_ps)
     return periods;
 }
 
+// Read the period_ps column of a period list, one value a row
+std::vector<double> listed_periods(const std::string& path)
+{
+    std::ifstream input(path);
+    std::string line;
+    std::vector<double> periods;
+    std::getline(input, line);
+    while (std::getline(input, line)) {
+        std::istringstream fields(line);
+        double reference = 0, start = 0, ring = 0, period = 0;
+        if (fields >> reference >> start >> ring >> period)
+            periods.push_back(period);
+    }
+    return periods;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -84,6 +103,39 @@ int main(int argc, char** argv)
     cases.check_absent("uneven count has no ring_periods_per_ref", run, "ring_periods_per_ref");
     cases.check_figure("uneven count least", run, "ring_periods_per_ref_min", 16, 0);
     cases.check_figure("uneven count most", run, "ring_periods_per_ref_max", 17, 0);
+
+    // count periods that hold other than sixteen ring periods, in a time span
+    std::vector<std::vector<double>> slipped = spreads({1, 1, 1, 1, 1});
+    slipped[1] = std::vector<double>(15, reference_period / 15);
+    slipped[3] = std::vector<double>(17, reference_period / 17);
+    wave = write_clock(setup, slipped);
+    std::vector<std::string> span{"--wave", wave, "--clock", "v(xdut.ckp)", "--ref", "v(ref)", "--threshold", "0.35",
+                                  "--from", "0", "--to", "1", "--expect", "16", "--list", setup.work + "/periods.txt"};
+    run = run_program(setup, "period_spread", span);
+    cases.check_figure("two miscounted periods in the run", run, "miscounted_cycles", 2, 0);
+    run = run_program(setup, "period_spread", with(with(span, "--from", "5e-9"), "--to", "9e-9"));
+    cases.check_figure("span keeps only the late periods", run, "miscounted_cycles", 1, 0);
+    cases.check_figure("span of one count", run, "ring_periods_per_ref_min", 16, 0);
+    run = run_program(setup, "period_spread", with(with(span, "--from", "3e-9"), "--to", "9e-9"));
+    cases.check_figure("span from the second period", run, "ring_periods_per_ref_min", 15, 0);
+
+    // list every ring period of the span with its length
+    wave = write_clock(setup, spreads({4, 4}));
+    run = run_program(setup, "period_spread", with(span, "--wave", wave));
+    std::vector<double> periods = listed_periods(setup.work + "/periods.txt");
+    cases.check("list holds 32 ring periods", periods.size() == 32, std::to_string(periods.size()) + " rows");
+    cases.check("list gives the long period", periods.size() == 32 && std::fabs(periods[3] - (156.25 + 2)) < 0.01,
+                periods.size() == 32 ? std::to_string(periods[3]) : "");
+
+    // fail on both selections, an empty span and a reversed span
+    cases.check_fails("both selections fail", run_program(setup, "period_spread", with(span, "--last", "1")),
+                      "give either --last or --from and --to");
+    cases.check_fails("empty span fails",
+                      run_program(setup, "period_spread", with(with(span, "--from", "50e-9"), "--to", "60e-9")),
+                      "no complete reference period starts");
+    cases.check_fails("reversed span fails",
+                      run_program(setup, "period_spread", with(with(span, "--from", "6e-9"), "--to", "2e-9")),
+                      "--to must come after --from");
 
     // fail with too few reference periods, a missing column and bad files
     wave = write_clock(setup, spreads({1, 1, 1}));
