@@ -1,0 +1,166 @@
+#!/usr/bin/env bash
+# Logic bench
+set -uo pipefail
+
+root=$(pwd)
+model="$root/build/model/bin/model"
+run=${SIGNOFF_DIR:-$root/build/logic}
+failures=0
+checks=0
+
+cannot_run() {
+    echo "error: $*" >&2
+    exit 1
+}
+
+# Build the model with the Verilated logic, or use the one built
+mkdir -p "$run" || cannot_run "cannot make $run"
+make -s -C model ../build/model/bin/model > "$run/build.log" 2>&1 || cannot_run "model build failed (see $run/build.log)"
+[ -x "$model" ] || cannot_run "no model program at $model"
+
+# Run one case, keeping its output
+run_case() {
+    local name=$1
+    shift
+    echo "case $corner $name"
+    if ! "$model" --params "$params" "$@" > "$run/$corner.$name.out" 2> "$run/$corner.$name.err"; then
+        sed 's/^/  /' "$run/$corner.$name.err"
+    fi
+    current="$run/$corner.$name.out"
+}
+
+# Read a figure of the current case, empty when it was not printed
+value() {
+    sed -n "s/^$1 = *\([^ ]*\).*/\1/p" "$current" | tail -n 1
+}
+
+# Check a figure against a bound; a figure that is missing fails
+expect() {
+    local figure=$1 relation=$2 bound=$3 got
+    got=$(value "$figure")
+    checks=$((checks + 1))
+    if [ -n "$got" ] && awk -v a="$got" -v b="$bound" -v r="$relation" 'BEGIN {
+            if (r == "==") exit !(a == b); if (r == "<") exit !(a < b); if (r == "<=") exit !(a <= b);
+            if (r == ">") exit !(a > b); if (r == ">=") exit !(a >= b); exit 1 }'; then
+        echo "ok   $figure = $got ($relation $bound)"
+    else
+        echo "FAIL $figure = ${got:-missing} (want $relation $bound)"
+        failures=$((failures + 1))
+    fi
+}
+
+expect_locked() {
+    expect locked == 1
+    expect lock_us "<" 3
+    expect trim_done == 1
+    expect trim_us "<" 3
+    expect search_fail == 0
+    expect trim_fail == 0
+    expect lol == 0
+}
+
+for corner in tt ss_hot ff_cold; do
+    # Take the committed corner file, else the hand-written test input
+    params="$root/model/params/$corner.txt"
+    if [ ! -f "$params" ]; then
+        params="$root/tests/cases/model/$corner.txt"
+        [ -f "$params" ] || cannot_run "no parameter file for $corner"
+        echo "# $corner: no characterised parameters in model/params, using the hand-written test input $params"
+    else
+        echo "# $corner: parameters $(head -n 1 "$params")"
+    fi
+
+    # Read the band plan of the corner
+    current="$run/$corner.range.out"
+    "$model" --mode range --params "$params" > "$current" 2> "$run/$corner.range.err" \
+        || cannot_run "no band plan for $corner (see $run/$corner.range.err)"
+    ref_low=$(value ref_low_mhz)
+    ref_high=$(value ref_high_mhz)
+    mid_band=$(value mid_band)
+    mid_ref=$(value mid_ref_mhz)
+    step=$(value band_step)
+    [ -n "$ref_low" ] && [ -n "$ref_high" ] && [ -n "$mid_ref" ] && [ -n "$step" ] || cannot_run "band plan of $corner incomplete"
+    scaled() { awk -v f="$1" -v s="$step" -v x="$2" 'BEGIN { printf "%.6f", f * exp(x * log(s)) }'; }
+    times() { awk -v f="$1" -v x="$2" 'BEGIN { printf "%.6f", f * x }'; }
+
+    # Reference range of the specification
+    for mhz in 350 400 425; do
+        run_case "ref_$mhz" --mode cold --ref-mhz "$mhz"
+        expect_locked
+    done
+
+    # Target at a band's mid-rail frequency, and 0.7 of a step below it
+    run_case mid_rail --mode cold --ref-mhz "$mid_ref"
+    expect_locked
+    expect band == "$mid_band"
+    run_case below_mid_rail --mode cold --ref-mhz "$(scaled "$mid_ref" -0.7)"
+    expect_locked
+    expect band == "$((mid_band - 1))"
+
+    # Target at either edge of the nearer band, where acquisition moves VCTRL furthest
+    run_case band_edge_low --mode cold --ref-mhz "$(scaled "$mid_ref" -0.49)"
+    expect_locked
+    run_case band_edge_high --mode cold --ref-mhz "$(scaled "$mid_ref" 0.49)"
+    expect_locked
+
+    # Both ends of the ring's range, then below it at two duty cycles
+    run_case range_low --mode cold --ref-mhz "$(times "$ref_low" 1.01)"
+    expect_locked
+    run_case range_high --mode cold --ref-mhz "$(times "$ref_high" 0.99)"
+    expect_locked
+    for duty in 0.45 0.55; do
+        run_case "below_range_duty_$duty" --mode cold --ref-mhz "$(times "$ref_low" 0.85)" --duty "$duty" --run-us 12
+        expect search_fail == 1
+        expect locked == 0
+    done
+
+    # Reference stopped high and low once trimmed, then back
+    for level in high low; do
+        run_case "stopped_$level" --mode cold --ref-mhz 400 --stop-us 8 --stop-level "$level" --restart-us 10 --run-us 20
+        expect lol_after_stop == 1
+        expect lol_delay_us "<" 0.5
+        expect stopped_lock == 0
+        expect stopped_hold == 1
+        expect stopped_inj_en == 0
+        expect relocked == 1
+        expect relock_us "<" 3
+    done
+
+    # Starting phase of the reference against the ring
+    for phase in 0.05 0.15 0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95; do
+        run_case "start_phase_$phase" --mode cold --ref-mhz 400 --start-phase "$phase"
+        expect_locked
+    done
+
+    # Clock-tree delay of early and of swap; the trim code must not move
+    run_case delay_reference --mode cold --ref-mhz 400
+    reference_code=$(value trim_code)
+    for delays in "0.02 0.02" "1.0 0.02" "0.02 1.0" "1.0 1.0"; do
+        read -r early_delay swap_delay <<< "$delays"
+        run_case "delay_early_${early_delay}_swap_$swap_delay" --mode cold --ref-mhz 400 \
+            --early-delay-ns "$early_delay" --swap-delay-ns "$swap_delay"
+        expect_locked
+        expect trim_code ">=" "$((${reference_code:-999} - 1))"
+        expect trim_code "<=" "$((${reference_code:-999} + 1))"
+    done
+
+    # Worst arbiter offset seed of the corner file: the trimmed error stays inside half the 2 ps budget
+    run_case arbiter_worst_seed --mode cold --ref-mhz 400
+    expect_locked
+    expect error_after_trim_ps ">" -1
+    expect error_after_trim_ps "<" 1
+
+    # Noise seeds: every trim ends, the spread of the code is reported
+    codes=""
+    for seed in 1 2 3 4 5 6 7 8; do
+        run_case "noise_seed_$seed" --mode cold --ref-mhz 400 --noise-seed "$seed"
+        expect_locked
+        codes="$codes $(value trim_code)"
+    done
+    echo "# $corner trim codes over noise seeds:$codes"
+    echo "$codes" | awk -v c="$corner" '{ lo = $1; hi = $1; for (i = 2; i <= NF; i++) { if ($i < lo) lo = $i; if ($i > hi) hi = $i }
+                                          printf "# %s trim code spread = %d (from %d to %d)\n", c, hi - lo, lo, hi }'
+done
+
+echo "checks = $checks"
+echo "failures = $failures"

@@ -1,0 +1,72 @@
+// Control logic as the loop sees it
+#pragma once
+
+#include <memory>
+#include <vector>
+
+namespace model {
+
+struct LogicInputs {
+    bool rst_n = false;
+    bool ref_clk = false;
+    bool fb_clk = false;
+    unsigned div_state = 0;
+    bool i_phase = false;
+    bool q_phase = false;
+    bool early = false;
+    bool wide = false;
+    bool vhi = false;
+    bool vlo = false;
+};
+
+struct LogicOutputs {
+    int band = 0;
+    int trim = 0;
+    bool hold = true;
+    bool acq_up = false;
+    bool acq_dn = false;
+    bool inj_en = false;
+    bool swap = false;
+    int sel_code = 0;
+    bool lock = false;
+    bool lol = false;
+    bool search_fail = false;
+    bool trim_done = false;
+    bool trim_fail = false;
+};
+
+// Register field written once the logic is out of reset
+struct RegisterWrite {
+    unsigned address;
+    unsigned mask;
+    unsigned value;
+};
+
+constexpr unsigned config2_address = 6;
+constexpr unsigned sel_offset_mask = 0xf;
+
+class Logic {
+public:
+    virtual ~Logic() = default;
+
+    // Called at every clock edge with the inputs' values at that instant
+    virtual LogicOutputs evaluate(const LogicInputs& inputs) = 0;
+
+    virtual void write_registers(const std::vector<RegisterWrite>& writes) = 0;
+};
+
+// Fixed codes with the loop closed, for the loop's own responses
+class FixedLogic : public Logic {
+public:
+    FixedLogic(int band, int trim, int sel_code);
+    LogicOutputs evaluate(const LogicInputs& inputs) override;
+    void write_registers(const std::vector<RegisterWrite>&) override {}
+
+private:
+    LogicOutputs outputs_;
+};
+
+// The Verilated seiquad_ctrl
+std::unique_ptr<Logic> make_verilated_logic();
+
+}  // namespace model

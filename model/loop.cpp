@@ -1,0 +1,327 @@
+// Event-driven MDLL loop
+#include "loop.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+namespace model {
+
+const double window_period_s = 156.25e-12;
+
+unsigned gray_state(int index)
+{
+    static const unsigned gray[4] = {0b00, 0b01, 0b11, 0b10};
+    return gray[(index / 4) % 4];
+}
+
+bool i_phase(int index)
+{
+    return index % 4 < 2;
+}
+
+bool q_phase(int index)
+{
+    return index % 4 == 1 || index % 4 == 2;
+}
+
+double pump_noise_per_period_v(const CornerParameters& parameters, double reference_period_s)
+{
+    // Integrate S(f) sin^2(pi f T) / (pi f)^2 over the table, log-log interpolated.
+    // Below the table's first frequency the charge noise is left out.
+    const double pi = 3.141592653589793;
+    const std::vector<TablePoint>& table = parameters.pump_noise;
+    const int steps = 200;
+    double variance = 0;
+    for (std::size_t i = 0; i + 1 < table.size(); ++i) {
+        double f0 = table[i].x, f1 = table[i + 1].x;
+        double s0 = std::log(table[i].y), s1 = std::log(table[i + 1].y);
+        double ratio = std::log(f1 / f0);
+        for (int j = 0; j < steps; ++j) {
+            double fa = f0 * std::exp(ratio * j / steps);
+            double fb = f0 * std::exp(ratio * (j + 1) / steps);
+            double f = std::sqrt(fa * fb);
+            double density = std::exp(s0 + (s1 - s0) * std::log(f / f0) / ratio);
+            double window = std::sin(pi * f * reference_period_s) / (pi * f);
+            variance += density * window * window * (fb - fa);
+        }
+    }
+    return std::sqrt(variance) / parameters.loop_capacitance_f;
+}
+
+Loop::Loop(const CornerParameters& parameters, const ReferenceSettings& reference, Logic& logic,
+           const LoopSettings& settings)
+    : parameters_(parameters), reference_(reference), logic_(logic), settings_(settings),
+      random_(settings.noise_seed)
+{
+    if (!(settings.ring_scale > 0))
+        throw ModelError("ring scale must be positive");
+    if (settings.early_delay_s < 0 || settings.swap_delay_s < 0)
+        throw ModelError("clock-tree delays must not be negative");
+    if (settings.noise) {
+        ring_step_jitter_s_ = parameters.ring_jitter_s / 4;
+        pump_noise_v_ = pump_noise_per_period_v(parameters, reference_.period());
+    }
+    vctrl_ = settings.start_vctrl_v;
+
+    // take the logic's reset state
+    inputs_.rst_n = false;
+    outputs_ = logic_.evaluate(inputs_);
+    changes_.push_back({0, outputs_});
+    arbiter_swap_ = outputs_.swap;
+
+    // start the reference and the ring
+    ReferenceEdge first = reference_.next_edge(0);
+    push(Kind::reference, first.time, first.rising);
+    place_ring(0, 0, vctrl_);
+}
+
+void Loop::place_ring(double last_edge_s, int last_index, double vctrl)
+{
+    // drop a pending window and divider step, and start the ring afresh
+    std::vector<Event> kept;
+    while (!events_.empty()) {
+        if (events_.top().kind != Kind::window && events_.top().kind != Kind::divider)
+            kept.push_back(events_.top());
+        events_.pop();
+    }
+    for (const Event& event : kept)
+        events_.push(event);
+
+    vctrl_ = vctrl;
+    vctrl_time_ = now_;
+    ring_last_edge_ = last_edge_s;
+    ring_index_ = ((last_index % 16) + 16) % 16;
+    ring_next_replaced_ = false;
+    inputs_.div_state = gray_state(ring_index_);
+    inputs_.i_phase = i_phase(ring_index_);
+    inputs_.q_phase = q_phase(ring_index_);
+    inputs_.fb_clk = (inputs_.div_state & 0b10) != 0;
+    schedule_ring_edge();
+}
+
+double Loop::ring_period() const
+{
+    return parameters_.period(outputs_.band, vctrl_) * settings_.ring_scale;
+}
+
+void Loop::push(Kind kind, double time, bool value, double natural, double edge)
+{
+    int rank = kind == Kind::reference ? 0 : 2;
+    events_.push({time, rank, order_++, kind, value, natural, edge});
+}
+
+void Loop::set_vctrl(double value)
+{
+    vctrl_ = std::clamp(value, 0.0, parameters_.vdd_v);
+}
+
+void Loop::advance_vctrl(double t)
+{
+    double dt = t - vctrl_time_;
+    if (dt <= 0)
+        return;
+    vctrl_time_ = t;
+
+    // slew of leakage and acquisition, with hold pulling towards vmid
+    double slew = parameters_.leak_v_per_s;
+    if (outputs_.acq_up)
+        slew += parameters_.acq_rate_up_v_per_s;
+    if (outputs_.acq_dn)
+        slew -= parameters_.acq_rate_dn_v_per_s;
+    if (outputs_.hold) {
+        double settled = parameters_.vmid_v + slew * parameters_.hold_tau_s;
+        set_vctrl(settled + (vctrl_ - settled) * std::exp(-dt / parameters_.hold_tau_s));
+    } else {
+        set_vctrl(vctrl_ + slew * dt);
+    }
+}
+
+void Loop::run_until(double stop_s, const std::function<bool()>& done)
+{
+    while (true) {
+        // equal times: reference first, so that flops sample the divider pins before a coincident ring edge
+        bool ring_first = events_.empty() || ring_next_edge_ < events_.top().time
+                          || (ring_next_edge_ == events_.top().time && events_.top().kind != Kind::reference);
+        double next = ring_first ? ring_next_edge_ : events_.top().time;
+        if (next > stop_s)
+            break;
+        now_ = next;
+        advance_vctrl(now_);
+
+        if (ring_first) {
+            ring_edge();
+        } else {
+            Event event = events_.top();
+            events_.pop();
+            switch (event.kind) {
+            case Kind::reference:
+                reference_edge(event);
+                break;
+            case Kind::divider:
+                divider_step(static_cast<int>(event.natural));
+                break;
+            case Kind::window:
+                close_window(event);
+                break;
+            case Kind::early:
+                inputs_.early = event.value;
+                break;
+            case Kind::wide:
+                inputs_.wide = event.value;
+                break;
+            case Kind::swap:
+                arbiter_swap_ = event.value;
+                break;
+            }
+        }
+        if (done && done())
+            return;
+    }
+    now_ = std::max(now_, stop_s);
+    advance_vctrl(now_);
+}
+
+void Loop::ring_edge()
+{
+    ring_last_edge_ = now_;
+    ring_index_ = (ring_index_ + 1) % 16;
+    push(Kind::divider, now_ + parameters_.divider_delay_s, false, ring_index_);
+    schedule_ring_edge();
+}
+
+void Loop::divider_step(int index)
+{
+    // divider pins follow the ring count
+    bool fb_before = inputs_.fb_clk;
+    inputs_.div_state = gray_state(index);
+    inputs_.i_phase = i_phase(index);
+    inputs_.q_phase = q_phase(index);
+    inputs_.fb_clk = (inputs_.div_state & 0b10) != 0;
+    if (inputs_.fb_clk != fb_before)
+        evaluate();
+}
+
+void Loop::schedule_ring_edge()
+{
+    // natural edge from the period at this VCTRL, with the ring's own jitter
+    ring_next_period_ = ring_period();
+    ring_next_jitter_ = ring_step_jitter_s_ > 0 ? ring_step_jitter_s_ * normal_(random_) : 0;
+    double natural = ring_last_edge_ + std::max(ring_next_period_ + ring_next_jitter_, 1e-12);
+
+    int next = (ring_index_ + 1) % 16;
+    ring_next_replaced_ = outputs_.inj_en && next == outputs_.sel_code;
+    if (!ring_next_replaced_) {
+        ring_next_edge_ = natural;
+        return;
+    }
+
+    // Inside SEL the stage follows REF: high at the window's start gives the edge there, a rising edge
+    // inside gives it at that edge, and a low level throughout leaves it at the window's end.
+    // SEL is gated by the ring's own phases, so its window scales with the ring period
+    double scale = ring_next_period_ / window_period_s;
+    double open = std::max(natural - parameters_.window_early_s * scale, ring_last_edge_);
+    double close = natural + parameters_.window_late_s * scale;
+    double edge = close;
+    if (reference_.level(open)) {
+        edge = open;
+    } else {
+        ReferenceEdge next_reference = reference_.next_edge(open);
+        if (next_reference.rising && next_reference.time <= close)
+            edge = next_reference.time;
+    }
+    ring_next_edge_ = edge;
+    push(Kind::window, close, false, natural, edge);
+}
+
+void Loop::stretch_ring_period(double from_s, double old_period)
+{
+    // the ring's phase runs at the old rate up to from_s and at the new rate after it
+    if (ring_next_replaced_ || from_s >= ring_next_edge_)
+        return;
+    double remaining = ring_last_edge_ + old_period - from_s;
+    if (remaining <= 0)
+        return;
+    ring_next_edge_ = from_s + remaining * ring_period() / old_period + ring_next_jitter_;
+    ring_next_edge_ = std::max(ring_next_edge_, now_);
+}
+
+void Loop::reference_edge(const Event& event)
+{
+    inputs_.ref_clk = event.value;
+    evaluate();
+
+    // row per reference period, at the falling edge
+    if (event.value) {
+        ++reference_cycle_;
+    } else if (reference_cycle_ >= 0) {
+        cycles_.push_back({reference_cycle_, now_, vctrl_, has_error_, error_s_, seen_, outputs_});
+        has_error_ = false;
+    }
+
+    ReferenceEdge next = reference_.next_edge(now_);
+    if (next.time < never)
+        push(Kind::reference, next.time, next.rising);
+}
+
+void Loop::close_window(const Event& event)
+{
+    const CornerParameters& p = parameters_;
+    double error = event.natural - event.edge;
+
+    // pump charge: both edges inside the capture range, or the natural edge's pulse alone until the window ends
+    bool seen = error <= p.capture_early_s && error >= -p.capture_late_s;
+    double offset = p.static_offset(vctrl_, outputs_.trim);
+    double step = 0;
+    if (seen)
+        step = p.pump_gain_up_v_per_s * std::max(error - offset, 0.0)
+               - p.pump_gain_dn_v_per_s * std::max(offset - error, 0.0);
+    else
+        step = -p.pump_gain_dn_v_per_s * (event.time - event.natural);
+    if (pump_noise_v_ > 0)
+        step += pump_noise_v_ * normal_(random_);
+    set_vctrl(vctrl_ + step);
+
+    // the charge lands when the later edge ends the pulse difference, or at the window's end
+    double landed = seen ? std::max(event.natural, event.edge) : event.time;
+    stretch_ring_period(landed, ring_next_period_);
+
+    // wide flag and the arbiter's decision through its input swap
+    bool wide = !seen || error > p.lock_window_early_s || error < -p.lock_window_late_s;
+    double swapped_offset = 2 * settings_.arbiter_offset_s - settings_.arbiter_offset_raw_s;
+    double threshold = arbiter_swap_ ? swapped_offset : settings_.arbiter_offset_raw_s;
+    bool decided_early = error > threshold;
+    bool early = arbiter_swap_ ? !decided_early : decided_early;
+    push(Kind::early, event.time + settings_.early_delay_s, early);
+    push(Kind::wide, event.time + settings_.early_delay_s, wide);
+
+    has_error_ = true;
+    error_s_ = error;
+    seen_ = seen;
+}
+
+void Loop::evaluate()
+{
+    inputs_.rst_n = now_ >= settings_.reset_release_s;
+    inputs_.vhi = vctrl_ > parameters_.vref_hi_v;
+    inputs_.vlo = vctrl_ < parameters_.vref_lo_v;
+    LogicOutputs next = logic_.evaluate(inputs_);
+    next.band = std::clamp(next.band, 0, band_count - 1);
+    next.trim = std::clamp(next.trim, trim_lowest, trim_highest);
+    next.sel_code &= 15;
+
+    // swap reaches the arbiter through its own delay
+    if (next.swap != outputs_.swap)
+        push(Kind::swap, now_ + settings_.swap_delay_s, next.swap);
+
+    bool changed = next.band != outputs_.band || next.trim != outputs_.trim || next.hold != outputs_.hold
+                   || next.acq_up != outputs_.acq_up || next.acq_dn != outputs_.acq_dn
+                   || next.inj_en != outputs_.inj_en || next.swap != outputs_.swap
+                   || next.sel_code != outputs_.sel_code || next.lock != outputs_.lock || next.lol != outputs_.lol
+                   || next.search_fail != outputs_.search_fail || next.trim_done != outputs_.trim_done
+                   || next.trim_fail != outputs_.trim_fail;
+    outputs_ = next;
+    if (changed)
+        changes_.push_back({now_, outputs_});
+}
+
+}  // namespace model

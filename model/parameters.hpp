@@ -1,0 +1,97 @@
+// Corner parameter file
+#pragma once
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace model {
+
+// Any input or set-up problem that must stop the model
+class ModelError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+struct TablePoint {
+    double x;
+    double y;
+};
+
+// Piecewise-linear curve, extended past its ends with the end slopes
+class Curve {
+public:
+    Curve() = default;
+    explicit Curve(std::vector<TablePoint> points);
+
+    double at(double x) const;
+    double slope(double x) const;
+    double first_x() const;
+    double last_x() const;
+    const std::vector<TablePoint>& points() const { return points_; }
+
+private:
+    std::vector<TablePoint> points_;
+};
+
+constexpr int band_count = 16;
+constexpr int trim_lowest = -64;
+constexpr int trim_highest = 63;
+
+struct CornerParameters {
+    std::string path;
+    std::string corner;
+
+    // bias levels
+    double vdd_v = 0;
+    double vmid_v = 0;
+    double vref_lo_v = 0;
+    double vref_hi_v = 0;
+
+    // ring period against VCTRL, one curve a band
+    std::vector<Curve> ring_period;
+
+    // pump, acquisition, hold and leakage
+    double pump_gain_up_v_per_s = 0;
+    double pump_gain_dn_v_per_s = 0;
+    double pump_on_s = 0;
+    double loop_capacitance_f = 0;
+    Curve pump_offset;
+    Curve trim_offset;
+    double acq_rate_up_v_per_s = 0;
+    double acq_rate_dn_v_per_s = 0;
+    double leak_v_per_s = 0;
+    double hold_tau_s = 0;
+
+    // PFD, lock window and arbiter
+    double capture_early_s = 0;
+    double capture_late_s = 0;
+    double lock_window_early_s = 0;
+    double lock_window_late_s = 0;
+    double arbiter_offset_s = 0;
+    double arbiter_offset_raw_s = 0;
+
+    // divider outputs lag the ring edge; SEL of sel_code s surrounds the ring edge after which they show index s
+    double divider_delay_s = 0;
+    int sel_offset = 0;
+    // taken at 6.4 GHz; the loop scales them with the ring period
+    double window_early_s = 0;
+    double window_late_s = 0;
+
+    // noise
+    double ring_jitter_s = 0;
+    std::vector<TablePoint> ring_noise;
+    std::vector<TablePoint> pump_noise;
+
+    double period(int band, double vctrl) const;
+    double period_slope(int band, double vctrl) const;
+    double static_offset(double vctrl, int trim) const;
+};
+
+CornerParameters read_parameters(const std::string& path);
+
+// Names accepted in a parameter file
+const std::vector<std::string>& scalar_keys();
+const std::vector<std::string>& table_names();
+
+}  // namespace model

@@ -1,0 +1,256 @@
+// Loop model tests
+#include <cmath>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "model_cases.hpp"
+#include "test_support.hpp"
+
+using namespace test;
+
+namespace {
+
+struct StepRow {
+    double vctrl;
+    double error_ps;
+};
+
+std::vector<StepRow> read_step(const std::string& path)
+{
+    std::ifstream input(path);
+    std::string line;
+    std::getline(input, line);
+    std::vector<StepRow> rows;
+    while (std::getline(input, line)) {
+        std::istringstream fields(line);
+        long cycle;
+        StepRow row{0, 0};
+        std::string error;
+        fields >> cycle >> row.vctrl >> error;
+        row.error_ps = error == "none" ? NAN : std::stod(error);
+        rows.push_back(row);
+    }
+    return rows;
+}
+
+std::string write_known(const Setup& setup, const std::string& name, const KnownLoop& loop)
+{
+    std::string path = setup.work + "/" + name;
+    write_text(path, known_parameters(loop));
+    return path;
+}
+
+std::string number(double value)
+{
+    std::ostringstream text;
+    text.precision(12);
+    text << value;
+    return text.str();
+}
+
+// Every garbled file must fail and name its line
+void check_bad_parameters(Cases& cases, const Setup& setup)
+{
+    std::string good = known_parameters(KnownLoop{});
+    struct Bad {
+        std::string name;
+        std::string text;
+        std::string reason;
+    };
+    int hold_line = line_of(good, "hold_tau_s");
+    int offset_line = line_of(good, "pump_offset");
+    std::vector<Bad> bad{
+        {"unknown key", replace_line(good, "hold_tau_s", "hold_time_s = 20e-9"),
+         "line " + std::to_string(hold_line) + ": unknown key 'hold_time_s'"},
+        {"repeated scalar", replace_line(good, "hold_tau_s", "vdd_v = 0.7"),
+         "line " + std::to_string(hold_line) + ": key 'vdd_v' repeated, first on line"},
+        {"value with a unit", replace_line(good, "hold_tau_s", "hold_tau_s = 20ns"),
+         "line " + std::to_string(hold_line) + ": '20ns' is not a number"},
+        {"two values for a key", replace_line(good, "hold_tau_s", "hold_tau_s = 20e-9 30e-9"),
+         "line " + std::to_string(hold_line) + ": key 'hold_tau_s' needs exactly one value"},
+        {"missing key", drop_lines(good, "hold_tau_s"), "no key 'hold_tau_s'"},
+        {"missing table", drop_lines(good, "pump_offset"), "no table 'pump_offset'"},
+        {"table too short", keep_first(good, "pump_offset", 2),
+         "line " + std::to_string(offset_line + 1) + ": table 'pump_offset' has 2 rows, needs at least 3"},
+        {"short table row", replace_line(good, "pump_offset", "pump_offset 0.2"),
+         "line " + std::to_string(offset_line) + ": table 'pump_offset' needs 2 values, found 1"},
+        {"garbled table value", replace_line(good, "pump_offset", "pump_offset 0.2 1e-12x"),
+         "line " + std::to_string(offset_line) + ": '1e-12x' is not a number"},
+        {"band short of vref_hi", drop_lines(drop_lines(good, "ring_period 4 0.500"), "ring_period 4 0.600"),
+         "does not span vref_lo_v to vref_hi_v in band 4"},
+        {"trim code missing", replace_line(good, "trim_offset 63", "trim_offset 62 -3.72e-11"),
+         "table 'trim_offset' lacks code 63"},
+        {"unknown corner", replace_line(good, "corner", "corner = slow"), "corner 'slow' is not tt, ss_hot or ff_cold"},
+        {"both lock window forms", good + "lock_window_early_s = 8e-12\nlock_window_late_s = 8e-12\n",
+         "give lock_window_s or the early and late pair, not both"},
+        {"fractional sel_offset", replace_line(good, "sel_offset", "sel_offset = 1.5"),
+         "sel_offset must be a whole number from 0 to 15"},
+        {"noise table short of 1 GHz", drop_lines(good, "ring_noise 1e+09"), "table 'ring_noise' must span 10 kHz to 1 GHz"},
+        {"negative pump gain", replace_line(good, "pump_gain_dn_v_per_s", "pump_gain_dn_v_per_s = -7.5e7"),
+         "key 'pump_gain_dn_v_per_s' must be positive"},
+    };
+    for (const Bad& each : bad) {
+        std::string path = setup.work + "/bad.txt";
+        write_text(path, each.text);
+        cases.check_fails("bad parameters fail: " + each.name,
+                          run_program(setup, "model", {"--mode", "bandwidth", "--params", path}), each.reason);
+    }
+    cases.check_fails("missing parameter file fails",
+                      run_program(setup, "model", {"--mode", "bandwidth", "--params", setup.work + "/none.txt"}),
+                      "cannot open");
+
+    // the hand-written corner files parse
+    for (const char* corner : {"tt", "ss_hot", "ff_cold"}) {
+        Run run = run_program(setup, "model", {"--mode", "bandwidth", "--params", setup.cases + "/" + corner + ".txt",
+                                               "--ref-mhz", "400"});
+        cases.check(std::string("hand-written ") + corner + " file gives a bandwidth",
+                    run.status == 0 && run.figures.count("bandwidth_mhz") == 1, run.err);
+    }
+}
+
+void check_bad_options(Cases& cases, const Setup& setup, const std::string& params)
+{
+    cases.check_fails("unknown option fails",
+                      run_program(setup, "model", {"--mode", "cold", "--params", params, "--speed", "2"}),
+                      "unknown option '--speed'");
+    cases.check_fails("missing parameter option fails", run_program(setup, "model", {"--mode", "cold"}),
+                      "option --params is required");
+    cases.check_fails("unknown mode fails", run_program(setup, "model", {"--mode", "warm", "--params", params}),
+                      "mode 'warm' is not cold, step, bandwidth, summary or range");
+    cases.check_fails("start phase of a whole period fails",
+                      run_program(setup, "model", {"--mode", "cold", "--params", params, "--start-phase", "1"}),
+                      "option --start-phase must lie from 0 to below 1");
+    cases.check_fails("stop level without a stop fails",
+                      run_program(setup, "model", {"--mode", "cold", "--params", params, "--stop-level", "high"}),
+                      "need --stop-us");
+    cases.check_fails("noise switch other than on or off fails",
+                      run_program(setup, "model", {"--mode", "cold", "--params", params, "--noise", "yes"}),
+                      "option --noise must be on or off");
+    cases.check_fails("band out of range fails",
+                      run_program(setup, "model", {"--mode", "step", "--params", params, "--band", "16"}),
+                      "option --band must be a whole number from 0 to 15");
+    cases.check_fails("band that cannot reach the reference fails",
+                      run_program(setup, "model", {"--mode", "step", "--params", params, "--band", "0"}),
+                      "band 0 cannot reach 400 MHz");
+}
+
+// Start off lock: the error decays by 1 - G a reference period
+void check_decay(Cases& cases, const Setup& setup, double gain)
+{
+    KnownLoop loop;
+    loop.pump_gain_v_per_s = gain / (16 * loop.period_slope_s_per_v);
+    std::string params = write_known(setup, "known.txt", loop);
+    std::string out = setup.work + "/decay.txt";
+    double start = known_lock_vctrl(loop, 400e6) + 0.005;
+    Run run = run_program(setup, "model", {"--mode", "step", "--params", params, "--band", "10", "--vctrl",
+                                           number(start), "--step-ps", "0", "--step-cycle", "30", "--cycles", "40",
+                                           "--noise", "off", "--out", out});
+    std::vector<StepRow> rows = read_step(out);
+    std::string label = "G " + number(gain);
+    cases.check_figure(label + ": g_lock printed", run, "g_lock", gain, 1e-6);
+    bool read = run.status == 0 && rows.size() == 40;
+    cases.check(label + ": ring fast at the start, error negative", read && rows[1].error_ps < -5,
+                read ? number(rows[1].error_ps) : run.err);
+    double worst = 0;
+    for (int n = 1; read && n < 12; ++n)
+        worst = std::max(worst, std::fabs(rows[n + 1].error_ps / rows[n].error_ps - (1 - gain)));
+    cases.check(label + ": error decays as (1 - G)^n", read && worst < 0.003, "worst ratio miss " + number(worst));
+    cases.check(label + ": VCTRL falls towards lock", read && rows[12].vctrl < rows[1].vctrl && rows[12].vctrl > start - 0.005,
+                read ? number(rows[12].vctrl) : "");
+}
+
+// A 10 ps reference phase step: the error jumps by -10 ps, then G of it comes back
+void check_phase_step(Cases& cases, const Setup& setup)
+{
+    KnownLoop loop;
+    std::string params = write_known(setup, "known.txt", loop);
+    std::string out = setup.work + "/step.txt";
+    Run run = run_program(setup, "model", {"--mode", "step", "--params", params, "--band", "10", "--step-ps", "10",
+                                           "--step-cycle", "5", "--cycles", "30", "--noise", "off", "--out", out});
+    std::vector<StepRow> rows = read_step(out);
+    bool read = run.status == 0 && rows.size() == 30;
+    cases.check_figure("phase step: error at the step", run, "step_error_ps", -10, 0.01);
+    cases.check("phase step: next error is G of the step",
+                read && std::fabs(rows[6].error_ps - 10 * loop.gain()) < 0.02, read ? number(rows[6].error_ps) : run.err);
+    cases.check("phase step: error then decays by 1 - G",
+                read && std::fabs(rows[8].error_ps / rows[7].error_ps - (1 - loop.gain())) < 0.003,
+                read ? number(rows[8].error_ps / rows[7].error_ps) : "");
+    cases.check_figure("phase step: VCTRL falls by the DN charge", run, "peak_deviation_mv",
+                       -loop.pump_gain_v_per_s * 10e-12 * 1e3, 0.01);
+}
+
+void check_bandwidth(Cases& cases, const Setup& setup)
+{
+    // one band at a known G
+    for (auto [gain, mhz] : std::vector<std::pair<double, double>>{{0.12, 400}, {0.25, 425}}) {
+        KnownLoop loop;
+        loop.pump_gain_v_per_s = gain / (16 * loop.period_slope_s_per_v);
+        std::string params = write_known(setup, "known.txt", loop);
+        double expected = first_order_bandwidth(gain, mhz * 1e6) / 1e6;
+        Run run = run_program(setup, "model", {"--mode", "bandwidth", "--params", params, "--band", "10", "--ref-mhz",
+                                               number(mhz)});
+        cases.check_figure("bandwidth of G " + number(gain) + " at " + number(mhz) + " MHz", run, "bandwidth_mhz",
+                           expected, expected * 0.01);
+    }
+
+    // the widest band wins, with the gain rising or falling across the bands
+    for (double tilt : {0.5, -0.5}) {
+        KnownLoop loop;
+        loop.slope_tilt = tilt;
+        std::string params = write_known(setup, "tilted.txt", loop);
+        double widest = 0;
+        for (int band = 0; band < 16; ++band) {
+            double vctrl = known_lock_vctrl(loop, 400e6, band);
+            if (vctrl >= 0.2 && vctrl <= 0.5)
+                widest = std::max(widest, first_order_bandwidth(loop.gain(band), 400e6) / 1e6);
+        }
+        Run run = run_program(setup, "model", {"--mode", "bandwidth", "--params", params, "--ref-mhz", "400"});
+        cases.check_figure("widest bandwidth over bands, tilt " + number(tilt), run, "bandwidth_mhz", widest,
+                           widest * 0.01);
+    }
+}
+
+// Cold starts through the Verilated logic on the hand-written tt file
+void check_cold_start(Cases& cases, const Setup& setup)
+{
+    std::string params = setup.cases + "/tt.txt";
+    Run run = run_program(setup, "model", {"--mode", "cold", "--params", params, "--ref-mhz", "400"});
+    cases.check_figure("cold start at 400 MHz locks", run, "locked", 1, 0);
+    cases.check_figure("cold start at 400 MHz finds band 10", run, "band", 10, 0);
+    cases.check("cold start at 400 MHz locks within 3 us",
+                run.figures.count("lock_us") && run.figures["lock_us"] > 0.3 && run.figures["lock_us"] < 3, run.out);
+    cases.check_figure("cold start at 400 MHz finishes its trim", run, "trim_done", 1, 0);
+
+    // one noise seed repeats, two differ
+    Run again = run_program(setup, "model", {"--mode", "cold", "--params", params, "--ref-mhz", "400"});
+    Run other = run_program(setup, "model",
+                            {"--mode", "cold", "--params", params, "--ref-mhz", "400", "--noise-seed", "2"});
+    cases.check("same noise seed repeats", run.out == again.out && !run.out.empty());
+    cases.check("other noise seed differs", run.out != other.out && other.status == 0, other.err);
+
+    Run below = run_program(setup, "model", {"--mode", "cold", "--params", params, "--ref-mhz", "200", "--duty", "0.55",
+                                             "--run-us", "12"});
+    cases.check_figure("reference below range sets search_fail", below, "search_fail", 1, 0);
+    cases.check_figure("reference below range never locks", below, "locked", 0, 0);
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    Setup setup = parse_setup(argc, argv);
+    Cases cases;
+
+    check_bad_parameters(cases, setup);
+    check_bad_options(cases, setup, write_known(setup, "known.txt", KnownLoop{}));
+    for (double gain : {0.12, 0.06})
+        check_decay(cases, setup, gain);
+    check_phase_step(cases, setup);
+    check_bandwidth(cases, setup);
+    check_cold_start(cases, setup);
+
+    return cases.finish();
+}
