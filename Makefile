@@ -7,9 +7,12 @@ CORNER ?= tt
 
 all:
 	$(MAKE) -C measure all
+	$(MAKE) -C model all
 
-test:
+test: all
 	$(MAKE) -C measure test
+	$(MAKE) -C model test
+	$(MAKE) -C rtl lint tb
 
 # Run the whole sign-off, as CI does
 signoff: all
