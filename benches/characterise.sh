@@ -226,7 +226,7 @@ char_ring() {
 # Steps of 3 ps put the sensitivity within about 5% of a run at 2 ps, for two thirds of the time.
 char_ring_isf() {
     local folder=$1 deck=ring_isf.sp
-    local period stop
+    local period stop run node
     mkdir -p "$folder"
     write_spiceinit "$folder"
     for node in $char_ring_nodes; do

@@ -41,14 +41,19 @@ Bfall vss fall I = stage_i*v(speed,vss)*level(v(in,vss))*tanh(slew*v(vdd,fall)/v
 Crise rise vss {stage_c*cscale}
 Cfall fall vss {stage_c*cscale}
 
+* keep the nodes defined at DC, where both ramps can be off
+Rrise rise vss 1e9
+Rfall fall vss 1e9
+
 * drive the output once a ramp passes mid-rail, hold it in between
 Bout vss out I = out_g*v(speed,vss)*(level(v(rise,vss))*v(vdd,out) - level(v(fall,vss))*v(out,vss))
 Cout out vss {stage_c*cscale}
+Rout out vss 1e9
 .ends seiquad_ring_stage
 
 
 * ring, injection stage, replica and windows
-.subckt ring_model ref sel vctrl band3 band2 band1 band0 ibias_ring ckp ckn inj_edge nat_edge sel_pd vdd vss cw=0.15f
+.subckt ring_model ref sel vctrl band3 band2 band1 band0 ibias_ring ckp ckn inj_edge nat_edge sel_pd sel_gate vdd vss cw=0.15f
 .param sharp=30 stage_i=150.52u buffer_c=10f buffer_g=1.25m band_ratio=1.042
 + vctrl_lock=0.35 period_slope=-35.9p fit_band=8 speed_trim=1
 .func norm(x) {x/v(vdd,vss)}
@@ -92,11 +97,13 @@ Bnat vss nat_edge I = buffer_g*(inv(norm(v(rep,vss))) - v(nat_edge))
 Bselpd vss sel_pd I = buffer_g*(inv(norm(v(selc,vss))) - v(sel_pd))
 Bckp vss ckp I = buffer_g*(buf(norm(v(s3,vss))) - v(ckp))
 Bckn vss ckn I = buffer_g*(inv(norm(v(s3,vss))) - v(ckn))
+Bgate vss sel_gate I = buffer_g*(inv(norm(v(s3,vss))) - v(sel_gate))
 Cinj inj_edge vss {buffer_c*cscale}
 Cnat nat_edge vss {buffer_c*cscale}
 Cselpd sel_pd vss {buffer_c*cscale}
 Cckp ckp vss {buffer_c*cscale}
 Cckn ckn vss {buffer_c*cscale}
+Cgate sel_gate vss {buffer_c*cscale}
 .ends ring_model
 
 
@@ -162,28 +169,66 @@ Cqb qb vss {buffer_c*cscale}
 .ends cml2cmos_model
 
 
-* TSPC divide-by-4 and select-pulse generator
-.subckt tspc_div4_model i q ckp inj_en sel fb_clk div_state1 div_state0 vdd vss cw=0.15f sel_delay=26e-12
+* TSPC divide-by-4, prescaler and select-pulse generator
+.subckt tspc_div4_model i q ckp sel_gate inj_en sel_code3 sel_code2 sel_code1 sel_code0 sel fb_clk div_state1 div_state0
++ vdd vss cw=0.15f sel_delay=15e-12
 
 * inputs as logic levels
 Bi i_level vss V = v(i,vss)/v(vdd,vss)
 Bq q_level vss V = v(q,vss)/v(vdd,vss)
 Bck ck_level vss V = v(ckp,vss)/v(vdd,vss)
-Bckb ckb_level vss V = 1 - v(ckp,vss)/v(vdd,vss)
+Bgate gate_level vss V = v(sel_gate,vss)/v(vdd,vss)
 Ben en_level vss V = v(inj_en,vss)/v(vdd,vss)
-Ain [i_level q_level ck_level ckb_level en_level] [id qd ck ckb en] seiquad_adc
-
-* Johnson counter on I, states 00 01 11 10
-As0 s1b id null null s0 s0b tspc_ff
-As1 s0 id null null s1 s1b tspc_ff
+Bc3 c3_level vss V = v(sel_code3,vss)/v(vdd,vss)
+Bc2 c2_level vss V = v(sel_code2,vss)/v(vdd,vss)
+Bc1 c1_level vss V = v(sel_code1,vss)/v(vdd,vss)
+Bc0 c0_level vss V = v(sel_code0,vss)/v(vdd,vss)
+Ain [i_level q_level ck_level gate_level en_level c3_level c2_level c1_level c0_level]
++ [id qd ck gate en_in c3 c2 c1 c0] seiquad_adc
 .model tspc_ff d_dff(clk_delay=10e-12 set_delay=5e-12 reset_delay=5e-12 ic=0
 + rise_delay=1e-12 fall_delay=1e-12)
+.model tspc_gate d_and(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)
+.model tspc_or d_or(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)
+.model tspc_not d_inverter(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)
+.model tspc_xor d_xor(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)
+.model tspc_xnor d_xnor(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)
 
-* Decode state 11 in quadrant I high Q high during ckp low. The quadrant is one ring
-* period wide and starts about 40 ps after a ckp rising edge, so the ckp low half
-* lies inside it with margin on both sides, and the gate delay centres sel on the
-* rising feedback edge that the ring's output buffer copies to ckp.
-Asel [en s1 s0 id qd ckb] sel_state sel_and
+* retime the enable on I
+Aen en_in id null null en enb tspc_ff
+
+* divide ckp by four while injection is off
+Ap0 p1b ck null null p0 p0b tspc_ff
+Ap1 p0 ck null null p1 p1b tspc_ff
+
+* clock the counter from I with injection on, from the prescaler with it off
+Aon [en id] clock_on tspc_gate
+Aoff [enb p1] clock_off tspc_gate
+Aclock [clock_on clock_off] count_clock tspc_or
+
+* Johnson counter, states 00 01 11 10
+As0 s1b count_clock null null s0 s0b tspc_ff
+As1 s0 count_clock null null s1 s1b tspc_ff
+
+* hold the state where I falls, so it is steady through the I-high quadrants
+Aib id idb tspc_not
+Ah0 s0 idb null null h0 h0b tspc_ff
+Ah1 s1 idb null null h1 h1b tspc_ff
+
+* Match quadrant (i = not c1, q = c1 xor c0) and held state (c3, c3 xor c2) to the code
+Acq [c1 c0] code_q tspc_xor
+Ack [c3 c2] code_k tspc_xor
+Ami [id c1] match_i tspc_xor
+Amq [qd code_q] match_q tspc_xnor
+Am1 [h1 c3] match_1 tspc_xnor
+Am0 [h0 code_k] match_0 tspc_xnor
+Awin [en match_i match_q match_1 match_0] window tspc_gate
+
+* hold the window while the gate is high, then gate it with the ring
+Agb gate gate_b tspc_not
+Alatch window gate_b null null window_held window_held_b tspc_latch
+.model tspc_latch d_dlatch(data_delay=1e-12 enable_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0
++ rise_delay=1e-12 fall_delay=1e-12)
+Asel [window_held gate] sel_state sel_and
 .model sel_and d_and(rise_delay={sel_delay} fall_delay={sel_delay} input_load=1e-15)
 
 * outputs
@@ -278,8 +323,9 @@ Bearly early vss V = v(vdd,vss)*v(early_level)
 
 
 * charge pump and loop capacitor
-.subckt charge_pump_model up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 hold vmid vref_hi vref_lo ibias_cp vctrl vhi vlo vdd vss cw=0.15f
-.param icp=200u trim_lsb=1u hold_g=10m
+.subckt charge_pump_model up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 hold acq_up acq_dn vmid vref_hi vref_lo ibias_cp vctrl vhi vlo vdd vss
++ cw=0.15f
+.param icp=200u trim_lsb=1u hold_g=10m acq_i=1.5u
 .func norm(x) {x/v(vdd,vss)}
 .func bit(x) {u(x/v(vdd,vss) - 0.5)}
 
@@ -293,7 +339,10 @@ Btrim code vss V = -64*bit(v(trim6,vss)) + 32*bit(v(trim5,vss)) + 16*bit(v(trim4
 * Add the trim current to UP for a positive code and to DN for a negative one
 Bpump vss vctrl I = icp*(norm(v(up,vss)) - norm(v(dn,vss)))
 + + trim_lsb*(max(v(code,vss), 0)*norm(v(up,vss)) + min(v(code,vss), 0)*norm(v(dn,vss)))
-Cloop vctrl vss {1p*cscale}
+Cloop vctrl vss {2.5p*cscale}
+
+* acquisition current, blocked by hold
+Bacq vss vctrl I = acq_i*(norm(v(acq_up,vss)) - norm(v(acq_dn,vss)))*(1 - norm(v(hold,vss)))
 
 * hold switch to vmid
 Bhold vss vctrl I = hold_g*norm(v(hold,vss))*v(vmid,vctrl)
