@@ -3,6 +3,7 @@
 source benches/common.sh
 source benches/ring_table.sh
 source benches/characterise.sh
+source benches/lock_point.sh
 need_signoff
 
 mode=${1:-loop}
@@ -13,6 +14,7 @@ esac
 run=$SIGNOFF_DIR
 vdd=$SIGNOFF_VDD
 half=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
+write_spiceinit "$run"
 model_bin="$root/build/model/bin"
 for program in model jitter agreement spur; do
     [ -x "$model_bin/$program" ] || fail "loop model not built ($model_bin/$program; make all)"
@@ -29,7 +31,7 @@ if ! "$model_bin/model" --mode summary --params "$run/params.txt" > "$run/summar
     echo "# some of the model's cold starts did not lock or trim; their figures are not printed"
 fi
 grep '^# ' "$run/summary.txt" | grep -v '^# bandwidth at' || true
-grep -E '^(lock_us|trim_us|bandwidth_mhz|trim_code|trim_code_spread|g_lock|error_after_trim_ps) = ' "$run/summary.txt" || true
+grep -E '^(lock_us|trim_us|bandwidth_mhz|trim_code|trim_band|trim_code_spread|g_lock|error_after_trim_ps) = ' "$run/summary.txt" || true
 g_lock=$(figure g_lock "$run/summary.txt")
 
 # Estimate the jitter from the ring's sensitivity and the device noise
@@ -38,11 +40,11 @@ g_lock=$(figure g_lock "$run/summary.txt")
 cat "$run/jitter.txt"
 [ "$mode" = loop ] || exit 0
 trim_code=$(figure trim_code "$run/summary.txt")
+band=$(figure trim_band "$run/summary.txt")
 
-# Transistor runs of the two-run form, at the band and lock point of the characterisation
-band=$char_band
-vctrl_lock=$char_vctrl_lock
-period_slope=$char_period_slope
+# Transistor runs of the two-run form, in the band where the model trimmed at 400 MHz
+band_fit "$run/lock" "$band" 6.4
+read -r band vctrl_lock period_slope < "$run/lock/lock_point.txt"
 ref_period=2.5e-9
 lock_window_ps=8
 edge_error_ps=${LOOP_EDGE_ERROR_PS:-9}
@@ -186,14 +188,18 @@ natural_delay=$(awk -v t="$replaced" -v h="$half" 'NR > 1 && $1 > t * 1e-9 && la
 [ -n "$natural_delay" ] || fail "no injection-stage edge after the replaced edge in the alignment run"
 echo "# replaced edge at $replaced ns, feedback to injection stage $natural_delay s, reference path $reference_delay s"
 
-# Write a reference that leads the natural edge of the first window by an error, and delays
-# its edges from the step cycle on by the step, counting the first window's cycle as 0
-# reference_pwl ERROR_S CYCLES STEP_CYCLE STEP_S prints the PWL list and sets first_edge.
+# Place the first reference edge so that it leads the first window's natural edge by an error
+first_edge_for() {
+    awk -v t="$replaced" -v n="$natural_delay" -v r="$reference_delay" -v e="$1" \
+        'BEGIN { printf "%.6e", t * 1e-9 + n - r - e }'
+}
+
+# Write a reference from the first edge, delaying its edges from the step cycle on by the step
+# and counting the first window's cycle as 0
+# reference_pwl FIRST_EDGE_S CYCLES STEP_CYCLE STEP_S
 reference_pwl() {
-    local error=$1 count=$2 step_cycle=$3 step=$4
-    first_edge=$(awk -v t="$replaced" -v n="$natural_delay" -v r="$reference_delay" -v e="$error" \
-        'BEGIN { printf "%.6e", t * 1e-9 + n - r - e }')
-    awk -v t0="$first_edge" -v p="$ref_period" -v n="$count" -v v="$vdd" -v k0="$step_cycle" -v s="$step" \
+    local first=$1 count=$2 step_cycle=$3 step=$4
+    awk -v t0="$first" -v p="$ref_period" -v n="$count" -v v="$vdd" -v k0="$step_cycle" -v s="$step" \
         'BEGIN { printf "0 0"; for (k = 0; k <= n; k++) { t = t0 + k * p + (k >= k0 ? s : 0);
                  printf " %.6e 0 %.6e %s %.6e %s %.6e 0", t - 10e-12, t + 10e-12, v, t + p / 2 - 10e-12, v, t + p / 2 + 10e-12 } }'
 }
@@ -207,7 +213,8 @@ vctrl_for() {
 # loop_run NAME ERROR_S CODE CYCLES STEP_CYCLE STEP_S
 loop_run() {
     local name=$1 error=$2 code=$3 count=$4 step_cycle=$5 step=$6 reference stop start
-    reference=$(reference_pwl "$error" "$count" "$step_cycle" "$step")
+    first_edge=$(first_edge_for "$error")
+    reference=$(reference_pwl "$first_edge" "$count" "$step_cycle" "$step")
     stop=$(awk -v t0="$first_edge" -v p="$ref_period" -v n="$count" 'BEGIN { printf "%.5e", t0 + (n - 0.4) * p }')
     loop_deck "$name.sp" "$stop" "$reference" "$code" "$(vctrl_for "$error")" \
         "$name.txt v(xtop.inj_edge) v(xtop.nat_edge) v(xtop.sel_pd) v(wide) v(ref) v(xtop.ckp) v(xtop.vctrl) i(Vdd)"

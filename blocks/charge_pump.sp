@@ -1,6 +1,7 @@
 * Seiquad charge pump
 
-.subckt charge_pump up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 hold vmid vref_hi vref_lo ibias_cp vctrl vhi vlo vdd vss cw=0.15f
+.subckt charge_pump up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 hold acq_up acq_dn
++ vmid vref_hi vref_lo ibias_cp vctrl vhi vlo vdd vss cw=0.15f
 
 * Terminate the bias current in the NMOS diode
 * 8 fins give 2.5 uA per fin for every NMOS mirror below
@@ -56,15 +57,18 @@ Nnsdn vctrl dni sn vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej
 Nnsdd dump dnbi sn vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
 
 * Hold the dump node against the steering steps
-Cdump dump vss {500f*cscale}
+* The 1 Mohm gives the dump node a DC path of its own. Without it the node is set only through the
+* replica loop, and the operating point at ff_cold failed to converge for some trim codes.
+Cdump dump vss {2p*cscale}
+Rdumpdc dump vctrl {1meg*rscale}
 
 * Match UP to DN at vctrl with the replica-bias amplifier
 * The idle pump itself is the replica. Both currents meet in the dump node, and the amplifier sets the PMOS gate until dump sits at vctrl.
-Nnota1 pbias vctrl otatail vss nmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
-Nnota2 otab dump otatail vss nmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
-Npota1 pbias otab vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
-Npota2 otab otab vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
-Nnotatail otatail ibias_cp vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nnota1 pbias vctrl otatail vss nmos_slvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nnota2 otab dump otatail vss nmos_slvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Npota1 pbias otab vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Npota2 otab otab vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nnotatail otatail ibias_cp vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07 $ 20 uA slews the compensation in about 10 ns
 Cpbias pbias vss {cw*cscale}
 Cotab otab vss {cw*cscale}
 Cotatail otatail vss {cw*cscale}
@@ -73,10 +77,10 @@ Cdumpw dump vss {cw*cscale}
 * Compensate the replica loop
 * The dump node integrates, so the amplifier output carries the dominant pole with a zero below the crossover.
 Rcomp pbias pcomp {2k*rscale}
-Ccomp pcomp vdd {3p*cscale}
+Ccomp pcomp vdd {0.75p*cscale}
 Cpcomp pcomp vss {cw*cscale}
 
-* Derive the DAC biases at 0.625 uA per fin
+* Derive the trim, acquisition and comparator biases at 0.625 uA per fin
 Nndacref pdac ibias_cp vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
 Nppdac pdac pdac vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 Npndac ndac pdac vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
@@ -84,15 +88,30 @@ Nnndac ndac ndac vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 pse
 Cpdac pdac vss {cw*cscale}
 Cndac ndac vss {cw*cscale}
 
-* Steady the DAC bias lines against the unit source steps
-Cpdacdec pdac vdd {100f*cscale}
-Cndacdec ndac vss {100f*cscale}
+* Steady the bias lines
+Cpdacdec pdac vdd {200f*cscale}
+Cndacdec ndac vss {200f*cscale}
 
-* Decode the two's complement trim code
-* Positive codes enable UP units by their bits. Negative codes enable DN units by the inverted bits plus one extra unit, which makes the DN total equal to minus the code.
+* Derive the trim biases at about 20 nA per fin
+* The offset current is steady, so nothing in the DAC switches with the pulses. l=60n keeps the unit
+* currents within a few percent over the vctrl range.
+Nptrimref ntrim pdac vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ 0.625 uA into the trim diodes
+Nntrimd ntrim ntrim vss vss nmos_lvt l=60n nfin=48 asej=6.998e-14 adej=6.998e-14 psej=2.7e-06 pdej=2.7e-06 $ 0.2 ps an LSB
+Nntrimm ptrim ntrim vss vss nmos_lvt l=60n nfin=48 asej=6.998e-14 adej=6.998e-14 psej=2.7e-06 pdej=2.7e-06
+Nptrimd ptrim ptrim vdd vdd pmos_lvt l=60n nfin=48 asej=6.998e-14 adej=6.998e-14 psej=2.7e-06 pdej=2.7e-06
+Cntrim ntrim vss {cw*cscale}
+Cptrim ptrim vss {cw*cscale}
+Cntrimdec ntrim vss {100f*cscale}
+Cptrimdec ptrim vdd {100f*cscale}
+
+* Invert the sign bit
 Npt6b t6b trim6 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nnt6b t6b trim6 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Ct6b t6b vss {cw*cscale}
+
+* Decode the two's complement trim code
+* A positive code enables source units by its bits. A negative code enables sink units by the inverted
+* bits and the extra unit x, which together make minus the code.
 Npenp0a enp0 trim0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Npenp0b enp0 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nnenp0a enp0 trim0 enpx0 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
@@ -101,7 +120,9 @@ Npenn0a ennx0 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 ps
 Npenn0b enn0 trim0 ennx0 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nnenn0a enn0 trim0 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nnenn0b enn0 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cenp0 enp0 vss {cw*cscale}
 Cenpx0 enpx0 vss {cw*cscale}
+Cenn0 enn0 vss {cw*cscale}
 Cennx0 ennx0 vss {cw*cscale}
 
 Npenp1a enp1 trim1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
@@ -112,7 +133,9 @@ Npenn1a ennx1 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 ps
 Npenn1b enn1 trim1 ennx1 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nnenn1a enn1 trim1 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nnenn1b enn1 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cenp1 enp1 vss {cw*cscale}
 Cenpx1 enpx1 vss {cw*cscale}
+Cenn1 enn1 vss {cw*cscale}
 Cennx1 ennx1 vss {cw*cscale}
 
 Npenp2a enp2 trim2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
@@ -123,7 +146,9 @@ Npenn2a ennx2 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 ps
 Npenn2b enn2 trim2 ennx2 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nnenn2a enn2 trim2 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nnenn2b enn2 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cenp2 enp2 vss {cw*cscale}
 Cenpx2 enpx2 vss {cw*cscale}
+Cenn2 enn2 vss {cw*cscale}
 Cennx2 ennx2 vss {cw*cscale}
 
 Npenp3a enp3 trim3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
@@ -134,7 +159,9 @@ Npenn3a ennx3 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 ps
 Npenn3b enn3 trim3 ennx3 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nnenn3a enn3 trim3 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nnenn3b enn3 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cenp3 enp3 vss {cw*cscale}
 Cenpx3 enpx3 vss {cw*cscale}
+Cenn3 enn3 vss {cw*cscale}
 Cennx3 ennx3 vss {cw*cscale}
 
 Npenp4a enp4 trim4 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
@@ -145,7 +172,9 @@ Npenn4a ennx4 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 ps
 Npenn4b enn4 trim4 ennx4 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nnenn4a enn4 trim4 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nnenn4b enn4 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cenp4 enp4 vss {cw*cscale}
 Cenpx4 enpx4 vss {cw*cscale}
+Cenn4 enn4 vss {cw*cscale}
 Cennx4 ennx4 vss {cw*cscale}
 
 Npenp5a enp5 trim5 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
@@ -156,98 +185,101 @@ Npenn5a ennx5 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 ps
 Npenn5b enn5 trim5 ennx5 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nnenn5a enn5 trim5 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nnenn5b enn5 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Cenpx5 enpx5 vss {cw*cscale}
-Cennx5 ennx5 vss {cw*cscale}
-Cenp0 enp0 vss {cw*cscale}
-Cenp1 enp1 vss {cw*cscale}
-Cenp2 enp2 vss {cw*cscale}
-Cenp3 enp3 vss {cw*cscale}
-Cenp4 enp4 vss {cw*cscale}
 Cenp5 enp5 vss {cw*cscale}
-Cenn0 enn0 vss {cw*cscale}
-Cenn1 enn1 vss {cw*cscale}
-Cenn2 enn2 vss {cw*cscale}
-Cenn3 enn3 vss {cw*cscale}
-Cenn4 enn4 vss {cw*cscale}
+Cenpx5 enpx5 vss {cw*cscale}
 Cenn5 enn5 vss {cw*cscale}
+Cennx5 ennx5 vss {cw*cscale}
 
-* Add the UP offset units during the UP pulse
-* One fin is one LSB. The switches are scaled down by four above bit 2.
-Npdu0 pus0 pdac vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npdu1 pus1 pdac vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
-Npdu2 pus2 pdac vdd vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
-Npdu3 pus3 pdac vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
-Npdu4 pus4 pdac vdd vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
-Npdu5 pus5 pdac vdd vdd pmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
-Npsu0 pum0 upbi pus0 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npsu1 pum1 upbi pus1 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npsu2 pum2 upbi pus2 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npsu3 pum3 upbi pus3 vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
-Npsu4 pum4 upbi pus4 vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
-Npsu5 pum5 upbi pus5 vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
-Npeu0 vctrl enp0 pum0 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npeu1 vctrl enp1 pum1 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npeu2 vctrl enp2 pum2 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npeu3 vctrl enp3 pum3 vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
-Npeu4 vctrl enp4 pum4 vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
-Npeu5 vctrl enp5 pum5 vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
-Cpus0 pus0 vss {cw*cscale}
-Cpus1 pus1 vss {cw*cscale}
-Cpus2 pus2 vss {cw*cscale}
-Cpus3 pus3 vss {cw*cscale}
-Cpus4 pus4 vss {cw*cscale}
-Cpus5 pus5 vss {cw*cscale}
-Cpum0 pum0 vss {cw*cscale}
-Cpum1 pum1 vss {cw*cscale}
-Cpum2 pum2 vss {cw*cscale}
-Cpum3 pum3 vss {cw*cscale}
-Cpum4 pum4 vss {cw*cscale}
-Cpum5 pum5 vss {cw*cscale}
+* Source the positive offset units into vctrl
+* A unit that is not enabled stays on and is parked at the rail, so every unit keeps its state and no node floats.
+Nptu0 pu0 ptrim vdd vdd pmos_lvt l=60n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nptuv0 vctrl enp0 pu0 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nptup0 pu0 enp0 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cpu0 pu0 vss {cw*cscale}
+Nptu1 pu1 ptrim vdd vdd pmos_lvt l=60n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nptuv1 vctrl enp1 pu1 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nptup1 pu1 enp1 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cpu1 pu1 vss {cw*cscale}
+Nptu2 pu2 ptrim vdd vdd pmos_lvt l=60n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
+Nptuv2 vctrl enp2 pu2 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nptup2 pu2 enp2 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cpu2 pu2 vss {cw*cscale}
+Nptu3 pu3 ptrim vdd vdd pmos_lvt l=60n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nptuv3 vctrl enp3 pu3 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nptup3 pu3 enp3 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cpu3 pu3 vss {cw*cscale}
+Nptu4 pu4 ptrim vdd vdd pmos_lvt l=60n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Nptuv4 vctrl enp4 pu4 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nptup4 pu4 enp4 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cpu4 pu4 vss {cw*cscale}
+Nptu5 pu5 ptrim vdd vdd pmos_lvt l=60n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
+Nptuv5 vctrl enp5 pu5 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nptup5 pu5 enp5 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cpu5 pu5 vss {cw*cscale}
 
-* Add the DN offset units during the DN pulse
-Nndd0 nds0 ndac vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nndd1 nds1 ndac vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
-Nndd2 nds2 ndac vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
-Nndd3 nds3 ndac vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
-Nndd4 nds4 ndac vss vss nmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
-Nndd5 nds5 ndac vss vss nmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
-Nndd6 nds6 ndac vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnsd0 ndm0 dni nds0 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnsd1 ndm1 dni nds1 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnsd2 ndm2 dni nds2 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnsd3 ndm3 dni nds3 vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
-Nnsd4 ndm4 dni nds4 vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
-Nnsd5 ndm5 dni nds5 vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
-Nnsd6 ndm6 dni nds6 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nned0 vctrl enn0 ndm0 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nned1 vctrl enn1 ndm1 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nned2 vctrl enn2 ndm2 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nned3 vctrl enn3 ndm3 vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
-Nned4 vctrl enn4 ndm4 vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
-Nned5 vctrl enn5 ndm5 vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
-Nned6 vctrl trim6 ndm6 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Cnds0 nds0 vss {cw*cscale}
-Cnds1 nds1 vss {cw*cscale}
-Cnds2 nds2 vss {cw*cscale}
-Cnds3 nds3 vss {cw*cscale}
-Cnds4 nds4 vss {cw*cscale}
-Cnds5 nds5 vss {cw*cscale}
-Cnds6 nds6 vss {cw*cscale}
-Cndm0 ndm0 vss {cw*cscale}
-Cndm1 ndm1 vss {cw*cscale}
-Cndm2 ndm2 vss {cw*cscale}
-Cndm3 ndm3 vss {cw*cscale}
-Cndm4 ndm4 vss {cw*cscale}
-Cndm5 ndm5 vss {cw*cscale}
-Cndm6 ndm6 vss {cw*cscale}
+* Sink the negative offset units from vctrl
+Nntu0 nu0 ntrim vss vss nmos_lvt l=60n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nntuv0 vctrl enn0 nu0 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nntup0 nu0 enn0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cnu0 nu0 vss {cw*cscale}
+Nntu1 nu1 ntrim vss vss nmos_lvt l=60n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nntuv1 vctrl enn1 nu1 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nntup1 nu1 enn1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cnu1 nu1 vss {cw*cscale}
+Nntu2 nu2 ntrim vss vss nmos_lvt l=60n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
+Nntuv2 vctrl enn2 nu2 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nntup2 nu2 enn2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cnu2 nu2 vss {cw*cscale}
+Nntu3 nu3 ntrim vss vss nmos_lvt l=60n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nntuv3 vctrl enn3 nu3 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nntup3 nu3 enn3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cnu3 nu3 vss {cw*cscale}
+Nntu4 nu4 ntrim vss vss nmos_lvt l=60n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Nntuv4 vctrl enn4 nu4 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nntup4 nu4 enn4 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cnu4 nu4 vss {cw*cscale}
+Nntu5 nu5 ntrim vss vss nmos_lvt l=60n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
+Nntuv5 vctrl enn5 nu5 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nntup5 nu5 enn5 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cnu5 nu5 vss {cw*cscale}
+Nntux nux ntrim vss vss nmos_lvt l=60n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nntuvx vctrl trim6 nux vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nntupx nux trim6 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cnux nux vss {cw*cscale}
+
+* Gate the acquisition inputs with hold
+Npaupb1 aupb acq_up vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npaupb2 aupb holdb vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnaupb1 aupb acq_up aupb_x vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nnaupb2 aupb_x holdb vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Npadnb1 adnb acq_dn vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npadnb2 adnb holdb vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnadnb1 adnb acq_dn adnb_x vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nnadnb2 adnb_x holdb vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Npadn adn adnb vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnadn adn adnb vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Caupb aupb vss {cw*cscale}
+Caupb_x aupb_x vss {cw*cscale}
+Cadnb adnb vss {cw*cscale}
+Cadnb_x adnb_x vss {cw*cscale}
+Cadn adn vss {cw*cscale}
+
+* Move vctrl slowly while acquiring
+* 1.25 uA moves the 2.5 pF loop capacitor by about 1.25 mV a reference period.
+Npacq acqp pdac vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Npacqs vctrl aupb acqp vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnacq acqn ndac vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nnacqs vctrl adn acqn vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Cacqp acqp vss {cw*cscale}
+Cacqn acqn vss {cw*cscale}
 
 * Integrate onto the loop capacitor
 Cloop vctrl vss {2.5p*cscale} $ loop gain near 0.12 with the measured ring gain
 
 * Tie vctrl to vmid during hold
-* 8 fins each settle 1 pF within 20 ns at ss_hot together with the ladder
-Nnhold vctrl hold vmid vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
-Nphold vctrl holdb vmid vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+* 24 fins each keep the switch small against the ladder's 1.2 kohm, which sets most of the settling.
+Nnhold vctrl hold vmid vss nmos_lvt l=20n nfin=24 asej=3.499e-14 adej=3.499e-14 psej=1.404e-06 pdej=1.404e-06
+Nphold vctrl holdb vmid vdd pmos_lvt l=20n nfin=24 asej=3.499e-14 adej=3.499e-14 psej=1.404e-06 pdej=1.404e-06
 
 * Compare vctrl with vref_hi
 * The second stage copies the load device and its bias, so the trip point sits at vref_hi without a systematic offset.

@@ -297,7 +297,7 @@ int summary_mode(const Options& options, const CornerParameters& parameters)
 
     // trim at 400 MHz over noise seeds
     std::vector<int> codes;
-    int first_code = 0;
+    int first_code = 0, first_band = 0;
     double g_lock = 0, residual = 0;
     for (long seed = 1; seed <= seeds; ++seed) {
         ColdStartCase run;
@@ -317,6 +317,7 @@ int summary_mode(const Options& options, const CornerParameters& parameters)
         codes.push_back(result.trim);
         if (seed == 1) {
             first_code = result.trim;
+            first_band = result.band;
             g_lock = loop_gain(parameters, result.band, result.vctrl, 1);
             residual = result.mean_error_s;
         }
@@ -332,6 +333,7 @@ int summary_mode(const Options& options, const CornerParameters& parameters)
     if (static_cast<long>(codes.size()) == seeds) {
         auto [lowest, highest] = std::minmax_element(codes.begin(), codes.end());
         print_count("trim_code", first_code);
+        print_count("trim_band", first_band);
         print_count("trim_code_min", *lowest);
         print_count("trim_code_max", *highest);
         print_count("trim_code_spread", *highest - *lowest);

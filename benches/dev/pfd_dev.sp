@@ -1,164 +1,227 @@
 * PFD and arbiter development bench
 
-* Select the corner here, tt shown
-* For ss_hot use 7nm_SS at 125 C with vdd 0.665 and scales of 1.15, for ff_cold 7nm_FF at -40 C with vdd 0.735 and 0.85.
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
-.param vdd=0.7 rscale=1 cscale=1
+* Select the corner here (tt, ss_hot or ff_cold)
+.lib corners.lib tt
+.csparam vsup={vdd}
 
 .include ../../blocks/pfd.sp
 .include ../../blocks/arbiter.sp
 
-* Case parameters, changed by the control loop
-* off is t_b - t_a. A positive off means a leads, so the PFD should pump UP.
-.param off=0 swap_level=0 bmiss=0 wwin=80p tring=156.25p tedge=15p
-.param preset_wide=0 preset_early=0
+* Window and edge placement
+* SEL_PD opens at topen and is 78 ps wide. The natural edge b sits 37 ps into the window, as the ring places it.
+.param topen=400p wwin=78p tnat=437p tring=156.25p tedge=15p preset_wide=0
 
-* Supplies, the blocks on their own source for power
+* Choose the parts to run
+.csparam run_sweep=1
+.csparam run_wide=1
+.csparam run_early=1
+.csparam topen_c={topen}
+.csparam tclose_c={topen+wwin}
+.csparam tnat_c={tnat}
+.csparam tring_c={tring}
+.csparam tedge_c={tedge}
+
+* Supply the blocks on their own source for power
 Vdut vdd_dut 0 {vdd}
-Vaux vdd_aux 0 {vdd}
 
-* Drive a and b as ring-rate edges through 300 ohm
-* An a edge crosses mid-rail at 0.5 ns and 3.0 ns minus off/2, in the middle of each window.
-Vasrc asrc 0 PULSE(0 {vdd} {31.25p-off/2-tedge/2} {tedge} {tedge} {tring/2-tedge} {tring})
-Vbsrc bsrc 0 PULSE(0 {vdd*(1-bmiss)} {31.25p+off/2-tedge/2} {tedge} {tedge} {tring/2-tedge} {tring})
+* Drive a and b through 300 ohm
+* b runs at the ring rate. a follows the ring until half a period before the replaced edge, then waits
+* for its own edge and stays high past the window, as the injected edge does while the mux holds the reference.
+Vasrc asrc 0 PWL(0 0 1n 0)
+Vbsrc bsrc 0 PULSE(0 {vdd} {tnat-2*tring-tedge/2} {tedge} {tedge} {tring/2-tedge} {tring})
 Ra asrc a {300*rscale}
 Rb bsrc b {300*rscale}
 
-* Open the window around the edges once a reference period
-Vsel selsrc 0 PULSE(0 {vdd} {0.5n-wwin/2-tedge/2} {tedge} {tedge} {wwin-tedge} 2.5n)
+* Open the window once
+Vsel selsrc 0 PULSE(0 {vdd} {topen-tedge/2} {tedge} {tedge} {wwin-tedge} 10n)
 Rsel selsrc sel_pd {300*rscale}
 
-* Set swap through 1 kohm
-Vswap swapsrc 0 {vdd*swap_level}
+* Hold swap low through 1 kohm
+Vswap swapsrc 0 0
 Rswap swapsrc swap {1000*rscale}
 
 * Blocks under test
 Xpfd a b sel_pd up upb dn dnb wide vdd_dut 0 pfd
 Xarb a b sel_pd swap early vdd_dut 0 arbiter
 
-* Load each pump switch line with 1 fF and an nfin=2 switch gate
+* Load each pump line with 1 fF and the input of a 2-fin gate, and wide and early with a synchroniser input
+.subckt gate_load in vdd vss fins=2
+Np out in vdd vdd pmos_lvt l=20n nfin={fins} asej={fins*1.458e-15} adej={fins*1.458e-15} psej=1.62e-7 pdej=1.62e-7
+Nn out in vss vss nmos_lvt l=20n nfin={fins} asej={fins*1.458e-15} adej={fins*1.458e-15} psej=1.62e-7 pdej=1.62e-7
+Cout out vss {0.15f*cscale}
+.ends gate_load
 Cup up 0 {1f*cscale}
 Cupb upb 0 {1f*cscale}
 Cdn dn 0 {1f*cscale}
 Cdnb dnb 0 {1f*cscale}
-Nsw_up 0 up 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nsw_upb 0 upb 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nsw_dn 0 dn 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nsw_dnb 0 dnb 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-
-* Load wide and early with a synchroniser input
+Xlup up vdd_load 0 gate_load fins=2
+Xlupb upb vdd_load 0 gate_load fins=2
+Xldn dn vdd_load 0 gate_load fins=2
+Xldnb dnb vdd_load 0 gate_load fins=2
 Cwide wide 0 {0.5f*cscale}
 Cearly early 0 {0.5f*cscale}
-Nsync_wide 0 wide 0 0 nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nsync_early 0 early 0 0 nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Xlwide wide vdd_load 0 gate_load fins=1
+Xlearly early vdd_load 0 gate_load fins=1
+Vload vdd_load 0 {vdd}
 
-* Start the held outputs opposite to the expected result, so that an update shows
-.ic v(xpfd.ws)={vdd*(1-preset_wide)} v(xarb.cs)={vdd*(1-preset_early)}
+* Start the held wide output at a preset
+.ic v(xpfd.ws)={vdd*(1-preset_wide)}
 
 .options method=trap
 
 .control
+let half = vsup/2
+let tstop = tclose_c + 200e-12
+let tfrom = topen_c - 60e-12
+let twin0 = topen_c - 30e-12
+let nfail = 0
+let tr = tedge_c
+echo "pfd_dev: vdd $&vsup window $&topen_c to $&tclose_c, b edge at $&tnat_c"
 
-* List the cases
-* Linearity in both swap states, the wide threshold scan, a missing b edge, a wide window.
-compose offs_ps values (-20) (-5) (-1) 0 1 5 20 (-5) (-1) 1 5 (-12) (-10) (-9) (-8) (-7) (-6) 6 7 8 9 10 12 0 0
-compose swaps values 0 0 0 0 0 0 0 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-compose misses values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0
-compose windows_ps values 80 80 80 80 80 80 80 80 80 80 80 80 80 80 80 80 80 80 80 80 80 80 80 80 200
+* Place the a edge
+* Two ring cycles, then low from half a period before the b edge until ta, then high for half a period.
+let tb = tnat_c
+let ap1 = tb - 2*tring_c - tr/2
+let ap2 = ap1 + tr
+let ap3 = ap1 + tring_c/2 - tr
+let ap4 = ap3 + tr
+let ap5 = ap1 + tring_c
+let ap6 = ap5 + tr
+let ap7 = ap5 + tring_c/2 - tr
+let ap8 = ap7 + tr
 
-echo "case index off_ps swap bmiss wwin_ps up_ps dn_ps updn_ps dly_a_up_ps dly_b_dn_ps skew_up_ps skew_dn_ps wide_pre wide_w1 wide_w2 early_pre early_min early_max power_uw"
-let k = 0
-while k < length(offs_ps)
-  let o = offs_ps[k]*1e-12
-  let sw = swaps[k]
-  let bm = misses[k]
-  let ww = windows_ps[k]*1e-12
-
-  * Preset the held outputs opposite to the expected result
-  let pw = 1
-  if abs(o) > 8e-12
-    let pw = 0
+* Sweep the error
+* Positive errors put a ahead of b and must give UP, negative ones DN.
+if run_sweep
+echo "pfd_dev: columns error_ps up_ps dn_ps net_ps up_start_ps dn_start_ps wide early"
+foreach eps -150 -120 -90 -70 -55 -45 -41 -35 -30 -25 -20 -15 -10 -5 -2 -1 0 1 2 5 10 15 20 25 30 33 35 37 39 41 45 55 70
+  let ta = tb - $eps*1e-12 - tr/2
+  let ta2 = ta + tr
+  let ta3 = ta + tring_c/2 - tr
+  if ta3 < tclose_c + 40e-12
+    let ta3 = tclose_c + 40e-12
   end
-  if bm > 0
-    let pw = 0
+  let ta4 = ta3 + tr
+  if ta < ap8 + 1e-12
+    let ta = ap8 + 1e-12
+    let ta2 = ta + tr
   end
-  let pe = 0
-  if sw = 0
-    if o < 0
-      let pe = 1
-    end
-  else
-    if o > 0
-      let pe = 1
-    end
-  end
-  alterparam off = $&o
-  alterparam swap_level = $&sw
-  alterparam bmiss = $&bm
-  alterparam wwin = $&ww
-  alterparam preset_wide = $&pw
-  alterparam preset_early = $&pe
-  reset
-  tran 1p 3.3n
+  alter @vasrc[pwl] = [ 0 0 $&ap1 0 $&ap2 $&vsup $&ap3 $&vsup $&ap4 0 $&ap5 0 $&ap6 $&vsup $&ap7 $&vsup $&ap8 0 $&ta 0 $&ta2 $&vsup $&ta3 $&vsup $&ta4 0 ]
+  let tend = 0
+  tran 1p $&tstop 0 1p
   let tend = time[length(time)-1]
-  if tend < 3.29e-9
-    echo "case $&k FAILED: run stopped at $&tend"
-    let k = k + 1
-    continue
+  if tend < tstop - 1e-12
+    echo "pfd_dev: FAIL run stopped early at $&tend"
+    let nfail = nfail + 1
   end
-  let half = 0.5*v(vdd_dut)[0]
+  let upw = 0
+  let dnw = 0
+  let ups = -1
+  let dns = -1
+  let wend = -1
+  let earl = -1
+  meas tran upw trig v(up) val=$&half rise=1 td=$&tfrom targ v(up) val=$&half fall=1 td=$&tfrom
+  meas tran dnw trig v(dn) val=$&half rise=1 td=$&tfrom targ v(dn) val=$&half fall=1 td=$&tfrom
+  meas tran ups when v(up)=$&half rise=1 td=$&tfrom
+  meas tran dns when v(dn)=$&half rise=1 td=$&tfrom
+  meas tran wend find v(wide) at=$&tstop
+  meas tran earl find v(early) at=$&tstop
+  let upps = upw*1e12*(ups gt 0)
+  let dnps = dnw*1e12*(dns gt 0)
+  let netps = upps - dnps
+  let upst = (ups - topen_c)*1e12
+  let dnst = (dns - topen_c)*1e12
+  let widev = wend/vsup
+  let earlyv = earl/vsup
+  echo "pfd_dev: case $eps $&upps $&dnps $&netps $&upst $&dnst $&widev $&earlyv"
 
-  * Measure the pulse widths in the second window
-  let upw = -1
-  let dnw = -1
-  meas tran upw trig v(up) val=$&half rise=1 td=2.8n targ v(up) val=$&half fall=1 td=2.8n
-  meas tran dnw trig v(dn) val=$&half rise=1 td=2.8n targ v(dn) val=$&half fall=1 td=2.8n
-
-  * Measure the delay from the input edges to up and dn
-  let dla = -1
-  let dlb = -1
-  meas tran dla trig v(a) val=$&half rise=1 td=2.95n targ v(up) val=$&half rise=1 td=2.8n
-  meas tran dlb trig v(b) val=$&half rise=1 td=2.95n targ v(dn) val=$&half rise=1 td=2.8n
-
-  * Measure how far the complements cross from the true edges
-  let sku = -1
-  let skd = -1
-  meas tran sku trig v(up) val=$&half rise=1 td=2.8n targ v(upb) val=$&half fall=1 td=2.8n
-  meas tran skd trig v(dn) val=$&half rise=1 td=2.8n targ v(dnb) val=$&half fall=1 td=2.8n
-
-  * Read wide and early before, between and after the windows
-  let wp = -1
-  let w1 = -1
-  let w2 = -1
-  let ep = -1
-  let emin = -1
-  let emax = -1
-  meas tran wp find v(wide) at=0.4n
-  meas tran w1 find v(wide) at=2.9n
-  meas tran w2 find v(wide) at=3.25n
-  meas tran ep find v(early) at=0.4n
-  meas tran emin min v(early) from=0.7n to=2.95n
-  meas tran emax max v(early) from=0.7n to=2.95n
-
-  * Measure supply power over one reference period
-  let iavg = 1
-  meas tran iavg avg i(vdut) from=0.6n to=3.1n
-  let pwr = -iavg*2*half*1e6
-
-  let upps = upw*1e12
-  let dnps = dnw*1e12
-  let dps = (upw-dnw)*1e12
-  let dlaps = dla*1e12
-  let dlbps = dlb*1e12
-  let skups = sku*1e12
-  let skdps = skd*1e12
-  let ops = o*1e12
-  let wwps = ww*1e12
-  echo "case $&k $&ops $&sw $&bm $&wwps $&upps $&dnps $&dps $&dlaps $&dlbps $&skups $&skdps $&wp $&w1 $&w2 $&ep $&emin $&emax $&pwr"
-  let k = k + 1
+  * Split the supply energy into idle and window parts at zero error
+  if $eps = 0
+    let eidle = 0
+    let eall = 0
+    meas tran eidle integ i(vdut) from=50e-12 to=$&twin0
+    meas tran eall integ i(vdut) from=$&twin0 to=$&tstop
+    let pidle = -eidle*vsup/(twin0 - 50e-12)
+    let ewin = -eall*vsup - pidle*(tstop - twin0)
+    let ptotal = pidle + ewin/2.5e-9
+    set zero_row = "$&netps ps, pulse width $&upps ps"
+    set power_row = "$&ptotal W (idle $&pidle W)"
+  end
+  destroy all
 end
-echo "bench done"
+echo "pfd_dev: offset at zero error (up minus dn) $zero_row"
+echo "pfd_dev: power at a 400 MHz window rate $power_row"
+end
+
+* Scan the wide flag in 1 ps steps on each side
+* The held output starts at the opposite reading each time, so every reading is a fresh capture.
+if run_wide
+echo "pfd_dev: columns error_ps wide_from_wide wide_from_narrow"
+foreach eps -30 -26 -22 -20 -18 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 0 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 18 20 22 26 30
+  let ta = tb - $eps*1e-12 - tr/2
+  let ta2 = ta + tr
+  let ta3 = ta + tring_c/2 - tr
+  let ta4 = ta3 + tr
+  set wrow = ""
+  foreach start 1 0
+    alterparam preset_wide = $start
+    reset
+    alter @vasrc[pwl] = [ 0 0 $&ap1 0 $&ap2 $&vsup $&ap3 $&vsup $&ap4 0 $&ap5 0 $&ap6 $&vsup $&ap7 $&vsup $&ap8 0 $&ta 0 $&ta2 $&vsup $&ta3 $&vsup $&ta4 0 ]
+    let tend = 0
+    tran 1p $&tstop 0 1p
+    let tend = time[length(time)-1]
+    if tend < tstop - 1e-12
+      echo "pfd_dev: FAIL run stopped early at $&tend"
+      let nfail = nfail + 1
+    end
+    let wend = -1
+    meas tran wend find v(wide) at=$&tstop
+    let widev = wend/vsup
+    set wrow = "$wrow $&widev"
+    destroy all
+  end
+  echo "pfd_dev: wide $eps $wrow"
+end
+end
+
+alterparam preset_wide = 0
+reset
+
+* Sweep an a edge early in the window with b in place
+* UP should start one flop delay after the a edge, wherever the edge falls.
+if run_early
+echo "pfd_dev: columns delay_after_open_ps up_start_after_edge_ps up_ps net_ps"
+foreach dly -10 -5 -2 0 2 4 6 8 10 12 15 20 25 30
+  let ta = topen_c + $dly*1e-12 - tr/2
+  let ta2 = ta + tr
+  let ta3 = ta + tring_c/2 - tr
+  let ta4 = ta3 + tr
+  alter @vasrc[pwl] = [ 0 0 $&ap1 0 $&ap2 $&vsup $&ap3 $&vsup $&ap4 0 $&ap5 0 $&ap6 $&vsup $&ap7 $&vsup $&ap8 0 $&ta 0 $&ta2 $&vsup $&ta3 $&vsup $&ta4 0 ]
+  let tend = 0
+  tran 1p $&tstop 0 1p
+  let tend = time[length(time)-1]
+  if tend < tstop - 1e-12
+    echo "pfd_dev: FAIL run stopped early at $&tend"
+    let nfail = nfail + 1
+  end
+  let upw = 0
+  let dnw = 0
+  let ups = -1
+  meas tran upw trig v(up) val=$&half rise=1 td=$&tfrom targ v(up) val=$&half fall=1 td=$&tfrom
+  meas tran dnw trig v(dn) val=$&half rise=1 td=$&tfrom targ v(dn) val=$&half fall=1 td=$&tfrom
+  meas tran ups when v(up)=$&half rise=1 td=$&tfrom
+  let lag = (ups - ta - tr/2)*1e12
+  let upps = upw*1e12*(ups gt 0)
+  let netps = (upw*(ups gt 0) - dnw)*1e12
+  echo "pfd_dev: early $dly $&lag $&upps $&netps"
+  destroy all
+end
+end
+
+if nfail > 0
+  echo "pfd_dev: FAIL $&nfail runs stopped early"
+end
+echo "pfd_dev: done"
 quit
 .endc
 .end
