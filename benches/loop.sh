@@ -177,20 +177,27 @@ echo deck_complete
 DECK
 }
 
-# Find the replaced edge of the first select window after 1.8 ns, with REF held low
-loop_deck align.sp 4.5n "0 0 4.5n 0" 0 "$vctrl_lock" "align.txt v(xtop.sel) v($feedback_net) v($inject_net)"
-run_deck "$run" align.sp
-"$bin/window_edge" --wave "$run/align.txt" --sel "v(xtop.sel)" --feedback "v($feedback_net)" \
-    --threshold "$half" --from 1.8e-9 > "$run/align.fig" || fail "no select window in the alignment run"
-replaced=$(figure replaced_edge_ns "$run/align.fig")
-natural_delay=$(awk -v t="$replaced" -v h="$half" 'NR > 1 && $1 > t * 1e-9 && last > h && $4 <= h {
-    printf "%.6e", $1 - t * 1e-9; exit } NR > 1 { last = $4 }' "$run/align.txt")
-[ -n "$natural_delay" ] || fail "no injection-stage edge after the replaced edge in the alignment run"
-echo "# replaced edge at $replaced ns, feedback to injection stage $natural_delay s, reference path $reference_delay s"
-
-# Place the first reference edge so that it leads the first window's natural edge by an error
+# Place the first reference edge so that it leads the natural edge of the first select window
+# after 1.8 ns by an error. The alignment run starts as the loop run does, with REF held low,
+# so the windows before that edge and the trim current move VCTRL alike in both.
+# first_edge_for NAME ERROR_S CODE VCTRL_V
 first_edge_for() {
-    awk -v t="$replaced" -v n="$natural_delay" -v r="$reference_delay" -v e="$1" \
+    local name=$1 error=$2 code=$3 vctrl_start=$4 replaced natural
+    loop_deck "${name}_align.sp" 4.5n "0 0 4.5n 0" "$code" "$vctrl_start" \
+        "${name}_align.txt v(xtop.sel) v($feedback_net) v($inject_net)"
+    run_deck "$run" "${name}_align.sp"
+    "$bin/window_edge" --wave "$run/${name}_align.txt" --sel "v(xtop.sel)" --feedback "v($feedback_net)" \
+        --threshold "$half" --from 1.8e-9 > "$run/${name}_align.fig" || fail "no select window in ${name}_align"
+    replaced=$(figure replaced_edge_ns "$run/${name}_align.fig")
+    natural=$(figure sel_fall_ns "$run/${name}_align.fig")
+
+    # Take the stage's delay from the first feedback edge after the window, which is not replaced
+    natural=$(awk -v t="$natural" -v h="$half" 'NR > 1 && $1 > t * 1e-9 && rise == "" && last_fb < h && $3 >= h { rise = $1 }
+        NR > 1 && rise != "" && last_in > h && $4 <= h { printf "%.6e", $1 - rise; exit }
+        NR > 1 { last_fb = $3; last_in = $4 }' "$run/${name}_align.txt")
+    [ -n "$natural" ] || fail "no feedback edge and injection-stage edge after the window in ${name}_align"
+    echo "# $name: replaced edge at $replaced ns, feedback to injection stage $natural s" >&2
+    awk -v t="$replaced" -v n="$natural" -v r="$reference_delay" -v e="$error" \
         'BEGIN { printf "%.6e", t * 1e-9 + n - r - e }'
 }
 
@@ -212,11 +219,12 @@ vctrl_for() {
 # Run a closed loop on transistors and list its injected errors
 # loop_run NAME ERROR_S CODE CYCLES STEP_CYCLE STEP_S
 loop_run() {
-    local name=$1 error=$2 code=$3 count=$4 step_cycle=$5 step=$6 reference stop start
-    first_edge=$(first_edge_for "$error")
+    local name=$1 error=$2 code=$3 count=$4 step_cycle=$5 step=$6 reference stop start vctrl_start
+    vctrl_start=$(vctrl_for "$error")
+    first_edge=$(first_edge_for "$name" "$error" "$code" "$vctrl_start")
     reference=$(reference_pwl "$first_edge" "$count" "$step_cycle" "$step")
     stop=$(awk -v t0="$first_edge" -v p="$ref_period" -v n="$count" 'BEGIN { printf "%.5e", t0 + (n - 0.4) * p }')
-    loop_deck "$name.sp" "$stop" "$reference" "$code" "$(vctrl_for "$error")" \
+    loop_deck "$name.sp" "$stop" "$reference" "$code" "$vctrl_start" \
         "$name.txt v(xtop.inj_edge) v(xtop.nat_edge) v(xtop.sel_pd) v(wide) v(ref) v(xtop.ckp) v(xtop.vctrl) i(Vdd)"
     start=$(date +%s)
     run_deck "$run" "$name.sp"
@@ -234,7 +242,7 @@ loop_run edge "$edge" "$trim_code" 13 99 0
 "$bin/correction" --errors "$run/edge.errors" --cycles 10 | tee "$run/edge.correction"
 "$bin/held_cycles" --errors "$run/edge.errors" --lock-ps "$lock_window_ps"
 "$bin/period_spread" --wave "$run/edge.txt" --clock "v(xtop.ckp)" --ref "v(ref)" --threshold "$half" \
-    --from 0 --to 1 --expect 16 > "$run/edge.spread" || fail "no ring periods counted in the edge run"
+    --ref-offset 78e-12 --from 0 --to 1 --expect 16 > "$run/edge.spread" || fail "no ring periods counted in the edge run"
 grep '^#' "$run/edge.spread" || true
 echo "miscounted_cycles = $(figure miscounted_cycles "$run/edge.spread")"
 
@@ -259,7 +267,7 @@ awk -v from="$settled_from" -v to="$settled_to" 'NR > 1 && $2 * 1e-9 >= from && 
     END { if (n < 2) exit 1; m = s / n; for (i = 1; i <= n; i++) if (e[i] - m > 0.5 || m - e[i] > 0.5) exit 1 }' \
     "$run/trimmed.errors" || fail "the trimmed run was not settled before its phase step (see $run/trimmed.errors)"
 "$bin/period_spread" --wave "$run/trimmed.txt" --clock "v(xtop.ckp)" --ref "v(ref)" --threshold "$half" \
-    --from "$settled_from" --to "$settled_to" --expect 16 --list "$run/trimmed.periods" > "$run/trimmed.spread" \
+    --ref-offset 78e-12 --from "$settled_from" --to "$settled_to" --expect 16 --list "$run/trimmed.periods" > "$run/trimmed.spread" \
     || fail "no settled ring periods in the trimmed run"
 grep '^#' "$run/trimmed.spread" || true
 echo "period_error_pp_ps = $(figure period_error_pp_ps "$run/trimmed.spread")"
@@ -282,7 +290,7 @@ untrimmed_error=$(settled_error 0)
 loop_run untrimmed "$untrimmed_error" 0 5 99 0
 untrimmed_to=$(awk -v t="$first_edge" -v p="$ref_period" 'BEGIN { printf "%.6e", t + 4.5 * p }')
 "$bin/period_spread" --wave "$run/untrimmed.txt" --clock "v(xtop.ckp)" --ref "v(ref)" --threshold "$half" \
-    --from "$settled_from" --to "$untrimmed_to" > "$run/untrimmed.spread" || fail "no ring periods in the untrimmed run"
+    --ref-offset 78e-12 --from "$settled_from" --to "$untrimmed_to" > "$run/untrimmed.spread" || fail "no ring periods in the untrimmed run"
 echo "period_error_untrimmed_pp_ps = $(figure period_error_pp_ps "$run/untrimmed.spread")"
 echo "loop_band = $band"
 echo "vctrl_lock_v = $vctrl_lock"

@@ -14,11 +14,12 @@ Npcml ibias_cml pref vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14
 Npring ibias_ring pref vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 
 * Divide the supply into the VCTRL references
-* The ladder runs near 150 uA so that vmid can charge the 1 pF loop capacitor through the hold switch in 20 ns.
-Rtop vdd vref_hi {1.333k*rscale}
-Rhi vref_hi vmid {1k*rscale}
-Rlo vmid vref_lo {1k*rscale}
-Rbot vref_lo vss {1.333k*rscale}
+* The ladder runs near 250 uA so that vmid settles the 2.5 pF loop capacitor through the hold
+* switch to 1 mV within 20 ns at ss_hot.
+Rtop vdd vref_hi {0.8k*rscale}
+Rhi vref_hi vmid {0.6k*rscale}
+Rlo vmid vref_lo {0.6k*rscale}
+Rbot vref_lo vss {0.8k*rscale}
 
 * Smooth the comparator thresholds
 Cvref_hi vref_hi vss {100f*cscale}

@@ -40,6 +40,11 @@ std::vector<ReferencePeriod> measure_periods(const Table& table, const Options& 
     std::vector<double> reference = crossings(time, table.column(options.text("ref")), level,
                                               Direction::rising, hysteresis);
 
+    // Move the boundaries off the reference edges, near which the injected ring edge lies
+    double offset = options.number_or("ref-offset", 0);
+    for (double& edge : reference)
+        edge += offset;
+
     // collect the ring periods that start in each reference period
     std::vector<ReferencePeriod> periods;
     for (std::size_t i = 0; i + 1 < reference.size(); ++i) {
@@ -111,7 +116,7 @@ int main(int argc, char** argv)
 {
     try {
         Options options(argc, argv, {"wave", "clock", "ref", "threshold", "hysteresis", "last", "from", "to",
-                                     "expect", "list"});
+                                     "expect", "list", "ref-offset"});
         Table table = Table::read(options.text("wave"));
         std::vector<ReferencePeriod> kept = select(measure_periods(table, options), options);
         if (options.has("list"))

@@ -119,6 +119,17 @@ int main(int argc, char** argv)
     run = run_program(setup, "period_spread", with(with(span, "--from", "3e-9"), "--to", "9e-9"));
     cases.check_figure("span from the second period", run, "ring_periods_per_ref_min", 15, 0);
 
+    // move the boundaries half a ring period later: the same periods, listed from the later start
+    wave = write_clock(setup, spreads({4, 4}));
+    run = run_program(setup, "period_spread", with(with(span, "--wave", wave), "--ref-offset", "78e-12"));
+    cases.check_figure("offset keeps the spread", run, "period_error_pp_ps", 4.0, 0.01);
+    cases.check_figure("offset keeps sixteen periods", run, "miscounted_cycles", 0, 0);
+    std::ifstream offset_list(setup.work + "/periods.txt");
+    std::string header, first_row;
+    std::getline(offset_list, header);
+    std::getline(offset_list, first_row);
+    cases.check("offset list starts at the moved boundary", first_row.rfind("1 1.078 1 ", 0) == 0, first_row);
+
     // list every ring period of the span with its length
     wave = write_clock(setup, spreads({4, 4}));
     run = run_program(setup, "period_spread", with(span, "--wave", wave));
