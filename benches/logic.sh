@@ -7,6 +7,14 @@ model="$root/build/model/bin/model"
 run=${SIGNOFF_DIR:-$root/build/logic}
 failures=0
 checks=0
+misses=()
+
+# The specification's limits hold from 350 to 425 MHz; elsewhere the logic's
+# own budgets in reference cycles apply
+spec_low_mhz=350
+spec_high_mhz=425
+lock_budget_cycles=875
+trim_budget_cycles=1050
 
 cannot_run() {
     echo "error: $*" >&2
@@ -23,6 +31,7 @@ run_case() {
     local name=$1
     shift
     echo "case $corner $name"
+    case_name="$corner $name"
     if ! "$model" --params "$params" "$@" > "$run/$corner.$name.out" 2> "$run/$corner.$name.err"; then
         sed 's/^/  /' "$run/$corner.$name.err"
     fi
@@ -46,28 +55,58 @@ expect() {
     else
         echo "FAIL $figure = ${got:-missing} (want $relation $bound)"
         failures=$((failures + 1))
+        misses+=("$case_name: $figure = ${got:-missing}, want $relation $bound")
     fi
 }
 
+# Check a time in reference cycles at the case's reference
+expect_cycles() {
+    local figure=$1 mhz=$2 budget=$3 got cycles
+    got=$(value "$figure")
+    cycles=""
+    [ -n "$got" ] && cycles=$(awk -v t="$got" -v f="$mhz" 'BEGIN { printf "%.0f", t * f }')
+    checks=$((checks + 1))
+    if [ -n "$cycles" ] && [ "$cycles" -le "$budget" ]; then
+        echo "ok   $figure = $got at $mhz MHz, $cycles cycles (<= $budget)"
+    else
+        echo "FAIL $figure = ${got:-missing} at $mhz MHz, ${cycles:-no} cycles (want <= $budget)"
+        failures=$((failures + 1))
+        misses+=("$case_name: $figure at $mhz MHz = ${cycles:-missing} cycles, want <= $budget")
+    fi
+}
+
+# Lock and trim succeed; their times are held to the specification's
+# microseconds inside its reference range, to the cycle budgets outside it
 expect_locked() {
+    local mhz=$1
     expect locked == 1
-    expect lock_us "<" 3
     expect trim_done == 1
-    expect trim_us "<" 3
     expect search_fail == 0
     expect trim_fail == 0
     expect lol == 0
+    expect open_loop_trim == 0
+    if awk -v f="$mhz" -v a="$spec_low_mhz" -v b="$spec_high_mhz" 'BEGIN { exit !(f >= a && f <= b) }'; then
+        expect lock_us "<" 3
+        expect trim_us "<" 3
+    else
+        expect_cycles lock_us "$mhz" "$lock_budget_cycles"
+        expect_cycles trim_us "$mhz" "$trim_budget_cycles"
+    fi
 }
 
 for corner in tt ss_hot ff_cold; do
-    # Take the committed corner file, else the hand-written test input
-    params="$root/model/params/$corner.txt"
-    if [ ! -f "$params" ]; then
+    # Take the folder named in LOGIC_PARAMS, else the committed corner file, else the hand-written test input
+    if [ -n "${LOGIC_PARAMS:-}" ]; then
+        params="$LOGIC_PARAMS/$corner.txt"
+        [ -f "$params" ] || cannot_run "no parameter file $params"
+        echo "# $corner: parameters from LOGIC_PARAMS, $params: $(head -n 1 "$params")"
+    elif [ -f "$root/model/params/$corner.txt" ]; then
+        params="$root/model/params/$corner.txt"
+        echo "# $corner: committed characterised parameters $params: $(head -n 1 "$params")"
+    else
         params="$root/tests/cases/model/$corner.txt"
         [ -f "$params" ] || cannot_run "no parameter file for $corner"
         echo "# $corner: no characterised parameters in model/params, using the hand-written test input $params"
-    else
-        echo "# $corner: parameters $(head -n 1 "$params")"
     fi
 
     # Read the band plan of the corner
@@ -86,32 +125,38 @@ for corner in tt ss_hot ff_cold; do
     # Reference range of the specification
     for mhz in 350 400 425; do
         run_case "ref_$mhz" --mode cold --ref-mhz "$mhz"
-        expect_locked
+        expect_locked "$mhz"
     done
 
     # Target at a band's mid-rail frequency, and 0.7 of a step below it
     run_case mid_rail --mode cold --ref-mhz "$mid_ref"
-    expect_locked
+    expect_locked "$mid_ref"
     expect band == "$mid_band"
-    run_case below_mid_rail --mode cold --ref-mhz "$(scaled "$mid_ref" -0.7)"
-    expect_locked
+    mhz=$(scaled "$mid_ref" -0.7)
+    run_case below_mid_rail --mode cold --ref-mhz "$mhz"
+    expect_locked "$mhz"
     expect band == "$((mid_band - 1))"
 
     # Target at either edge of the nearer band, where acquisition moves VCTRL furthest
-    run_case band_edge_low --mode cold --ref-mhz "$(scaled "$mid_ref" -0.49)"
-    expect_locked
-    run_case band_edge_high --mode cold --ref-mhz "$(scaled "$mid_ref" 0.49)"
-    expect_locked
+    mhz=$(scaled "$mid_ref" -0.49)
+    run_case band_edge_low --mode cold --ref-mhz "$mhz"
+    expect_locked "$mhz"
+    mhz=$(scaled "$mid_ref" 0.49)
+    run_case band_edge_high --mode cold --ref-mhz "$mhz"
+    expect_locked "$mhz"
 
-    # Both ends of the ring's range, then below it at two duty cycles
-    run_case range_low --mode cold --ref-mhz "$(times "$ref_low" 1.01)"
-    expect_locked
-    run_case range_high --mode cold --ref-mhz "$(times "$ref_high" 0.99)"
-    expect_locked
+    # Both ends of the ring's range, far outside the specification's, then below it at two duty cycles
+    mhz=$(times "$ref_low" 1.01)
+    run_case range_low --mode cold --ref-mhz "$mhz"
+    expect_locked "$mhz"
+    mhz=$(times "$ref_high" 0.99)
+    run_case range_high --mode cold --ref-mhz "$mhz"
+    expect_locked "$mhz"
     for duty in 0.45 0.55; do
         run_case "below_range_duty_$duty" --mode cold --ref-mhz "$(times "$ref_low" 0.85)" --duty "$duty" --run-us 12
         expect search_fail == 1
         expect locked == 0
+        expect open_loop_trim == 0
     done
 
     # Reference stopped high and low once trimmed, then back
@@ -124,12 +169,13 @@ for corner in tt ss_hot ff_cold; do
         expect stopped_inj_en == 0
         expect relocked == 1
         expect relock_us "<" 3
+        expect open_loop_trim == 0
     done
 
     # Starting phase of the reference against the ring
     for phase in 0.05 0.15 0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95; do
         run_case "start_phase_$phase" --mode cold --ref-mhz 400 --start-phase "$phase"
-        expect_locked
+        expect_locked 400
     done
 
     # Clock-tree delay of early and of swap; the trim code must not move
@@ -139,14 +185,14 @@ for corner in tt ss_hot ff_cold; do
         read -r early_delay swap_delay <<< "$delays"
         run_case "delay_early_${early_delay}_swap_$swap_delay" --mode cold --ref-mhz 400 \
             --early-delay-ns "$early_delay" --swap-delay-ns "$swap_delay"
-        expect_locked
+        expect_locked 400
         expect trim_code ">=" "$((${reference_code:-999} - 1))"
         expect trim_code "<=" "$((${reference_code:-999} + 1))"
     done
 
     # Worst arbiter offset seed of the corner file: the trimmed error stays inside half the 2 ps budget
     run_case arbiter_worst_seed --mode cold --ref-mhz 400
-    expect_locked
+    expect_locked 400
     expect error_after_trim_ps ">" -1
     expect error_after_trim_ps "<" 1
 
@@ -154,7 +200,7 @@ for corner in tt ss_hot ff_cold; do
     codes=""
     for seed in 1 2 3 4 5 6 7 8; do
         run_case "noise_seed_$seed" --mode cold --ref-mhz 400 --noise-seed "$seed"
-        expect_locked
+        expect_locked 400
         codes="$codes $(value trim_code)"
     done
     echo "# $corner trim codes over noise seeds:$codes"
@@ -162,5 +208,10 @@ for corner in tt ss_hot ff_cold; do
                                           printf "# %s trim code spread = %d (from %d to %d)\n", c, hi - lo, lo, hi }'
 done
 
+# List every miss again, so none is lost in the log
+if [ "${#misses[@]}" -gt 0 ]; then
+    echo "misses:"
+    printf '  %s\n' "${misses[@]}"
+fi
 echo "checks = $checks"
 echo "failures = $failures"

@@ -11,6 +11,7 @@ FixedLogic::FixedLogic(int band, int trim, int sel_code)
     outputs_.inj_en = true;
     outputs_.sel_code = sel_code;
     outputs_.lock = true;
+    outputs_.state = state_run;
 }
 
 LogicOutputs FixedLogic::evaluate(const LogicInputs&)

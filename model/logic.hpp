@@ -33,6 +33,7 @@ struct LogicOutputs {
     bool search_fail = false;
     bool trim_done = false;
     bool trim_fail = false;
+    int state = 0;
 };
 
 // Register field written once the logic is out of reset
@@ -42,6 +43,17 @@ struct RegisterWrite {
     unsigned value;
 };
 
+// Sequencer states as STATUS reads them
+constexpr int state_reset = 0;
+constexpr int state_search = 1;
+constexpr int state_acquire = 2;
+constexpr int state_close = 3;
+constexpr int state_lock = 4;
+constexpr int state_trim = 5;
+constexpr int state_run = 6;
+constexpr int state_fail = 7;
+
+constexpr unsigned status_address = 3;
 constexpr unsigned config2_address = 6;
 constexpr unsigned sel_offset_mask = 0xf;
 

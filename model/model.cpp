@@ -112,11 +112,19 @@ void print_cold_start(const ColdStartResult& result)
         if (result.error_count > 0)
             print_figure("error_after_trim_ps", result.mean_error_s * 1e12);
     }
+    if (result.locked && result.search_s > 0) {
+        print_figure("search_us", result.search_s * 1e6);
+        print_figure("acquire_us", result.acquire_s * 1e6);
+        print_figure("close_us", result.close_s * 1e6);
+        print_figure("detect_us", result.detect_s * 1e6);
+        print_count("closings", result.closings);
+    }
     print_count("band", result.band);
     print_count("trim_code", result.trim);
     print_count("search_fail", result.search_fail ? 1 : 0);
     print_count("trim_fail", result.trim_fail ? 1 : 0);
     print_count("lol", result.lol_seen ? 1 : 0);
+    print_count("open_loop_trim", result.open_loop_trim);
     print_figure("vctrl_v", result.vctrl);
     print_figure("end_us", result.end_s * 1e6);
 }
@@ -288,9 +296,14 @@ int summary_mode(const Options& options, const CornerParameters& parameters)
                                  result.locked ? "trim_done never came" : "no lock");
                     complete = false;
                 }
-                print_detail(label + ": lock " + format_number(result.lock_s * 1e6) + " us, trim "
-                             + format_number(result.trim_s * 1e6) + " us, band " + std::to_string(result.band)
-                             + ", trim code " + std::to_string(result.trim));
+                print_detail(label + ": lock " + format_number(result.lock_s * 1e6) + " us (search "
+                             + format_number(result.search_s * 1e6) + ", acquisition "
+                             + format_number(result.acquire_s * 1e6) + ", closing "
+                             + format_number(result.close_s * 1e6) + ", detection "
+                             + format_number(result.detect_s * 1e6) + ", closings " + std::to_string(result.closings)
+                             + "), trim " + format_number(result.trim_s * 1e6)
+                             + " us, band " + std::to_string(result.band) + ", trim code "
+                             + std::to_string(result.trim));
                 worst_lock = std::max(worst_lock, result.lock_s);
                 worst_trim = std::max(worst_trim, result.trim_s);
             }

@@ -75,6 +75,39 @@ ColdStartResult summarise(const Loop& loop, double from_s)
     }
     result.lol_seen = first_rise(loop, &LogicOutputs::lol, from_s, result.lol_s);
 
+    // phases of the lock time, from the state a reference period
+    if (result.locked) {
+        double search_end = -1, close_start = -1, lock_start = -1;
+        int previous = state_reset;
+        for (const CycleRecord& cycle : loop.cycles()) {
+            if (cycle.time < from_s || cycle.time > result.lock_s)
+                continue;
+            int state = cycle.outputs.state;
+            if (search_end < 0 && state != state_reset && state != state_search)
+                search_end = cycle.time;
+            if (state == state_close && previous != state_close)
+                close_start = cycle.time;
+            if (state == state_lock && previous == state_close) {
+                lock_start = cycle.time;
+                ++result.closings;
+            }
+            previous = state;
+        }
+        if (search_end >= 0 && close_start >= search_end && lock_start >= close_start) {
+            result.search_s = search_end - from_s;
+            result.acquire_s = close_start - search_end;
+            result.close_s = lock_start - close_start;
+            result.detect_s = result.lock_s - lock_start;
+        }
+    }
+
+    // the DAC's current drifts VCTRL unless the loop is closed with injection
+    for (const OutputChange& change : loop.changes()) {
+        const LogicOutputs& o = change.outputs;
+        if (change.time >= from_s && o.trim != 0 && (!o.inj_en || o.hold || o.acq_up || o.acq_dn))
+            ++result.open_loop_trim;
+    }
+
     // mean injected error once trimmed
     if (result.trim_done) {
         double sum = 0;
@@ -137,7 +170,7 @@ ColdStartResult run_cold_start(const CornerParameters& parameters, const ColdSta
 void write_trace(const std::string& path, const Loop& loop)
 {
     std::ofstream trace(path);
-    trace << "cycle time_us band trim vctrl_v error_ps seen hold inj_en acq lock trim_done search_fail lol\n";
+    trace << "cycle time_us state band trim vctrl_v error_ps seen hold inj_en acq lock trim_done search_fail lol\n";
     char line[256];
     for (const CycleRecord& cycle : loop.cycles()) {
         const LogicOutputs& o = cycle.outputs;
@@ -145,8 +178,8 @@ void write_trace(const std::string& path, const Loop& loop)
         if (cycle.has_error)
             std::snprintf(error, sizeof error, "%.4f", cycle.error_s * 1e12);
         int acq = o.acq_up ? 1 : o.acq_dn ? -1 : 0;
-        std::snprintf(line, sizeof line, "%ld %.6f %d %d %.6f %s %d %d %d %d %d %d %d %d\n", cycle.cycle,
-                      cycle.time * 1e6, o.band, o.trim, cycle.vctrl, error, cycle.has_error && cycle.seen ? 1 : 0,
+        std::snprintf(line, sizeof line, "%ld %.6f %d %d %d %.6f %s %d %d %d %d %d %d %d %d\n", cycle.cycle,
+                      cycle.time * 1e6, o.state, o.band, o.trim, cycle.vctrl, error, cycle.has_error && cycle.seen ? 1 : 0,
                       o.hold, o.inj_en, acq, o.lock, o.trim_done, o.search_fail, o.lol);
         trace << line;
     }

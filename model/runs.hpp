@@ -34,6 +34,16 @@ struct ColdStartResult {
     double mean_error_s = 0;
     long error_count = 0;
 
+    // where the lock time went: band search, acquisition, closing, lock detection
+    double search_s = 0;
+    double acquire_s = 0;
+    double close_s = 0;
+    double detect_s = 0;
+    long closings = 0;
+
+    // output changes that left a trim code on the DAC with the loop open
+    long open_loop_trim = 0;
+
     // reference stopped and returned
     bool lol_after_stop = false;
     double lol_delay_s = 0;

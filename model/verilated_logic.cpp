@@ -14,7 +14,7 @@ class VerilatedLogic : public Logic {
 public:
     VerilatedLogic() : top_(&context_, "seiquad_ctrl")
     {
-        top_.reg_addr = 0;
+        top_.reg_addr = status_address;
         top_.reg_write = 0;
         top_.reg_wdata = 0;
     }
@@ -32,6 +32,7 @@ public:
         // has let go; a write in the first edges after reset would be lost.
         bool rising = inputs.ref_clk && !top_.ref_clk;
         released_edges_ = inputs.rst_n ? released_edges_ + (rising ? 1 : 0) : 0;
+        top_.reg_addr = status_address;
         top_.reg_write = 0;
         if (rising && released_edges_ > 3 && !pending_.empty()) {
             RegisterWrite write = pending_.front();
@@ -70,6 +71,11 @@ public:
         outputs.search_fail = top_.search_fail;
         outputs.trim_done = top_.trim_done;
         outputs.trim_fail = top_.trim_fail;
+
+        // sequencer state from STATUS, read back unless a write is under way
+        if (!top_.reg_write)
+            state_ = (top_.reg_rdata >> 8) & 0b111;
+        outputs.state = state_;
         return outputs;
     }
 
@@ -78,6 +84,7 @@ private:
     Vseiquad_ctrl top_;
     std::deque<RegisterWrite> pending_;
     int released_edges_ = 0;
+    int state_ = 0;
 };
 
 }  // namespace

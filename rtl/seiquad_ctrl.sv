@@ -58,6 +58,7 @@ module seiquad_ctrl (
     logic        clear_lol;
     logic        clear_ref_lost;
     logic [7:0]  count_window;
+    logic [1:0]  coarse_shift;
     logic [5:0]  reach;
     logic [7:0]  decisions;
     logic [7:0]  settle_wait;
@@ -72,7 +73,11 @@ module seiquad_ctrl (
     logic        trim_run;
     logic        trim_finished;
     logic        trim_end_code;
+    logic        trim_clear;
     logic [6:0]  trim_code;
+    logic [6:0]  trim_held;
+    logic [6:0]  trim_applied;
+    logic        closed;
 
     logic [2:0]  state_code;
     logic [3:0]  band_search;
@@ -134,9 +139,10 @@ module seiquad_ctrl (
         .band_override(band_override), .band_value(band_value),
         .trim_override(trim_override), .trim_value(trim_value),
         .clear_lol(clear_lol), .clear_ref_lost(clear_ref_lost),
-        .count_window(count_window), .reach(reach), .decisions(decisions), .settle_wait(settle_wait),
+        .count_window(count_window), .coarse_shift(coarse_shift), .reach(reach),
+        .decisions(decisions), .settle_wait(settle_wait),
         .sel_offset(sel_offset), .acq_step(acq_step), .lock_cycles(lock_cycles), .timeout_exp(timeout_exp),
-        .band(band), .trim(trim), .status(status), .count(count)
+        .band(band), .trim(trim_held), .status(status), .count(count)
     );
 
     // Lock detector
@@ -149,7 +155,7 @@ module seiquad_ctrl (
     // Offset trim
     seiquad_trim trim_engine (
         .clk(ref_clk), .rst_n(rst_ref_n),
-        .run(trim_run), .early(early),
+        .run(trim_run), .clear(trim_clear), .early(early),
         .settle_wait(settle_wait), .decisions(decisions),
         .code(trim_code), .swap(swap),
         .finished(trim_finished), .end_code(trim_end_code)
@@ -161,13 +167,13 @@ module seiquad_ctrl (
         .enable(enable), .restart(restart),
         .band_override(band_override), .trim_override(trim_override),
         .clear_lol(clear_lol), .clear_ref_lost(clear_ref_lost),
-        .count_window(count_window), .reach(reach), .sel_offset(sel_offset),
+        .count_window(count_window), .coarse_shift(coarse_shift), .reach(reach), .sel_offset(sel_offset),
         .acq_step(acq_step), .timeout_exp(timeout_exp),
         .position(position), .div_state(state_sync), .i_phase(i_sync), .q_phase(q_sync),
         .vhi(vhi_sync), .vlo(vlo_sync), .ref_lost(lost_ref),
         .lock_met(lock_met), .loss(loss),
         .trim_finished(trim_finished), .trim_end_code(trim_end_code),
-        .lock_clear(lock_clear), .trim_run(trim_run),
+        .lock_clear(lock_clear), .trim_run(trim_run), .trim_clear(trim_clear), .closed(closed),
         .state_code(state_code), .band(band_search), .sel_code(sel_code),
         .hold(hold_state), .inj_en(inj_en_state), .acq_up(acq_up_state), .acq_dn(acq_dn_state),
         .lock(lock_state), .lol(lol_state), .search_fail(search_fail),
@@ -175,20 +181,24 @@ module seiquad_ctrl (
         .count(count), .safe(safe)
     );
 
-    // Register the codes after the overrides
+    // Register the codes after the overrides. The trim code reaches the DAC
+    // on the same edge as inj_en, and returns to zero with it.
+    assign trim_held = trim_override ? trim_value : trim_code;
+
     always_ff @(posedge ref_clk or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
-            band <= 4'd8;
-            trim <= '0;
+            band         <= 4'd8;
+            trim_applied <= '0;
         end else begin
-            band <= band_override ? band_value : band_search;
-            trim <= trim_override ? trim_value : trim_code;
+            band         <= band_override ? band_value : band_search;
+            trim_applied <= closed ? trim_held : '0;
         end
     end
 
     // A stopped reference freezes the ref_clk side, so the monitor's own
     // flag forces the safe state on the outputs until the sequencer has it
     assign hold   = hold_state || lost_fb;
+    assign trim   = lost_fb ? '0 : trim_applied;
     assign inj_en = inj_en_state && !lost_fb;
     assign acq_up = acq_up_state && !lost_fb;
     assign acq_dn = acq_dn_state && !lost_fb;

@@ -22,6 +22,7 @@ module seiquad_regs (
 
     // CONFIG fields
     output logic [7:0]  count_window,
+    output logic [1:0]  coarse_shift,
     output logic [5:0]  reach,
     output logic [7:0]  decisions,
     output logic [7:0]  settle_wait,
@@ -62,6 +63,7 @@ module seiquad_regs (
             trim_override <= 1'b0;
             trim_value    <= '0;
             count_window  <= 8'd64;
+            coarse_shift  <= 2'd2;
             reach         <= 6'd16;
             decisions     <= 8'd64;
             settle_wait   <= 8'd64;
@@ -81,6 +83,7 @@ module seiquad_regs (
                 ADDR_CONFIG0: begin
                     count_window <= reg_wdata[7:0];
                     reach        <= reg_wdata[13:8];
+                    coarse_shift <= reg_wdata[15:14];
                 end
                 // Keep the decision count even so both swap values count alike
                 ADDR_CONFIG1: begin
@@ -120,7 +123,7 @@ module seiquad_regs (
             ADDR_BAND:    reg_rdata = {12'd0, band};
             ADDR_TRIM:    reg_rdata = trim_extended;
             ADDR_STATUS:  reg_rdata = status;
-            ADDR_CONFIG0: reg_rdata = {2'd0, reach, count_window};
+            ADDR_CONFIG0: reg_rdata = {coarse_shift, reach, count_window};
             ADDR_CONFIG1: reg_rdata = {settle_wait, decisions};
             ADDR_CONFIG2: reg_rdata = {timeout_exp, lock_cycles, acq_step, sel_offset};
             ADDR_COUNT:   reg_rdata = {4'd0, count};

@@ -12,6 +12,7 @@ module seiquad_sequencer (
     input  logic        clear_lol,
     input  logic        clear_ref_lost,
     input  logic [7:0]  count_window,
+    input  logic [1:0]  coarse_shift,
     input  logic [5:0]  reach,
     input  logic [3:0]  sel_offset,
     input  logic [3:0]  acq_step,
@@ -33,6 +34,8 @@ module seiquad_sequencer (
     input  logic        trim_end_code,
     output logic        lock_clear,
     output logic        trim_run,
+    output logic        trim_clear,
+    output logic        closed,
 
     // Results
     output logic [2:0]  state_code,
@@ -61,6 +64,9 @@ module seiquad_sequencer (
     localparam logic [1:0]  WALK_LIMIT        = 2'd3;
     localparam logic [3:0]  ACQ_LIMIT         = 4'd15;
     localparam logic [3:0]  PIN_LIMIT         = 4'd15;
+    localparam logic [11:0] FINE_CLOSE        = 12'd2;
+    localparam logic signed [2:0] SHIFT_LOWEST  = -3'sd3;
+    localparam logic signed [2:0] SHIFT_HIGHEST = 3'sd3;
 
     typedef enum logic [2:0] {
         RESET   = 3'd0,
@@ -90,83 +96,163 @@ module seiquad_sequencer (
         WAIT
     } step_t;
 
-    state_t      state, state_next;
-    step_t       step, step_next;
-    logic [15:0] timer, timer_next;
-    logic [11:0] window_start, window_start_next;
-    logic [11:0] count_next;
-    logic [3:0]  band_next;
-    logic [3:0]  search_base, search_base_next;
-    logic [1:0]  search_bit, search_bit_next;
-    logic        search_fifth, search_fifth_next;
-    logic [11:0] slow_count, slow_count_next;
-    logic [11:0] fast_count, fast_count_next;
-    logic        slow_valid, slow_valid_next;
-    logic        fast_valid, fast_valid_next;
-    logic [3:0]  acq_windows, acq_windows_next;
-    logic        pulse_up, pulse_up_next;
-    logic        discard, discard_next;
-    logic        fine, fine_next;
-    logic        finishing, finishing_next;
-    logic [1:0]  walks, walks_next;
-    logic [3:0]  pinned, pinned_next;
-    logic        retried, retried_next;
-    logic [3:0]  sel_code_next;
-    logic        lock_next, lol_next, search_fail_next;
-    logic        trim_done_next, trim_fail_next, ref_lost_seen_next;
+    state_t             state, state_next;
+    step_t              step, step_next;
+    logic [15:0]        timer, timer_next;
+    logic [11:0]        window_start, window_start_next;
+    logic [11:0]        count_next;
+    logic signed [12:0] error, error_next;
+    logic [3:0]         band_next;
+    logic [3:0]         search_base, search_base_next;
+    logic [1:0]         search_bit, search_bit_next;
+    logic               recount, recount_next;
+    logic               coarse, coarse_next;
+    logic signed [12:0] slow_error, slow_error_next;
+    logic signed [12:0] fast_error, fast_error_next;
+    logic               slow_valid, slow_valid_next;
+    logic               fast_valid, fast_valid_next;
+    logic               slow_fine, slow_fine_next;
+    logic               fast_fine, fast_fine_next;
+    logic [3:0]         acq_windows, acq_windows_next;
+    logic               pulse_up, pulse_up_next;
+    logic               discard, discard_next;
+    logic               fine, fine_next;
+    logic               finishing, finishing_next;
+    logic signed [2:0]  gain_shift, gain_shift_next;
+    logic signed [12:0] pulsed_error, pulsed_error_next;
+    logic               pulsed, pulsed_next;
+    logic               error_coarse, error_coarse_next;
+    logic               acq_up_next, acq_dn_next;
+    logic [1:0]         walks, walks_next;
+    logic [3:0]         pinned, pinned_next;
+    logic               retried, retried_next;
+    logic [3:0]         sel_code_next;
+    logic               lock_next, lol_next, search_fail_next;
+    logic               trim_done_next, trim_fail_next, ref_lost_seen_next;
 
-    logic        request_step, request_up, request_acquire, request_discard;
+    logic               request_step, request_up, request_acquire, request_discard;
 
-    // Count arithmetic
-    logic [10:0]        target;
+    // Window length and target of the window being counted. A coarse window
+    // is count_window >> coarse_shift long, and its error is scaled back to
+    // counts of a full window.
+    logic [7:0]         coarse_cycles;
     logic [15:0]        window_cycles;
-    logic signed [12:0] error;
-    logic [11:0]        magnitude;
-    logic [15:0]        pulse_product;
-    logic [15:0]        pulse_length;
-    logic [15:0]        timeout_cycles;
-    logic               accept;
-    logic [3:0]         accepted_base;
+    logic [10:0]        target;
+    logic signed [12:0] window_error;
+    logic [11:0]        window_count;
 
-    // A fine window is twice as long, and each of its counts asks for half the pulse
-    assign window_cycles  = fine ? {7'd0, count_window, 1'b0} : {8'd0, count_window};
-    assign target         = fine ? {count_window, 3'b000} : {1'b0, count_window, 2'b00};
-    assign error          = $signed({1'b0, count}) - $signed({2'b00, target});
-    assign magnitude      = error[12] ? 12'(-error) : error[11:0];
-    assign pulse_product  = fine ? (16'(magnitude) * 16'(acq_step) + 16'd1) >> 1 : 16'(magnitude) * 16'(acq_step);
-    assign pulse_length   = (pulse_product > 16'd255) ? 16'd255 : pulse_product;
-    assign timeout_cycles = 16'd64 << timeout_exp;
-    assign accept         = count <= 12'(target);
-    assign accepted_base  = accept ? band : search_base;
+    assign coarse_cycles = count_window >> coarse_shift;
+    assign window_cycles = fine   ? {7'd0, count_window, 1'b0} :
+                           coarse ? {8'd0, coarse_cycles} : {8'd0, count_window};
+    assign target        = fine   ? {count_window, 3'b000} :
+                           coarse ? {1'b0, coarse_cycles, 2'b00} : {1'b0, count_window, 2'b00};
+    assign window_count  = position - window_start;
+    assign window_error  = ($signed({1'b0, window_count}) - $signed({2'b00, target})) <<< (coarse ? coarse_shift : 2'd0);
+
+    // Search decision on the judged window
+    logic       accept;
+    logic [3:0] accepted_base;
+
+    assign accept        = error <= 13'sd0;
+    assign accepted_base = accept ? band : search_base;
 
     // Nearer of the two bracketing bands
     logic [3:0]         chosen_band;
-    logic [11:0]        chosen_count;
     logic signed [12:0] chosen_error;
+    logic               chosen_coarse;
+    logic [12:0]        slow_distance;
+    logic [12:0]        fast_distance;
+    logic [12:0]        coarse_margin;
+    logic               slow_surely_nearer;
+    logic               fast_surely_nearer;
+    logic               recount_needed;
     logic signed [12:0] miss_limit;
     logic               end_miss;
 
+    assign slow_distance = 13'(-slow_error);
+    assign fast_distance = 13'(fast_error);
+
     always_comb begin
-        if (!fast_valid) begin
-            chosen_band  = search_base;
-            chosen_count = slow_count;
-        end else if (slow_count > 12'(target)) begin
-            chosen_band  = search_base;
-            chosen_count = slow_count;
-        end else if ((12'(target) - slow_count) <= (fast_count - 12'(target))) begin
-            chosen_band  = search_base;
-            chosen_count = slow_count;
+        if (!fast_valid || slow_error > 13'sd0 || slow_distance <= fast_distance) begin
+            chosen_band   = search_base;
+            chosen_error  = slow_error;
+            chosen_coarse = !slow_fine;
         end else begin
-            chosen_band  = search_base + 1'b1;
-            chosen_count = fast_count;
+            chosen_band   = search_base + 1'b1;
+            chosen_error  = fast_error;
+            chosen_coarse = !fast_fine;
         end
     end
 
+    // A coarse count is within one coarse count of the truth and a full
+    // count within one count, so the nearer band is certain when the two
+    // distances differ by more than both together. Otherwise the coarse
+    // band is counted again over a full window before the choice.
+    assign coarse_margin      = (13'd1 << coarse_shift) + 13'd1;
+    assign slow_surely_nearer = slow_distance + coarse_margin <= fast_distance;
+    assign fast_surely_nearer = fast_distance + coarse_margin <= slow_distance;
+    assign recount_needed     = fast_valid && slow_error <= 13'sd0 && !(slow_fine && fast_fine) &&
+                                !slow_surely_nearer && !fast_surely_nearer;
+
     // An end band that VCTRL cannot pull onto the target fails at once
-    assign chosen_error = $signed({1'b0, chosen_count}) - $signed({2'b00, target});
-    assign miss_limit   = 13'(reach) + 13'sd1;
-    assign end_miss     = ((chosen_band == 4'd0)  && (chosen_error > miss_limit)) ||
-                          ((chosen_band == 4'd15) && (-chosen_error > miss_limit));
+    assign miss_limit = 13'(reach) + 13'sd1;
+    assign end_miss   = ((chosen_band == 4'd0)  && (chosen_error > miss_limit)) ||
+                        ((chosen_band == 4'd15) && (-chosen_error > miss_limit));
+
+    // Acquisition gain. Errors are compared in counts of a fine window. The
+    // gain halves when the last pulse overshot by more than a count, and
+    // doubles when it removed less than half of the error.
+    logic [11:0]        magnitude;
+    logic signed [12:0] fine_error;
+    logic [11:0]        fine_magnitude;
+    logic [11:0]        pulsed_magnitude;
+    logic               overshot;
+    logic               undershot;
+    logic signed [2:0]  shift_adapted;
+
+    assign magnitude        = error[12] ? 12'(-error) : error[11:0];
+    assign fine_error       = fine ? error : error <<< 1;
+    assign fine_magnitude   = fine_error[12] ? 12'(-fine_error) : fine_error[11:0];
+    assign pulsed_magnitude = pulsed_error[12] ? 12'(-pulsed_error) : pulsed_error[11:0];
+    assign overshot         = pulsed && (fine_error[12] != pulsed_error[12]) && magnitude > 12'd1;
+    assign undershot        = pulsed && (fine_error[12] == pulsed_error[12]) && magnitude > 12'd1 &&
+                              {fine_magnitude, 1'b0} > {1'b0, pulsed_magnitude};
+
+    always_comb begin
+        shift_adapted = gain_shift;
+        if (overshot && gain_shift != SHIFT_LOWEST)          shift_adapted = gain_shift - 3'sd1;
+        else if (undershot && gain_shift != SHIFT_HIGHEST)   shift_adapted = gain_shift + 3'sd1;
+    end
+
+    // Pulse of acq_step cycles for each count of a full window, scaled by the
+    // gain, rounded, and limited to 255 cycles
+    logic [15:0]        pulse_product;
+    logic signed [3:0]  pulse_shift;
+    logic [23:0]        pulse_scaled;
+    logic [15:0]        pulse_length;
+    logic [15:0]        timeout_cycles;
+
+    assign pulse_product = 16'(magnitude) * 16'(acq_step);
+    assign pulse_shift   = 4'(shift_adapted) - (fine ? 4'sd1 : 4'sd0);
+
+    always_comb begin
+        if (pulse_shift >= 0)
+            pulse_scaled = 24'(pulse_product) << pulse_shift;
+        else
+            pulse_scaled = (24'(pulse_product) + (24'd1 << (-pulse_shift - 4'sd1))) >> (-pulse_shift);
+    end
+
+    assign pulse_length   = (pulse_scaled > 24'd255) ? 16'd255 : pulse_scaled[15:0];
+    assign timeout_cycles = 16'd64 << timeout_exp;
+
+    // Acquisition current
+    logic acquiring;
+    logic walking;
+
+    assign acquiring   = (state == ACQUIRE) && (step == PULSE);
+    assign walking     = (state == CLOSE) && (step == WALK_OUT || step == WALK_BACK);
+    assign acq_up_next = (acquiring && pulse_up) || (walking && (walks[0] == (step == WALK_OUT)));
+    assign acq_dn_next = (acquiring && !pulse_up) || (walking && (walks[0] != (step == WALK_OUT)));
 
     // Sample position within the reference period
     logic [1:0] sample_step;
@@ -184,19 +270,27 @@ module seiquad_sequencer (
         timer_next         = (timer != 16'd0) ? timer - 1'b1 : timer;
         window_start_next  = window_start;
         count_next         = count;
+        error_next         = error;
         band_next          = band;
         search_base_next   = search_base;
         search_bit_next    = search_bit;
-        search_fifth_next  = search_fifth;
-        slow_count_next    = slow_count;
-        fast_count_next    = fast_count;
+        recount_next       = recount;
+        coarse_next        = coarse;
+        slow_error_next    = slow_error;
+        fast_error_next    = fast_error;
         slow_valid_next    = slow_valid;
         fast_valid_next    = fast_valid;
+        slow_fine_next     = slow_fine;
+        fast_fine_next     = fast_fine;
         acq_windows_next   = acq_windows;
         pulse_up_next      = pulse_up;
         discard_next       = discard;
         fine_next          = fine;
         finishing_next     = finishing;
+        gain_shift_next    = gain_shift;
+        pulsed_error_next  = pulsed_error;
+        pulsed_next        = pulsed;
+        error_coarse_next  = error_coarse;
         walks_next         = walks;
         pinned_next        = (vhi || vlo) ? ((pinned != PIN_LIMIT) ? pinned + 1'b1 : pinned) : 4'd0;
         retried_next       = retried;
@@ -214,9 +308,10 @@ module seiquad_sequencer (
 
         case (state)
             RESET: begin
-                fine_next      = 1'b0;
-                finishing_next = 1'b0;
-                retried_next   = 1'b0;
+                fine_next       = 1'b0;
+                finishing_next  = 1'b0;
+                retried_next    = 1'b0;
+                gain_shift_next = 3'sd0;
                 if (enable) begin
                     search_fail_next = 1'b0;
                     trim_done_next   = 1'b0;
@@ -224,15 +319,16 @@ module seiquad_sequencer (
                     if (band_override) begin
                         request_acquire = 1'b1;
                     end else begin
-                        state_next        = SEARCH;
-                        step_next         = SETTLE;
-                        timer_next        = HOLD_SETTLE - 1'b1;
-                        band_next         = 4'd8;
-                        search_base_next  = 4'd0;
-                        search_bit_next   = 2'd3;
-                        search_fifth_next = 1'b0;
-                        slow_valid_next   = 1'b0;
-                        fast_valid_next   = 1'b0;
+                        state_next       = SEARCH;
+                        step_next        = SETTLE;
+                        timer_next       = HOLD_SETTLE - 1'b1;
+                        band_next        = 4'd8;
+                        search_base_next = 4'd0;
+                        search_bit_next  = 2'd3;
+                        recount_next     = 1'b0;
+                        coarse_next      = coarse_shift != 2'd0;
+                        slow_valid_next  = 1'b0;
+                        fast_valid_next  = 1'b0;
                     end
                 end
             end
@@ -260,7 +356,8 @@ module seiquad_sequencer (
 
                     COUNT: begin
                         if (timer == 16'd0) begin
-                            count_next = position - window_start;
+                            count_next = window_count;
+                            error_next = window_error;
                             step_next  = JUDGE;
                         end
                     end
@@ -269,27 +366,35 @@ module seiquad_sequencer (
                         if (state == SEARCH) begin
                             step_next  = GAP;
                             timer_next = GAP_CYCLES - 1'b1;
-                            if (search_fifth) begin
-                                // Band 0 measured last, as no trial was slow enough
-                                slow_count_next = count;
-                                slow_valid_next = 1'b1;
-                                step_next       = CHOOSE;
+                            if (recount) begin
+                                // A bracketing band counted again over a full window
+                                recount_next = 1'b0;
+                                step_next    = CHOOSE;
+                                if (band == search_base) begin
+                                    slow_error_next = error;
+                                    slow_valid_next = 1'b1;
+                                    slow_fine_next  = 1'b1;
+                                end else begin
+                                    fast_error_next = error;
+                                    fast_valid_next = 1'b1;
+                                    fast_fine_next  = 1'b1;
+                                end
                             end else begin
                                 // Keep the trial band if it is not faster than the target
                                 if (accept) begin
-                                    slow_count_next = count;
+                                    slow_error_next = error;
                                     slow_valid_next = 1'b1;
+                                    slow_fine_next  = !coarse;
                                 end else begin
-                                    fast_count_next = count;
+                                    fast_error_next = error;
                                     fast_valid_next = 1'b1;
+                                    fast_fine_next  = !coarse;
                                 end
                                 search_base_next = accepted_base;
                                 if (search_bit != 2'd0) begin
                                     search_bit_next = search_bit - 1'b1;
                                     band_next       = accepted_base | (4'd1 << (search_bit - 1'b1));
-                                end else if (!accept && !slow_valid) begin
-                                    band_next         = 4'd0;
-                                    search_fifth_next = 1'b1;
+                                    coarse_next     = (search_bit != 2'd1) && (coarse_shift != 2'd0);
                                 end else begin
                                     step_next = CHOOSE;
                                 end
@@ -301,54 +406,79 @@ module seiquad_sequencer (
                                 acq_windows_next = acq_windows;
                                 step_next        = GAP;
                                 timer_next       = GAP_CYCLES - 1'b1;
-                            end else if (fine) begin
-                                // Correct once from the fine window, then close
-                                finishing_next = 1'b1;
-                                if (error == 13'sd0 || ((error < 0) ? vhi : vlo) || pulse_length == 16'd0) begin
+                            end else begin
+                                gain_shift_next   = shift_adapted;
+                                pulsed_next       = 1'b0;
+                                error_coarse_next = 1'b0;
+                                if (fine && (acq_windows == ACQ_LIMIT || magnitude <= FINE_CLOSE ||
+                                             ((error < 0) ? vhi : vlo))) begin
+                                    // Correct once from the last fine window, then close
+                                    finishing_next = 1'b1;
+                                    if (error == 13'sd0 || ((error < 0) ? vhi : vlo) || pulse_length == 16'd0) begin
+                                        state_next = CLOSE;
+                                        step_next  = SAMPLE;
+                                        walks_next = 2'd0;
+                                    end else begin
+                                        step_next     = PULSE;
+                                        pulse_up_next = error < 0;
+                                        timer_next    = pulse_length - 1'b1;
+                                    end
+                                end else if (acq_windows == ACQ_LIMIT) begin
                                     state_next = CLOSE;
                                     step_next  = SAMPLE;
                                     walks_next = 2'd0;
-                                end else begin
-                                    step_next     = PULSE;
-                                    pulse_up_next = error < 0;
-                                    timer_next    = pulse_length - 1'b1;
-                                end
-                            end else if (acq_windows == ACQ_LIMIT) begin
-                                state_next = CLOSE;
-                                step_next  = SAMPLE;
-                                walks_next = 2'd0;
-                            end else if ((error < 0) ? vhi : vlo) begin
-                                // VCTRL is pinned on the side the count asks for
-                                request_step = 1'b1;
-                                request_up   = error < 0;
-                            end else begin
-                                // Within one count, measure once more over a fine window
-                                fine_next = (error >= -13'sd1) && (error <= 13'sd1);
-                                if (pulse_length == 16'd0) begin
+                                end else if ((error < 0) ? vhi : vlo) begin
+                                    // VCTRL is pinned on the side the count asks for
+                                    request_step = 1'b1;
+                                    request_up   = error < 0;
+                                end else if (!fine && !error_coarse && error >= -13'sd1 && error <= 13'sd1) begin
+                                    // Within one count, measure again over fine windows
+                                    fine_next  = 1'b1;
+                                    step_next  = GAP;
+                                    timer_next = GAP_CYCLES - 1'b1;
+                                end else if (pulse_length == 16'd0) begin
                                     step_next  = GAP;
                                     timer_next = GAP_CYCLES - 1'b1;
                                 end else begin
-                                    step_next     = PULSE;
-                                    pulse_up_next = error < 0;
-                                    timer_next    = pulse_length - 1'b1;
+                                    // A coarse error is too rough to judge the gain by
+                                    step_next         = PULSE;
+                                    pulse_up_next     = error < 0;
+                                    timer_next        = pulse_length - 1'b1;
+                                    pulsed_next       = !error_coarse;
+                                    pulsed_error_next = fine_error;
                                 end
                             end
                         end
                     end
 
                     CHOOSE: begin
-                        band_next = chosen_band;
-                        if (end_miss) begin
-                            search_fail_next = 1'b1;
-                            state_next       = FAIL;
+                        step_next  = GAP;
+                        timer_next = GAP_CYCLES - 1'b1;
+                        if (!slow_valid) begin
+                            // Band 0 counted last, as no trial was slow enough
+                            band_next    = search_base;
+                            recount_next = 1'b1;
+                            coarse_next  = 1'b0;
+                        end else if (recount_needed) begin
+                            band_next    = slow_fine ? search_base + 1'b1 : search_base;
+                            recount_next = 1'b1;
+                            coarse_next  = 1'b0;
                         end else begin
-                            count_next       = chosen_count;
-                            state_next       = ACQUIRE;
-                            step_next        = JUDGE;
-                            acq_windows_next = 4'd0;
-                            discard_next     = 1'b0;
-                            fine_next        = 1'b0;
-                            finishing_next   = 1'b0;
+                            band_next = chosen_band;
+                            if (end_miss) begin
+                                search_fail_next = 1'b1;
+                                state_next       = FAIL;
+                            end else begin
+                                error_next        = chosen_error;
+                                error_coarse_next = chosen_coarse;
+                                state_next        = ACQUIRE;
+                                step_next         = JUDGE;
+                                acq_windows_next  = 4'd0;
+                                discard_next      = 1'b0;
+                                fine_next         = 1'b0;
+                                finishing_next    = 1'b0;
+                                pulsed_next       = 1'b0;
+                            end
                         end
                     end
 
@@ -481,13 +611,16 @@ module seiquad_sequencer (
 
         // Start the acquisition again from vmid
         if (request_acquire) begin
-            state_next       = ACQUIRE;
-            step_next        = SETTLE;
-            timer_next       = HOLD_SETTLE - 1'b1;
-            acq_windows_next = 4'd0;
-            discard_next     = request_discard;
-            fine_next        = 1'b0;
-            finishing_next   = 1'b0;
+            state_next        = ACQUIRE;
+            step_next         = SETTLE;
+            timer_next        = HOLD_SETTLE - 1'b1;
+            acq_windows_next  = 4'd0;
+            discard_next      = request_discard;
+            fine_next         = 1'b0;
+            finishing_next    = 1'b0;
+            coarse_next       = 1'b0;
+            pulsed_next       = 1'b0;
+            error_coarse_next = 1'b0;
         end
 
         // Clear sticky flags on request
@@ -521,19 +654,27 @@ module seiquad_sequencer (
             timer         <= '0;
             window_start  <= '0;
             count         <= '0;
+            error         <= '0;
             band          <= 4'd8;
             search_base   <= '0;
             search_bit    <= '0;
-            search_fifth  <= 1'b0;
-            slow_count    <= '0;
-            fast_count    <= '0;
+            recount       <= 1'b0;
+            coarse        <= 1'b0;
+            slow_error    <= '0;
+            fast_error    <= '0;
             slow_valid    <= 1'b0;
             fast_valid    <= 1'b0;
+            slow_fine     <= 1'b0;
+            fast_fine     <= 1'b0;
             acq_windows   <= '0;
             pulse_up      <= 1'b0;
             discard       <= 1'b0;
             fine          <= 1'b0;
             finishing     <= 1'b0;
+            gain_shift    <= '0;
+            pulsed_error  <= '0;
+            pulsed        <= 1'b0;
+            error_coarse  <= 1'b0;
             walks         <= '0;
             pinned        <= '0;
             retried       <= 1'b0;
@@ -550,19 +691,27 @@ module seiquad_sequencer (
             timer         <= timer_next;
             window_start  <= window_start_next;
             count         <= count_next;
+            error         <= error_next;
             band          <= band_next;
             search_base   <= search_base_next;
             search_bit    <= search_bit_next;
-            search_fifth  <= search_fifth_next;
-            slow_count    <= slow_count_next;
-            fast_count    <= fast_count_next;
+            recount       <= recount_next;
+            coarse        <= coarse_next;
+            slow_error    <= slow_error_next;
+            fast_error    <= fast_error_next;
             slow_valid    <= slow_valid_next;
             fast_valid    <= fast_valid_next;
+            slow_fine     <= slow_fine_next;
+            fast_fine     <= fast_fine_next;
             acq_windows   <= acq_windows_next;
             pulse_up      <= pulse_up_next;
             discard       <= discard_next;
             fine          <= fine_next;
             finishing     <= finishing_next;
+            gain_shift    <= gain_shift_next;
+            pulsed_error  <= pulsed_error_next;
+            pulsed        <= pulsed_next;
+            error_coarse  <= error_coarse_next;
             walks         <= walks_next;
             pinned        <= pinned_next;
             retried       <= retried_next;
@@ -586,18 +735,18 @@ module seiquad_sequencer (
         end else begin
             hold   <= (state == RESET) || (state == SEARCH) || (state == FAIL) ||
                       (state == ACQUIRE && (step == SETTLE || discard));
-            inj_en <= (state == LOCK) || (state == TRIM) || (state == RUN);
-            acq_up <= (state == ACQUIRE && step == PULSE && pulse_up) ||
-                      (state == CLOSE && step == WALK_OUT && walks[0]) ||
-                      (state == CLOSE && step == WALK_BACK && !walks[0]);
-            acq_dn <= (state == ACQUIRE && step == PULSE && !pulse_up) ||
-                      (state == CLOSE && step == WALK_OUT && !walks[0]) ||
-                      (state == CLOSE && step == WALK_BACK && walks[0]);
+            inj_en <= closed;
+            acq_up <= acq_up_next;
+            acq_dn <= acq_dn_next;
         end
     end
 
+    // The offset DAC is a steady current into VCTRL, so the trim code may
+    // reach it only while the loop is closed with injection
+    assign closed     = (state == LOCK) || (state == TRIM) || (state == RUN);
     assign state_code = state;
     assign trim_run   = state == TRIM;
+    assign trim_clear = state == RESET;
     assign lock_clear = !((state == LOCK && step == WAIT) || state == RUN);
     assign safe       = (state == RESET) && hold && !inj_en && !acq_up && !acq_dn && !lock;
 

@@ -4,6 +4,7 @@ module seiquad_trim (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       run,
+    input  logic       clear,
     input  logic       early,
     input  logic [7:0] settle_wait,
     input  logic [7:0] decisions,
@@ -80,57 +81,64 @@ module seiquad_trim (
             end_code  <= 1'b0;
         end else begin
             finished <= 1'b0;
-            case (phase)
-                IDLE: begin
-                    if (run) begin
-                        base      <= '0;
-                        bit_index <= 3'd6;
-                        applied   <= 7'h40;
-                        end_code  <= 1'b0;
-                        timer     <= settle_wait;
-                        phase     <= SETTLE;
+            // Return to code 0 in RESET, so a restart closes the loop untrimmed
+            if (clear) begin
+                phase    <= IDLE;
+                applied  <= 7'h40;
+                end_code <= 1'b0;
+            end else begin
+                case (phase)
+                    IDLE: begin
+                        if (run) begin
+                            base      <= '0;
+                            bit_index <= 3'd6;
+                            applied   <= 7'h40;
+                            end_code  <= 1'b0;
+                            timer     <= settle_wait;
+                            phase     <= SETTLE;
+                        end
                     end
-                end
 
-                SETTLE: begin
-                    if (!run) begin
-                        phase <= IDLE;
-                    end else if (timer == 0) begin
-                        votes     <= '0;
-                        remaining <= decisions;
-                        phase     <= DECIDE;
-                    end else begin
-                        timer <= timer - 1'b1;
+                    SETTLE: begin
+                        if (!run) begin
+                            phase <= IDLE;
+                        end else if (timer == 0) begin
+                            votes     <= '0;
+                            remaining <= decisions;
+                            phase     <= DECIDE;
+                        end else begin
+                            timer <= timer - 1'b1;
+                        end
                     end
-                end
 
-                DECIDE: begin
-                    if (!run) begin
-                        phase <= IDLE;
-                    end else if (remaining > 1) begin
-                        votes     <= total;
-                        remaining <= remaining - 1'b1;
-                    end else if (bit_index == 0) begin
-                        // Keep the result, an end code is a failure
-                        applied  <= kept;
-                        end_code <= (kept == 7'h00) || (kept == 7'h7f);
-                        finished <= 1'b1;
-                        phase    <= DONE;
-                    end else begin
-                        // Try the next bit
-                        base      <= kept;
-                        applied   <= kept | (7'd1 << (bit_index - 1'b1));
-                        bit_index <= bit_index - 1'b1;
-                        timer     <= settle_wait;
-                        phase     <= SETTLE;
+                    DECIDE: begin
+                        if (!run) begin
+                            phase <= IDLE;
+                        end else if (remaining > 1) begin
+                            votes     <= total;
+                            remaining <= remaining - 1'b1;
+                        end else if (bit_index == 0) begin
+                            // Keep the result, an end code is a failure
+                            applied  <= kept;
+                            end_code <= (kept == 7'h00) || (kept == 7'h7f);
+                            finished <= 1'b1;
+                            phase    <= DONE;
+                        end else begin
+                            // Try the next bit
+                            base      <= kept;
+                            applied   <= kept | (7'd1 << (bit_index - 1'b1));
+                            bit_index <= bit_index - 1'b1;
+                            timer     <= settle_wait;
+                            phase     <= SETTLE;
+                        end
                     end
-                end
 
-                // Wait for the sequencer to leave, so the result is not retried
-                DONE: begin
-                    if (!run) phase <= IDLE;
-                end
-            endcase
+                    // Wait for the sequencer to leave, so the result is not retried
+                    DONE: begin
+                        if (!run) phase <= IDLE;
+                    end
+                endcase
+            end
         end
     end
 

@@ -11,12 +11,13 @@ module seiquad_tb;
     localparam logic [2:0] ADDR_CONFIG1 = 3'd5;
     localparam logic [2:0] ADDR_CONFIG2 = 3'd6;
 
-    localparam int STATE_SEARCH = 1;
+    localparam int STATE_SEARCH  = 1;
+    localparam int STATE_ACQUIRE = 2;
     localparam int STATE_RUN    = 6;
     localparam int STATE_FAIL   = 7;
 
-    // Lock and trim budgets, 3 us each at 350 MHz
-    localparam int LOCK_BUDGET = 1050;
+    // Lock and trim budgets in reference cycles (2.5 us and 3 us at 350 MHz)
+    localparam int LOCK_BUDGET = 875;
     localparam int TRIM_BUDGET = 1050;
 
     logic        ref_clk = 1'b0;
@@ -99,6 +100,26 @@ module seiquad_tb;
         true_rises[2] = true_rises[1];
         true_rises[1] = true_rises[0];
         true_rises[0] = ip.i_rises;
+    end
+
+    // The offset DAC drifts VCTRL unless the loop is closed, so trim must be
+    // zero whenever hold or an acquisition current is on. open_trims counts
+    // cycles that break this, and gated_trims those where a nonzero held code
+    // was kept off the pins, which shows that the check was exercised.
+    integer open_trims  = 0;
+    integer gated_trims = 0;
+
+    always @(posedge ref_clk or negedge ref_clk) begin
+        if (rst_n && (hold || acq_up || acq_dn || !inj_en)) begin
+            if (trim !== 7'd0) begin
+                open_trims = open_trims + 1;
+                if (open_trims <= 5)
+                    $display("  trim %0d with the loop open at cycle %0d (hold %b, acq_up %b, acq_dn %b, inj_en %b)",
+                             $signed(trim), cycle, hold, acq_up, acq_dn, inj_en);
+            end else if (dut.trim_held != 7'd0) begin
+                gated_trims = gated_trims + 1;
+            end
+        end
     end
 
     // Print each state change with +trace
@@ -227,6 +248,7 @@ module seiquad_tb;
         #(40 * 2500);
         check(!inj_en && hold && !lock && lol && !acq_up && !acq_dn,
               "stopped reference drops inj_en, asserts hold, clears lock, sets lol");
+        check(trim == 7'd0, "stopped reference takes the trim code off the DAC");
         read_register(ADDR_STATUS, status);
         check(status[5], "STATUS shows the reference lost");
         ref_stop = 1'b0;
@@ -293,9 +315,61 @@ module seiquad_tb;
         ip.capture_ps = 25.0;
     endtask
 
+    // Take a trimmed loop through a lock timeout and a new acquisition
+    task automatic trim_gating();
+        integer waited;
+        logic [6:0] trimmed;
+        logic [15:0] value;
+        bit acquired;
+        bit held_while_open;
+        $display("case: trim code off the DAC while the loop is open");
+        start(2500.0, 3.4, 0.43);
+        wait_cycles_for(4 * LOCK_BUDGET, waited, 3);
+        trimmed = trim;
+        $display("  running with trim code %0d", $signed(trimmed));
+        check(state_now() == STATE_RUN && trimmed != 7'd0, "running with a nonzero trim code");
+
+        // Make every closing miss, so that lock is lost and the wait times out
+        ip.capture_ps = -1.0;
+        acquired = 1'b0;
+        held_while_open = 1'b1;
+        waited = 0;
+        while (waited < 2000 && !(acquired && acq_up !== acq_dn)) begin
+            @(posedge ref_clk);
+            waited = waited + 1;
+            if (state_now() == STATE_ACQUIRE) begin
+                acquired = 1'b1;
+                read_register(ADDR_TRIM, value);
+                if (value[6:0] != trimmed || trim != 7'd0) held_while_open = 1'b0;
+            end
+        end
+        $display("  acquiring again %0d cycles after the closings began to miss", waited);
+        check(acquired && trim == 7'd0, "trim is zero while the acquisition drives VCTRL");
+        check(held_while_open, "TRIM keeps the trimmed code while the DAC gets zero");
+
+        // Let the next closing capture; the held code returns with injection
+        ip.capture_ps = 25.0;
+        waited = 0;
+        while (waited < 2000 && !inj_en) begin
+            @(posedge ref_clk);
+            waited = waited + 1;
+        end
+        #1;
+        check(inj_en && trim == trimmed, "the held code reaches the DAC with inj_en");
+        wait_cycles_for(4 * LOCK_BUDGET, waited, 3);
+        check(state_now() == STATE_RUN && trim_done && !trim_fail, "locked and trimmed again");
+
+        // A restart clears the held code
+        write_register(ADDR_CTRL, 16'h0083);
+        repeat (3) @(posedge ref_clk);
+        read_register(ADDR_TRIM, value);
+        check(value == 16'd0 && trim == 7'd0, "restart returns the held code to zero");
+    endtask
+
     task automatic overrides();
         integer waited;
         bit searched;
+        bit open_trim;
         logic [15:0] control;
         logic [15:0] value;
         $display("case: band and trim overrides");
@@ -306,14 +380,17 @@ module seiquad_tb;
         write_register(ADDR_CTRL, control);
         repeat (3) @(posedge ref_clk);
         searched = 1'b0;
+        open_trim = 1'b0;
         waited = 0;
         while (waited < 4 * LOCK_BUDGET && state_now() != STATE_RUN) begin
             @(posedge ref_clk);
             waited = waited + 1;
             if (state_now() == STATE_SEARCH) searched = 1'b1;
             if (waited > 2 && band != 4'd11) searched = 1'b1;
+            if (!inj_en && trim != 7'd0) open_trim = 1'b1;
         end
         check(!searched, "no search, band held at the override");
+        check(!open_trim, "override code kept off the DAC until injection starts");
         check(state_now() == STATE_RUN && lock, "locked and running on the override band");
         check($signed(trim) == -5 && !trim_done, "trim held at the override, no trim run");
         read_register(ADDR_BAND, value);
@@ -330,7 +407,10 @@ module seiquad_tb;
         start(2500.0, 3.4, 0.43);
         repeat (4) @(posedge ref_clk);
         read_register(ADDR_CONFIG0, value);
-        check(value == 16'h1040, "CONFIG0 resets to window 64, reach 16");
+        check(value == 16'h9040, "CONFIG0 resets to window 64, reach 16, coarse shift 2");
+        write_register(ADDR_CONFIG0, 16'h5520);
+        read_register(ADDR_CONFIG0, value);
+        check(value == 16'h5520, "CONFIG0 writes back");
         read_register(ADDR_CONFIG1, value);
         check(value == 16'h4040, "CONFIG1 resets to 64 decisions, wait 64");
         read_register(ADDR_CONFIG2, value);
@@ -359,11 +439,17 @@ module seiquad_tb;
         below_range(1e6 / 295.0, 0.43, "below range, end band misses by more than the reach");
         below_range(1e6 / 306.0, 0.27, "below range, VCTRL pinned at vref_lo in band 0");
         no_capture();
+        trim_gating();
         overrides();
 
         $display("count check: %0d samples, %0d off by more than one", count_samples, count_errors);
         checks = checks + 1;
         if (count_samples < 1000 || count_errors != 0) failures = failures + 1;
+
+        $display("trim check: %0d cycles with a code on the DAC and the loop open, %0d with a held code kept off",
+                 open_trims, gated_trims);
+        checks = checks + 1;
+        if (open_trims != 0 || gated_trims == 0) failures = failures + 1;
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         if (failures != 0) $fatal(1, "directed testbench failed");
