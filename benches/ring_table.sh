@@ -1,14 +1,26 @@
 # Ring tuning table
 # Sourced after common.sh. ring_table FOLDER TABLE "BANDS" "VOLTAGES" runs the ring,
-# loaded by the Miller divider and by the TSPC divider's first clock inverter,
+# loaded by the Miller divider and by copies of the divider's ckp and sel_gate inputs,
 # free-running with SEL low, at each band and VCTRL, and writes rows
 # "band vctrl_v freq_ghz" to TABLE. A voltage is an expression that may use
 # vref_lo, vmid and vref_hi, read from the bias block.
 
+# Slowest band-0 and fastest band-15 frequency in GHz by process, with margin
+ring_span() {
+    case ${SIGNOFF_PROCESS:-tt} in
+        ss) echo "2.0 7.8" ;;
+        ff) echo "4.4 13.0" ;;
+        *) echo "3.0 10.4" ;;
+    esac
+}
+
 ring_table() {
     local folder=$1 table=$2 bands=$3 voltages=$4
-    local vdd=$SIGNOFF_VDD half deck=ring_table.sp
+    local vdd=$SIGNOFF_VDD half deck=ring_table.sp span slowest fastest
     half=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
+    span=$(ring_span)
+    slowest=${span% *}
+    fastest=${span#* }
     mkdir -p "$folder"
     write_spiceinit "$folder"
 
@@ -28,28 +40,35 @@ Ring tuning table
 .option method=trap
 
 Vdd vdd 0 {vdd}
-Vlogic vlogic 0 {vdd}
 
 * bias and ring
 Xbias ibias_cp ibias_cml ibias_ring vmid vref_hi vref_lo vdd 0 bias
-Xring ref sel vctrl band3 band2 band1 band0 ibias_ring ckp ckn inj_edge nat_edge sel_pd vdd 0 ring
+Xring ref sel vctrl band3 band2 band1 band0 ibias_ring ckp ckn inj_edge nat_edge sel_pd sel_gate vdd 0 ring
 
 * next stages as loads
-* The TSPC divider is replaced by a copy of its first clock inverter, to keep
-* the 48 free-running points of a corner within a CI run.
+* The divider is replaced by copies of its ckp gate and of its sel_gate inputs, to keep the
+* free-running points of a corner within a CI run. Every load node carries a capacitor,
+* because an unloaded inverter output makes trap integration ring and stop the run.
 Xmiller ckp ckn m_p m_n vdd 0 miller_div2 wire={miller_wire}
-Nload_ckp_p ckp_load ckp vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nload_ckp_n ckp_load ckp 0 0 nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nload_ckp_p ckp_load ckp vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nload_ckp_n ckp_load ckp 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 Cload_ckp ckp_load 0 0.5f
+Nload_gate_p gate_load sel_gate vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-7 pdej=5.4e-7
+Nload_gate_n gate_load sel_gate 0 0 nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-7 pdej=5.4e-7
+Cload_gate gate_load 0 1f
 Cload_m_p m_p 0 2f
 Cload_m_n m_n 0 2f
 Cload_inj inj_edge 0 1f
 Cload_nat nat_edge 0 1f
 Cload_selpd sel_pd 0 1f
+Cw_ckp ckp 0 {0.15f*cscale}
+Cw_ckn ckn 0 {0.15f*cscale}
+Cw_sel_gate sel_gate 0 {0.15f*cscale}
+Cw_ref ref 0 {0.15f*cscale}
 
 * bias consumers that are not in this bench
-Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2
-Ncml ibias_cml ibias_cml 0 0 nmos_lvt l=20n nfin=2
+Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Ncml ibias_cml ibias_cml 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 
 * control voltage and logic inputs through source resistance
 Vctl vctl_src 0 dc 0.35
@@ -71,8 +90,12 @@ Rsel sel_src sel 1k
 DECK
 
     # Add one transient for each band and voltage
-    local band voltage bit level
+    # The step gives 50 steps a cycle at the fastest the band can run at this process, and the
+    # run holds seven periods of the slowest, of which the third to the seventh rise are timed.
+    local band voltage bit level step stop
     for band in $bands; do
+        step=$(awk -v b="$band" -v f="$fastest" 'BEGIN { printf "%.3gp", 1e3 / (50 * f / 1.065 ^ (15 - b)) }')
+        stop=$(awk -v b="$band" -v f="$slowest" 'BEGIN { printf "%.3gn", 0.2 + 7 / (f * 1.06 ^ b) }')
         for voltage in $voltages; do
             echo "let vset = $(awk -v vref_lo="$vref_lo" -v vmid="$vmid" -v vref_hi="$vref_hi" \
                 "BEGIN { printf \"%.5f\", $voltage }")"
@@ -81,14 +104,13 @@ DECK
                 if (( (band >> bit) & 1 )); then level=$vdd; else level=0; fi
                 echo "alter Vband$bit dc = $level"
             done
-            # Run seven periods of the slowest ring that this band can be, with margin
-            echo "tran 1p $(awk -v b="$band" 'BEGIN { printf "%.3gn", 0.6 + 7 / (2.0 * 1.06 ^ b) }') uic"
+            echo "tran $step $stop 0 $step uic"
             echo "let ta = -1"
             echo "let tb = -1"
             echo "meas tran ta when v(ckp)=$half rise=3"
-            echo "meas tran tb when v(ckp)=$half rise=8"
+            echo "meas tran tb when v(ckp)=$half rise=7"
             echo "if ta > 0 and tb > ta"
-            echo "  let freq = 5 / (tb - ta) / 1e9"
+            echo "  let freq = 4 / (tb - ta) / 1e9"
             echo "  echo \"row $band \$&vset \$&freq\""
             echo "else"
             echo "  echo \"row_failed $band $voltage\""
@@ -105,15 +127,22 @@ echo deck_complete
 .end
 DECK
 
+    local start=$SECONDS
     run_deck "$folder" "$deck"
+    echo "# ring table of $(echo $bands | wc -w) bands at $(echo $voltages | wc -w) voltages took $((SECONDS - start)) s" >&2
     if grep -q "^row_failed" "$folder/${deck%.sp}.log"; then
         grep "^row_failed" "$folder/${deck%.sp}.log" >&2
         fail "the ring did not run at every point"
+    fi
+    if grep -q "Timestep too small\|simulation(s) aborted" "$folder/${deck%.sp}.log"; then
+        fail "a ring transient stopped early (see $folder/${deck%.sp}.log)"
     fi
     {
         echo "band vctrl_v freq_ghz"
         sed -n 's/^row //p' "$folder/${deck%.sp}.log"
     } > "$table"
+    local expected=$(( $(echo $bands | wc -w) * $(echo $voltages | wc -w) ))
+    [ "$(tail -n +2 "$table" | wc -l)" -eq "$expected" ] || fail "the ring table has $(tail -n +2 "$table" | wc -l) rows, not $expected"
 }
 
 # Operating point of the bias block, loaded as in the IP
@@ -127,9 +156,9 @@ Bias operating point
 .include $SIGNOFF_NETLIST
 Vdd vdd 0 {vdd}
 Xbias ibias_cp ibias_cml ibias_ring vmid vref_hi vref_lo vdd 0 bias
-Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2
-Ncml ibias_cml ibias_cml 0 0 nmos_lvt l=20n nfin=2
-Nring ibias_ring ibias_ring 0 0 nmos_lvt l=40n nfin=1
+Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Ncml ibias_cml ibias_cml 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nring ibias_ring ibias_ring 0 0 nmos_lvt l=40n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
 .control
 op
 echo "vref_lo = \$&v(vref_lo)"
@@ -141,4 +170,5 @@ echo deck_complete
 DECK
     run_deck "$folder" "$deck"
     grep "^v[rm]" "$folder/${deck%.sp}.log" > "$folder/bias_levels.txt"
+    [ "$(wc -l < "$folder/bias_levels.txt")" -eq 3 ] || fail "no bias levels in $folder/${deck%.sp}.log"
 }

@@ -1,6 +1,6 @@
 * Seiquad ring oscillator
 
-.subckt ring ref sel vctrl band3 band2 band1 band0 ibias_ring ckp ckn inj_edge nat_edge sel_pd vdd vss cw=0.15f
+.subckt ring ref sel vctrl band3 band2 band1 band0 ibias_ring ckp ckn inj_edge nat_edge sel_pd sel_gate vdd vss cw=0.15f
 
 * receive the reference
 Nref1n ref_bar ref vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ light load on the bench source
@@ -8,25 +8,16 @@ Nref1p ref_bar ref vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 p
 Nref2n ref_in ref_bar vss vss nmos_lvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07 $ drives the mux reference pair
 Nref2p ref_in ref_bar vdd vdd pmos_lvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07
 
-* receive the select and make overlapping selects
-* The selects overlap high when SEL falls, so the mux never floats high while reference and
-* feedback are both high. When SEL rises both inputs are low, so a short gap is harmless.
-Nsel1n sel_bar sel vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
-Nsel1p sel_bar sel vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
-Nsel2n sel_early sel_bar vss vss nmos_lvt l=20n nfin=48 asej=6.998e-14 adej=6.998e-14 psej=2.7e-06 pdej=2.7e-06
-Nsel2p sel_early sel_bar vdd vdd pmos_lvt l=20n nfin=48 asej=6.998e-14 adej=6.998e-14 psej=2.7e-06 pdej=2.7e-06
-Nsel3n sel_mid sel_early vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
-Nsel3p sel_mid sel_early vdd vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
-Nsel4n sel_late sel_mid vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
-Nsel4p sel_late sel_mid vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
-Nselnpa sel_nor sel_early seln_mid vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
-Nselnpb seln_mid sel_late vdd vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
-Nselnna sel_nor sel_early vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
-Nselnnb sel_nor sel_late vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
-Nsel5n sel_ref sel_nor vss vss nmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06 $ drives mux and sel_pd copy
-Nsel5p sel_ref sel_nor vdd vdd pmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
-Nselfn sel_fb sel_early vss vss nmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06 $ drives the feedback selects of mux and copy
-Nselfp sel_fb sel_early vdd vdd pmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
+* receive the select
+* sel_fb falls about with sel_ref's rise, and when SEL falls it rises a stage before sel_ref
+* falls, so the NMOS branches overlap. The select path is slvt from the ring tap to here,
+* which shortens its delay and its spread over the corners.
+Nselfbn sel_fb sel vss vss nmos_slvt l=20n nfin=24 asej=3.499e-14 adej=3.499e-14 psej=1.404e-6 pdej=1.404e-6 $ slow fall, so the feedback branch is released late
+Nselfbp sel_fb sel vdd vdd pmos_slvt l=20n nfin=64 asej=9.331e-14 adej=9.331e-14 psej=3.564e-6 pdej=3.564e-6
+Nselbarn sel_bar sel vss vss nmos_slvt l=20n nfin=24 asej=3.499e-14 adej=3.499e-14 psej=1.404e-6 pdej=1.404e-6
+Nselbarp sel_bar sel vdd vdd pmos_slvt l=20n nfin=24 asej=3.499e-14 adej=3.499e-14 psej=1.404e-6 pdej=1.404e-6
+Nselrefn sel_ref sel_bar vss vss nmos_slvt l=20n nfin=64 asej=9.331e-14 adej=9.331e-14 psej=3.564e-6 pdej=3.564e-6 $ reference selects of mux and copy
+Nselrefp sel_ref sel_bar vdd vdd pmos_slvt l=20n nfin=64 asej=9.331e-14 adej=9.331e-14 psej=3.564e-6 pdej=3.564e-6
 
 * terminate the ring bias
 * The ring does not use this current, which is small against its milliamperes.
@@ -52,13 +43,13 @@ Nstg3p feedback ring2 vdd vdd pmos_lvt l=40n nfin=150 asej=2.187e-13 adej=2.187e
 
 * load the ring nodes with gate pairs
 * These device loads slow band 15 to its target, and unlike plain capacitors they do not move with the corner scale.
-Nldring2n vss ring2 vss vss nmos_lvt l=80n nfin=240 asej=3.499e-13 adej=3.499e-13 psej=1.31e-05 pdej=1.31e-05 $ long gate, more load a fin
-Nldring2p vdd ring2 vdd vdd pmos_lvt l=80n nfin=240 asej=3.499e-13 adej=3.499e-13 psej=1.31e-05 pdej=1.31e-05
-Nldfeedbackn vss feedback vss vss nmos_lvt l=80n nfin=240 asej=3.499e-13 adej=3.499e-13 psej=1.31e-05 pdej=1.31e-05 $ long gate, more load a fin
-Nldfeedbackp vdd feedback vdd vdd pmos_lvt l=80n nfin=240 asej=3.499e-13 adej=3.499e-13 psej=1.31e-05 pdej=1.31e-05
+Nldring2n vss ring2 vss vss nmos_lvt l=80n nfin=216 asej=3.149e-13 adej=3.149e-13 psej=1.177e-5 pdej=1.177e-5 $ long gate, more load a fin
+Nldring2p vdd ring2 vdd vdd pmos_lvt l=80n nfin=216 asej=3.149e-13 adej=3.149e-13 psej=1.177e-5 pdej=1.177e-5
+Nldfeedbackn vss feedback vss vss nmos_lvt l=80n nfin=216 asej=3.149e-13 adej=3.149e-13 psej=1.177e-5 pdej=1.177e-5 $ long gate, more load a fin
+Nldfeedbackp vdd feedback vdd vdd pmos_lvt l=80n nfin=216 asej=3.149e-13 adej=3.149e-13 psej=1.177e-5 pdej=1.177e-5
 
 * starve the ring lightly
-Nfootctrl ring_foot vctrl vss vss nmos_lvt l=40n nfin=200 asej=2.916e-13 adej=2.916e-13 psej=1.09e-05 pdej=1.09e-05 $ tuning
+Nfootctrl ring_foot vctrl vss vss nmos_lvt l=40n nfin=220 asej=3.208e-13 adej=3.208e-13 psej=1.199e-5 pdej=1.199e-5 $ tuning
 Nfooton ring_foot vdd vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06 $ floor
 
 * make the natural edge in the replica
@@ -70,37 +61,41 @@ Nreppa1 natural vdd rep_upr vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e
 Nreppa2 rep_upr vss vdd vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
 Nreppb1 natural feedback rep_upf vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
 Nreppb2 rep_upf vss vdd vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
-Nrepln natural_load natural ring_foot vss nmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.59e-06 pdej=6.59e-06 $ copy of stage 2
+Nrepln natural_load natural rep_foot vss nmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.59e-06 pdej=6.59e-06 $ copy of stage 2
 Nreplp natural_load natural vdd vdd pmos_lvt l=40n nfin=150 asej=2.187e-13 adej=2.187e-13 psej=8.21e-06 pdej=8.21e-06
 
 * load the replica like the clock tap on the mux output
-Ntapdn natural_tap natural vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-07 pdej=2.7e-07
-Ntapdp natural_tap natural vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
-Ntapln vss natural_tap vss vss nmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07 $ gate load of the clock buffer
-Ntaplp vdd natural_tap vdd vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
-Cw_natural_tap natural_tap vss {cw*cscale}
+Ntapdn natural_tap natural vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-7 pdej=4.32e-7
+Ntapdp natural_tap natural vdd vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-7 pdej=3.24e-7
+Ntapln vss natural_tap vss vss nmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-7 pdej=9.72e-7 $ gate load of the clock buffer
+Ntaplp vdd natural_tap vdd vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-7 pdej=9.72e-7
 
 * delay the select through a mux copy
-* The copy takes the early select, so SEL_PD opens about 37 ps before the gated edges and
-* the PFD flops have recovered from the window reset when they arrive.
+* The copy takes sel_ref and sel_fb as the mux does, so SEL_PD lies about the gated edges as
+* the selects lie about the replaced edge.
 Nsdlna1 sel_copy vdd sdl_ref vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
-Nsdlna2 sdl_ref sel_early vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
+Nsdlna2 sdl_ref sel_ref vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
 Nsdlnb1 sel_copy vss sdl_fb vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
 Nsdlnb2 sdl_fb sel_fb vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
 Nsdlpa1 sel_copy vdd sdl_upr vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
-Nsdlpa2 sdl_upr vdd vdd vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
+Nsdlpa2 sdl_upr sel_fb vdd vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
 Nsdlpb1 sel_copy vss sdl_upf vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
-Nsdlpb2 sdl_upf sel_early vdd vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
-Nsdlln sel_copy_load sel_copy ring_foot vss nmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.59e-06 pdej=6.59e-06 $ copy of stage 2
+Nsdlpb2 sdl_upf sel_ref vdd vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
+Nsdlln sel_copy_load sel_copy rep_foot vss nmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.59e-06 pdej=6.59e-06 $ copy of stage 2
 Nsdllp sel_copy_load sel_copy vdd vdd pmos_lvt l=40n nfin=150 asej=2.187e-13 adej=2.187e-13 psej=8.21e-06 pdej=8.21e-06
+
+* starve the replica and copy loads apart from the ring
+* The copy switches once a reference period, so on the ring's foot it would stretch one ring period in sixteen.
+Nrepfootctrl rep_foot vctrl vss vss nmos_lvt l=40n nfin=220 asej=3.208e-13 adej=3.208e-13 psej=1.199e-5 pdej=1.199e-5 $ copy of the ring foot
+Nrepfooton rep_foot vdd vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.968e-6 pdej=4.968e-6
 
 * buffer the edges
 Ninjbn inj_edge inject vss vss nmos_lvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07 $ wide for matching
 Ninjbp inj_edge inject vdd vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
 Nnatbn nat_edge natural vss vss nmos_lvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07
 Nnatbp nat_edge natural vdd vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
-Nsdlbn sel_pd sel_copy vss vss nmos_lvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07
-Nsdlbp sel_pd sel_copy vdd vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Nsdlbn sel_pd sel_copy vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-7 pdej=5.4e-7 $ weak pull-down and strong pull-up widen the window
+Nsdlbp sel_pd sel_copy vdd vdd pmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-6 pdej=1.188e-6
 
 * decode the band
 Ndec1n band3_bar band3 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
@@ -267,10 +262,12 @@ Cunit15b feedback unit15b {13.200f*cscale}
 Nsw15b unit15b cap_on15 vss vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.19e-06 pdej=1.19e-06
 
 * buffer the clock outputs
-* The tap is on the mux output because SEL, timed from ckp by the dividers, then straddles
-* the feedback edge that it replaces.
-Ntapn clk_a inject vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-07 pdej=2.7e-07 $ high threshold centres the duty
-Ntapp clk_a inject vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+* ckp follows the mux output through the swapped drivers. The tap sets where the I and Q
+* quadrants fall against the ring, which the divider's window latch needs, and its low
+* threshold holds ckp high for about 60% of the period, without which the Miller divider's
+* output is too small to clock the CML divider at ss_hot.
+Ntapn clk_a inject vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-7 pdej=4.32e-7 $ sets the ckp duty
+Ntapp clk_a inject vdd vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-7 pdej=3.24e-7
 Nbufbn clk_b clk_a vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 Nbufbp clk_b clk_a vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 Ntgn clk_c vdd clk_a vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
@@ -279,17 +276,23 @@ Nxcbn clk_c clk_b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 ps
 Nxcbp clk_c clk_b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nxccn clk_b clk_c vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nxccp clk_b clk_c vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nckpn ckp clk_b vss vss nmos_lvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07
-Nckpp ckp clk_b vdd vdd pmos_lvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07
-Ncknn ckn clk_c vss vss nmos_lvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07
-Ncknp ckn clk_c vdd vdd pmos_lvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07
+Nckpn ckp clk_c vss vss nmos_lvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07
+Nckpp ckp clk_c vdd vdd pmos_lvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07
+Ncknn ckn clk_b vss vss nmos_lvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07
+Ncknp ckn clk_b vdd vdd pmos_lvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07
 Nxcpn ckn ckp vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nxcpp ckn ckp vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nxcnn ckp ckn vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nxcnp ckp ckn vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-* match the divider flop load on ckp
+* match the prescaler gate on ckp
 Nckdn vss ckn vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
 Nckdp vdd ckn vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+
+* tap the ring for the select gate
+* Its high half is feedback's low half, which ends at the replaced edge. The selects follow
+* it by about a quarter period through the divider's gate and this block's receiver.
+Ngaten sel_gate feedback vss vss nmos_slvt l=20n nfin=5 asej=7.29e-15 adej=7.29e-15 psej=3.78e-7 pdej=3.78e-7 $ light load on feedback
+Ngatep sel_gate feedback vdd vdd pmos_slvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-7 pdej=3.24e-7
 
 * load every internal net
 Cw_band1_bar band1_bar vss {cw*cscale}
@@ -352,6 +355,7 @@ Cw_mux_upr mux_upr vss {cw*cscale}
 Cw_mux_upf mux_upf vss {cw*cscale}
 Cw_natural natural vss {cw*cscale}
 Cw_natural_load natural_load vss {cw*cscale}
+Cw_natural_tap natural_tap vss {cw*cscale}
 Cw_ref_bar ref_bar vss {cw*cscale}
 Cw_ref_in ref_in vss {cw*cscale}
 Cw_rep_fb rep_fb vss {cw*cscale}
@@ -359,6 +363,7 @@ Cw_rep_ref rep_ref vss {cw*cscale}
 Cw_rep_upr rep_upr vss {cw*cscale}
 Cw_rep_upf rep_upf vss {cw*cscale}
 Cw_ring2 ring2 vss {cw*cscale}
+Cw_rep_foot rep_foot vss {cw*cscale}
 Cw_ring_foot ring_foot vss {cw*cscale}
 Cw_sdl_fb sdl_fb vss {cw*cscale}
 Cw_sdl_ref sdl_ref vss {cw*cscale}
@@ -367,13 +372,8 @@ Cw_sdl_upf sdl_upf vss {cw*cscale}
 Cw_sel_bar sel_bar vss {cw*cscale}
 Cw_sel_copy sel_copy vss {cw*cscale}
 Cw_sel_copy_load sel_copy_load vss {cw*cscale}
-Cw_sel_early sel_early vss {cw*cscale}
 Cw_sel_fb sel_fb vss {cw*cscale}
-Cw_sel_late sel_late vss {cw*cscale}
-Cw_sel_mid sel_mid vss {cw*cscale}
-Cw_sel_nor sel_nor vss {cw*cscale}
 Cw_sel_ref sel_ref vss {cw*cscale}
-Cw_seln_mid seln_mid vss {cw*cscale}
 Cw_unit10a unit10a vss {cw*cscale}
 Cw_unit10b unit10b vss {cw*cscale}
 Cw_unit11a unit11a vss {cw*cscale}

@@ -1,205 +1,363 @@
 * TSPC divide-by-4 and select pulse
-.subckt tspc_div4 i q ckp inj_en sel fb_clk div_state1 div_state0 vdd vss cw=0.15f
+.subckt tspc_div4 i q ckp sel_gate inj_en sel_code3 sel_code2 sel_code1 sel_code0 sel fb_clk div_state1 div_state0
++ vdd vss cw=0.15f
 
-* Buffer i and q with equal loads
-* The cml2cmos outputs i and q are IP outputs too, so each sees one equal gate here.
-Nbi_p ib1 i vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7 $ one light gate on the IP output
-Nbi_n ib1 i vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nbq_p qb1 q vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7 $ matches the i load
-Nbq_n qb1 q vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+* buffer i and q with equal loads
+* The cml2cmos outputs are IP outputs too, so each sees one equal gate here.
+Nbin ib1 i vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7 $ one light gate on the IP output
+Nbip ib1 i vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nbqn qb1 q vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7 $ matches the i load
+Nbqp qb1 q vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 
-* Make positive copies for the decode
-Ndi_p i2 ib1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Ndi_n i2 ib1 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Ndq_p q2 qb1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Ndq_n q2 qb1 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+* delay i and q for the decode
+* Two inverters move the quadrant windows about 14 ps later at tt, which centres the select
+* latch's capture over the corners and the band range.
+Ndlin id2 ib1 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Ndlip id2 ib1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Ndlqn qd2 qb1 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Ndlqp qd2 qb1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Ndmin ib3 id2 vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Ndmip ib3 id2 vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Ndmqn qb3 qd2 vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Ndmqp qb3 qd2 vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 
-* Drive the flop clock
+* make equal-delay copies of both senses
+* The inverted copy passes an always-on transmission gate, which matches the fourth inverter.
+Ndin i4 ib3 vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Ndip i4 ib3 vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Ndqn q4 qb3 vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Ndqp q4 qb3 vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Ntib_n ib4 vdd ib3 vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Ntib_p ib4 vss ib3 vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Ntqb_n qb4 vdd qb3 vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Ntqb_p qb4 vss qb3 vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+
+* make the i clock
 * qb1 carries a dummy of this driver so that the decode sees i and q with equal delay.
-Nck_p clk ib1 vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7 $ drives twelve clock gates
-Nck_n clk ib1 vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7
-Nckd_p qdummy qb1 vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7 $ load match for qb1
-Nckd_n qdummy qb1 vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7
+Nckin clk_i ib1 vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7 $ counter clock mux and state latches
+Nckip clk_i ib1 vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7
+Nckdn qdummy qb1 vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7 $ load match for qb1
+Nckdp qdummy qb1 vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7
 
-* Johnson bit 0, TSPC flop, x0 = not s1 after the edge
+* gate ckp into the prescaler while injection is off
+Nenbn en_b inj_en vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nenbp en_b inj_en vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Npg_pa pclk_b en_b vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7 $ light load on ckp, matched on ckn
+Npg_pb pclk_b ckp vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Npg_nb pclk_b ckp pg_n vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Npg_na pg_n en_b vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Npckn pclk pclk_b vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-7 pdej=3.24e-7 $ drives eight clock gates
+Npckp pclk pclk_b vdd vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-7 pdej=3.24e-7
+
+* divide ckp by four, Johnson pair
+Nfpa_p1 fpaa pre1 vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7 $ same flop as the counter
+Nfpa_p2 fpax pclk fpaa vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nfpa_n1 fpax pre1 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nfpa_p3 fpay pclk vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nfpa_n2 fpay fpax fpab vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nfpa_n3 fpab pclk vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nfpa_p4 xpa fpay vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nfpa_n4 xpa fpay fpac vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nfpa_n5 fpac pclk vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Npan pre0b xpa vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7 $ only load on the dynamic node
+Npap pre0b xpa vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nfpb_p1 fpba pre0b vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nfpb_p2 fpbx pclk fpba vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nfpb_n1 fpbx pre0b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nfpb_p3 fpby pclk vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nfpb_n2 fpby fpbx fpbb vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nfpb_n3 fpbb pclk vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nfpb_p4 xpb fpby vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nfpb_n4 xpb fpby fpbc vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nfpb_n5 fpbc pclk vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Npbn pre1b xpb vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7 $ only load on the dynamic node
+Npbp pre1b xpb vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Npcn pre1 pre1b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Npcp pre1 pre1b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+
+* clock the counter from i with injection on, from the prescaler with it off
+* inj_en switches the mux at any phase. A short clock pulse can shift the count, which leaves
+* a legal Johnson state, and the logic discards the count window in which inj_en changed.
+Ncm_pa1 cm_a inj_en vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7 $ AOI22 select
+Ncm_pb1 cm_a clk_i vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Ncm_pa2 cnt_clk_b en_b cm_a vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Ncm_pb2 cnt_clk_b pre1 cm_a vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Ncm_na1 cnt_clk_b clk_i cm_n1 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Ncm_na2 cm_n1 inj_en vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Ncm_nb1 cnt_clk_b pre1 cm_n2 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Ncm_nb2 cm_n2 en_b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Ncntn cnt_clk cnt_clk_b vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7 $ drives eight clock gates
+Ncntp cnt_clk cnt_clk_b vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7
+
+* count, Johnson bit 0, x0 = not s1 after the edge
 Nf0_p1 f0a s1 vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7 $ two in series for 1.7 GHz at ss_hot
-Nf0_p2 f0x clk f0a vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nf0_n1 f0x s1 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7 $ stage 1 pull-down, unstacked
-Nf0_p3 f0y clk vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nf0_n2 f0y f0x f0b vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7 $ evaluate within a quarter i period
-Nf0_n3 f0b clk vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nf0_p2 f0x cnt_clk f0a vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nf0_n1 f0x s1 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nf0_p3 f0y cnt_clk vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nf0_n2 f0y f0x f0b vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nf0_n3 f0b cnt_clk vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 Nf0_p4 x0 f0y vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 Nf0_n4 x0 f0y f0c vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nf0_n5 f0c clk vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nf0_n5 f0c cnt_clk vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 
-* Johnson bit 1, TSPC flop, x1 = not s0 after the edge
+* count, Johnson bit 1, x1 = not s0 after the edge
 Nf1_p1 f1a s0 vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nf1_p2 f1x clk f1a vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nf1_p2 f1x cnt_clk f1a vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 Nf1_n1 f1x s0 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nf1_p3 f1y clk vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nf1_p3 f1y cnt_clk vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 Nf1_n2 f1y f1x f1b vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nf1_n3 f1b clk vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nf1_n3 f1b cnt_clk vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 Nf1_p4 x1 f1y vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 Nf1_n4 x1 f1y f1c vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nf1_n5 f1c clk vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nf1_n5 f1c cnt_clk vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 
-* Retime inj_en to the i edge, x2 = not inj_en after the edge
-* inj_en comes from the reference domain and can change inside a window, so it moves
-* on the i edge a ring period before any selectable quadrant opens.
-Nf2_p1 f2a inj_en vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7 $ same flop as the counter
-Nf2_p2 f2x clk f2a vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nf2_n1 f2x inj_en vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nf2_p3 f2y clk vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nf2_n2 f2y f2x f2b vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nf2_n3 f2b clk vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nf2_p4 x2 f2y vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nf2_n4 x2 f2y f2c vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nf2_n5 f2c clk vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nen_p en x2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nen_n en x2 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+* restore the state statically
+* x0 and x1 float while the clock is low, so each drives one inverter and nothing else.
+Ns0bn s0b x0 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7 $ only load on the dynamic node
+Ns0bp s0b x0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Ns0n s0 s0b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Ns0p s0 s0b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Ns1n s1 x1 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Ns1p s1 x1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Ns1bn s1b s1 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Ns1bp s1b s1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
 
-* Restore the state statically
-* x0 and x1 float while clk is low, so each drives one inverter and nothing else.
-Ns0b_p s0b x0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7 $ only load on the dynamic node
-Ns0b_n s0b x0 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Ns0_p s0 s0b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Ns0_n s0 s0b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Ns1_p s1 x1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Ns1_n s1 x1 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Ns1b_p s1b s1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Ns1b_n s1b s1 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+* drive the state and feedback clock outputs
+Nos0n div_state0 s0b vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7 $ one logic input
+Nos0p div_state0 s0b vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nos1n div_state1 s1b vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nos1p div_state1 s1b vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nofbn fb_clk s1b vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7 $ about 5 fF of logic
+Nofbp fb_clk s1b vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7
 
-* Drive the state and feedback clock outputs
-Nos0_p div_state0 s0b vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7 $ one logic input
-Nos0_n div_state0 s0b vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nos1_p div_state1 s1b vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nos1_n div_state1 s1b vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nofb_p fb_clk s1b vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7 $ about 5 fF of logic
-Nofb_n fb_clk s1b vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7
+* hold the state through the i-high quadrants
+* The counter changes state inside the quadrant that follows the i rise, 50 to 140 ps after it
+* over the corners. For codes in quadrants 0 and 1 these copies change only where i falls and
+* hold the old state while i is high. For quadrants 2 and 3 they stay transparent, so the
+* compare never sees a state step at the edge of the wanted quadrant. The hold is taken from
+* id2, two gates ahead of i4, to close the copies about 20 ps before the counter steps at ff_cold.
+Nhd_pa hold_b id2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nhd_pb hold_b c1b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nhd_na hold_b id2 hd_n vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nhd_nb hd_n c1b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nhdn hold hold_b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nhdp hold hold_b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nqddn qd2dummy qd2 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7 $ load match for id2
+Nqddp qd2dummy qd2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nls1_p1 ls1_p s1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nls1_p2 sd1_x hold ls1_p vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nls1_n2 sd1_x hold_b ls1_n vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nls1_n1 ls1_n s1 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nsd1n sd1 sd1_x vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7 $ only load on the dynamic node
+Nsd1p sd1 sd1_x vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nsd1bn sd1b sd1 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nsd1bp sd1b sd1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nls0_p1 ls0_p s0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nls0_p2 sd0_x hold ls0_p vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nls0_n2 sd0_x hold_b ls0_n vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nls0_n1 ls0_n s0 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nsd0n sd0 sd0_x vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7 $ only load on the dynamic node
+Nsd0p sd0 sd0_x vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nsd0bn sd0b sd0 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nsd0bp sd0b sd0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
 
-* Delay ckp for the ring-rate gate
-* The gate must open about 37 ps after the quadrant window, which opens a divider delay
-* plus four gates after its ckp edge. Tap c15 places SEL across the replaced ring edge
-* with the real divider chain and ring clock tap at tt.
-* Move the tap two stages (about 15 ps at tt) for each 15 ps of divider delay. Use odd
-* taps only, since an even tap gates the other ckp half, which straddles a window edge.
-Nc1_p c1 ckp vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7 $ minimum, light load on ckp
-Nc1_n c1 ckp vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc2_p c2 c1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc2_n c2 c1 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc3_p c3 c2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc3_n c3 c2 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc4_p c4 c3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc4_n c4 c3 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc5_p c5 c4 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc5_n c5 c4 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc6_p c6 c5 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc6_n c6 c5 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc7_p c7 c6 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc7_n c7 c6 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc8_p c8 c7 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc8_n c8 c7 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc9_p c9 c8 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc9_n c9 c8 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc10_p c10 c9 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc10_n c10 c9 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc11_p c11 c10 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc11_n c11 c10 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc12_p c12 c11 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc12_n c12 c11 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc13_p c13 c12 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc13_n c13 c12 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc14_p c14 c13 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc14_n c14 c13 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc15_p c15 c14 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nc15_n c15 c14 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+* decode the code into the wanted quadrant and held state
+* Quadrant m (0 to 3 from the i rise) has i = not c1 and q = c1 xor c0. The state k is Gray,
+* (s1, s0) = (c3, c3 xor c2), and in quadrants 0 and 1 the held state is the one before it.
+Nc0bn c0b sel_code0 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nc0bp c0b sel_code0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nc1bn c1b sel_code1 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nc1bp c1b sel_code1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nc2bn c2b sel_code2 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nc2bp c2b sel_code2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nc3bn c3b sel_code3 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nc3bp c3b sel_code3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nxq_n1 xq_m sel_code0 c1b vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nxq_p1 xq_m c0b c1b vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nxq_n0 xq_m c0b sel_code1 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nxq_p0 xq_m sel_code0 sel_code1 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nxqbn xqb xq_m vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nxqbp xqb xq_m vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nxqn xq xqb vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nxqp xq xqb vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nxk_n1 xk_m sel_code2 c3b vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nxk_p1 xk_m c2b c3b vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nxk_n0 xk_m c2b sel_code3 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nxk_p0 xk_m sel_code2 sel_code3 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nxkbn xkb xk_m vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nxkbp xkb xk_m vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nxkn xk xkb vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nxkp xk xkb vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nw1_n1 w1_m sel_code1 sel_code3 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nw1_p1 w1_m c1b sel_code3 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nw1_n0 w1_m c1b xkb vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nw1_p0 w1_m sel_code1 xkb vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nw1bn w1b w1_m vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nw1bp w1b w1_m vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nw1n w1 w1b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nw1p w1 w1b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nw0_n1 w0_m sel_code1 xk vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nw0_p1 w0_m c1b xk vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nw0_n0 w0_m c1b sel_code3 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nw0_p0 w0_m sel_code1 sel_code3 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nw0bn w0b w0_m vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nw0bp w0b w0_m vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nw0n w0 w0b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nw0p w0 w0b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
 
-* Decode the quadrant, i and q both high
-* Use i2 q2, ib1 q2 or ib1 qb1 to move sel by a ring period. Never i2 qb1, the state
-* changes inside that quadrant. ib1 is one inverter ahead of i2, so recheck the margins.
-Nqd_p1 nquad i2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nqd_p2 nquad q2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nqd_n1 nquad i2 qdn vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7 $ stacked pull-down doubled
-Nqd_n2 qdn q2 vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+* compare the state and the enable
+Nms1_n1 m_s1 w1 sd1 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nms1_p1 m_s1 w1b sd1 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nms1_n0 m_s1 w1b sd1b vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nms1_p0 m_s1 w1 sd1b vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nms0_n1 m_s0 w0 sd0 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nms0_p1 m_s0 w0b sd0 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nms0_n0 m_s0 w0b sd0b vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nms0_p0 m_s0 w0 sd0b vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nst_pa state_nok m_s1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nst_pb state_nok m_s0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nst_pc state_nok inj_en vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nst_nc state_nok inj_en st_n1 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nst_nb st_n1 m_s0 st_n2 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nst_na st_n2 m_s1 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nstokn state_ok state_nok vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nstokp state_ok state_nok vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
 
-* Decode the state, s1 and s0 both high, with the enable
-* Any of s1 or s1b with s0 or s0b picks one of the four states.
-Nsd_p1 nstate en vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nsd_p2 nstate s1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nsd_p3 nstate s0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nsd_n1 nstate en sda vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7 $ stacked pull-down doubled
-Nsd_n2 sda s1 sdb vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nsd_n3 sdb s0 vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+* compare the quadrant
+Nmi_n1 m_i sel_code1 ib4 vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nmi_p1 m_i c1b ib4 vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nmi_n0 m_i c1b i4 vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nmi_p0 m_i sel_code1 i4 vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nmq_n1 m_q xq q4 vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nmq_p1 m_q xqb q4 vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nmq_n0 m_q xqb qb4 vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nmq_p0 m_q xq qb4 vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nwn_pa nwin state_ok vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nwn_pb nwin m_q vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nwn_pc nwin m_i vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nwn_nc nwin m_i wn_n1 vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-7 pdej=4.32e-7
+Nwn_nb wn_n1 m_q wn_n2 vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-7 pdej=4.32e-7
+Nwn_na wn_n2 state_ok vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-7 pdej=4.32e-7
 
-* Combine quadrant and state into the window
-Nwn_p1 wna nquad vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7 $ stacked pull-up doubled
-Nwn_p2 win nstate wna vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nwn_n1 win nquad vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nwn_n2 win nstate vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+* hold the window while the gate is high
+* The latch closes as sel_gate rises and opens as it falls, so a window edge never cuts a
+* select pulse, and the window only has to be settled when the gate rises.
+Ngbn gate_b sel_gate vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Ngbp gate_b sel_gate vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nlw_p1 lw_p nwin vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-7 pdej=5.4e-7
+Nlw_p2 win_held sel_gate lw_p vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-7 pdej=5.4e-7
+Nlw_n2 win_held gate_b lw_n vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-7 pdej=5.4e-7
+Nlw_n1 lw_n nwin vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-7 pdej=5.4e-7
 
-* Gate the window with the ckp half period
+* gate the held window with the ring
 * Both sel edges come from the gate input, so it sits at the output end of the stack.
-Nsg_p1 selb win vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nsg_p2 selb c15 vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nsg_n1 selb c15 sgn vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7 $ sets both sel edges
-Nsg_n2 sgn win vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7
+Nsg_pa selb win_held vdd vdd pmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nsg_pb selb sel_gate vdd vdd pmos_slvt l=20n nfin=10 asej=1.458e-14 adej=1.458e-14 psej=6.48e-7 pdej=6.48e-7
+Nsg_nb selb sel_gate sg_n vss nmos_slvt l=20n nfin=10 asej=1.458e-14 adej=1.458e-14 psej=6.48e-7 pdej=6.48e-7 $ sets both sel edges
+Nsg_na sg_n win_held vss vss nmos_slvt l=20n nfin=10 asej=1.458e-14 adej=1.458e-14 psej=6.48e-7 pdej=6.48e-7
 
-* Drive sel to the injection stage and its delayed copy
-Nso_p sel selb vdd vdd pmos_lvt l=20n nfin=4 asej=5.83e-15 adej=5.83e-15 psej=3.24e-7 pdej=3.24e-7 $ two select gates and a copy
-Nso_n sel selb vss vss nmos_lvt l=20n nfin=4 asej=5.83e-15 adej=5.83e-15 psej=3.24e-7 pdej=3.24e-7
+* drive sel to the injection stage and its delayed copy
+Nson sel selb vss vss nmos_slvt l=20n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-6 pdej=1.62e-6 $ ring receiver of 176 fins
+Nsop sel selb vdd vdd pmos_slvt l=20n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-6 pdej=1.62e-6
 
-* Wire loads
-Cib1 ib1 vss {cw*cscale}
-Cqb1 qb1 vss {cw*cscale}
-Ci2 i2 vss {cw*cscale}
-Cq2 q2 vss {cw*cscale}
-Cclk clk vss {cw*cscale}
-Cqdummy qdummy vss {cw*cscale}
-Cf0a f0a vss {cw*cscale}
-Cf0x f0x vss {cw*cscale}
-Cf0y f0y vss {cw*cscale}
-Cf0b f0b vss {cw*cscale}
-Cf0c f0c vss {cw*cscale}
-Cx0 x0 vss {cw*cscale}
-Cf1a f1a vss {cw*cscale}
-Cf1x f1x vss {cw*cscale}
-Cf1y f1y vss {cw*cscale}
-Cf1b f1b vss {cw*cscale}
-Cf1c f1c vss {cw*cscale}
-Cx1 x1 vss {cw*cscale}
-Cf2a f2a vss {cw*cscale}
-Cf2x f2x vss {cw*cscale}
-Cf2y f2y vss {cw*cscale}
-Cf2b f2b vss {cw*cscale}
-Cf2c f2c vss {cw*cscale}
-Cx2 x2 vss {cw*cscale}
-Cen en vss {cw*cscale}
-Cs0b s0b vss {cw*cscale}
-Cs0 s0 vss {cw*cscale}
-Cs1 s1 vss {cw*cscale}
-Cs1b s1b vss {cw*cscale}
-Cc1 c1 vss {cw*cscale}
-Cc2 c2 vss {cw*cscale}
-Cc3 c3 vss {cw*cscale}
-Cc4 c4 vss {cw*cscale}
-Cc5 c5 vss {cw*cscale}
-Cc6 c6 vss {cw*cscale}
-Cc7 c7 vss {cw*cscale}
-Cc8 c8 vss {cw*cscale}
-Cc9 c9 vss {cw*cscale}
-Cc10 c10 vss {cw*cscale}
-Cc11 c11 vss {cw*cscale}
-Cc12 c12 vss {cw*cscale}
-Cc13 c13 vss {cw*cscale}
-Cc14 c14 vss {cw*cscale}
-Cc15 c15 vss {cw*cscale}
-Cnquad nquad vss {cw*cscale}
-Cqdn qdn vss {cw*cscale}
-Cnstate nstate vss {cw*cscale}
-Csda sda vss {cw*cscale}
-Csdb sdb vss {cw*cscale}
-Cwna wna vss {cw*cscale}
-Cwin win vss {cw*cscale}
-Cselb selb vss {cw*cscale}
-Csgn sgn vss {cw*cscale}
+* load every internal net
+Cw_id2 id2 vss {cw*cscale}
+Cw_qd2 qd2 vss {cw*cscale}
+Cw_ib3 ib3 vss {cw*cscale}
+Cw_qb3 qb3 vss {cw*cscale}
+Cw_i4 i4 vss {cw*cscale}
+Cw_q4 q4 vss {cw*cscale}
+Cw_ib4 ib4 vss {cw*cscale}
+Cw_qb4 qb4 vss {cw*cscale}
+Cw_ib1 ib1 vss {cw*cscale}
+Cw_qb1 qb1 vss {cw*cscale}
+Cw_clk_i clk_i vss {cw*cscale}
+Cw_qdummy qdummy vss {cw*cscale}
+Cw_pg_n pg_n vss {cw*cscale}
+Cw_en_b en_b vss {cw*cscale}
+Cw_pclk_b pclk_b vss {cw*cscale}
+Cw_pclk pclk vss {cw*cscale}
+Cw_fpaa fpaa vss {cw*cscale}
+Cw_fpax fpax vss {cw*cscale}
+Cw_fpay fpay vss {cw*cscale}
+Cw_fpab fpab vss {cw*cscale}
+Cw_fpac fpac vss {cw*cscale}
+Cw_fpba fpba vss {cw*cscale}
+Cw_fpbx fpbx vss {cw*cscale}
+Cw_fpby fpby vss {cw*cscale}
+Cw_fpbb fpbb vss {cw*cscale}
+Cw_fpbc fpbc vss {cw*cscale}
+Cw_xpa xpa vss {cw*cscale}
+Cw_pre0b pre0b vss {cw*cscale}
+Cw_xpb xpb vss {cw*cscale}
+Cw_pre1b pre1b vss {cw*cscale}
+Cw_pre1 pre1 vss {cw*cscale}
+Cw_cm_a cm_a vss {cw*cscale}
+Cw_cm_n1 cm_n1 vss {cw*cscale}
+Cw_cm_n2 cm_n2 vss {cw*cscale}
+Cw_cnt_clk_b cnt_clk_b vss {cw*cscale}
+Cw_cnt_clk cnt_clk vss {cw*cscale}
+Cw_f0a f0a vss {cw*cscale}
+Cw_f0x f0x vss {cw*cscale}
+Cw_f0y f0y vss {cw*cscale}
+Cw_f0b f0b vss {cw*cscale}
+Cw_f0c f0c vss {cw*cscale}
+Cw_f1a f1a vss {cw*cscale}
+Cw_f1x f1x vss {cw*cscale}
+Cw_f1y f1y vss {cw*cscale}
+Cw_f1b f1b vss {cw*cscale}
+Cw_f1c f1c vss {cw*cscale}
+Cw_x0 x0 vss {cw*cscale}
+Cw_x1 x1 vss {cw*cscale}
+Cw_s0b s0b vss {cw*cscale}
+Cw_s0 s0 vss {cw*cscale}
+Cw_s1 s1 vss {cw*cscale}
+Cw_s1b s1b vss {cw*cscale}
+Cw_hold_b hold_b vss {cw*cscale}
+Cw_hd_n hd_n vss {cw*cscale}
+Cw_hold hold vss {cw*cscale}
+Cw_qd2dummy qd2dummy vss {cw*cscale}
+Cw_ls1_p ls1_p vss {cw*cscale}
+Cw_ls1_n ls1_n vss {cw*cscale}
+Cw_ls0_p ls0_p vss {cw*cscale}
+Cw_ls0_n ls0_n vss {cw*cscale}
+Cw_sd1_x sd1_x vss {cw*cscale}
+Cw_sd1 sd1 vss {cw*cscale}
+Cw_sd1b sd1b vss {cw*cscale}
+Cw_sd0_x sd0_x vss {cw*cscale}
+Cw_sd0 sd0 vss {cw*cscale}
+Cw_sd0b sd0b vss {cw*cscale}
+Cw_c0b c0b vss {cw*cscale}
+Cw_c1b c1b vss {cw*cscale}
+Cw_c2b c2b vss {cw*cscale}
+Cw_c3b c3b vss {cw*cscale}
+Cw_xq_m xq_m vss {cw*cscale}
+Cw_xqb xqb vss {cw*cscale}
+Cw_xq xq vss {cw*cscale}
+Cw_xk_m xk_m vss {cw*cscale}
+Cw_xkb xkb vss {cw*cscale}
+Cw_xk xk vss {cw*cscale}
+Cw_w1_m w1_m vss {cw*cscale}
+Cw_w1b w1b vss {cw*cscale}
+Cw_w1 w1 vss {cw*cscale}
+Cw_w0_m w0_m vss {cw*cscale}
+Cw_w0b w0b vss {cw*cscale}
+Cw_w0 w0 vss {cw*cscale}
+Cw_st_n1 st_n1 vss {cw*cscale}
+Cw_st_n2 st_n2 vss {cw*cscale}
+Cw_m_s1 m_s1 vss {cw*cscale}
+Cw_m_s0 m_s0 vss {cw*cscale}
+Cw_state_nok state_nok vss {cw*cscale}
+Cw_state_ok state_ok vss {cw*cscale}
+Cw_wn_n1 wn_n1 vss {cw*cscale}
+Cw_wn_n2 wn_n2 vss {cw*cscale}
+Cw_m_i m_i vss {cw*cscale}
+Cw_m_q m_q vss {cw*cscale}
+Cw_nwin nwin vss {cw*cscale}
+Cw_lw_p lw_p vss {cw*cscale}
+Cw_lw_n lw_n vss {cw*cscale}
+Cw_gate_b gate_b vss {cw*cscale}
+Cw_win_held win_held vss {cw*cscale}
+Cw_sg_n sg_n vss {cw*cscale}
+Cw_selb selb vss {cw*cscale}
 .ends tspc_div4

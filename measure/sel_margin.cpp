@@ -17,6 +17,8 @@ struct Margins {
     double rise = 0;
     double fall = 0;
     long pulses = 0;
+
+    double least() const { return std::min(rise, fall); }
 };
 
 // Each window edge must lie in its half period slot about the edge it frames
@@ -34,6 +36,11 @@ Margins window_margins(const std::vector<Pulse>& pulses, const std::vector<doubl
     return least;
 }
 
+Margins worse(const Margins& a, const Margins& b)
+{
+    return {std::min(a.rise, b.rise), std::min(a.fall, b.fall), std::min(a.pulses, b.pulses)};
+}
+
 std::vector<Pulse> pulses_from(const std::vector<Pulse>& pulses, double from, const std::string& name)
 {
     std::vector<Pulse> kept;
@@ -45,12 +52,31 @@ std::vector<Pulse> pulses_from(const std::vector<Pulse>& pulses, double from, co
     return kept;
 }
 
+// Mirror a signal about the threshold, so that its low pulses become high pulses
+std::vector<double> mirrored(const std::vector<double>& value, double level)
+{
+    std::vector<double> out(value.size());
+    std::transform(value.begin(), value.end(), out.begin(), [level](double v) { return 2 * level - v; });
+    return out;
+}
+
+std::vector<double> edges_of(const Table& table, const std::string& name, double level, Direction direction,
+                             double hysteresis)
+{
+    std::vector<double> edges = crossings(table.time(), table.column(name), level, direction, hysteresis);
+    if (edges.empty())
+        throw MeasureError(std::string("no ") + (direction == Direction::rising ? "rising" : "falling")
+                           + " edge on " + name);
+    return edges;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
 {
     try {
-        Options options(argc, argv, {"wave", "sel", "sel-pd", "feedback", "mux-out", "threshold", "hysteresis", "from"});
+        Options options(argc, argv, {"wave", "sel", "sel-ref", "sel-fb", "sel-pd", "feedback", "mux-out", "inj-edge",
+                                     "nat-edge", "threshold", "hysteresis", "from"});
         Table table = Table::read(options.text("wave"));
         const std::vector<double>& time = table.time();
         double level = options.number("threshold");
@@ -65,29 +91,65 @@ int main(int argc, char** argv)
             throw MeasureError("fewer than 2 rising edges on " + options.text("feedback"));
         double period = (settled.back() - settled.front()) / (settled.size() - 1);
 
-        // measure sel about the replaced feedback edges
-        std::vector<Pulse> sel = pulses_from(high_pulses(time, table.column(options.text("sel")), level, hysteresis),
-                                             from, options.text("sel"));
-        Margins sel_margins = window_margins(sel, feedback, period);
+        // measure the selects about the replaced feedback edges
+        // The injection stage's own selects are judged where given (sel_ref high, sel_fb low
+        // over the window), and the select port is then printed for information only.
+        bool stage_selects = options.has("sel-ref") || options.has("sel-fb");
+        if (stage_selects && !(options.has("sel-ref") && options.has("sel-fb")))
+            throw MeasureError("options --sel-ref and --sel-fb go together");
+        if (!stage_selects && !options.has("sel"))
+            throw MeasureError("no select given: use --sel-ref and --sel-fb, or --sel");
+        Margins sel_margins;
+        if (stage_selects) {
+            std::vector<Pulse> reference = pulses_from(
+                high_pulses(time, table.column(options.text("sel-ref")), level, hysteresis), from,
+                options.text("sel-ref"));
+            std::vector<Pulse> feedback_off = pulses_from(
+                high_pulses(time, mirrored(table.column(options.text("sel-fb")), level), level, hysteresis), from,
+                options.text("sel-fb"));
+            sel_margins = worse(window_margins(reference, feedback, period),
+                                window_margins(feedback_off, feedback, period));
+        }
+        Margins port_margins;
+        if (options.has("sel")) {
+            std::vector<Pulse> port = pulses_from(high_pulses(time, table.column(options.text("sel")), level, hysteresis),
+                                                  from, options.text("sel"));
+            port_margins = window_margins(port, feedback, period);
+            if (!stage_selects)
+                sel_margins = port_margins;
+        }
 
-        // measure sel_pd about the gated mux output edges
-        std::vector<double> gated = crossings(time, table.column(options.text("mux-out")), level,
-                                              Direction::falling, hysteresis);
-        if (gated.empty())
-            throw MeasureError("no falling edge on " + options.text("mux-out"));
+        // measure sel_pd about the gated edges that leave the injection stage and its replica
+        if (!options.has("inj-edge") && !options.has("nat-edge") && !options.has("mux-out"))
+            throw MeasureError("no gated edge given: use --inj-edge and --nat-edge, or --mux-out");
+        std::vector<std::vector<double>> gated_edges;
+        if (options.has("inj-edge"))
+            gated_edges.push_back(edges_of(table, options.text("inj-edge"), level, Direction::rising, hysteresis));
+        if (options.has("nat-edge"))
+            gated_edges.push_back(edges_of(table, options.text("nat-edge"), level, Direction::rising, hysteresis));
+        if (options.has("mux-out"))
+            gated_edges.push_back(edges_of(table, options.text("mux-out"), level, Direction::falling, hysteresis));
         std::vector<Pulse> sel_pd = pulses_from(
             high_pulses(time, table.column(options.text("sel-pd")), level, hysteresis), from, options.text("sel-pd"));
-        Margins sel_pd_margins = window_margins(sel_pd, gated, period);
+        std::vector<Margins> gated;
+        for (const std::vector<double>& edges : gated_edges)
+            gated.push_back(window_margins(sel_pd, edges, period));
+        Margins sel_pd_margins = gated.front();
+        for (const Margins& margins : gated)
+            sel_pd_margins = worse(sel_pd_margins, margins);
 
         // print
-        double least = std::min({sel_margins.rise, sel_margins.fall, sel_pd_margins.rise, sel_pd_margins.fall});
+        double least = std::min(sel_margins.least(), sel_pd_margins.least());
         print_detail("ring period " + format_number(period * 1e12) + " ps, " + std::to_string(sel_margins.pulses)
-                     + " sel pulses, " + std::to_string(sel_pd_margins.pulses) + " sel_pd pulses");
+                     + " select windows, " + std::to_string(sel_pd_margins.pulses) + " sel_pd pulses");
         print_figure("sel_margin_ps", least * 1e12);
         print_figure("sel_rise_margin_ps", sel_margins.rise * 1e12);
         print_figure("sel_fall_margin_ps", sel_margins.fall * 1e12);
         print_figure("sel_pd_rise_margin_ps", sel_pd_margins.rise * 1e12);
         print_figure("sel_pd_fall_margin_ps", sel_pd_margins.fall * 1e12);
+        if (stage_selects && options.has("sel"))
+            print_detail("select port margins " + format_number(port_margins.rise * 1e12, 4) + " ps rising, "
+                         + format_number(port_margins.fall * 1e12, 4) + " ps falling");
         return 0;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "sel_margin: %s\n", error.what());

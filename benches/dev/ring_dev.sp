@@ -5,7 +5,9 @@ Ring development bench
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1
 
+.include ../../blocks/bias.sp
 .include ../../blocks/ring.sp
+.include ../../blocks/miller_div2.sp
 
 .param band=8 vc=0.35 sel_on=0 ref_on=0
 .param b3={floor(band/8)} b2={floor(band/4)-2*floor(band/8)}
@@ -16,7 +18,9 @@ Vring vdd_ring 0 {vdd}
 Vbench vdd 0 {vdd}
 
 * bias and control
-Ibias vdd ibias 20u
+Xbias ibias_cp ibias_cml ibias vmid vref_hi vref_lo vdd 0 bias
+Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Ncml ibias_cml ibias_cml 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 Vctrl vctrl_src 0 {vc}
 Rctrl vctrl_src vctrl {1k*rscale}
 Vb3 b3_src 0 {b3*vdd}
@@ -34,24 +38,23 @@ Rref ref_src ref {1k*rscale}
 Vsel sel_src 0 pulse(0 {vdd*sel_on} 0.95n 15p 15p 63p 2.5n)
 Rsel sel_src sel {1k*rscale}
 
-Xring ref sel vctrl band3 band2 band1 band0 ibias ckp ckn inj_edge nat_edge sel_pd vdd_ring 0 ring
+Xring ref sel vctrl band3 band2 band1 band0 ibias ckp ckn inj_edge nat_edge sel_pd sel_gate vdd_ring 0 ring
 
-* load the clocks like the Miller pair and the flop
-Nmilp 0 ckp 0 0 nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-7 pdej=5.4e-7
-Nmiln 0 ckn 0 0 nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-7 pdej=5.4e-7
-Cmilp ckp 0 {0.5f*cscale}
-Cmiln ckn 0 {0.5f*cscale}
-Nflopn flop_clk ckp 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nflopp flop_clk ckp vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Cflop flop_clk 0 {0.3f*cscale}
+* load the clocks with the Miller divider and the TSPC divider's ckp and sel_gate inputs
+Xmiller ckp ckn m_p m_n vdd 0 miller_div2
+Cm_p m_p 0 {2f*cscale}
+Cm_n m_n 0 {2f*cscale}
+Nckp_p ckp_load ckp vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nckp_n ckp_load ckp 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Cckp_load ckp_load 0 {0.5f*cscale}
+Ngate_p gate_load sel_gate vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-7 pdej=5.4e-7
+Ngate_n gate_load sel_gate 0 0 nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-7 pdej=5.4e-7
+Cgate_load gate_load 0 {1f*cscale}
 
 * load the edges like the PFD and arbiter inputs
-Xpfda 0 vdd inj_edge pfd_a INVx1_ASAP7_75t_R
-Xarba 0 vdd inj_edge arb_a INVx1_ASAP7_75t_R
-Xpfdb 0 vdd nat_edge pfd_b INVx1_ASAP7_75t_R
-Xarbb 0 vdd nat_edge arb_b INVx1_ASAP7_75t_R
-Xpfds 0 vdd sel_pd pfd_s INVx1_ASAP7_75t_R
-Xarbs 0 vdd sel_pd arb_s INVx1_ASAP7_75t_R
+Cinj inj_edge 0 {1f*cscale}
+Cnat nat_edge 0 {1f*cscale}
+Cselpd sel_pd 0 {1f*cscale}
 
 * start the ring from a kick
 * Every run uses uic from these initial conditions, because the operating point does not converge at ff_cold.
@@ -60,8 +63,10 @@ Xarbs 0 vdd sel_pd arb_s INVx1_ASAP7_75t_R
 
 .control
 set noaskquit
-* Set fslow to the slowest band-0 frequency expected at the corner (Hz) so that every run holds ten periods.
+* Set fslow to the slowest band-0 frequency expected at the corner (Hz) so that every run holds
+* ten periods, and ffast to the fastest band-15 frequency for a step of 50 a cycle.
 set fslow = 2.2e9
+set ffast = 13e9
 echo "ring_dev: tuning sweep with sel low"
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach v 0.2 0.35 0.5
@@ -69,7 +74,8 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alterparam vc = $v
     reset
     let tstop = 0.6e-9 + 11/($fslow*1.06^$b)
-    tran 1p $&tstop 0 2p uic
+    let tstep = 1.065^(15-$b)/(50*$ffast)
+    tran $&tstep $&tstop 0 $&tstep uic
     let half = mean(v(vdd))/2
     let tp = -1
     meas tran tp trig v(ckp) val=$&half rise=1 td=0.5n targ v(ckp) val=$&half rise=11 td=0.5n
@@ -86,8 +92,8 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * Set inj_band and inj_vc near 6.4 GHz and slightly slow, so that the reference leads the free-running ring.
-set inj_band = 10
-set inj_vc = 0.26
+set inj_band = 9
+set inj_vc = 0.37
 echo "ring_dev: injection run, band $inj_band vctrl $inj_vc, ref 400 MHz"
 foreach on 0 1
   alterparam band = $inj_band
@@ -95,7 +101,7 @@ foreach on 0 1
   alterparam sel_on = $on
   alterparam ref_on = 1
   reset
-  tran 1p 13.6n 0 2p uic
+  tran 3p 13.6n 0 3p uic
   let half = mean(v(vdd))/2
   foreach k 0 1 2 3 4
     let tref = 1.0e-9 + $k*2.5e-9

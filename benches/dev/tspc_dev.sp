@@ -1,77 +1,99 @@
-TSPC divide-by-4 development bench
+TSPC divider and select development bench
 
-* Set the corner
+* set the corner here and the supply in the control block (ss_hot 7nm_SS.pm 125 C 0.665 V 1.15,
+* ff_cold 7nm_FF.pm -40 C 0.735 V 0.85)
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1
 
-* Set the ring rate and the divider delay from ckp to i
-.param fring=6.4g tring={1/fring} tdiv=80p tedge=15p
-.param tstart=100p tstop=15.1n
+* set the ring rate, the delay from ckp to i and the phase of sel_gate
+.param fring=6.4g tring={1/fring} tdiv=80p tgate={tdiv+45p+tring/2} tedge=15p
+.param tstart=100p code=0
+.param c3={floor(code/8)} c2={floor(code/4)-2*floor(code/8)}
+.param c1={floor(code/2)-2*floor(code/4)} c0={code-2*floor(code/2)}
 
 .include ../../blocks/tspc_div4.sp
 
-* Supplies, the block on its own rail for power
+* supply the block apart from the bench
 Vsup vdd 0 {vdd}
 Vblk vblk 0 {vdd}
 
-* Drive ckp as the ring buffer does
-Vck ckp_src 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {tring/2-tedge} {tring})
-Rck ckp_src ckp {1k*rscale}
-
-* Drive i and q from the same ckp edges after the divider delay
+* drive ckp, i, q and sel_gate with the ring's edges
 * q lags i by one ring period, a quarter of the i period.
+Vck ckp_src 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {tring/2-tedge} {tring})
 Vi i_src 0 pulse(0 {vdd} {tstart+tdiv} {tedge} {tedge} {2*tring-tedge} {4*tring})
 Vq q_src 0 pulse(0 {vdd} {tstart+tdiv+tring} {tedge} {tedge} {2*tring-tedge} {4*tring})
-Ri i_src i {1k*rscale}
-Rq q_src q {1k*rscale}
+Vg gate_src 0 pulse(0 {vdd} {tstart+tgate} {tedge} {tedge} {tring/2-tedge} {tring})
+Rck ckp_src ckp {200*rscale}
+Ri i_src i {200*rscale}
+Rq q_src q {200*rscale}
+Rg gate_src sel_gate {200*rscale}
 
-* Enable injection after two reference periods, or at ten
-.param ten={32*tring}
-Ven en_src 0 pwl(0 0 {tstart+ten} 0 {tstart+ten+20p} {vdd})
+* search for 64 ring periods, lock for 64, search again
+.param ton={tstart+64*tring} toff={tstart+128*tring}
+Ven en_src 0 pwl(0 0 {ton} 0 {ton+20p} {vdd} {toff} {vdd} {toff+20p} 0)
 Ren en_src inj_en {1k*rscale}
+Cen inj_en 0 1f
+V3 c3_src 0 {c3*vdd}
+V2 c2_src 0 {c2*vdd}
+V1 c1_src 0 {c1*vdd}
+V0 c0_src 0 {c0*vdd}
+R3 c3_src sel_code3 {1k*rscale}
+R2 c2_src sel_code2 {1k*rscale}
+R1 c1_src sel_code1 {1k*rscale}
+R0 c0_src sel_code0 {1k*rscale}
+Cc3 sel_code3 0 1f
+Cc2 sel_code2 0 1f
+Cc1 sel_code1 0 1f
+Cc0 sel_code0 0 1f
 
-Xdut i q ckp inj_en sel fb_clk div_state1 div_state0 vblk 0 tspc_div4
+Xdut i q ckp sel_gate inj_en sel_code3 sel_code2 sel_code1 sel_code0 sel fb_clk div_state1 div_state0 vblk 0 tspc_div4
 
-* Load sel with the injection stage select and its delayed copy
-Csel sel 0 {1f*cscale}
-Xsel_copy 0 vdd sel sel_copy INVx1_ASAP7_75t_R
-Csel_copy sel_copy 0 {0.5f*cscale}
+* load sel with the ring's select receiver
+Nselp sel_b sel vdd vdd pmos_slvt l=20n nfin=64 asej=9.331e-14 adej=9.331e-14 psej=3.6e-6 pdej=3.6e-6
+Nseln sel_b sel 0 0 nmos_slvt l=20n nfin=24 asej=3.499e-14 adej=3.499e-14 psej=1.35e-6 pdej=1.35e-6
+Csel_b sel_b 0 2f
 
-* Load the logic outputs
-Cfb fb_clk 0 {5f*cscale}
-Xst1 0 vdd div_state1 st1_load INVx1_ASAP7_75t_R
-Xst0 0 vdd div_state0 st0_load INVx1_ASAP7_75t_R
-Cst1 st1_load 0 {0.5f*cscale}
-Cst0 st0_load 0 {0.5f*cscale}
+* load the logic outputs
+Cfb fb_clk 0 {2f*cscale}
+Cst1 div_state1 0 {1f*cscale}
+Cst0 div_state0 0 {1f*cscale}
 
-* Measure the feedback clock and the power
-.meas tran fb_t1 when v(fb_clk)={vdd/2} rise=3
-.meas tran fb_t2 when v(fb_clk)={vdd/2} rise=5
-.meas tran fb_freq param='2/(fb_t2-fb_t1)'
-.meas tran fb_hi trig v(fb_clk) val={vdd/2} rise=3 targ v(fb_clk) val={vdd/2} fall=3
-.meas tran fb_duty param='fb_hi*fb_freq'
-.meas tran iblk avg i(Vblk) from={tstart+32*tring} to={tstart+80*tring}
-.meas tran power param='-iblk*vdd'
-
-* Measure the width of the second sel pulse
-.meas tran sel_width trig v(sel) val={vdd/2} rise=2 targ v(sel) val={vdd/2} fall=2
-
-* Start the counter from arbitrary node voltages
-* The operating point has floating dynamic nodes, so the run starts with uic.
-.param ic_x0=0.35 ic_x1=0.35 ic_s0=0.35 ic_s1=0.35 ic_f0x=0.35 ic_f0y=0.35 ic_f1x=0.35 ic_f1y=0.35
-.ic v(xdut.x0)={ic_x0} v(xdut.x1)={ic_x1} v(xdut.s0)={ic_s0} v(xdut.s1)={ic_s1}
-.ic v(xdut.f0x)={ic_f0x} v(xdut.f0y)={ic_f0y} v(xdut.f1x)={ic_f1x} v(xdut.f1y)={ic_f1y}
-
-.options method=trap maxstep=1p
+.ic v(vdd)={vdd} v(vblk)={vdd}
+.options method=trap
 .control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata tspc_dev.dat v(ckp) v(i) v(q) v(inj_en) v(sel) v(fb_clk) v(div_state1) v(div_state0) v(xdut.win) v(xdut.c11) v(xdut.clk)
-echo "tspc_dev done"
-quit
-.endc
+* The stack nodes ring under trap with steps much over 5 ps, so the step stays at 3 ps.
+tran 3p 30.2n 0 3p uic
+let supply = 0.7
+let half = supply / 2
+let tring = 156.25p
+let t_search = 0.25n + 8 * tring
+let t_lock = 10.35n + 8 * tring
+let t_again = 20.35n + 8 * tring
 
-.tran 0.5p {tstop} uic
+* time fb_clk in each mode over two of its periods
+meas tran fb_search trig v(fb_clk) val=$&half rise=1 td=$&t_search targ v(fb_clk) val=$&half rise=3 td=$&t_search
+meas tran fb_lock trig v(fb_clk) val=$&half rise=1 td=$&t_lock targ v(fb_clk) val=$&half rise=3 td=$&t_lock
+meas tran fb_again trig v(fb_clk) val=$&half rise=1 td=$&t_again targ v(fb_clk) val=$&half rise=3 td=$&t_again
+let ratio_search = fb_search / 2 / tring
+let ratio_lock = fb_lock / 2 / tring
+let ratio_again = fb_again / 2 / tring
+echo "ckp cycles an fb_clk period: search $&ratio_search, lock $&ratio_lock, search again $&ratio_again"
+
+* time the select pulses in lock
+meas tran sel_first when v(sel)=$&half rise=1 td=$&t_lock
+meas tran sel_next when v(sel)=$&half rise=2 td=$&t_lock
+meas tran sel_width trig v(sel) val=$&half rise=1 td=$&t_lock targ v(sel) val=$&half fall=1 td=$&t_lock
+let sel_repeat = (sel_next - sel_first) / tring
+let width_ps = sel_width * 1e12
+echo "select pulse every $&sel_repeat ckp cycles, $&width_ps ps wide"
+
+* average the block's supply current in each mode
+meas tran i_search avg i(Vblk) from=2.6n to=10.1n
+meas tran i_lock avg i(Vblk) from=12.6n to=20.1n
+let p_search = -i_search * supply * 1e6
+let p_lock = -i_lock * supply * 1e6
+echo "power: search $&p_search uW, lock $&p_lock uW"
+echo deck_complete
+.endc
 .end

@@ -24,6 +24,24 @@ double feedback_edge(int cycle)
     return first_feedback + cycle * ring_period;
 }
 
+// A logic signal that is high over the given windows about edges at an offset from the feedback
+Logic windows(const std::string& name, const std::vector<Window>& list, double offset)
+{
+    Logic signal{name, {}, {}};
+    for (const Window& window : list) {
+        signal.rises.push_back(feedback_edge(window.cycle) + offset + window.rise_ps * ps);
+        signal.falls.push_back(feedback_edge(window.cycle) + offset + window.fall_ps * ps);
+    }
+    return signal;
+}
+
+// A logic signal that is low over the given windows
+Logic low_windows(const std::string& name, const std::vector<Window>& list)
+{
+    Logic high = windows(name, list, 0);
+    return {name, high.falls, high.rises};
+}
+
 // Ring feedback, the inverting mux output one stage later, and the two windows
 std::string write_windows(const Setup& setup, const std::vector<Window>& sel, const std::vector<Window>& sel_pd)
 {
@@ -35,19 +53,39 @@ std::string write_windows(const Setup& setup, const std::vector<Window>& sel, co
         mux_out.falls.push_back(feedback_edge(cycle) + mux_delay);
         mux_out.rises.push_back(feedback_edge(cycle) + ring_period / 2 + mux_delay);
     }
-    Logic sel_signal{"v(xdut.sel)", {}, {}};
-    for (const Window& window : sel) {
-        sel_signal.rises.push_back(feedback_edge(window.cycle) + window.rise_ps * ps);
-        sel_signal.falls.push_back(feedback_edge(window.cycle) + window.fall_ps * ps);
-    }
-    Logic sel_pd_signal{"v(xdut.sel_pd)", {}, {}};
-    for (const Window& window : sel_pd) {
-        sel_pd_signal.rises.push_back(feedback_edge(window.cycle) + mux_delay + window.rise_ps * ps);
-        sel_pd_signal.falls.push_back(feedback_edge(window.cycle) + mux_delay + window.fall_ps * ps);
-    }
-
     std::string path = setup.work + "/wave.txt";
-    write_wave(path, {feedback, mux_out, sel_signal, sel_pd_signal}, feedback_edge(30), 1 * ps);
+    write_wave(path, {feedback, mux_out, windows("v(xdut.sel)", sel, 0), windows("v(xdut.sel_pd)", sel_pd, mux_delay)},
+               feedback_edge(30), 1 * ps);
+    return path;
+}
+
+// The injection stage's selects, with the gated edges at inj_edge and nat_edge
+struct StageWave {
+    std::vector<Window> sel_ref;
+    std::vector<Window> sel_fb;
+    std::vector<Window> sel_pd;
+    double inj_ps;
+    double nat_ps;
+};
+
+std::string write_stage(const Setup& setup, const StageWave& wave)
+{
+    Logic feedback{"v(xdut.fb)", {}, {}};
+    Logic inj{"v(xdut.inj_edge)", {}, {}};
+    Logic nat{"v(xdut.nat_edge)", {}, {}};
+    for (int cycle = 0; cycle < 30; ++cycle) {
+        feedback.rises.push_back(feedback_edge(cycle));
+        feedback.falls.push_back(feedback_edge(cycle) + ring_period / 2);
+        inj.rises.push_back(feedback_edge(cycle) + wave.inj_ps * ps);
+        inj.falls.push_back(feedback_edge(cycle) + wave.inj_ps * ps + ring_period / 2);
+        nat.rises.push_back(feedback_edge(cycle) + wave.nat_ps * ps);
+        nat.falls.push_back(feedback_edge(cycle) + wave.nat_ps * ps + ring_period / 2);
+    }
+    std::string path = setup.work + "/stage.txt";
+    write_wave(path,
+               {feedback, inj, nat, windows("v(xdut.sel)", wave.sel_ref, -15 * ps), windows("v(xdut.sel_ref)", wave.sel_ref, 0),
+                low_windows("v(xdut.sel_fb)", wave.sel_fb), windows("v(xdut.sel_pd)", wave.sel_pd, 0)},
+               feedback_edge(30), 1 * ps);
     return path;
 }
 
@@ -88,6 +126,49 @@ int main(int argc, char** argv)
     cases.check_figure("early window counted without --from", run, "sel_rise_margin_ps", 2, 0.01);
     run = run_program(setup, "sel_margin", with(with(args, "--wave", wave), "--from", "1.06e-9"));
     cases.check_figure("early window skipped with --from", run, "sel_rise_margin_ps", 30, 0.01);
+
+    // judge the stage's two selects, the worse of them and of their windows, in both orders
+    // The feedback select falls first and rises first, as in the injection stage.
+    std::vector<std::string> stage_args{"--wave", "", "--sel-ref", "v(xdut.sel_ref)", "--sel-fb", "v(xdut.sel_fb)",
+                                        "--sel-pd", "v(xdut.sel_pd)", "--feedback", "v(xdut.fb)",
+                                        "--inj-edge", "v(xdut.inj_edge)", "--nat-edge", "v(xdut.nat_edge)",
+                                        "--threshold", "0.35"};
+    StageWave stage_a{{{5, -34, 33}, {21, -26, 41}}, {{5, -52, 22}, {21, -45, 30}}, {{5, -15, 70}, {21, -20, 58}}, 20, 26};
+    StageWave stage_b{{{5, -26, 41}, {21, -34, 33}}, {{5, -45, 30}, {21, -52, 22}}, {{5, -20, 58}, {21, -15, 70}}, 26, 20};
+    for (int order = 0; order < 2; ++order) {
+        const StageWave& stage = order == 0 ? stage_a : stage_b;
+        run = run_program(setup, "sel_margin", with(stage_args, "--wave", write_stage(setup, stage)));
+        std::string suffix = order == 0 ? ", first order" : ", second order";
+        cases.check_figure("stage select rise margin" + suffix, run, "sel_rise_margin_ps", 26, 0.01);
+        cases.check_figure("stage select fall margin" + suffix, run, "sel_fall_margin_ps", 22, 0.01);
+        cases.check_figure("sel_pd rise margin against both gated edges" + suffix, run, "sel_pd_rise_margin_ps", 34,
+                           0.01);
+        cases.check_figure("sel_pd fall margin against both gated edges" + suffix, run, "sel_pd_fall_margin_ps", 30,
+                           0.01);
+        cases.check_figure("stage least margin" + suffix, run, "sel_margin_ps", 22, 0.01);
+        Run port = run_program(setup, "sel_margin",
+                               with(with(stage_args, "--wave", setup.work + "/stage.txt"), "--sel", "v(xdut.sel)"));
+        cases.check("port margins printed as a detail" + suffix,
+                    port.out.find("# select port margins") != std::string::npos, port.out + port.err);
+    }
+
+    // fail on half a pair of selects, no select, no gated edge and a feedback select with no window
+    std::string stage = write_stage(setup, stage_a);
+    std::vector<std::string> no_fb{"--wave", stage, "--sel-ref", "v(xdut.sel_ref)", "--sel-pd", "v(xdut.sel_pd)",
+                                   "--feedback", "v(xdut.fb)", "--inj-edge", "v(xdut.inj_edge)", "--threshold", "0.35"};
+    cases.check_fails("sel-ref without sel-fb fails", run_program(setup, "sel_margin", no_fb),
+                      "options --sel-ref and --sel-fb go together");
+    std::vector<std::string> no_select{"--wave", stage, "--sel-pd", "v(xdut.sel_pd)", "--feedback", "v(xdut.fb)",
+                                       "--inj-edge", "v(xdut.inj_edge)", "--threshold", "0.35"};
+    cases.check_fails("no select fails", run_program(setup, "sel_margin", no_select), "no select given");
+    std::vector<std::string> no_gated{"--wave", stage, "--sel-ref", "v(xdut.sel_ref)", "--sel-fb", "v(xdut.sel_fb)",
+                                      "--sel-pd", "v(xdut.sel_pd)", "--feedback", "v(xdut.fb)", "--threshold", "0.35"};
+    cases.check_fails("no gated edge fails", run_program(setup, "sel_margin", no_gated), "no gated edge given");
+    StageWave stage_c = stage_a;
+    stage_c.sel_fb.clear();
+    cases.check_fails("feedback select with no window fails",
+                      run_program(setup, "sel_margin", with(stage_args, "--wave", write_stage(setup, stage_c))),
+                      "no complete pulse on v(xdut.sel_fb)");
 
     // fail without a sel_pd pulse, on a missing column and on bad files
     wave = write_windows(setup, {{5, -50, 28}}, {});
