@@ -14,12 +14,15 @@ char_pump_internal="pbias dump"
 # Ring sensitivity and noise
 char_kick_charge=1e-15
 char_kick_width=2e-12
-char_kick_phases=8
+char_kick_phases=6
 char_noise_phases=10
 char_noise_sweep="dec 2 1e4 1e9"
 
 # Detector edges
 char_edge_time=15e-12
+
+# Offset DAC codes
+char_trim_codes="-64 -1 0 1 63"
 
 # Arbiter mismatch
 char_arbiter_seeds="1 2 3 4"
@@ -167,62 +170,195 @@ Rsel sel_src sel 1k
 DECK
 }
 
-# Measure the period table and find the lock point
+# Print the starting levels of the ring nodes and of the band capacitors' lower plates
+# Each plate starts at the level of the ring node above it. A plate left at 0 V under a high
+# node is pumped up through its off switch for tens of periods, which slows the ring by about
+# 0.3% over that time.
+char_ring_start() {
+    awk -v vdd="$SIGNOFF_VDD" '
+        tolower($1) == ".subckt" && tolower($2) == "ring" { inside = 1; next }
+        inside && tolower($1) == ".ends" { exit }
+        inside && $1 ~ /^[Cc]/ && ($2 == "ring2" || $2 == "feedback") {
+            plates = plates sprintf(" v(xring.%s)=%s", $3, $2 == "feedback" ? vdd : 0) }
+        END { print ".ic v(xring.ring2)=0 v(xring.feedback)=" vdd plates }' "$SIGNOFF_NETLIST"
+}
+
+# Measure free-running ring periods at a list of points into TABLE as "band vctrl_v period_s"
+# Each point is a line "band vctrl_v expected_period_s", or xFACTOR for the last period times
+# FACTOR. The run starts from zero with the ring nodes set apart and times the second period,
+# by which the ring has settled to 0.001%, at 50 steps a period. A point that has not reached
+# its third rise is run again twice as long.
+char_ring_points() {
+    local folder=$1 name=$2 points=$3 table=$4 half
+    half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", v / 2 }')
+    mkdir -p "$folder"
+    write_spiceinit "$folder"
+    {
+        char_deck_head "Ring periods"
+        char_ring_circuit "$char_vmid" 0
+        char_ring_start
+        echo
+        echo ".control"
+        echo "option klu"
+        while read -r band volts expected; do
+            local bit level
+            echo "alter Vctl dc = $volts"
+            for bit in 3 2 1 0; do
+                if (( (band >> bit) & 1 )); then level=$SIGNOFF_VDD; else level=0; fi
+                echo "alter Vband$bit dc = $level"
+            done
+            case $expected in
+                x*) echo "let expected = last * ${expected#x}" ;;
+                *) echo "let expected = $expected" ;;
+            esac
+            cat <<CONTROL
+let step = expected / 50
+let stop = 3.3 * expected
+let done = 0
+while done < 2
+  tran \$&step \$&stop 0 \$&step uic
+  let second = -1
+  let third = -1
+  meas tran second when v(xring.feedback)=$half rise=2
+  meas tran third when v(xring.feedback)=$half rise=3
+  let ok = (third gt second) * (second gt 0)
+  let period = third - second
+  set ok_text = "\$&ok"
+  set period_text = "\$&period"
+  setplot const
+  destroy all
+  let ok = \$ok_text
+  if ok gt 0.5
+    echo "point $band $volts \$period_text"
+    let last = \$period_text
+    let done = 3
+  else
+    echo "point_retry $band $volts"
+    let stop = 2 * stop
+    let done = done + 1
+  end
+end
+CONTROL
+        done < "$points"
+        echo "echo deck_complete"
+        echo ".endc"
+        echo ".end"
+    } > "$folder/$name.sp"
+    run_deck "$folder" "$name.sp"
+    ! grep -q 'Timestep too small\|simulation(s) aborted' "$folder/$name.log" || fail "a ring transient stopped early (see $folder/$name.log)"
+    sed -n 's/^point //p' "$folder/$name.log" > "$table"
+    [ "$(wc -l < "$table")" -eq "$(wc -l < "$points")" ] || fail "the ring gave $(wc -l < "$table") of $(wc -l < "$points") periods (see $folder/$name.log)"
+    local retries
+    retries=$(grep -c '^point_retry' "$folder/$name.log" || true)
+    [ "$retries" -eq 0 ] || echo "# $retries ring points were run again for a third rise"
+}
+
+# Print the VCTRL where a band's period, a quadratic through three points of TABLE, meets the
+# target, and the period's slope there
+char_quadratic_root() {
+    awk -v band="$1" -v f="$char_target_hz" '
+        $1 == band { n++; x[n] = $2; y[n] = $3 }
+        END { if (n != 3) exit 1
+            target = 1 / f
+            for (v = x[1] - 0.03; v <= x[3] + 0.03; v += 1e-5) {
+                t = 0; d = 0
+                for (i = 1; i <= 3; i++) { l = 1; dl = 0
+                    for (j = 1; j <= 3; j++) if (j != i) {
+                        dl = dl * (v - x[j]) / (x[i] - x[j]) + l / (x[i] - x[j]); l *= (v - x[j]) / (x[i] - x[j]) }
+                    t += y[i] * l; d += y[i] * dl }
+                if (t <= target) { if (!(d < 0)) exit 1; printf "%.5f %.6e\n", v, d; exit 0 } }
+            exit 1 }' "$2"
+}
+
+# Measure every band at vmid and the range ends where the model needs them, and find the lock point
+# The ends are measured at bands 0, 5, 10 and 15 and at the lock band and its neighbours. Elsewhere
+# the period at an end is the band's own period at vmid times the end's ratio to vmid, interpolated
+# between measured bands. That ratio moves by under 0.1% a band.
 char_ring() {
     local folder=$1
     local table=$folder/ring_table.txt
-
-    # Run the low and high bands apart, to keep each run within 3 CPU minutes
-    ring_table "$folder/low" "$folder/low.txt" "$(seq -s ' ' 0 7)" "vref_lo vmid vref_hi"
-    ring_table "$folder/high" "$folder/high.txt" "$(seq -s ' ' 8 15)" "vref_lo vmid vref_hi"
-    { cat "$folder/low.txt"; tail -n +2 "$folder/high.txt"; } > "$table"
-    cp "$folder/low/bias_levels.txt" "$folder/bias_levels.txt"
+    mkdir -p "$folder"
+    bias_levels "$folder"
     char_vref_lo=$(figure vref_lo "$folder/bias_levels.txt")
     char_vmid=$(figure vmid "$folder/bias_levels.txt")
     char_vref_hi=$(figure vref_hi "$folder/bias_levels.txt")
     char_number vref_lo "$char_vref_lo" 0 "$SIGNOFF_VDD"
     char_number vmid "$char_vmid" "$char_vref_lo" "$char_vref_hi"
     char_number vref_hi "$char_vref_hi" 0 "$SIGNOFF_VDD"
-    [ "$(tail -n +2 "$table" | wc -l)" -eq 48 ] || fail "the period table has $(tail -n +2 "$table" | wc -l) rows, not 48"
 
-    # Take the band nearest the target at vmid, and its voltage for the target
+    # Run every band at vmid, each expected a band step faster than the last
+    local slowest
+    slowest=$(ring_span)
+    slowest=${slowest% *}
+    awk -v v="$char_vmid" -v f="$slowest" 'BEGIN { printf "0 %s %.4e\n", v, 1 / (f * 1e9); for (b = 1; b <= 15; b++) printf "%d %s x0.95\n", b, v }' \
+        > "$folder/middle_points.txt"
+    char_ring_points "$folder" middle "$folder/middle_points.txt" "$folder/middle.txt"
+
+    # Take the band nearest the target at vmid, then measure the ends of it, its neighbours and the spread bands
+    char_band=$(awk -v f="$char_target_hz" '{ d = $3 * f - 1; if (d < 0) d = -d; if (best == "" || d < best) { best = d; band = $1 } } END { print band }' \
+        "$folder/middle.txt")
+    awk -v lock="$char_band" -v lo="$char_vref_lo" -v hi="$char_vref_hi" '
+        { period[$1] = $3 }
+        END { split("0 5 10 15", spread, " "); for (k in spread) want[spread[k]] = 1
+            for (b = lock - 1; b <= lock + 1; b++) if (b >= 0 && b <= 15) want[b] = 1
+            for (b = 0; b <= 15; b++) if (b in want) printf "%d %s %.4e\n%d %s x0.9\n", b, lo, period[b] * 1.08, b, hi }' \
+        "$folder/middle.txt" > "$folder/end_points.txt"
+    char_ring_points "$folder" ends "$folder/end_points.txt" "$folder/ends.txt"
+
+    # Fill in the ends of the other bands from the measured ratios
+    awk -v lo="$char_vref_lo" -v mid="$char_vmid" -v hi="$char_vref_hi" '
+        function bad(message) { print "error: " message > "/dev/stderr"; failed = 1; exit 1 }
+        FNR == 1 { file++ }
+        file == 1 { middle[$1] = $3; next }
+        { end = ($2 == lo) ? 0 : 1; period[$1, end] = $3; measured[$1] = 1 }
+        END {
+            if (failed) exit 1
+            for (b = 0; b <= 15; b++) if (!(b in middle)) bad("no vmid period for band " b)
+            for (b = 0; b <= 15; b++) {
+                printf "%d %s %.6e measured\n", b, mid, middle[b]
+                for (end = 0; end <= 1; end++) {
+                    volts = end ? hi : lo
+                    if (b in measured) { printf "%d %s %.6e measured\n", b, volts, period[b, end]; continue }
+                    below = b; while (!(below in measured)) below--
+                    above = b; while (!(above in measured)) above++
+                    ratio_below = period[below, end] / middle[below]; ratio_above = period[above, end] / middle[above]
+                    ratio = ratio_below + (ratio_above - ratio_below) * (b - below) / (above - below)
+                    printf "%d %s %.6e from_ratio\n", b, volts, middle[b] * ratio } }
+            }' "$folder/middle.txt" "$folder/ends.txt" | sort -k1,1n -k2,2g > "$table" \
+        || fail "no ring table from $folder"
+    [ "$(wc -l < "$table")" -eq 48 ] || fail "the ring table has $(wc -l < "$table") rows, not 48"
+
+    # Guess the lock point from the band's quadratic through its three points, then measure
+    # around the guess and solve the quadratic through those points. The band's curve bends
+    # enough between vref_lo and vmid to put the first guess 25 mV off.
     local guess
-    guess=$(awk -v f="$char_target_hz" -v lo="$char_vref_lo" -v hi="$char_vref_hi" '
-        NR > 1 { t = 1e-9 / $3; period[$1, $2] = t; volts[$1] = volts[$1] " " $2 }
-        END { target = 1 / f; best = -1
-            for (b in volts) {
-                n = split(volts[b], v, " "); vmid = v[2]
-                d = period[b, vmid] - target; if (d < 0) d = -d
-                if (best < 0 || d < best) { best = d; band = b } }
-            n = split(volts[band], v, " ")
-            for (i = 1; i < n; i++) {
-                t1 = period[band, v[i]]; t2 = period[band, v[i + 1]]
-                if ((t1 - target) * (t2 - target) <= 0 && t1 != t2) {
-                    printf "%d %.5f\n", band, v[i] + (target - t1) * (v[i + 1] - v[i]) / (t2 - t1); exit } }
-            printf "%d none\n", band }' "$table")
-    char_band=${guess% *}
-    [ "${guess#* }" != none ] || fail "band $char_band does not reach $char_target_hz Hz between vref_lo and vref_hi"
+    guess=$(char_quadratic_root "$char_band" "$table") \
+        || fail "band $char_band does not reach $char_target_hz Hz between vref_lo and vref_hi (see $table)"
+    awk -v band="$char_band" -v v="${guess% *}" -v lo="$char_vref_lo" -v hi="$char_vref_hi" -v f="$char_target_hz" 'BEGIN {
+        for (k = -1; k <= 1; k++) { x = v + 0.02 * k; if (x < lo) x = lo; if (x > hi) x = hi
+            printf "%d %.5f %.4e\n", band, x, 1 / f } }' > "$folder/near_points.txt"
+    char_ring_points "$folder" near "$folder/near_points.txt" "$folder/near.txt"
+    guess=$(char_quadratic_root "$char_band" "$folder/near.txt") \
+        || fail "no lock point of band $char_band near ${guess% *} V (see $folder/near.txt)"
 
-    # Refine the lock point with points around it
-    local near="${guess#* }"
-    ring_table "$folder/near" "$folder/near.txt" "$char_band" \
-        "$(awk -v v="$near" 'BEGIN { printf "%.5f %.5f %.5f", v - 0.015, v, v + 0.015 }')"
-    read -r char_vctrl_lock char_period_slope < <(awk -v f="$char_target_hz" '
-        NR > 1 { n++; x[n] = $2; y[n] = 1e-9 / $3 }
-        END { if (n != 3) exit 1
-            for (i = 1; i <= n; i++) { sx += x[i]; sy += y[i]; sxx += x[i] * x[i]; sxy += x[i] * y[i] }
-            slope = (n * sxy - sx * sy) / (n * sxx - sx * sx); offset = (sy - slope * sx) / n
-            if (!(slope < 0)) exit 1
-            printf "%.5f %.6e\n", (1 / f - offset) / slope, slope }' "$folder/near.txt") \
-        || fail "no fit of band $char_band near $near V (see $folder/near.txt)"
+    # Keep the points near the lock in the table, apart from any on a row already there
+    awk 'FNR == 1 { file++ } file == 1 { seen[$1, $2 + 0] = 1; print; next }
+         { for (x in seen) { split(x, key, SUBSEP); d = key[2] - $2; if (key[1] == $1 && d < 1e-3 && d > -1e-3) next }
+           printf "%d %s %.6e measured\n", $1, $2, $3 }' "$table" "$folder/near.txt" | sort -k1,1n -k2,2g > "$folder/table.new"
+    mv "$folder/table.new" "$table"
+
+    # Solve again through the three measured points of the band nearest that answer
+    awk -v band="$char_band" -v v="${guess% *}" '$1 == band && $4 == "measured" { d = $2 - v; print (d < 0 ? -d : d), $0 }' "$table" \
+        | sort -g | head -n 3 | cut -d' ' -f2- | sort -k2,2g > "$folder/lock_points.txt"
+    read -r char_vctrl_lock char_period_slope < <(char_quadratic_root "$char_band" "$folder/lock_points.txt") \
+        || fail "no lock point of band $char_band near ${guess% *} V (see $folder/lock_points.txt)"
     char_number "lock VCTRL" "$char_vctrl_lock" "$char_vref_lo" "$char_vref_hi"
-    tail -n +2 "$folder/near.txt" >> "$table"
     echo "# lock point: band $char_band at $char_vctrl_lock V, dT/dV $char_period_slope s/V"
 }
 
 # Kick each ring node at several phases and measure the timing shift
-# The ring's period creeps by tenths of a picosecond for tens of periods after the start, so
-# every shift is taken against an unkicked run of the same deck rather than a fitted period.
+# Each shift is the change of the two ring periods around the kick against the period before
+# the first kick, which holds to about 0.001 ps once the band capacitors' plates start settled.
 # Steps of 3 ps put the sensitivity within about 5% of a run at 2 ps, for two thirds of the time.
 char_ring_isf() {
     local folder=$1 deck=ring_isf.sp
@@ -237,7 +373,7 @@ char_ring_isf() {
     # Place the kicks two periods apart, node after node, after four quiet periods
     awk -v period="$period" -v nodes="$char_ring_nodes" -v phases="$char_kick_phases" \
         -v charge="$char_kick_charge" -v width="$char_kick_width" '
-        BEGIN { count = split(nodes, node, " "); start = 0.3e-9 + 4 * period
+        BEGIN { count = split(nodes, node, " "); start = 0.1e-9 + 4 * period
             for (n = 1; n <= count; n++) wave[n] = "0 0"
             for (k = 0; k < count * phases; k++) {
                 n = k % count + 1; t = start + 2 * k * period + (int(k / count) + 0.5) / phases * period
@@ -256,38 +392,30 @@ char_ring_isf() {
         echo
         echo "* charge kicks on the ring nodes, as currents of 1 A per volt of their waveforms"
         cat "$folder/kicks.inc"
+        char_ring_start
         cat <<DECK
-.ic v(xring.ring2)=0 v(xring.feedback)={vdd}
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 option klu
-let reached = 0
-tran 10p $stop 0 3p uic
-let reached = time[length(time) - 1]
-echo "unkicked_end = \$&reached"
-wrdata ring_unkicked.txt v(xring.$char_ring_feedback) $(for node in $char_ring_nodes; do printf 'v(xring.%s) ' "$node"; done)
-destroy all
 $(for node in $char_ring_nodes; do echo "alter @gkick_$node[gain] = 1"; done)
 let reached = 0
 tran 10p $stop 0 3p uic
 let reached = time[length(time) - 1]
 echo "kicked_end = \$&reached"
-wrdata ring_kicked.txt v(xring.$char_ring_feedback)
+wrdata ring_kicked.txt v(xring.$char_ring_feedback) $(for node in $char_ring_nodes; do printf 'v(xring.%s) ' "$node"; done)
 echo deck_complete
 .endc
 .end
 DECK
     } > "$folder/$deck"
     run_deck "$folder" "$deck"
-    for run in unkicked kicked; do
-        awk -v stop="$stop" -v name="${run}_end" '$1 == name { found = 1; ok = $3 >= 0.999 * stop } END { exit !(found && ok) }' \
-            "$folder/ring_isf.log" || fail "the $run ring run stopped before $stop s (see $folder/ring_isf.log)"
-    done
+    awk -v stop="$stop" '$1 == "kicked_end" { found = 1; ok = $3 >= 0.999 * stop } END { exit !(found && ok) }' \
+        "$folder/ring_isf.log" || fail "the ring run stopped before $stop s (see $folder/ring_isf.log)"
 
-    # Reduce the two runs to the sensitivity and the bias points
+    # Reduce the run to the sensitivity and the bias points
     awk -v half="$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" -v target="$period" \
         -v charge="$char_kick_charge" -v nodes="$char_ring_nodes" -v points="$char_noise_phases" \
         -v kicks="$folder/kicks.txt" -v vdd="$SIGNOFF_VDD" '
@@ -295,45 +423,44 @@ DECK
         BEGIN { count = split(nodes, node, " ")
             while ((getline line < kicks) > 0) { split(line, f, " ")
                 if (f[1] == "kick") { kicks_n++; kick_node[kicks_n] = f[2]; kick_time[kicks_n] = f[3] } } }
-        FNR == 1 { run++; next }
-        run == 1 { rows++; t[rows] = $1; for (c = 2; c <= NF; c++) v[rows, c - 1] = $c
+        FNR == 1 { next }
+        { rows++; t[rows] = $1; for (c = 2; c <= NF; c++) v[rows, c - 1] = $c
             if (rows == 1 || $2 > high) high = $2; if (rows == 1 || $2 < low) low = $2
             if (rows > 1 && v[rows - 1, 1] < half && $2 >= half)
-                ref[++refs] = t[rows - 1] + (half - v[rows - 1, 1]) * ($1 - t[rows - 1]) / ($2 - v[rows - 1, 1]) }
-        run == 2 { if (FNR > 2 && last < half && $2 >= half) hit[++hits] = last_t + (half - last) * ($1 - last_t) / ($2 - last)
-            last = $2; last_t = $1 }
+                hit[++hits] = t[rows - 1] + (half - v[rows - 1, 1]) * ($1 - t[rows - 1]) / ($2 - v[rows - 1, 1]) }
         END {
             if (failed) exit 1
             if (high - low < 0.3 * vdd) bad("the ring node swings only " (high - low) " V")
-            if (refs < 20 || hits != refs) bad("the runs have " refs " and " hits " ring edges")
-            first = kick_time[1]
+            if (hits < 20) bad("the run has " hits " ring edges")
+
+            # Period before the first kick, from the second edge on
+            quiet = 0; while (quiet < hits && hit[quiet + 1] < kick_time[1]) quiet++
+            if (quiet < 4) bad("only " quiet " ring edges before the first kick")
+            period = (hit[quiet] - hit[2]) / (quiet - 2)
+            if (period / target > 1.02 || target / period > 1.02)
+                bad(sprintf("the ring runs at %.2f ps, not near the lock period", period * 1e12))
 
             # Shift of the edge two periods after the one before each kick
             for (k = 1; k <= kicks_n; k++) {
-                j = 1; while (j <= refs && ref[j] <= kick_time[k]) j++
-                if (j < 2 || j + 1 > refs) bad("kick " k " lies outside the ring edges")
-                period = ref[j] - ref[j - 1]
-                if (period / target > 1.02 || target / period > 1.02)
-                    bad(sprintf("the ring runs at %.2f ps, not near the lock period", period * 1e12))
-                phase = (kick_time[k] - ref[j - 1]) / period
-                shift = (hit[j + 1] - ref[j + 1]) - (hit[j - 1] - ref[j - 1])
+                j = 1; while (j <= hits && hit[j] <= kick_time[k]) j++
+                if (j < 2 || j + 1 > hits) bad("kick " k " lies outside the ring edges")
+                phase = (kick_time[k] - hit[j - 1]) / period
+                shift = hit[j + 1] - hit[j - 1] - 2 * period
                 printf "isf %s %.5f %.6e\n", kick_node[k], phase, shift / charge
                 if (shift < 0) shift = -shift; if (shift > largest) largest = shift }
             if (largest < 0.05e-12) bad("the kicks moved the ring by less than 0.05 ps")
 
-            # Node voltages through the last period of the unkicked run
-            m = refs
-            period = ref[m] - ref[m - 1]
+            # Node voltages through the last period before the first kick
             printf "period %.6e\n", period
             for (p = 0; p < points; p++) {
-                tp = ref[m - 1] + p / points * period
+                tp = hit[quiet - 1] + p / points * period
                 r = 1; while (r < rows && t[r + 1] < tp) r++
                 line = sprintf("bias %.5f", p / points)
                 for (c = 1; c <= count; c++) {
                     value = v[r, c + 1] + (v[r + 1, c + 1] - v[r, c + 1]) * (tp - t[r]) / (t[r + 1] - t[r])
                     line = line sprintf(" %.5f", value) }
-                print line } }' "$folder/ring_unkicked.txt" "$folder/ring_kicked.txt" > "$folder/isf.txt" \
-        || fail "no ring sensitivity from the runs in $folder"
+                print line } }' "$folder/ring_kicked.txt" > "$folder/isf.txt" \
+        || fail "no ring sensitivity from the run in $folder"
     echo "# ring sensitivity: $(grep -c '^isf' "$folder/isf.txt") kicks, period $(awk '$1 == "period" { printf "%.3f ps", $2 * 1e12 }' "$folder/isf.txt")"
 }
 
@@ -458,42 +585,156 @@ char_ring_spectrum() {
         || fail "no ring spectrum from $log"
 }
 
-# Run the ring and divider chain at the lock point with injection on, REF held low
-# With REF low the injected edge comes where the window closes, as the feedback branch of the
-# injection stage is enabled again. A run with REF high across the opening stopped the ring and
-# SEL never closed, so the opening is placed from the enable of the reference branch instead,
-# with the stage delay measured at the close.
+# Time the reference through the injection stage to inj_edge, with SEL held high
+# The run starts from zero, as the operating point with SEL high does not converge at ff_cold.
+char_reference_delay() {
+    local folder=$1 half
+    half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", v / 2 }')
+    mkdir -p "$folder"
+    write_spiceinit "$folder"
+    {
+        char_deck_head "Reference path delay"
+        cat <<DECK
+$(char_instance Xbias bias)
+$(char_instance Xring ring)
+Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Ncml ibias_cml ibias_cml 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+$(for net in ckp ckn sel_gate inj_edge nat_edge sel_pd; do echo "Cload_$net $net 0 1f"; done)
+$(for net in ckp ckn sel_gate ref; do echo "Cw_$net $net 0 {0.15f*cscale}"; done)
+Vctl vctl_src 0 dc $char_vctrl_lock
+Rctl vctl_src vctrl 100
+$(band_sources "$char_band")
+Vref ref_src 0 pulse(0 {vdd} 150p $char_edge_time $char_edge_time 400p 1n)
+Rref ref_src ref 100
+Vsel sel_src 0 dc {vdd}
+Rsel sel_src sel 1k
+
+.control
+option klu
+tran 1p 350p 0 1p uic
+let delay = -1
+meas tran delay trig v(ref) val=$half rise=1 targ v(inj_edge) val=$half rise=1 td=140p
+echo "reference_to_inj_edge \$&delay"
+echo deck_complete
+.endc
+.end
+DECK
+    } > "$folder/reference.sp"
+    run_deck "$folder" reference.sp
+    char_reference=$(awk '$1 == "reference_to_inj_edge" { print $2 }' "$folder/reference.log")
+    char_number "reference to inj_edge delay" "$char_reference" 5e-12 150e-12
+}
+
+# Run the ring and divider chain at the lock point with injection on, twice
+# The first run holds REF low, so the injected edge comes where the window closes. The second
+# starts alike and raises REF 100 ps before the window opens, which must give the edge at the
+# opening. It also shows whether the ring runs on, which the model assumes.
 char_chain() {
-    local folder=$1 stop=3.9e-9
+    local folder=$1 period
+    period=$(awk -v f="$char_target_hz" 'BEGIN { print 1 / f }')
     mkdir -p "$folder"
     write_spiceinit "$folder"
     for net in $char_ring_selects; do
         char_need_net ring "$net"
     done
-    char_chain_deck "$folder/chain.sp" "$stop"
+    char_reference_delay "$folder"
+
+    # REF low
+    char_chain_deck "$folder/chain.sp" 3.7e-9 "dc 0" "2.25e-9 1.6e-9"
     run_deck "$folder" chain.sp
     char_chain_edges "$folder/chain.txt" > "$folder/edges.txt" || fail "no select window in $folder/chain.txt"
 
+    # REF high across the opening, falling 150 ps after the natural edge
+    # The run replaces the second counted edge after 1.1 ns, by a code of its own, to stay short.
+    # REF is placed from the first run, whose ring and divider start alike.
+    local code replaced natural ref_high ref_low stop
+    read -r code replaced natural < <(awk -v shift="$(awk '$1 == "index" { print $2 }' "$folder/edges.txt")" '
+        $1 == "ref_enable" { lead = $2 } $1 == "natural" { natural = $2 }
+        $1 == "edge" && $2 > 1.1e-9 && !found { found = 1; time = $2; shown = $3 }
+        $1 == "edge" && found == 1 && $2 > time { found = 2; printf "%d %.6e %.6e\n", (shown + 1 - shift + 32) % 16, $2, $2 }' \
+        "$folder/edges.txt") || true
+    [ -n "$natural" ] || fail "no ring edge after 1.1 ns in $folder/edges.txt"
+    ref_high=$(awk -v n="$natural" '$1 == "ref_enable" { e = $2 } $1 == "natural" { m = $2 } END { printf "%.4e", n - (m - e) - 100e-12 }' "$folder/edges.txt")
+    ref_low=$(awk -v n="$natural" 'BEGIN { printf "%.4e", n + 150e-12 }')
+    stop=$(awk -v p="$period" -v t="$ref_low" 'BEGIN { printf "%.4e", t + 2.6 * p }')
+    char_chain_deck "$folder/opening.sp" "$stop" "pwl(0 0 $ref_high 0 $(awk -v t="$ref_high" -v e="$char_edge_time" 'BEGIN { printf "%.4e", t + e }') {vdd}
++ $ref_low {vdd} $(awk -v t="$ref_low" -v e="$char_edge_time" 'BEGIN { printf "%.4e", t + e }') 0)" "" "$code"
+    run_deck "$folder" opening.sp
+    awk -v half="$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" -v period="$period" -v rise_after="$ref_high" \
+        -v fall="$(awk -v t="$ref_low" -v e="$char_edge_time" 'BEGIN { printf "%.4e", t + e / 2 }')" '
+        function bad(message) { print "error: " message > "/dev/stderr"; failed = 1; exit 1 }
+        function cross(c) { return last_t + (half - last[c]) * ($1 - last_t) / ($c - last[c]) }
+        FNR == 1 { file++ }
+        file == 1 { value[$1] = $2; next }
+        FNR == 1 { next }
+        { if (rows && last[3] < half && $3 >= half) rise[++n] = cross(3)
+          if (rows && last[4] < half && $4 >= half) natural[++m] = cross(4)
+          if (rows && last[5] >= half && $5 < half) window_end[++w] = cross(5)
+          if (rows && last[10] < half && $10 >= half && $1 > rise_after && !enable) enable = cross(10)
+          rows++; for (c = 3; c <= 10; c++) last[c] = $c; last_t = $1 }
+        END {
+            if (failed) exit 1
+            if (!enable || enable > fall) bad("no select window while REF was high")
+            for (k = 1; k <= n && rise[k] <= enable; k++) ;
+            if (k > n) bad("no ring edge after REF rose ahead of the window")
+            injected = rise[k]
+            if (injected - enable > value["natural"] - value["ref_enable"])
+                bad(sprintf("with REF high across the opening the edge came %.1f ps after the natural edge", (injected - enable - value["natural"] + value["ref_enable"]) * 1e12))
+            printf "opening_stage %.6e\n", injected - enable
+
+            # A stalled ring makes no edge, natural or injected, until REF falls
+            stalled = k + 1 <= n && rise[k + 1] > fall
+            for (j = 1; j <= m; j++) if (natural[j] > injected && natural[j] < fall) stalled = 0
+            printf "opening_stall %d\n", stalled
+            if (!stalled) {
+                if (k + 1 > n || (rise[k + 1] - injected) / period > 1.2 || (rise[k + 1] - injected) / period < 0.8)
+                    bad("the ring neither ran on nor stopped after the edge at the opening")
+                exit 0 }
+            if (k + 2 > n) bad("the ring did not start again after REF fell")
+            for (j = 1; j <= w && window_end[j] < fall; j++) ;
+            if (j > w) bad("the detector window stayed open after REF fell")
+            printf "stall_restart_s %.4e\nstall_second_s %.4e\nstall_window_end_s %.4e\n", rise[k + 1] - fall, rise[k + 2] - fall, window_end[j] - fall }' \
+        "$folder/edges.txt" "$folder/opening.txt" >> "$folder/edges.txt" \
+        || fail "no edge at the window opening in $folder/opening.txt"
+
     # Place the windows and the divider pins against the natural edge
-    awk -v period="$(awk -v f="$char_target_hz" 'BEGIN { print 1 / f }')" '
+    awk -v period="$period" -v reference="$char_reference" '
         function bad(message) { print "error: " message > "/dev/stderr"; failed = 1; exit 1 }
         { value[$1] = $2 }
+        $1 == "pin_delay" { pin[$2] = $3 }
         END {
             if (failed) exit 1
             natural = value["natural"]; stage = value["injected"] - value["fb_enable"]
-            late = value["injected"] - natural; early = natural - (value["ref_enable"] + stage)
+            early = natural - value["ref_enable"] - value["opening_stage"]; late = value["injected"] - natural
             if (!(early > 0 && late > 0 && early < period && late < period))
                 bad(sprintf("the select window runs from %.2f ps before to %.2f ps after the natural edge", early * 1e12, late * 1e12))
             printf "window_early_s %.4e\nwindow_late_s %.4e\n", early, late
+            printf "opening_against_enable_s %.4e\n", value["opening_stage"] - stage
             printf "detector_lead_s %.4e\ndetector_width_s %.4e\n", natural - value["sel_pd_rise"], value["sel_pd_fall"] - value["sel_pd_rise"]
-            printf "divider_delay_s %.4e\nreplaced_index %d\n", value["divider_delay"], value["index"] }' \
+            printf "divider_delay_s %.4e\n", (pin[1] + pin[2]) / 2 + reference
+            printf "replaced_shift %d\nsel_offset %d\nlock_sel_offset %d\nreference_quadrant %d\n", value["index"], (16 - value["index"]) % 16, (16 - value["sample"]) % 16, value["sample"] % 4
+            printf "ref_high_stall %d\n", value["opening_stall"]
+            if (value["opening_stall"])
+                printf "stall_restart_s %.4e\nstall_second_s %.4e\nstall_window_end_s %.4e\n", value["stall_restart_s"], value["stall_second_s"], value["stall_window_end_s"] }' \
         "$folder/edges.txt" > "$folder/window.txt" || fail "no window figures from $folder"
     grep '^pin_delay' "$folder/edges.txt" | awk '{ printf "# divider pin %d follows the ring edge by %.1f ps\n", $2, $3 * 1e12 }'
+    awk '$1 == "opening_against_enable_s" { printf "# with REF high across the opening the edge comes %.1f ps from the reference enable plus the stage delay\n", $2 * 1e12 }
+         $1 == "window_early_s" { e = $2 } $1 == "window_late_s" { l = $2 }
+         END { printf "# select window from %.1f ps before to %.1f ps after the natural edge\n", e * 1e12, l * 1e12 }' "$folder/window.txt"
+    if [ "$(awk '$1 == "opening_stall" { print $2 }' "$folder/edges.txt")" = 1 ]; then
+        awk '$1 == "stall_restart_s" { r = $2 } $1 == "stall_second_s" { s = $2 } $1 == "stall_window_end_s" { w = $2 }
+            END { printf "# with REF high across the opening the ring stops after the edge until REF falls; the next edges come %.1f and %.1f ps after the fall and the detector window closes %.1f ps after it\n", r * 1e12, s * 1e12, w * 1e12 }' "$folder/edges.txt"
+    fi
+    awk '$1 == "sel_offset" { s = $2 } $1 == "lock_sel_offset" { l = $2 } $1 == "replaced_shift" { k = $2 }
+        END { printf "# sel_code s replaces the edge after which the pins show s + %d; sel_offset %d puts SEL on the edge counted at REF, %d on the edge at REF in lock\n", k, s, l }' "$folder/window.txt"
+    if [ "$(awk '$1 == "reference_quadrant" { print $2 }' "$folder/window.txt")" = 0 ]; then
+        echo "# REF falls in quadrant 0 in lock, where the logic walks the ring's phase before it samples"
+    fi
 }
 
 # Write the chain deck
 char_chain_deck() {
-    local deck=$1 stop=$2
+    local deck=$1 stop=$2 reference=$3 early=${4:-} code=${5:-0}
     {
         char_deck_head "Ring and divider chain at the lock point"
         cat <<DECK
@@ -533,16 +774,18 @@ Cload_ds0 div_state0 0 1f
 Vctl vctl_src 0 dc $char_vctrl_lock
 Rctl vctl_src vctrl 100
 $(band_sources "$char_band")
-Vref ref_src 0 dc 0
+Vref ref_src 0 $reference
 Rref ref_src ref 100
 Vinj inj_src 0 dc {vdd}
 Rinj inj_src inj_en 1k
 $(for bit in 3 2 1 0; do
-    char_has_port tspc_div4 sel_code$bit && printf 'Vcode%s code%s_src 0 dc 0\nRcode%s code%s_src sel_code%s 1k\n' $bit $bit $bit $bit $bit
+    char_has_port tspc_div4 sel_code$bit && printf 'Vcode%s code%s_src 0 dc %s\nRcode%s code%s_src sel_code%s 1k\n' \
+        $bit $bit "$( (( (code >> bit) & 1 )) && echo '{vdd}' || echo 0)" $bit $bit $bit
 done)
 
 * start the supply, the ring and the coupled divider nodes at their levels
-.ic v(vdd)={vdd} v(xring.ring2)=0 v(xring.feedback)={vdd}
+.ic v(vdd)={vdd}
+$(char_ring_start)
 .ic v(xcml.ckbias)={0.6*vdd} v(xcml.ckpi)={0.6*vdd+0.015} v(xcml.ckni)={0.6*vdd-0.015}
 .ic v(m_p)={0.65*vdd+0.015} v(m_n)={0.65*vdd-0.015} v(ip)={vdd-0.14} v(in)={vdd-0.16}
 .ic v(qp)={vdd-0.14} v(qn)={vdd-0.16}
@@ -555,7 +798,21 @@ set wr_vecnames
 option numdgt=12
 option klu
 let reached = 0
-tran 10p $stop 0 2p uic
+$([ -z "$early" ] || cat <<EARLY
+* Halt at ${early%% *} s, and go on to the stop only when no select pulse began from 1 ns to ${early#* } s
+stop when time > ${early%% *}
+EARLY
+)
+tran 10p $stop 0 3p uic
+$([ -z "$early" ] || cat <<EARLY
+let first = -1
+meas tran first when v(sel)=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", v / 2 }') rise=1 td=1n
+if first lt 0 or first gt ${early#* }
+  delete all
+  resume
+end
+EARLY
+)
 let reached = time[length(time) - 1]
 echo "chain_end = \$&reached"
 wrdata ${deck%.sp}.txt v(sel) v(inj_edge) v(nat_edge) v(sel_pd) v(i) v(q) v(div_state1) v(div_state0) $(for net in $char_ring_selects; do printf 'v(xring.%s) ' "$net"; done)
@@ -571,7 +828,7 @@ DECK
 # q high in quadrants 1 and 2, and div_state the Gray code of the index over four, stepping
 # with quadrant 0. Each pin is read after its own delay from the ring edge that moves it.
 char_chain_edges() {
-    awk -v half="$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" \
+    awk -v half="$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" -v reference="$char_reference" \
         -v period="$(awk -v f="$char_target_hz" 'BEGIN { print 1 / f }')" '
         function bad(message) { print "error: " message > "/dev/stderr"; failed = 1; exit 1 }
         function cross(c) { return t[r - 1] + (half - v[r - 1, c]) * (t[r] - t[r - 1]) / (v[r, c] - v[r - 1, c]) }
@@ -659,9 +916,14 @@ char_chain_edges() {
                 if (last_index >= 0 && shown != (last_index + 1) % 16)
                     bad(sprintf("the divider pins read index %d after %d at %.4g s", shown, last_index, ring[j]))
                 last_index = shown
+                printf "edge %.6e %d\n", ring[j], shown
                 if (ring[j] == injected) { replaced = shown; found = 1 } }
             if (!found) bad("the replaced edge is not among the counted ring edges")
-            printf "index %d\n", replaced }' "$1"
+            printf "index %d\n", replaced
+
+            # Read every pin at once where REF rises in lock, as the logic samples them
+            if (natural - reference < ring[1]) bad("REF in lock lies before the ring edges of the run")
+            printf "sample %d\n", decode(natural - reference, natural - reference) }' "$1"
 }
 
 # Print bias, detectors and pump, the pump's control inputs on sources through 1 kohm
@@ -723,7 +985,7 @@ char_windows() {
             for (b = 0; b <= 6; b++) bits[b] = "0 0"
             wave["inj"] = "0 0"; wave["nat"] = "0 0"; wave["win"] = "0 0"
             for (n = 1; n <= slots; n++) {
-                start = 1e-9 + (n - 1) * slot; open = start + 0.25e-9; natural = open + lead
+                start = 0.2e-9 + (n - 1) * slot; open = start + 0.25e-9; natural = open + lead
                 printf "slot %d %.6e %.6e %.6e %d\n", n, start, open, error[n], code[n]
                 edge("nat", natural, 1); edge("nat", natural + period / 2, 0)
                 edge("inj", natural - error[n], 1); edge("inj", natural - error[n] + period / 2, 0)
@@ -748,6 +1010,7 @@ char_window_deck() {
     case $mode in
         fine) tolerance="option reltol=1e-4 vntol=1e-5"; step=2p ;;
         fallback) tolerance="option reltol=1e-3"; step=1p ;;
+        ends) tolerance="option reltol=1e-3"; step=2p ;;
         *) fail "unknown window mode $mode" ;;
     esac
     {
@@ -801,7 +1064,7 @@ char_window_run() {
         if grep -q '^deck_complete' "$folder/$name.log" \
             && [[ $idle =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] \
             && awk -v stop="$stop" '$1 == "windows_end" { ok = $3 >= 0.999 * stop } END { exit !ok }' "$folder/$name.log"; then
-            [ "$mode" = fine ] || [ "$modes" = fallback ] \
+            [ "$mode" != fallback ] || [ "$modes" = fallback ] \
                 || echo "# windows at $volts V taken at the default tolerance, as the tight one gave no operating point"
             {
                 char_window_figures "$waves" "$folder/$name.txt" "$idle" "$stop" | sed "s/^window/window $volts/"
@@ -1017,6 +1280,63 @@ DECK
     } > "$deck"
 }
 
+# Read the pump's steady current into vctrl at vmid for each listed trim code
+# The offset DAC is a steady current, so each code needs only its settled current. The codes
+# step every 2 ns in one run from the operating point at code 0, and each current is the mean
+# over the last 0.5 ns of its step. An operating point per code does not converge at ff_cold.
+char_trim_currents() {
+    local folder=$1 codes bit
+    codes="0 $(for code in $char_trim_codes; do [ "$code" = 0 ] || printf '%s ' "$code"; done)"
+    awk -v codes="$codes" -v vdd="$SIGNOFF_VDD" 'BEGIN {
+        n = split(codes, code, " ")
+        for (b = 0; b <= 6; b++) { wave = ""; last = -1
+            for (k = 1; k <= n; k++) {
+                value = code[k] < 0 ? code[k] + 128 : code[k]; level = int(value / 2 ^ b) % 2 ? vdd : 0
+                if (k == 1) wave = sprintf("0 %s", level)
+                else wave = wave sprintf(" %.4e %s %.4e %s", (k - 1) * 2e-9, last, (k - 1) * 2e-9 + 20e-12, level)
+                last = level }
+            printf "trim%d pwl(%s)\n", b, wave }
+        printf "stop %.4e\n", n * 2e-9 }' > "$folder/trim_waves.txt"
+    {
+        char_deck_head "Offset DAC currents"
+        char_pump_circuit "$folder/trim_waves.txt"
+        cat <<DECK
+
+* detector idle
+Vinj inj_edge 0 dc 0
+Vnat nat_edge 0 dc 0
+Vwin sel_pd 0 dc 0
+
+* vctrl forced, its current the pump's
+Vforce vctrl 0 dc $char_vmid
+
+.control
+option numdgt=12
+option klu
+option rshunt=1e12
+let reached = 0
+tran 20p $(awk '$1 == "stop" { print $2 }' "$folder/trim_waves.txt") 0 50p
+let reached = time[length(time) - 1]
+echo "trim_end \$&reached"
+$(k=0; for code in $codes; do
+    echo "let current = -1"
+    echo "meas tran current avg i(vforce) from=$(awk -v k=$k 'BEGIN { printf "%.4e", k * 2e-9 + 1.5e-9 }') to=$(awk -v k=$k 'BEGIN { printf "%.4e", (k + 1) * 2e-9 }')"
+    echo "echo \"trim_current $code \$&current\""
+    k=$((k + 1))
+done)
+echo deck_complete
+.endc
+.end
+DECK
+    } > "$folder/trim.sp"
+    run_deck "$folder" trim.sp
+    awk -v stop="$(awk '$1 == "stop" { print $2 }' "$folder/trim_waves.txt")" '$1 == "trim_end" { exit !($2 >= 0.999 * stop) }' \
+        "$folder/trim.log" || fail "the offset DAC run stopped early (see $folder/trim.log)"
+    grep '^trim_current' "$folder/trim.log" > "$folder/trim.txt" || true
+    [ "$(awk '$3 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ && $3 != -1' "$folder/trim.txt" | wc -l)" -eq "$(echo $char_trim_codes | wc -w)" ] \
+        || fail "the offset DAC gave no current at some codes (see $folder/trim.log)"
+}
+
 # Measure the pump and detector figures
 char_pump() {
     local folder=$1 slot=0.45e-9 stop
@@ -1026,25 +1346,26 @@ char_pump() {
         || fail "charge_pump has no acq_up and acq_dn, so the acquisition rates cannot be measured"
     voltages="$char_vref_lo $char_vmid $char_vref_hi"
 
-    # Windows at vmid, at zero error over the trim codes and then at 6 ps of each sign
-    # Code 0 comes first, right after the operating point like the windows at the range ends.
-    printf '0 %s\n' 0 -64 -32 -1 1 32 63 > "$folder/vmid_list.txt"
-    printf '%s 0\n' -6e-12 6e-12 >> "$folder/vmid_list.txt"
+    # Windows at vmid at zero error and at 6 ps of each sign, trim code 0
+    printf '%s 0\n' 0 -6e-12 6e-12 > "$folder/vmid_list.txt"
     char_windows "$folder/vmid_list.txt" "$slot" "$folder/vmid_waves.txt"
     stop=$(awk -v s="$slot" '$1 == "slot" { t = $3 } END { printf "%.4e", t + s }' "$folder/vmid_waves.txt")
     char_step "windows at vmid" char_window_run "$folder" vmid "$folder/vmid_waves.txt" "$stop" "$char_vmid" \
         "Pump windows at vmid"
 
-    # One window at zero error at each end of the VCTRL range, at the default tolerance
+    # One window at zero error at each end of the VCTRL range, at the default tolerance and 2 ps steps
     # At ff_cold the operating point at the tight tolerance spends about 100 s before it fails there.
     printf '0 0\n' > "$folder/ends_list.txt"
     char_windows "$folder/ends_list.txt" "$slot" "$folder/ends_waves.txt"
     stop=$(awk -v s="$slot" '$1 == "slot" { t = $3 } END { printf "%.4e", t + s }' "$folder/ends_waves.txt")
     char_step "window at vref_lo" char_window_run "$folder" low "$folder/ends_waves.txt" "$stop" "$char_vref_lo" \
-        "Pump window at vref_lo" fallback
+        "Pump window at vref_lo" ends
     char_step "window at vref_hi" char_window_run "$folder" high "$folder/ends_waves.txt" "$stop" "$char_vref_hi" \
-        "Pump window at vref_hi" fallback
+        "Pump window at vref_hi" ends
     cat "$folder/vmid.figures" "$folder/low.figures" "$folder/high.figures" > "$folder/windows.txt"
+
+    # Offset DAC currents at vmid, one operating point a code
+    char_step "offset DAC" char_trim_currents "$folder"
 
     # Hold and acquisition with vctrl floating
     # The acquisition currents take nanoseconds to settle, so each ramp is fitted over its last 4 ns.
@@ -1080,24 +1401,26 @@ char_detector() {
     local folder=$1 slot stop
     mkdir -p "$folder"
     write_spiceinit "$folder"
-    awk 'BEGIN { for (e = 5; e <= 11; e++) printf "%g 0\n%g 0\n", e * 1e-12, -e * 1e-12
-                 for (e = 14; e <= 76; e += 4) printf "%g 0\n", e * 1e-12
-                 for (e = 16; e <= 76; e += 10) printf "%g 0\n", -e * 1e-12 }' > "$folder/detector_list.txt"
+    awk 'BEGIN { printf "0 0\n"; for (e = 5; e <= 11; e++) printf "%g 0\n%g 0\n", e * 1e-12, -e * 1e-12
+                 for (e = 14; e <= 22; e += 4) printf "%g 0\n", e * 1e-12
+                 for (e = 30; e <= 78; e += 8) printf "%g 0\n", e * 1e-12
+                 for (e = 16; e <= 76; e += 15) printf "%g 0\n", -e * 1e-12 }' > "$folder/detector_list.txt"
     slot=$(awk -v w="$char_width" 'BEGIN { printf "%.4e", 0.45e-9 + w }')
     char_windows "$folder/detector_list.txt" "$slot" "$folder/detector_waves.txt"
     stop=$(awk -v s="$slot" '$1 == "slot" { t = $3 } END { printf "%.4e", t + s }' "$folder/detector_waves.txt")
 
-    # Run at a relative tolerance of 1e-4, or where that gives no operating point (the detector
-    # alone at ff_cold) at the default one with 2 ps steps
-    char_detector_deck "$folder/detector.sp" "$folder/detector_waves.txt" "$stop" "option reltol=1e-4" 5p
+    # Run from zero at a relative tolerance of 1e-4, or where that fails at the default one with 2 ps
+    # steps. The operating point of the detector alone does not converge at ff_cold, so the run
+    # starts from zero and its first window, which settles the flops, is left out.
+    char_detector_deck "$folder/detector.sp" "$folder/detector_waves.txt" "$stop" "option reltol=1e-4" "5p uic"
     (cd "$folder" && ngspice -b detector.sp > detector.log 2>&1) || true
     if ! awk -v stop="$stop" '$1 == "windows_end" { ok = $3 >= 0.999 * stop } END { exit !ok }' "$folder/detector.log"; then
-        echo "# detector taken at the default tolerance, as the tight one gave no operating point"
-        char_detector_deck "$folder/detector.sp" "$folder/detector_waves.txt" "$stop" "" 2p
+        echo "# detector taken at the default tolerance, as the run at the tight one stopped early"
+        char_detector_deck "$folder/detector.sp" "$folder/detector_waves.txt" "$stop" "" "2p uic"
         run_deck "$folder" detector.sp
     fi
-    char_window_figures "$folder/detector_waves.txt" "$folder/detector" 0 "$stop" | sed 's/^window/detector/' \
-        > "$folder/detector.txt" || fail "no detector windows"
+    char_window_figures "$folder/detector_waves.txt" "$folder/detector" 0 "$stop" | sed -n 's/^window/detector/p' \
+        | awk '$2 > 1' > "$folder/detector.txt" || fail "no detector windows"
 }
 
 # Turn the pump and detector runs into the corner's figures
@@ -1105,7 +1428,7 @@ char_detector() {
 # loop capacitance, the pump's own from its floating run plus the ring's control gate.
 char_pump_figures() {
     local folder=$1
-    cat "$folder/windows.txt" "$folder/float.txt" "$folder/detector.txt" \
+    cat "$folder/windows.txt" "$folder/float.txt" "$folder/detector.txt" "$folder/trim.txt" \
         <(grep '^pump_row\|^pump_cap' "$folder/pump_noise.log") \
         | awk -v vmid="$char_vmid" -v ring_load="$char_ring_load" -v ring_gate="$char_ring_gate" \
               -v ref_period="$char_ref_period" '
@@ -1120,7 +1443,7 @@ char_pump_figures() {
 
         $1 == "window" && $5 == 0 { v = $2; charge[v, num($4)] = num($6); volts[v] = 1
             if ($4 == 0) { up_w[v] = num($7); dn_w[v] = num($8) } }
-        $1 == "window" && $4 == 0 { trim_q[num($5)] = num($6); codes[num($5)] = 1 }
+        $1 == "trim_current" { trim_i[num($2)] = num($3) }
         $1 == "idle" { idle[$2] = num($3) }
         $1 == "pump_cap" { pump_cap = num($2) }
         $1 == "hold_tau" { tau = num($2); tau_start = num($3) }
@@ -1153,11 +1476,14 @@ char_pump_figures() {
             printf "hold_tau_s = %.4e\n", tau * cap / pump_cap
 
             # Static offset against vctrl, and its change with trim at vmid
-            # At the range ends only the zero-error window is run, so its charge is turned into
-            # an offset with the slopes found at vmid.
-            for (v in volts) printf "pump_offset %s %.4e\n", v, zero(charge[vmid, -6e-12] - charge[vmid, 0], 0, charge[vmid, 6e-12] - charge[vmid, 0], charge[v, 0])
-            if (!(0 in codes)) bad("no trim window at code 0")
-            for (c in codes) printf "trim_offset %d %.4e\n", c, zero(charge[vmid, -6e-12], charge[vmid, 0], charge[vmid, 6e-12], trim_q[c] - trim_q[0]) - zero(charge[vmid, -6e-12], charge[vmid, 0], charge[vmid, 6e-12], 0)
+            # A steady current I into vctrl balances the window charge Q at the error where
+            # Q + I T_ref = 0. The idle current at vmid is in leak_v_per_s, so each offset takes
+            # only the change of the idle current from vmid. At the range ends only the zero-error
+            # window is run, so its charge is turned into an offset with the slopes found at vmid.
+            for (v in volts) printf "pump_offset %s %.4e\n", v, zero(charge[vmid, -6e-12] - charge[vmid, 0], 0, charge[vmid, 6e-12] - charge[vmid, 0], charge[v, 0] + (idle[v] - idle[vmid]) * ref_period)
+            if (!(0 in trim_i)) bad("no offset DAC current at code 0")
+            slope = (charge[vmid, 6e-12] - charge[vmid, -6e-12]) / 12e-12
+            for (c in trim_i) printf "trim_offset %d %.4e\n", c, -(trim_i[c] - trim_i[0]) * ref_period / slope
 
             # Capture range and lock window from the detector sweep, each sign in rising size
             # An error counts as captured while the pulse difference has its sign and stays within
@@ -1269,7 +1595,7 @@ done)
       alter @vnat[pulse] = [ 0 \$&vsup \$&t_nat 15p 15p 63p 1n ]
       let reached = 0
       let decided = -1
-      tran 5p 0.4n 0 5p
+      tran 5p 0.4n 0 5p uic
       let reached = time[length(time) - 1]
       meas tran decided find v(early) at=0.39n
       if reached < 0.399e-9 or decided < 0
@@ -1378,9 +1704,10 @@ characterise() {
 
 # Write the corner parameter file from the step results
 char_write() {
-    local folder=$1 params=$2 index
-    index=$(awk '$1 == "replaced_index" { print $2 }' "$folder/chain/window.txt")
-    char_number "replaced ring index" "$index" 0 15
+    local folder=$1 params=$2 name
+    for name in replaced_shift sel_offset; do
+        char_number "$name" "$(awk -v key="$name" '$1 == key { print $2 }' "$folder/chain/window.txt")" 0 15
+    done
     {
         echo "# Seiquad loop parameters at $SIGNOFF_CORNER, from the schematic blocks"
         echo "# Noise rows and ring_jitter_s are estimates from simulated sensitivities and device noise, with"
@@ -1393,23 +1720,31 @@ char_write() {
         echo "vref_hi_v = $char_vref_hi"
         echo
         echo "# free-running ring period: band, VCTRL in V, period in s"
-        tail -n +2 "$folder/ring/ring_table.txt" | sort -k1,1n -k2,2g \
-            | awk '{ printf "ring_period %d %s %.6e\n", $1, $2, 1e-9 / $3 }'
+        echo "# Every band is measured at vmid. At vref_lo and vref_hi bands$(awk '$4 == "from_ratio" && !seen[$1]++ { printf " %d", $1 }' "$folder/ring/ring_table.txt")"
+        echo "# take their vmid period times the end's ratio to vmid, interpolated between the measured bands."
+        awk '{ printf "ring_period %d %s %.6e\n", $1, $2, $3 }' "$folder/ring/ring_table.txt"
         echo
         echo "# pump and loop capacitor at vmid; offsets at the range ends use the charge slopes at vmid"
         grep -v '^pump_noise\|^pump_offset\|^trim_offset\|^capture\|^lock_window' "$folder/pump/pump_figures.txt"
         grep '^pump_offset' "$folder/pump/pump_figures.txt" | sort -k2,2g
-        echo "# trim codes between the listed ones interpolate linearly"
+        echo "# The offset DAC is a steady current, taken as an offset over a $char_ref_period s reference period."
+        echo "# Trim codes between the listed ones interpolate linearly."
         grep '^trim_offset' "$folder/pump/pump_figures.txt" | sort -k2,2n
         echo
-        echo "# detector and arbiter"
+        echo "# detector and arbiter; the net pulse is UP less DN against the injected edge's lead, with"
+        echo "# the window placed as at 6.4 GHz"
         grep '^capture\|^lock_window' "$folder/pump/pump_figures.txt"
-        cat "$folder/arbiter/arbiter.txt" | grep -v '^#'
+        awk '{ printf "detector_pulse %.4e %.4e\n", $3, $6 - $7 }' "$folder/pump/detector.txt" | sort -k2,2g
+        grep -v '^#' "$folder/arbiter/arbiter.txt"
         echo
-        echo "# select window and divider pins at the lock point; sel_offset takes the sampled index"
-        echo "# as the one before the replaced edge"
-        grep '^window_\|^divider_delay_s' "$folder/chain/window.txt" | awk '{ printf "%s = %s\n", $1, $2 }'
-        echo "sel_offset = $(( (1 - index + 16) % 16 ))"
+        echo "# select window and divider pins at the lock point, in the time of the REF edge that makes"
+        echo "# each ring edge; SEL of sel_code s replaces the ring edge after which the pins show"
+        echo "# s + replaced_shift, and sel_offset is the register value that puts SEL on the last edge"
+        echo "# the pins had counted at REF, which REF trails by the pins' delay and never leads"
+        grep '^window_\|^divider_delay_s\|^replaced_shift\|^sel_offset' "$folder/chain/window.txt" | awk '{ printf "%s = %s\n", $1, $2 }'
+        echo "# with REF high across the window's opening, whether the ring stops until REF falls, and if so"
+        echo "# the next two ring edges and the detector window's end after the fall"
+        grep '^ref_high_stall\|^stall_' "$folder/chain/window.txt" | awk '{ printf "%s = %s\n", $1, $2 }'
         echo
         echo "# noise at the lock point, ring in dBc/Hz and pump in A^2/Hz"
         awk '$1 == "ring_jitter_s" { printf "ring_jitter_s = %s\n", $2 } $1 == "ring_noise" { print }' "$folder/noise/ring_spectrum.txt"
@@ -1431,9 +1766,9 @@ char_check_params() {
             n = split("corner vdd_v vmid_v vref_lo_v vref_hi_v pump_gain_up_v_per_s pump_gain_dn_v_per_s pump_on_s " \
                 "loop_capacitance_f acq_rate_up_v_per_s acq_rate_dn_v_per_s leak_v_per_s hold_tau_s capture_early_s " \
                 "capture_late_s lock_window_early_s lock_window_late_s arbiter_offset_s arbiter_offset_raw_s " \
-                "ring_jitter_s divider_delay_s sel_offset window_early_s window_late_s", need, " ")
+                "ring_jitter_s divider_delay_s sel_offset replaced_shift window_early_s window_late_s ref_high_stall", need, " ")
             for (i = 1; i <= n; i++) if (!(need[i] in key)) bad("no key " need[i])
-            if (rows["ring_period"] < 48 || rows["pump_offset"] < 3 || rows["trim_offset"] < 5 \
+            if (rows["ring_period"] < 48 || rows["pump_offset"] < 3 || rows["trim_offset"] < 5 || rows["detector_pulse"] < 10 \
                 || rows["ring_noise"] < 10 || rows["pump_noise"] < 10) bad("a table is short") }' "$1" \
         || fail "the parameter file $1 is incomplete"
 }

@@ -146,7 +146,8 @@ Ports
    * - trim
      - out
      - 7
-     - Offset DAC code, two's complement. Positive codes add UP current.
+     - Offset DAC code, two's complement. Positive codes add UP current. It is
+       0 unless the loop is closed (LOCK, TRIM and RUN).
    * - hold
      - out
      - 1
@@ -182,8 +183,8 @@ Registers
 ---------
 
 Registers are written on the rising edge of ref_clk while reg_write is high.
-Reserved bits read as zero. A write to CTRL, CONFIG0, CONFIG1 or CONFIG2 replaces
-every field of the register, so you should read, modify and write it.
+Reserved bits read as zero. A write to CTRL, CONFIG0, CONFIG1 or CONFIG2
+replaces every field of the register, so you should read, modify and write it.
 
 .. list-table::
    :header-rows: 1
@@ -299,6 +300,13 @@ every field of the register, so you should read, modify and write it.
      - reach
      - 16
      - VCTRL's reach from vmid, in counts of one window.
+   * -
+     -
+     - 15:14
+     - coarse_shift
+     - 2
+     - The first three search decisions count count_window >> coarse_shift
+       cycles. 0 counts every window in full.
    * - 5
      - CONFIG1
      - 7:0
@@ -315,7 +323,7 @@ every field of the register, so you should read, modify and write it.
      - CONFIG2
      - 3:0
      - sel_offset
-     - 0
+     - 14
      - Added to the sampled ring index to form sel_code.
    * -
      -
@@ -343,9 +351,10 @@ every field of the register, so you should read, modify and write it.
      - The last window's I-cycle count. Read only. A fine window's count is
        over twice count_window.
 
-The reset value of sel_offset is a placeholder until the select generator has
-been measured. The counts in reach and COUNT are those of a window of
-count_window cycles, whose target is four times count_window (256 at reset).
+The reset value of sel_offset is the one that the present blocks need at every
+corner (see Closing the loop). The counts in reach and COUNT are those of a
+window of count_window cycles, whose target is four times count_window (256 at
+reset).
 
 Counting I cycles
 -----------------
@@ -386,6 +395,14 @@ nearer of the two bands that bracket the target, using the counts already
 taken. When every trial was too fast, band 0 has not been counted yet, and the
 fifth decision counts it first.
 
+The first three decisions only have to tell bands a whole step or more apart,
+so they count a coarse window of count_window >> coarse_shift cycles (16 at
+reset) and scale the error back to counts of a full window. A coarse error is
+then good to one coarse count, four full counts at reset. The fourth decision
+counts a full window. When the two bracketing bands' distances from the target
+differ by less than both resolutions together, the fifth decision first counts
+the coarsely counted band again over a full window.
+
 If the chosen band is band 0 and its count lies more than reach + 1 above the
 target, or band 15 and more than reach + 1 below, search_fail is set at once.
 VCTRL cannot pull that band onto the target.
@@ -395,11 +412,18 @@ Frequency acquisition
 
 The acquisition starts from the chosen band's count. For each window that is not
 on target it drives acq_up (count low) or acq_dn (count high) for acq_step
-cycles per count of error, up to 255 cycles. It then waits 8 cycles and counts
-again. Once a count is within one of the target, it counts one fine window of
-twice the length. It corrects once from that count, at half a pulse per fine
-count, and closes the loop. A fine window resolves 0.2%, which is 5.6 ps of
-error a reference period at 350 MHz. The PFD catches about 12 ps of lead.
+cycles per count of error, scaled by a gain and limited to 255 cycles. It then
+waits 8 cycles and counts again. The gain starts at 1 and halves when a pulse
+overshot by more than a count, and doubles when a pulse removed less than half
+of the error, within 1/8 to 8, so that one setting of acq_step serves every
+corner. An error from a coarse search count only sets the first pulse and is not
+used to judge the gain. Once a count is within one of the target, it counts one
+fine window of twice the length. It corrects once from that count, at half a
+pulse per fine count, and closes the loop. A fine window resolves 0.2%, which is
+5.6 ps of error a reference period at 350 MHz. The detector gives a pulse of the
+right sign for a lead of the injected edge up to at least 70 ps, and for a lag
+up to 16 ps (tt) to 31 ps (ss_hot). A longer lag leaves the natural edge's DN
+pulse alone.
 
 When the count asks for more in a direction where VCTRL is already pinned (vhi
 with a low count, vlo with a high count), the band steps one toward that side,
@@ -433,15 +457,35 @@ closes anyway after three walks.
 
 Note that a quadrant sample places REF only within one ring period (156 ps at
 6.4 GHz). Where REF falls relative to the replaced edge is set by sel_offset
-and the IP's own delays.
+and the IP's own delays. In the present blocks SEL of sel_code s replaces the
+ring edge after which the divider pins show s + 2, and I and Q follow the ring
+by 50 to 90 ps over the corners. Counted from REF, whose path to the injection
+stage takes 45 to 73 ps, the pins lag the edge that REF makes by 95 ps
+(ff_cold) to 162 ps (ss_hot).
+
+sel_offset resets to 14. SEL then replaces the last ring edge that the pins had
+counted at REF, and REF trails that edge by the pins' lag up to a ring period
+more (121 to 277 ps at 6.4 GHz and tt). Each window then injects at its close,
+and REF walks into the window from its late side within a few reference
+periods. REF must not lead the window's opening. With REF high when SEL opens,
+the injection stage holds the replaced edge, SEL (which is ended by the ring's
+own feedback) never ends, and the ring stops until REF falls, while the
+detector pumps UP for over a nanosecond. sel_offset = 15 would put REF on the
+replaced edge in lock, but lets REF lead it by up to a ring period less the
+pins' lag, which at the low bands and at ff_cold reaches past the opening.
+
+A reference that stops high stops the ring at the next window. fb_clk then
+stops too, and with it the reference monitor, so the logic cannot see the loss.
+This is a limit of the present select generator, not of the logic.
 
 Lock, loss of lock and timeouts
 -------------------------------
 
 Lock is declared after lock_cycles consecutive reference cycles with no wide
-flag. Counting starts after a blank of 4 cycles when the loop is closed. Loss of lock is 4 wide
-flags within the last 16 cycles. It is counted only in RUN, clears lock, sets
-lol and returns to LOCK, so the trim runs again after the next lock.
+flag. Counting starts after a blank of 4 cycles when the loop is closed. Loss of
+lock is 4 wide flags within the last 16 cycles. It is counted only in RUN,
+clears lock, sets lol and returns to LOCK, so the trim runs again after the next
+lock.
 
 In LOCK, a timeout ends the wait: timeout_exp's cycles without lock, or VCTRL
 pinned at vhi or vlo for 16 consecutive cycles. A closing that missed the PFD's
@@ -454,6 +498,12 @@ reaches the target. Only the acquisition sets search_fail there.
 
 Offset trim
 -----------
+
+The offset DAC adds a steady current to VCTRL, about 20 nA a code, which moves
+the static offset by about 0.22 ps a code over a 2.5 ns reference period. The
+trim output is therefore 0 outside LOCK, TRIM and RUN, because with the loop
+open the DAC's current would only drift VCTRL and bias the acquisition's counts.
+The trimmed code is kept and applies again whenever the loop closes.
 
 The trim is a binary search over the 7-bit code in seven steps, starting at code
 0. Each step applies its trial code, waits settle_wait cycles and then counts
@@ -506,14 +556,15 @@ Frequency acquisition
     alone and runs to vref_lo. So the acquisition brings the error well inside
     the capture range before the loop is closed.
 
-Closing the loop
+Closing the loop (second review, S1)
     Before injection and the pump are enabled, the logic samples the divider
     state and the I/Q quadrant with REF and moves SEL to the ring cycle nearest
-    the REF edge. Without this, the natural edge can start more than a select
-    window away from REF. REF then lies outside SEL_PD for several periods, the
-    PFD sees only one edge and drives VCTRL the wrong way, and the loop runs to
-    a VCTRL end and then to a slower band. The model's lock time is swept over
-    the starting phase as well as over the reference frequency.
+    the REF edge that REF cannot lead past the window's opening. Without this,
+    the natural edge can start more than a select window away from REF. REF then
+    lies outside SEL_PD for several periods, the PFD sees only one edge and
+    drives VCTRL the wrong way, and the loop runs to a VCTRL end and then to a
+    slower band. The model's lock time is swept over the starting phase as well
+    as over the reference frequency.
 
 Lock and timeout
     Lock is declared after 16 consecutive cycles with no wide flag. Loss of
@@ -524,7 +575,7 @@ Lock and timeout
     model showed why: a closing that misses the capture pins VCTRL even when
     the band is right, and a step at once sends the loop the wrong way.
 
-Search failure
+Search failure (second review, S4)
     search_fail is set when an end band is reached with VCTRL pinned at the
     matching end. It is also set when the search ends in an end band whose
     count misses the target by more than VCTRL's reach plus the count
@@ -534,7 +585,7 @@ Search failure
     ever. The logic bench has a reference below range at more than one duty
     cycle.
 
-Offset trim
+Offset trim (second review, S2)
     swap is launched, and early is captured, on the falling edge of ref_clk,
     half a reference period away from the SEL_PD window in which the arbiter
     decides. Each decision is paired with the swap value that was applied
@@ -543,7 +594,7 @@ Offset trim
     read one cycle late at one corner and on time at another. One cycle of skew
     reverses every correction and drives the trim to an end code.
 
-Arbiter offset
+Arbiter offset (second review, S3)
     Swapping cancels the arbiter's own offset only while the offset is smaller
     than the jitter that the arbiter sees. With a larger offset, every error
     within about plus or minus that offset splits the decisions evenly, and the
@@ -577,6 +628,14 @@ Checks
    * - ``make -C rtl synth``
      - Generic Yosys synthesis. It fails on a latch, a combinational loop or
        a cell that is not a plain gate or flip-flop.
+   * - ``bash benches/logic.sh``
+     - The sign-off logic bench. It closes the Verilated logic around the loop
+       model at each corner, on the parameters in ``model/params`` that
+       ``make params`` characterises, and runs the reference range, the band
+       edges, both ends of the ring's range, a reference below range, a stopped
+       reference, the starting phase, clock-tree delays of early and swap, the
+       worst arbiter seed and noise seeds. It lists every miss and ends in
+       ``failures = N``.
 
 The directed testbench is development collateral, not a sign-off bench. Its
 stand-in has an ideal ring with exponential band steps, a linear tuning law, a

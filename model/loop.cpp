@@ -87,6 +87,7 @@ void Loop::place_ring(double last_edge_s, int last_index, double vctrl)
     for (const Event& event : kept)
         events_.push(event);
 
+    forced_edges_.clear();
     vctrl_ = vctrl;
     vctrl_time_ = now_;
     ring_last_edge_ = last_edge_s;
@@ -208,8 +209,17 @@ void Loop::schedule_ring_edge()
     ring_next_jitter_ = ring_step_jitter_s_ > 0 ? ring_step_jitter_s_ * normal_(random_) : 0;
     double natural = ring_last_edge_ + std::max(ring_next_period_ + ring_next_jitter_, 1e-12);
 
+    // restart after a stall at the edges measured from REF's fall
+    ring_next_forced_ = !forced_edges_.empty();
+    if (ring_next_forced_) {
+        ring_next_replaced_ = false;
+        ring_next_edge_ = std::max(forced_edges_.front(), now_);
+        forced_edges_.erase(forced_edges_.begin());
+        return;
+    }
+
     int next = (ring_index_ + 1) % 16;
-    ring_next_replaced_ = outputs_.inj_en && next == outputs_.sel_code;
+    ring_next_replaced_ = outputs_.inj_en && next == (outputs_.sel_code + parameters_.replaced_shift) % 16;
     if (!ring_next_replaced_) {
         ring_next_edge_ = natural;
         return;
@@ -224,6 +234,17 @@ void Loop::schedule_ring_edge()
     double edge = close;
     if (reference_.level(open)) {
         edge = open;
+
+        // The stage holds the edge while REF stays high, so SEL, gated by the ring, never ends and
+        // the ring stops until REF falls. Only the injected edge reaches the detector meanwhile.
+        if (parameters_.ref_high_stall) {
+            ReferenceEdge fall = reference_.next_edge(open);
+            double restart = fall.rising ? never : fall.time;
+            forced_edges_ = {restart + parameters_.stall_restart_s, restart + parameters_.stall_second_s};
+            ring_next_edge_ = edge;
+            push(Kind::window, restart + parameters_.stall_window_end_s, true, natural, edge);
+            return;
+        }
     } else {
         ReferenceEdge next_reference = reference_.next_edge(open);
         if (next_reference.rising && next_reference.time <= close)
@@ -236,7 +257,7 @@ void Loop::schedule_ring_edge()
 void Loop::stretch_ring_period(double from_s, double old_period)
 {
     // the ring's phase runs at the old rate up to from_s and at the new rate after it
-    if (ring_next_replaced_ || from_s >= ring_next_edge_)
+    if (ring_next_replaced_ || ring_next_forced_ || from_s >= ring_next_edge_)
         return;
     double remaining = ring_last_edge_ + old_period - from_s;
     if (remaining <= 0)
@@ -268,15 +289,35 @@ void Loop::close_window(const Event& event)
     const CornerParameters& p = parameters_;
     double error = event.natural - event.edge;
 
-    // pump charge: both edges inside the capture range, or the natural edge's pulse alone until the window ends
-    bool seen = error <= p.capture_early_s && error >= -p.capture_late_s;
+    // a stalled window pumps up from the injected edge until it closes, with no natural edge
+    if (event.value) {
+        double step = p.pump_gain_up_v_per_s * (event.time - event.edge);
+        if (pump_noise_v_ > 0)
+            step += pump_noise_v_ * normal_(random_);
+        set_vctrl(vctrl_ + step);
+        bool early = !arbiter_swap_;
+        push(Kind::early, event.time + settings_.early_delay_s, early);
+        push(Kind::wide, event.time + settings_.early_delay_s, true);
+        has_error_ = true;
+        error_s_ = event.time - event.edge;
+        seen_ = false;
+        return;
+    }
+
+    // pump charge: the detector's net pulse for this error, or the natural edge's pulse alone until
+    // the window ends. The detector's window scales with the ring period like SEL's.
+    double scale = ring_next_period_ / window_period_s;
+    const Curve& detector = p.detector_pulse;
+    bool seen = error / scale >= detector.first_x() && error / scale <= detector.last_x();
     double offset = p.static_offset(vctrl_, outputs_.trim);
     double step = 0;
-    if (seen)
-        step = p.pump_gain_up_v_per_s * std::max(error - offset, 0.0)
-               - p.pump_gain_dn_v_per_s * std::max(offset - error, 0.0);
-    else
+    if (seen) {
+        double pulse = (detector.at(error / scale) - detector.at(0)) * scale;
+        step = p.pump_gain_up_v_per_s * std::max(pulse - offset, 0.0)
+               - p.pump_gain_dn_v_per_s * std::max(offset - pulse, 0.0);
+    } else {
         step = -p.pump_gain_dn_v_per_s * (event.time - event.natural);
+    }
     if (pump_noise_v_ > 0)
         step += pump_noise_v_ * normal_(random_);
     set_vctrl(vctrl_ + step);

@@ -113,6 +113,8 @@ private:
     double ring_next_period_ = 0;
     double ring_next_jitter_ = 0;
     bool ring_next_replaced_ = false;
+    bool ring_next_forced_ = false;
+    std::vector<double> forced_edges_;
 
     // pins seen by the logic and by the arbiter
     LogicInputs inputs_;

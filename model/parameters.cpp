@@ -75,15 +75,16 @@ const std::vector<std::string>& scalar_keys()
         "pump_gain_up_v_per_s", "pump_gain_dn_v_per_s", "pump_on_s", "loop_capacitance_f",
         "acq_rate_up_v_per_s", "acq_rate_dn_v_per_s", "leak_v_per_s", "hold_tau_s",
         "capture_early_s", "capture_late_s", "lock_window_s", "lock_window_early_s", "lock_window_late_s",
-        "arbiter_offset_s", "arbiter_offset_raw_s", "ring_jitter_s", "divider_delay_s", "sel_offset",
+        "arbiter_offset_s", "arbiter_offset_raw_s", "ring_jitter_s", "divider_delay_s", "sel_offset", "replaced_shift",
+        "ref_high_stall", "stall_restart_s", "stall_second_s", "stall_window_end_s",
         "window_early_s", "window_late_s"};
     return keys;
 }
 
 const std::vector<std::string>& table_names()
 {
-    static const std::vector<std::string> names{"ring_period", "pump_offset", "trim_offset", "ring_noise",
-                                                "pump_noise"};
+    static const std::vector<std::string> names{"ring_period", "pump_offset", "trim_offset", "detector_pulse",
+                                                "ring_noise", "pump_noise"};
     return names;
 }
 
@@ -257,10 +258,13 @@ CornerParameters Reader::build()
     p.corner = scalars_["corner"].text;
     if (p.corner != "tt" && p.corner != "ss_hot" && p.corner != "ff_cold")
         fail(scalars_["corner"].line, "corner '" + p.corner + "' is not tt, ss_hot or ff_cold");
-    double offset = scalar("sel_offset");
-    if (offset != std::floor(offset) || offset < 0 || offset > 15)
-        fail(scalars_["sel_offset"].line, "sel_offset must be a whole number from 0 to 15");
-    p.sel_offset = static_cast<int>(offset);
+    for (const char* key : {"sel_offset", "replaced_shift"}) {
+        double value = scalar(key);
+        if (value != std::floor(value) || value < 0 || value > 15)
+            fail(scalars_[key].line, std::string(key) + " must be a whole number from 0 to 15");
+    }
+    p.sel_offset = static_cast<int>(scalar("sel_offset"));
+    p.replaced_shift = static_cast<int>(scalar("replaced_shift"));
 
     // bias levels
     p.vdd_v = positive("vdd_v");
@@ -301,6 +305,17 @@ CornerParameters Reader::build()
     p.divider_delay_s = scalar("divider_delay_s");
     if (p.divider_delay_s < 0)
         fail(scalars_["divider_delay_s"].line, "key 'divider_delay_s' must not be negative");
+    double stall = scalar("ref_high_stall");
+    if (stall != 0 && stall != 1)
+        fail(scalars_["ref_high_stall"].line, "ref_high_stall must be 0 or 1");
+    p.ref_high_stall = stall == 1;
+    if (p.ref_high_stall) {
+        p.stall_restart_s = positive("stall_restart_s");
+        p.stall_second_s = positive("stall_second_s");
+        p.stall_window_end_s = positive("stall_window_end_s");
+        if (!(p.stall_second_s > p.stall_restart_s))
+            fail(scalars_["stall_second_s"].line, "stall_second_s must follow stall_restart_s");
+    }
     p.window_early_s = positive("window_early_s");
     p.window_late_s = positive("window_late_s");
     p.ring_jitter_s = scalar("ring_jitter_s");
@@ -345,6 +360,12 @@ CornerParameters Reader::build()
         if (!listed)
             fail(trim.back().line, "table 'trim_offset' lacks code " + std::to_string(code));
     }
+
+    // detector transfer around zero error
+    const std::vector<Row>& detector = rows("detector_pulse", 5);
+    p.detector_pulse = Curve(points(detector, "detector_pulse"));
+    if (!(p.detector_pulse.first_x() < 0 && p.detector_pulse.last_x() > 0))
+        fail(detector.back().line, "table 'detector_pulse' must span errors of both signs");
 
     // noise spectra
     p.ring_noise = spectrum("ring_noise", false);

@@ -66,14 +66,27 @@ struct CornerParameters {
     // PFD, lock window and arbiter
     double capture_early_s = 0;
     double capture_late_s = 0;
+
+    // net pulse (UP less DN) against the injected edge's lead, in the select window of 6.4 GHz;
+    // an error outside the table leaves the natural edge's pulse alone until the window ends
+    Curve detector_pulse;
     double lock_window_early_s = 0;
     double lock_window_late_s = 0;
     double arbiter_offset_s = 0;
     double arbiter_offset_raw_s = 0;
 
-    // divider outputs lag the ring edge; SEL of sel_code s surrounds the ring edge after which they show index s
+    // divider outputs lag the ring edge; SEL of sel_code s replaces the ring edge after which they
+    // show index s + replaced_shift, and sel_offset is the register value the logic adds to the index at REF
     double divider_delay_s = 0;
     int sel_offset = 0;
+    int replaced_shift = 0;
+
+    // REF high across the window's opening stops the ring until REF falls; the next two edges and
+    // the detector window's end follow the fall by these
+    bool ref_high_stall = false;
+    double stall_restart_s = 0;
+    double stall_second_s = 0;
+    double stall_window_end_s = 0;
     // taken at 6.4 GHz; the loop scales them with the ring period
     double window_early_s = 0;
     double window_late_s = 0;

@@ -236,7 +236,7 @@ std::vector<int> lockable_bands(const CornerParameters& parameters, double refer
 
 std::vector<CycleRecord> run_step(const CornerParameters& parameters, const StepCase& run)
 {
-    FixedLogic logic(run.band, run.trim, 0);
+    FixedLogic logic(run.band, run.trim, (16 - parameters.replaced_shift) % 16);
     ReferenceSettings reference;
     reference.frequency_hz = run.reference_hz;
     reference.first_rise_s = 1 / run.reference_hz;
@@ -302,7 +302,7 @@ double tracking_gain(const CornerParameters& parameters, double reference_hz, in
     long settle = std::clamp(static_cast<long>(std::ceil(20 / gain)), 50L, 20000L);
     long record = std::max(400L, static_cast<long>(std::ceil(4 * reference_hz / modulation_hz)));
 
-    FixedLogic logic(band, 0, 0);
+    FixedLogic logic(band, 0, (16 - parameters.replaced_shift) % 16);
     ReferenceSettings reference;
     reference.frequency_hz = reference_hz;
     reference.first_rise_s = 1 / reference_hz;

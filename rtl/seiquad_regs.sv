@@ -67,7 +67,7 @@ module seiquad_regs (
             reach         <= 6'd16;
             decisions     <= 8'd64;
             settle_wait   <= 8'd64;
-            sel_offset    <= 4'd0;
+            sel_offset    <= 4'd14;
             acq_step      <= 4'd6;
             lock_cycles   <= 5'd16;
             timeout_exp   <= 3'd2;

@@ -39,10 +39,14 @@ std::string known_parameters(const KnownLoop& loop)
     std::snprintf(line, sizeof line, "leak_v_per_s = %.6g\n", loop.leak_v_per_s);
     text << line;
     text << "hold_tau_s = 20e-9\ncapture_early_s = 12e-12\ncapture_late_s = 30e-12\nlock_window_s = 8e-12\n";
+    for (double error : {-30e-12, -10e-12, 0.0, 10e-12, 12e-12}) {
+        std::snprintf(line, sizeof line, "detector_pulse %.3e %.3e\n", error, error);
+        text << line;
+    }
     std::snprintf(line, sizeof line, "arbiter_offset_s = %.6e\narbiter_offset_raw_s = %.6e\nring_jitter_s = %.6e\n",
                   loop.arbiter_offset_s, loop.arbiter_offset_raw_s, loop.ring_jitter_s);
     text << line;
-    text << "divider_delay_s = 70e-12\nsel_offset = 1\nwindow_early_s = 40e-12\nwindow_late_s = 40e-12\n";
+    text << "divider_delay_s = 70e-12\nsel_offset = 1\nreplaced_shift = 0\nref_high_stall = 0\nwindow_early_s = 40e-12\nwindow_late_s = 40e-12\n";
     for (double frequency : {1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7, 3e7, 1e8, 3e8, 1e9}) {
         std::snprintf(line, sizeof line, "ring_noise %.0e %.1f\n", frequency, -90 - 20 * std::log10(frequency / 1e6));
         text << line;

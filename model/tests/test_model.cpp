@@ -182,6 +182,38 @@ void check_phase_step(Cases& cases, const Setup& setup)
                        -loop.pump_gain_v_per_s * 10e-12 * 1e3, 0.01);
 }
 
+// REF high across the window's opening: the edge comes at the opening, and a ring that stalls pumps up
+// from it until the detector window closes after REF falls
+void check_reference_high(Cases& cases, const Setup& setup)
+{
+    KnownLoop loop;
+    std::string good = known_parameters(loop);
+    std::string stalls = replace_line(good, "ref_high_stall",
+                                      "ref_high_stall = 1\nstall_restart_s = 160e-12\nstall_second_s = 320e-12\n"
+                                      "stall_window_end_s = 170e-12");
+    for (bool stall : {false, true}) {
+        std::string params = setup.work + (stall ? "/stall.txt" : "/opening.txt");
+        write_text(params, stall ? stalls : good);
+        std::string out = setup.work + "/reference_high.txt";
+        Run run = run_program(setup, "model", {"--mode", "step", "--params", params, "--band", "10", "--start-error-ps",
+                                               "60", "--step-ps", "0", "--step-cycle", "3", "--cycles", "5", "--noise",
+                                               "off", "--out", out});
+        std::vector<StepRow> rows = read_step(out);
+        bool read = run.status == 0 && rows.size() == 5;
+        if (!stall) {
+            cases.check("REF high at the opening gives the edge there", read && std::fabs(rows[0].error_ps - 40) < 0.1,
+                        read ? number(rows[0].error_ps) : run.err);
+            continue;
+        }
+        double pumped = rows.size() > 1 ? rows[1].vctrl - known_lock_vctrl(loop, 400e6) : 0;
+        cases.check("stalled ring: the window ends 170 ps after REF falls",
+                    read && std::isnan(rows[0].error_ps) && std::fabs(rows[1].error_ps - 1400) < 1,
+                    read ? number(rows[1].error_ps) : run.err);
+        cases.check("stalled ring: UP runs from the opening to the window's end",
+                    read && std::fabs(pumped - loop.pump_gain_v_per_s * 1.4e-9) < 0.5e-3, number(pumped));
+    }
+}
+
 void check_bandwidth(Cases& cases, const Setup& setup)
 {
     // one band at a known G
@@ -249,6 +281,7 @@ int main(int argc, char** argv)
     for (double gain : {0.12, 0.06})
         check_decay(cases, setup, gain);
     check_phase_step(cases, setup);
+    check_reference_high(cases, setup);
     check_bandwidth(cases, setup);
     check_cold_start(cases, setup);
 

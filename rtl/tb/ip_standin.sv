@@ -53,6 +53,9 @@ module ip_standin (
     bit     misaligned    = 1'b0;
     integer seed          = 7;
 
+    // SEL of sel_code s replaces the ring edge after which the divider shows s + 2
+    localparam integer replaced_shift = 2;
+
     function automatic real free_period_ps(input real control);
         return 1.0e3 / (base_ghz * (band_ratio ** band) * (1.0 + tuning_per_v * (control - vmid)));
     endfunction
@@ -124,7 +127,7 @@ module ip_standin (
             if (!injecting) begin
                 injecting  = 1'b1;
                 closings   = closings + 1;
-                misaligned = circular_distance(sel_code, ring_index) > 1;
+                misaligned = circular_distance((sel_code + replaced_shift) % 16, ring_index) > 1;
                 $display("    closing: sel_code %0d, ring index at REF %0d", sel_code, ring_index);
                 if (misaligned) misalignments = misalignments + 1;
             end

@@ -414,7 +414,7 @@ module seiquad_tb;
         read_register(ADDR_CONFIG1, value);
         check(value == 16'h4040, "CONFIG1 resets to 64 decisions, wait 64");
         read_register(ADDR_CONFIG2, value);
-        check(value == 16'h5060, "CONFIG2 resets to offset 0, step 6, lock 16, timeout 256");
+        check(value == 16'h506e, "CONFIG2 resets to offset 14, step 6, lock 16, timeout 256");
         write_register(ADDR_CONFIG1, 16'h3233);
         read_register(ADDR_CONFIG1, value);
         check(value == 16'h3232, "odd decision count is made even");
