@@ -57,10 +57,7 @@ Nnsdn vctrl dni sn vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej
 Nnsdd dump dnbi sn vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
 
 * Hold the dump node against the steering steps
-* The 1 Mohm gives the dump node a DC path of its own. Without it the node is set only through the
-* replica loop, and the operating point at ff_cold failed to converge for some trim codes.
 Cdump dump vss {2p*cscale}
-Rdumpdc dump vctrl {1meg*rscale}
 
 * Match UP to DN at vctrl with the replica-bias amplifier
 * The idle pump itself is the replica. Both currents meet in the dump node, and the amplifier sets the PMOS gate until dump sits at vctrl.
@@ -111,84 +108,79 @@ Ct6b t6b vss {cw*cscale}
 
 * Decode the two's complement trim code
 * A positive code enables source units by its bits. A negative code enables sink units by the inverted
-* bits and the extra unit x, which together make minus the code.
-Npenp0a enp0 trim0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npenp0b enp0 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnenp0a enp0 trim0 enpx0 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnenp0b enpx0 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npenn0a ennx0 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npenn0b enn0 trim0 ennx0 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnenn0a enn0 trim0 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnenn0b enn0 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+* bits and the extra unit x, which together make minus the code. The sign bit passes the inverted bit
+* through transmission gates instead of stacked gates, so no node is left between two off devices.
+Nptkb0 tkb0 trim0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nntkb0 tkb0 trim0 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenp0u enp0 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenp0t enp0 trim6 tkb0 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenp0t enp0 t6b tkb0 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenn0d enn0 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenn0t enn0 t6b tkb0 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenn0t enn0 trim6 tkb0 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ctkb0 tkb0 vss {cw*cscale}
 Cenp0 enp0 vss {cw*cscale}
-Cenpx0 enpx0 vss {cw*cscale}
 Cenn0 enn0 vss {cw*cscale}
-Cennx0 ennx0 vss {cw*cscale}
 
-Npenp1a enp1 trim1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npenp1b enp1 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnenp1a enp1 trim1 enpx1 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnenp1b enpx1 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npenn1a ennx1 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npenn1b enn1 trim1 ennx1 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnenn1a enn1 trim1 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnenn1b enn1 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nptkb1 tkb1 trim1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nntkb1 tkb1 trim1 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenp1u enp1 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenp1t enp1 trim6 tkb1 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenp1t enp1 t6b tkb1 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenn1d enn1 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenn1t enn1 t6b tkb1 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenn1t enn1 trim6 tkb1 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ctkb1 tkb1 vss {cw*cscale}
 Cenp1 enp1 vss {cw*cscale}
-Cenpx1 enpx1 vss {cw*cscale}
 Cenn1 enn1 vss {cw*cscale}
-Cennx1 ennx1 vss {cw*cscale}
 
-Npenp2a enp2 trim2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npenp2b enp2 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnenp2a enp2 trim2 enpx2 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnenp2b enpx2 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npenn2a ennx2 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npenn2b enn2 trim2 ennx2 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnenn2a enn2 trim2 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnenn2b enn2 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nptkb2 tkb2 trim2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nntkb2 tkb2 trim2 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenp2u enp2 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenp2t enp2 trim6 tkb2 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenp2t enp2 t6b tkb2 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenn2d enn2 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenn2t enn2 t6b tkb2 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenn2t enn2 trim6 tkb2 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ctkb2 tkb2 vss {cw*cscale}
 Cenp2 enp2 vss {cw*cscale}
-Cenpx2 enpx2 vss {cw*cscale}
 Cenn2 enn2 vss {cw*cscale}
-Cennx2 ennx2 vss {cw*cscale}
 
-Npenp3a enp3 trim3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npenp3b enp3 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnenp3a enp3 trim3 enpx3 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnenp3b enpx3 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npenn3a ennx3 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npenn3b enn3 trim3 ennx3 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnenn3a enn3 trim3 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnenn3b enn3 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nptkb3 tkb3 trim3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nntkb3 tkb3 trim3 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenp3u enp3 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenp3t enp3 trim6 tkb3 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenp3t enp3 t6b tkb3 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenn3d enn3 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenn3t enn3 t6b tkb3 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenn3t enn3 trim6 tkb3 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ctkb3 tkb3 vss {cw*cscale}
 Cenp3 enp3 vss {cw*cscale}
-Cenpx3 enpx3 vss {cw*cscale}
 Cenn3 enn3 vss {cw*cscale}
-Cennx3 ennx3 vss {cw*cscale}
 
-Npenp4a enp4 trim4 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npenp4b enp4 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnenp4a enp4 trim4 enpx4 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnenp4b enpx4 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npenn4a ennx4 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npenn4b enn4 trim4 ennx4 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnenn4a enn4 trim4 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnenn4b enn4 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nptkb4 tkb4 trim4 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nntkb4 tkb4 trim4 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenp4u enp4 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenp4t enp4 trim6 tkb4 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenp4t enp4 t6b tkb4 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenn4d enn4 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenn4t enn4 t6b tkb4 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenn4t enn4 trim6 tkb4 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ctkb4 tkb4 vss {cw*cscale}
 Cenp4 enp4 vss {cw*cscale}
-Cenpx4 enpx4 vss {cw*cscale}
 Cenn4 enn4 vss {cw*cscale}
-Cennx4 ennx4 vss {cw*cscale}
 
-Npenp5a enp5 trim5 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npenp5b enp5 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnenp5a enp5 trim5 enpx5 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnenp5b enpx5 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npenn5a ennx5 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Npenn5b enn5 trim5 ennx5 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnenn5a enn5 trim5 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nnenn5b enn5 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nptkb5 tkb5 trim5 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nntkb5 tkb5 trim5 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenp5u enp5 t6b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenp5t enp5 trim6 tkb5 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenp5t enp5 t6b tkb5 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenn5d enn5 t6b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npenn5t enn5 t6b tkb5 vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnenn5t enn5 trim6 tkb5 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ctkb5 tkb5 vss {cw*cscale}
 Cenp5 enp5 vss {cw*cscale}
-Cenpx5 enpx5 vss {cw*cscale}
 Cenn5 enn5 vss {cw*cscale}
-Cennx5 ennx5 vss {cw*cscale}
 
 * Source the positive offset units into vctrl
 * A unit that is not enabled stays on and is parked at the rail, so every unit keeps its state and no node floats.
