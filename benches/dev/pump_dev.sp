@@ -81,12 +81,10 @@ Xllo vlo vlo_l vddp 0 drv
 .control
 set noaskquit
 
-* Use KLU at ff_cold only
-* There the default solver's operating point fails for some trim codes, while KLU converges. At the other
-* corners KLU stalls on singular internal device nodes, so they keep the default.
-if vsup > 0.72
-  option klu
-end
+* Start each operating point with gmin stepping
+* A plain Newton start from zero can make the device model return NaN at ff_cold, and the stepping
+* that follows then starts from the NaN and fails as well.
+option noopiter
 echo "pump_dev: start"
 
 * Read the references of this corner
@@ -292,6 +290,31 @@ foreach vx $vlo_s $vhi_s
   let tvns = 1e9*(tv - 1n)
   let tpns = 1e9*(tp - 1n)
   echo "pump_dev: hold $vx $&tvns $&e20 $&tpns $&dumperr $&pstep"
+
+  * Time from the release of hold until pbias and the dump node's tracking stay within 1 mV
+  * A deviation that never reaches 1 mV after the release counts as settled at once.
+  let dtrack = v(xcp.dump) - v(vctrl)
+  let dtend = 0
+  meas tran dtend find dtrack at=59n
+  let rdev = abs(v(xcp.pbias) - pbend)
+  let ddev = abs(dtrack - dtend)
+  let rmax = 0
+  let dmax = 0
+  meas tran rmax max rdev from=41n to=60n
+  meas tran dmax max ddev from=41n to=60n
+  let trp = 41n
+  let trd = 41n
+  if rmax > 1m
+    meas tran trp when rdev=1m fall=last from=41n to=60n
+  end
+  if dmax > 1m
+    meas tran trd when ddev=1m fall=last from=41n to=60n
+  end
+  let trpns = 1e9*(trp - 41n)
+  let trdns = 1e9*(trd - 41n)
+  let rmaxmv = 1e3*rmax
+  let dmaxmv = 1e3*dmax
+  echo "pump_dev: release $vx pbias_1mv_ns $&trpns dump_tracking_1mv_ns $&trdns pbias_max_dev_mv $&rmaxmv dump_max_dev_mv $&dmaxmv"
   destroy all
 end
 alter @vforce[pulse] = [ 1 1 1n 10p 10p 1 2 ]
@@ -339,9 +362,7 @@ destroy all
 end
 
 * Ramp vctrl up and down across both thresholds
-* This long transient stops early at ff_cold under KLU, so it always runs on the default solver.
 if run_comp
-option sparse
 alter vvc dc=0.1
 alter @vvc[pulse] = [ 0.1 0.6 1n 200n 200n 1p 500n ]
 alter @vddp[pulse] = [ $&vsup $&vsup 0 1n 1n 1 2 ]

@@ -45,14 +45,25 @@ Cw_dn dn 0 {0.15f*cscale}
 Cw_dnb dnb 0 {0.15f*cscale}
 Cwide wide 0 {0.5f*cscale}
 
+* Set the trim code from one source
+* ncode runs from 0 to 127 for codes -64 to 63 (64 is code 0). Each bit adds to its logic source in series.
+Vncode ncode 0 64
+Bt0 tb0 0 V = {vdd}*(floor((V(ncode)+64.5)/1) - 2*floor((V(ncode)+64.5)/2))
+Bt1 tb1 0 V = {vdd}*(floor((V(ncode)+64.5)/2) - 2*floor((V(ncode)+64.5)/4))
+Bt2 tb2 0 V = {vdd}*(floor((V(ncode)+64.5)/4) - 2*floor((V(ncode)+64.5)/8))
+Bt3 tb3 0 V = {vdd}*(floor((V(ncode)+64.5)/8) - 2*floor((V(ncode)+64.5)/16))
+Bt4 tb4 0 V = {vdd}*(floor((V(ncode)+64.5)/16) - 2*floor((V(ncode)+64.5)/32))
+Bt5 tb5 0 V = {vdd}*(floor((V(ncode)+64.5)/32) - 2*floor((V(ncode)+64.5)/64))
+Bt6 tb6 0 V = {vdd}*(floor((V(ncode)+64.5)/64) - 2*floor((V(ncode)+64.5)/128))
+
 * Drive the logic inputs through 1 kohm
-Vt6 t6s 0 DC 0 PWL(0 0 1 0)
-Vt5 t5s 0 DC 0 PWL(0 0 1 0)
-Vt4 t4s 0 DC 0 PWL(0 0 1 0)
-Vt3 t3s 0 DC 0 PWL(0 0 1 0)
-Vt2 t2s 0 DC 0 PWL(0 0 1 0)
-Vt1 t1s 0 DC 0 PWL(0 0 1 0)
-Vt0 t0s 0 DC 0 PWL(0 0 1 0)
+Vt6 t6s tb6 DC 0 PWL(0 0 1 0)
+Vt5 t5s tb5 DC 0 PWL(0 0 1 0)
+Vt4 t4s tb4 DC 0 PWL(0 0 1 0)
+Vt3 t3s tb3 DC 0 PWL(0 0 1 0)
+Vt2 t2s tb2 DC 0 PWL(0 0 1 0)
+Vt1 t1s tb1 DC 0 PWL(0 0 1 0)
+Vt0 t0s tb0 DC 0 PWL(0 0 1 0)
 Rt6 t6s trim6 1k
 Rt5 t5s trim5 1k
 Rt4 t4s trim4 1k
@@ -78,12 +89,11 @@ Xcp up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 hold acq_up acq_dn v
 .control
 set noaskquit
 
-* Use KLU at ff_cold only
-* There the default solver's operating point fails for some trim codes, while KLU converges. At the other
-* corners KLU stalls on singular internal device nodes, so they keep the default.
-if vsup > 0.72
-  option klu
-end
+* Start each operating point with gmin stepping, and shunt every node with 1 Tohm
+* With the PFD in the deck the operating point at ff_cold fails for some codes without the shunts, on nodes
+* that are held only by leakage there. The shunts move the measured currents by picoamperes.
+option noopiter
+option rshunt=1e12
 let tstop = 550e-12
 let tref = 2.5e-9
 let half = vsup/2
@@ -94,6 +104,7 @@ let ap2 = ap1 + tr
 let ap3 = ap1 + tring_c/2 - tr
 let ap4 = ap3 + tr
 let nfail = 0
+let nretry = 0
 echo "pump_trim: start"
 
 * Read the references of this corner
@@ -163,79 +174,156 @@ foreach vx $vlist
   let q0fc = $q_0*1e15
   let idle_na = ipump*1e9
   echo "pump_trim: vctrl $vx $&icp_ua $&q0fc $&idle_na $&off $widths"
+  if $vx = $vlo_s
+    set slope_lo = "$&slope"
+    set q0_lo = "$q_0"
+  end
   if $vx = $vmid_s
     set slope_mid = "$&slope"
     set q0_mid = "$q_0"
   end
+  if $vx = $vhi_s
+    set slope_hi = "$&slope"
+    set q0_hi = "$q_0"
+  end
 end
 end
 
-* Every trim code at vmid
+* Every trim code at each reference
 * The offset DAC is a steady current, so each code needs only its operating point, which also shows that
-* the DC solution converges. The pulse charge and slope come from the run at trim 0.
+* the DC solution converges. A DC sweep over the codes stops part way, because many decode nodes flip at
+* once. The pulse charge and slope at each vctrl come from the runs at trim 0.
 if run_codes
 if run_vctrl = 0
   echo "pump_trim: FAIL the code sweep needs the vctrl part for its slope"
   quit
 end
-alter vvc dc=$vmid_s
-echo "pump_trim: columns code pump_current_a offset_ps step_ps"
-set prev = "none"
-let nonmono = 0
-let minstep = 1
-let maxstep = -1
-let firstoff = 0
-let lastoff = 0
-set izero = "none"
-foreach code -64 -63 -62 -61 -60 -59 -58 -57 -56 -55 -54 -53 -52 -51 -50 -49 -48 -47 -46 -45 -44 -43 -42 -41 -40 -39 -38 -37 -36 -35 -34 -33 -32 -31 -30 -29 -28 -27 -26 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  let u = $code
-  if $code < 0
-    let u = $code + 128
+echo "pump_trim: columns vctrl code pump_current_na offset_ps step_na step_ps"
+foreach vx $vlist
+  if $vx = $vlo_s
+    set slope_s = "$slope_lo"
+    set q0_s = "$q0_lo"
   end
-  foreach k 0 1 2 3 4 5 6
-    let bit_level = (u - 2*floor(u/2))*vsup
-    let u = floor(u/2)
-    alter vt$k dc=$&bit_level
+  if $vx = $vmid_s
+    set slope_s = "$slope_mid"
+    set q0_s = "$q0_mid"
   end
-  let opok = 0
-  op
-  let opok = length(i(vivc))
-  let ipump = -i(vivc)
-  set opok_s = "$&opok"
-  set ipump_s = "$&ipump"
-  destroy all
-  if $opok_s = 0
-    echo "pump_trim: FAIL no operating point at code $code"
-    let nfail = nfail + 1
+  if $vx = $vhi_s
+    set slope_s = "$slope_hi"
+    set q0_s = "$q0_hi"
   end
-  let off = -($q0_mid + $ipump_s*tref)/$slope_mid*1e12
-  set off_s = "$&off"
-  if $code = 0
-    set izero = "$ipump_s"
-  end
-  if $code = -64
-    let firstoff = $off_s
-    echo "pump_trim: code $code $ipump_s $off_s"
-  else
-    let step = $off_s - $prev
-    if step < minstep
-      let minstep = step
+  alter vvc dc=$vx
+  let nonmono = 0
+  set nonmono_codes = ""
+  let minstep = 1
+  let maxstep = -1
+  let nok = 0
+  let inow = 0
+  let iprev = 0
+  let ifirst = 0
+  let ilast = 0
+  let offfirst = 0
+  let offlast = 0
+  let n = 0
+  while n < 128
+    let code = n - 64
+    alter vncode dc=$&n
+    let opok = 0
+    op
+    let opok = length(i(vivc))
+    set opok_s = "$&opok"
+    if $opok_s > 0
+      let ipump = -i(vivc)
+      set ipump_s = "$&ipump"
     end
-    if step > maxstep
-      let maxstep = step
+    destroy all
+
+    * Retry a failed point with gmin at 1e-11, then 1 mV inside the vctrl range
+    * The failures come and go with the Newton path. At vref_lo and vref_hi a comparator sits exactly at
+    * its trip point, where the operating point is hardest. The gmin change moves the current by picoamperes
+    * and the 1 mV shift by under 0.5 nA.
+    if $opok_s = 0
+      option gmin=1e-11
+      let opok = 0
+      op
+      let opok = length(i(vivc))
+      set opok_s = "$&opok"
+      if $opok_s > 0
+        let ipump = -i(vivc)
+        set ipump_s = "$&ipump"
+      end
+      destroy all
+      option gmin=1e-12
+      if $opok_s > 0
+        echo "pump_trim: retry vctrl $vx code $&code converged with gmin 1e-11"
+        let nretry = nretry + 1
+      end
     end
-    if step ge 0
-      let nonmono = nonmono + 1
+    if $opok_s = 0
+      let vin = $vx + 1e-3
+      if $vx > $vmid_s
+        let vin = $vx - 1e-3
+      end
+      alter vvc dc=$&vin
+      let opok = 0
+      op
+      let opok = length(i(vivc))
+      set opok_s = "$&opok"
+      if $opok_s > 0
+        let ipump = -i(vivc)
+        set ipump_s = "$&ipump"
+      end
+      destroy all
+      alter vvc dc=$vx
+      if $opok_s > 0
+        echo "pump_trim: retry vctrl $vx code $&code converged 1 mV inside the range"
+        let nretry = nretry + 1
+      end
     end
-    echo "pump_trim: code $code $ipump_s $off_s $&step"
+    if $opok_s = 0
+      echo "pump_trim: FAIL no operating point at vctrl $vx code $&code"
+      let nfail = nfail + 1
+    else
+      let inow = $ipump_s
+      let ina = 1e9*inow
+      let off = -($q0_s + inow*tref)/$slope_s*1e12
+      let nok = nok + 1
+      if nok = 1
+        let ifirst = inow
+        let offfirst = off
+        echo "pump_trim: code $vx $&code $&ina $&off"
+      else
+        let step = inow - iprev
+        let stepna = 1e9*step
+        let stepps = step*tref/$slope_s*1e12
+        if step < minstep
+          let minstep = step
+        end
+        if step > maxstep
+          let maxstep = step
+        end
+        if step le 0
+          let nonmono = nonmono + 1
+          set nonmono_codes = "$nonmono_codes $&code"
+        end
+        echo "pump_trim: code $vx $&code $&ina $&off $&stepna $&stepps"
+      end
+      let iprev = inow
+      let ilast = inow
+      let offlast = off
+    end
+    let n = n + 1
   end
-  set prev = "$off_s"
-  let lastoff = $off_s
+  let meanstep = (ilast - ifirst)/127
+  let minna = 1e9*minstep
+  let meanna = 1e9*meanstep
+  let maxna = 1e9*maxstep
+  let minps = minstep*tref/$slope_s*1e12
+  let meanps = meanstep*tref/$slope_s*1e12
+  let maxps = maxstep*tref/$slope_s*1e12
+  echo "pump_trim: steps vctrl $vx converged $&nok of 128 step_na min $&minna mean $&meanna max $&maxna step_ps min $&minps mean $&meanps max $&maxps range_ps $&offfirst to $&offlast non_monotonic $&nonmono at codes:$nonmono_codes"
 end
-let lsb = (firstoff - lastoff)/127
-let dnl_hi = -minstep/lsb - 1
-let dnl_lo = -maxstep/lsb - 1
-echo "pump_trim: lsb_ps $&lsb range_ps $&firstoff to $&lastoff dnl_lsb $&dnl_lo to $&dnl_hi non_monotonic_steps $&nonmono idle_at_code0 $izero"
+alter vncode dc=64
 end
 
 * Every trim code at vmid in one transient
@@ -248,8 +336,7 @@ if run_vctrl = 0
 end
 alter vvc dc=$vmid_s
 
-* Step on the default solver, since the long transient stops early at ff_cold under KLU
-option sparse
+* Build the code steps
 foreach k 0 1 2 3 4 5 6
   let first_level = vsup*($k = 6)
   set pw = ( 0 $&first_level )
@@ -325,6 +412,9 @@ echo "pump_trim: lsb_ps $&lsb range_ps $&firstoff to $&lastoff dnl_lsb $&dnl_lo 
 destroy all
 end
 
+if nretry > 0
+  echo "pump_trim: $&nretry operating points converged only on the retry"
+end
 if nfail > 0
   echo "pump_trim: FAIL $&nfail runs stopped early"
 end
