@@ -697,6 +697,33 @@ char_chain() {
         "$folder/edges.txt" "$folder/opening.txt" >> "$folder/edges.txt" \
         || fail "no edge at the window opening in $folder/opening.txt"
 
+    # REF held high past the select watchdog, which must end the stall
+    # The limit is kept as the REF fall that would restart the ring at the same edge.
+    if [ "$(awk '$1 == "opening_stall" { print $2 }' "$folder/edges.txt")" = 1 ]; then
+        stop=$(awk -v t="$ref_high" -v p="$period" 'BEGIN { printf "%.4e", t + 2e-9 + 2.6 * p }')
+        char_chain_deck "$folder/held.sp" "$stop" "pwl(0 0 $ref_high 0 $(awk -v t="$ref_high" -v e="$char_edge_time" 'BEGIN { printf "%.4e", t + e }') {vdd})" "" "$code"
+        run_deck "$folder" held.sp
+        awk -v half="$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" -v rise_after="$ref_high" '
+            function bad(message) { print "error: " message > "/dev/stderr"; failed = 1; exit 1 }
+            function cross(c) { return last_t + (half - last[c]) * ($1 - last_t) / ($c - last[c]) }
+            FNR == 1 { file++ }
+            file == 1 { value[$1] = $2; next }
+            FNR == 1 { next }
+            { if (rows && last[3] < half && $3 >= half) rise[++n] = cross(3)
+              if (rows && last[10] < half && $10 >= half && $1 > rise_after && !enable) enable = cross(10)
+              rows++; for (c = 3; c <= 10; c++) last[c] = $c; last_t = $1 }
+            END {
+                if (failed) exit 1
+                if (!enable) bad("no select window with REF held high")
+                for (k = 1; k <= n && rise[k] <= enable; k++) ;
+                if (k + 1 > n) bad("the select watchdog did not restart the ring with REF held high")
+                limit = rise[k + 1] - rise[k] - value["stall_restart_s"]
+                if (!(limit > 0)) bad(sprintf("with REF held high the ring restarted %.1f ps after the opening", (rise[k + 1] - rise[k]) * 1e12))
+                printf "stall_limit_s %.4e\n", limit }' \
+            "$folder/edges.txt" "$folder/held.txt" >> "$folder/edges.txt" \
+            || fail "no watchdog restart in $folder/held.txt"
+    fi
+
     # Place the windows and the divider pins against the natural edge
     awk -v period="$period" -v reference="$char_reference" '
         function bad(message) { print "error: " message > "/dev/stderr"; failed = 1; exit 1 }
@@ -715,15 +742,16 @@ char_chain() {
             printf "replaced_shift %d\nsel_offset %d\nlock_sel_offset %d\nreference_quadrant %d\n", value["index"], (16 - value["index"]) % 16, (16 - value["sample"]) % 16, value["sample"] % 4
             printf "ref_high_stall %d\n", value["opening_stall"]
             if (value["opening_stall"])
-                printf "stall_restart_s %.4e\nstall_second_s %.4e\nstall_window_end_s %.4e\n", value["stall_restart_s"], value["stall_second_s"], value["stall_window_end_s"] }' \
+                printf "stall_restart_s %.4e\nstall_second_s %.4e\nstall_window_end_s %.4e\nstall_limit_s %.4e\n", value["stall_restart_s"], value["stall_second_s"], value["stall_window_end_s"], value["stall_limit_s"] }' \
         "$folder/edges.txt" > "$folder/window.txt" || fail "no window figures from $folder"
     grep '^pin_delay' "$folder/edges.txt" | awk '{ printf "# divider pin %d follows the ring edge by %.1f ps\n", $2, $3 * 1e12 }'
     awk '$1 == "opening_against_enable_s" { printf "# with REF high across the opening the edge comes %.1f ps from the reference enable plus the stage delay\n", $2 * 1e12 }
          $1 == "window_early_s" { e = $2 } $1 == "window_late_s" { l = $2 }
          END { printf "# select window from %.1f ps before to %.1f ps after the natural edge\n", e * 1e12, l * 1e12 }' "$folder/window.txt"
     if [ "$(awk '$1 == "opening_stall" { print $2 }' "$folder/edges.txt")" = 1 ]; then
-        awk '$1 == "stall_restart_s" { r = $2 } $1 == "stall_second_s" { s = $2 } $1 == "stall_window_end_s" { w = $2 }
-            END { printf "# with REF high across the opening the ring stops after the edge until REF falls; the next edges come %.1f and %.1f ps after the fall and the detector window closes %.1f ps after it\n", r * 1e12, s * 1e12, w * 1e12 }' "$folder/edges.txt"
+        awk '$1 == "stall_restart_s" { r = $2 } $1 == "stall_second_s" { s = $2 } $1 == "stall_window_end_s" { w = $2 } $1 == "stall_limit_s" { l = $2 }
+            END { printf "# with REF high across the opening the ring stops after the edge until REF falls; the next edges come %.1f and %.1f ps after the fall and the detector window closes %.1f ps after it\n", r * 1e12, s * 1e12, w * 1e12
+                  printf "# with REF held high the select watchdog restarts the ring as a REF fall %.1f ps after the edge at the opening would\n", l * 1e12 }' "$folder/edges.txt"
     fi
     awk '$1 == "sel_offset" { s = $2 } $1 == "lock_sel_offset" { l = $2 } $1 == "replaced_shift" { k = $2 }
         END { printf "# sel_code s replaces the edge after which the pins show s + %d; sel_offset %d puts SEL on the edge counted at REF, %d on the edge at REF in lock\n", k, s, l }' "$folder/window.txt"
@@ -1743,7 +1771,8 @@ char_write() {
         echo "# the pins had counted at REF, which REF trails by the pins' delay and never leads"
         grep '^window_\|^divider_delay_s\|^replaced_shift\|^sel_offset' "$folder/chain/window.txt" | awk '{ printf "%s = %s\n", $1, $2 }'
         echo "# with REF high across the window's opening, whether the ring stops until REF falls, and if so"
-        echo "# the next two ring edges and the detector window's end after the fall"
+        echo "# the next two ring edges and the detector window's end after the fall, and the REF fall that the"
+        echo "# select watchdog stands for, after the edge at the opening, while REF stays high"
         grep '^ref_high_stall\|^stall_' "$folder/chain/window.txt" | awk '{ printf "%s = %s\n", $1, $2 }'
         echo
         echo "# noise at the lock point, ring in dBc/Hz and pump in A^2/Hz"

@@ -249,6 +249,18 @@ Nlw_p2 win_held sel_gate lw_p vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.16
 Nlw_n2 win_held gate_b lw_n vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-7 pdej=5.4e-7
 Nlw_n1 lw_n nwin vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-7 pdej=5.4e-7
 
+* end a window that REF holds open
+* REF high at the opening stops the ring with sel_gate high, so the window would last until
+* REF falls. wd_b discharges through the RC while SEL is high and clears the held window after
+* about 0.6 ns at tt, three times the widest normal window or more at every corner.
+Nwd_p wd_b sel vdd vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-7 pdej=3.24e-7 $ recharges wd_b before the next window
+Nwd_n wd_r sel vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7 $ light load on sel
+Rwd wd_b wd_r {60k*rscale}
+Cwd wd_b vss {10f*cscale}
+Nwc_n wd_clear wd_b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nwc_p wd_clear wd_b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nwd_clr win_held wd_clear vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7 $ the latch is closed while it acts
+
 * gate the held window with the ring
 * Both sel edges come from the gate input, so it sits at the output end of the stack.
 Nsg_pa selb win_held vdd vdd pmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
@@ -360,4 +372,6 @@ Cw_gate_b gate_b vss {cw*cscale}
 Cw_win_held win_held vss {cw*cscale}
 Cw_sg_n sg_n vss {cw*cscale}
 Cw_selb selb vss {cw*cscale}
+Cw_wd_r wd_r vss {cw*cscale}
+Cw_wd_clear wd_clear vss {cw*cscale}
 .ends tspc_div4

@@ -235,11 +235,12 @@ void Loop::schedule_ring_edge()
     if (reference_.level(open)) {
         edge = open;
 
-        // The stage holds the edge while REF stays high, so SEL, gated by the ring, never ends and
-        // the ring stops until REF falls. Only the injected edge reaches the detector meanwhile.
+        // The stage holds the edge while REF stays high, so SEL, gated by the ring, stays high and
+        // the ring stops until REF falls or the select watchdog ends SEL. Only the injected edge
+        // reaches the detector meanwhile.
         if (parameters_.ref_high_stall) {
             ReferenceEdge fall = reference_.next_edge(open);
-            double restart = fall.rising ? never : fall.time;
+            double restart = std::min(fall.rising ? never : fall.time, edge + parameters_.stall_limit_s);
             forced_edges_ = {restart + parameters_.stall_restart_s, restart + parameters_.stall_second_s};
             ring_next_edge_ = edge;
             push(Kind::window, restart + parameters_.stall_window_end_s, true, natural, edge);

@@ -76,7 +76,7 @@ const std::vector<std::string>& scalar_keys()
         "acq_rate_up_v_per_s", "acq_rate_dn_v_per_s", "leak_v_per_s", "hold_tau_s",
         "capture_early_s", "capture_late_s", "lock_window_s", "lock_window_early_s", "lock_window_late_s",
         "arbiter_offset_s", "arbiter_offset_raw_s", "ring_jitter_s", "divider_delay_s", "sel_offset", "replaced_shift",
-        "ref_high_stall", "stall_restart_s", "stall_second_s", "stall_window_end_s",
+        "ref_high_stall", "stall_restart_s", "stall_second_s", "stall_window_end_s", "stall_limit_s",
         "window_early_s", "window_late_s"};
     return keys;
 }
@@ -313,6 +313,7 @@ CornerParameters Reader::build()
         p.stall_restart_s = positive("stall_restart_s");
         p.stall_second_s = positive("stall_second_s");
         p.stall_window_end_s = positive("stall_window_end_s");
+        p.stall_limit_s = positive("stall_limit_s");
         if (!(p.stall_second_s > p.stall_restart_s))
             fail(scalars_["stall_second_s"].line, "stall_second_s must follow stall_restart_s");
     }

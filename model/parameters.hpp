@@ -87,6 +87,9 @@ struct CornerParameters {
     double stall_restart_s = 0;
     double stall_second_s = 0;
     double stall_window_end_s = 0;
+
+    // the select watchdog ends a stall as a REF fall would, this long after the edge at the opening
+    double stall_limit_s = 0;
     // taken at 6.4 GHz; the loop scales them with the ring period
     double window_early_s = 0;
     double window_late_s = 0;

@@ -62,14 +62,17 @@ Cst0 div_state0 0 {1f*cscale}
 .ic v(vdd)={vdd} v(vblk)={vdd}
 .options method=trap
 .control
-* The stack nodes ring under trap with steps much over 5 ps, so the step stays at 3 ps.
-tran 3p 30.2n 0 3p uic
+* set the supply and the ring period as above
 let supply = 0.7
-let half = supply / 2
 let tring = 156.25p
-let t_search = 0.25n + 8 * tring
-let t_lock = 10.35n + 8 * tring
-let t_again = 20.35n + 8 * tring
+let half = supply / 2
+let t_search = 0.1n + 8 * tring
+let t_lock = 0.1n + 72 * tring
+let t_again = 0.1n + 136 * tring
+let t_stop = 0.2n + 192 * tring
+
+* The stack nodes ring under trap with steps much over 5 ps, so the step stays at 3 ps.
+tran 3p $&t_stop 0 3p uic
 
 * time fb_clk in each mode over two of its periods
 meas tran fb_search trig v(fb_clk) val=$&half rise=1 td=$&t_search targ v(fb_clk) val=$&half rise=3 td=$&t_search
@@ -88,9 +91,18 @@ let sel_repeat = (sel_next - sel_first) / tring
 let width_ps = sel_width * 1e12
 echo "select pulse every $&sel_repeat ckp cycles, $&width_ps ps wide"
 
+* check that a normal window leaves the select watchdog far from its trip
+let t_lock_end = t_again - 8 * tring
+meas tran wd_low min v(xdut.wd_b) from=$&t_lock to=$&t_lock_end
+meas tran clear_high max v(xdut.wd_clear) from=$&t_lock to=$&t_lock_end
+echo "select watchdog in lock: wd_b down to $&wd_low V, wd_clear up to $&clear_high V"
+
 * average the block's supply current in each mode
-meas tran i_search avg i(Vblk) from=2.6n to=10.1n
-meas tran i_lock avg i(Vblk) from=12.6n to=20.1n
+let p_from = t_search + 8 * tring
+let p_to = t_lock - 8 * tring
+let l_from = t_lock + 8 * tring
+meas tran i_search avg i(Vblk) from=$&p_from to=$&p_to
+meas tran i_lock avg i(Vblk) from=$&l_from to=$&t_lock_end
 let p_search = -i_search * supply * 1e6
 let p_lock = -i_lock * supply * 1e6
 echo "power: search $&p_search uW, lock $&p_lock uW"

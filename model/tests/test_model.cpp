@@ -183,35 +183,69 @@ void check_phase_step(Cases& cases, const Setup& setup)
 }
 
 // REF high across the window's opening: the edge comes at the opening, and a ring that stalls pumps up
-// from it until the detector window closes after REF falls
+// from it until the detector window closes after REF falls or the select watchdog ends the stall
 void check_reference_high(Cases& cases, const Setup& setup)
 {
     KnownLoop loop;
     std::string good = known_parameters(loop);
-    std::string stalls = replace_line(good, "ref_high_stall",
-                                      "ref_high_stall = 1\nstall_restart_s = 160e-12\nstall_second_s = 320e-12\n"
-                                      "stall_window_end_s = 170e-12");
-    for (bool stall : {false, true}) {
-        std::string params = setup.work + (stall ? "/stall.txt" : "/opening.txt");
-        write_text(params, stall ? stalls : good);
+    auto stalls = [&](const std::string& limit) {
+        return replace_line(good, "ref_high_stall",
+                            "ref_high_stall = 1\nstall_restart_s = 160e-12\nstall_second_s = 320e-12\n"
+                            "stall_window_end_s = 170e-12\nstall_limit_s = " + limit);
+    };
+
+    // REF falls 1230 ps after the opening, so a 2 ns limit leaves the fall to end the stall
+    struct Case {
+        std::string name;
+        std::string text;
+        double window_ps;
+    };
+    std::vector<Case> runs{{"opening", good, 0},
+                           {"stall", stalls("2e-9"), 1400},
+                           {"watchdog", stalls("600e-12"), 770}};
+    for (const Case& each : runs) {
+        std::string params = setup.work + "/" + each.name + ".txt";
+        write_text(params, each.text);
         std::string out = setup.work + "/reference_high.txt";
         Run run = run_program(setup, "model", {"--mode", "step", "--params", params, "--band", "10", "--start-error-ps",
                                                "60", "--step-ps", "0", "--step-cycle", "3", "--cycles", "5", "--noise",
                                                "off", "--out", out});
         std::vector<StepRow> rows = read_step(out);
         bool read = run.status == 0 && rows.size() == 5;
-        if (!stall) {
+        if (each.window_ps == 0) {
             cases.check("REF high at the opening gives the edge there", read && std::fabs(rows[0].error_ps - 40) < 0.1,
                         read ? number(rows[0].error_ps) : run.err);
             continue;
         }
         double pumped = rows.size() > 1 ? rows[1].vctrl - known_lock_vctrl(loop, 400e6) : 0;
-        cases.check("stalled ring: the window ends 170 ps after REF falls",
-                    read && std::isnan(rows[0].error_ps) && std::fabs(rows[1].error_ps - 1400) < 1,
-                    read ? number(rows[1].error_ps) : run.err);
-        cases.check("stalled ring: UP runs from the opening to the window's end",
-                    read && std::fabs(pumped - loop.pump_gain_v_per_s * 1.4e-9) < 0.5e-3, number(pumped));
+        if (each.name == "stall")
+            cases.check("stalled ring: the window ends 170 ps after REF falls",
+                        read && std::isnan(rows[0].error_ps) && std::fabs(rows[1].error_ps - each.window_ps) < 1,
+                        read ? number(rows[1].error_ps) : run.err);
+        else
+            cases.check("watchdog: the window ends 170 ps after the limit, before REF falls",
+                        read && std::fabs(rows[0].error_ps - each.window_ps) < 1,
+                        read ? number(rows[0].error_ps) : run.err);
+        cases.check(each.name + ": UP runs from the opening to the window's end",
+                    read && std::fabs(pumped - loop.pump_gain_v_per_s * each.window_ps * 1e-12) < 0.5e-3,
+                    number(pumped));
     }
+
+    // a stalling ring needs its watchdog limit
+    std::string missing = replace_line(good, "ref_high_stall",
+                                       "ref_high_stall = 1\nstall_restart_s = 160e-12\nstall_second_s = 320e-12\n"
+                                       "stall_window_end_s = 170e-12");
+    std::string path = setup.work + "/bad_stall.txt";
+    write_text(path, missing);
+    cases.check_fails("bad parameters fail: stall without stall_limit_s",
+                      run_program(setup, "model", {"--mode", "bandwidth", "--params", path}), "no key 'stall_limit_s'");
+    write_text(path, stalls("600ps"));
+    cases.check_fails("bad parameters fail: garbled stall_limit_s",
+                      run_program(setup, "model", {"--mode", "bandwidth", "--params", path}), "'600ps' is not a number");
+    write_text(path, stalls("-600e-12"));
+    cases.check_fails("bad parameters fail: negative stall_limit_s",
+                      run_program(setup, "model", {"--mode", "bandwidth", "--params", path}),
+                      "key 'stall_limit_s' must be positive");
 }
 
 void check_bandwidth(Cases& cases, const Setup& setup)
