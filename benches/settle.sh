@@ -10,19 +10,140 @@ vdd=$SIGNOFF_VDD
 half=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
 target_ghz=6.4
 lock_window_ps=8
-cycles=${SETTLE_CYCLES:-18}
+hold_cycles=${SETTLE_HOLD_CYCLES:-10}
+max_cycles=${SETTLE_MAX_CYCLES:-28}
 errors_ps=${SETTLE_ERRORS_PS:-"20 -20"}
-step=2p
+trim_code=${SETTLE_TRIM_CODE:-0}
+jobs=${SETTLE_JOBS:-2}
+step=${SETTLE_STEP:-2p}
+max_step=${SETTLE_MAX_STEP:-2p}
 write_spiceinit "$run"
+[ -x /usr/bin/time ] || fail "no /usr/bin/time to count the runs' CPU time"
+
+# Run a deck and count its CPU seconds into DECK.cpu
+timed_deck() {
+    local folder=$1 deck=$2
+    /usr/bin/time -f "%U %S" -o "$folder/${deck%.sp}.time" bash -c "$(declare -f fail run_deck); run_deck '$folder' '$deck'" \
+        || fail "ngspice failed on $deck (see $folder/${deck%.sp}.log)"
+    awk 'NF == 2 { printf "%.1f\n", $1 + $2 }' "$folder/${deck%.sp}.time" > "$folder/${deck%.sp}.cpu"
+}
 
 # Find the lock point of the transistor ring at this corner
 lock_point "$run/lock" "$target_ghz"
 read -r band vctrl_lock period_slope < "$run/lock/lock_point.txt"
 
-# Tighten the truncation error control for the 2 ps step. At the default the
-# behavioural ring's edges lock to the time points and its period moves by
-# whole steps.
+# Tighten the truncation error control. At the default the behavioural ring's edges
+# lock to the time points and its period moves by whole steps.
 options=".option method=trap trtol=0.3"
+
+# Print the measurements of the first select window after FROM: SEL, SEL_PD, the natural
+# edge, the ring's feedback node and the mux select, which opens on OPEN (rise or fall)
+# through LEVEL
+select_edges() {
+    local from=$1 sel=$2 sel_pd=$3 natural=$4 feedback=$5 mux=$6 level=$7 open=$8 close name
+    if [ "$open" = rise ]; then close=fall; else close=rise; fi
+    for name in sel_rise sel_fall fb_rise fb_fall mux_open mux_close pd_rise pd_fall nat_rise; do
+        echo "let $name = -1"
+    done
+    cat <<MEAS
+meas tran sel_rise when $sel=$half rise=1 from=$from
+let from = sel_rise + 1e-12
+meas tran sel_fall when $sel=$half fall=1 from=\$&from
+meas tran fb_rise when $feedback=$half rise=1 from=\$&sel_rise
+let from = fb_rise - 120e-12
+meas tran fb_fall when $feedback=$half fall=1 from=\$&from
+let from = sel_rise - 20e-12
+meas tran mux_open when $mux=$level $open=1 from=\$&from
+meas tran pd_rise when $sel_pd=$half rise=1 from=\$&from
+meas tran nat_rise when $natural=$half rise=1 from=\$&pd_rise
+let from = sel_fall - 20e-12
+meas tran mux_close when $mux=$level $close=1 from=\$&from
+meas tran pd_fall when $sel_pd=$half fall=1 from=\$&from
+if sel_rise <= 0 or fb_rise >= sel_fall or fb_fall <= 0 or mux_open <= 0 or mux_close <= 0 or pd_rise <= 0 or pd_fall <= 0 or nat_rise >= pd_fall
+  echo "error: no whole select window after $from s"
+  quit 1
+end
+let window = 1e12 * (sel_rise - fb_fall)
+echo "sel_open_ps = \$&window"
+let window = 1e12 * (sel_fall - fb_rise)
+echo "sel_close_ps = \$&window"
+let window = 1e12 * (mux_open - fb_rise)
+echo "mux_open_ps = \$&window"
+let window = 1e12 * (mux_close - fb_rise)
+echo "mux_close_ps = \$&window"
+let window = 1e12 * (pd_rise - nat_rise)
+echo "pd_open_ps = \$&window"
+let window = 1e12 * (pd_fall - nat_rise)
+echo "pd_close_ps = \$&window"
+echo "replaced_edge = \$&fb_rise"
+echo "sel_rise = \$&sel_rise"
+echo "sel_fall = \$&sel_fall"
+MEAS
+}
+
+# Time the transistor select path at the lock point, with REF held low, in the first
+# select window after 1.8 ns. The stand-ins' windows are fitted to these edges.
+cat > "$run/select_fit.sp" <<DECK
+Transistor select window
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.option method=trap
+
+Vdd vdd 0 {vdd}
+Xbias ibias_cp ibias_cml ibias_ring vmid vref_hi vref_lo vdd 0 bias
+Xring ref sel vctrl band3 band2 band1 band0 ibias_ring ckp ckn inj_edge nat_edge sel_pd
++ sel_gate vdd 0 ring
+Xmiller ckp ckn m_p m_n vdd 0 miller_div2
+Xcml m_p m_n ip in qp qn ibias_cml vdd 0 cml_div2
+Xbuf ip in qp qn i ib q qb vdd 0 cml2cmos
+Xtspc i q ckp sel_gate inj_en sel_code3 sel_code2 sel_code1 sel_code0 sel fb_clk div_state1 div_state0
++ vdd 0 tspc_div4
+Xpfd inj_edge nat_edge sel_pd up upb dn dnb wide vdd 0 pfd
+Xarb inj_edge nat_edge sel_pd swap early vdd 0 arbiter
+Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+
+* wires and loads as in the top level
+$(for net in sel sel_gate ckp ckn inj_edge nat_edge sel_pd m_p m_n ip in qp qn up upb dn dnb; do echo "Cw_$net $net 0 {0.15f*cscale}"; done)
+$(for net in i ib q qb fb_clk; do echo "Cload_$net $net 0 2f"; done)
+$(for net in div_state1 div_state0 early wide up upb dn dnb; do echo "Cload_$net $net 0 1f"; done)
+
+* VCTRL at the lock point, REF low, injection on, select code 0
+Vctl vctl_src 0 dc $vctrl_lock
+Rctl vctl_src vctrl 100
+$(band_sources "$band")
+$(for net in swap sel_code3 sel_code2 sel_code1 sel_code0; do
+    echo "V$net ${net}_src 0 dc 0"
+    echo "R$net ${net}_src $net 1k"
+done)
+Vinj inj_src 0 dc {vdd}
+Rinj inj_src inj_en 1k
+Vref ref_src 0 dc 0
+Rref ref_src ref 100
+
+* Start the supply at its level and the coupled clock and buffer nodes at their
+* operating points, slightly off balance, as the loop bench does
+.ic v(vdd)={vdd}
+.ic v(xcml.ckbias)={0.6*vdd} v(xcml.ckpi)={0.6*vdd+0.015} v(xcml.ckni)={0.6*vdd-0.015}
+.ic v(m_p)={0.65*vdd+0.015} v(m_n)={0.65*vdd-0.015} v(ip)={vdd-0.14} v(in)={vdd-0.16}
+.ic v(qp)={vdd-0.14} v(qn)={vdd-0.16}
+.ic v(xbuf.ai)={vdd/2+0.01} v(xbuf.aib)={vdd/2-0.01} v(xbuf.aq)={vdd/2+0.01} v(xbuf.aqb)={vdd/2-0.01}
+.ic v(xbuf.bi)={vdd/2} v(xbuf.bib)={vdd/2} v(xbuf.bq)={vdd/2} v(xbuf.bqb)={vdd/2}
+
+.control
+save v(sel) v(sel_pd) v(nat_edge) v(xring.feedback) v(xring.sel_fb)
+tran 1p 4.5n 0 1p uic
+$(select_edges 1.8e-9 "v(sel)" "v(sel_pd)" "v(nat_edge)" "v(xring.feedback)" "v(xring.sel_fb)" "$half" fall)
+echo deck_complete
+.endc
+.end
+DECK
+timed_deck "$run" select_fit.sp
+for name in sel_open sel_close mux_open mux_close pd_open pd_close; do
+    printf -v "target_$name" "%s" "$(figure "${name}_ps" "$run/select_fit.log")"
+done
+echo "# transistor select window: SEL ${target_sel_open} ps after the feedback's fall and ${target_sel_close} ps after its rise," \
+    "mux ${target_mux_open} to ${target_mux_close} ps and SEL_PD ${target_pd_open} to ${target_pd_close} ps about the replaced edge," \
+    "$(cat "$run/select_fit.cpu") CPU s"
 
 # Fit the behavioural ring's speed to 156.25 ps at the lock voltage
 cat > "$run/ring_fit.sp" <<DECK
@@ -57,7 +178,7 @@ let ta = -1
 let tb = -1
 
 * Measure the untrimmed period at the lock voltage
-tran $step 2n 0 $step
+tran $step 2n 0 $max_step
 meas tran ta when v(xring.s3)=$half rise=3
 meas tran tb when v(xring.s3)=$half rise=8
 if ta <= 0 or tb <= ta
@@ -75,7 +196,7 @@ foreach vset $(awk -v v="$vctrl_lock" 'BEGIN { printf "%.5f %.5f %.5f", v - 0.03
   alter Vctl dc = \$vset
   let ta = -1
   let tb = -1
-  tran $step 2n 0 $step
+  tran $step 2n 0 $max_step
   meas tran ta when v(xring.s3)=$half rise=3
   meas tran tb when v(xring.s3)=$half rise=8
   if ta <= 0 or tb <= ta
@@ -100,41 +221,60 @@ awk -v t="${fit% *}" -v s="${fit#* }" -v want="$period_slope" \
     'BEGIN { w = want * 1e12; d = (s - w) / w; exit !(t > 156.0 && t < 156.5 && d < 0.03 && d > -0.03) }' \
     || fail "the trimmed ring misses 156.25 ps or $period_slope s/V"
 
+# Start the stand-ins' select delays, in seconds, where the fit corrects them
+sel_rise_delay=15e-12
+sel_fall_delay=15e-12
+mux_rise_delay=5e-12
+mux_fall_delay=5e-12
+pd_rise_delay=20e-12
+pd_fall_delay=20e-12
+
+# Print the trim code as sources through 1 kohm, two's complement, as the logic drives it
+trim_sources() {
+    local bit level
+    for bit in 6 5 4 3 2 1 0; do
+        if (( (trim_code & 127) >> bit & 1 )); then level="{vdd}"; else level=0; fi
+        echo "Vtrim$bit trim${bit}_src 0 dc $level"
+        echo "Rtrim$bit trim${bit}_src trim$bit 1k"
+    done
+}
+
 # Write the top level with the fitted stand-ins in place of ring and dividers
+# stand_in_top DETECTORS FILE
 stand_in_top() {
-    local detectors=$1
+    local detectors=$1 file=$2
     sed -e 's/^\.subckt mdll_top /.subckt settle_top /' \
         -e 's/^\.ends mdll_top/.ends settle_top/' \
         -e 's/^+ cw=0.15f miller_wire=1$/+ cw=0.15f miller_wire=1 ring_trim=1/' \
-        -e "s/ ring cw={cw}\$/ ring_model cw={cw} vctrl_lock=$vctrl_lock period_slope=$period_slope fit_band=$band speed_trim={ring_trim}/" \
+        -e "s/ ring cw={cw}\$/ ring_model cw={cw} vctrl_lock=$vctrl_lock period_slope=$period_slope fit_band=$band speed_trim={ring_trim}\n+ mux_rise_delay=$mux_rise_delay mux_fall_delay=$mux_fall_delay pd_rise_delay=$pd_rise_delay pd_fall_delay=$pd_fall_delay/" \
         -e 's/ miller_div2 cw=/ miller_div2_model cw=/' \
         -e 's/ cml_div2 cw=/ cml_div2_model cw=/' \
         -e 's/ cml2cmos cw=/ cml2cmos_model cw=/' \
-        -e 's/ tspc_div4 cw=/ tspc_div4_model cw=/' \
-        "$root/blocks/mdll_top.sp" > "$run/settle_top.sp"
+        -e "s/ tspc_div4 cw={cw}/ tspc_div4_model cw={cw} sel_rise_delay=$sel_rise_delay sel_fall_delay=$sel_fall_delay/" \
+        "$root/blocks/mdll_top.sp" > "$file"
     if [ "$detectors" = behavioural ]; then
         sed -i -e 's/ bias cw=/ bias_model cw=/' -e 's/ pfd cw=/ pfd_model cw=/' \
-            -e 's/ arbiter cw=/ arbiter_model cw=/' -e 's/ charge_pump cw=/ charge_pump_model cw=/' "$run/settle_top.sp"
+            -e 's/ arbiter cw=/ arbiter_model cw=/' -e 's/ charge_pump cw=/ charge_pump_model cw=/' "$file"
     fi
-    grep -c '_model cw=' "$run/settle_top.sp"
+    grep -c '_model cw=' "$file"
 }
 
-# Write a settling deck: its detectors, VCTRL start, injection start and control lines
+# Write a settling deck: its detectors, VCTRL start, injection start, control lines and the
+# initial conditions of the transistor blocks, if any
 settle_deck() {
-    local deck=$1 detectors=$2 vctrl_start=$3 enable=$4 control=$5 substitutions
-    substitutions=$(stand_in_top "$detectors")
+    local deck=$1 detectors=$2 vctrl_start=$3 enable=$4 control=$5 detector_ic=${6:-} substitutions top=$run/${1%.sp}_top.sp
+    substitutions=$(stand_in_top "$detectors" "$top")
     if [ "$detectors" = behavioural ]; then
         [ "$substitutions" = 9 ] || fail "expected 9 stand-ins in the behavioural top, found $substitutions"
     else
         [ "$substitutions" = 5 ] || fail "expected 5 stand-ins in the settling top, found $substitutions"
     fi
-    cp "$run/settle_top.sp" "$run/${deck%.sp}_top.sp"
     cat > "$run/$deck" <<DECK
 Seiquad settling loop
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $root/model/behavioural/behavioural_blocks.sp
-.include $run/${deck%.sp}_top.sp
+.include $top
 .param ring_trim=$ring_trim ref_delay=10n
 $options
 
@@ -152,18 +292,22 @@ $(for net in div_state1 div_state0 early wide vhi vlo; do echo "Cload_$net $net 
 Vref ref_src 0 pulse(0 {vdd} {ref_delay} 20p 20p {1.25n-20p} 2.5n)
 Rref ref_src ref 100
 
-* logic inputs: band $band, trim 0, loop closed, select code 0, injection on before the
-* first reference edge, so that no select window before it moves VCTRL
+* logic inputs: band $band, trim $trim_code, loop closed, select code 0, injection on before
+* the first reference edge, so that no select window before it moves VCTRL
 $(band_sources "$band")
-$(for net in trim6 trim5 trim4 trim3 trim2 trim1 trim0 hold acq_up acq_dn swap sel_code3 sel_code2 sel_code1 sel_code0; do
+$(trim_sources)
+$(for net in hold acq_up acq_dn swap sel_code3 sel_code2 sel_code1 sel_code0; do
     echo "V$net ${net}_src 0 dc 0"
     echo "R$net ${net}_src $net 1k"
 done)
 Vinj inj_src 0 pwl(0 0 $enable 0 {$enable+20p} {vdd})
 Rinj inj_src inj_en 1k
 
-* Preset VCTRL and start the ring from a fixed state
-.ic v(xtop.vctrl)=$vctrl_start v(xtop.xring.s1)=$vdd v(xtop.xring.s2)=0 v(xtop.xring.s3)=$half
+* Preset VCTRL and start the ring from a fixed state. Every run starts with uic, because
+* the pump's operating point does not converge at ff_cold in the loop, so the transistor
+* blocks start from their own operating point with REF, the edges and SEL_PD low.
+.ic v(vdd)={vdd} v(xtop.vctrl)=$vctrl_start v(xtop.xring.s1)=$vdd v(xtop.xring.s2)=0 v(xtop.xring.s3)=$half
+$detector_ic
 
 .control
 set wr_singlescale
@@ -176,47 +320,146 @@ echo deck_complete
 DECK
 }
 
-# Find the replaced feedback edge of the first select window after 1 ns, with REF held low
-settle_deck align.sp behavioural "$vctrl_lock" 1e-12 "
-let sel_rise = 0
-let sel_fall = 0
-let replaced = 0
-tran $step 4n 0 $step
-meas tran sel_rise when v(xtop.sel)=$half rise=1 from=1n
-meas tran sel_fall when v(xtop.sel)=$half fall=1 from=\$&sel_rise
-meas tran replaced when v(xtop.xring.s3)=$half rise=1 from=\$&sel_rise
-if sel_rise <= 0 or sel_fall <= sel_rise or replaced <= sel_rise or replaced >= sel_fall
-  echo \"error: no replaced edge in the first select window\"
-  quit 1
-end
-echo \"sel_rise = \$&sel_rise\"
-echo \"sel_fall = \$&sel_fall\"
-echo \"replaced_edge = \$&replaced\""
-run_deck "$run" align.sp
+# Run the behavioural loop with REF held low and time its first select window after 0.8 ns.
+# The stand-ins run from their first ring period, so the settling runs start at the first
+# window that leaves room for the injection enable.
+align_run() {
+    local deck=$1
+    settle_deck "$deck" behavioural "$vctrl_lock" 1e-12 "
+save v(xtop.sel) v(xtop.sel_pd) v(xtop.nat_edge) v(xtop.xring.s3) v(xtop.xring.mux_level)
+tran $step 3.6n 0 $max_step uic
+$(select_edges 0.8e-9 "v(xtop.sel)" "v(xtop.sel_pd)" "v(xtop.nat_edge)" "v(xtop.xring.s3)" "v(xtop.xring.mux_level)" 0.5 rise)"
+    run_deck "$run" "$deck"
+}
+
+# Fit the stand-ins' select delays to the transistor window, each link from its own input.
+# The stand-in divider samples sel_gate at the time points, which moves its edges by up to
+# about 0.7 ps from run to run, so the fit is repeated until every edge lies within 1 ps.
+fitted() {
+    awk -v d="$1" -v s="$2" -v k="$3" 'BEGIN { x = d * 1e12 + s - k; if (x < 0.5) exit 1; printf "%.4fe-12", x }' \
+        || fail "the stand-ins cannot follow the transistor select window ($4 needs a delay below 0.5 ps)"
+}
+shift_ps() {
+    awk -v t="$1" -v m="$(figure "$2" "$run/align_$pass.log")" 'BEGIN { printf "%.4f", t - m }'
+}
+for pass in 1 2 3 4; do
+    align_run "align_$pass.sp"
+    worst=0
+    for name in sel_open sel_close mux_open mux_close pd_open pd_close; do
+        target=target_$name
+        worst=$(awk -v w="$worst" -v d="$(shift_ps "${!target}" "${name}_ps")" 'BEGIN { if (d < 0) d = -d; print (d > w) ? d : w }')
+    done
+    echo "# select fit, pass $pass: worst edge $worst ps from the transistor's"
+    if awk -v w="$worst" 'BEGIN { exit !(w <= 1) }'; then
+        break
+    fi
+    (( pass < 4 )) || fail "the stand-ins' select window stays $worst ps from the transistor's"
+    sel_rise_shift=$(shift_ps "$target_sel_open" sel_open_ps)
+    sel_fall_shift=$(shift_ps "$target_sel_close" sel_close_ps)
+    mux_rise_delay=$(fitted "$mux_rise_delay" "$(shift_ps "$target_mux_open" mux_open_ps)" "$sel_rise_shift" "mux open")
+    mux_fall_delay=$(fitted "$mux_fall_delay" "$(shift_ps "$target_mux_close" mux_close_ps)" "$sel_fall_shift" "mux close")
+    pd_rise_delay=$(fitted "$pd_rise_delay" "$(shift_ps "$target_pd_open" pd_open_ps)" "$sel_rise_shift" "SEL_PD open")
+    pd_fall_delay=$(fitted "$pd_fall_delay" "$(shift_ps "$target_pd_close" pd_close_ps)" "$sel_fall_shift" "SEL_PD close")
+    sel_rise_delay=$(fitted "$sel_rise_delay" "$sel_rise_shift" 0 "SEL rise")
+    sel_fall_delay=$(fitted "$sel_fall_delay" "$sel_fall_shift" 0 "SEL fall")
+done
+cp "$run/align_$pass.log" "$run/align.log"
 replaced=$(figure replaced_edge "$run/align.log")
-sel_fall=$(figure sel_fall "$run/align.log")
-echo "# first select window $(figure sel_rise "$run/align.log") to $sel_fall s, replaced edge at $replaced s"
+echo "# stand-in select delays: SEL $sel_rise_delay and $sel_fall_delay s, mux $mux_rise_delay and $mux_fall_delay s," \
+    "SEL_PD $pd_rise_delay and $pd_fall_delay s"
+echo "# first select window $(figure sel_rise "$run/align.log") to $(figure sel_fall "$run/align.log") s, replaced edge at $replaced s"
 enable=$(awk -v t="$replaced" 'BEGIN { printf "%.5e", t - 0.7e-9 }')
 
-# Settle from each starting error
-first_min=""
-held_min=""
-for error_ps in $errors_ps; do
+# Write the control lines that stop a settling run once it has held lock for the asked
+# cycles, checking each window 0.6 ns after its reference edge as the logic counts lock
+# stop_control REF_START
+stop_control() {
+    local ref_start=$1
+    echo "let held = 0"
+    echo "let cycle = 0"
+    echo "stop when time > $(awk -v t="$ref_start" 'BEGIN { printf "%.6e", t + 0.6e-9 }')"
+    echo "tran $step $(awk -v t="$ref_start" -v n="$max_cycles" 'BEGIN { printf "%.6e", t + n * 2.5e-9 }') 0 $max_step uic"
+    cat <<CONTROL
+while cycle < $max_cycles
+  let from = $ref_start - 0.3e-9 + cycle * 2.5e-9
+  let w_open = -1
+  let w_close = -1
+  let t_inj = -1
+  let t_nat = -1
+  let flag = $vdd
+  meas tran w_open when v(xtop.sel_pd)=$half rise=1 from=\$&from
+  let from = w_open + 1e-12
+  meas tran w_close when v(xtop.sel_pd)=$half fall=1 from=\$&from
+  meas tran t_inj when v(xtop.inj_edge)=$half rise=1 from=\$&w_open
+  meas tran t_nat when v(xtop.nat_edge)=$half rise=1 from=\$&w_open
+  let at = w_close + 300e-12
+  meas tran flag find v(wide) at=\$&at
+  let error = t_nat - t_inj
+  let cycle = cycle + 1
+  if w_open > 0 and w_close > w_open and t_inj > 0 and t_inj < w_close and t_nat > 0 and t_nat < w_close and abs(error) <= ${lock_window_ps}e-12 and flag < $half
+    let held = held + 1
+  else
+    let held = 0
+  end
+  echo "check cycle \$&cycle error \$&error flag \$&flag held \$&held"
+  if held >= $hold_cycles
+    break
+  end
+  if cycle < $max_cycles
+    delete all
+    let next = $ref_start + 0.6e-9 + cycle * 2.5e-9
+    set next = "\$&next"
+    stop when time > \$next
+    resume
+  end
+end
+CONTROL
+}
+
+# Place the reference and run the loop around the transistor bias, detectors and pump
+# settle_from ERROR_PS
+settle_from() {
+    local error_ps=$1 name error vctrl_start guess placed ref_start
     name=settle_$(echo "$error_ps" | tr -- - m)
     error=$(awk -v e="$error_ps" 'BEGIN { printf "%.4e", e * 1e-12 }')
     vctrl_start=$(awk -v v="$vctrl_lock" -v s="$period_slope" -v e="$error" 'BEGIN { printf "%.5f", v + e / 16 / s }')
 
-    # Place the reference's 50% point the error ahead of the replaced edge, as the
-    # behavioural detectors see it; the source's 50% point lies 10 ps after its delay.
-    guess=$(awk -v t="$replaced" -v e="$error" 'BEGIN { printf "%.5e", t - e - 10e-12 }')
+    # Find the natural edge of the first window after injection starts, with REF held low.
+    # The VCTRL preset moves the ring's phase by about 1.25 ps a period for 20 ps, so this
+    # edge lies tens of picoseconds from the alignment run's.
+    settle_deck "${name}_natural.sp" behavioural "$vctrl_start" "$enable" "
+let w_open = -1
+let w_close = -1
+let nat_first = -1
+let fb_rise = -1
+tran $step $(awk -v t="$replaced" 'BEGIN { printf "%.5e", t + 0.5e-9 }') 0 $max_step uic
+meas tran w_open when v(xtop.sel_pd)=$half rise=1 from=$enable
+let from = w_open + 1e-12
+meas tran w_close when v(xtop.sel_pd)=$half fall=1 from=\$&from
+meas tran nat_first when v(xtop.nat_edge)=$half rise=1 from=\$&w_open
+let from = nat_first - 100e-12
+meas tran fb_rise when v(xtop.xring.s3)=$half rise=1 from=\$&from
+if w_open <= 0 or w_close <= w_open or nat_first <= w_open or nat_first >= w_close or fb_rise <= 0 or fb_rise >= nat_first
+  echo \"error: no natural edge in the first window\"
+  quit 1
+end
+echo \"natural_edge = \$&nat_first\"
+echo \"replaced_edge = \$&fb_rise\""
+    run_deck "$run" "${name}_natural.sp"
+    natural=$(figure natural_edge "$run/${name}_natural.log")
+
+    # Place the reference's 50% point the error ahead of the replaced feedback edge, where
+    # the mux compares them, and correct it once by the error that the behavioural detectors
+    # see. The source's 50% point lies 10 ps after its delay and the receiver adds about 8 ps.
+    guess=$(awk -v t="$(figure replaced_edge "$run/${name}_natural.log")" -v e="$error" 'BEGIN { printf "%.5e", t - e - 18e-12 }')
     settle_deck "${name}_place.sp" behavioural "$vctrl_start" "$enable" "
-let inj_first = 0
-let nat_first = 0
+let inj_first = -1
+let nat_first = -1
 alterparam ref_delay = $guess
 reset
-tran $step $(awk -v t="$sel_fall" 'BEGIN { printf "%.5e", t + 0.2e-9 }') 0 $step
-meas tran inj_first when v(xtop.inj_edge)=$half rise=1 from=$(awk -v t="$replaced" 'BEGIN { printf "%.5e", t - 80e-12 }')
-meas tran nat_first when v(xtop.nat_edge)=$half rise=1 from=$(awk -v t="$replaced" 'BEGIN { printf "%.5e", t - 80e-12 }')
+tran $step $(awk -v t="$natural" 'BEGIN { printf "%.5e", t + 0.2e-9 }') 0 $max_step uic
+meas tran inj_first when v(xtop.inj_edge)=$half rise=1 from=$(awk -v t="$natural" 'BEGIN { printf "%.5e", t - 80e-12 }')
+meas tran nat_first when v(xtop.nat_edge)=$half rise=1 from=$(awk -v t="$natural" 'BEGIN { printf "%.5e", t - 80e-12 }')
 if inj_first <= 0 or nat_first <= 0
   echo \"error: no injected edge in the first window\"
   quit 1
@@ -226,18 +469,47 @@ echo \"placed_error = \$&first_error\""
     run_deck "$run" "${name}_place.sp"
     placed=$(figure placed_error "$run/${name}_place.log")
     ref_start=$(awk -v g="$guess" -v p="$placed" -v e="$error" 'BEGIN { printf "%.5e", g + p - e }')
-    run_end=$(awk -v t="$ref_start" -v n="$cycles" 'BEGIN { printf "%.5e", t + (n - 0.7) * 2.5e-9 }')
-    echo "# start $error_ps ps: VCTRL $vctrl_start V, placed error $placed s, reference delay $ref_start s"
+    echo "# start $error_ps ps: VCTRL $vctrl_start V, natural edge at $natural s, placed error $placed s, reference delay $ref_start s"
 
-    # Run the loop around the transistor bias, detectors and pump
+    # Take the transistor bias, detectors and pump's operating point at the VCTRL preset
+    cat > "$run/${name}_op.sp" <<DECK
+Detector and pump operating point
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+Vdd vdd 0 {vdd}
+Xbias ibias_cp ibias_cml ibias_ring vmid vref_hi vref_lo vdd 0 bias
+Ncml ibias_cml ibias_cml 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nring ibias_ring ibias_ring 0 0 nmos_lvt l=40n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Xpfd inj_edge nat_edge sel_pd up upb dn dnb wide vdd 0 pfd
+Xarb inj_edge nat_edge sel_pd swap early vdd 0 arbiter
+Xcp up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 0 0 0 vmid vref_hi vref_lo ibias_cp vctrl vhi vlo vdd 0 charge_pump
+$(trim_sources)
+Vinj inj_edge 0 0
+Vnat nat_edge 0 0
+Vsel sel_pd 0 0
+Vswap swap 0 0
+Vctrl vctrl 0 $vctrl_start
+.control
+op
+print all > ${name}_op.txt
+echo deck_complete
+.endc
+.end
+DECK
+    run_deck "$run" "${name}_op.sp"
+    detector_ic=$(awk '$2 == "=" && $1 !~ /#branch$/ && $1 !~ /^(inj_edge|nat_edge|sel_pd|swap|vctrl|vdd|trim[0-6]|trim[0-6]_src)$/ {
+            node = ($1 ~ /^(wide|early|vhi|vlo)$/) ? $1 : "xtop." $1; printf ".ic v(%s)=%s\n", node, $3 }' "$run/${name}_op.txt")
+    [ -n "$detector_ic" ] || fail "no operating point in $run/${name}_op.txt"
+
     settle_deck "$name.sp" transistor "$vctrl_start" "$enable" "
 alterparam ref_delay = $ref_start
 reset
-tran $step $run_end 0 $step
-wrdata $name.txt v(xtop.inj_edge) v(xtop.nat_edge) v(xtop.sel_pd) v(wide) v(xtop.vctrl)"
-    start=$(date +%s)
-    run_deck "$run" "$name.sp"
-    echo "# settling run from $error_ps ps, $cycles reference cycles, took $(( $(date +%s) - start )) s"
+save v(xtop.inj_edge) v(xtop.nat_edge) v(xtop.sel_pd) v(wide) v(xtop.vctrl)
+$(stop_control "$ref_start")
+wrdata $name.txt v(xtop.inj_edge) v(xtop.nat_edge) v(xtop.sel_pd) v(wide) v(xtop.vctrl)" "$detector_ic"
+    timed_deck "$run" "$name.sp"
+    ! grep -q "Timestep too small\|simulation(s) aborted" "$run/$name.log" || fail "$name.sp stopped early (see $run/$name.log)"
+    echo "# settling run from $error_ps ps: $(grep -c '^check cycle' "$run/$name.log") reference cycles, $(cat "$run/$name.cpu") CPU s"
 
     # Reduce it to the first error and the cycles held
     "$bin/injected_error" --wave "$run/$name.txt" --inj "v(xtop.inj_edge)" --nat "v(xtop.nat_edge)" \
@@ -246,17 +518,41 @@ wrdata $name.txt v(xtop.inj_edge) v(xtop.nat_edge) v(xtop.sel_pd) v(wide) v(xtop
         > "$run/$name.fig" || fail "no injected errors from $name"
     "$bin/held_cycles" --errors "$run/$name.errors" --lock-ps "$lock_window_ps" > "$run/$name.held" \
         || fail "no held cycles from $name"
-    count=$(figure cycles "$run/$name.fig")
-    (( count >= cycles - 1 )) || fail "$name: $count select windows, expected $cycles"
+    echo "# $name: first error $(figure first_error_ps "$run/$name.fig") ps, $(figure held_cycles "$run/$name.held") cycles held," \
+        "wide in $(figure wide_cycles "$run/$name.fig")"
+    sed 's/^/#   /' "$run/$name.errors"
+}
+
+# Settle from each starting error, as many runs at a time as asked
+pids=()
+for error_ps in $errors_ps; do
+    settle_from "$error_ps" > "$run/settle_$(echo "$error_ps" | tr -- - m).out" 2>&1 &
+    pids+=($!)
+    if (( ${#pids[@]} >= jobs )); then
+        wait "${pids[0]}" || true
+        pids=("${pids[@]:1}")
+    fi
+done
+for pid in "${pids[@]}"; do
+    wait "$pid" || true
+done
+
+# Take the worse of the runs
+for error_ps in $errors_ps; do
+    cat "$run/settle_$(echo "$error_ps" | tr -- - m).out"
+done
+first_min=""
+held_min=""
+for error_ps in $errors_ps; do
+    name=settle_$(echo "$error_ps" | tr -- - m)
     first=$(figure first_error_ps "$run/$name.fig")
     held=$(figure held_cycles "$run/$name.held")
     first=$(awk -v f="$first" 'BEGIN { printf "%.3f", f < 0 ? -f : f }')
-    echo "# $name: first error $(figure first_error_ps "$run/$name.fig") ps, $held cycles held, wide in $(figure wide_cycles "$run/$name.fig")"
-    sed 's/^/#   /' "$run/$name.errors"
     first_min=$(awk -v a="$first_min" -v b="$first" 'BEGIN { print (a == "" || b < a) ? b : a }')
     held_min=$(awk -v a="$held_min" -v b="$held" 'BEGIN { print (a == "" || b < a) ? b : a }')
 done
 
 echo "settle_band = $band"
+echo "settle_trim_code = $trim_code"
 echo "first_error_ps = $first_min"
 echo "held_cycles = $held_min"

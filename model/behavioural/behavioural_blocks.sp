@@ -2,7 +2,7 @@
 
 * Logic levels inside the stand-ins are fractions of the supply (0 to 1), so the
 * bridges switch at mid-rail at every supply value.
-.model seiquad_adc adc_bridge(in_low=0.45 in_high=0.55 rise_delay=1e-12 fall_delay=1e-12)
+.model seiquad_adc adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
 .model seiquad_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15
 + t_rise=10e-12 t_fall=10e-12)
 .model seiquad_one d_pullup(load=1e-15)
@@ -54,6 +54,7 @@ Rout out vss 1e9
 
 * ring, injection stage, replica and windows
 .subckt ring_model ref sel vctrl band3 band2 band1 band0 ibias_ring ckp ckn inj_edge nat_edge sel_pd sel_gate vdd vss cw=0.15f
++ mux_rise_delay=5e-12 mux_fall_delay=5e-12 pd_rise_delay=20e-12 pd_fall_delay=20e-12
 .param sharp=30 stage_i=150.52u buffer_c=10f buffer_g=1.25m band_ratio=1.042
 + vctrl_lock=0.35 period_slope=-35.9p fit_band=8 speed_trim=1
 .func norm(x) {x/v(vdd,vss)}
@@ -78,23 +79,34 @@ Bspeed speed vss V = speed_trim*156.25e-12/max(156.25e-12 + period_slope*(v(vctr
 Brx vss rx I = buffer_g*(buf(norm(v(ref,vss))) - v(rx))
 Crx rx vss {buffer_c*cscale}
 
-* Blend the two mux inputs by sel. The blend cannot glitch while the reference and
-* the feedback agree, which is the only time the select pulse may move.
-Bmux mux_in vss V = norm(v(sel,vss))*v(rx,vss) + (1 - norm(v(sel,vss)))*v(s3,vss)
+* Delay sel to the mux select and to SEL_PD by the delays fitted to the transistor ring.
+* Digital delays place the window edges at exact times, whatever the time step.
+Bsel sel_level vss V = norm(v(sel,vss))
+Asel [sel_level] [sel_state] seiquad_adc
+Amux_delay sel_state mux_state ring_mux_delay
+Apd_delay sel_state pd_state ring_pd_delay
+.model ring_mux_delay d_buffer(rise_delay={mux_rise_delay} fall_delay={mux_fall_delay} input_load=1e-15)
+.model ring_pd_delay d_buffer(rise_delay={pd_rise_delay} fall_delay={pd_fall_delay} input_load=1e-15)
+Awindows [mux_state pd_state] [mux_level pd_level] ring_select_dac
+.model ring_select_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15
++ t_rise=2e-12 t_fall=2e-12)
+
+* Blend the two mux inputs by the mux select. The blend cannot glitch while the reference
+* and the feedback agree, which is the only time the select pulse may move.
+Bmux mux_in vss V = v(mux_level)*v(rx,vss) + (1 - v(mux_level))*v(s3,vss)
 
 * injection stage and two inverters
 Xs1 mux_in s1 speed vdd vss seiquad_ring_stage stage_i={stage_i}
 Xs2 s1 s2 speed vdd vss seiquad_ring_stage stage_i={stage_i}
 Xs3 s2 s3 speed vdd vss seiquad_ring_stage stage_i={stage_i}
 
-* replica stage and sel copy stage
+* replica stage
 Xrep s3 rep speed vdd vss seiquad_ring_stage stage_i={stage_i}
-Xselc sel selc speed vdd vss seiquad_ring_stage stage_i={stage_i}
 
 * output buffers
 Binj vss inj_edge I = buffer_g*(inv(norm(v(s1,vss))) - v(inj_edge))
 Bnat vss nat_edge I = buffer_g*(inv(norm(v(rep,vss))) - v(nat_edge))
-Bselpd vss sel_pd I = buffer_g*(inv(norm(v(selc,vss))) - v(sel_pd))
+Bselpd vss sel_pd I = buffer_g*(v(vss) + v(vdd,vss)*v(pd_level) - v(sel_pd))
 Bckp vss ckp I = buffer_g*(buf(norm(v(s3,vss))) - v(ckp))
 Bckn vss ckn I = buffer_g*(inv(norm(v(s3,vss))) - v(ckn))
 Bgate vss sel_gate I = buffer_g*(inv(norm(v(s3,vss))) - v(sel_gate))
@@ -171,7 +183,7 @@ Cqb qb vss {buffer_c*cscale}
 
 * TSPC divide-by-4, prescaler and select-pulse generator
 .subckt tspc_div4_model i q ckp sel_gate inj_en sel_code3 sel_code2 sel_code1 sel_code0 sel fb_clk div_state1 div_state0
-+ vdd vss cw=0.15f sel_delay=15e-12
++ vdd vss cw=0.15f sel_rise_delay=15e-12 sel_fall_delay=15e-12
 
 * inputs as logic levels
 Bi i_level vss V = v(i,vss)/v(vdd,vss)
@@ -229,10 +241,16 @@ Alatch window gate_b null null window_held window_held_b tspc_latch
 .model tspc_latch d_dlatch(data_delay=1e-12 enable_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0
 + rise_delay=1e-12 fall_delay=1e-12)
 Asel [window_held gate] sel_state sel_and
-.model sel_and d_and(rise_delay={sel_delay} fall_delay={sel_delay} input_load=1e-15)
+.model sel_and d_and(rise_delay={sel_rise_delay} fall_delay={sel_fall_delay} input_load=1e-15)
+
+* Switch SEL in 1 ps, so that the ring's select delays start where its ramp crosses mid-rail
+* and not a time step later.
+Asel_out [sel_state] [sel_level] tspc_sel_dac
+.model tspc_sel_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15
++ t_rise=1e-12 t_fall=1e-12)
 
 * outputs
-Aout [sel_state s1 s1 s0] [sel_level fb_level state1_level state0_level] seiquad_dac
+Aout [s1 s1 s0] [fb_level state1_level state0_level] seiquad_dac
 Bsel sel vss V = v(vdd,vss)*v(sel_level)
 Bfb fb_clk vss V = v(vdd,vss)*v(fb_level)
 Bst1 div_state1 vss V = v(vdd,vss)*v(state1_level)
