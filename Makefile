@@ -3,7 +3,7 @@
 CONFIG := signoff/seiquad.toml
 CORNER ?= tt
 
-.PHONY: all test signoff ring search loop params sel-codes lock-power plots clean
+.PHONY: all test signoff ring search loop params sel-codes lock-power settle-wide plots clean
 
 all:
 	$(MAKE) -C measure all
@@ -41,6 +41,10 @@ params: all
 	      cat "$$run/params.txt"; } > model/params/$$corner.txt; \
 	    grep '^# characterisation at' "$$run/command.log" || true; \
 	done
+
+# Settling runs from +40 and -40 ps, recorded apart from CI
+settle-wide: all
+	SETTLE_ERRORS_PS="40 -40" signoff sim $(CONFIG) settle --corner $(CORNER)
 
 # Development decks too long for CI, at tt: the ring cycle that each select code
 # replaces, and the supply current of the prescaler and the replica foot in lock

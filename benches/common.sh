@@ -60,3 +60,20 @@ figure() {
     [ -n "$value" ] || fail "no figure $name in $file"
     echo "$value"
 }
+
+# Print the CPU seconds that this bench and its finished simulations have used
+cpu_seconds() {
+    awk -v tick="$(getconf CLK_TCK)" '{ sub(/^.*\) /, ""); printf "%.1f", ($12 + $13 + $14 + $15) / tick }' "/proc/$$/stat"
+}
+
+# Run a transient deck and insist that its written wave reaches the stop time
+# run_transient FOLDER DECK WAVE STOP_S
+run_transient() {
+    local folder=$1 deck=$2 wave=$3 stop=$4 last
+    run_deck "$folder" "$deck"
+    ! grep -q "Timestep too small\|simulation(s) aborted" "$folder/${deck%.sp}.log" \
+        || fail "$deck stopped early (see $folder/${deck%.sp}.log)"
+    last=$(tail -n 1 "$folder/$wave" 2>/dev/null | awk '{ print $1 }')
+    awk -v t="$last" -v s="$stop" 'BEGIN { exit !(t + 0 >= 0.999 * s) }' \
+        || fail "$wave ends at ${last:-no data} s, before its stop $stop s"
+}

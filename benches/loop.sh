@@ -47,47 +47,22 @@ band_fit "$run/lock" "$band" 6.4
 read -r band vctrl_lock period_slope < "$run/lock/lock_point.txt"
 ref_period=2.5e-9
 lock_window_ps=8
-edge_error_ps=${LOOP_EDGE_ERROR_PS:-9}
+edge_error_ps=${LOOP_EDGE_ERROR_PS:--9}
 step_ps=10
 print_step=${LOOP_PRINT_STEP:-5p}
-max_step=${LOOP_MAX_STEP:-1p}
+
+# Take a 2 ps step. Against 1 ps it moves a free-running ring period by 0.07 ps and the first
+# injected error by 0.01 ps; at 3 ps the period moves by 0.17 ps, and at 5 ps the dividers start
+# wrongly. LOOP_RUNS picks the runs after the first window, as a fault run needs only the edge.
+max_step=${LOOP_MAX_STEP:-2p}
+runs=${LOOP_RUNS:-edge trimmed untrimmed}
 feedback_net=xtop.xring.feedback
 inject_net=xtop.xring.inject
-echo "# transistor runs: band $band, lock at $vctrl_lock V, dT/dV $period_slope s/V, trim code $trim_code"
+natural_net=xtop.xring.natural
+echo "# transistor runs: band $band, lock at $vctrl_lock V, dT/dV $period_slope s/V, trim code $trim_code, step $max_step"
+cpu_start=$(cpu_seconds)
 
-# Time the reference through the injection stage, with the reference selected
-cat > "$run/reference.sp" <<DECK
-Reference path delay
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.option method=trap
-Vdd vdd 0 {vdd}
-Xbias ibias_cp ibias_cml ibias_ring vmid vref_hi vref_lo vdd 0 bias
-Xring ref sel vctrl b3 b2 b1 b0 ibias_ring ckp ckn inj_edge nat_edge sel_pd sel_gate vdd 0 ring
-Vref ref_src 0 pulse(0 {vdd} 100p 20p 20p 400p 1n)
-Rref ref_src ref 100
-$(for net in sel_gate ckp ckn inj_edge nat_edge sel_pd; do echo "Cload_$net $net 0 1f"; done)
-Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Ncml ibias_cml ibias_cml 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Vsel sel_src 0 {vdd}
-Rsel sel_src sel 1k
-Vctrl vctrl 0 $vctrl_lock
-$(for bit in 3 2 1 0; do echo "Vb$bit b$bit 0 0"; done)
-.control
-tran 1p 300p 0 1p uic
-let delay = -1
-meas tran delay trig v(ref) val=$half rise=1 targ v(xring.inject) val=$half fall=1 td=100p
-if delay > 0
-  echo "reference_to_inject = \$&delay"
-end
-echo deck_complete
-.endc
-.end
-DECK
-run_deck "$run" reference.sp
-reference_delay=$(figure reference_to_inject "$run/reference.log")
-
-# Take the pump's operating point at the lock point, as initial conditions for every node inside it
+# Take the pump's and the bias's operating point at the lock point, as initial conditions
 cat > "$run/pump_op.sp" <<DECK
 Charge pump operating point
 .include $SIGNOFF_HEADER
@@ -112,6 +87,51 @@ DECK
 run_deck "$run" pump_op.sp
 pump_ic=$(awk '$1 ~ /^xcp\./ && $2 == "=" { printf ".ic v(xtop.%s)=%s\n", $1, $3 }' "$run/pump_op.txt")
 [ -n "$pump_ic" ] || fail "no pump operating point in $run/pump_op.txt"
+
+# Start the bias at its operating point too, because the pump's replica amplifier takes over
+# 100 ns to recover from a reference current that starts at zero. ibias_cml is left to the
+# divider's own diode, which differs from the one in the deck above.
+bias_ic=$(awk '($1 ~ /^xbias\./ || $1 == "ibias_cp" || $1 == "ibias_ring" || $1 ~ /^v(mid|ref_hi|ref_lo)$/) && $2 == "=" {
+        printf ".ic v(xtop.%s)=%s\n", $1, $3 }' "$run/pump_op.txt")
+[ "$(echo "$bias_ic" | grep -c .)" -ge 6 ] || fail "no bias operating point in $run/pump_op.txt"
+pump_ic="$pump_ic
+$bias_ic"
+
+# Time the reference through the injection stage, with the reference selected
+# The deck starts the bias at its operating point, because from zero the bias diode's node stalls
+# the first time step at ff_cold, and the ring's own operating point does not converge there.
+cat > "$run/reference.sp" <<DECK
+Reference path delay
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.option method=trap
+Vdd vdd 0 {vdd}
+Xbias ibias_cp ibias_cml ibias_ring vmid vref_hi vref_lo vdd 0 bias
+Xring ref sel vctrl b3 b2 b1 b0 ibias_ring ckp ckn inj_edge nat_edge sel_pd sel_gate vdd 0 ring
+Vref ref_src 0 pulse(0 {vdd} 100p 20p 20p 400p 1n)
+Rref ref_src ref 100
+$(for net in sel_gate ckp ckn inj_edge nat_edge sel_pd; do echo "Cload_$net $net 0 1f"; done)
+Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Ncml ibias_cml ibias_cml 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Vsel sel_src 0 {vdd}
+Rsel sel_src sel 1k
+Vctrl vctrl 0 $vctrl_lock
+$(for bit in 3 2 1 0; do echo "Vb$bit b$bit 0 0"; done)
+.ic v(vdd)={vdd}
+$(echo "$bias_ic" | sed 's/v(xtop\./v(/')
+.control
+tran 1p 300p 0 1p uic
+let delay = -1
+meas tran delay trig v(ref) val=$half rise=1 targ v(xring.inject) val=$half fall=1 td=100p
+if delay > 0
+  echo "reference_to_inject = \$&delay"
+end
+echo deck_complete
+.endc
+.end
+DECK
+run_deck "$run" reference.sp
+reference_delay=$(figure reference_to_inject "$run/reference.log")
 
 # Write a loop deck: its name, stop, reference PWL, trim code, VCTRL start, saved vectors
 loop_deck() {
@@ -178,27 +198,43 @@ DECK
 }
 
 # Place the first reference edge so that it leads the natural edge of the first select window
-# after 1.8 ns by an error. The alignment run starts as the loop run does, with REF held low,
-# so the windows before that edge and the trim current move VCTRL alike in both.
+# after 1 ns by an error. Every run starts with REF held low up to that window, so the runs are
+# alike up to the reference's first edge. One run with REF held low finds the window and its
+# natural edge. Each loop run then takes a short run up to its first window with the reference
+# edge in place, and moves that edge by what the window shows, because the reference edge
+# itself couples into the ring and the injection stage times it differently from the
+# reference deck.
 # first_edge_for NAME ERROR_S CODE VCTRL_V
 first_edge_for() {
-    local name=$1 error=$2 code=$3 vctrl_start=$4 replaced natural
-    loop_deck "${name}_align.sp" 4.5n "0 0 4.5n 0" "$code" "$vctrl_start" \
-        "${name}_align.txt v(xtop.sel) v($feedback_net) v($inject_net)"
-    run_deck "$run" "${name}_align.sp"
-    "$bin/window_edge" --wave "$run/${name}_align.txt" --sel "v(xtop.sel)" --feedback "v($feedback_net)" \
-        --threshold "$half" --from 1.8e-9 > "$run/${name}_align.fig" || fail "no select window in ${name}_align"
-    replaced=$(figure replaced_edge_ns "$run/${name}_align.fig")
-    natural=$(figure sel_fall_ns "$run/${name}_align.fig")
+    local name=$1 error=$2 code=$3 vctrl_start=$4 guess stop miss pass previous_guess previous_miss
 
-    # Take the stage's delay from the first feedback edge after the window, which is not replaced
-    natural=$(awk -v t="$natural" -v h="$half" 'NR > 1 && $1 > t * 1e-9 && rise == "" && last_fb < h && $3 >= h { rise = $1 }
-        NR > 1 && rise != "" && last_in > h && $4 <= h { printf "%.6e", $1 - rise; exit }
-        NR > 1 { last_fb = $3; last_in = $4 }' "$run/${name}_align.txt")
-    [ -n "$natural" ] || fail "no feedback edge and injection-stage edge after the window in ${name}_align"
-    echo "# $name: replaced edge at $replaced ns, feedback to injection stage $natural s" >&2
-    awk -v t="$replaced" -v n="$natural" -v r="$reference_delay" -v e="$error" \
-        'BEGIN { printf "%.6e", t * 1e-9 + n - r - e }'
+    # Guess the edge from the ring period at this VCTRL
+    guess=$(awk -v s="$period_slope" -v v="$vctrl_start" -v r="$reference_delay" -v e="$error" \
+        -v t="$window_natural" -v w="$window_vctrl" 'BEGIN { printf "%.6e", t + t / 156.25e-12 * s * (v - w) - r - e }')
+
+    # Take the first window with the edge in place, move the edge by the miss and repeat once.
+    # Above about 10 ps the reference meets SEL still opening, so the window moves by more than
+    # the edge, and the second pass takes the slope from the first.
+    for pass in 1 2; do
+        stop=$(awk -v t="$guess" 'BEGIN { printf "%.5e", t + 0.25e-9 }')
+        loop_deck "${name}_align$pass.sp" "$stop" "$(reference_pwl "$guess" 0 99 0)" "$code" "$vctrl_start" \
+            "${name}_align$pass.txt v(xtop.inj_edge) v(xtop.nat_edge) v(xtop.sel_pd)"
+        run_transient "$run" "${name}_align$pass.sp" "${name}_align$pass.txt" "$stop"
+        "$bin/injected_error" --wave "$run/${name}_align$pass.txt" --inj "v(xtop.inj_edge)" --nat "v(xtop.nat_edge)" \
+            --window "v(xtop.sel_pd)" --threshold "$half" \
+            --from "$(awk -v t="$guess" 'BEGIN { printf "%.5e", t - 0.2e-9 }')" > "$run/${name}_align$pass.fig" \
+            || fail "no injected error in ${name}_align$pass"
+        miss=$(figure first_error_ps "$run/${name}_align$pass.fig")
+        echo "# $name: the first window with the reference edge at $guess s shows $miss ps" >&2
+        if [ "$pass" = 1 ]; then
+            previous_guess=$guess
+            previous_miss=$miss
+            guess=$(awk -v t="$guess" -v m="$miss" -v e="$error" 'BEGIN { printf "%.6e", t + m * 1e-12 - e }')
+        fi
+    done
+    awk -v t1="$previous_guess" -v m1="$previous_miss" -v t2="$guess" -v m2="$miss" -v e="$error" 'BEGIN {
+        a = t2 != t1 ? (m2 - m1) * 1e-12 / (t2 - t1) : -1; if (!(a < -0.3 && a > -3)) a = -1
+        printf "%.6e", t2 - (m2 * 1e-12 - e) / a }'
 }
 
 # Write a reference from the first edge, delaying its edges from the step cycle on by the step
@@ -211,24 +247,19 @@ reference_pwl() {
                  printf " %.6e 0 %.6e %s %.6e %s %.6e 0", t - 10e-12, t + 10e-12, v, t + p / 2 - 10e-12, v, t + p / 2 + 10e-12 } }'
 }
 
-# Preset VCTRL so that the ring runs off by the error over 16 periods
-vctrl_for() {
-    awk -v v="$vctrl_lock" -v s="$period_slope" -v e="$1" 'BEGIN { printf "%.5f", v + e / 16 / s }'
-}
-
 # Run a closed loop on transistors and list its injected errors
-# loop_run NAME ERROR_S CODE CYCLES STEP_CYCLE STEP_S
+# loop_run NAME ERROR_S CODE VCTRL_V CYCLES STEP_CYCLE STEP_S
 loop_run() {
-    local name=$1 error=$2 code=$3 count=$4 step_cycle=$5 step=$6 reference stop start vctrl_start
-    vctrl_start=$(vctrl_for "$error")
+    local name=$1 error=$2 code=$3 vctrl_start=$4 count=$5 step_cycle=$6 step=$7 reference stop start
     first_edge=$(first_edge_for "$name" "$error" "$code" "$vctrl_start")
     reference=$(reference_pwl "$first_edge" "$count" "$step_cycle" "$step")
     stop=$(awk -v t0="$first_edge" -v p="$ref_period" -v n="$count" 'BEGIN { printf "%.5e", t0 + (n - 0.4) * p }')
     loop_deck "$name.sp" "$stop" "$reference" "$code" "$vctrl_start" \
         "$name.txt v(xtop.inj_edge) v(xtop.nat_edge) v(xtop.sel_pd) v(wide) v(ref) v(xtop.ckp) v(xtop.vctrl) i(Vdd)"
-    start=$(date +%s)
-    run_deck "$run" "$name.sp"
-    echo "# $name: $count reference cycles from $error s, trim $code, took $(( $(date +%s) - start )) s"
+    start=$(cpu_seconds)
+    run_transient "$run" "$name.sp" "$name.txt" "$stop"
+    echo "# $name: $count reference cycles from $error s at VCTRL $vctrl_start V, trim $code," \
+        "$(awk -v a="$start" -v b="$(cpu_seconds)" 'BEGIN { printf "%.0f", b - a }') s of CPU"
     "$bin/injected_error" --wave "$run/$name.txt" --inj "v(xtop.inj_edge)" --nat "v(xtop.nat_edge)" \
         --window "v(xtop.sel_pd)" --wide "v(wide)" --threshold "$half" --list "$run/$name.errors" \
         --from "$(awk -v t="$first_edge" 'BEGIN { printf "%.5e", t - 0.2e-9 }')" > "$run/$name.fig" \
@@ -236,15 +267,55 @@ loop_run() {
     sed 's/^/#   /' "$run/$name.errors"
 }
 
+# Find the first select window after 1 ns and its natural edge with REF held low, and the
+# VCTRL drift before it from the start-up of the windows and the pump
+window_run() {
+    local stop=3.8e-9
+    loop_deck window.sp "$stop" "0 0 $stop 0" "$trim_code" "$vctrl_lock" \
+        "window.txt v(xtop.sel) v($feedback_net) v($inject_net) v($natural_net) v(xtop.vctrl)"
+    run_transient "$run" window.sp window.txt "$stop"
+    "$bin/window_edge" --wave "$run/window.txt" --sel "v(xtop.sel)" --feedback "v($feedback_net)" \
+        --inject "v($inject_net)" --natural "v($natural_net)" --threshold "$half" --from 1e-9 \
+        > "$run/window.fig" || fail "no select window with a natural edge in window.sp"
+    window_natural=$(figure natural_edge_ns "$run/window.fig" | awk '{ printf "%.6e", $1 * 1e-9 }')
+    window_vctrl=$vctrl_lock
+    vctrl_drift=$(awk -v t="$(figure sel_rise_ns "$run/window.fig")" -v v="$vctrl_lock" '
+        NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(xtop.vctrl)") c = i; next }
+        $1 < t * 1e-9 - 0.1e-9 { d = $c - v } END { if (d == "") exit 1; printf "%.6f", d }' "$run/window.txt") \
+        || fail "no VCTRL before the first window in window.txt"
+    echo "# first window: natural edge at $window_natural s, $(figure skipped_windows "$run/window.fig") empty windows" \
+        "passed over, feedback to injection stage $(figure stage_delay_ps "$run/window.fig") ps, VCTRL drift" \
+        "$vctrl_drift V before it"
+}
+
+# Preset VCTRL where the ring, left to itself, would hold the given error from cycle to cycle.
+# The injected edge resets the ring's phase only in part: the next error falls by k times this
+# one, so the ring holds e where its free-running error over 16 periods is (1 + k) e. Runs of the
+# whole loop at tt put k between 0.56 and 0.75 below 12 ps, and above it at larger errors.
+memory=0.7
+vctrl_for() {
+    awk -v v0="$vctrl_lock" -v k="$memory" -v d="$vctrl_drift" -v s="$period_slope" -v e="$1" \
+        'BEGIN { printf "%.5f", v0 + (1 + k) * e / (16 * s) - d }'
+}
+
+window_run
+
 # Run at the lock window's edge with the model's trim code
-edge=$(awk -v e="$edge_error_ps" 'BEGIN { printf "%.4e", e * 1e-12 }')
-loop_run edge "$edge" "$trim_code" 13 99 0
-"$bin/correction" --errors "$run/edge.errors" --cycles 10 | tee "$run/edge.correction"
-"$bin/held_cycles" --errors "$run/edge.errors" --lock-ps "$lock_window_ps"
-"$bin/period_spread" --wave "$run/edge.txt" --clock "v(xtop.ckp)" --ref "v(ref)" --threshold "$half" \
-    --ref-offset 78e-12 --from 0 --to 1 --expect 16 > "$run/edge.spread" || fail "no ring periods counted in the edge run"
-grep '^#' "$run/edge.spread" || true
-echo "miscounted_cycles = $(figure miscounted_cycles "$run/edge.spread")"
+# The run starts with the reference edge behind the natural one. Every window lifts VCTRL by
+# about 1 mV with no pump current at all, which pulls a positive error down as a pump would, so
+# a dead pump showed 76% correction from +9 ps and -94% from -9 ps. At tt the errors also
+# alternate from cycle to cycle above +8 ps and not below -8 ps. The run takes 15 cycles, enough
+# for 10 held cycles after the error has fallen into the lock window.
+if [[ " $runs " == *" edge "* ]]; then
+    edge=$(awk -v e="$edge_error_ps" 'BEGIN { printf "%.4e", e * 1e-12 }')
+    loop_run edge "$edge" "$trim_code" "$(vctrl_for "$edge")" 15 99 0
+    "$bin/correction" --errors "$run/edge.errors" --cycles 10 | tee "$run/edge.correction"
+    "$bin/held_cycles" --errors "$run/edge.errors" --lock-ps "$lock_window_ps"
+    "$bin/period_spread" --wave "$run/edge.txt" --clock "v(xtop.ckp)" --ref "v(ref)" --threshold "$half" \
+        --ref-offset 78e-12 --from 0 --to 1 --expect 16 > "$run/edge.spread" || fail "no ring periods counted in the edge run"
+    grep '^#' "$run/edge.spread" || true
+    echo "miscounted_cycles = $(figure miscounted_cycles "$run/edge.spread")"
+fi
 
 # Find the settled error at a trim code from the model, started at lock
 settled_error() {
@@ -255,42 +326,73 @@ settled_error() {
         || fail "no settled error in $out"
 }
 
-# Run the trimmed loop from its settled point, with a reference phase step after four periods
-trimmed_error=$(settled_error "$trim_code")
-loop_run trimmed "$trimmed_error" "$trim_code" 12 5 "$(awk -v s="$step_ps" 'BEGIN { printf "%.4e", s * 1e-12 }')"
-settled_from=$(awk -v t="$first_edge" -v p="$ref_period" 'BEGIN { printf "%.6e", t + 0.5 * p }')
-settled_to=$(awk -v t="$first_edge" -v p="$ref_period" 'BEGIN { printf "%.6e", t + 3.5 * p }')
+# Judge reference periods FIRST to LAST settled when the injected errors of windows FIRST to LAST + 1
+# lie within 0.5 ps of their mean. Each period ends 78 ps after a reference edge, so it holds the
+# injected cycle of the next window.
+# settled NAME FIRST LAST
+settled() {
+    awk -v t0="$first_edge" -v p="$ref_period" -v a="$2" -v b="$3" \
+        'NR > 1 && $2 * 1e-9 >= t0 + (a - 0.5) * p && $2 * 1e-9 < t0 + (b + 1.5) * p {
+            if ($3 == "missing") exit 1; n++; e[n] = $3; s += $3 }
+        END { if (n < b - a + 2) exit 1; m = s / n; for (i = 1; i <= n; i++) if (e[i] - m > 0.5 || m - e[i] > 0.5) exit 1 }' \
+        "$run/$1.errors"
+}
 
-# Take the spread over the settled periods, which lie within 0.5 ps of their mean error
-awk -v from="$settled_from" -v to="$settled_to" 'NR > 1 && $2 * 1e-9 >= from && $2 * 1e-9 < to {
-        if ($3 == "missing") exit 1; n++; e[n] = $3; s += $3 }
-    END { if (n < 2) exit 1; m = s / n; for (i = 1; i <= n; i++) if (e[i] - m > 0.5 || m - e[i] > 0.5) exit 1 }' \
-    "$run/trimmed.errors" || fail "the trimmed run was not settled before its phase step (see $run/trimmed.errors)"
-"$bin/period_spread" --wave "$run/trimmed.txt" --clock "v(xtop.ckp)" --ref "v(ref)" --threshold "$half" \
-    --ref-offset 78e-12 --from "$settled_from" --to "$settled_to" --expect 16 --list "$run/trimmed.periods" > "$run/trimmed.spread" \
-    || fail "no settled ring periods in the trimmed run"
-grep '^#' "$run/trimmed.spread" || true
-echo "period_error_pp_ps = $(figure period_error_pp_ps "$run/trimmed.spread")"
-"$model_bin/spur" --periods "$run/trimmed.periods" --column period_ps | grep -v '^#' || fail "no spur from the trimmed run"
-"$bin/power" --wave "$run/trimmed.txt" --current "i(Vdd)" --vdd "$vdd" --from "$settled_from" --to "$settled_to"
+# Run the trimmed loop from its settled point, with a reference phase step at cycle 6
+# Periods 2 to 4 are taken as the settled ones, which leaves two cycles for a start that the
+# phase memory turns into an alternating error.
+if [[ " $runs " == *" trimmed "* ]]; then
+    trimmed_error=$(settled_error "$trim_code")
+    step_cycle=6
+    loop_run trimmed "$trimmed_error" "$trim_code" "$(vctrl_for "$trimmed_error")" 12 "$step_cycle" \
+        "$(awk -v s="$step_ps" 'BEGIN { printf "%.4e", s * 1e-12 }')"
+    settled_from=$(awk -v t="$first_edge" -v p="$ref_period" 'BEGIN { printf "%.6e", t + 1.5 * p }')
+    settled_to=$(awk -v t="$first_edge" -v p="$ref_period" 'BEGIN { printf "%.6e", t + 4.5 * p }')
+    if settled trimmed 2 4; then
+        "$bin/period_spread" --wave "$run/trimmed.txt" --clock "v(xtop.ckp)" --ref "v(ref)" --threshold "$half" \
+            --ref-offset 78e-12 --from "$settled_from" --to "$settled_to" --expect 16 --list "$run/trimmed.periods" \
+            > "$run/trimmed.spread" || fail "no settled ring periods in the trimmed run"
+        grep '^#' "$run/trimmed.spread" || true
+        echo "period_error_pp_ps = $(figure period_error_pp_ps "$run/trimmed.spread")"
+        awk 'NR == 1 { print "reference start_ns ring period_s"; next } { printf "%s %s %s %.6e\n", $1, $2, $3, $4 * 1e-12 }' \
+            "$run/trimmed.periods" > "$run/trimmed.periods_s"
+        "$model_bin/spur" --periods "$run/trimmed.periods_s" | grep -v '^#' || fail "no spur from the trimmed run"
+    else
+        echo "# the trimmed run was not settled before its phase step (windows 2 to 5 of $run/trimmed.errors);" \
+            "its period error and spur are not printed"
+        "$bin/period_spread" --wave "$run/trimmed.txt" --clock "v(xtop.ckp)" --ref "v(ref)" --threshold "$half" \
+            --ref-offset 78e-12 --from "$settled_from" --to "$settled_to" > "$run/trimmed.spread" \
+            && echo "# spread over periods 2 to 4, not settled: $(figure period_error_pp_ps "$run/trimmed.spread") ps"
+    fi
 
-# Compare the model's response to the same phase step, VCTRL sampled at each falling edge of REF
-awk -v t0="$first_edge" -v p="$ref_period" -v k0=5 -v s="$step_ps" '
-    BEGIN { print "cycle vctrl_v" }
-    NR == 1 { next }
-    n < 12 && $1 >= t0 + (n + 0.5) * p + (n >= k0 ? s * 1e-12 : 0) { printf "%d %s\n", n, $7; n++ }' \
-    "$run/trimmed.txt" > "$run/trimmed.vctrl"
-"$model_bin/model" --mode step --params "$run/params.txt" --band "$band" --trim "$trim_code" --noise off \
-    --start-error-ps "$(awk -v e="$trimmed_error" 'BEGIN { printf "%.4f", e * 1e12 }')" --step-ps "$step_ps" \
-    --step-cycle 5 --cycles 12 --out "$run/model_step.txt" > "$run/model_step.fig" || fail "no model step response"
-"$model_bin/agreement" --transistor "$run/trimmed.vctrl" --model "$run/model_step.txt" --step-cycle 5
+    # Take the supply power over the same periods, settled or not
+    "$bin/power" --wave "$run/trimmed.txt" --current "i(Vdd)" --vdd "$vdd" --from "$settled_from" --to "$settled_to"
 
-# Run the untrimmed loop from its own settled point
-untrimmed_error=$(settled_error 0)
-loop_run untrimmed "$untrimmed_error" 0 5 99 0
-untrimmed_to=$(awk -v t="$first_edge" -v p="$ref_period" 'BEGIN { printf "%.6e", t + 4.5 * p }')
-"$bin/period_spread" --wave "$run/untrimmed.txt" --clock "v(xtop.ckp)" --ref "v(ref)" --threshold "$half" \
-    --ref-offset 78e-12 --from "$settled_from" --to "$untrimmed_to" > "$run/untrimmed.spread" || fail "no ring periods in the untrimmed run"
-echo "period_error_untrimmed_pp_ps = $(figure period_error_pp_ps "$run/untrimmed.spread")"
+    # Compare the model's response to the same phase step, VCTRL sampled at each falling edge of REF
+    awk -v t0="$first_edge" -v p="$ref_period" -v k0="$step_cycle" -v s="$step_ps" '
+        BEGIN { print "cycle vctrl_v" }
+        NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(xtop.vctrl)") c = i; next }
+        n < 12 && $1 >= t0 + (n + 0.5) * p + (n >= k0 ? s * 1e-12 : 0) { printf "%d %s\n", n, $c; n++ }' \
+        "$run/trimmed.txt" > "$run/trimmed.vctrl"
+    "$model_bin/model" --mode step --params "$run/params.txt" --band "$band" --trim "$trim_code" --noise off \
+        --start-error-ps "$(awk -v e="$trimmed_error" 'BEGIN { printf "%.4f", e * 1e12 }')" --step-ps "$step_ps" \
+        --step-cycle "$step_cycle" --cycles 12 --out "$run/model_step.txt" > "$run/model_step.fig" || fail "no model step response"
+    "$model_bin/agreement" --transistor "$run/trimmed.vctrl" --model "$run/model_step.txt" --step-cycle "$step_cycle"
+fi
+
+# Run the untrimmed loop from its own settled point, its periods 2 and 3 judged as above
+if [[ " $runs " == *" untrimmed "* ]]; then
+    untrimmed_error=$(settled_error 0)
+    loop_run untrimmed "$untrimmed_error" 0 "$(vctrl_for "$untrimmed_error")" 5 99 0
+    settled untrimmed 2 3 || echo "# the untrimmed run was not settled in windows 2 to 4 of $run/untrimmed.errors"
+    untrimmed_from=$(awk -v t="$first_edge" -v p="$ref_period" 'BEGIN { printf "%.6e", t + 1.5 * p }')
+    untrimmed_to=$(awk -v t="$first_edge" -v p="$ref_period" 'BEGIN { printf "%.6e", t + 3.5 * p }')
+    "$bin/period_spread" --wave "$run/untrimmed.txt" --clock "v(xtop.ckp)" --ref "v(ref)" --threshold "$half" \
+        --ref-offset 78e-12 --from "$untrimmed_from" --to "$untrimmed_to" > "$run/untrimmed.spread" \
+        || fail "no ring periods in the untrimmed run"
+    grep '^#' "$run/untrimmed.spread" || true
+    echo "period_error_untrimmed_pp_ps = $(figure period_error_pp_ps "$run/untrimmed.spread")"
+fi
 echo "loop_band = $band"
 echo "vctrl_lock_v = $vctrl_lock"
+echo "# transistor runs took $(awk -v a="$cpu_start" -v b="$(cpu_seconds)" 'BEGIN { printf "%.0f", b - a }') s of CPU"

@@ -11,7 +11,8 @@ namespace {
 const double ring_period = 160 * ps;
 
 // Ring feedback, a select pulse about one edge, and a reference with its received copy
-std::string write_case(const Setup& setup, int window_cycle, double receiver_delay, bool inverting)
+std::string write_case(const Setup& setup, int window_cycle, double receiver_delay, bool inverting,
+                       double stage_delay = 23 * ps, bool first_empty = false)
 {
     Logic feedback{"v(fb)", {}, {}};
     for (int cycle = 0; cycle < 40; ++cycle) {
@@ -21,6 +22,10 @@ std::string write_case(const Setup& setup, int window_cycle, double receiver_del
     double edge = 1 * ns + window_cycle * ring_period;
     double next = edge + 16 * ring_period;
     Logic sel{"v(sel)", {edge - 40 * ps, next - 40 * ps}, {edge + 40 * ps, next + 40 * ps}};
+    if (first_empty) {
+        sel.rises.front() = edge + 30 * ps;
+        sel.falls.front() = edge + 110 * ps;
+    }
     Logic ref{"v(ref)", {0.3 * ns}, {0.9 * ns}};
     Logic received{"v(rx)", {}, {}};
     if (inverting) {
@@ -30,8 +35,18 @@ std::string write_case(const Setup& setup, int window_cycle, double receiver_del
         received.rises.push_back(0.3 * ns + receiver_delay);
         received.falls.push_back(0.9 * ns + receiver_delay);
     }
+    Logic natural{"v(nat)", {}, {}};
+    for (int cycle = 0; cycle < 40; ++cycle) {
+        natural.falls.push_back(1 * ns + cycle * ring_period + stage_delay + 7 * ps);
+        natural.rises.push_back(1 * ns + cycle * ring_period + ring_period / 2 + stage_delay + 7 * ps);
+    }
+    Logic inject{"v(inj)", {}, {}};
+    for (int cycle = 0; cycle < 40; ++cycle) {
+        inject.falls.push_back(1 * ns + cycle * ring_period + stage_delay);
+        inject.rises.push_back(1 * ns + cycle * ring_period + ring_period / 2 + stage_delay + 5 * ps);
+    }
     std::string path = setup.work + "/wave.txt";
-    write_wave(path, {sel, feedback, ref, received}, 5 * ns, 1 * ps);
+    write_wave(path, {sel, feedback, ref, received, inject, natural}, 5 * ns, 1 * ps);
     return path;
 }
 
@@ -59,6 +74,30 @@ int main(int argc, char** argv)
     run = run_program(setup, "window_edge",
                       with(with(args, "--wave", write_case(setup, 5, 31 * ps, false)), "--from", "2e-9"));
     cases.check_figure("later window taken", run, "replaced_edge_ns", 1.0 + 21 * 0.16, 1e-4);
+
+    // time the injection stage on the first feedback edge after the window
+    std::vector<std::string> staged = with(args, "--inject", "v(inj)");
+    run = run_program(setup, "window_edge", with(staged, "--wave", write_case(setup, 5, 31 * ps, false, 23 * ps)));
+    cases.check_figure("stage delay from the falling copy", run, "stage_delay_ps", 23, 0.05);
+    run = run_program(setup, "window_edge", with(staged, "--wave", write_case(setup, 5, 31 * ps, false, 41 * ps)));
+    cases.check_figure("longer stage delay", run, "stage_delay_ps", 41, 0.05);
+    cases.check_absent("no stage delay without the stage", run_program(setup, "window_edge",
+                       with(args, "--wave", write_case(setup, 5, 31 * ps, false))), "stage_delay_ps");
+    cases.check_fails("missing stage column fails",
+                      run_program(setup, "window_edge",
+                                  with(with(staged, "--wave", write_case(setup, 5, 31 * ps, false)), "--inject", "v(x)")),
+                      "no column");
+
+    // take the natural edge that follows the replaced edge
+    run = run_program(setup, "window_edge", with(with(args, "--natural", "v(nat)"), "--wave",
+                                                 write_case(setup, 5, 31 * ps, false, 23 * ps)));
+    cases.check_figure("natural edge after the replaced one", run, "natural_edge_ns", 1.83, 1e-4);
+    cases.check_figure("no window skipped", run, "skipped_windows", 0, 0);
+
+    // pass over a window that holds no feedback edge
+    run = run_program(setup, "window_edge", with(args, "--wave", write_case(setup, 5, 31 * ps, false, 23 * ps, true)));
+    cases.check_figure("empty window passed over", run, "replaced_edge_ns", 1.0 + 21 * 0.16, 1e-4);
+    cases.check_figure("empty window counted", run, "skipped_windows", 1, 0);
 
     // leave the receiver out where no reference is named
     std::vector<std::string> bare{"--wave", write_case(setup, 5, 31 * ps, false), "--sel", "v(sel)", "--feedback",
