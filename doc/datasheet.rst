@@ -54,6 +54,12 @@ Pins
    * - inj_en
      - in
      - enables reference injection (retimed on I inside the divider)
+   * - acq_up, acq_dn
+     - in
+     - move VCTRL up or down with injection off, during acquisition
+   * - sel_code3..sel_code0
+     - in
+     - which ring cycle of the sixteen the reference replaces
    * - swap
      - in
      - swaps the arbiter's inputs
@@ -79,11 +85,16 @@ Pins
      - supply
      - 0.7 V
 
-The logic that drives band, trim, hold, inj_en and swap is not built yet. In
-the benches these pins are driven from sources through 1 kohm.
+The logic in ``rtl/`` (described in the logic description) drives band, trim,
+hold, acq_up, acq_dn, inj_en, sel_code and swap from the reference clock. In
+the transistor benches these pins are driven from sources through 1 kohm, and
+the logic bench closes the loop around the model instead.
 
 Performance
 -----------
+
+The table of results, with the run behind each figure, is in the README. This
+page gives the rows that the loop's users see first.
 
 .. list-table::
    :header-rows: 1
@@ -94,77 +105,59 @@ Performance
      - ss_hot
      - ff_cold
      - Source
-   * - ring_low (GHz)
-     - at most 5.6
-     - 3.32
-     - 2.23
-     - 4.99
-     - schematic, ring bench
-   * - ring_high (GHz)
-     - at least 6.8
-     - 9.17
-     - 6.83
-     - 11.70
-     - schematic, ring bench
-   * - band_overlap (%)
-     - at least 20
-     - 48.9
-     - 29.3
-     - 60.4
-     - schematic, ring bench
-   * - search_path (bands)
-     - 0
-     - 2 (open)
-     - 13 (open)
-     - 0
-     - schematic, search bench
-   * - lock_typical, lock (cycles)
+   * - lock_time (us)
+     - at most 3
+     - 1.91
+     - 2.00
+     - 2.25
+     - model, ``make params`` runs of the model bench
+   * - trim_time (us)
+     - at most 3
+     - 2.59
+     - 2.59
+     - 2.59
+     - model, as above
+   * - bandwidth (MHz)
+     - at most 20
+     - 11.0
+     - 4.9
+     - 18.6
+     - model, as above
+   * - jitter (ps rms, estimate)
+     - at most 4, tt
+     - 0.160
+     -
+     -
+     - model, as above, with BSIM-CMG's default flicker
+   * - settle_lock (cycles held)
      - at least 10
-     - 13
-     - no value (open)
-     - no value (open)
-     - schematic, loop bench, transistor part of the two-run form
+     - 10
+     - 10
+     - 10
+     - settle bench, from +20 and -20 ps
+   * - lock (cycles held)
+     - at least 10
+     - 10
+     - 8 (open)
+     - 12
+     - loop bench, edge run from -9 ps
    * - period_error (ps)
      - at most 2
-     - 6.5, trim code 0 (open)
-     - no value (open)
-     - no value (open)
-     - schematic, loop bench
+     - 2.80 (open)
+     -
+     -
+     - loop bench, trimmed run
    * - power (mW)
      - at most 8, tt
-     - 3.22
-     - 
-     - 
-     - schematic, loop bench, last 10 reference periods
-   * - sel_margin, division range, Miller margin, I/Q error, duty
-     - see the limits
-     - open
-     - open
-     - open
-     - benches not built
-   * - jitter, spur, bandwidth, lock_time, trim_time, model agreement
-     - see the limits
-     - open
-     - open
-     - open
-     - model, not built
-   * - logic bench, reset test, flow slack and violations
-     - see the limits
-     - open
+     - 3.41
      -
      -
-     - logic, not built
+     - loop bench, trimmed run
 
-All figures are from the CI run of 2026-12-20 (``.ci/run`` on a clean clone).
-At ss_hot the loop bench found no feedback edge inside the first SEL window, and
-at ff_cold the receiver deck's operating point did not converge, so neither
-corner gave a loop figure.
-
-Each figure names the bench and corner of the run that made it. "Schematic"
-means the transistor netlists of ``blocks/`` with ideal passives at the
-corner's spread, 0.15 fF on every internal net and junction areas on every
-device. No row comes from an extracted layout, and no row comes from the model,
-which is not built. An open row is on the pending list of ``signoff/``.
+"Schematic" means the transistor netlists of ``blocks/`` with ideal passives at
+the corner's spread, 0.15 fF on every internal net and junction areas on every
+device. No row comes from an extracted layout. An open row is on the pending
+list of ``signoff/``.
 
 Miller divider wire loads
 -------------------------

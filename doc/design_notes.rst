@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first loop was built, with its cause and
-the fix that is in the design now. The development decks named here are in
-``benches/``.
+Each entry is a failure met while the loop was built, with its cause and the
+fix that is in the design now, or a plain statement that it is still open. The
+development decks named here are in ``benches/dev/``.
 
 Ring
 ----
@@ -30,8 +30,9 @@ SEL landed beside the edge it replaces
     and so every SEL edge, is timed from ckp, so the place of SEL against the
     ring is set by where ckp taps the ring. ckp now taps the mux output, one
     stage earlier than before, and the replica output carries an equal dummy
-    tap so that the natural edge still matches the injected one. The TSPC gate
-    is taken from tap c15 of its ckp delay chain.
+    tap so that the natural edge still matches the injected one. The delay
+    chain that then timed the TSPC gate was replaced later by the select gate
+    (see "Select window from a fixed delay chain").
 
 Select reached the mux 60 ps late
     The select receiver drove the 360 fins of mux and copy gates from 8-fin
@@ -102,7 +103,56 @@ No operating point
 
 Gate opened too early
     With a 9-stage ckp delay chain the gate opened only 27 ps after the
-    quadrant window at tt. The chain is tapped at its eleventh stage.
+    quadrant window at tt. The chain was tapped at its eleventh stage, and was
+    later replaced by the select gate.
+
+Select window from a fixed delay chain
+    SEL's ring-rate gate came from a chain of 15 inverters (about 112 ps at tt)
+    behind ckp, so the window did not follow the ring period over corners and at
+    ss_hot the first window of the loop bench held no feedback edge. The ring
+    now gives the divider ``sel_gate``, its feedback node inverted once, and a
+    latch in the divider holds the decoded window while ``sel_gate`` is high.
+    SEL therefore rises with feedback's fall and falls with the replaced edge,
+    half a ring period wide at every corner. Four gates of absolute delay remain
+    on the way to the feedback select and five to the reference select. The
+    ``search`` bench measured sel_margin of 25.7 ps at tt, 21.6 ps at ss_hot and
+    21.4 ps at ff_cold, the least of the 5.6 and 6.8 GHz bands (``signoff sim``
+    at each corner). At ff_cold the short delay limits the margin and at ss_hot
+    the long delay at the fastest band does.
+
+Band count lost below the Miller divider's range
+    The search counted I cycles through the Miller and CML dividers, which stop
+    dividing below about 3.7 GHz at tt and 5.2 GHz at ss_hot, so the ``search``
+    bench miscounted 2 bands at tt and 13 at ss_hot. While inj_en is low, ckp
+    is now gated and divided by four in two TSPC flops, and an AOI22 mux clocks
+    the Johnson counter from this prescaler instead of from I. The band count
+    no longer passes the Miller divider, and no band miscounts at any corner.
+    The prescaler draws 5.4 uA in lock and 24.6 uA during the search at tt
+    (``lock_power.sp`` with probes on its sources). A count window in which
+    inj_en changes can be off by one state, so the logic discards it.
+
+Select window held open by a high reference
+    If REF is already high when the select window opens, the injection stage
+    makes one edge and then holds the ring. Feedback cannot rise, so
+    ``sel_gate`` stays high and the window latch keeps SEL high until REF
+    falls. A reference that stops high then stops the ring and fb_clk, and the
+    reference-activity monitor, clocked by fb_clk, never sees the loss (logic
+    bench case stopped_high failed at every corner). A watchdog in the select
+    generator now clears the held window: an RC (60 kohm and 10 fF, both with
+    the corner's spread) discharges while SEL is high and pulls the latch low
+    after about 0.6 ns at tt, 0.8 ns at ss_hot and 0.44 ns at ff_cold, at least
+    3.6 times the widest normal window at each corner (``ref_stall.sp`` and
+    ``tspc_dev.sp``). With REF stuck high the ring now stalls for at most the
+    watchdog time once a reference period, so fb_clk keeps running. The loop
+    model ends a stall at the earlier of REF's fall and ``stall_limit_s``,
+    which the characterisation measures with REF held high.
+
+SEL_PD copy stretched one ring period in sixteen
+    The replica's load and the SEL_PD copy pulled down through the ring's own
+    foot, so the copy's switching once a reference period moved the foot node.
+    Both now pull down through a foot of their own (220 fins on VCTRL, 90 on the
+    supply, as the ring's), which carries 70 uA at 6.4 GHz at tt. That current
+    ran through the ring's foot before, so it is moved rather than added.
 
 Enable could cut a select pulse
     In lock the reference edge sits inside the SEL window, so an enable from the
@@ -134,16 +184,25 @@ Arbiter lost a decision at ss_hot
 Lock window drifted over the corners
     The wide flag's window was set by rvt gate delays and grew from 9 ps at tt to
     over 18 ps at ss_hot. An RC between two gate-matched paths sets it now
-    (about 6.5 ps at tt and 8.5 ps at ss_hot). At ss_hot the flag still reads
-    "not wide" at -14 ps while it reads wide at -12 ps, which is open.
+    (about 6.5 ps at tt and 8.5 ps at ss_hot). At ss_hot the flag then read
+    "not wide" at -14 ps while it read wide at -12 ps, because the flag and the
+    window close arrived together. The PFD that replaced it presets the flag to
+    wide as the window opens and samples it when the later edge arrives, so the
+    flag no longer races the window close. It is monotonic in the error, with a
+    lock window of about 7, 8 and 5.5 ps at tt, ss_hot and ff_cold
+    (``pfd_dev.sp``).
 
 PFD missed edges early in the window
     In the closed loop an injected edge 20 ps after SEL_PD opened gave no UP
     pulse, because the set flops recharge their first node only after the
     window reset is released. The loop saw DN alone and ran away. SEL_PD is now
     taken from the early select and opens about 37 ps before the edges at tt.
-    A PFD that catches an edge 8 ps after the window opens was simulated but is
-    not merged.
+    In the PFD now in the design the set flops' first node precharges whenever
+    the input is low, even in reset, so an edge is caught as soon as SEL_PD
+    rises, and an input already high at the opening sets the flop there. It
+    gives a
+    correctly signed pulse for errors from -150 to +70 ps (``pfd_dev.sp`` at
+    the three corners).
 
 Slow precharge at ss_hot
     The set flops recovered too slowly after the window opened, so the earlier
@@ -159,9 +218,13 @@ Pump started with its UP source off
     (pbias) sat near the supply, so the UP source was off and the dump node
     at ground. The amplifier's tail of a few microamperes slews the 3 pF
     compensation capacitor at about 2 mV/ns, so it needs over 100 ns to reach
-    its working point. The loop bench now starts the pump's internal nodes at
-    the operating point for the start voltage. The slow start is on the
-    pending list for the design itself.
+    its working point. The loop bench starts the pump's internal nodes at the
+    operating point for the start voltage, and the amplifier's tail now carries
+    20 uA, which slews the compensation in about 10 ns. From a dead supply with
+    hold asserted, the dump node tracks VCTRL within 1 mV after 24.8 ns at tt,
+    43.9 ns at ss_hot and 15.6 ns at ff_cold (``pump_dev.sp``), well inside
+    the 5 times 64 reference cycles of the band search that come before the
+    pump first acts. Leaving hold moves pbias by at most 0.26 mV.
 
 Replica loop gain too low
     With the OTA current fed into a PMOS diode the dump node settled 21 mV below
@@ -175,6 +238,35 @@ Comparators 46 mV off
 
 Steering switches leaked at 125 C
     slvt switches leaked about 100 nA onto VCTRL. lvt switches cut it to 37 nA.
+
+Offset DAC step three times the plan's
+    The first offset DAC added its current only during the pump's on-time, so
+    its step rode on the pulse width and came to 0.55 to 0.7 ps a code. The DAC
+    is now a steady current into VCTRL of about 20 nA a code (l=60n units
+    mirrored from 0.625 uA), which the loop balances with a static phase
+    offset. Over all 128 codes at vref_lo, vmid and vref_hi the step is 0.16
+    to 0.26 ps at tt and ff_cold and 0.18 to 0.57 ps at ss_hot, with no code
+    out of order at any corner (``pump_trim.sp``). At ss_hot the sink units
+    lose their binary weighting (unit 0 gives 12.8 nA against a mean of
+    18.9 nA), which is open.
+
+Operating point lost at ff_cold for some trim codes
+    The trim decode used stacked NAND and NOR gates, which left a node between
+    two off devices for many codes. At ff_cold such a node is held only by
+    leakage, the first Newton step drove the device model to NaN, and gmin and
+    source stepping then failed too. The sign bit now passes the inverted code
+    bit through transmission gates with a pull to the off level, so every
+    decode node has an on path at every code. The 1 Mohm from dump to VCTRL,
+    added earlier for the same failure, did not cure it and put 1 to 3 nA onto
+    VCTRL, so it is removed. With VCTRL exactly at a reference, where a
+    comparator sits at its trip point, 3 of 384 operating points still fail
+    at ff_cold (``pump_op.sp``).
+
+Hold settling with the larger loop capacitor
+    Hold settling was first measured with a 1 pF loop capacitor. With 2.5 pF
+    and the present reference ladder, VCTRL reaches vmid within 1 mV from
+    either reference in 13.3 ns at tt, 18.8 ns at ss_hot and 9.0 ns at ff_cold
+    (``pump_dev.sp``), inside the 20 ns goal.
 
 Simulator traps
 ---------------
@@ -205,6 +297,112 @@ Title line of an included block
     ngspice reads the first line of an included file as a device when it is not
     a comment. Every block file starts with a ``*`` title line.
 
+Loop model and characterisation
+-------------------------------
+
+Band plates pumped through their off switches
+    A band capacitor's plate under a high node started at 0 V and was pumped up
+    through its off switch for tens of periods, so the ring ran 0.3% slow in
+    the first nanoseconds of every ring-table run. The characterisation now
+    starts each plate at its node's level, and the second period is then
+    within 0.001% of the settled one. ``ring_table.sh``, ``lock_point.sh`` and
+    the loop bench's transistor runs still start the plates at 0 V, which is
+    on the pending list.
+
+Lock point off by 25 mV
+    A three-point fit over the band's whole tuning range missed the 6.4 GHz
+    voltage by 25 mV because the tuning curve bends. The lock point is now
+    measured 20 mV either side of the first guess and solved through the
+    nearest three points.
+
+Operating points at ff_cold
+    The ring at band 15, the reference path with SEL high, the offset DAC at
+    its most negative code and the PFD on its own had no DC operating point at
+    ff_cold. These runs start from zero, and the DAC's currents come from one
+    transient that steps through the codes.
+
+Trim step read as 0.02 ps a code
+    The trim fit took the DAC's charge in one window, which suited the first
+    DAC that switched with the pump. The present DAC is a steady current, so
+    its offset is fitted as the current's change over a reference period
+    against the pump's charge per unit error, about -0.23 ps a code at tt.
+
+Reference high at the window's opening stops the ring
+    With the select gate taken from the ring's feedback, SEL ends with the
+    replaced edge. When REF is already high as the window opens, the injection
+    stage makes one edge at the opening and the ring then stands still until
+    REF falls, with SEL held high. The detector sees the injected edge alone and
+    pumps UP for about 1.4 ns (about 0.1 V). The model follows this with stall
+    figures measured at each corner. A reference that stops high also stops
+    fb_clk, so the reference-activity monitor cannot see the loss (logic bench
+    case stopped_high).
+
+Select code off by two
+    The model took sel_code s to replace the edge after which the divider's
+    pins show s, but the present divider replaces the edge after which they
+    show s + 2, at every corner. The model has a ``replaced_shift`` figure
+    measured from the blocks, and the logic's default sel_offset is 14, which
+    places SEL on the last edge counted at REF so that REF trails the opening
+    and never leads it. With 15 a reference of 215 MHz at tt stalled the ring
+    and took 5.6 us to lock.
+
+Acquisition pumped the wrong way at large leads
+    The model's detector rule pumped DN for an edge that led the window by more
+    than the capture range, while the PFD gives a correctly signed pulse for
+    leads up to 70 ps. At ss_hot the lowest band then never locked in the
+    model. The model now uses the pulse table measured on the PFD.
+
+Transistor loop
+---------------
+
+Injected error alternated from cycle to cycle
+    The injected edge resets only part of the ring's phase. At tt the half
+    period after the injected edge shortens by 0.56 to 0.78 ps for each ps of
+    error, and the next period by a further 0.3 to 0.5 ps, so the next error
+    falls by k times this one, with k about 0.6 near lock and above 1 between
+    10 and 17 ps. Started at the lock window's edge the errors alternate (8.1,
+    13.5, 5.4, 13.2, 3.3 ps) and the even cycles stay wide for about ten cycles.
+    The ring's injection stage and its select timing set k; the bench presets
+    VCTRL where the ring itself would hold the start error (k = 0.7), so that a
+    dead pump keeps its error and a live one must correct it.
+
+First reference edge placed 2.7 to 4.4 ps off
+    The edge was placed from the mux's feedback delay and from a reference deck
+    that holds SEL high, while the PFD compares the replica's edge and in the
+    loop SEL rises about 20 ps ahead of the reference, whose edge also couples
+    into the ring. Each run now places the edge by two short runs up to its
+    first window with the edge in place; above about 10 ps the reference meets
+    SEL still opening and the window moves by 1.2 to 4 times the edge.
+
+A window with REF held low kicked VCTRL
+    The alignment window at 1.44 ns saw the natural edge alone and moved VCTRL
+    by 1.7 mV, about 2 ps of error a cycle, before the first reference edge at
+    3.95 ns. Runs now start the reference at the first window after 1 ns, which
+    also saves 2.5 ns a run.
+
+Model agreement sampled ckp
+    The VCTRL samples for the phase-step comparison took column 7 of a wave
+    whose VCTRL is column 8. Columns are now found by name.
+
+Reference deck stopped at ff_cold
+    From zero (uic) the bias diode node pref stalled the first step, and the
+    ring's own operating point does not converge at ff_cold. The deck and every
+    loop deck now start the bias nodes at the operating point of the pump deck.
+
+Integration step
+    Against 1 ps, a 2 ps step moves a free-running ring period by 0.07 ps and
+    the first injected error by 0.01 ps, 3 ps moves the period by 0.17 ps, and
+    at 5 ps the dividers start wrongly (first window at 0.82 ns, period
+    160.2 ps). The loop runs use 2 ps.
+
+A dead pump still corrected a positive start
+    With both main pump sources tied off, VCTRL still rose by about 1.1 mV at
+    every window, at the fall of SEL_PD (tt, the dead-pump record),
+    about 1.2 ps of error a cycle. From +9 ps that kick alone gave a
+    correction of 76% and 9 held cycles, so the fault was not caught. The edge
+    run now starts at -9 ps, where the kick works against the correction, and
+    the kick itself is listed for the ring and pump owners.
+
 Behavioural loop
 ----------------
 
@@ -219,3 +417,39 @@ Wide flag missed errors up to 17 ps
     A flag on pulses longer than the reset delay plus 8 ps never fired, because
     the window reset and the reset delay end both pulses at about the same time.
     The flag compares the UP and DN leading edges instead.
+
+Stand-in select window misplaced
+    From -20 ps the reference arrived after the stand-in's window had closed,
+    because the behavioural ring derived its mux select and SEL_PD from SEL
+    through one of its own stages. The mux select and SEL_PD now follow SEL,
+    and SEL follows ``sel_gate``, through rise and fall delays fitted at each
+    corner to a transistor run of the ring and dividers (``select_fit.sp`` in
+    the settle bench), every edge within 1 ps.
+
+Reference placed tens of picoseconds off
+    The VCTRL preset for a 20 ps start moves the ring's phase by about 1.25 ps
+    a period, so an alignment run at the lock voltage placed the reference
+    tens of picoseconds off by the first window. A run with REF low now finds
+    that window's natural and replaced edges at the preset VCTRL, and the
+    reference is placed the error ahead of the replaced edge and corrected
+    once. The transistor run's first error still lands 0.8 to 1.5 ps from the
+    placed value at every corner.
+
+Settling deck without an operating point at ff_cold
+    The settling deck's operating point did not converge at ff_cold. Every
+    settling deck starts with ``uic``, with bias, PFD, arbiter and pump taken
+    from their own operating point.
+
+SEL blended reference and feedback
+    The analog-to-digital bridges' unknown band from 0.45 to 0.55 of the supply
+    left the stand-in's SEL at mid-rail for about 2 ps at each edge. The
+    bridges now switch at mid-rail with no unknown band.
+
+Settling run's cost
+    The stand-in ring needs a truncation tolerance of 0.3, which forces steps
+    of about 1 ps, and each step costs about 17 ms with the transistor PFD,
+    arbiter and pump, so the settle bench costs 23 to 35 CPU-minutes a corner.
+    A looser tolerance moved the stand-in's period by whole steps, Gear
+    integration was no faster, and a softer stand-in stage put its period 0.13
+    to 0.25 ps off depending on the step. A ring stand-in in the phase domain,
+    exact at any step, is the way to the 10 minutes planned, and is not built.
