@@ -93,8 +93,9 @@ the logic bench closes the loop around the model instead.
 Performance
 -----------
 
-The table of results, with the run behind each figure, is in the README. This
-page gives the rows that the loop's users see first.
+The table of results at every corner is in the README. This page gives the
+rows that the loop's users see first. Every figure comes from the CI run of
+2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +111,7 @@ page gives the rows that the loop's users see first.
      - 1.91
      - 2.00
      - 2.25
-     - model, ``make params`` runs of the model bench
+     - model, model bench
    * - trim_time (us)
      - at most 3
      - 2.59

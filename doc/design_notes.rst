@@ -115,9 +115,9 @@ Select window from a fixed delay chain
     SEL therefore rises with feedback's fall and falls with the replaced edge,
     half a ring period wide at every corner. Four gates of absolute delay remain
     on the way to the feedback select and five to the reference select. The
-    ``search`` bench measured sel_margin of 25.7 ps at tt, 21.6 ps at ss_hot and
-    21.4 ps at ff_cold, the least of the 5.6 and 6.8 GHz bands (``signoff sim``
-    at each corner). At ff_cold the short delay limits the margin and at ss_hot
+    ``search`` bench measured sel_margin of 25.8 ps at tt, 21.4 ps at ss_hot and
+    21.5 ps at ff_cold, the least of the 5.6 and 6.8 GHz bands (CI run of
+    2026-12-21). At ff_cold the short delay limits the margin and at ss_hot
     the long delay at the fastest band does.
 
 Band count lost below the Miller divider's range

@@ -27,8 +27,8 @@ so plainly where none exists yet.
        injection stage. The PFD resets both outputs when SEL_PD falls.
      - ``search`` bench row sel_margin at every corner, SEL at the injection
        stage's inputs and SEL_PD at the gated edges, at the bands that serve
-       5.6 and 6.8 GHz: 25.7 ps at tt, 21.6 ps at ss_hot and 21.4 ps at
-       ff_cold (``signoff sim`` runs).
+       5.6 and 6.8 GHz: 25.8 ps at tt, 21.4 ps at ss_hot and 21.5 ps at
+       ff_cold (CI run of 2026-12-21).
    * - R2
      - A 32-cycle count of fb_clk resolves 3.1%, close to the 4% band step, so the
        search could keep a band that needs VCTRL outside its range and never lock
@@ -182,8 +182,9 @@ so plainly where none exists yet.
      - Rows lock, lock_start, lock_correction and lock_count of the ``loop``
        bench at every corner. The recorded dead-pump run at tt (the dead-pump
        record, ``tests/faults/pump_dead.patch``) fails lock_correction with
-       -93.5%. Row lock is missed at ss_hot (8 cycles held) and the pending
-       list says why.
+       -93.5%. In the CI run of 2026-12-21 lock_start, lock_correction and
+       lock_count are met at every corner, and lock is missed at ss_hot (8
+       cycles held), which the pending list explains.
    * - L2
      - SEL's ring-rate gate was ckp delayed through 15 inverters, a fixed delay
        against a slot set by the ring period, so at ss_hot the first window held
@@ -192,7 +193,7 @@ so plainly where none exists yet.
      - The ring gives the divider ``sel_gate``, its feedback node inverted
        once, and SEL follows it through four or five gates (design notes).
      - ``search`` bench row sel_margin at every corner at the 5.6 and 6.8 GHz
-       bands (25.7, 21.6 and 21.4 ps at tt, ss_hot and ff_cold), and the
+       bands (25.8, 21.4 and 21.5 ps at tt, ss_hot and ff_cold, CI run of 2026-12-21), and the
        transistor ``loop`` bench at ss_hot and ff_cold.
    * - L3
      - The PFD caught about 12 ps of lead while the search leaves up to half a
@@ -218,8 +219,9 @@ so plainly where none exists yet.
        when the errors of windows 2 to 5 lie within 0.5 ps of their mean, and
        an untrimmed run of its own with trim zero.
      - Rows period_error and period_error_untrimmed of the ``loop`` bench,
-       each from its own run. period_error is missed (2.80 ps at tt) and has
-       its attempts record.
+       each from its own run. period_error is missed (2.80 ps at tt, and the
+       trimmed run not settled at ss_hot and ff_cold in the CI run of
+       2026-12-21) and has its attempts record.
    * - L5
      - The SEL_PD copy and the replica's load pulled down through the ring's
        own foot, so the copy's switching once a reference period stretched

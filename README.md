@@ -29,51 +29,45 @@ on ASAP7 (BSIM-CMG, predictive) at 0.7 V +-5% from -40 to 125 C.
 
 ## Results
 
-| Row | Limit | tt | ss_hot | ff_cold | Source and run |
+| Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
 | ring_low, lowest ring frequency | at most 5.6 GHz | 3.35 | 2.24 | 5.06 GHz | schematic, `ring` |
 | ring_high, highest ring frequency | at least 6.8 GHz | 9.58 | 7.12 | 12.26 GHz | schematic, `ring` |
 | band_overlap, least overlap of adjacent bands | at least 20% | 50.3 | 29.8 | 61.6% | schematic, `ring` |
 | search_path, bands miscounted at vmid | 0 | 0 | 0 | 0 | schematic, `search` |
-| sel_margin, least select margin at 5.6 and 6.8 GHz | at least 20 ps | 25.7 | 21.6 | 21.4 ps | schematic, `search` |
+| sel_margin, least select margin at 5.6 and 6.8 GHz | at least 20 ps | 25.8 | 21.4 | 21.5 ps | schematic, `search` |
 | lock_time, cold start | at most 3 us | 1.91 | 2.00 | 2.25 us | model, `model` |
 | trim_time | at most 3 us | 2.59 | 2.59 | 2.59 us | model, `model` |
 | bandwidth, worst over bands and 350 to 425 MHz | at most 20 MHz | 11.0 | 4.9 | 18.6 MHz | model, `model` |
 | jitter, 10 kHz to 200 MHz (estimate) | at most 4 ps | 0.160 ps | | | model, `model` |
-| settle_start, first error of the settling run | at least 16 ps | 18.8 | 19.1 | 18.3 ps | behavioural ring and dividers, transistor PFD, arbiter and pump, `settle` |
+| settle_start, first error of the settling run | at least 16 ps | 18.9 | 19.2 | 18.5 ps | behavioural ring and dividers, transistor PFD, arbiter and pump, `settle` |
 | settle_lock, cycles held | at least 10 | 10 | 10 | 10 | as above |
 | lock_start, first error of the edge run | at least 8 ps | 9.01 | 9.00 | 9.01 ps | schematic, `loop` edge run |
 | lock_correction, fall over ten cycles | at least 25% | 46.8 | 39.7 | 74.9% | schematic, `loop` edge run |
 | lock_count, periods without 16 ring periods | 0 | 0 | 0 | 0 | schematic, `loop` edge run |
 | lock, cycles held | at least 10 | 10 | 8 (open) | 12 | schematic, `loop` edge run |
-| period_error, trimmed, settled periods | at most 2 ps | 2.80 (open) | | | schematic, `loop` trimmed run |
-| spur | at most -35 dBc | -35.25 | | | model from the trimmed run's periods |
-| model_agreement, phase step | at most 20% | 66.6 (open) | | | model against the trimmed run |
+| period_error, trimmed, settled periods | at most 2 ps | 2.80 (open) | not settled (open) | not settled (open) | schematic, `loop` trimmed run |
+| period_error_untrimmed (no limit) | | 2.51 | 1.27 | 3.11 ps | schematic, `loop` untrimmed run |
+| spur | at most -35 dBc | -35.22 | not settled (open) | not settled (open) | model from the trimmed run's periods |
+| model_agreement, phase step | at most 20% | 66.5 (open) | 153.7 (open) | 73.3 (open) | model against the trimmed run |
 | power | at most 8 mW | 3.41 mW | | | schematic, `loop` trimmed run |
 | logic_bench, failed checks | 0 | 0 of 870 | | | model with the Verilated logic, `logic` |
 | reset_test, unknown outputs | 0 | 0 | | | Icarus, `reset` |
 
-The ring and search figures come from `signoff sim` runs at each corner on the
-blocks of this landing, and the model figures from `make params`, which runs
-the `model` bench at each corner. The settle figures come from the settle
-bench run at each corner in a folder of its own, on the blocks before the
-select window's watchdog was added (the watchdog sits in the transistor
-divider, which the settling run replaces by its stand-in apart from the window
-fit). The lock figures come from the loop bench's edge run from -9 ps on this
-landing's blocks, run at each corner by the bench script in a folder of its own
-with the values that signoff sets. The other loop figures at tt come from
-`signoff sim signoff/seiquad.toml loop --corner tt` with the edge run still
-from +9 ps (the lock attempts record, attempt 4). The CI run of this landing gives every row at every corner, and
-the pending list names each row that it leaves open. Rows without a bench yet
-(divider range, Miller margin, I/Q error and duty, and the flow's rows) are on
-the pending list.
+Every figure in the table comes from the CI run of 2026-12-21 (`.ci/run` on a
+clean clone, `signoff run signoff/seiquad.toml`, last line `SIGNOFF OPEN`).
+"Not settled" means that the trimmed run's injected errors in windows 2 to 5
+did not lie within 0.5 ps of their mean, so the bench prints no period error
+or spur for it (the spread over those periods was 2.04 ps at ss_hot and
+4.05 ps at ff_cold). Rows without a bench yet (divider range, Miller margin,
+I/Q error and duty, and the flow's rows) are on the pending list.
 
-The ring rows and the settle figures do not depend on the order of the runs,
-but the loop's edge run shows the ring's phase memory: the injected edge
-resets only part of the ring's phase, so from +9 ps the errors alternate (9.0,
-12.3, 6.8, 11.7 ps at tt) and only 5 cycles hold, while from -9 ps the errors
-fall steadily and 10 hold. This and the 2.8 ps excess of the injected ring
-period are the loop's main open faults.
+The loop's edge run shows the ring's phase memory. The injected edge resets
+only part of the ring's phase, so from +9 ps the errors alternate (9.0, 12.3,
+6.8, 11.7 ps at tt) and only 5 cycles hold. From -9 ps the errors fall steadily
+and 10 hold. The edge run therefore starts at -9 ps, which is also the sign at
+which a dead pump fails. This phase memory and the 2.8 ps excess of the
+injected ring period are the loop's main open faults.
 
 ![Ring tuning by band at tt](doc/plots/tuning_curves.png)
 ![Transistor loop at tt: VCTRL and the injected error per reference cycle](doc/plots/lock_transient.png)
@@ -107,7 +101,11 @@ is on the pending list.
 | `make sel-codes`, `make lock-power` | development decks at tt: the ring cycle each select code replaces, and the prescaler's and replica foot's supply current |
 
 CI (`.ci/run`) builds everything, runs `make test` and then `signoff run` on
-every configuration. CI_CPU_LINE
+every configuration. The CI run of 2026-12-21 (`time bash .ci/run` on a clean clone, on a machine
+with 8 cores) took 53.8 minutes and 274.4 CPU-minutes (272.6 user, 1.7 sys).
+That is over the 200 CPU-minutes planned, and the pending list says so
+(ci_cpu). The settle and loop benches take most of it, about 30 CPU-minutes a
+corner each.
 
 ## Benches
 
