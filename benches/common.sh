@@ -77,3 +77,19 @@ run_transient() {
     awk -v t="$last" -v s="$stop" 'BEGIN { exit !(t + 0 >= 0.999 * s) }' \
         || fail "$wave ends at ${last:-no data} s, before its stop $stop s"
 }
+
+# Print the control lines that time REF through the injection stage with the reference selected
+# Both the search and the loop bench take reference_to_inject from them; $half is the bench's mid-rail.
+reference_delay_control() {
+    cat <<CONTROL
+.control
+tran 1p 300p 0 1p uic
+let delay = -1
+meas tran delay trig v(ref) val=$half rise=1 targ v(xring.inject) val=$half fall=1 td=100p
+if delay > 0
+  echo "reference_to_inject = \$&delay"
+end
+echo deck_complete
+.endc
+CONTROL
+}

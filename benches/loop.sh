@@ -119,15 +119,7 @@ Vctrl vctrl 0 $vctrl_lock
 $(for bit in 3 2 1 0; do echo "Vb$bit b$bit 0 0"; done)
 .ic v(vdd)={vdd}
 $(echo "$bias_ic" | sed 's/v(xtop\./v(/')
-.control
-tran 1p 300p 0 1p uic
-let delay = -1
-meas tran delay trig v(ref) val=$half rise=1 targ v(xring.inject) val=$half fall=1 td=100p
-if delay > 0
-  echo "reference_to_inject = \$&delay"
-end
-echo deck_complete
-.endc
+$(reference_delay_control)
 .end
 DECK
 run_deck "$run" reference.sp

@@ -237,15 +237,7 @@ Vb3 b3 0 0
 Vb2 b2 0 0
 Vb1 b1 0 0
 Vb0 b0 0 0
-.control
-tran 1p 300p 0 1p uic
-let delay = -1
-meas tran delay trig v(ref) val=$half rise=1 targ v(xring.inject) val=$half fall=1 td=100p
-if delay > 0
-  echo "reference_to_inject = \$&delay"
-end
-echo deck_complete
-.endc
+$(reference_delay_control)
 .end
 DECK
 run_deck "$run" receiver.sp
