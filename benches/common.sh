@@ -93,3 +93,51 @@ echo deck_complete
 .endc
 CONTROL
 }
+
+# Print the control lines that run a closed loop until it has held lock for HOLD cycles or
+# run MAX cycles, checking each window 0.6 ns after its reference edge as the logic counts
+# lock: an injected error within LOCK_PS and the PFD's wide flag clear. The settle and the
+# loop bench stop their runs by them; $vdd and $half are the bench's supply and mid-rail.
+# held_stop_control REF_START MAX HOLD LOCK_PS PRINT_STEP MAX_STEP
+held_stop_control() {
+    local ref_start=$1 max_cycles=$2 hold_cycles=$3 lock_window_ps=$4 step=$5 max_step=$6
+    echo "let held = 0"
+    echo "let cycle = 0"
+    echo "stop when time > $(awk -v t="$ref_start" 'BEGIN { printf "%.6e", t + 0.6e-9 }')"
+    echo "tran $step $(awk -v t="$ref_start" -v n="$max_cycles" 'BEGIN { printf "%.6e", t + n * 2.5e-9 }') 0 $max_step uic"
+    cat <<CONTROL
+while cycle < $max_cycles
+  let from = $ref_start - 0.3e-9 + cycle * 2.5e-9
+  let w_open = -1
+  let w_close = -1
+  let t_inj = -1
+  let t_nat = -1
+  let flag = $vdd
+  meas tran w_open when v(xtop.sel_pd)=$half rise=1 from=\$&from
+  let from = w_open + 1e-12
+  meas tran w_close when v(xtop.sel_pd)=$half fall=1 from=\$&from
+  meas tran t_inj when v(xtop.inj_edge)=$half rise=1 from=\$&w_open
+  meas tran t_nat when v(xtop.nat_edge)=$half rise=1 from=\$&w_open
+  let at = w_close + 300e-12
+  meas tran flag find v(wide) at=\$&at
+  let error = t_nat - t_inj
+  let cycle = cycle + 1
+  if w_open > 0 and w_close > w_open and t_inj > 0 and t_inj < w_close and t_nat > 0 and t_nat < w_close and abs(error) <= ${lock_window_ps}e-12 and flag < $half
+    let held = held + 1
+  else
+    let held = 0
+  end
+  echo "check cycle \$&cycle error \$&error flag \$&flag held \$&held"
+  if held >= $hold_cycles
+    break
+  end
+  if cycle < $max_cycles
+    delete all
+    let next = $ref_start + 0.6e-9 + cycle * 2.5e-9
+    set next = "\$&next"
+    stop when time > \$next
+    resume
+  end
+end
+CONTROL
+}

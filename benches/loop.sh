@@ -125,9 +125,11 @@ DECK
 run_deck "$run" reference.sp
 reference_delay=$(figure reference_to_inject "$run/reference.log")
 
-# Write a loop deck: its name, stop, reference PWL, trim code, VCTRL start, saved vectors
+# Write a loop deck: its name, stop, reference PWL, trim code, VCTRL start, saved vectors, and
+# the lines that run it (by default one transient to the stop)
 loop_deck() {
     local deck=$1 stop=$2 reference=$3 code=$4 vctrl_start=$5 outputs=$6 bit level
+    local analysis=${7:-"tran $print_step $stop 0 $max_step uic"}
     cat > "$run/$deck" <<DECK
 Seiquad transistor loop
 .include $SIGNOFF_HEADER
@@ -181,7 +183,7 @@ $pump_ic
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran $print_step $stop 0 $max_step uic
+$analysis
 wrdata $outputs
 echo deck_complete
 .endc
@@ -190,7 +192,7 @@ DECK
 }
 
 # Place the first reference edge so that it leads the natural edge of the first select window
-# after 1 ns by an error. Every run starts with REF held low up to that window, so the runs are
+# after 0.8 ns by an error. Every run starts with REF held low up to that window, so the runs are
 # alike up to the reference's first edge. One run with REF held low finds the window and its
 # natural edge. Each loop run then takes a short run up to its first window with the reference
 # edge in place, and moves that edge by what the window shows, because the reference edge
@@ -239,17 +241,30 @@ reference_pwl() {
                  printf " %.6e 0 %.6e %s %.6e %s %.6e 0", t - 10e-12, t + 10e-12, v, t + p / 2 - 10e-12, v, t + p / 2 + 10e-12 } }'
 }
 
-# Run a closed loop on transistors and list its injected errors
+# Run a closed loop on transistors and list its injected errors. CYCLES held:N runs until ten
+# cycles are held, as the logic counts lock, or N cycles have run.
 # loop_run NAME ERROR_S CODE VCTRL_V CYCLES STEP_CYCLE STEP_S
 loop_run() {
-    local name=$1 error=$2 code=$3 vctrl_start=$4 count=$5 step_cycle=$6 step=$7 reference stop start
+    local name=$1 error=$2 code=$3 vctrl_start=$4 count=$5 step_cycle=$6 step=$7 reference stop start analysis=""
     first_edge=$(first_edge_for "$name" "$error" "$code" "$vctrl_start")
+    if [[ $count == held:* ]]; then
+        count=${count#held:}
+        analysis=$(held_stop_control "$first_edge" "$count" 10 "$lock_window_ps" "$print_step" "$max_step")
+    fi
     reference=$(reference_pwl "$first_edge" "$count" "$step_cycle" "$step")
     stop=$(awk -v t0="$first_edge" -v p="$ref_period" -v n="$count" 'BEGIN { printf "%.5e", t0 + (n - 0.4) * p }')
     loop_deck "$name.sp" "$stop" "$reference" "$code" "$vctrl_start" \
-        "$name.txt v(xtop.inj_edge) v(xtop.nat_edge) v(xtop.sel_pd) v(wide) v(ref) v(xtop.ckp) v(xtop.vctrl) i(Vdd)"
+        "$name.txt v(xtop.inj_edge) v(xtop.nat_edge) v(xtop.sel_pd) v(wide) v(ref) v(xtop.ckp) v(xtop.vctrl) i(Vdd)" \
+        "$analysis"
     start=$(cpu_seconds)
-    run_transient "$run" "$name.sp" "$name.txt" "$stop"
+    if [ -n "$analysis" ]; then
+        run_deck "$run" "$name.sp"
+        ! grep -q "Timestep too small\|simulation(s) aborted" "$run/$name.log" || fail "$name.sp stopped early (see $run/$name.log)"
+        count=$(grep -c '^check cycle' "$run/$name.log")
+        (( count > 0 )) || fail "$name.sp checked no cycle (see $run/$name.log)"
+    else
+        run_transient "$run" "$name.sp" "$name.txt" "$stop"
+    fi
     echo "# $name: $count reference cycles from $error s at VCTRL $vctrl_start V, trim $code," \
         "$(awk -v a="$start" -v b="$(cpu_seconds)" 'BEGIN { printf "%.0f", b - a }') s of CPU"
     "$bin/injected_error" --wave "$run/$name.txt" --inj "v(xtop.inj_edge)" --nat "v(xtop.nat_edge)" \
@@ -259,15 +274,17 @@ loop_run() {
     sed 's/^/#   /' "$run/$name.errors"
 }
 
-# Find the first select window after 1 ns and its natural edge with REF held low, and the
-# VCTRL drift before it from the start-up of the windows and the pump
+# Find the first select window after 0.8 ns and its natural edge with REF held low, and the
+# VCTRL drift before it from the start-up of the windows and the pump. At ss_hot the dividers
+# start with a window at 0.9 ns, which a start after 1 ns passed over at 2.5 ns of every run's
+# cost; the bias and pump start at their operating point, so the earlier window is like the rest.
 window_run() {
     local stop=3.8e-9
     loop_deck window.sp "$stop" "0 0 $stop 0" "$trim_code" "$vctrl_lock" \
         "window.txt v(xtop.sel) v($feedback_net) v($inject_net) v($natural_net) v(xtop.vctrl)"
     run_transient "$run" window.sp window.txt "$stop"
     "$bin/window_edge" --wave "$run/window.txt" --sel "v(xtop.sel)" --feedback "v($feedback_net)" \
-        --inject "v($inject_net)" --natural "v($natural_net)" --threshold "$half" --from 1e-9 \
+        --inject "v($inject_net)" --natural "v($natural_net)" --threshold "$half" --from 0.8e-9 \
         > "$run/window.fig" || fail "no select window with a natural edge in window.sp"
     window_natural=$(figure natural_edge_ns "$run/window.fig" | awk '{ printf "%.6e", $1 * 1e-9 }')
     window_vctrl=$vctrl_lock
@@ -296,11 +313,11 @@ window_run
 # The run starts with the reference edge behind the natural one. Every window lifts VCTRL by
 # about 1 mV with no pump current at all, which pulls a positive error down as a pump would, so
 # a dead pump showed 76% correction from +9 ps and -94% from -9 ps. At tt the errors also
-# alternate from cycle to cycle above +8 ps and not below -8 ps. The run takes 15 cycles, enough
-# for 10 held cycles after the error has fallen into the lock window.
+# alternate from cycle to cycle above +8 ps and not below -8 ps. The run goes on until it has
+# held lock for 10 cycles, as the logic counts it, or has run 20 cycles.
 if [[ " $runs " == *" edge "* ]]; then
     edge=$(awk -v e="$edge_error_ps" 'BEGIN { printf "%.4e", e * 1e-12 }')
-    loop_run edge "$edge" "$trim_code" "$(vctrl_for "$edge")" 15 99 0
+    loop_run edge "$edge" "$trim_code" "$(vctrl_for "$edge")" held:20 99 0
     "$bin/correction" --errors "$run/edge.errors" --cycles 10 | tee "$run/edge.correction"
     "$bin/held_cycles" --errors "$run/edge.errors" --lock-ps "$lock_window_ps"
     "$bin/period_spread" --wave "$run/edge.txt" --clock "v(xtop.ckp)" --ref "v(ref)" --threshold "$half" \

@@ -16,7 +16,7 @@ errors_ps=${SETTLE_ERRORS_PS:-"20 -20"}
 trim_code=${SETTLE_TRIM_CODE:-0}
 jobs=${SETTLE_JOBS:-2}
 step=${SETTLE_STEP:-2p}
-max_step=${SETTLE_MAX_STEP:-2p}
+max_step=${SETTLE_MAX_STEP:-20p}
 write_spiceinit "$run"
 [ -x /usr/bin/time ] || fail "no /usr/bin/time to count the runs' CPU time"
 
@@ -32,8 +32,10 @@ timed_deck() {
 lock_point "$run/lock" "$target_ghz"
 read -r band vctrl_lock period_slope < "$run/lock/lock_point.txt"
 
-# Tighten the truncation error control. At the default the behavioural ring's edges
-# lock to the time points and its period moves by whole steps.
+# The phase-domain stand-in's edges are smooth functions of counts that rise linearly in time,
+# so the truncation error control times them; at trtol 0.3 its injected error holds within
+# 0.05 ps from cycle to cycle, where the default let it wander by 1 ps. Between windows the
+# step may grow to max_step.
 options=".option method=trap trtol=0.3"
 
 # Print the measurements of the first select window after FROM: SEL, SEL_PD, the natural
@@ -131,7 +133,7 @@ Rref ref_src ref 100
 
 .control
 save v(sel) v(sel_pd) v(nat_edge) v(xring.feedback) v(xring.sel_fb)
-tran 1p 4.5n 0 1p uic
+tran 2p 4.5n 0 2p uic
 $(select_edges 1.8e-9 "v(sel)" "v(sel_pd)" "v(nat_edge)" "v(xring.feedback)" "v(xring.sel_fb)" "$half" fall)
 echo deck_complete
 .endc
@@ -145,89 +147,70 @@ echo "# transistor select window: SEL ${target_sel_open} ps after the feedback's
     "mux ${target_mux_open} to ${target_mux_close} ps and SEL_PD ${target_pd_open} to ${target_pd_close} ps about the replaced edge," \
     "$(cat "$run/select_fit.cpu") CPU s"
 
-# Fit the behavioural ring's speed to 156.25 ps at the lock voltage
+# Check the phase-domain ring against the transistor ring's lock point: with the reference
+# injected every 2.5 ns, its steady error is 16 periods less 2.5 ns at each VCTRL, which gives
+# its period and slope about the lock voltage
 cat > "$run/ring_fit.sp" <<DECK
-Behavioural ring fit
+Phase-domain ring check
 .include $SIGNOFF_HEADER
-.include $root/model/behavioural/behavioural_blocks.sp
-.param ring_trim=1
+.include $root/model/behavioural/ring_phase.sp
 $options
 
 Vdd vdd 0 {vdd}
-Xring ref sel vctrl band3 band2 band1 band0 ibias_ring ckp ckn inj_edge nat_edge sel_pd sel_gate vdd 0
-+ ring_model vctrl_lock=$vctrl_lock period_slope=$period_slope fit_band=$band speed_trim={ring_trim}
-Cload_ckp ckp 0 1f
-Cload_ckn ckn 0 1f
+Xphase ref vctrl band3 band2 band1 band0 ibias_ring ibias_cml inj_en inj_edge nat_edge sel_pd sel sel_gate
++ ckp ckn m_p m_n ip in qp qn i ib q qb fb_clk div_state1 div_state0 vdd 0
++ ring_phase_model vctrl_lock=$vctrl_lock period_slope=$period_slope fit_band=$band
++ mux_open=${target_mux_open}e-12 mux_close=${target_mux_close}e-12
 Cload_inj inj_edge 0 1f
 Cload_nat nat_edge 0 1f
 Cload_selpd sel_pd 0 1f
-Cload_gate sel_gate 0 1f
 Iring 0 ibias_ring 20u
+Icml 0 ibias_cml 20u
 
-* control voltage, band code, reference and select held
+* control voltage, band code, injection on and a reference near the first natural edge
 Vctl vctrl 0 dc $vctrl_lock
 $(band_sources "$band")
-Vref ref_src 0 dc 0
+Ven inj_en 0 dc {vdd}
+Vref ref_src 0 pulse(0 {vdd} 0.9n 20p 20p {1.25n-20p} 2.5n)
 Rref ref_src ref 100
-Vsel sel_src 0 dc 0
-Rsel sel_src sel 1k
-.ic v(xring.s1)=$vdd v(xring.s2)=0 v(xring.s3)=$half
+.ic v(xphase.pa)=10 v(xphase.pb)=0
 
 .control
-let ta = -1
-let tb = -1
-
-* Measure the untrimmed period at the lock voltage
-tran $step 2n 0 $max_step
-meas tran ta when v(xring.s3)=$half rise=3
-meas tran tb when v(xring.s3)=$half rise=8
-if ta <= 0 or tb <= ta
-  echo "error: the behavioural ring does not run"
-  quit 1
-end
-let trim = (tb - ta) / 5 / 156.25e-12
-set trim = "\$&trim"
-echo "ring_trim = \$trim"
-
-* Measure the trimmed period around the lock voltage
-alterparam ring_trim = \$trim
-reset
-foreach vset $(awk -v v="$vctrl_lock" 'BEGIN { printf "%.5f %.5f %.5f", v - 0.03, v, v + 0.03 }')
+foreach vset $(awk -v v="$vctrl_lock" 'BEGIN { printf "%.5f %.5f %.5f", v - 0.01, v, v + 0.01 }')
+  reset
   alter Vctl dc = \$vset
-  let ta = -1
-  let tb = -1
-  tran $step 2n 0 $max_step
-  meas tran ta when v(xring.s3)=$half rise=3
-  meas tran tb when v(xring.s3)=$half rise=8
-  if ta <= 0 or tb <= ta
-    echo "error: the trimmed ring does not run"
+  let ti = -1
+  let tn = -1
+  tran $step 16n 0 $max_step uic
+  meas tran ti when v(inj_edge)=$half rise=6
+  meas tran tn when v(nat_edge)=$half rise=6
+  if ti <= 0 or tn <= 0
+    echo "error: the phase-domain ring does not lock to the reference"
     quit 1
   end
-  let period = (tb - ta) / 5
+  let period = (2.5e-9 + tn - ti) / 16
   echo "model_row \$vset \$&period"
-  destroy all
 end
 echo deck_complete
 .endc
 .end
 DECK
 run_deck "$run" ring_fit.sp
-ring_trim=$(figure ring_trim "$run/ring_fit.log")
 fit=$(awk 'BEGIN { n = 0 } /^model_row/ { v[n] = $2; t[n] = $3; n++ }
     END { if (n != 3) exit 1; printf "%.3f %.2f", t[1] * 1e12, (t[2] - t[0]) / (v[2] - v[0]) * 1e12 }' \
-    "$run/ring_fit.log") || fail "the ring fit gave no three rows (see $run/ring_fit.log)"
-echo "# behavioural ring: trim $ring_trim, ${fit% *} ps at $vctrl_lock V, ${fit#* } ps/V"
+    "$run/ring_fit.log") || fail "the ring check gave no three rows (see $run/ring_fit.log)"
+echo "# phase-domain ring: ${fit% *} ps at $vctrl_lock V, ${fit#* } ps/V"
 awk -v t="${fit% *}" -v s="${fit#* }" -v want="$period_slope" \
-    'BEGIN { w = want * 1e12; d = (s - w) / w; exit !(t > 156.0 && t < 156.5 && d < 0.03 && d > -0.03) }' \
-    || fail "the trimmed ring misses 156.25 ps or $period_slope s/V"
+    'BEGIN { w = want * 1e12; d = (s - w) / w; exit !(t > 156.2 && t < 156.3 && d < 0.03 && d > -0.03) }' \
+    || fail "the phase-domain ring misses 156.25 ps or $period_slope s/V"
 
-# Start the stand-ins' select delays, in seconds, where the fit corrects them
-sel_rise_delay=15e-12
-sel_fall_delay=15e-12
-mux_rise_delay=5e-12
-mux_fall_delay=5e-12
-pd_rise_delay=20e-12
-pd_fall_delay=20e-12
+# Start the stand-in's select window, in seconds about the feedback's edges, at the transistor's
+sel_open=${target_sel_open}e-12
+sel_close=${target_sel_close}e-12
+mux_open=${target_mux_open}e-12
+mux_close=${target_mux_close}e-12
+pd_open=${target_pd_open}e-12
+pd_close=${target_pd_close}e-12
 
 # Print the trim code as sources through 1 kohm, two's complement, as the logic drives it
 trim_sources() {
@@ -239,19 +222,20 @@ trim_sources() {
     done
 }
 
-# Write the top level with the fitted stand-ins in place of ring and dividers
+# Write the top level with the phase-domain stand-in in place of the ring and dividers, and
+# with behavioural detectors too if asked; print the count of stand-ins
 # stand_in_top DETECTORS FILE
 stand_in_top() {
     local detectors=$1 file=$2
-    sed -e 's/^\.subckt mdll_top /.subckt settle_top /' \
-        -e 's/^\.ends mdll_top/.ends settle_top/' \
-        -e 's/^+ cw=0.15f miller_wire=1$/+ cw=0.15f miller_wire=1 ring_trim=1/' \
-        -e "s/ ring cw={cw}\$/ ring_model cw={cw} vctrl_lock=$vctrl_lock period_slope=$period_slope fit_band=$band speed_trim={ring_trim}\n+ mux_rise_delay=$mux_rise_delay mux_fall_delay=$mux_fall_delay pd_rise_delay=$pd_rise_delay pd_fall_delay=$pd_fall_delay/" \
-        -e 's/ miller_div2 cw=/ miller_div2_model cw=/' \
-        -e 's/ cml_div2 cw=/ cml_div2_model cw=/' \
-        -e 's/ cml2cmos cw=/ cml2cmos_model cw=/' \
-        -e "s/ tspc_div4 cw={cw}/ tspc_div4_model cw={cw} sel_rise_delay=$sel_rise_delay sel_fall_delay=$sel_fall_delay/" \
-        "$root/blocks/mdll_top.sp" > "$file"
+    awk -v phase="Xphase ref vctrl band3 band2 band1 band0 ibias_ring ibias_cml inj_en inj_edge nat_edge sel_pd sel sel_gate
++ ckp ckn m_p m_n ip in qp qn i ib q qb fb_clk div_state1 div_state0 vdd vss
++ ring_phase_model cw={cw} vctrl_lock=$vctrl_lock period_slope=$period_slope fit_band=$band
++ sel_open=$sel_open sel_close=$sel_close mux_open=$mux_open mux_close=$mux_close pd_open=$pd_open pd_close=$pd_close" '
+        /^\.subckt mdll_top / { sub(/mdll_top/, "settle_top") }
+        /^\.ends mdll_top/ { sub(/mdll_top/, "settle_top") }
+        /^X(ring|miller|cml|buf|tspc) / { skip = 1; if ($1 == "Xring") print phase; next }
+        skip && /^\+/ { next }
+        { skip = 0; print }' "$root/blocks/mdll_top.sp" > "$file"
     if [ "$detectors" = behavioural ]; then
         sed -i -e 's/ bias cw=/ bias_model cw=/' -e 's/ pfd cw=/ pfd_model cw=/' \
             -e 's/ arbiter cw=/ arbiter_model cw=/' -e 's/ charge_pump cw=/ charge_pump_model cw=/' "$file"
@@ -265,24 +249,25 @@ settle_deck() {
     local deck=$1 detectors=$2 vctrl_start=$3 enable=$4 control=$5 detector_ic=${6:-} substitutions top=$run/${1%.sp}_top.sp
     substitutions=$(stand_in_top "$detectors" "$top")
     if [ "$detectors" = behavioural ]; then
-        [ "$substitutions" = 9 ] || fail "expected 9 stand-ins in the behavioural top, found $substitutions"
+        [ "$substitutions" = 5 ] || fail "expected 5 stand-ins in the behavioural top, found $substitutions"
     else
-        [ "$substitutions" = 5 ] || fail "expected 5 stand-ins in the settling top, found $substitutions"
+        [ "$substitutions" = 1 ] || fail "expected 1 stand-in in the settling top, found $substitutions"
     fi
     cat > "$run/$deck" <<DECK
 Seiquad settling loop
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $root/model/behavioural/behavioural_blocks.sp
+.include $root/model/behavioural/ring_phase.sp
 .include $top
-.param ring_trim=$ring_trim ref_delay=10n
+.param ref_delay=10n
 $options
 
 Vdd vdd 0 {vdd}
 Xtop ref band3 band2 band1 band0 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + hold acq_up acq_dn inj_en swap sel_code3 sel_code2 sel_code1 sel_code0
 + i ib q qb fb_clk div_state1 div_state0 early wide vhi vlo vdd 0
-+ settle_top ring_trim={ring_trim}
++ settle_top
 
 * outputs loaded as in the PHY and the logic
 $(for net in i ib q qb fb_clk; do echo "Cload_$net $net 0 2f"; done)
@@ -303,10 +288,10 @@ done)
 Vinj inj_src 0 pwl(0 0 $enable 0 {$enable+20p} {vdd})
 Rinj inj_src inj_en 1k
 
-* Preset VCTRL and start the ring from a fixed state. Every run starts with uic, because
-* the pump's operating point does not converge at ff_cold in the loop, so the transistor
-* blocks start from their own operating point with REF, the edges and SEL_PD low.
-.ic v(vdd)={vdd} v(xtop.vctrl)=$vctrl_start v(xtop.xring.s1)=$vdd v(xtop.xring.s2)=0 v(xtop.xring.s3)=$half
+* Preset VCTRL and start the ring's phase 10 periods into its count. Every run starts with
+* uic, because the pump's operating point does not converge at ff_cold in the loop, so the
+* transistor blocks start from their own operating point with REF, the edges and SEL_PD low.
+.ic v(vdd)={vdd} v(xtop.vctrl)=$vctrl_start v(xtop.xphase.pa)=10 v(xtop.xphase.pb)=0
 $detector_ic
 
 .control
@@ -321,24 +306,19 @@ DECK
 }
 
 # Run the behavioural loop with REF held low and time its first select window after 0.8 ns.
-# The stand-ins run from their first ring period, so the settling runs start at the first
-# window that leaves room for the injection enable.
+# The stand-in's count starts 10 periods in, so the settling runs start at the first window
+# that leaves room for the injection enable.
 align_run() {
     local deck=$1
     settle_deck "$deck" behavioural "$vctrl_lock" 1e-12 "
-save v(xtop.sel) v(xtop.sel_pd) v(xtop.nat_edge) v(xtop.xring.s3) v(xtop.xring.mux_level)
+save v(xtop.sel) v(xtop.sel_pd) v(xtop.nat_edge) v(xtop.xphase.feedback) v(xtop.xphase.mux_level)
 tran $step 3.6n 0 $max_step uic
-$(select_edges 0.8e-9 "v(xtop.sel)" "v(xtop.sel_pd)" "v(xtop.nat_edge)" "v(xtop.xring.s3)" "v(xtop.xring.mux_level)" 0.5 rise)"
+$(select_edges 0.8e-9 "v(xtop.sel)" "v(xtop.sel_pd)" "v(xtop.nat_edge)" "v(xtop.xphase.feedback)" "v(xtop.xphase.mux_level)" 0.5 rise)"
     run_deck "$run" "$deck"
 }
 
-# Fit the stand-ins' select delays to the transistor window, each link from its own input.
-# The stand-in divider samples sel_gate at the time points, which moves its edges by up to
-# about 0.7 ps from run to run, so the fit is repeated until every edge lies within 1 ps.
-fitted() {
-    awk -v d="$1" -v s="$2" -v k="$3" 'BEGIN { x = d * 1e12 + s - k; if (x < 0.5) exit 1; printf "%.4fe-12", x }' \
-        || fail "the stand-ins cannot follow the transistor select window ($4 needs a delay below 0.5 ps)"
-}
+# Fit the stand-in's select window to the transistor's: move each edge by its miss and repeat
+# until every edge lies within 0.5 ps
 shift_ps() {
     awk -v t="$1" -v m="$(figure "$2" "$run/align_$pass.log")" 'BEGIN { printf "%.4f", t - m }'
 }
@@ -350,71 +330,21 @@ for pass in 1 2 3 4; do
         worst=$(awk -v w="$worst" -v d="$(shift_ps "${!target}" "${name}_ps")" 'BEGIN { if (d < 0) d = -d; print (d > w) ? d : w }')
     done
     echo "# select fit, pass $pass: worst edge $worst ps from the transistor's"
-    if awk -v w="$worst" 'BEGIN { exit !(w <= 1) }'; then
+    if awk -v w="$worst" 'BEGIN { exit !(w <= 0.5) }'; then
         break
     fi
-    (( pass < 4 )) || fail "the stand-ins' select window stays $worst ps from the transistor's"
-    sel_rise_shift=$(shift_ps "$target_sel_open" sel_open_ps)
-    sel_fall_shift=$(shift_ps "$target_sel_close" sel_close_ps)
-    mux_rise_delay=$(fitted "$mux_rise_delay" "$(shift_ps "$target_mux_open" mux_open_ps)" "$sel_rise_shift" "mux open")
-    mux_fall_delay=$(fitted "$mux_fall_delay" "$(shift_ps "$target_mux_close" mux_close_ps)" "$sel_fall_shift" "mux close")
-    pd_rise_delay=$(fitted "$pd_rise_delay" "$(shift_ps "$target_pd_open" pd_open_ps)" "$sel_rise_shift" "SEL_PD open")
-    pd_fall_delay=$(fitted "$pd_fall_delay" "$(shift_ps "$target_pd_close" pd_close_ps)" "$sel_fall_shift" "SEL_PD close")
-    sel_rise_delay=$(fitted "$sel_rise_delay" "$sel_rise_shift" 0 "SEL rise")
-    sel_fall_delay=$(fitted "$sel_fall_delay" "$sel_fall_shift" 0 "SEL fall")
+    (( pass < 4 )) || fail "the stand-in's select window stays $worst ps from the transistor's"
+    for name in sel_open sel_close mux_open mux_close pd_open pd_close; do
+        target=target_$name
+        printf -v "$name" "%s" "$(awk -v x="${!name}" -v d="$(shift_ps "${!target}" "${name}_ps")" 'BEGIN { printf "%.4fe-12", x * 1e12 + d }')"
+    done
 done
 cp "$run/align_$pass.log" "$run/align.log"
 replaced=$(figure replaced_edge "$run/align.log")
-echo "# stand-in select delays: SEL $sel_rise_delay and $sel_fall_delay s, mux $mux_rise_delay and $mux_fall_delay s," \
-    "SEL_PD $pd_rise_delay and $pd_fall_delay s"
+echo "# stand-in select window about the feedback: SEL $sel_open and $sel_close s, mux $mux_open and $mux_close s," \
+    "SEL_PD $pd_open and $pd_close s"
 echo "# first select window $(figure sel_rise "$run/align.log") to $(figure sel_fall "$run/align.log") s, replaced edge at $replaced s"
 enable=$(awk -v t="$replaced" 'BEGIN { printf "%.5e", t - 0.7e-9 }')
-
-# Write the control lines that stop a settling run once it has held lock for the asked
-# cycles, checking each window 0.6 ns after its reference edge as the logic counts lock
-# stop_control REF_START
-stop_control() {
-    local ref_start=$1
-    echo "let held = 0"
-    echo "let cycle = 0"
-    echo "stop when time > $(awk -v t="$ref_start" 'BEGIN { printf "%.6e", t + 0.6e-9 }')"
-    echo "tran $step $(awk -v t="$ref_start" -v n="$max_cycles" 'BEGIN { printf "%.6e", t + n * 2.5e-9 }') 0 $max_step uic"
-    cat <<CONTROL
-while cycle < $max_cycles
-  let from = $ref_start - 0.3e-9 + cycle * 2.5e-9
-  let w_open = -1
-  let w_close = -1
-  let t_inj = -1
-  let t_nat = -1
-  let flag = $vdd
-  meas tran w_open when v(xtop.sel_pd)=$half rise=1 from=\$&from
-  let from = w_open + 1e-12
-  meas tran w_close when v(xtop.sel_pd)=$half fall=1 from=\$&from
-  meas tran t_inj when v(xtop.inj_edge)=$half rise=1 from=\$&w_open
-  meas tran t_nat when v(xtop.nat_edge)=$half rise=1 from=\$&w_open
-  let at = w_close + 300e-12
-  meas tran flag find v(wide) at=\$&at
-  let error = t_nat - t_inj
-  let cycle = cycle + 1
-  if w_open > 0 and w_close > w_open and t_inj > 0 and t_inj < w_close and t_nat > 0 and t_nat < w_close and abs(error) <= ${lock_window_ps}e-12 and flag < $half
-    let held = held + 1
-  else
-    let held = 0
-  end
-  echo "check cycle \$&cycle error \$&error flag \$&flag held \$&held"
-  if held >= $hold_cycles
-    break
-  end
-  if cycle < $max_cycles
-    delete all
-    let next = $ref_start + 0.6e-9 + cycle * 2.5e-9
-    set next = "\$&next"
-    stop when time > \$next
-    resume
-  end
-end
-CONTROL
-}
 
 # Place the reference and run the loop around the transistor bias, detectors and pump
 # settle_from ERROR_PS
@@ -438,7 +368,7 @@ let from = w_open + 1e-12
 meas tran w_close when v(xtop.sel_pd)=$half fall=1 from=\$&from
 meas tran nat_first when v(xtop.nat_edge)=$half rise=1 from=\$&w_open
 let from = nat_first - 100e-12
-meas tran fb_rise when v(xtop.xring.s3)=$half rise=1 from=\$&from
+meas tran fb_rise when v(xtop.xphase.feedback)=$half rise=1 from=\$&from
 if w_open <= 0 or w_close <= w_open or nat_first <= w_open or nat_first >= w_close or fb_rise <= 0 or fb_rise >= nat_first
   echo \"error: no natural edge in the first window\"
   quit 1
@@ -505,7 +435,7 @@ DECK
 alterparam ref_delay = $ref_start
 reset
 save v(xtop.inj_edge) v(xtop.nat_edge) v(xtop.sel_pd) v(wide) v(xtop.vctrl)
-$(stop_control "$ref_start")
+$(held_stop_control "$ref_start" "$max_cycles" "$hold_cycles" "$lock_window_ps" "$step" "$max_step")
 wrdata $name.txt v(xtop.inj_edge) v(xtop.nat_edge) v(xtop.sel_pd) v(wide) v(xtop.vctrl)" "$detector_ic"
     timed_deck "$run" "$name.sp"
     ! grep -q "Timestep too small\|simulation(s) aborted" "$run/$name.log" || fail "$name.sp stopped early (see $run/$name.log)"

@@ -403,6 +403,21 @@ A dead pump still corrected a positive start
     run now starts at -9 ps, where the kick works against the correction, and
     the kick itself is listed for the ring and pump owners.
 
+Lock at ss_hot took more than 15 cycles
+    With G about 0.07 at ss_hot, the error from -9 ps first grew to -10.8 ps
+    and the wide flag cleared only at cycle 8, so the edge run of 15 cycles
+    held lock for 8. The edge run now goes on until it has held lock for 10
+    cycles, as the logic counts it, or has run 20; at ss_hot it held 10 by
+    cycle 17 (attempt 6 of the lock attempts record). The low G itself is on
+    the pending list.
+
+First window at 3.4 ns at ss_hot
+    Every transistor run waits with REF low for its first select window after
+    a start time. At ss_hot the dividers' first window after 1 ns came at
+    3.4 ns, one whole reference period after a window at 0.86 ns, so each of
+    the ten runs of the bench there paid 2.5 ns for nothing. The start time is
+    now 0.8 ns, which moves only the ss_hot runs.
+
 Behavioural loop
 ----------------
 
@@ -421,10 +436,11 @@ Wide flag missed errors up to 17 ps
 Stand-in select window misplaced
     From -20 ps the reference arrived after the stand-in's window had closed,
     because the behavioural ring derived its mux select and SEL_PD from SEL
-    through one of its own stages. The mux select and SEL_PD now follow SEL,
-    and SEL follows ``sel_gate``, through rise and fall delays fitted at each
-    corner to a transistor run of the ring and dividers (``select_fit.sp`` in
-    the settle bench), every edge within 1 ps.
+    through one of its own stages. The stand-in's mux window, SEL_PD and SEL
+    are now placed about its feedback's edges at the offsets that a transistor
+    run of the ring and dividers measures at each corner (``select_fit.sp`` in
+    the settle bench), and moved by their misses until every edge lies within
+    0.5 ps of the transistor's.
 
 Reference placed tens of picoseconds off
     The VCTRL preset for a 20 ps start moves the ring's phase by about 1.25 ps
@@ -446,10 +462,42 @@ SEL blended reference and feedback
     bridges now switch at mid-rail with no unknown band.
 
 Settling run's cost
-    The stand-in ring needs a truncation tolerance of 0.3, which forces steps
-    of about 1 ps, and each step costs about 17 ms with the transistor PFD,
-    arbiter and pump, so the settle bench costs 23 to 35 CPU-minutes a corner.
-    A looser tolerance moved the stand-in's period by whole steps, Gear
-    integration was no faster, and a softer stand-in stage put its period 0.13
-    to 0.25 ps off depending on the step. A ring stand-in in the phase domain,
-    exact at any step, is the way to the 10 minutes planned, and is not built.
+    The ring stand-in of three behavioural stages needed a truncation tolerance
+    of 0.3, which forced steps of about 1 ps, and each step cost about 17 ms
+    with the transistor PFD, arbiter and pump: 23 to 35 CPU-minutes a corner
+    (CI run of 2026-12-21). The ring and dividers are now one stand-in in the
+    phase domain (``model/behavioural/ring_phase.sp``): an integrator counts
+    ring periods from each injected edge, and the windows and edges are smooth
+    functions of that count, so the simulator steps finely only around each
+    window. In development runs of the settle bench (``signoff sim ... settle``
+    on this landing's blocks) a settling run took 96 and 95 CPU seconds at tt,
+    121 and 121 at ss_hot and 71 and 71 at ff_cold, against 700 to 1200 before,
+    with 10 cycles held from +20 and -20 ps at every corner. The stand-in has no
+    phase memory: its injected edge resets the phase fully. The transistor run
+    that the stand-in's window is fitted to now takes a 2 ps step, which moved
+    its window edges by at most 0.2 ps against 1 ps at ff_cold and halved its
+    cost to about 60 CPU seconds.
+
+Phase stand-in: release timed by a bridge
+    The first version released the next integrator from a digital flip-flop
+    clocked through an analog-to-digital bridge, which sees an edge at the
+    first time point past it. The release moved by up to a step, and the
+    steady injected error wandered by 2 ps from cycle to cycle at a fixed
+    VCTRL. The mux's own analog level now releases the integrator, and the
+    logic only takes over once the edge is in.
+
+Phase stand-in: a cleared count crossed the windows
+    Clearing an integrator from 17 periods back to zero swept its count through
+    the window at 16, which made a second injected edge and a false natural
+    edge. Each integrator's windows now count only while it counts, and it is
+    cleared from 5 ps after its count ends.
+
+Phase stand-in: sharp edges into the output buffers
+    Output edges of 0.3 ps into 8 ps buffers were timed by the step at which
+    the simulator met them: at a fixed VCTRL the error came 1.2 ps short of 16
+    periods less 2.5 ns for a positive error and not for a negative one. Every
+    edge is now a smooth function of the count (about 5 ps from 10 to 90%)
+    into a 4 ps buffer, at a truncation tolerance of 0.3. In a development
+    deck of the stand-in alone at tt's lock point, the injected error at a
+    fixed VCTRL held within 0.05 ps from cycle to cycle and lay within 0.05 ps
+    of 16 periods less 2.5 ns at the lock voltage and 10 mV either side.

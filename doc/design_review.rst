@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reviewers who had only the
-specification and the plan. Each finding below is a case that was worked by hand
-through the plan, and the plan was changed to answer it. A second reading of the
-plan added the cases S1 to S4, and a review of the first locked loop added L1 to
-L7. The last column names the test or run that covers the case today, and says
+The findings below come from the design review of the plan, which read only the
+specification and the plan, before any circuit work. Each finding is a case
+worked through the plan, and the plan was changed to answer it. A second reading
+of the plan added the cases S1 to S4, and the review of the first locked loop
+added L1 to L7. The last column names the test or run that covers the case today, and says
 so plainly where none exists yet.
 
 .. list-table::
@@ -79,10 +79,11 @@ so plainly where none exists yet.
        two-run form is used if the whole run exceeds 25 minutes a corner. Faults go
        on rows of short benches.
      - Run times recorded in the README. The loop bench uses the two-run form:
-       the ``settle`` bench settles with behavioural ring and dividers, and the
-       ``loop`` bench's transistor runs last 5 to 15 reference cycles (582 s of
-       CPU for the 15-cycle edge run at tt). The circuit faults sit on the
-       ``model`` bench's bandwidth row and on a recorded loop run.
+       the ``settle`` bench settles with a phase-domain stand-in of the ring
+       and dividers, and the ``loop`` bench's transistor runs last 5 to 20
+       reference cycles (the edge run goes on until 10 cycles hold). The
+       circuit faults sit on the ``model`` bench's bandwidth row and on a
+       recorded loop run.
    * - R7
      - Judging the end bands at vmid fails references inside the range (at ss_hot
        band 0 reaches 6.8 GHz only near 0.5 V) and lets a reference below range
@@ -208,8 +209,10 @@ so plainly where none exists yet.
      - ``settle`` bench rows settle_start and settle_lock from +20 and -20 ps at
        every corner. The model's lock time swept over the target's place in
        its band and the starting phase (``model`` bench), and ``logic`` bench
-       cases band_edge_low and band_edge_high. The runs from +40 and -40 ps
-       (``make settle-wide``) failed at tt and are on the pending list.
+       cases band_edge_low and band_edge_high. At tt the runs from +40 and -40 ps
+       (``make settle-wide``) both hold lock, but from -40 ps the reference
+       arrives after the mux has closed, so the first error reads -26.9 ps;
+       the pending list records both runs.
    * - L4
      - The binding period error was the spread of a run still settling from
        its preset start, and the same number filled the untrimmed row.
@@ -251,5 +254,6 @@ so plainly where none exists yet.
        CPU-minutes, the loop's transistor runs at a 2 ps step, and longer
        sweeps as make targets with recorded results.
      - The CPU time of the landing's CI run, recorded in the README. The
-       settle and loop benches cost more than planned (pending list,
-       settle_cost and loop_cost).
+       settle bench's phase-domain stand-in brought it from 23 to 35
+       CPU-minutes a corner to about 5; the loop bench still costs more than
+       planned (pending list, loop_cost).

@@ -69,7 +69,7 @@ def lock_transient(wave, errors, out, run):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ring", help="ring bench run folder (tuning.txt)")
-    parser.add_argument("--loop", help="loop bench run folder (loop.txt, errors.txt)")
+    parser.add_argument("--loop", help="loop bench run folder (edge.txt, edge.errors of the edge run)")
     parser.add_argument("--run", required=True, help="words naming the run, for the titles")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args()
@@ -79,7 +79,7 @@ def main():
         tuning_curves(pathlib.Path(args.ring) / "tuning.txt", pathlib.Path(args.out) / "tuning_curves.png", args.run)
     if args.loop:
         folder = pathlib.Path(args.loop)
-        lock_transient(folder / "loop.txt", folder / "errors.txt", pathlib.Path(args.out) / "lock_transient.png", args.run)
+        lock_transient(folder / "edge.txt", folder / "edge.errors", pathlib.Path(args.out) / "lock_transient.png", args.run)
 
 
 if __name__ == "__main__":

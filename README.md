@@ -40,7 +40,7 @@ on ASAP7 (BSIM-CMG, predictive) at 0.7 V +-5% from -40 to 125 C.
 | trim_time | at most 3 us | 2.59 | 2.59 | 2.59 us | model, `model` |
 | bandwidth, worst over bands and 350 to 425 MHz | at most 20 MHz | 11.0 | 4.9 | 18.6 MHz | model, `model` |
 | jitter, 10 kHz to 200 MHz (estimate) | at most 4 ps | 0.160 ps | | | model, `model` |
-| settle_start, first error of the settling run | at least 16 ps | 18.9 | 19.2 | 18.5 ps | behavioural ring and dividers, transistor PFD, arbiter and pump, `settle` |
+| settle_start, first error of the settling run | at least 16 ps | 18.9 | 19.2 | 18.5 ps | phase-domain ring and dividers, transistor PFD, arbiter and pump, `settle` |
 | settle_lock, cycles held | at least 10 | 10 | 10 | 10 | as above |
 | lock_start, first error of the edge run | at least 8 ps | 9.01 | 9.00 | 9.01 ps | schematic, `loop` edge run |
 | lock_correction, fall over ten cycles | at least 25% | 46.8 | 39.7 | 74.9% | schematic, `loop` edge run |
@@ -114,8 +114,8 @@ corner each.
 | ring | the ring loaded by the Miller divider and the TSPC divider's clock input, free-running with SEL low, every band at vref_lo, vmid and vref_hi | f_low_ghz, f_high_ghz, overlap_min_pct |
 | search | the band count through the prescaler at every band at vmid, and SEL against a live reference at the bands for 5.6 and 6.8 GHz | band_miscounts, sel_margin_ps |
 | model | the blocks' characterisation at the corner, then the loop model over references, places in the band, starting phases and noise seeds | lock_us, trim_us, bandwidth_mhz, jitter_ps, trim_code |
-| loop | the characterisation and model as above, then three transistor runs of `blocks/mdll_top.sp`: the edge run from -9 ps, the trimmed run with a 10 ps phase step, and the untrimmed run | first_error_ps, correction_pct, held_cycles, miscounted_cycles, period_error_pp_ps, period_error_untrimmed_pp_ps, spur_dbc, power_mw, model_error_pct |
-| settle | the settling run from +20 and -20 ps with behavioural ring and dividers fitted at the corner around the transistor PFD, arbiter, pump and bias | first_error_ps, held_cycles |
+| loop | the characterisation and model as above, then three transistor runs of `blocks/mdll_top.sp`: the edge run from -9 ps until it has held lock for 10 cycles (at most 20), the trimmed run with a 10 ps phase step, and the untrimmed run | first_error_ps, correction_pct, held_cycles, miscounted_cycles, period_error_pp_ps, period_error_untrimmed_pp_ps, spur_dbc, power_mw, model_error_pct |
+| settle | the settling run from +20 and -20 ps with a phase-domain stand-in of the ring and dividers, fitted at the corner, around the transistor PFD, arbiter, pump and bias | first_error_ps, held_cycles |
 | logic | the loop model with the Verilated logic at each corner's committed parameters, 37 cases a corner | failures |
 | reset | the logic in Icarus after reset | unknown_outputs |
 
@@ -123,8 +123,8 @@ Two planted faults guard the benches: `tests/faults/logic_swap_pairing.patch`
 (caught by the logic bench) and `tests/faults/pump_mirror_ratio.patch`, a pump
 source drawn thirty times its bias diode, caught by the model bench's
 bandwidth row (32.6 MHz at tt in a `signoff sim` run on a patched copy). A
-third, `tests/faults/pump_dead.patch`, was run once by hand on the loop bench
-(the dead-pump record in `doc/records/`).
+third, `tests/faults/pump_dead.patch`, was run once on the loop bench outside
+CI (the dead-pump record in `doc/records/`).
 
 ## Repository
 
