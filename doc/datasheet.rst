@@ -94,8 +94,8 @@ Performance
 -----------
 
 The table of results at every corner is in the README. This page gives the
-rows that the loop's users see first. Every figure comes from the CI run of
-2026-12-21.
+rows that the loop's users see first. Every figure comes from the second CI run
+of 2026-12-21, on commit 88422e7.
 
 .. list-table::
    :header-rows: 1
@@ -139,14 +139,14 @@ rows that the loop's users see first. Every figure comes from the CI run of
    * - lock (cycles held)
      - at least 10
      - 10
-     - 8 (open)
-     - 12
-     - loop bench, edge run from -9 ps
+     - 10
+     - 10
+     - loop bench, edge run from -9 ps, run until lock has held for 10 cycles
    * - period_error (ps)
      - at most 2
      - 2.80 (open)
-     -
-     -
+     - 2.23 (open)
+     - not settled (open)
      - loop bench, trimmed run
    * - power (mW)
      - at most 8, tt

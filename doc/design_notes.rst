@@ -62,6 +62,20 @@ Operating point at ff_cold
     The ring's DC operating point does not converge at ff_cold. Every ring run
     starts with ``uic``.
 
+Injected ring period 2.5 to 2.8 ps long
+    The feedback branch of the mux has its data device next to the output and
+    its enable at the rail. Feedback rises about 18 ps before the injected
+    edge while the enable is still off, so its device charges the inner node
+    ``mux_fb`` from ``inject`` to about 0.29 V, and that charge flows back
+    while ``inject`` falls. The slow tail of the fall delays the next two
+    stages by about 1.6 ps, so the half period after the injected edge comes
+    late (transistor decks of a copy of the loop bench at tt). With the enable
+    next to the output in the mux, the replica and the SEL_PD copy, the
+    trimmed run at tt gave 1.88 ps against 2.80 ps, but the ring ran about 7%
+    slower in every band and missed 6.8 GHz at ss_hot (6.39 GHz). The change
+    is recorded as attempt 4 of the period_error record and is not merged,
+    because the band ladder must be resized with it.
+
 Miller divider
 --------------
 
@@ -465,7 +479,7 @@ Settling run's cost
     The ring stand-in of three behavioural stages needed a truncation tolerance
     of 0.3, which forced steps of about 1 ps, and each step cost about 17 ms
     with the transistor PFD, arbiter and pump: 23 to 35 CPU-minutes a corner
-    (CI run of 2026-12-21). The ring and dividers are now one stand-in in the
+    (first CI run of 2026-12-21). The ring and dividers are now one stand-in in the
     phase domain (``model/behavioural/ring_phase.sp``): an integrator counts
     ring periods from each injected edge, and the windows and edges are smooth
     functions of that count, so the simulator steps finely only around each

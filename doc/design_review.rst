@@ -183,9 +183,9 @@ so plainly where none exists yet.
      - Rows lock, lock_start, lock_correction and lock_count of the ``loop``
        bench at every corner. The recorded dead-pump run at tt (the dead-pump
        record, ``tests/faults/pump_dead.patch``) fails lock_correction with
-       -93.5%. In the CI run of 2026-12-21 lock_start, lock_correction and
-       lock_count are met at every corner, and lock is missed at ss_hot (8
-       cycles held), which the pending list explains.
+       -93.5%. In the second CI run of 2026-12-21 all four rows are met at
+       every corner; the edge run, which goes on until lock has held for 10
+       cycles, held them by cycle 15 at tt, 17 at ss_hot and 13 at ff_cold.
    * - L2
      - SEL's ring-rate gate was ckp delayed through 15 inverters, a fixed delay
        against a slot set by the ring period, so at ss_hot the first window held
@@ -222,9 +222,9 @@ so plainly where none exists yet.
        when the errors of windows 2 to 5 lie within 0.5 ps of their mean, and
        an untrimmed run of its own with trim zero.
      - Rows period_error and period_error_untrimmed of the ``loop`` bench,
-       each from its own run. period_error is missed (2.80 ps at tt, and the
-       trimmed run not settled at ss_hot and ff_cold in the CI run of
-       2026-12-21) and has its attempts record.
+       each from its own run. period_error is missed (2.80 ps at tt and 2.23 ps
+       at ss_hot, and the trimmed run not settled at ff_cold, in the second CI
+       run of 2026-12-21) and has its attempts record.
    * - L5
      - The SEL_PD copy and the replica's load pulled down through the ring's
        own foot, so the copy's switching once a reference period stretched

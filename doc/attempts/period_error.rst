@@ -33,3 +33,25 @@ Attempts at period_error
        0.4 ps of the natural one. The edge after the injected one comes late,
        so the error is made in the half period that follows the injection,
        where the PFD and the trim do not look.
+   * - 4
+     - The injection mux's feedback branch, the replica and the SEL_PD copy
+       rebuilt with the enable next to the output, as the reference branch
+       has it, sizes unchanged (``blocks/ring.sp`` in a copy of the tree,
+       ``/tmp/runs/ring_attempt``; ``LOOP_RUNS=trimmed signoff sim
+       signoff/seiquad.toml loop --corner tt`` into ``att_loop``, against the
+       unchanged ring into ``base_loop``).
+     - 1.88 ps peak to peak at tt (1.46, 1.88, 1.87 ps), met by 0.12 ps,
+       against 2.80 ps for the unchanged ring in the same copy. The period
+       holding the injected edge fell from 158.6 to 158.9 ps to 157.4 to
+       157.8 ps; spur -41.7 dBc, power 3.38 mW, model_error_pct 46.1%. The
+       half period after the injected edge is now normal; what remains comes
+       from the half period before it (the replica's edge 1.25 ps late, and
+       about 0.6 ps from the window's opening). The ring is about 7% slower in
+       every band, and at ss_hot its highest band reached 6.39 GHz, under the
+       6.8 GHz limit (ring bench at ss_hot in ``/tmp/runs/ring_merge``).
+       Lighter fixed loads on the ring nodes (216 fins to 150 and to 120)
+       brought it to 6.97 and 7.28 GHz at ss_hot, but cut the least band
+       overlap to 19.0% and 13.5% (``/tmp/runs/ring_ld150`` and
+       ``ring_ld120``), so the change is not merged. It needs the band ladder
+       resized with the lighter load, then every bench at every corner.
+
