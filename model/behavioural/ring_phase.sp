@@ -1,31 +1,9 @@
-* Seiquad ring and divider chain in the phase domain, for the settling run
-*
-* The settle bench needs from the ring and the dividers only what the transistor detectors
-* see: the injected edge, the natural edge and SEL_PD in each select window, as functions of
-* VCTRL. This stand-in keeps the ring's phase in periods on an integrator instead of running
-* 32 ring edges a reference cycle, so that the simulator steps finely only around the
-* windows, where the transistor PFD, arbiter and pump act.
-*
-* Two integrators take turns. The injection releases one from zero, and it counts ring
-* periods (1 V a period) until the next window, 16 periods on. The other keeps counting for
-* hold_on after that injection, so that a natural edge that comes after an early injected
-* edge still arrives where the ring's old wavefront puts it, and is then cleared for its next
-* turn. Every window and edge below is a function of an integrator between about 15 and 17
-* periods, where only one of them can be at a time.
-*
-* What it leaves out, each said where it matters:
-* - the ring's phase memory: the injected edge resets the phase fully, where the transistor
-*   ring keeps part of the old one (see the design notes);
-* - select codes other than 0: the window is always on the 16th period after injection;
-* - the ring-rate and divider outputs: ckp, ckn, the CML and I/Q nets, sel_gate and the
-*   divider state are held low; fb_clk is a 400 MHz square wave from the phase.
-*
-* Logic levels inside are fractions of the supply (0 to 1).
+* Seiquad ring and dividers in the phase domain
 
 .subckt ring_phase_model ref vctrl band3 band2 band1 band0 ibias_ring ibias_cml inj_en
 + inj_edge nat_edge sel_pd sel sel_gate ckp ckn m_p m_n ip in qp qn i ib q qb fb_clk
 + div_state1 div_state0 vdd vss cw=0.15f
-+ vctrl_lock=0.35 period_slope=-35.9p fit_band=8 speed_trim=1 band_ratio=1.042
++ vctrl_lock=0.35 period_slope=-35.9p fit_band=8 band_ratio=1.042
 + sel_open=27p sel_close=16p mux_open=-46p mux_close=21p pd_open=-53p pd_close=22p
 * t0: the ring period at lock; stage: the injection stage's and the replica's delay, one of
 * the six stage delays of a period; edge: the width of a turn inside, in periods (about 1.6 ps),
@@ -48,14 +26,20 @@ Rbias ibias_ring vss {15k*rscale}
 Rbias_cml ibias_cml vss {15k*rscale}
 
 * band code and speed in periods per period at lock
-* The period falls linearly with VCTRL through t0 at vctrl_lock in band fit_band, and
-* speed_trim scales it to land exactly there with the integrators' release delay included.
+* The period falls linearly with VCTRL through t0 at vctrl_lock in band fit_band. The delay
+* with which an integrator starts is the same at every injection, so it leaves the injected
+* error alone.
 Bcode code vss V = 8*u(norm(v(band3,vss)) - 0.5) + 4*u(norm(v(band2,vss)) - 0.5)
 + + 2*u(norm(v(band1,vss)) - 0.5) + u(norm(v(band0,vss)) - 0.5)
-Bspeed speed vss V = speed_trim*t0/max(t0 + period_slope*(v(vctrl,vss) - vctrl_lock), 50p)
+Bspeed speed vss V = t0/max(t0 + period_slope*(v(vctrl,vss) - vctrl_lock), 50p)
 + * exp((v(code,vss) - fit_band)*ln(band_ratio))
 
-* the two integrators, each counting while its run level is high and cleared otherwise
+* Count ring periods on two integrators that take turns, 1 V a period. Each injected edge
+* releases one from zero, and the window comes 16 periods on. The other keeps counting for
+* hold_on after that edge, so that a natural edge after an early injected edge still comes
+* where the ring's old wavefront puts it, and is then cleared for its next turn. Every window
+* and edge below is a function of a count between about 15 and 17 periods, where only one
+* integrator can be at a time, and is seen only while its integrator counts.
 Ba vss pa I = cph/t0*v(speed,vss)*v(run_a) - gclear*v(clearing_a)*(1 - v(run_a))*v(pa,vss)
 Ca pa vss {cph}
 Ra pa vss 1e12
@@ -127,7 +111,9 @@ Cfb fb_clk vss {buffer_c*cscale}
 Bfeedback feedback vss V = v(vss) + v(vdd,vss)*(v(counting_a)*box(v(pa,vss), 15, 15.5) + v(counting_b)*box(v(pb,vss), 15, 15.5)
 + + v(counting_a)*box(v(pa,vss), 16, 16.5) + v(counting_b)*box(v(pb,vss), 16, 16.5))
 
-* ring-rate and divider outputs held low
+* hold the ring-rate and divider outputs low
+* The settling run needs only the windows. The stand-in has no phase memory, and serves
+* select code 0 alone.
 Rckp ckp vss 10k
 Rckn ckn vss 10k
 Rgate sel_gate vss 10k
