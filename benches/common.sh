@@ -66,13 +66,19 @@ cpu_seconds() {
     awk -v tick="$(getconf CLK_TCK)" '{ sub(/^.*\) /, ""); printf "%.1f", ($12 + $13 + $14 + $15) / tick }' "/proc/$$/stat"
 }
 
+# Fail a transient deck whose log shows that ngspice gave up before its end
+# check_finished FOLDER DECK
+check_finished() {
+    ! grep -q "Timestep too small\|simulation(s) aborted" "$1/${2%.sp}.log" \
+        || fail "$2 stopped early (see $1/${2%.sp}.log)"
+}
+
 # Run a transient deck and insist that its written wave reaches the stop time
 # run_transient FOLDER DECK WAVE STOP_S
 run_transient() {
     local folder=$1 deck=$2 wave=$3 stop=$4 last
     run_deck "$folder" "$deck"
-    ! grep -q "Timestep too small\|simulation(s) aborted" "$folder/${deck%.sp}.log" \
-        || fail "$deck stopped early (see $folder/${deck%.sp}.log)"
+    check_finished "$folder" "$deck"
     last=$(tail -n 1 "$folder/$wave" 2>/dev/null | awk '{ print $1 }')
     awk -v t="$last" -v s="$stop" 'BEGIN { exit !(t + 0 >= 0.999 * s) }' \
         || fail "$wave ends at ${last:-no data} s, before its stop $stop s"

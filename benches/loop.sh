@@ -259,7 +259,7 @@ loop_run() {
     start=$(cpu_seconds)
     if [ -n "$analysis" ]; then
         run_deck "$run" "$name.sp"
-        ! grep -q "Timestep too small\|simulation(s) aborted" "$run/$name.log" || fail "$name.sp stopped early (see $run/$name.log)"
+        check_finished "$run" "$name.sp"
         count=$(grep -c '^check cycle' "$run/$name.log")
         (( count > 0 )) || fail "$name.sp checked no cycle (see $run/$name.log)"
     else

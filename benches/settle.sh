@@ -322,12 +322,14 @@ $(select_edges 0.8e-9 "v(xtop.sel)" "v(xtop.sel_pd)" "v(xtop.nat_edge)" "v(xtop.
 shift_ps() {
     awk -v t="$1" -v m="$(figure "$2" "$run/align_$pass.log")" 'BEGIN { printf "%.4f", t - m }'
 }
+declare -A miss
 for pass in 1 2 3 4; do
     align_run "align_$pass.sp"
     worst=0
     for name in sel_open sel_close mux_open mux_close pd_open pd_close; do
         target=target_$name
-        worst=$(awk -v w="$worst" -v d="$(shift_ps "${!target}" "${name}_ps")" 'BEGIN { if (d < 0) d = -d; print (d > w) ? d : w }')
+        miss[$name]=$(shift_ps "${!target}" "${name}_ps")
+        worst=$(awk -v w="$worst" -v d="${miss[$name]}" 'BEGIN { if (d < 0) d = -d; print (d > w) ? d : w }')
     done
     echo "# select fit, pass $pass: worst edge $worst ps from the transistor's"
     if awk -v w="$worst" 'BEGIN { exit !(w <= 0.5) }'; then
@@ -335,8 +337,7 @@ for pass in 1 2 3 4; do
     fi
     (( pass < 4 )) || fail "the stand-in's select window stays $worst ps from the transistor's"
     for name in sel_open sel_close mux_open mux_close pd_open pd_close; do
-        target=target_$name
-        printf -v "$name" "%s" "$(awk -v x="${!name}" -v d="$(shift_ps "${!target}" "${name}_ps")" 'BEGIN { printf "%.4fe-12", x * 1e12 + d }')"
+        printf -v "$name" "%s" "$(awk -v x="${!name}" -v d="${miss[$name]}" 'BEGIN { printf "%.4fe-12", x * 1e12 + d }')"
     done
 done
 cp "$run/align_$pass.log" "$run/align.log"
@@ -438,7 +439,7 @@ save v(xtop.inj_edge) v(xtop.nat_edge) v(xtop.sel_pd) v(wide) v(xtop.vctrl)
 $(held_stop_control "$ref_start" "$max_cycles" "$hold_cycles" "$lock_window_ps" "$step" "$max_step")
 wrdata $name.txt v(xtop.inj_edge) v(xtop.nat_edge) v(xtop.sel_pd) v(wide) v(xtop.vctrl)" "$detector_ic"
     timed_deck "$run" "$name.sp"
-    ! grep -q "Timestep too small\|simulation(s) aborted" "$run/$name.log" || fail "$name.sp stopped early (see $run/$name.log)"
+    check_finished "$run" "$name.sp"
     echo "# settling run from $error_ps ps: $(grep -c '^check cycle' "$run/$name.log") reference cycles, $(cat "$run/$name.cpu") CPU s"
 
     # Reduce it to the first error and the cycles held
