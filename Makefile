@@ -3,7 +3,7 @@
 CONFIG := signoff/seiquad.toml
 CORNER ?= tt
 
-.PHONY: all test signoff ring search loop params sel-codes lock-power settle-wide plots clean
+.PHONY: all test signoff ring search loop params sel-codes lock-power settle-wide miller-curves chain-wide crossings plots clean
 
 all:
 	$(MAKE) -C measure all
@@ -45,6 +45,47 @@ params: all
 # Settling runs from +40 and -40 ps, recorded apart from CI
 settle-wide: all
 	SETTLE_ERRORS_PS="40 -40" signoff sim $(CONFIG) settle --corner $(CORNER)
+
+# Miller sensitivity from 4.4 to 8 GHz at every corner, single and doubled wire loads, and its plot
+# A corner whose rows fail still gives its curve, so each run's verdict is only logged.
+MILLER_CURVE_FREQS := 4.4 4.8 5.2 5.6 6.0 6.4 6.8 7.2 7.6 8.0
+MILLER_CURVES := build/signoff/miller-curves
+miller-curves: all
+	@for corner in $(PARAM_CORNERS); do \
+	    MILLER_FREQS_GHZ="$(MILLER_CURVE_FREQS)" signoff sim $(CONFIG) miller --corner $$corner \
+	        --out $(MILLER_CURVES)-$$corner > build/miller-curves-$$corner.log 2>&1 & \
+	done; wait
+	@grep -h '^row\|error' build/miller-curves-*.log || true
+	python3 doc/plots/miller_sensitivity.py --run "make miller-curves of $$(date -u +%Y-%m-%d)" --out doc/plots/miller_sensitivity.png \
+	    $(foreach corner,$(PARAM_CORNERS),"$(corner)=$(MILLER_CURVES)-$(corner)/spec/miller/$(corner)" \
+	    "$(corner) x2=$(MILLER_CURVES)-$(corner)/spec/miller/$(corner)_miller_wire_2")
+
+# Divider chain from 10.5 down to 3.4 GHz at every corner, at half CI's sweep rate, to find the range's ends
+chain-wide: all
+	@for corner in $(PARAM_CORNERS); do \
+	    CHAIN_LOW_GHZ=3.4 CHAIN_HIGH_GHZ=10.5 CHAIN_RATE=0.03 signoff sim $(CONFIG) chain --corner $$corner \
+	        --out build/signoff/chain-wide-$$corner > build/chain-wide-$$corner.log 2>&1 & \
+	done; wait
+	@grep -h '^row\|error' build/chain-wide-*.log || true
+
+# Each block's shortest bench at the crossings of process, supply, temperature and passives
+# ss at -40 C and ff at 125 C, both at 0.665 V, and the passives at the end of their spread
+# opposite the transistors. Failures are results here, so every run is logged and none stops the rest.
+# The benches of one crossing run together.
+CROSSINGS := ss_cold:ss_hot:temp=-40 ff_hot:ff_cold:temp=125,vdd=0.665 \
+    ss_low_passives:ss_hot:rscale=0.85,cscale=0.85 ff_high_passives:ff_cold:rscale=1.15,cscale=1.15
+CROSSING_BENCHES := ring miller chain model
+crossings: all
+	@mkdir -p build/crossings
+	@for crossing in $(CROSSINGS); do \
+	    name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; settings=$${rest#*:}; \
+	    for bench in $(CROSSING_BENCHES); do \
+	        echo "crossing $$name: $$bench at $$corner with $$settings"; \
+	        signoff sim $(CONFIG) $$bench --corner $$corner $$(echo $$settings | sed 's/^/--at /; s/,/ --at /g') \
+	            --out build/signoff/crossing-$$name-$$bench > build/crossings/$$name-$$bench.log 2>&1 & \
+	    done; wait; \
+	done
+	@grep -H '^row' build/crossings/*.log || true
 
 # Development decks too long for CI, at tt: the ring cycle that each select code
 # replaces, and the supply current of the prescaler and the replica foot in lock

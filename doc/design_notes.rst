@@ -85,6 +85,15 @@ Quad gates tied straight to the outputs never divided
     feedthrough appeared. The flip pair now takes its gates from the outputs
     through a 20 kohm RC delay, while the hold pair is cross-coupled directly.
 
+Free-running at rest near 8.5 GHz
+    With its inputs held at mid-supply through the ring's drivers, the Miller
+    divider oscillates at 8.54 GHz with 0.36 V of differential swing at tt and
+    8.84 GHz at ff_cold, and rests at ss_hot (``make miller-curves``). At rest
+    both switching devices conduct, and the cross-coupled pairs with the RC
+    delay then have a loop of their own; the mechanism was not traced further.
+    The ring has no stop, so in operation the divider is never at rest, and
+    this is left as it is.
+
 Stack starved at first sizes
     With lvt devices of 16 and 8 fins and 290 ohm loads the three-high stack
     drew 0.4 mA with the output common mode at 0.64 V. Wide slvt devices with
@@ -106,6 +115,17 @@ No division at a high clock common mode
     At ss_hot with a 0.55 V common mode the tails rose until the latch pairs
     were in triode. The clock is now coupled through capacitors and re-biased at
     0.6 of the supply.
+
+CML divider stops dividing below 5.4 GHz at ss_hot
+    The chain bench sweeps the ring-like clock down from 6.2 GHz. At ss_hot the
+    CML divider follows its clock instead of halving it below 5.39 GHz (a
+    divide by 2 where 4 is due), and below about 4.9 GHz it runs free near its
+    own frequency. Following the clock is what both latches do when they track
+    together at the clock crossing (the first entry above), so the 3:1 hold
+    switch holds that off only down to a clock of about 2.7 GHz at the slow
+    corner. The row division_low is met with 0.2 GHz to spare. With the Miller
+    wire loads doubled the limit moves down to 4.99 GHz, the sweep's end; the
+    cause is not traced. A larger hold switch was not tried.
 
 TSPC divider and select generator
 ---------------------------------
@@ -293,7 +313,11 @@ Uneven start of the coupled clock skewed I against Q
     and at low bands the chain divided by 2 instead of 4 (the first ``search``
     run at tt miscounted bands 0 to 7). The closed-loop and search decks now
     start these nodes at their operating points, balanced to within 30 mV, and
-    the chain then counts right from the first nanosecond.
+    the chain then counts right from the first nanosecond. The first version of
+    the ``miller`` bench kicked the Miller outputs 0.1 V apart to start them,
+    which its operating point copied onto the CML clock's coupling capacitors,
+    and at ss_hot the CML divider then followed its clock for the whole run at
+    5.6 GHz. The kick is now 30 mV, with the CML clock nodes started balanced.
 
 ``.param`` inside ``.if`` is not conditional
     ngspice takes the last definition whatever the condition, so a bench ran at
