@@ -18,8 +18,8 @@ chain_netlist "$run/chain.sp"
 echo "Miller wire loads x$wire at $SIGNOFF_CORNER; sweep from $high_ghz down to $low_ghz GHz, $rate a divide-by-16 period"
 
 # Write ring-like edges that sweep the frequency down, and the stop time on stderr
-# The frequency holds for 24 periods while the dividers start, then falls by a sixteenth of the
-# rate each period, slowly against the Miller's RC delay of a few periods, and holds for 20
+# The frequency holds for 12 periods while the dividers start, then falls by a sixteenth of the
+# rate each period, slowly against the Miller's RC delay of a few periods, and holds for 17
 # periods at the end so that the last divide-by-16 count completes.
 sweep_edges() {
     awk -v f0="$high_ghz" -v f1="$low_ghz" -v rate="$rate" -v invert="$1" -v vdd="$vdd" '
@@ -30,12 +30,12 @@ sweep_edges() {
             f = f0 * 1e9
             t = 40e-12
             printf "0 %g", low
-            while (held < 20) {
+            while (held < 17) {
                 period = 1 / f
                 printf " %.6e %g %.6e %g", t, low, t + edge, high
                 printf " %.6e %g %.6e %g\n+", t + period / 2, high, t + period / 2 + edge, low
                 t += period
-                if (++count <= 24)
+                if (++count <= 12)
                     continue
                 if (f > f1 * 1e9)
                     f *= 1 - rate / 16

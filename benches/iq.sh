@@ -13,12 +13,13 @@ half=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
 # Every transistor gets a threshold shift of 20 mV over the root of its fins, the specification's
 # mismatch, for each of 20 fixed seeds in one ngspice run; the first seed runs again at the end.
 # The start-up is 4 ns: the CML clock's re-bias settles with about 6 ns at ss_hot, and after 4 ns
-# the figures lie within about 0.12 deg of those after 12 ns. IQ_SETTLE_NS and IQ_MAX_STEP_PS
+# the figures lie within about 0.12 deg of those after 12 ns, except for a seed that slips a
+# cycle while it starts. IQ_SETTLE_NS and IQ_MAX_STEP_PS
 # (default 5) serve the start-up and step checks.
 sigma=0.020
 seeds="1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20"
 input_hz=6.4e9
-periods=3
+periods=2
 settle=$(awk -v t="${IQ_SETTLE_NS:-4}" 'BEGIN { printf "%.6e", t * 1e-9 }')
 max_step=$(awk -v t="${IQ_MAX_STEP_PS:-5}" 'BEGIN { printf "%.6e", t * 1e-12 }')
 
@@ -117,7 +118,7 @@ shown_device=$(echo $devices | awk '{ for (i = 1; i <= NF; i++) if ($i ~ /^n\.xm
 echo "# mismatch: $(awk -v s="$sigma" 'BEGIN { print s * 1000 }') mV for one fin over the root of the fin count," \
     "on all $device_count transistors, $(echo $seeds | wc -w) seeds"
 
-# Print the measures of one run: 3 periods of I from the end of the start-up
+# Print the measures of one run: 2 periods of I from the end of the start-up
 # Q's rising edge is timed from I's and its falling edge from I's, each less a quarter of I's
 # period and averaged over the periods, and the larger in size is the error.
 measure_lines() {

@@ -54,8 +54,13 @@ print_step=${LOOP_PRINT_STEP:-5p}
 # Take a 2 ps step. Against 1 ps it moves a free-running ring period by 0.07 ps and the first
 # injected error by 0.01 ps; at 3 ps the period moves by 0.17 ps, and at 5 ps the dividers start
 # wrongly. LOOP_RUNS picks the runs after the first window, as a fault run needs only the edge.
+# The untrimmed run, whose row has no limit, is made at tt alone to keep CI within its CPU budget.
 max_step=${LOOP_MAX_STEP:-2p}
-runs=${LOOP_RUNS:-edge trimmed untrimmed}
+if [ "$SIGNOFF_CORNER" = tt ]; then
+    runs=${LOOP_RUNS:-edge trimmed untrimmed}
+else
+    runs=${LOOP_RUNS:-edge trimmed}
+fi
 feedback_net=xtop.xring.feedback
 inject_net=xtop.xring.inject
 natural_net=xtop.xring.natural

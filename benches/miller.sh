@@ -71,7 +71,7 @@ set worst = 1e9
 
 * Find the least drive that divides at each frequency
 * The first run at full rails gives the ring's drive; the span then halves in decibels between
-* a half and a sixteenth of the supply (4 steps, about 1.1 dB). A run divides when, over 8 input
+* a half and an eighth of the supply (3 steps, 1.5 dB). A run divides when, over 8 input
 * periods near its end, the outputs make 4 periods of exactly 2 input periods (0.2%) with equal
 * halves and a fixed phase to the input, and swing at least 100 mV. Whether the CML divider
 * divides is printed and not judged here, since its own range is the chain bench's. Amplitudes
@@ -95,8 +95,8 @@ foreach fghz \$frequencies
   set step = -1
   set failed = 0
   set pass_span = $(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
-  set fail_span = $(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 16 }')
-  while \$step < 4
+  set fail_span = $(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 8 }')
+  while \$step < 3
     if \$step < 0
       let span = $vdd
     else
@@ -151,8 +151,8 @@ foreach fghz \$frequencies
     if \$step < 0
       set full = "\$&divides"
       if divides = 0 and \$fghz >= 5.6 and \$fghz <= 6.8
-        echo "error: the Miller divider does not divide at full drive at \$fghz GHz"
-        quit
+        echo "note: the Miller divider does not divide at full drive at \$fghz GHz, so its margin there is at most 0 dB"
+        set worst = 0
       end
       set drive = "\$&amp"
       set sensitivity = "\$&amp"
@@ -173,7 +173,7 @@ foreach fghz \$frequencies
     destroy all
   end
   if \$full = 0
-    echo "note: no division at full drive at \$fghz GHz, outside the specification's range"
+    echo "note: no division at full drive at \$fghz GHz"
   else
     let margin = 20*log10(\$drive/\$sensitivity)
     if \$failed = 0
@@ -215,7 +215,7 @@ echo deck_complete
 DECK
 
 start=$(cpu_seconds)
-# Run, stopping at the first frequency where full drive does not divide
+# Run
 log=$run/miller.log
 echo "running miller.sp in $run" >&2
 (cd "$run" && ngspice -b miller.sp > miller.log 2>&1) || fail "ngspice failed on miller.sp (see $log)"

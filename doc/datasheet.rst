@@ -160,10 +160,150 @@ the corner's spread, 0.15 fF on every internal net and junction areas on every
 device. No row comes from an extracted layout. An open row is on the pending
 list of ``signoff/``.
 
+Divider chain and quadrature
+----------------------------
+
+The Miller divider halves the ring clock into a differential 3.2 GHz pair, the
+CML master-slave divider halves that into I and Q, and the CML-to-CMOS buffers
+make the four rail-to-rail phases. The benches drive the chain as the ring
+does, through a copy of the ring's clock buffer taken from the ring's netlist
+and fed with ring-like edges (30 ps ramps, about 18 ps from 20 to 80%, as
+measured on the ring at tt). Every figure below comes from the third CI run of
+2026-12-21, on commit e9a481b, unless it names another run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Source
+   * - miller_margin (dB)
+     - at least 6
+     - 11.5
+     - 11.7
+     - 10.0
+     - schematic, ``miller`` bench
+   * - division_low (GHz)
+     - at most 5.6
+     - 5.20 (sweep's end)
+     - 5.34
+     - 5.20 (sweep's end)
+     - schematic, ``chain`` bench
+   * - division_high (GHz)
+     - at least 6.8
+     - 7.74 (sweep's start)
+     - 7.71 (sweep's start)
+     - 7.74 (sweep's start)
+     - schematic, ``chain`` bench
+   * - iq_error (deg)
+     - at most 3, ss_hot
+     -
+     - no figure (open)
+     -
+     - schematic, ``iq`` bench, 20 seeds
+   * - duty_i, duty_q (%)
+     - 48 to 52, ss_hot
+     -
+     - no figure (open)
+     -
+     - as above
+
+**Miller sensitivity.** The ``miller`` bench finds the least drive that
+divides by halving the span of the buffer copy's last drivers in decibels,
+with those drivers between two rails about mid-supply, so that the drive keeps
+the ring's edges and source impedance. The Miller outputs carry the CML
+divider with its bias. The margin is the ring's own drive over that least
+drive, worst of 5.6, 6.2 and 6.8 GHz, to the bisection's 1.5 dB. The least
+drive falls with frequency at every corner, from 187 mV at 5.6 GHz to 143 mV at
+6.8 GHz at tt, so 5.6 GHz sets the margin. The curves from 4.4 to 8 GHz come
+from ``make miller-curves`` of 2026-12-21.
+
+.. image:: plots/miller_sensitivity.png
+
+With its inputs held at mid-supply the Miller divider oscillates at
+8.64 GHz at tt and 8.85 GHz at ff_cold and rests at ss_hot (row
+miller_free_running, no limit). The design notes give the mechanism as far as
+it is known.
+
+**Division range.** The ``chain`` bench sweeps the ring-like clock from 7.8 GHz
+down to 5.2 GHz by 6% every 16 periods, and counts each stage's periods (Miller,
+CML, I, Q and the TSPC divider's output) against the clock. The range is the
+span around 6.2 GHz that every stage counts right. At tt and ff_cold nothing
+miscounts over the whole sweep, so the figures are the sweep's ends. At ss_hot
+the CML divider follows its clock below 5.34 GHz. ``make chain-wide`` sweeps
+from 10.5 down to 3.4 GHz at half the rate for the range's true ends.
+
+**Quadrature.** The ``iq`` bench runs the chain at 6.4 GHz without the TSPC
+divider, whose input devices load I, Q and ckp instead, with a threshold
+offset of 20 mV over the root of the fin count on each of its 77 transistors,
+over 20 fixed seeds. A seed that does not divide the clock by 4 in quadrature
+gives no figure, and the bench then fails. At ss_hot 11 of the 20 seeds do not
+divide. The other 9 give at most 1.43 deg of I/Q error, and duty cycles from
+50.0 to 50.4% for I and 49.9 to 50.5% for Q. The Miller output reaches the CML
+clock in two steps, with a shelf of about 40 mV, and the CML latches' clock
+thresholds sit near it, so their offsets decide the count. Seven changes were
+tried without meeting the rows; they are in the iq_error attempts record, and
+the rows are open.
+
 Miller divider wire loads
 -------------------------
 
-The specification asks how the Miller divider's sensitivity, division range and
-I/Q error move when its wire loads double. The Miller development deck divided
-5.6 and 6.8 GHz at all three corners with doubled wire loads, but the chain
-and iq benches that measure the rest are not built, so this section is open.
+No analog block is drawn on ASAP7, so the layout step is the Miller divider
+with its wire loads doubled (``miller_wire = 2``): the four wires inside the
+cell and its two output wires carry 0.3 fF instead of 0.15 fF. The rows
+miller_margin_2x, division_low_2x, division_high_2x and iq_error_2x rerun the
+same benches so. The table gives both settings from the third CI run of
+2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Single loads
+     - Doubled loads
+   * - Miller margin, worst of 5.6 to 6.8 GHz (dB)
+     - tt / ss_hot / ff_cold
+     - 11.5 / 11.7 / 10.0
+     - 11.5 / 11.7 / 10.0
+   * - Least drive that divides at 5.6 GHz (mV)
+     - tt / ss_hot / ff_cold
+     - 187 / 175 / 234
+     - 187 / 175 / 234
+   * - Least drive that divides at 6.2 GHz (mV)
+     - tt / ss_hot / ff_cold
+     - 171 / 173 / 217
+     - 157 / 173 / 197
+   * - Free-running frequency at rest (GHz)
+     - tt / ss_hot / ff_cold
+     - 8.64 / 0 / 8.85
+     - 8.37 / 0 / 8.70
+   * - Division range (GHz)
+     - tt
+     - 5.20 to 7.74 (sweep's ends)
+     - 5.20 to 7.74 (sweep's ends)
+   * -
+     - ss_hot
+     - 5.34 to 7.71
+     - 5.20 to 7.71 (sweep's ends)
+   * -
+     - ff_cold
+     - 5.20 to 7.74 (sweep's ends)
+     - 5.20 to 7.74 (sweep's ends)
+   * - Seeds that do not divide, of 20
+     - ss_hot
+     - 11
+     - 6
+   * - Worst I/Q error of the dividing seeds (deg)
+     - ss_hot
+     - 1.43
+     - 1.22
+
+Doubling the wire loads moves the least drive by no more than one step of the
+bisection, so the margin stays where it was. The extra capacitance slows the
+Miller divider's own oscillation at rest by 0.15 to 0.27 GHz. At ss_hot it
+moves the CML divider's lower limit below the sweep's end and halves the
+seeds that do not divide; the cause is not traced.

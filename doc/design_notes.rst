@@ -116,16 +116,32 @@ No division at a high clock common mode
     were in triode. The clock is now coupled through capacitors and re-biased at
     0.6 of the supply.
 
-CML divider stops dividing below 5.4 GHz at ss_hot
-    The chain bench sweeps the ring-like clock down from 6.2 GHz. At ss_hot the
-    CML divider follows its clock instead of halving it below 5.39 GHz (a
-    divide by 2 where 4 is due), and below about 4.9 GHz it runs free near its
-    own frequency. Following the clock is what both latches do when they track
-    together at the clock crossing (the first entry above), so the 3:1 hold
-    switch holds that off only down to a clock of about 2.7 GHz at the slow
-    corner. The row division_low is met with 0.2 GHz to spare. With the Miller
-    wire loads doubled the limit moves down to 4.99 GHz, the sweep's end; the
-    cause is not traced. A larger hold switch was not tried.
+CML divider stops dividing below 5.3 GHz at ss_hot
+    The chain bench sweeps the ring-like clock down from 7.8 GHz. At ss_hot the
+    CML divider follows its clock instead of halving it below 5.34 GHz (a
+    divide by 2 where 4 is due, third CI run of 2026-12-21), and in a wider
+    development sweep it ran free near its own frequency below about 4.9 GHz.
+    Following the clock is what both latches do when they track together at
+    the clock crossing (the first entry above), so the 3:1 hold switch holds
+    that off only down to a clock of about 2.7 GHz at the slow corner. The row
+    division_low is met with 0.26 GHz to spare. With the Miller wire loads
+    doubled the chain divides down to the sweep's end at 5.2 GHz; the cause is
+    not traced. A larger hold switch was not tried for this limit.
+
+CML divider fails with mismatch at ss_hot
+    With the specification's mismatch on every device, 11 of 20 seeds of the
+    ``iq`` bench do not divide by 4 at ss_hot. The Miller output reaches the
+    CML clock in two steps: in the flip half period it moves only to about
+    0.1 V differential and sags back to about 40 mV for 40 to 60 ps, and it
+    swings to 0.4 V only when the hold pair regenerates. The CML latches' clock
+    thresholds, set off zero by the 3:1 hold and track switches, lie near that
+    shelf, so a latch waits at its threshold and a few millivolts of offset
+    decide its state. In development runs of the iq bench with mismatch on one
+    block at a time, the CML divider alone failed 11 seeds and every other
+    block alone none. Seven changes were tried (iq_error attempts
+    record). Wider ratios cut the failures to 1 to 3 seeds but move the
+    threshold onto the slow part of the edge, where the dividing seeds reach
+    3.3 to 4.3 deg. This is open.
 
 TSPC divider and select generator
 ---------------------------------

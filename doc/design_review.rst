@@ -5,7 +5,7 @@ The findings below come from the design review of the plan, which read only the
 specification and the plan, before any circuit work. Each finding is a case
 worked through the plan, and the plan was changed to answer it. A second reading
 of the plan added the cases S1 to S4, and the review of the first locked loop
-added L1 to L7. The last column names the test or run that covers the case today, and says
+added L1 to L7. The divider benches added D1 and D2. The last column names the test or run that covers the case today, and says
 so plainly where none exists yet.
 
 .. list-table::
@@ -257,3 +257,22 @@ so plainly where none exists yet.
        settle bench's phase-domain stand-in brought it from 23 to 35
        CPU-minutes a corner to about 5; the loop bench still costs more than
        planned (pending list, loop_cost).
+   * - D1
+     - With the specification's mismatch at ss_hot, I and Q do not divide the
+       6.4 GHz ring clock by 4 on 11 of 20 fixed seeds. The Miller output
+       reaches the CML clock in two steps, with a shelf of about 40 mV for 40
+       to 60 ps, and the CML latches' clock thresholds lie near that shelf, so
+       their offsets decide the count.
+     - high
+     - None yet. Seven changes to the CML clock switches, the Miller delay and
+       the CML tail were tried and none met the rows (iq_error attempts
+       record).
+     - ``iq`` bench rows iq_error, duty_i and duty_q at ss_hot, which give no
+       figure while a seed does not divide (pending list).
+   * - D2
+     - The CML divider follows its clock instead of halving it below about
+       5.3 GHz at ss_hot, 5% under the band edge of 5.6 GHz.
+     - medium
+     - None. The row is met, and the margin is printed at every landing.
+     - ``chain`` bench row division_low at every corner, swept down from
+       7.8 GHz.

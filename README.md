@@ -104,6 +104,9 @@ is on the pending list.
 | `make params` | characterises the blocks at every corner through the `model` bench and writes `model/params/CORNER.txt`, which the logic bench reads |
 | `make ring`, `make search`, `make loop` | one bench at one corner (`CORNER=ss_hot`, default tt) |
 | `make settle-wide` | the settling runs from +40 and -40 ps at one corner |
+| `make miller-curves` | the Miller sensitivity from 4.4 to 8 GHz at every corner and both wire settings, and its plot |
+| `make chain-wide` | the divider chain swept from 10.5 down to 3.4 GHz at half CI's rate, at every corner |
+| `make crossings` | the ring, miller, chain and model benches at the four crossings (ss at -40 C, ff at 125 C and 0.665 V, and each with the passives at the opposite end of their spread) |
 | `make sel-codes`, `make lock-power` | development decks at tt: the ring cycle each select code replaces, and the prescaler's and replica foot's supply current |
 
 CI (`.ci/run`) builds everything, runs `make test` and then `signoff run` on
@@ -120,11 +123,11 @@ The settle bench takes 5 to 6 CPU-minutes a corner.
 |---|---|---|
 | ring | the ring loaded by the Miller divider and the TSPC divider's clock input, free-running with SEL low, every band at vref_lo, vmid and vref_hi | f_low_ghz, f_high_ghz, overlap_min_pct |
 | search | the band count through the prescaler at every band at vmid, and SEL against a live reference at the bands for 5.6 and 6.8 GHz | band_miscounts, sel_margin_ps |
-| miller | the Miller divider driven through a copy of the ring's clock buffer with its swing set by the buffer's rails, loaded by the CML divider: the least drive that divides at 5.6, 6.2 and 6.8 GHz, and the output with the input at rest | margin_db, free_running_ghz |
-| chain | the buffer copy, Miller, CML, CML-to-CMOS and TSPC dividers, each loaded by the next, under ring-like edges swept from 8.0 down to 5.0 GHz; every stage's periods are counted against the clock | div_low_ghz, div_high_ghz |
+| miller | the Miller divider driven through a copy of the ring's clock buffer with its swing set by the buffer's rails, loaded by the CML divider: the least drive that divides at 5.6, 6.2 and 6.8 GHz, to 1.5 dB, and the output with the input at rest | margin_db, free_running_ghz |
+| chain | the buffer copy, Miller, CML, CML-to-CMOS and TSPC dividers, each loaded by the next, under ring-like edges swept from 7.8 down to 5.2 GHz; every stage's periods are counted against the clock | div_low_ghz, div_high_ghz |
 | iq | the chain without the TSPC divider (its input devices copied as loads) at ss_hot over 20 fixed mismatch seeds | iq_error_deg, duty_i_pct, duty_q_pct |
 | model | the blocks' characterisation at the corner, then the loop model over references, places in the band, starting phases and noise seeds | lock_us, trim_us, bandwidth_mhz, jitter_ps, trim_code |
-| loop | the characterisation and model as above, then three transistor runs of `blocks/mdll_top.sp`: the edge run from -9 ps until it has held lock for 10 cycles (at most 20), the trimmed run with a 10 ps phase step, and the untrimmed run | first_error_ps, correction_pct, held_cycles, miscounted_cycles, period_error_pp_ps, period_error_untrimmed_pp_ps, spur_dbc, power_mw, model_error_pct |
+| loop | the characterisation and model as above, then the transistor runs of `blocks/mdll_top.sp`: the edge run from -9 ps until it has held lock for 10 cycles (at most 20), the trimmed run with a 10 ps phase step, and at tt the untrimmed run | first_error_ps, correction_pct, held_cycles, miscounted_cycles, period_error_pp_ps, period_error_untrimmed_pp_ps, spur_dbc, power_mw, model_error_pct |
 | settle | the settling run from +20 and -20 ps with a phase-domain stand-in of the ring and dividers, fitted at the corner, around the transistor PFD, arbiter, pump and bias | first_error_ps, held_cycles |
 | logic | the loop model with the Verilated logic at each corner's committed parameters, 37 cases a corner | failures |
 | reset | the logic in Icarus after reset | unknown_outputs |
