@@ -47,9 +47,7 @@ Vinject inject 0 pwl($(ring_edges "$input_hz" "$stop" 0))
 Vfeedback feedback 0 pwl($(ring_edges "$input_hz" "$stop" 1))
 Xdrive inject feedback ckp ckn sel_gate vdd 0 vdd 0 ring_clock_copy
 Xmiller ckp ckn m_p m_n vdd 0 miller_div2 wire={miller_wire}
-Xbias ibias_cp ibias_cml ibias_ring vmid vref_hi vref_lo vdd 0 bias
-Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nring ibias_ring ibias_ring 0 0 nmos_lvt l=40n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+$(bias_block)
 Xcml m_p m_n ip in qp qn ibias_cml vdd 0 cml_div2
 Xbuf ip in qp qn i ib q qb vdd 0 cml2cmos
 
@@ -69,15 +67,7 @@ Npg_na pg_n vdd 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.1
 Cload_pclk_b pclk_b 0 0.15f
 
 * wires between the blocks, as in the top level
-Cw_ckp ckp 0 {0.15f*cscale}
-Cw_ckn ckn 0 {0.15f*cscale}
-Cw_sel_gate sel_gate 0 {0.15f*cscale}
-Cw_m_p m_p 0 {0.15f*miller_wire*cscale}
-Cw_m_n m_n 0 {0.15f*miller_wire*cscale}
-Cw_ip ip 0 {0.15f*cscale}
-Cw_in in 0 {0.15f*cscale}
-Cw_qp qp 0 {0.15f*cscale}
-Cw_qn qn 0 {0.15f*cscale}
+$(wire_loads ckp ckn sel_gate m_p m_n ip in qp qn)
 
 * loads of the IP's outputs
 Cload_i i 0 2f

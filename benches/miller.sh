@@ -34,9 +34,7 @@ Vlo rail_lo 0 0
 Vinject inject 0 pulse(0 {vdd} 40p 30p 30p 48p 156p)
 Vfeedback feedback 0 pulse({vdd} 0 40p 30p 30p 48p 156p)
 Xdrive inject feedback ckp ckn sel_gate vdd 0 rail_hi rail_lo ring_clock_copy
-Cw_ckp ckp 0 {0.15f*cscale}
-Cw_ckn ckn 0 {0.15f*cscale}
-Cw_sel_gate sel_gate 0 {0.15f*cscale}
+$(wire_loads ckp ckn sel_gate)
 * the TSPC divider's clock gate on ckp, whose copy the ring's buffer carries on ckn
 Npg_pb pclk_b ckp vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 Npg_nb pclk_b ckp 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
@@ -44,16 +42,10 @@ Cpclk pclk_b 0 {0.15f*cscale}
 
 * device under test and its load, the CML divider with its bias
 Xmiller ckp ckn m_p m_n vdd 0 miller_div2 wire={miller_wire}
-Cw_m_p m_p 0 {0.15f*miller_wire*cscale}
-Cw_m_n m_n 0 {0.15f*miller_wire*cscale}
-Xbias ibias_cp ibias_cml ibias_ring vmid vref_hi vref_lo vdd 0 bias
-Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nring ibias_ring ibias_ring 0 0 nmos_lvt l=40n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+$(wire_loads m_p m_n)
+$(bias_block)
 Xcml m_p m_n ip in qp qn ibias_cml vdd 0 cml_div2
-Cw_ip ip 0 {0.15f*cscale}
-Cw_in in 0 {0.15f*cscale}
-Cw_qp qp 0 {0.15f*cscale}
-Cw_qn qn 0 {0.15f*cscale}
+$(wire_loads ip in qp qn)
 Cload_ip ip 0 1f
 Cload_in in 0 1f
 Cload_qp qp 0 1f

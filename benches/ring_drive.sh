@@ -62,6 +62,27 @@ ring_edges() {
         }'
 }
 
+# Print the wire of each net between blocks, as the top level has it
+# The Miller outputs carry the Miller wire scale with the cell.
+wire_loads() {
+    local net
+    for net in "$@"; do
+        case $net in
+            m_p | m_n) echo "Cw_$net $net 0 {0.15f*miller_wire*cscale}" ;;
+            *) echo "Cw_$net $net 0 {0.15f*cscale}" ;;
+        esac
+    done
+}
+
+# Print the bias block with the pump's and the ring's bias ports ended in diodes
+bias_block() {
+    cat <<LINES
+Xbias ibias_cp ibias_cml ibias_ring vmid vref_hi vref_lo vdd 0 bias
+Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nring ibias_ring ibias_ring 0 0 nmos_lvt l=40n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+LINES
+}
+
 # Write the divider chain as the ring drives it, every stage loaded by the next
 # chain_netlist FILE: a copy of the ring's clock buffer on full rails drives the Miller divider,
 # the CML divider, the CML-to-CMOS buffers and the TSPC divider with its select path idle
@@ -76,24 +97,13 @@ chain_netlist() {
 Vdd vdd 0 {vdd}
 Xdrive inject feedback ckp ckn sel_gate vdd 0 vdd 0 ring_clock_copy
 Xmiller ckp ckn m_p m_n vdd 0 miller_div2 wire={miller_wire}
-Xbias ibias_cp ibias_cml ibias_ring vmid vref_hi vref_lo vdd 0 bias
-Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nring ibias_ring ibias_ring 0 0 nmos_lvt l=40n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+$(bias_block)
 Xcml m_p m_n ip in qp qn ibias_cml vdd 0 cml_div2
 Xbuf ip in qp qn i ib q qb vdd 0 cml2cmos
 Xtspc i q ckp sel_gate inj_en code3 code2 code1 code0 sel fb_clk div_state1 div_state0 vdd 0 tspc_div4
 
 * wires between the blocks, as in the top level
-Cw_ckp ckp 0 {0.15f*cscale}
-Cw_ckn ckn 0 {0.15f*cscale}
-Cw_sel_gate sel_gate 0 {0.15f*cscale}
-Cw_sel sel 0 {0.15f*cscale}
-Cw_m_p m_p 0 {0.15f*miller_wire*cscale}
-Cw_m_n m_n 0 {0.15f*miller_wire*cscale}
-Cw_ip ip 0 {0.15f*cscale}
-Cw_in in 0 {0.15f*cscale}
-Cw_qp qp 0 {0.15f*cscale}
-Cw_qn qn 0 {0.15f*cscale}
+$(wire_loads ckp ckn sel_gate sel m_p m_n ip in qp qn)
 
 * loads of the IP's outputs, and of sel as the ring's select receiver sees it
 Cload_i i 0 2f

@@ -94,8 +94,8 @@ Performance
 -----------
 
 The table of results at every corner is in the README. This page gives the
-rows that the loop's users see first. Every figure comes from the second CI run
-of 2026-12-21, on commit 88422e7.
+rows that the loop's users see first. Every figure comes from the fourth CI run
+of 2026-12-21, on commit d055b3c.
 
 .. list-table::
    :header-rows: 1
@@ -168,8 +168,8 @@ CML master-slave divider halves that into I and Q, and the CML-to-CMOS buffers
 make the four rail-to-rail phases. The benches drive the chain as the ring
 does, through a copy of the ring's clock buffer taken from the ring's netlist
 and fed with ring-like edges (30 ps ramps, about 18 ps from 20 to 80%, as
-measured on the ring at tt). Every figure below comes from the third CI run of
-2026-12-21, on commit e9a481b, unless it names another run.
+measured on the ring at tt). Every figure below comes from the fourth CI run of
+2026-12-21, on commit d055b3c, unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -182,9 +182,9 @@ measured on the ring at tt). Every figure below comes from the third CI run of
      - Source
    * - miller_margin (dB)
      - at least 6
-     - 11.5
-     - 11.7
-     - 10.0
+     - 11.3
+     - 11.4
+     - 10.3
      - schematic, ``miller`` bench
    * - division_low (GHz)
      - at most 5.6
@@ -194,9 +194,9 @@ measured on the ring at tt). Every figure below comes from the third CI run of
      - schematic, ``chain`` bench
    * - division_high (GHz)
      - at least 6.8
-     - 7.74 (sweep's start)
-     - 7.71 (sweep's start)
-     - 7.74 (sweep's start)
+     - 7.40 (where counting starts)
+     - 7.37 (where counting starts)
+     - 7.40 (where counting starts)
      - schematic, ``chain`` bench
    * - iq_error (deg)
      - at most 3, ss_hot
@@ -217,9 +217,12 @@ with those drivers between two rails about mid-supply, so that the drive keeps
 the ring's edges and source impedance. The Miller outputs carry the CML
 divider with its bias. The margin is the ring's own drive over that least
 drive, worst of 5.6, 6.2 and 6.8 GHz, to the bisection's 1.5 dB. The least
-drive falls with frequency at every corner, from 187 mV at 5.6 GHz to 143 mV at
+drive falls with frequency at every corner, from 193 mV at 5.6 GHz to 151 mV at
 6.8 GHz at tt, so 5.6 GHz sets the margin. The curves from 4.4 to 8 GHz come
-from ``make miller-curves`` of 2026-12-21.
+from ``make miller-curves`` of 2026-12-21 on commit d055b3c. The least span the
+bisection tries is an eighth of the supply, which with the drivers' overshoot is
+about 150 mV at the pins; where that still divides (from 6.4 to 8 GHz at tt and
+doubled loads, 7.2 and 7.6 GHz at ff_cold) the point is a bound.
 
 .. image:: plots/miller_sensitivity.png
 
@@ -230,19 +233,24 @@ it is known.
 
 **Division range.** The ``chain`` bench sweeps the ring-like clock from 7.8 GHz
 down to 5.2 GHz by 6% every 16 periods, and counts each stage's periods (Miller,
-CML, I, Q and the TSPC divider's output) against the clock. The range is the
-span around 6.2 GHz that every stage counts right. At tt and ff_cold nothing
-miscounts over the whole sweep, so the figures are the sweep's ends. At ss_hot
+CML, I, Q and the TSPC divider's output) against the clock, from 2 ns. The
+range is the span around 6.2 GHz that every stage counts right. At tt and
+ff_cold nothing miscounts over the whole sweep, so the figures are the sweep's
+ends, and the high end is where counting starts, by then below 7.8 GHz. At ss_hot
 the CML divider follows its clock below 5.34 GHz. ``make chain-wide`` sweeps
-from 10.5 down to 3.4 GHz at half the rate for the range's true ends.
+from 10.5 down to 3.4 GHz at half the rate. On commit d055b3c on 2026-12-21 it
+found nothing miscounted at tt and ff_cold from 10.2 GHz, where counting
+starts, down to the sweep's end at 3.40 GHz, and at ss_hot a range from 10.2
+down to 5.25 GHz (4.87 GHz with the Miller wire loads doubled).
 
 **Quadrature.** The ``iq`` bench runs the chain at 6.4 GHz without the TSPC
 divider, whose input devices load I, Q and ckp instead, with a threshold
 offset of 20 mV over the root of the fin count on each of its 77 transistors,
 over 20 fixed seeds. A seed that does not divide the clock by 4 in quadrature
 gives no figure, and the bench then fails. At ss_hot 11 of the 20 seeds do not
-divide. The other 9 give at most 1.43 deg of I/Q error, and duty cycles from
-50.0 to 50.4% for I and 49.9 to 50.5% for Q. The Miller output reaches the CML
+divide. The other 9 give at most 1.50 deg of I/Q error, and duty cycles from
+50.0 to 50.4% for I and 49.9 to 50.5% for Q. The bench measures two periods of
+I after a 4 ns start-up, at a 5 ps step. The Miller output reaches the CML
 clock in two steps, with a shelf of about 40 mV, and the CML latches' clock
 thresholds sit near it, so their offsets decide the count. Seven changes were
 tried without meeting the rows; they are in the iq_error attempts record, and
@@ -255,7 +263,7 @@ No analog block is drawn on ASAP7, so the layout step is the Miller divider
 with its wire loads doubled (``miller_wire = 2``): the four wires inside the
 cell and its two output wires carry 0.3 fF instead of 0.15 fF. The rows
 miller_margin_2x, division_low_2x, division_high_2x and iq_error_2x rerun the
-same benches so. The table gives both settings from the third CI run of
+same benches so. The table gives both settings from the fourth CI run of
 2026-12-21.
 
 .. list-table::
@@ -267,43 +275,93 @@ same benches so. The table gives both settings from the third CI run of
      - Doubled loads
    * - Miller margin, worst of 5.6 to 6.8 GHz (dB)
      - tt / ss_hot / ff_cold
-     - 11.5 / 11.7 / 10.0
-     - 11.5 / 11.7 / 10.0
+     - 11.3 / 11.4 / 10.3
+     - 11.3 / 11.4 / 10.3
    * - Least drive that divides at 5.6 GHz (mV)
      - tt / ss_hot / ff_cold
-     - 187 / 175 / 234
-     - 187 / 175 / 234
-   * - Least drive that divides at 6.2 GHz (mV)
+     - 193 / 180 / 226
+     - 193 / 180 / 226
+   * - Least drive that divides at 6.8 GHz (mV)
      - tt / ss_hot / ff_cold
-     - 171 / 173 / 217
-     - 157 / 173 / 197
+     - 151 / 156 / 179
+     - 151 / 156 / 180
    * - Free-running frequency at rest (GHz)
      - tt / ss_hot / ff_cold
      - 8.64 / 0 / 8.85
      - 8.37 / 0 / 8.70
    * - Division range (GHz)
      - tt
-     - 5.20 to 7.74 (sweep's ends)
-     - 5.20 to 7.74 (sweep's ends)
+     - 5.20 to 7.40 (sweep's ends)
+     - 5.20 to 7.40 (sweep's ends)
    * -
      - ss_hot
-     - 5.34 to 7.71
-     - 5.20 to 7.71 (sweep's ends)
+     - 5.34 to 7.37
+     - 5.20 to 7.37 (sweep's ends)
    * -
      - ff_cold
-     - 5.20 to 7.74 (sweep's ends)
-     - 5.20 to 7.74 (sweep's ends)
+     - 5.20 to 7.40 (sweep's ends)
+     - 5.20 to 7.40 (sweep's ends)
    * - Seeds that do not divide, of 20
      - ss_hot
      - 11
      - 6
    * - Worst I/Q error of the dividing seeds (deg)
      - ss_hot
-     - 1.43
-     - 1.22
+     - 1.50
+     - 1.21
 
 Doubling the wire loads moves the least drive by no more than one step of the
 bisection, so the margin stays where it was. The extra capacitance slows the
 Miller divider's own oscillation at rest by 0.15 to 0.27 GHz. At ss_hot it
 moves the CML divider's lower limit below the sweep's end and halves the
 seeds that do not divide; the cause is not traced.
+
+Crossings
+---------
+
+The specification's corners pair slow transistors with heat and fast ones with
+cold. ``make crossings`` runs the blocks' shortest benches (ring, miller, chain,
+and model, whose characterisation exercises the bias, pump, PFD and arbiter) at
+four crossings: ss at -40 C and 0.665 V, ff at 125 C and 0.665 V, ss_hot with
+the passives at 0.85 of their value, and ff_cold with them at 1.15. The table
+gives what ``make crossings`` printed on the tree of commit d055b3c on
+2026-12-21, failures included. None of these runs is part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss, -40 C
+     - ff, 125 C, 0.665 V
+     - ss_hot, passives 0.85
+     - ff_cold, passives 1.15
+   * - ring: low, high (GHz), overlap
+     - 2.43, 8.74, 34.9%
+     - fails: the ring did not run at every point
+     - 2.62, 7.17, 43.8%
+     - 4.39, 12.20, 56.2%
+   * - miller: margin (dB)
+     - 13.1
+     - 10.4
+     - 7.9
+     - 12.4
+   * - chain: range (GHz), single and doubled loads
+     - 5.20 to 7.37, both
+     - 6.18 to 7.40 (misses 5.6); 5.75 to 7.40 doubled (misses)
+     - no range: the CML divider does not divide at 6.2 GHz
+     - 5.20 to 7.40, both
+   * - model: characterisation
+     - fails: an arbiter transient stops early
+     - fails: the PFD's wide flag does not change across its sweep
+     - fails: no select pulse in the chain run
+     - fails: the ring noise run gives 99 noise rows where 100 are due
+
+The chain fails at two crossings. With the passives low at ss_hot, the CML
+divider's 1 kohm loads fall to 850 ohm, and it does not divide at all; its
+outputs run near the ring clock's rate. At ff, 125 C and 0.665 V it miscounts
+below 6.18 GHz, first dividing by 2 where 4 is due and then running free. Both
+are open faults of the CML divider, beside its failure with mismatch above,
+and neither cause was traced. The model bench stops at every
+crossing, each time in a different block's run, and the ring bench does not
+run at ff, 125 C and 0.665 V. None of these was traced in this issue; all are
+on the pending list.

@@ -119,7 +119,7 @@ No division at a high clock common mode
 CML divider stops dividing below 5.3 GHz at ss_hot
     The chain bench sweeps the ring-like clock down from 7.8 GHz. At ss_hot the
     CML divider follows its clock instead of halving it below 5.34 GHz (a
-    divide by 2 where 4 is due, third CI run of 2026-12-21), and in a wider
+    divide by 2 where 4 is due, fourth CI run of 2026-12-21), and in a wider
     development sweep it ran free near its own frequency below about 4.9 GHz.
     Following the clock is what both latches do when they track together at
     the clock crossing (the first entry above), so the 3:1 hold switch holds

@@ -5,7 +5,7 @@ The findings below come from the design review of the plan, which read only the
 specification and the plan, before any circuit work. Each finding is a case
 worked through the plan, and the plan was changed to answer it. A second reading
 of the plan added the cases S1 to S4, and the review of the first locked loop
-added L1 to L7. The divider benches added D1 and D2. The last column names the test or run that covers the case today, and says
+added L1 to L7. The divider benches added D1 to D3. The last column names the test or run that covers the case today, and says
 so plainly where none exists yet.
 
 .. list-table::
@@ -256,7 +256,9 @@ so plainly where none exists yet.
      - The CPU time of the landing's CI run, recorded in the README. The
        settle bench's phase-domain stand-in brought it from 23 to 35
        CPU-minutes a corner to about 5; the loop bench still costs more than
-       planned (pending list, loop_cost).
+       planned (pending list, loop_cost). With the divider benches CI took
+       210.1 CPU-minutes, and 192.7 once the untrimmed loop run, whose row has
+       no limit, was cut to tt (third and fourth CI runs of 2026-12-21).
    * - D1
      - With the specification's mismatch at ss_hot, I and Q do not divide the
        6.4 GHz ring clock by 4 on 11 of 20 fixed seeds. The Miller output
@@ -276,3 +278,12 @@ so plainly where none exists yet.
      - None. The row is met, and the margin is printed at every landing.
      - ``chain`` bench row division_low at every corner, swept down from
        7.8 GHz.
+   * - D3
+     - At the crossings of process and temperature or passives the chain
+       fails: at ss_hot with the passives at 0.85 the CML divider does not
+       divide at all, and at ff, 125 C and 0.665 V it miscounts below
+       6.18 GHz. The ring and model benches also fail at some crossings.
+     - high
+     - None yet; the causes are not traced.
+     - ``make crossings``, outside CI, recorded in the datasheet (pending
+       list, crossing rows).

@@ -4,8 +4,8 @@ Attempts at iq_error, duty_i and duty_q
 The iq bench runs the divider chain at ss_hot with the specification's
 mismatch on every transistor over 20 fixed seeds. On 11 of the 20 seeds I and
 Q do not divide the 6.4 GHz input by 4, and the bench stops without a figure.
-The 9 seeds that divide give at most 1.43 deg of I/Q error and duty cycles from
-49.9 to 50.5%. At tt all 20 seeds divide, with at most 1.68 deg (a run at a
+The 9 seeds that divide give at most 1.50 deg of I/Q error and duty cycles from
+49.9 to 50.5% (fourth CI run of 2026-12-21, on commit d055b3c). At tt all 20 seeds divide, with at most 1.68 deg (a run at a
 3 ps step).
 
 With the mismatch on the CML divider alone, 11 of the 20 seeds fail, and with
@@ -30,9 +30,9 @@ copy of the tree with the change, on 2026-12-21, at both Miller wire settings.
    * - 1
      - None: the design as it stands, with a 4 ns start-up.
      - At a 3 ps step 12 of 20 seeds fail at single wire loads and 6 of 20 at
-       doubled, and the seeds that divide give at most 1.46 and 1.23 deg. At
-       the bench's 5 ps step 11 and 6 fail, and the rest give at most 1.43 and
-       1.22 deg.
+       doubled, and the seeds that divide give at most 1.46 and 1.23 deg. With
+       the bench as committed (5 ps step, two periods measured) 11 and 6 fail,
+       and the rest give at most 1.50 and 1.21 deg.
    * - 2
      - The same, with a 16 ns start-up, to rule out the CML clock's
        re-bias (about 6 ns) still carrying the start's offset.

@@ -36,6 +36,11 @@ on ASAP7 (BSIM-CMG, predictive) at 0.7 V +-5% from -40 to 125 C.
 | band_overlap, least overlap of adjacent bands | at least 20% | 50.3 | 29.8 | 61.6% | schematic, `ring` |
 | search_path, bands miscounted at vmid | 0 | 0 | 0 | 0 | schematic, `search` |
 | sel_margin, least select margin at 5.6 and 6.8 GHz | at least 20 ps | 25.8 | 21.4 | 21.5 ps | schematic, `search` |
+| miller_margin, ring drive over the Miller sensitivity, 5.6 to 6.8 GHz | at least 6 dB | 11.3 | 11.4 | 10.3 dB | schematic, `miller` |
+| division_low, lowest frequency divided by 16 | at most 5.6 GHz | 5.20 (sweep's end) | 5.34 | 5.20 GHz (sweep's end) | schematic, `chain` |
+| division_high, highest frequency divided by 16 | at least 6.8 GHz | 7.40 | 7.37 | 7.40 GHz (where counting starts) | schematic, `chain` |
+| division_low_2x, division_high_2x, Miller wire loads doubled | as above | 5.20 to 7.40 | 5.20 to 7.37 | 5.20 to 7.40 GHz | schematic, `chain` |
+| iq_error, duty_i, duty_q, 20 mismatch seeds | at most 3 deg; 48 to 52% | | no figure (open): 11 seeds do not divide | | schematic, `iq` |
 | lock_time, cold start | at most 3 us | 1.91 | 2.00 | 2.25 us | model, `model` |
 | trim_time | at most 3 us | 2.59 | 2.59 | 2.59 us | model, `model` |
 | bandwidth, worst over bands and 350 to 425 MHz | at most 20 MHz | 11.0 | 4.9 | 18.6 MHz | model, `model` |
@@ -47,22 +52,25 @@ on ASAP7 (BSIM-CMG, predictive) at 0.7 V +-5% from -40 to 125 C.
 | lock_count, periods without 16 ring periods | 0 | 0 | 0 | 0 | schematic, `loop` edge run |
 | lock, cycles held | at least 10 | 10 | 10 | 10 | schematic, `loop` edge run |
 | period_error, trimmed, settled periods | at most 2 ps | 2.80 (open) | 2.23 (open) | not settled (open) | schematic, `loop` trimmed run |
-| period_error_untrimmed (no limit) | | 2.51 | 1.43 | 3.11 ps | schematic, `loop` untrimmed run |
+| period_error_untrimmed (no limit) | | 2.51 ps | | | schematic, `loop` untrimmed run, at tt only |
 | spur | at most -35 dBc | -35.22 | -37.54 | not settled (open) | model from the trimmed run's periods |
 | model_agreement, phase step | at most 20% | 66.5 (open) | 149.2 (open) | 73.3 (open) | model against the trimmed run |
 | power | at most 8 mW | 3.41 mW | | | schematic, `loop` trimmed run |
 | logic_bench, failed checks | 0 | 0 of 870 | | | model with the Verilated logic, `logic` |
 | reset_test, unknown outputs | 0 | 0 | | | Icarus, `reset` |
 
-Every figure in the table comes from the second CI run of 2026-12-21, on
-commit 88422e7 (`.ci/run` on a clean clone, `signoff run signoff/seiquad.toml`, last line `SIGNOFF OPEN`).
+Every figure in the table comes from the fourth CI run of 2026-12-21, on
+commit d055b3c (`.ci/run` on a clean clone, `signoff run signoff/seiquad.toml`, last line `SIGNOFF OPEN`).
 The lock row is counted at the end of an edge run that goes on until lock has
 held for 10 cycles: it did so by cycle 15 at tt, 17 at ss_hot and 13 at
 ff_cold. "Not settled" means that the trimmed run's injected errors in windows
 2 to 5 did not lie within 0.5 ps of their mean, so the bench prints no period
 error or spur for it (the spread over those periods was 4.05 ps at ff_cold).
-Rows without a bench yet (divider range, Miller margin, I/Q error and duty, and
-the flow's rows) are on the pending list.
+The chain bench sweeps from 7.8 down to 5.2 GHz, so where nothing miscounts
+its figures are the sweep's ends. At ss_hot 11 of the 20 mismatch seeds of the
+`iq` bench do not divide by 4, so the quadrature rows have no figure; the 9
+that divide give at most 1.50 deg (the iq_error attempts record). The flow's
+rows have no bench yet. All of these are on the pending list.
 
 The loop's edge run shows the ring's phase memory. The injected edge resets
 only part of the ring's phase, so from +9 ps the errors alternate (9.0, 12.3,
@@ -80,7 +88,9 @@ period_error attempts and is not merged, because it slows the ring below
 
 Both plots come from the second CI run of 2026-12-21, on commit 88422e7, drawn
 by `doc/plots/make_plots.py`
-from the ring bench's tuning table and the loop bench's edge run at tt.
+from the ring bench's tuning table and the loop bench's edge run at tt. The
+Miller divider's sensitivity curves in the datasheet come from
+`make miller-curves` of 2026-12-21 on commit d055b3c.
 
 Every figure comes from the transistor schematics (pre-layout, ideal resistors
 and capacitors with the corner's spread, 0.15 fF on every internal net,
@@ -110,12 +120,15 @@ is on the pending list.
 | `make sel-codes`, `make lock-power` | development decks at tt: the ring cycle each select code replaces, and the prescaler's and replica foot's supply current |
 
 CI (`.ci/run`) builds everything, runs `make test` and then `signoff run` on
-every configuration. In the second CI run of 2026-12-21, on commit 88422e7,
-`time bash .ci/run` on a clean clone took 53.4 minutes and 182.1 CPU-minutes (180.6 user, 1.5 sys) on a machine
-with 8 cores, within the 200 CPU-minutes planned; other simulations ran on the
-same machine at the time. The loop bench takes most of it, 34 to 40
-CPU-minutes a corner, and its chain of runs at one corner sets the wall time.
-The settle bench takes 5 to 6 CPU-minutes a corner.
+every configuration. In the fourth CI run of 2026-12-21, on commit d055b3c,
+`time bash .ci/run` on a clean clone took 53.4 minutes and 192.7 CPU-minutes
+(191.0 user, 1.8 sys) on a machine with 8 cores, within the 200 CPU-minutes
+planned, with no other simulation running. The loop bench takes most of it, 28
+to 35 CPU-minutes a corner with its characterisation, and its chain of runs at
+one corner sets the wall time. The new divider benches take 50 to 56
+CPU-seconds a run (miller), 75 to 90 (chain) and 113 to 116 (iq). The run
+before it, with the untrimmed loop run at every corner and longer divider
+benches, took 210.1 CPU-minutes, so the untrimmed run is now made at tt alone.
 
 ## Benches
 
@@ -132,10 +145,13 @@ The settle bench takes 5 to 6 CPU-minutes a corner.
 | logic | the loop model with the Verilated logic at each corner's committed parameters, 37 cases a corner | failures |
 | reset | the logic in Icarus after reset | unknown_outputs |
 
-Two planted faults guard the benches: `tests/faults/logic_swap_pairing.patch`
-(caught by the logic bench) and `tests/faults/pump_mirror_ratio.patch`, a pump
+Three planted faults guard the benches: `tests/faults/logic_swap_pairing.patch`
+(caught by the logic bench), `tests/faults/pump_mirror_ratio.patch`, a pump
 source drawn thirty times its bias diode, caught by the model bench's
-bandwidth row (32.6 MHz at tt in a `signoff sim` run on a patched copy). A
+bandwidth row (32.6 MHz at tt in a `signoff sim` run on a patched copy), and
+`tests/faults/miller_delay.patch`, the Miller divider's delay resistors written
+as 20 ohm instead of 20 kohm, caught by the miller bench's margin row (0 dB at
+tt in a `signoff sim` run on a patched copy). A
 third, `tests/faults/pump_dead.patch`, was run once on the loop bench outside
 CI (the dead-pump record in `doc/records/`).
 
