@@ -22,9 +22,8 @@ echo "Miller wire loads x$wire at $SIGNOFF_CORNER; sweep from $high_ghz down to 
 # rate each period, slowly against the Miller's RC delay of a few periods, and holds for 17
 # periods at the end so that the last divide-by-16 count completes.
 sweep_edges() {
-    awk -v f0="$high_ghz" -v f1="$low_ghz" -v rate="$rate" -v invert="$1" -v vdd="$vdd" '
+    awk -v f0="$high_ghz" -v f1="$low_ghz" -v rate="$rate" -v invert="$1" -v vdd="$vdd" -v edge="$ring_edge_s" '
         BEGIN {
-            edge = 30e-12
             low = invert ? vdd : 0
             high = invert ? 0 : vdd
             f = f0 * 1e9

@@ -75,13 +75,10 @@ Cload_ib ib 0 2f
 Cload_q q 0 2f
 Cload_qb qb 0 2f
 
-* Start the Miller, the CML clock and the latches slightly off balance, since a run without
-* noise can rest at a symmetric point. The operating point is not skipped, so the clock
-* re-bias and the buffers' feedback resistors start at their DC levels, and the kicks on the
-* Miller outputs and the CML clock match, so the coupling capacitors start balanced.
-.ic v(m_p)={0.65*vdd+0.015} v(m_n)={0.65*vdd-0.015}
-.ic v(xcml.ckbias)={0.6*vdd} v(xcml.ckpi)={0.6*vdd+0.015} v(xcml.ckni)={0.6*vdd-0.015}
-.ic v(ip)={vdd-0.14} v(in)={vdd-0.16} v(qp)={vdd-0.14} v(qn)={vdd-0.16}
+* Start the dividers off balance
+* The operating point is not skipped, so the CML clock's re-bias and the buffers' feedback
+* resistors start at their DC levels.
+$(chain_start)
 DECK
 
 # List every transistor of the deck with its fin count, as ngspice names it

@@ -31,8 +31,8 @@ Vhi rail_hi 0 {vdd}
 Vlo rail_lo 0 0
 
 * ring-like edges on the copy's mux-output node, and the ring's feedback node for the gate tap
-Vinject inject 0 pulse(0 {vdd} 40p 30p 30p 48p 156p)
-Vfeedback feedback 0 pulse({vdd} 0 40p 30p 30p 48p 156p)
+Vinject inject 0 pulse(0 {vdd} 40p $ring_edge_s $ring_edge_s 48p 156p)
+Vfeedback feedback 0 pulse({vdd} 0 40p $ring_edge_s $ring_edge_s 48p 156p)
 Xdrive inject feedback ckp ckn sel_gate vdd 0 rail_hi rail_lo ring_clock_copy
 $(wire_loads ckp ckn sel_gate)
 * the TSPC divider's clock gate on ckp, whose copy the ring's buffer carries on ckn
@@ -72,7 +72,7 @@ set worst = 1e9
 foreach fghz \$frequencies
   let f = \$fghz*1e9
   let period = 1/f
-  let pw = period/2 - 30e-12
+  let pw = period/2 - $ring_edge_s
   let tstop = 32*period
   let tmax = period/50
   let t0 = tstop - 16*period
@@ -80,8 +80,8 @@ foreach fghz \$frequencies
   set tstop = "\$&tstop"
   set tmax = "\$&tmax"
   set t0 = "\$&t0"
-  alter @vinject[pulse] = [ 0 $vdd 40e-12 30e-12 30e-12 \$&pw \$&period ]
-  alter @vfeedback[pulse] = [ $vdd 0 40e-12 30e-12 30e-12 \$&pw \$&period ]
+  alter @vinject[pulse] = [ 0 $vdd 40e-12 $ring_edge_s $ring_edge_s \$&pw \$&period ]
+  alter @vfeedback[pulse] = [ $vdd 0 40e-12 $ring_edge_s $ring_edge_s \$&pw \$&period ]
 
   * the first run at full rails is the ring's drive; then halve the span in decibels
   set step = -1
@@ -142,10 +142,6 @@ foreach fghz \$frequencies
     echo "point f_ghz \$fghz span_v \$span amplitude_v \$&amp out_swing_v \$&swing divides \$&divides cml_divides \$&load_divides"
     if \$step < 0
       set full = "\$&divides"
-      if divides = 0 and \$fghz >= 5.6 and \$fghz <= 6.8
-        echo "note: the Miller divider does not divide at full drive at \$fghz GHz, so its margin there is at most 0 dB"
-        set worst = 0
-      end
       set drive = "\$&amp"
       set sensitivity = "\$&amp"
     else
@@ -166,6 +162,10 @@ foreach fghz \$frequencies
   end
   if \$full = 0
     echo "note: no division at full drive at \$fghz GHz"
+    if \$fghz >= 5.6 and \$fghz <= 6.8
+      echo "note: the ring's drive does not divide inside the specification's range, so the margin is at most 0 dB"
+      set worst = 0
+    end
   else
     let margin = 20*log10(\$drive/\$sensitivity)
     if \$failed = 0
@@ -207,13 +207,10 @@ echo deck_complete
 DECK
 
 start=$(cpu_seconds)
-# Run
-log=$run/miller.log
-echo "running miller.sp in $run" >&2
-(cd "$run" && ngspice -b miller.sp > miller.log 2>&1) || fail "ngspice failed on miller.sp (see $log)"
-! grep -q '^error:' "$log" || fail "$(grep '^error:' "$log" | head -n 1 | sed 's/^error: //') (see $log)"
-grep -q '^deck_complete' "$log" || fail "miller.sp stopped before its end (see $log)"
+run_deck "$run" miller.sp
 check_finished "$run" miller.sp
+log=$run/miller.log
+! grep -q '^error:' "$log" || fail "$(grep '^error:' "$log" | head -n 1 | sed 's/^error: //') (see $log)"
 points=$(grep -c '^sensitivity f_ghz\|^note: no division' "$log" || true)
 [ "$points" -eq "$(echo $frequencies | wc -w)" ] || fail "only $points of the frequencies measured (see $log)"
 grep '^point \|^sensitivity \|^note: ' "$log"

@@ -5,6 +5,9 @@
 ring_clock_devices="Ntapn Ntapp Nbufbn Nbufbp Ntgn Ntgp Nxcbn Nxcbp Nxccn Nxccp Nckpn Nckpp Ncknn Ncknp
 Nxcpn Nxcpp Nxcnn Nxcnp Nckdn Nckdp Ngaten Ngatep Cw_clk_a Cw_clk_b Cw_clk_c"
 
+# The ramp of a ring-like edge, 0 to 100% (about 18 ps from 20 to 80%, measured on the ring at tt)
+ring_edge_s=30e-12
+
 # The last drivers and their keepers, which the Miller bench may put on reduced rails
 ring_clock_drivers="Nckpn Nckpp Ncknn Ncknp Nxcpn Nxcpp Nxcnn Nxcnp"
 
@@ -44,12 +47,11 @@ ring_clock_copy() {
 
 # Print a PWL list of ring-like edges on the ring's mux output at a fixed frequency
 # ring_edges FREQ_HZ STOP_S INVERT: the inject node of a ring at that frequency, with the
-# ring's own edges (about 18 ps from 20 to 80%, measured on the ring at tt), starting low.
+# ring's own edges, starting low.
 ring_edges() {
-    awk -v f="$1" -v stop="$2" -v invert="$3" -v vdd="$SIGNOFF_VDD" '
+    awk -v f="$1" -v stop="$2" -v invert="$3" -v vdd="$SIGNOFF_VDD" -v edge="$ring_edge_s" '
         BEGIN {
             period = 1 / f
-            edge = 30e-12
             if (edge > 0.3 * period) edge = 0.3 * period
             low = invert ? vdd : 0
             high = invert ? 0 : vdd
@@ -80,6 +82,18 @@ bias_block() {
 Xbias ibias_cp ibias_cml ibias_ring vmid vref_hi vref_lo vdd 0 bias
 Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 Nring ibias_ring ibias_ring 0 0 nmos_lvt l=40n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+LINES
+}
+
+# Print the starting voltages of the Miller outputs, the CML clock and the CML latches
+# Each pair starts slightly off balance, since a noiseless run can rest at a symmetric point,
+# and the kicks on the Miller outputs and the CML clock match, so the coupling capacitors
+# between them start balanced.
+chain_start() {
+    cat <<LINES
+.ic v(m_p)={0.65*vdd+0.015} v(m_n)={0.65*vdd-0.015}
+.ic v(xcml.ckbias)={0.6*vdd} v(xcml.ckpi)={0.6*vdd+0.015} v(xcml.ckni)={0.6*vdd-0.015}
+.ic v(ip)={vdd-0.14} v(in)={vdd-0.16} v(qp)={vdd-0.14} v(qn)={vdd-0.16}
 LINES
 }
 
@@ -122,10 +136,7 @@ Vcode2 code2 0 0
 Vcode1 code1 0 0
 Vcode0 code0 0 0
 
-* start the Miller, the CML clock and the latches slightly off balance, since a noiseless
-* run can rest at a symmetric point
-.ic v(m_p)={0.65*vdd+0.015} v(m_n)={0.65*vdd-0.015}
-.ic v(xcml.ckbias)={0.6*vdd} v(xcml.ckpi)={0.6*vdd+0.015} v(xcml.ckni)={0.6*vdd-0.015}
-.ic v(ip)={vdd-0.14} v(in)={vdd-0.16} v(qp)={vdd-0.14} v(qn)={vdd-0.16}
+* start the dividers off balance
+$(chain_start)
 DECK
 }
