@@ -12,20 +12,22 @@ Attempts at period_error
      - The first locked loop (attempt 5 of lock_typical), trim code zero
        because the model that finds the code is not built.
      - 6.5 ps peak to peak over the last 10 reference periods at tt
-       (``signoff sim signoff/seiquad.toml loop --corner tt``), with the
+       (``signoff sim signoff/seiquad.toml loop --corner tt``, run before
+       commit 9dfce42, which recorded it), with the
        injected error still settling from 5.7 ps to 1.3 ps over the 12 cycles.
    * - 2
      - The trimmed run starts where the model's step mode settles with the
        model's trim code (1), VCTRL preset where the ring holds that error,
        and the spread is taken over reference periods 2 to 4 only, judged
        settled when the injected errors of windows 2 to 5 lie within 0.5 ps of
-       their mean (development run ``/tmp/runs/loop/d6_tt``, 2 ps step).
+       their mean (a development run of the loop bench at tt with a 2 ps
+       step, made before commit 4b18d0f, which recorded it).
      - 2.80 ps peak to peak, settled (errors 0.21 to 0.33 ps); spur
        -35.1 dBc, power 3.41 mW.
    * - 3
      - The bias started at its operating point in every deck, the spur fed
        periods in seconds (``signoff sim signoff/seiquad.toml loop --corner
-       tt``, run ``build/signoff/seiquad.sim.loop/spec/loop/tt``).
+       tt``, run before commit 4b18d0f, which recorded it).
      - 2.80 ps peak to peak over periods 2 to 4 (2.54, 2.80, 2.76 ps), errors
        0.14 to 0.40 ps; untrimmed run 2.50 ps. The ckp period that holds the
        injected edge is 2.5 to 2.8 ps longer than the other fifteen, which lie
@@ -36,10 +38,10 @@ Attempts at period_error
    * - 4
      - The injection mux's feedback branch, the replica and the SEL_PD copy
        rebuilt with the enable next to the output, as the reference branch
-       has it, sizes unchanged (``blocks/ring.sp`` in a copy of the tree,
-       ``/tmp/runs/ring_attempt``; ``LOOP_RUNS=trimmed signoff sim
-       signoff/seiquad.toml loop --corner tt`` into ``att_loop``, against the
-       unchanged ring into ``base_loop``).
+       has it, sizes unchanged (``blocks/ring.sp`` changed in a copy of the
+       tree of commit 88422e7; ``LOOP_RUNS=trimmed signoff sim
+       signoff/seiquad.toml loop --corner tt`` on the copy and on the
+       unchanged tree).
      - 1.88 ps peak to peak at tt (1.46, 1.88, 1.87 ps), met by 0.12 ps,
        against 2.80 ps for the unchanged ring in the same copy. The period
        holding the injected edge fell from 158.6 to 158.9 ps to 157.4 to
@@ -48,10 +50,11 @@ Attempts at period_error
        from the half period before it (the replica's edge 1.25 ps late, and
        about 0.6 ps from the window's opening). The ring is about 7% slower in
        every band, and at ss_hot its highest band reached 6.39 GHz, under the
-       6.8 GHz limit (ring bench at ss_hot in ``/tmp/runs/ring_merge``).
+       6.8 GHz limit (``signoff sim signoff/seiquad.toml ring --corner
+       ss_hot`` on the copy).
        Lighter fixed loads on the ring nodes (216 fins to 150 and to 120)
        brought it to 6.97 and 7.28 GHz at ss_hot, but cut the least band
-       overlap to 19.0% and 13.5% (``/tmp/runs/ring_ld150`` and
-       ``ring_ld120``), so the change is not merged. It needs the band ladder
+       overlap to 19.0% and 13.5% (the same ring bench on two further
+       copies), so the change is not merged. It needs the band ladder
        resized with the lighter load, then every bench at every corner.
 

@@ -14,8 +14,8 @@ The fault
 source and sink (``Npmain`` to vdd, ``Nnmain`` to vss), so the pump delivers no
 charge for any error. You apply it to a copy of the project::
 
-    cp -r /work/main /tmp/runs/loop/dead
-    cd /tmp/runs/loop/dead && patch -p1 < tests/faults/pump_dead.patch
+    cp -r seiquad dead
+    cd dead && patch -p1 < tests/faults/pump_dead.patch
 
 The run
 -------
@@ -26,15 +26,14 @@ was therefore made from the patched copy with the bench's characterisation line
 replaced by a copy of the parameters that the same characterisation gave for
 the intact blocks at tt, with ``LOOP_RUNS=edge`` and a start at -9 ps::
 
-    cd /tmp/runs/loop/dead
+    cd dead
     sed 's|^characterise "$run/blocks" "$run/params.txt"|cp HEALTHY_PARAMS "$run/params.txt"|' \
         benches/loop.sh > RUN/loop_fault.sh
     LOOP_RUNS=edge LOOP_EDGE_ERROR_PS=-9 SIGNOFF_CORNER=tt SIGNOFF_DIR=RUN ... bash RUN/loop_fault.sh
 
-The run folder (``RUN`` above) is ``/tmp/runs/loop/dead_tt``, with the command
-in ``command.txt`` and the bench's output in ``command.log``. ``HEALTHY_PARAMS``
-is ``/tmp/runs/loop/healthy_params_tt.txt``, the output of the characterisation
-of the intact blocks at tt in ``/tmp/runs/char/run/full5/tt``.
+``RUN`` is the run's own folder and ``HEALTHY_PARAMS`` the parameter file that
+the characterisation of the intact blocks at tt wrote. Both runs were made on
+the tree before commit 4b18d0f, which recorded them.
 
 Figures
 -------
@@ -68,7 +67,7 @@ At -9 ps the error grows every cycle (-9.0, -11.0, -11.5, -12.5 ... -19.7 ps)
 and every window reads wide, so lock_correction fails and lock fails with it.
 The edge run took 680 s of CPU and the bench's transistor part 794 s.
 
-The run at +9 ps (folder ``/tmp/runs/loop/dead_tt_plus9``) shows why the edge
+The run at +9 ps, made the same way, shows why the edge
 run starts below the natural edge. Without any pump current VCTRL still rises
 by about 1.1 mV at every window, when SEL_PD falls, and from +9 ps that kick
 alone pulls the error down to -1.1 ps in 15 cycles, which reads as a
