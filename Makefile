@@ -3,7 +3,7 @@
 CONFIG := signoff/seiquad.toml
 CORNER ?= tt
 
-.PHONY: all test signoff ring search loop params sel-codes lock-power settle-wide miller-curves chain-wide crossings plots clean
+.PHONY: all test signoff ring search loop params sel-codes lock-power settle-wide edge-plus miller-curves chain-wide crossings plots clean
 
 all:
 	$(MAKE) -C measure all
@@ -45,6 +45,10 @@ params: all
 # Settling runs from +40 and -40 ps, recorded apart from CI
 settle-wide: all
 	SETTLE_ERRORS_PS="40 -40" signoff sim $(CONFIG) settle --corner $(CORNER)
+
+# Transistor edge run from +9 ps, the sign that CI's edge run does not start from, recorded apart from CI
+edge-plus: all
+	LOOP_RUNS=edge LOOP_EDGE_ERROR_PS=9 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/edge-plus-$(CORNER)
 
 # Miller sensitivity from 4.4 to 8 GHz at every corner, single and doubled wire loads, and its plot
 # A corner whose rows fail still gives its curve, so each run's verdict is only logged.

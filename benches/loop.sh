@@ -354,12 +354,15 @@ settled() {
 
 # Run the trimmed loop from its settled point, with a reference phase step at cycle 6
 # Periods 2 to 4 are taken as the settled ones, which leaves two cycles for a start that the
-# phase memory turns into an alternating error.
+# injection stage's transfer turns into an alternating error. The run goes on to the step's
+# eighth cycle, where its error must have settled.
 if [[ " $runs " == *" trimmed "* ]]; then
     trimmed_error=$(settled_error "$trim_code")
     step_cycle=6
-    loop_run trimmed "$trimmed_error" "$trim_code" "$(vctrl_for "$trimmed_error")" 12 "$step_cycle" \
+    loop_run trimmed "$trimmed_error" "$trim_code" "$(vctrl_for "$trimmed_error")" $((step_cycle + 8)) "$step_cycle" \
         "$(awk -v s="$step_ps" 'BEGIN { printf "%.4e", s * 1e-12 }')"
+    "$bin/step_response" --errors "$run/trimmed.errors" --step-cycle $((step_cycle + 1)) --settle-cycle 8 --clear-cycle 3 \
+        || echo "# no step response from $run/trimmed.errors, so its rows have no figure"
     settled_from=$(awk -v t="$first_edge" -v p="$ref_period" 'BEGIN { printf "%.6e", t + 1.5 * p }')
     settled_to=$(awk -v t="$first_edge" -v p="$ref_period" 'BEGIN { printf "%.6e", t + 4.5 * p }')
     if settled trimmed 2 4; then
