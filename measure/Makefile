@@ -10,7 +10,7 @@ OBJDIR := $(BUILD)/obj
 TESTDIR := $(BUILD)/tests
 CASEDIR := ../tests/cases/measure
 
-PROGRAMS := injected_error held_cycles period_spread power band_overlap sel_margin division window_edge tuning_fit settling correction division_sweep
+PROGRAMS := injected_error held_cycles period_spread power band_overlap sel_margin division window_edge tuning_fit settling correction division_sweep injection_shift replica_offset
 LIBRARY := waveform edges program
 TESTS := edges $(PROGRAMS)
 
