@@ -111,9 +111,10 @@ Vdd vdd 0 {vdd}
 DECK
 }
 
-# Print the ring loaded as in the period table, free-running with SEL low
+# Print the ring loaded as in the period table, free-running with SEL low unless REF and SEL
+# waves are given
 char_ring_circuit() {
-    local vctrl=$1 band=$2 source_extra=${3:-}
+    local vctrl=$1 band=$2 source_extra=${3:-} reference=${4:-dc 0} select=${5:-dc 0}
     cat <<DECK
 * bias and ring
 $(char_instance Xbias bias)
@@ -146,9 +147,9 @@ Cw_ref ref 0 {0.15f*cscale}
 Vctl vctl_src 0 dc $vctrl $source_extra
 Rctl vctl_src vctrl 100
 $(band_sources "$band")
-Vref ref_src 0 dc 0
+Vref ref_src 0 $reference
 Rref ref_src ref 100
-Vsel sel_src 0 dc 0
+Vsel sel_src 0 $select
 Rsel sel_src sel 1k
 DECK
 }
@@ -173,6 +174,7 @@ source benches/characterise/ring_noise.sh
 source benches/characterise/pump.sh
 source benches/characterise/detector.sh
 source benches/characterise/arbiter.sh
+source benches/characterise/injection.sh
 source benches/characterise/params.sh
 
 # Measure every block figure of the loop model at this corner and write the parameter file
@@ -191,13 +193,17 @@ characterise() {
         char_instance Xcheck "$cell" > /dev/null
     done
 
-    # Ring, chain and their noise at the lock point
+    # Ring, chain, injection stage and ring noise at the lock point
     char_step "ring period table and lock point" char_ring "$folder/ring"
     char_step "select window and divider pins" char_chain "$folder/chain"
     char_lead=$(awk '$1 == "detector_lead_s" { print $2 }' "$folder/chain/window.txt")
     char_width=$(awk '$1 == "detector_width_s" { print $2 }' "$folder/chain/window.txt")
     char_number "detector window lead" "$char_lead" 5e-12 150e-12
     char_number "detector window width" "$char_width" 20e-12 200e-12
+    char_step "injection stage" char_injection "$folder/injection" "$char_band" "$char_vctrl_lock" \
+        "$(awk '$1 == "window_early_s" { print $2 }' "$folder/chain/window.txt")" \
+        "$(awk '$1 == "window_late_s" { print $2 }' "$folder/chain/window.txt")"
+    cat "$folder/injection/figures.txt"
     char_step "ring sensitivity" char_ring_isf "$folder/isf"
     char_step "ring noise" char_ring_noise "$folder/noise" "$folder/isf/isf.txt"
     char_ring_spectrum "$folder/noise/ring_noise.log" "$folder/noise/ring_spectrum.txt"

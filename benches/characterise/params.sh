@@ -45,6 +45,16 @@ char_write() {
         echo "# select watchdog stands for, after the edge at the opening, while REF stays high"
         grep '^ref_high_stall\|^stall_' "$folder/chain/window.txt" | awk '{ printf "%s = %s\n", $1, $2 }'
         echo
+        echo "# injection stage at the lock point, the ring alone: the stretch of the half period after an"
+        echo "# injected edge and the transfer k at zero error, and the shift of the ring's later edges against"
+        echo "# a full reset over the injection error t_natural - t_injected, in s; the replica offset is"
+        echo "# t_nat_edge - t_inj_edge with SEL low, the largest of bands 0 and 15 and the lock band"
+        awk -v guard="$char_injection_guard" 'NR > 1 && $5 == 1 { held = held sprintf(" %.1f", $1 * 1e12) }
+            END { if (held != "") printf "# The window was held open %g ps past the injected edge at errors of%s ps.\n", guard * 1e12, held }' \
+            "$folder/injection/shift_table.txt"
+        grep -v '^injection_shift' "$folder/injection/injection.txt"
+        grep '^injection_shift' "$folder/injection/injection.txt"
+        echo
         echo "# noise at the lock point, ring in dBc/Hz and pump in A^2/Hz"
         awk '$1 == "ring_jitter_s" { printf "ring_jitter_s = %s\n", $2 } $1 == "ring_noise" { print }' "$folder/noise/ring_spectrum.txt"
         grep '^pump_noise' "$folder/pump/pump_figures.txt"
@@ -65,9 +75,10 @@ char_check_params() {
             n = split("corner vdd_v vmid_v vref_lo_v vref_hi_v pump_gain_up_v_per_s pump_gain_dn_v_per_s pump_on_s " \
                 "loop_capacitance_f acq_rate_up_v_per_s acq_rate_dn_v_per_s leak_v_per_s hold_tau_s capture_early_s " \
                 "capture_late_s lock_window_early_s lock_window_late_s arbiter_offset_s arbiter_offset_raw_s " \
-                "ring_jitter_s divider_delay_s sel_offset replaced_shift window_early_s window_late_s ref_high_stall", need, " ")
+                "ring_jitter_s divider_delay_s sel_offset replaced_shift window_early_s window_late_s ref_high_stall " \
+                "injection_stretch_s injection_transfer replica_offset_s", need, " ")
             for (i = 1; i <= n; i++) if (!(need[i] in key)) bad("no key " need[i])
             if (rows["ring_period"] < 48 || rows["pump_offset"] < 3 || rows["trim_offset"] < 5 || rows["detector_pulse"] < 10 \
-                || rows["ring_noise"] < 10 || rows["pump_noise"] < 10) bad("a table is short") }' "$1" \
+                || rows["ring_noise"] < 10 || rows["pump_noise"] < 10 || rows["injection_shift"] < 9) bad("a table is short") }' "$1" \
         || fail "the parameter file $1 is incomplete"
 }
