@@ -92,7 +92,7 @@ char_injection_value() {
 
 # Sweep the reference edge about the natural edge of the ring alone and measure how the ring's
 # later edges move, and the replica's natural edge against the injected one with SEL low at
-# bands 0 and 15 and the lock band
+# bands 0 and 15 and the lock band, all at the lock VCTRL
 # char_injection FOLDER [BAND VCTRL [WINDOW_EARLY_S WINDOW_LATE_S]]
 # The replaced edge is the first fall of inject after 1.25 ring periods, by which the ring has
 # settled to 0.001%. The shift is taken two periods after it, where it has settled to 0.001 ps at
