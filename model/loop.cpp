@@ -92,6 +92,7 @@ void Loop::place_ring(double last_edge_s, int last_index, double vctrl)
     vctrl_time_ = now_;
     ring_last_edge_ = last_edge_s;
     ring_index_ = ((last_index % 16) + 16) % 16;
+    ring_shift_ = 0;
     ring_next_replaced_ = false;
     inputs_.div_state = gray_state(ring_index_);
     inputs_.i_phase = i_phase(ring_index_);
@@ -186,6 +187,7 @@ void Loop::ring_edge()
 {
     ring_last_edge_ = now_;
     ring_index_ = (ring_index_ + 1) % 16;
+    ring_shift_ = ring_next_replaced_ ? injected_shift_ : 0;
     push(Kind::divider, now_ + parameters_.divider_delay_s, false, ring_index_);
     schedule_ring_edge();
 }
@@ -204,10 +206,11 @@ void Loop::divider_step(int index)
 
 void Loop::schedule_ring_edge()
 {
-    // natural edge from the period at this VCTRL, with the ring's own jitter
+    // natural edge from the period at this VCTRL, with the ring's own jitter, and after an
+    // injected edge the shift s(e) that the injection leaves
     ring_next_period_ = ring_period();
     ring_next_jitter_ = ring_step_jitter_s_ > 0 ? ring_step_jitter_s_ * normal_(random_) : 0;
-    double natural = ring_last_edge_ + std::max(ring_next_period_ + ring_next_jitter_, 1e-12);
+    double natural = ring_last_edge_ + ring_shift_ + std::max(ring_next_period_ + ring_next_jitter_, 1e-12);
 
     // restart after a stall at the edges measured from REF's fall
     ring_next_forced_ = !forced_edges_.empty();
@@ -238,7 +241,9 @@ void Loop::schedule_ring_edge()
         // The stage holds the edge while REF stays high, so SEL, gated by the ring, stays high and
         // the ring stops until REF falls or the select watchdog ends SEL. Only the injected edge
         // reaches the detector meanwhile.
+        // The restart edges were measured with the whole stall, so no shift is added after them.
         if (parameters_.ref_high_stall) {
+            injected_shift_ = 0;
             ReferenceEdge fall = reference_.next_edge(open);
             double restart = std::min(fall.rising ? never : fall.time, edge + parameters_.stall_limit_s);
             forced_edges_ = {restart + parameters_.stall_restart_s, restart + parameters_.stall_second_s};
@@ -252,6 +257,7 @@ void Loop::schedule_ring_edge()
             edge = next_reference.time;
     }
     ring_next_edge_ = edge;
+    injected_shift_ = parameters_.shift_after_injection(natural - edge);
     push(Kind::window, close, false, natural, edge);
 }
 
@@ -260,7 +266,7 @@ void Loop::stretch_ring_period(double from_s, double old_period)
     // the ring's phase runs at the old rate up to from_s and at the new rate after it
     if (ring_next_replaced_ || ring_next_forced_ || from_s >= ring_next_edge_)
         return;
-    double remaining = ring_last_edge_ + old_period - from_s;
+    double remaining = ring_last_edge_ + ring_shift_ + old_period - from_s;
     if (remaining <= 0)
         return;
     ring_next_edge_ = from_s + remaining * ring_period() / old_period + ring_next_jitter_;

@@ -112,6 +112,8 @@ private:
     double ring_next_edge_ = 0;
     double ring_next_period_ = 0;
     double ring_next_jitter_ = 0;
+    double ring_shift_ = 0;
+    double injected_shift_ = 0;
     bool ring_next_replaced_ = false;
     bool ring_next_forced_ = false;
     std::vector<double> forced_edges_;

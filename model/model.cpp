@@ -195,8 +195,10 @@ int step_mode(const Options& options, const CornerParameters& parameters)
     for (long n = run.step_cycle; n < run.cycles; ++n)
         if (std::fabs(records[n].vctrl - before) > std::fabs(peak))
             peak = records[n].vctrl - before;
+    double gain = loop_gain(parameters, run.band, run.vctrl, run.loop.ring_scale);
     print_figure("vctrl_start_v", run.vctrl);
-    print_figure("g_lock", loop_gain(parameters, run.band, run.vctrl, run.loop.ring_scale));
+    print_figure("g_lock", gain);
+    print_figure("g_settle", settling_gain(parameters, gain));
     print_figure("peak_deviation_mv", peak * 1e3);
     if (records[run.step_cycle].has_error)
         print_figure("step_error_ps", records[run.step_cycle].error_s * 1e12);
@@ -228,8 +230,11 @@ int bandwidth_mode(const Options& options, const CornerParameters& parameters)
         double reference_hz = positive(options, "ref-mhz", 400) * 1e6;
         int band = static_cast<int>(whole(options, "band", 0, 0, band_count - 1));
         double vctrl = lock_vctrl(parameters, band, reference_hz, 1, 0);
-        print_figure("g_lock", loop_gain(parameters, band, vctrl, 1));
-        print_figure("bandwidth_mhz", bandwidth(parameters, reference_hz, band) / 1e6);
+        double gain = loop_gain(parameters, band, vctrl, 1);
+        double width = bandwidth(parameters, reference_hz, band);
+        print_figure("g_lock", gain);
+        print_figure("g_settle", settling_gain(parameters, gain));
+        print_figure("bandwidth_mhz", width / 1e6);
         return 0;
     }
 
@@ -351,6 +356,7 @@ int summary_mode(const Options& options, const CornerParameters& parameters)
         print_count("trim_code_max", *highest);
         print_count("trim_code_spread", *highest - *lowest);
         print_figure("g_lock", g_lock);
+        print_figure("g_settle", settling_gain(parameters, g_lock));
         print_figure("error_after_trim_ps", residual * 1e12);
     }
     if (widest > 0)

@@ -68,6 +68,12 @@ double CornerParameters::static_offset(double vctrl, int trim) const
     return pump_offset.at(vctrl) + trim_offset.at(trim);
 }
 
+double CornerParameters::shift_after_injection(double error) const
+{
+    // held at the table's ends
+    return injection_shift.at(std::clamp(error, injection_shift.first_x(), injection_shift.last_x()));
+}
+
 const std::vector<std::string>& scalar_keys()
 {
     static const std::vector<std::string> keys{
@@ -77,14 +83,14 @@ const std::vector<std::string>& scalar_keys()
         "capture_early_s", "capture_late_s", "lock_window_s", "lock_window_early_s", "lock_window_late_s",
         "arbiter_offset_s", "arbiter_offset_raw_s", "ring_jitter_s", "divider_delay_s", "sel_offset", "replaced_shift",
         "ref_high_stall", "stall_restart_s", "stall_second_s", "stall_window_end_s", "stall_limit_s",
-        "window_early_s", "window_late_s"};
+        "window_early_s", "window_late_s", "injection_transfer", "injection_stretch_s", "replica_offset_s"};
     return keys;
 }
 
 const std::vector<std::string>& table_names()
 {
     static const std::vector<std::string> names{"ring_period", "pump_offset", "trim_offset", "detector_pulse",
-                                                "ring_noise", "pump_noise"};
+                                                "injection_shift", "ring_noise", "pump_noise"};
     return names;
 }
 
@@ -367,6 +373,26 @@ CornerParameters Reader::build()
     p.detector_pulse = Curve(points(detector, "detector_pulse"));
     if (!(p.detector_pulse.first_x() < 0 && p.detector_pulse.last_x() > 0))
         fail(detector.back().line, "table 'detector_pulse' must span errors of both signs");
+
+    // shift of the ring after an injected edge, over the errors the detector captures
+    const double shift_reach_s = 15e-12;
+    const double transfer_tolerance = 0.1;
+    const std::vector<Row>& shift = rows("injection_shift", 9);
+    p.injection_shift = Curve(points(shift, "injection_shift"));
+    if (p.injection_shift.first_x() > -shift_reach_s || p.injection_shift.last_x() < shift_reach_s)
+        fail(shift.back().line, "table 'injection_shift' must span errors from -15 ps to +15 ps");
+    p.injection_transfer = scalar("injection_transfer");
+    if (!(p.injection_transfer > -1 && p.injection_transfer < 1))
+        fail(scalars_["injection_transfer"].line, "key 'injection_transfer' must lie between -1 and 1");
+    double table_transfer = -(p.injection_shift.slope(-1e-18) + p.injection_shift.slope(1e-18)) / 2;
+    if (std::fabs(p.injection_transfer - table_transfer) > transfer_tolerance)
+        fail(scalars_["injection_transfer"].line, "key 'injection_transfer' is " + std::to_string(p.injection_transfer)
+                                                      + " but the table 'injection_shift' falls by "
+                                                      + std::to_string(table_transfer) + " ps/ps at zero error");
+    if (has("injection_stretch_s"))
+        p.injection_stretch_s = scalar("injection_stretch_s");
+    if (has("replica_offset_s"))
+        p.replica_offset_s = scalar("replica_offset_s");
 
     // noise spectra
     p.ring_noise = spectrum("ring_noise", false);

@@ -94,6 +94,14 @@ struct CornerParameters {
     double window_early_s = 0;
     double window_late_s = 0;
 
+    // The injection resets the ring's phase only in part: after an injected edge with error e
+    // (t_natural - t_injected) the ring's later edges come injection_shift(e) after a full reset
+    // would put them, and the transfer k is minus the shift's slope at zero error
+    Curve injection_shift;
+    double injection_transfer = 0;
+    double injection_stretch_s = 0;
+    double replica_offset_s = 0;
+
     // noise
     double ring_jitter_s = 0;
     std::vector<TablePoint> ring_noise;
@@ -102,6 +110,7 @@ struct CornerParameters {
     double period(int band, double vctrl) const;
     double period_slope(int band, double vctrl) const;
     double static_offset(double vctrl, int trim) const;
+    double shift_after_injection(double error) const;
 };
 
 CornerParameters read_parameters(const std::string& path);

@@ -199,11 +199,12 @@ double settled_error(const CornerParameters& parameters, double vctrl, int trim,
 
 double lock_vctrl(const CornerParameters& parameters, int band, double reference_hz, double ring_scale, int trim)
 {
-    // bisect 16 T(V) = T_ref + settled error; the period falls as VCTRL rises
+    // bisect 16 T(V) + s(e) = T_ref + e at the settled error e; the period falls as VCTRL rises
     double low = 0, high = parameters.vdd_v;
     auto excess = [&](double v) {
-        return 16 * parameters.period(band, v) * ring_scale - 1 / reference_hz
-               - settled_error(parameters, v, trim, reference_hz);
+        double error = settled_error(parameters, v, trim, reference_hz);
+        return 16 * parameters.period(band, v) * ring_scale + parameters.shift_after_injection(error)
+               - 1 / reference_hz - error;
     };
     if (excess(low) < 0 || excess(high) > 0)
         throw ModelError("band " + std::to_string(band) + " cannot reach " + format_mhz(reference_hz)
@@ -219,6 +220,19 @@ double loop_gain(const CornerParameters& parameters, int band, double vctrl, dou
 {
     double pump = (parameters.pump_gain_up_v_per_s + parameters.pump_gain_dn_v_per_s) / 2;
     return 16 * std::fabs(parameters.period_slope(band, vctrl)) * ring_scale * pump;
+}
+
+double settling_gain(const CornerParameters& parameters, double gain)
+{
+    return gain / (1 + parameters.injection_transfer);
+}
+
+double slowest_decay(double gain, double transfer)
+{
+    // roots of z^2 - (1 - G - k) z - k, the modes of e[n+1] = (1 - G - k) e[n] + k e[n-1]
+    double b = 1 - gain - transfer;
+    std::complex<double> root = std::sqrt(std::complex<double>(b * b + 4 * transfer, 0));
+    return std::max(std::abs((b + root) / 2.0), std::abs((b - root) / 2.0));
 }
 
 std::vector<int> lockable_bands(const CornerParameters& parameters, double reference_hz, double ring_scale)
@@ -298,8 +312,12 @@ double tracking_gain(const CornerParameters& parameters, double reference_hz, in
     if (!(gain > 0))
         throw ModelError("band " + std::to_string(band) + " has no loop gain at its lock point");
 
-    // settle, then record whole modulation periods where possible
-    long settle = std::clamp(static_cast<long>(std::ceil(20 / gain)), 50L, 20000L);
+    // settle both modes to e^-20, then record whole modulation periods where possible
+    double decay = slowest_decay(gain, parameters.injection_transfer);
+    if (!(decay < 1))
+        throw ModelError("band " + std::to_string(band) + " does not settle at its lock point: G "
+                         + std::to_string(gain) + ", k " + std::to_string(parameters.injection_transfer));
+    long settle = std::clamp(static_cast<long>(std::ceil(-20 / std::log(decay))), 50L, 20000L);
     long record = std::max(400L, static_cast<long>(std::ceil(4 * reference_hz / modulation_hz)));
 
     FixedLogic logic(band, 0, (16 - parameters.replaced_shift) % 16);

@@ -91,6 +91,12 @@ double tracking_gain(const CornerParameters& parameters, double reference_hz, in
 // Modulation frequency where the tracking gain falls to 1/sqrt(2)
 double bandwidth(const CornerParameters& parameters, double reference_hz, int band);
 
+// Gain of the loop's slow mode, G / (1 + k)
+double settling_gain(const CornerParameters& parameters, double gain);
+
+// Per-cycle decay of the slower of the loop's two modes, the larger root of z^2 - (1 - G - k) z - k
+double slowest_decay(double gain, double transfer);
+
 // Bands whose lock point lies inside vref_lo to vref_hi
 std::vector<int> lockable_bands(const CornerParameters& parameters, double reference_hz, double ring_scale);
 

@@ -47,6 +47,16 @@ std::string known_parameters(const KnownLoop& loop)
                   loop.arbiter_offset_s, loop.arbiter_offset_raw_s, loop.ring_jitter_s);
     text << line;
     text << "divider_delay_s = 70e-12\nsel_offset = 1\nreplaced_shift = 0\nref_high_stall = 0\nwindow_early_s = 40e-12\nwindow_late_s = 40e-12\n";
+
+    // shift of the ring after an injected edge, s(e) = s0 - k e
+    std::snprintf(line, sizeof line, "injection_transfer = %.6g\n", loop.injection_transfer);
+    text << line;
+    for (int step = -4; step <= 4; ++step) {
+        double error = step * 5e-12;
+        std::snprintf(line, sizeof line, "injection_shift %.3e %.9e\n", error,
+                      loop.injection_offset_s - loop.injection_transfer * error);
+        text << line;
+    }
     for (double frequency : {1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7, 3e7, 1e8, 3e8, 1e9}) {
         std::snprintf(line, sizeof line, "ring_noise %.0e %.1f\n", frequency, -90 - 20 * std::log10(frequency / 1e6));
         text << line;

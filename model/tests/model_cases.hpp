@@ -5,7 +5,8 @@
 
 namespace test {
 
-// Loop with a linear ring table, equal pump gains and no offsets, leakage or noise
+// Loop with a linear ring table, equal pump gains, a full reset at each injection and no offsets,
+// leakage or noise
 struct KnownLoop {
     double period_slope_s_per_v = 100e-12;
     double pump_gain_v_per_s = 7.5e7;
@@ -17,6 +18,8 @@ struct KnownLoop {
     double ring_jitter_s = 0;
     double leak_v_per_s = 0;
     double slope_tilt = 0;
+    double injection_transfer = 0;
+    double injection_offset_s = 0;
 
     double slope(int band) const { return period_slope_s_per_v * (1 + slope_tilt * (band - 10) / 5.0); }
     double gain(int band = 10) const { return 16 * slope(band) * pump_gain_v_per_s; }

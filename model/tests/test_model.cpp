@@ -89,6 +89,16 @@ void check_bad_parameters(Cases& cases, const Setup& setup)
         {"fractional sel_offset", replace_line(good, "sel_offset", "sel_offset = 1.5"),
          "sel_offset must be a whole number from 0 to 15"},
         {"noise table short of 1 GHz", drop_lines(good, "ring_noise 1e+09"), "table 'ring_noise' must span 10 kHz to 1 GHz"},
+        {"no injection table", drop_lines(good, "injection_shift"), "no table 'injection_shift'"},
+        {"no injection transfer", drop_lines(good, "injection_transfer"), "no key 'injection_transfer'"},
+        {"injection table too short", keep_first(good, "injection_shift", 8), "table 'injection_shift' has 8 rows, needs at least 9"},
+        {"injection table too narrow", drop_lines(drop_lines(good, "injection_shift 2.000e-11"), "injection_shift 1.500e-11")
+                                          + "injection_shift 2e-12 0\ninjection_shift 3e-12 0\n",
+         "table 'injection_shift' must span errors from -15 ps to +15 ps"},
+        {"injection transfer of 1", replace_line(good, "injection_transfer", "injection_transfer = 1"),
+         "key 'injection_transfer' must lie between -1 and 1"},
+        {"injection transfer against the table", replace_line(good, "injection_transfer", "injection_transfer = 0.44"),
+         "key 'injection_transfer' is 0.440000 but the table 'injection_shift' falls by"},
         {"negative pump gain", replace_line(good, "pump_gain_dn_v_per_s", "pump_gain_dn_v_per_s = -7.5e7"),
          "key 'pump_gain_dn_v_per_s' must be positive"},
     };
@@ -180,6 +190,86 @@ void check_phase_step(Cases& cases, const Setup& setup)
                 read ? number(rows[8].error_ps / rows[7].error_ps) : "");
     cases.check_figure("phase step: VCTRL falls by the DN charge", run, "peak_deviation_mv",
                        -loop.pump_gain_v_per_s * 10e-12 * 1e3, 0.01);
+}
+
+// Partial reset: each injected edge moves the ring's later edges by s(e) = s0 - k e, so a 10 ps step
+// gives -10, (G + k) 10 and then e[n+1] = (1 - G - k) e[n] + k e[n-1]
+void check_partial_reset(Cases& cases, const Setup& setup)
+{
+    for (auto [transfer, offset_ps] : std::vector<std::pair<double, double>>{{0.44, 0}, {0.44, 2.5}, {0.2, -1}}) {
+        KnownLoop loop;
+        loop.injection_transfer = transfer;
+        loop.injection_offset_s = offset_ps * 1e-12;
+        double gain = loop.gain();
+        std::string params = write_known(setup, "partial.txt", loop);
+        std::string out = setup.work + "/partial_step.txt";
+        Run run = run_program(setup, "model", {"--mode", "step", "--params", params, "--band", "10", "--step-ps", "10",
+                                               "--step-cycle", "5", "--cycles", "30", "--noise", "off", "--out", out});
+        std::vector<StepRow> rows = read_step(out);
+        bool read = run.status == 0 && rows.size() == 30;
+        std::string label = "k " + number(transfer) + ", s0 " + number(offset_ps) + " ps";
+
+        double before = 0;
+        for (int n = 1; read && n < 5; ++n)
+            before = std::max(before, std::fabs(rows[n].error_ps));
+        cases.check(label + ": in lock before the step", read && before < 0.01, read ? number(before) : run.err);
+        cases.check_figure(label + ": g_settle is G / (1 + k)", run, "g_settle", gain / (1 + transfer), 1e-6);
+
+        // the ideal sequence from the step on, and each error from the two before it
+        std::vector<double> ideal{-10, (gain + transfer) * 10};
+        for (int n = 2; n < 12; ++n)
+            ideal.push_back((1 - gain - transfer) * ideal[n - 1] + transfer * ideal[n - 2]);
+        double worst = 0, worst_step = 0;
+        for (int n = 0; read && n < 12; ++n) {
+            worst = std::max(worst, std::fabs(rows[5 + n].error_ps - ideal[n]));
+            if (n >= 2)
+                worst_step = std::max(worst_step, std::fabs(rows[5 + n].error_ps - (1 - gain - transfer) * rows[4 + n].error_ps
+                                                            - transfer * rows[3 + n].error_ps));
+        }
+        cases.check(label + ": errors follow the sequence from the step", read && worst < 0.02,
+                    "worst miss " + number(worst) + " ps");
+        cases.check(label + ": each error follows the recurrence", read && worst_step < 0.01,
+                    "worst miss " + number(worst_step) + " ps");
+        bool signs = read;
+        for (int n = 0; read && n < 4; ++n)
+            signs = signs && rows[5 + n].error_ps * ideal[n] > 0;
+        cases.check(label + ": errors take the signs of the sequence", signs,
+                    read ? number(rows[6].error_ps) + " " + number(rows[7].error_ps) : "");
+    }
+
+    // the shift is held at the table's ends: from -25 ps the next error takes s(-20 ps)
+    KnownLoop loop;
+    loop.injection_transfer = 0.44;
+    std::string params = write_known(setup, "partial.txt", loop);
+    std::string out = setup.work + "/partial_end.txt";
+    Run run = run_program(setup, "model", {"--mode", "step", "--params", params, "--band", "10", "--start-error-ps", "-25",
+                                           "--step-ps", "0", "--step-cycle", "3", "--cycles", "4", "--noise", "off",
+                                           "--out", out});
+    std::vector<StepRow> rows = read_step(out);
+    bool read = run.status == 0 && rows.size() == 4;
+    double expected = 25 * loop.gain() + 0.44 * 20;
+    cases.check("shift held at the table's end", read && std::fabs(rows[1].error_ps - expected) < 0.02,
+                read ? number(rows[1].error_ps) + ", expected " + number(expected) : run.err);
+
+    // k above 1 - G/2: the alternating mode grows
+    loop = KnownLoop{};
+    loop.pump_gain_v_per_s = 0.25 / (16 * loop.period_slope_s_per_v);
+    loop.injection_transfer = 0.9;
+    params = write_known(setup, "unstable.txt", loop);
+    out = setup.work + "/unstable_step.txt";
+    run = run_program(setup, "model", {"--mode", "step", "--params", params, "--band", "10", "--step-ps", "2",
+                                       "--step-cycle", "3", "--cycles", "12", "--noise", "off", "--out", out});
+    rows = read_step(out);
+    read = run.status == 0 && rows.size() == 12;
+    cases.check("k above 1 - G/2: the alternating error grows",
+                read && std::fabs(rows[10].error_ps) > std::fabs(rows[6].error_ps)
+                    && std::fabs(rows[6].error_ps) > std::fabs(rows[4].error_ps)
+                    && rows[9].error_ps * rows[10].error_ps < 0,
+                read ? number(rows[4].error_ps) + " " + number(rows[6].error_ps) + " " + number(rows[10].error_ps)
+                     : run.err);
+    cases.check_fails("k above 1 - G/2: no bandwidth",
+                      run_program(setup, "model", {"--mode", "bandwidth", "--params", params, "--band", "10"}),
+                      "does not settle");
 }
 
 // REF high across the window's opening: the edge comes at the opening, and a ring that stalls pumps up
@@ -315,6 +405,7 @@ int main(int argc, char** argv)
     for (double gain : {0.12, 0.06})
         check_decay(cases, setup, gain);
     check_phase_step(cases, setup);
+    check_partial_reset(cases, setup);
     check_reference_high(cases, setup);
     check_bandwidth(cases, setup);
     check_cold_start(cases, setup);
