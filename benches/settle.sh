@@ -11,7 +11,6 @@ half=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
 target_ghz=6.4
 lock_window_ps=8
 hold_cycles=${SETTLE_HOLD_CYCLES:-10}
-max_cycles=${SETTLE_MAX_CYCLES:-28}
 errors_ps=${SETTLE_ERRORS_PS:-"20 -20"}
 trim_code=${SETTLE_TRIM_CODE:-0}
 jobs=${SETTLE_JOBS:-2}
@@ -31,6 +30,44 @@ timed_deck() {
 # Find the lock point of the transistor ring at this corner
 lock_point "$run/lock" "$target_ghz"
 read -r band vctrl_lock period_slope < "$run/lock/lock_point.txt"
+
+# Stop a run once it has held lock, or after the cycles that the slowest loop allowed needs to
+# hold it from the largest start error. At the floor of 0.06 on G/(1 + k) the error falls by 6% a
+# cycle, so 20 ps takes 15 cycles to enter the lock window; three more cycles are spare.
+gain_floor=0.06
+max_cycles=${SETTLE_MAX_CYCLES:-$(awk -v errors="$errors_ps" -v w="$lock_window_ps" -v g="$gain_floor" -v h="$hold_cycles" '
+    BEGIN { n = split(errors, e, " "); for (i = 1; i <= n; i++) { a = e[i] < 0 ? -e[i] : e[i]; if (a > worst) worst = a }
+            enter = worst > w ? log(worst / w) / -log(1 - g) : 0; printf "%d", int(enter) + (enter > int(enter)) + h + 3 }')}
+echo "# runs stop after $hold_cycles held cycles or $max_cycles cycles"
+
+# Measure the ring's shift after an injected edge at this lock point, or take a table written
+# by hand, which every figure of the run then depends on
+if [ -n "${SETTLE_INJECTION_TABLE:-}" ]; then
+    injection_file=$SETTLE_INJECTION_TABLE
+    [ -f "$injection_file" ] || fail "no injection table $injection_file"
+    echo "# injection shift from $injection_file, not measured in this run"
+else
+    [ -f benches/characterise/injection.sh ] || fail "no injection step benches/characterise/injection.sh to measure the ring's shift"
+    source benches/characterise.sh
+    source benches/characterise/injection.sh
+    char_injection "$run/injection" "$band" "$vctrl_lock"
+    injection_file=$run/injection/injection.txt
+fi
+awk '$1 == "injection_shift" { print $2, $3 }' "$injection_file" | sort -g > "$run/injection_shift.txt"
+[ "$(wc -l < "$run/injection_shift.txt")" -ge 9 ] || fail "fewer than 9 injection_shift rows in $injection_file"
+awk 'BEGIN { printf ".func injection_shift(e) {pwl(min(max(e, " }
+    { x[NR] = $1; y[NR] = $2 }
+    END { printf "%s), %s)", x[1], x[NR]; for (i = 1; i <= NR; i++) printf ", %s, %s", x[i], y[i]; print ")}" }' \
+    "$run/injection_shift.txt" > "$run/injection_shift.inc"
+echo "# injection shift: $(awk '{ printf "%s%.2f ps at %.1f ps", NR > 1 ? ", " : "", $2 * 1e12, $1 * 1e12 }' "$run/injection_shift.txt")"
+
+# Print the shift after an injected edge with the given error, held at the table's ends
+shift_at() {
+    awk -v e="$1" '{ x[NR] = $1; y[NR] = $2 }
+        END { if (e <= x[1]) { print y[1]; exit } if (e >= x[NR]) { print y[NR]; exit }
+              for (i = 1; x[i + 1] < e; i++); printf "%.6e\n", y[i] + (y[i + 1] - y[i]) * (e - x[i]) / (x[i + 1] - x[i]) }' \
+        "$run/injection_shift.txt"
+}
 
 # The phase-domain stand-in's edges are smooth functions of counts that rise linearly in time,
 # so the truncation error control times them; at trtol 0.3 its injected error holds within
@@ -148,11 +185,13 @@ echo "# transistor select window: SEL ${target_sel_open} ps after the feedback's
     "$(cat "$run/select_fit.cpu") CPU s"
 
 # Check the phase-domain ring against the transistor ring's lock point: with the reference
-# injected every 2.5 ns, its steady error is 16 periods less 2.5 ns at each VCTRL, which gives
-# its period and slope about the lock voltage
+# injected every 2.5 ns, each error is 16 periods less 2.5 ns plus the shift that the error
+# before it left, which gives its period and slope about the lock voltage. Two windows in a row
+# must give the same period, or the stand-in does not follow its shift.
 cat > "$run/ring_fit.sp" <<DECK
 Phase-domain ring check
 .include $SIGNOFF_HEADER
+.include $run/injection_shift.inc
 .include $root/model/behavioural/ring_phase.sp
 $options
 
@@ -179,30 +218,40 @@ Rref ref_src ref 100
 foreach vset $(awk -v v="$vctrl_lock" 'BEGIN { printf "%.5f %.5f %.5f", v - 0.01, v, v + 0.01 }')
   reset
   alter Vctl dc = \$vset
-  let ti = -1
-  let tn = -1
-  tran $step 16n 0 $max_step uic
-  meas tran ti when v(inj_edge)=$half rise=6
-  meas tran tn when v(nat_edge)=$half rise=6
-  if ti <= 0 or tn <= 0
-    echo "error: the phase-domain ring does not lock to the reference"
-    quit 1
+  tran $step 21n 0 $max_step uic
+  foreach window 5 6 7
+    let ti = -1
+    let tn = -1
+    meas tran ti when v(inj_edge)=$half rise=\$window
+    meas tran tn when v(nat_edge)=$half rise=\$window
+    if ti <= 0 or tn <= 0
+      echo "error: the phase-domain ring does not lock to the reference"
+      quit 1
+    end
+    let error = tn - ti
+    echo "model_error \$vset \$window \$&error"
   end
-  let period = (2.5e-9 + tn - ti) / 16
-  echo "model_row \$vset \$&period"
 end
 echo deck_complete
 .endc
 .end
 DECK
 run_deck "$run" ring_fit.sp
-fit=$(awk 'BEGIN { n = 0 } /^model_row/ { v[n] = $2; t[n] = $3; n++ }
-    END { if (n != 3) exit 1; printf "%.3f %.2f", t[1] * 1e12, (t[2] - t[0]) / (v[2] - v[0]) * 1e12 }' \
-    "$run/ring_fit.log") || fail "the ring check gave no three rows (see $run/ring_fit.log)"
-echo "# phase-domain ring: ${fit% *} ps at $vctrl_lock V, ${fit#* } ps/V"
-awk -v t="${fit% *}" -v s="${fit#* }" -v want="$period_slope" \
-    'BEGIN { w = want * 1e12; d = (s - w) / w; exit !(t > 156.2 && t < 156.3 && d < 0.03 && d > -0.03) }' \
-    || fail "the phase-domain ring misses 156.25 ps or $period_slope s/V"
+[ "$(grep -c '^model_error' "$run/ring_fit.log")" = 9 ] || fail "the ring check gave no nine errors (see $run/ring_fit.log)"
+while read -r tag vset window error; do
+    echo "$vset $window $error $(shift_at "$error")"
+done < <(grep '^model_error' "$run/ring_fit.log") > "$run/ring_fit.txt"
+fit=$(awk '{ key = $1; if (!(key in first)) { order[++n] = key; first[key] = 1 }
+            if ($2 > 5) { t = (2.5e-9 + $3 - shift) / 16; p[key, $2] = t } shift = $4 }
+    END { if (n != 3) exit 1
+          for (i = 1; i <= 3; i++) { d = p[order[i], 7] - p[order[i], 6]; if (d < 0) d = -d; if (d > worst) worst = d }
+          printf "%.3f %.2f %.4f", p[order[2], 7] * 1e12, (p[order[3], 7] - p[order[1], 7]) / (order[3] - order[1]) * 1e12, worst * 1e12 }' \
+    "$run/ring_fit.txt") || fail "the ring check gave no three VCTRL values (see $run/ring_fit.txt)"
+read -r fit_period fit_slope fit_spread <<< "$fit"
+echo "# phase-domain ring: $fit_period ps at $vctrl_lock V, $fit_slope ps/V, windows 6 and 7 apart by $fit_spread ps"
+awk -v t="$fit_period" -v s="$fit_slope" -v want="$period_slope" -v spread="$fit_spread" \
+    'BEGIN { w = want * 1e12; d = (s - w) / w; exit !(t > 156.2 && t < 156.3 && d < 0.03 && d > -0.03 && spread < 0.02) }' \
+    || fail "the phase-domain ring misses 156.25 ps or $period_slope s/V, or does not follow its shift"
 
 # Start the stand-in's select window, in seconds about the feedback's edges, at the transistor's
 sel_open=${target_sel_open}e-12
@@ -258,6 +307,7 @@ Seiquad settling loop
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $root/model/behavioural/behavioural_blocks.sp
+.include $run/injection_shift.inc
 .include $root/model/behavioural/ring_phase.sp
 .include $top
 .param ref_delay=10n
@@ -353,10 +403,14 @@ settle_from() {
     local error_ps=$1 name error vctrl_start guess placed ref_start
     name=settle_$(echo "$error_ps" | tr -- - m)
     error=$(awk -v e="$error_ps" 'BEGIN { printf "%.4e", e * 1e-12 }')
-    vctrl_start=$(awk -v v="$vctrl_lock" -v s="$period_slope" -v e="$error" 'BEGIN { printf "%.5f", v + e / 16 / s }')
+
+    # Preset VCTRL where the ring, left to itself, holds the start error from cycle to cycle:
+    # 16 periods then fill the reference period plus the error less the shift that it leaves.
+    vctrl_start=$(awk -v v="$vctrl_lock" -v s="$period_slope" -v e="$error" -v shift="$(shift_at "$error")" \
+        'BEGIN { printf "%.5f", v + (e - shift) / 16 / s }')
 
     # Find the natural edge of the first window after injection starts, with REF held low.
-    # The VCTRL preset moves the ring's phase by about 1.25 ps a period for 20 ps, so this
+    # The VCTRL preset moves the ring's phase by a sixteenth of that sum a period, so this
     # edge lies tens of picoseconds from the alignment run's.
     settle_deck "${name}_natural.sp" behavioural "$vctrl_start" "$enable" "
 let w_open = -1

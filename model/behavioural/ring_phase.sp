@@ -47,6 +47,23 @@ Bb vss pb I = cph/t0*v(speed,vss)*v(run_b) - gclear*v(clearing_b)*(1 - v(run_b))
 Cb pb vss {cph}
 Rb pb vss 1e12
 
+* Shift the ring after each injection by s(e), which the deck gives as .func injection_shift(e),
+* both in seconds. Once the released integrator runs beside the old one, their counts differ by
+* the old one's count at the release, which gives the injection error e = t_natural - t_injected.
+* Its shift, in periods, is held on a capacitor for the whole turn, and every window and edge of
+* the turn after the injected edge is taken at the count less that shift.
+.func shift_periods(error) {injection_shift(error)*v(speed,vss)/t0}
+Btrack_a track_a vss V = v(counting_a)*v(counting_b)*box(v(pa,vss), 0.3, 1)
+Btrack_b track_b vss V = v(counting_a)*v(counting_b)*box(v(pb,vss), 0.3, 1)
+Bshift_a vss shift_a I = gclear*v(track_a)*(shift_periods((16 - v(shifted_b,vss) + v(pa,vss))*t0/v(speed,vss)) - v(shift_a,vss))
+Cshift_a shift_a vss {cph}
+Rshift_a shift_a vss 1e12
+Bshift_b vss shift_b I = gclear*v(track_b)*(shift_periods((16 - v(shifted_a,vss) + v(pb,vss))*t0/v(speed,vss)) - v(shift_b,vss))
+Cshift_b shift_b vss {cph}
+Rshift_b shift_b vss 1e12
+Bshifted_a shifted_a vss V = v(pa,vss) - v(shift_a,vss)
+Bshifted_b shifted_b vss V = v(pb,vss) - v(shift_b,vss)
+
 * reference receiver, as the ring's stand-in has it (8 ps)
 Brx vss rx I = buffer_g*(buf(norm(v(ref,vss))) - v(rx,vss))
 Crx rx vss {rx_c*cscale}
@@ -54,10 +71,10 @@ Crx rx vss {rx_c*cscale}
 * The mux passes the reference while its window is open and the feedback otherwise, and
 * switches within about 2 ps of the reference's mid-rail. The feedback's edge is at 16
 * periods; the mux window is fitted to the transistor's about it.
-Bmuxlevel mux_level vss V = norm(v(inj_en,vss))*(v(counting_a)*box(v(pa,vss), 16 + mux_open/t0, 16 + mux_close/t0)
-+ + v(counting_b)*box(v(pb,vss), 16 + mux_open/t0, 16 + mux_close/t0))
+Bmuxlevel mux_level vss V = norm(v(inj_en,vss))*(v(counting_a)*box(v(shifted_a,vss), 16 + mux_open/t0, 16 + mux_close/t0)
++ + v(counting_b)*box(v(shifted_b,vss), 16 + mux_open/t0, 16 + mux_close/t0))
 Bmux mux_out vss V = v(mux_level)*0.5*(1 + tanh((norm(v(rx,vss)) - 0.5)/0.02))
-+ + (1 - v(mux_level))*(v(counting_a)*box(v(pa,vss), 16, 16.5) + v(counting_b)*box(v(pb,vss), 16, 16.5))
++ + (1 - v(mux_level))*(v(counting_a)*box(v(shifted_a,vss), 16, 16.5) + v(counting_b)*box(v(shifted_b,vss), 16, 16.5))
 
 * Each rising edge out of the mux is the injected edge. It releases the waiting integrator
 * through the mux's own analog level, so that the release is timed by the analog solution and
@@ -91,13 +108,13 @@ Brun_b run_b vss V = v(counting_b) + (1 - v(counting_b))*min(max(v(mux_out), 0),
 * feedback's, each high for half a period
 Binj vss inj_edge I = buffer_g*(v(vss) + v(vdd,vss)*(v(counting_a)*out_box(v(pa,vss), stage/t0, 0.5 + stage/t0)
 + + v(counting_b)*out_box(v(pb,vss), stage/t0, 0.5 + stage/t0)) - v(inj_edge))
-Bnat vss nat_edge I = buffer_g*(v(vss) + v(vdd,vss)*(v(counting_a)*out_box(v(pa,vss), 16 + stage/t0, 16.5 + stage/t0)
-+ + v(counting_b)*out_box(v(pb,vss), 16 + stage/t0, 16.5 + stage/t0)) - v(nat_edge))
+Bnat vss nat_edge I = buffer_g*(v(vss) + v(vdd,vss)*(v(counting_a)*out_box(v(shifted_a,vss), 16 + stage/t0, 16.5 + stage/t0)
++ + v(counting_b)*out_box(v(shifted_b,vss), 16 + stage/t0, 16.5 + stage/t0)) - v(nat_edge))
 * SEL_PD about the natural edge, and SEL after the feedback's fall at 15.5 periods
-Bselpd vss sel_pd I = buffer_g*(v(vss) + v(vdd,vss)*(v(counting_a)*out_box(v(pa,vss), 16 + (stage + pd_open)/t0, 16 + (stage + pd_close)/t0)
-+ + v(counting_b)*out_box(v(pb,vss), 16 + (stage + pd_open)/t0, 16 + (stage + pd_close)/t0)) - v(sel_pd))
-Bsel vss sel I = buffer_g*(v(vss) + v(vdd,vss)*(v(counting_a)*out_box(v(pa,vss), 15.5 + sel_open/t0, 16 + sel_close/t0)
-+ + v(counting_b)*out_box(v(pb,vss), 15.5 + sel_open/t0, 16 + sel_close/t0)) - v(sel))
+Bselpd vss sel_pd I = buffer_g*(v(vss) + v(vdd,vss)*(v(counting_a)*out_box(v(shifted_a,vss), 16 + (stage + pd_open)/t0, 16 + (stage + pd_close)/t0)
++ + v(counting_b)*out_box(v(shifted_b,vss), 16 + (stage + pd_open)/t0, 16 + (stage + pd_close)/t0)) - v(sel_pd))
+Bsel vss sel I = buffer_g*(v(vss) + v(vdd,vss)*(v(counting_a)*out_box(v(shifted_a,vss), 15.5 + sel_open/t0, 16 + sel_close/t0)
++ + v(counting_b)*out_box(v(shifted_b,vss), 15.5 + sel_open/t0, 16 + sel_close/t0)) - v(sel))
 Bfb vss fb_clk I = buffer_g*(v(vss) + v(vdd,vss)*(v(counting_a)*out_box(v(pa,vss), 0.5, 8.5)
 + + v(counting_b)*out_box(v(pb,vss), 0.5, 8.5)) - v(fb_clk))
 Cinj inj_edge vss {buffer_c*cscale}
@@ -108,8 +125,8 @@ Cfb fb_clk vss {buffer_c*cscale}
 
 * the feedback node about the window, for the bench's window fit: its fall at 15.5 periods and
 * its rise at 16
-Bfeedback feedback vss V = v(vss) + v(vdd,vss)*(v(counting_a)*box(v(pa,vss), 15, 15.5) + v(counting_b)*box(v(pb,vss), 15, 15.5)
-+ + v(counting_a)*box(v(pa,vss), 16, 16.5) + v(counting_b)*box(v(pb,vss), 16, 16.5))
+Bfeedback feedback vss V = v(vss) + v(vdd,vss)*(v(counting_a)*box(v(shifted_a,vss), 15, 15.5) + v(counting_b)*box(v(shifted_b,vss), 15, 15.5)
++ + v(counting_a)*box(v(shifted_a,vss), 16, 16.5) + v(counting_b)*box(v(shifted_b,vss), 16, 16.5))
 
 * hold the ring-rate and divider outputs low
 * The settling run needs only the windows. The stand-in has no phase memory, and serves
