@@ -59,7 +59,7 @@ awk 'BEGIN { printf ".func injection_shift(e) {pwl(min(max(e, " }
     { x[NR] = $1; y[NR] = $2 }
     END { printf "%s), %s)", x[1], x[NR]; for (i = 1; i <= NR; i++) printf ", %s, %s", x[i], y[i]; print ")}" }' \
     "$run/injection_shift.txt" > "$run/injection_shift.inc"
-echo "# injection shift: $(awk '{ printf "%s%.2f ps at %.1f ps", NR > 1 ? ", " : "", $2 * 1e12, $1 * 1e12 }' "$run/injection_shift.txt")"
+echo "# injection shift: $(awk '{ printf "%s%.2f ps at %.1f ps", (NR > 1 ? ", " : ""), $2 * 1e12, $1 * 1e12 }' "$run/injection_shift.txt")"
 
 # Print the shift after an injected edge with the given error, held at the table's ends
 shift_at() {

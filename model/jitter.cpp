@@ -20,6 +20,11 @@ const double pi = 3.141592653589793;
 const int periods_per_reference = 16;
 const int points_per_decade = 400;
 
+// White jitter an edge of the reference receiver and the injection stage's reference branch, for
+// parameter files without the reference path's noise. It is the figure of one development run of
+// model/characterise_reference_noise.sh at tt, whose flicker part adds about 0.01 ps.
+const double estimated_reference_jitter_s = 0.103e-12;
+
 // Log-log interpolation of a spectrum, held flat past its ends
 double log_interpolate(const std::vector<TablePoint>& table, double frequency)
 {
@@ -82,45 +87,61 @@ double integrate(Density density, double from_hz, double to_hz)
 }
 
 // Output timing densities of the locked loop, by source
-// The ring edges of one reference period follow the injected edge by k periods (k = 0..15).
-// Their timing is the ring's white timing noise summed since the injection plus k times the
-// period error. The period error is set by VCTRL, which the pump noise drives and the loop
-// corrects once a reference period by G over 16 of the error that the detector sees, and by
-// the ring's slow (flicker) frequency noise. Averaged over the 16 positions this gives the
-// time-averaged density seen at the output.
+// Reference period m injects an edge at the reference's time plus the reference path's noise r,
+// with error e = t_natural - t_injected. The ring's edges j = 1..15 after it follow at
+// x + j P, where x = r - k e is the ring's phase after the injection's shift and P the period,
+// plus the ring's white timing noise summed since the injection. Per reference period
+//   e[m] = x[m-1] + d[m-1] + W[m-1] - r[m],   x[m] = r[m] - k e[m],
+//   d[m] = d[m-1] - G e[m] + Q[m] (+ flicker),
+// where d is 16 P less the reference period, W the ring's white noise over a reference period
+// and Q the pump's. In z, with A(z) = 1 - (1 - G - k) z^-1 - k z^-2, every source reaches the
+// edges through A. Averaged over the 16 positions this gives the time-averaged density seen at
+// the output.
 struct Shaping {
     int n = periods_per_reference;
     double gain = 0;
+    double transfer = 0;
     double reference_period = 0;
     double ring_period = 0;
     double ring_white_rate = 0;        // timing-rate density of the ring's white noise, one-sided, per Hz
     std::vector<TablePoint> ring_flicker_rate;  // the same for its excess over white
     std::vector<TablePoint> pump_current;       // pump and bias current density into VCTRL, one-sided
     double pump_current_a = 0;
+    std::vector<TablePoint> reference_timing;   // reference path timing density, one-sided
 
-    std::complex<double> loop(double f) const
+    std::complex<double> delay(double f) const { return std::polar(1.0, -2 * pi * f * reference_period); }
+
+    std::complex<double> position(double f, int j) const { return std::polar(1.0, -2 * pi * f * j * ring_period); }
+
+    std::complex<double> characteristic(double f) const
     {
-        std::complex<double> delay = std::polar(1.0, -2 * pi * f * reference_period);
-        return delay / (1.0 - (1.0 - gain) * delay);
+        std::complex<double> z1 = delay(f);
+        return 1.0 - (1.0 - gain - transfer) * z1 - transfer * z1 * z1;
     }
 
-    std::complex<double> ramp(double f) const
+    // edges of a reference period after a step of one in every ring period from then on
+    std::complex<double> period_path(double f) const
     {
-        std::complex<double> sum = 0;
-        for (int k = 0; k < n; ++k)
-            sum += static_cast<double>(k) * std::polar(1.0, -2 * pi * f * k * ring_period);
-        return sum;
+        std::complex<double> z1 = delay(f), sum = 0;
+        for (int j = 1; j < n; ++j)
+            sum += position(f, j) * (-transfer * n * z1 + static_cast<double>(j) * (1.0 + transfer * z1));
+        return sum / characteristic(f);
     }
 
     double ring_white(double f) const
     {
+        // each ring period's white step moves the later edges of its reference period and,
+        // through e, those of the periods after it
+        std::complex<double> z1 = delay(f), through_loop = 0;
+        for (int j = 1; j < n; ++j)
+            through_loop += position(f, j) * (-transfer * (1.0 - z1) - gain * j / n);
+        through_loop *= z1 / characteristic(f);
         double variance = ring_white_rate * ring_period / 2;
-        std::complex<double> correction = -gain / n * loop(f) * ramp(f);
         double sum = 0;
-        for (int j = 1; j <= n; ++j) {
-            std::complex<double> weight = correction;
-            for (int k = j; k < n; ++k)
-                weight += std::polar(1.0, -2 * pi * f * k * ring_period);
+        for (int step = 1; step <= n; ++step) {
+            std::complex<double> weight = through_loop;
+            for (int j = step; j < n; ++j)
+                weight += position(f, j);
             sum += std::norm(weight);
         }
         return reference_period * variance * sum / (n * n);
@@ -129,14 +150,26 @@ struct Shaping {
     double ring_flicker(double f) const
     {
         double period_noise = ring_period * ring_period * log_interpolate(ring_flicker_rate, f) / 2;
-        return std::norm(ramp(f) * (1.0 - gain * loop(f))) * period_noise / (n * n);
+        return std::norm((1.0 - delay(f)) * period_path(f)) * period_noise / (n * n);
     }
 
     double pump(double f) const
     {
         double scale = gain * reference_period / (n * pump_current_a);
         double period_noise = scale * scale * log_interpolate(pump_current, f) / 2;
-        return std::norm(ramp(f) * loop(f)) * period_noise / (n * n);
+        return std::norm(period_path(f)) * period_noise / (n * n);
+    }
+
+    double reference(double f) const
+    {
+        // the injected edge itself, then the ring's phase and period as the loop moves them
+        std::complex<double> z1 = delay(f), a = characteristic(f);
+        std::complex<double> phase = 1.0 + transfer * (1.0 - z1) * (1.0 - z1) / a;
+        std::complex<double> period = gain * (1.0 - z1) / a / static_cast<double>(n);
+        std::complex<double> sum = 1;
+        for (int j = 1; j < n; ++j)
+            sum += position(f, j) * (phase + static_cast<double>(j) * period);
+        return std::norm(sum) * log_interpolate(reference_timing, f) / 2 / (n * n);
     }
 };
 
@@ -178,8 +211,15 @@ int main(int argc, char** argv)
             throw MeasureError("the band must end at or below half the reference frequency");
         model::CornerParameters parameters = model::read_parameters(options.text("params"));
 
+        // the loop's two modes must decay: G > 0 and k < 1 - G/2
+        double transfer = parameters.injection_transfer;
+        if (!(transfer < 1 - gain / 2))
+            throw MeasureError("with G " + format_number(gain) + " and k " + format_number(transfer)
+                               + " the loop's alternating mode does not decay");
+
         Shaping shaping;
         shaping.gain = gain;
+        shaping.transfer = transfer;
         shaping.reference_period = 1 / reference_hz;
         shaping.ring_period = shaping.reference_period / periods_per_reference;
         double output_hz = reference_hz * periods_per_reference;
@@ -198,34 +238,55 @@ int main(int argc, char** argv)
         shaping.pump_current_a = (parameters.pump_gain_up_v_per_s + parameters.pump_gain_dn_v_per_s) / 2
                                  * parameters.loop_capacitance_f;
 
+        // reference receiver and reference branch, measured or estimated
+        std::string reference_source;
+        if (parameters.has_reference_noise) {
+            shaping.reference_timing = parameters.reference_noise;
+            reference_source = "the reference path's characterised noise, " + format_number(parameters.reference_jitter_s * 1e12)
+                               + " ps white an edge";
+        } else {
+            double density = 2 * estimated_reference_jitter_s * estimated_reference_jitter_s * shaping.reference_period;
+            shaping.reference_timing = {{from_hz, density}, {to_hz, density}};
+            reference_source = "an estimate of the reference path's white noise, " + format_number(estimated_reference_jitter_s * 1e12)
+                               + " ps an edge from a development run at tt, because the parameters have no reference_noise table";
+        }
+
         // integrate each source and the sum
         double ring_white = integrate([&](double f) { return shaping.ring_white(f); }, from_hz, to_hz);
         double ring_flicker = integrate([&](double f) { return shaping.ring_flicker(f); }, from_hz, to_hz);
         double pump = integrate([&](double f) { return shaping.pump(f); }, from_hz, to_hz);
-        double total = ring_white + ring_flicker + pump;
+        double reference = integrate([&](double f) { return shaping.reference(f); }, from_hz, to_hz);
+        double total = ring_white + ring_flicker + pump + reference;
 
         // phase noise by source for the plot
         if (options.has("table")) {
             std::ofstream table(options.text("table"));
             if (!table)
                 throw MeasureError("cannot write " + options.text("table"));
-            table << "freq_hz free_ring_dbc ring_white_dbc ring_flicker_dbc pump_dbc total_dbc\n";
+            table << "freq_hz free_ring_dbc ring_white_dbc ring_flicker_dbc pump_dbc reference_dbc total_dbc\n";
             char row[200];
             for (double f = from_hz; f <= to_hz * 1.0001; f *= std::pow(10.0, 0.1)) {
                 double white = shaping.ring_white(f), flicker = shaping.ring_flicker(f), charge = shaping.pump(f);
+                double edge = shaping.reference(f);
                 double free_ring = 10 * std::log10(log_interpolate(rate, f) + shaping.ring_white_rate)
                                    + 20 * std::log10(output_hz / f) - 10 * std::log10(2);
-                std::snprintf(row, sizeof row, "%.6e %.2f %.2f %.2f %.2f %.2f\n", f, free_ring, to_dbc(white, output_hz),
-                              to_dbc(flicker, output_hz), to_dbc(charge, output_hz),
-                              to_dbc(white + flicker + charge, output_hz));
+                std::snprintf(row, sizeof row, "%.6e %.2f %.2f %.2f %.2f %.2f %.2f\n", f, free_ring,
+                              to_dbc(white, output_hz), to_dbc(flicker, output_hz), to_dbc(charge, output_hz),
+                              to_dbc(edge, output_hz), to_dbc(white + flicker + charge + edge, output_hz));
                 table << row;
             }
         }
 
         print_detail("estimate from simulated sensitivities and device noise, with BSIM-CMG's default flicker");
+        print_detail("loop G " + format_number(gain) + ", injection transfer k " + format_number(transfer)
+                     + "; reference path from " + reference_source);
+        print_detail("left out: the reference source's own noise, supply and substrate noise, the select path, the "
+                     "detector and arbiter, the divider chain and output buffers, and the shift's change with error "
+                     "beyond its slope at zero");
         print_figure("jitter_ps", std::sqrt(total) * 1e12);
         print_figure("jitter_ring_ps", std::sqrt(ring_white + ring_flicker) * 1e12);
         print_figure("jitter_pump_ps", std::sqrt(pump) * 1e12);
+        print_figure("jitter_reference_ps", std::sqrt(reference) * 1e12);
         return 0;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "jitter: %s\n", error.what());

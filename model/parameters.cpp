@@ -83,14 +83,14 @@ const std::vector<std::string>& scalar_keys()
         "capture_early_s", "capture_late_s", "lock_window_s", "lock_window_early_s", "lock_window_late_s",
         "arbiter_offset_s", "arbiter_offset_raw_s", "ring_jitter_s", "divider_delay_s", "sel_offset", "replaced_shift",
         "ref_high_stall", "stall_restart_s", "stall_second_s", "stall_window_end_s", "stall_limit_s",
-        "window_early_s", "window_late_s", "injection_transfer", "injection_stretch_s", "replica_offset_s"};
+        "window_early_s", "window_late_s", "injection_transfer", "injection_stretch_s", "replica_offset_s", "reference_jitter_s"};
     return keys;
 }
 
 const std::vector<std::string>& table_names()
 {
     static const std::vector<std::string> names{"ring_period", "pump_offset", "trim_offset", "detector_pulse",
-                                                "injection_shift", "ring_noise", "pump_noise"};
+                                                "injection_shift", "ring_noise", "pump_noise", "reference_noise"};
     return names;
 }
 
@@ -397,6 +397,13 @@ CornerParameters Reader::build()
     // noise spectra
     p.ring_noise = spectrum("ring_noise", false);
     p.pump_noise = spectrum("pump_noise", true);
+    p.has_reference_noise = tables_.count("reference_noise") > 0;
+    if (p.has_reference_noise) {
+        p.reference_noise = spectrum("reference_noise", true);
+        p.reference_jitter_s = positive("reference_jitter_s");
+    } else if (has("reference_jitter_s")) {
+        fail(scalars_["reference_jitter_s"].line, "key 'reference_jitter_s' needs the table 'reference_noise'");
+    }
     return p;
 }
 

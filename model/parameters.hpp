@@ -107,6 +107,12 @@ struct CornerParameters {
     std::vector<TablePoint> ring_noise;
     std::vector<TablePoint> pump_noise;
 
+    // timing noise of the reference edge through the receiver and the injection stage's reference
+    // branch, one-sided in s^2/Hz, when characterised
+    bool has_reference_noise = false;
+    double reference_jitter_s = 0;
+    std::vector<TablePoint> reference_noise;
+
     double period(int band, double vctrl) const;
     double period_slope(int band, double vctrl) const;
     double static_offset(double vctrl, int trim) const;

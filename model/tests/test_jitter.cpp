@@ -27,22 +27,66 @@ std::string write_spectrum(const Setup& setup, const std::string& name, const st
     return path;
 }
 
-// Known loop with white ring timing noise (-90 dBc/Hz at 1 MHz, -20 dB a decade) or a silent
-// ring, and flat pump noise
+// Known loop with ring timing noise falling by ring_slope dB a decade from -90 dBc/Hz at 1 MHz (-20
+// is white) or a silent ring, flat pump noise, and flat reference path noise
 std::string loop_file(const Setup& setup, const std::string& name, const KnownLoop& loop, bool silent_ring,
-                      double pump_density)
+                      double pump_density, double reference_density = 1e-60, double ring_slope = -20)
 {
     std::string text = drop_lines(drop_lines(known_parameters(loop), "ring_noise"), "pump_noise");
-    char line[80];
+    char line[160];
     for (double frequency : {1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7, 3e7, 1e8, 3e8, 1e9}) {
-        double level = silent_ring ? -250 : -90 - 20 * std::log10(frequency / 1e6);
-        std::snprintf(line, sizeof line, "ring_noise %.0e %.2f\npump_noise %.0e %.3e\n", frequency, level, frequency,
-                      pump_density);
+        double level = silent_ring ? -250 : -90 + ring_slope * std::log10(frequency / 1e6);
+        std::snprintf(line, sizeof line, "ring_noise %.0e %.2f\npump_noise %.0e %.3e\nreference_noise %.0e %.3e\n",
+                      frequency, level, frequency, pump_density, frequency, reference_density);
         text += line;
     }
+    std::snprintf(line, sizeof line, "reference_jitter_s = %.4e\n", std::sqrt(reference_density * reference_hz / 2));
+    text += line;
     std::string path = setup.work + "/" + name;
     write_text(path, text);
     return path;
+}
+
+// Sum over a reference period's 16 edges, each at its own place, of the steady response to a unit
+// phasor at f in one source, from the loop's equations run cycle by cycle:
+//   e[m] = x[m-1] + d[m-1] + W[m-1] - r[m], x[m] = r[m] - k e[m], v[m] = v[m-1] - G e[m] + Q[m],
+//   d[m] = v[m] + F[m], edge j = x[m] + j d[m] / 16 + the white steps 1..j of period m (j >= 1),
+//   edge 0 = r[m]
+enum class Source { reference, pump, flicker, white };
+
+std::complex<double> edge_sum(double gain, double transfer, double f, Source source, int step = 0)
+{
+    const double reference_period = 1 / reference_hz, ring_period = reference_period / n;
+    std::complex<double> x = 0, v = 0, d = 0, white_sum = 0, sum = 0;
+    const int cycles = 3000;
+    for (int m = 0; m <= cycles; ++m) {
+        std::complex<double> input = std::polar(1.0, 2 * pi * f * m * reference_period);
+        std::complex<double> r = source == Source::reference ? input : 0.0;
+        std::complex<double> q = source == Source::pump ? input : 0.0;
+        std::complex<double> flicker = source == Source::flicker ? input : 0.0;
+        std::complex<double> e = x + d + white_sum - r;
+        x = r - transfer * e;
+        v = v - gain * e + q;
+        d = v + flicker;
+        white_sum = source == Source::white ? input : 0.0;
+        if (m < cycles)
+            continue;
+        sum = r;
+        for (int j = 1; j < n; ++j) {
+            std::complex<double> edge = x + static_cast<double>(j) / n * d;
+            if (source == Source::white && step <= j)
+                edge += input;
+            sum += std::polar(1.0, -2 * pi * f * j * ring_period) * edge;
+        }
+        sum /= input;
+    }
+    return sum;
+}
+
+// Phase noise in dBc/Hz at the output from a two-sided timing density
+double to_dbc(double timing_density, double frequency_hz)
+{
+    return 10 * std::log10(std::pow(2 * pi * frequency_hz, 2) * timing_density);
 }
 
 // Rows of the phase-noise table by frequency
@@ -133,8 +177,8 @@ int main(int argc, char** argv)
         double found = 0;
         std::vector<double> row = row_near(by_gain[gain], 10e3, found);
         char detail[120];
-        std::snprintf(detail, sizeof detail, "%.2f dBc/Hz, expected %.2f", row.size() == 5 ? row[3] : 0.0, low_dbc);
-        cases.check("pump share at 10 kHz" + label, row.size() == 5 && std::fabs(row[3] - low_dbc) < 0.05, detail);
+        std::snprintf(detail, sizeof detail, "%.2f dBc/Hz, expected %.2f", row.size() == 6 ? row[3] : 0.0, low_dbc);
+        cases.check("pump share at 10 kHz" + label, row.size() == 6 && std::fabs(row[3] - low_dbc) < 0.05, detail);
     }
 
     // above the loop's corner the pump share follows G / (1 - (1 - G) z^-1)
@@ -145,9 +189,9 @@ int main(int argc, char** argv)
         double expected_db = 10 * std::log10(loop_power(0.14, found) / loop_power(0.07, found));
         char detail[120];
         std::snprintf(detail, sizeof detail, "%.3f dB between the gains, expected %.3f",
-                      high.size() == 5 && low.size() == 5 ? high[3] - low[3] : 0.0, expected_db);
+                      high.size() == 6 && low.size() == 6 ? high[3] - low[3] : 0.0, expected_db);
         cases.check("pump share against G near " + std::to_string(static_cast<int>(f / 1e6)) + " MHz",
-                    high.size() == 5 && low.size() == 5 && std::fabs(high[3] - low[3] - expected_db) < 0.05, detail);
+                    high.size() == 6 && low.size() == 6 && std::fabs(high[3] - low[3] - expected_db) < 0.05, detail);
     }
 
     // white ring noise alone: (N^2 - 1) / 12 N of the period variance over a reference period at low offsets
@@ -162,13 +206,126 @@ int main(int argc, char** argv)
         double found = 0;
         std::vector<double> row = row_near(read_rows(table), 10e3, found);
         char detail[120];
-        std::snprintf(detail, sizeof detail, "%.2f dBc/Hz, expected %.2f", row.size() == 5 ? row[1] : 0.0, expected_dbc);
-        cases.check("white ring noise reset at each injection", run.status == 0 && row.size() == 5
+        std::snprintf(detail, sizeof detail, "%.2f dBc/Hz, expected %.2f", row.size() == 6 ? row[1] : 0.0, expected_dbc);
+        cases.check("white ring noise reset at each injection", run.status == 0 && row.size() == 6
                                                                     && std::fabs(row[1] - expected_dbc) < 0.05, detail);
-        cases.check("free-running ring passes through", row.size() == 5 && std::fabs(row[0] - (-90 + 40)) < 0.05,
-                    row.size() == 5 ? std::to_string(row[0]) : run.err);
+        cases.check("free-running ring passes through", row.size() == 6 && std::fabs(row[0] - (-90 + 40)) < 0.05,
+                    row.size() == 6 ? std::to_string(row[0]) : run.err);
         cases.check("the estimate says how it was made", run.out.find("BSIM-CMG's default flicker") != std::string::npos,
                     run.out);
+    }
+
+    // every source against the loop's equations run cycle by cycle, with and without the transfer
+    for (double transfer : {0.0, 0.44}) {
+        KnownLoop known;
+        known.injection_transfer = transfer;
+        double gain = 0.14;
+        double pump_density_each = 1e-23, reference_density = 1e-30;
+        std::string label = " with k " + std::to_string(transfer).substr(0, 4);
+        std::string white_file = loop_file(setup, "cycle_white.txt", known, false, 1e-40);
+        std::string flicker_file = loop_file(setup, "cycle_flicker.txt", known, false, 1e-40, 1e-60, -30);
+        std::string pump_file = loop_file(setup, "cycle_pump.txt", known, true, pump_density_each);
+        std::string reference_file = loop_file(setup, "cycle_reference.txt", known, true, 1e-40, reference_density);
+        std::map<std::string, std::map<double, std::vector<double>>> tables;
+        for (auto [name, file] : std::vector<std::pair<std::string, std::string>>{
+                 {"white", white_file}, {"flicker", flicker_file}, {"pump", pump_file}, {"reference", reference_file}}) {
+            std::string table = setup.work + "/cycle_" + name + ".table";
+            run = run_program(setup, "jitter", {"--params", file, "--gain", "0.14", "--ref-hz", "400e6", "--table", table});
+            cases.check("cycle check runs: " + name + label, run.status == 0, run.err);
+            tables[name] = read_rows(table);
+        }
+
+        double ring_period = 1 / reference_hz / n;
+        double pump_current = known.pump_gain_v_per_s * 2.5e-12;
+        double white_rate = 2e-9 * 1e12 / (output_hz * output_hz);
+        for (double f : {1e6, 1e7, 1e8, 2e8}) {
+            std::string where = " near " + std::to_string(static_cast<int>(f / 1e6)) + " MHz" + label;
+            double found = 0;
+
+            // reference: the edges see r through their sum, the density halved to two-sided
+            std::vector<double> row = row_near(tables["reference"], f, found);
+            double expected = std::norm(edge_sum(gain, transfer, found, Source::reference)) * reference_density / 2 / (n * n);
+            char detail[160];
+            std::snprintf(detail, sizeof detail, "%.3f dBc/Hz, expected %.3f", row.size() == 6 ? row[4] : 0.0,
+                          to_dbc(expected, output_hz));
+            cases.check("reference share" + where, row.size() == 6 && std::fabs(row[4] - to_dbc(expected, output_hz)) < 0.02,
+                        detail);
+
+            // pump: its charge a period moves d by 16 times the ring period's change
+            row = row_near(tables["pump"], f, found);
+            double scale = gain / reference_hz / (n * pump_current);
+            expected = std::norm(edge_sum(gain, transfer, found, Source::pump) * static_cast<double>(n)) * scale * scale
+                       * pump_density_each / 2 / (n * n);
+            std::snprintf(detail, sizeof detail, "%.3f dBc/Hz, expected %.3f", row.size() == 6 ? row[3] : 0.0,
+                          to_dbc(expected, output_hz));
+            cases.check("pump share" + where, row.size() == 6 && std::fabs(row[3] - to_dbc(expected, output_hz)) < 0.02,
+                        detail);
+
+            // white ring steps, each of its own
+            row = row_near(tables["white"], f, found);
+            double sum = 0;
+            for (int step = 1; step <= n; ++step)
+                sum += std::norm(edge_sum(gain, transfer, found, Source::white, step));
+            expected = white_rate * ring_period / 2 / reference_hz * sum / (n * n);
+            std::snprintf(detail, sizeof detail, "%.3f dBc/Hz, expected %.3f", row.size() == 6 ? row[1] : 0.0,
+                          to_dbc(expected, output_hz));
+            cases.check("ring white share" + where, row.size() == 6 && std::fabs(row[1] - to_dbc(expected, output_hz)) < 0.02,
+                        detail);
+
+            // ring flicker at the table's own frequencies: 1/f^3 less the white floor at 1 GHz
+            if (f > 1.5e8)
+                continue;
+            row = row_near(tables["flicker"], f, found);
+            double level = -90 - 30 * std::log10(f / 1e6);
+            double rate = 2 * std::pow(10, level / 10) * std::pow(f / output_hz, 2)
+                          - 2 * std::pow(10, (-90 - 30 * 3) / 10.0) * std::pow(1e9 / output_hz, 2);
+            expected = std::norm(edge_sum(gain, transfer, found, Source::flicker) * static_cast<double>(n)) * ring_period
+                       * ring_period * rate / 2 / (n * n);
+            std::snprintf(detail, sizeof detail, "%.3f dBc/Hz, expected %.3f", row.size() == 6 ? row[2] : 0.0,
+                          to_dbc(expected, output_hz));
+            cases.check("ring flicker share" + where, row.size() == 6 && std::fabs(row[2] - to_dbc(expected, output_hz)) < 0.02,
+                        detail);
+        }
+    }
+
+    // reference path noise passes at low offsets, and near 200 MHz k raises it by about (1 + k) / (1 - k)
+    {
+        std::map<double, double> near_nyquist;
+        for (double transfer : {0.0, 0.44}) {
+            KnownLoop known;
+            known.injection_transfer = transfer;
+            std::string file = loop_file(setup, "reference_only.txt", known, true, 1e-40, 1e-30);
+            std::string table = setup.work + "/reference_only.table";
+            run = run_program(setup, "jitter", {"--params", file, "--gain", "0.06", "--ref-hz", "400e6", "--table", table});
+            std::map<double, std::vector<double>> rows = read_rows(table);
+            double found = 0;
+            std::vector<double> row = row_near(rows, 10e3, found);
+            cases.check("reference noise passes at 10 kHz, k " + std::to_string(transfer).substr(0, 4),
+                        row.size() == 6 && std::fabs(row[4] - to_dbc(1e-30 / 2, output_hz)) < 0.02,
+                        row.size() == 6 ? std::to_string(row[4]) : run.err);
+            row = row_near(rows, 200e6, found);
+            near_nyquist[transfer] = row.size() == 6 ? row[4] : 0;
+            cases.check("reference share printed apart, k " + std::to_string(transfer).substr(0, 4),
+                        run.figures.count("jitter_reference_ps") == 1
+                            && std::fabs(run.figures["jitter_ps"] - run.figures["jitter_reference_ps"]) < 1e-3,
+                        run.out);
+        }
+        double rise = near_nyquist[0.44] - near_nyquist[0.0];
+        double expected = 20 * std::log10(1.44 / 0.56);
+        cases.check("reference noise near 200 MHz raised by about (1 + k) / (1 - k)", std::fabs(rise - expected) < 1.0,
+                    std::to_string(rise) + " dB, about " + std::to_string(expected));
+    }
+
+    // a parameter file without the reference path's noise takes the estimate and says so
+    {
+        std::string file = setup.work + "/no_reference.txt";
+        write_text(file, known_parameters(KnownLoop{}));
+        run = run_program(setup, "jitter", {"--params", file, "--gain", "0.14", "--ref-hz", "400e6"});
+        cases.check("without the reference path's table the estimate is named",
+                    run.status == 0 && run.out.find("no reference_noise table") != std::string::npos
+                        && run.figures.count("jitter_reference_ps") == 1,
+                    run.out + run.err);
+        cases.check("the estimate says what it leaves out", run.out.find("left out:") != std::string::npos, run.out);
     }
 
     // missing and garbled input must fail
@@ -187,6 +344,11 @@ int main(int argc, char** argv)
                       "no table 'ring_noise'");
     cases.check_fails("gain of 2 fails", run_program(setup, "jitter", with(loop_args, "--gain", "2")),
                       "loop gain must lie between 0 and 2");
+    KnownLoop alternating;
+    alternating.injection_transfer = 0.95;
+    std::string growing = loop_file(setup, "growing.txt", alternating, false, 1e-23);
+    cases.check_fails("k above 1 - G/2 fails", run_program(setup, "jitter", with(loop_args, "--params", growing)),
+                      "alternating mode does not decay");
     cases.check_fails("missing gain fails", run_program(setup, "jitter", {"--params", good, "--ref-hz", "400e6"}),
                       "option --gain is required");
     cases.check_fails("band past half the reference fails",
