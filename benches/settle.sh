@@ -47,9 +47,8 @@ if [ -n "${SETTLE_INJECTION_TABLE:-}" ]; then
     [ -f "$injection_file" ] || fail "no injection table $injection_file"
     echo "# injection shift from $injection_file, not measured in this run"
 else
-    [ -f benches/characterise/injection.sh ] || fail "no injection step benches/characterise/injection.sh to measure the ring's shift"
     source benches/characterise.sh
-    source benches/characterise/injection.sh
+    declare -F char_injection > /dev/null || fail "the characterisation has no injection step (char_injection) to measure the ring's shift"
     char_injection "$run/injection" "$band" "$vctrl_lock"
     injection_file=$run/injection/injection.txt
 fi
