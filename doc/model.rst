@@ -86,3 +86,112 @@ slope against error at vmid. The pump's static offset against VCTRL takes the
 window charge at zero error and the change of the idle current from vmid. The
 idle current at vmid itself is in leak_v_per_s, which the model applies all
 the time.
+
+Partial reset by the injection
+------------------------------
+
+The injected edge does not reset the ring's phase fully. After an injected edge
+with error e (t_natural - t_injected, positive when the injected edge is early)
+the ring's later edges come s(e) after the place that a full reset would give
+them. The table ``injection_shift ERROR_S SHIFT_S`` holds s(e), and
+``injection_transfer`` holds k, minus its slope at zero error. A late injected
+edge delays the ring, so k is positive on today's ring. With a loop gain G a
+reference cycle the error then follows
+
+.. math::
+
+   e[n+1] = (1 - G - k)\,e[n] + k\,e[n-1]
+
+after any disturbance, and s(0) moves only the lock point, which the model
+finds from 16 T(V) + s(e) = T_ref + e. The slow mode settles at G/(1 + k) a
+cycle (``g_settle`` in the model's output), and the alternating mode decays as
+k^n and grows for k > 1 - G/2. The model interpolates the table and holds it at
+its ends. It adds no shift after the restart edges of a stalled ring, because
+those were measured with the whole stall.
+
+The model fails on a parameter file without the table or without
+``injection_transfer``. The table needs at least 9 rows from -15 ps or less to
++15 ps or more, and ``injection_transfer`` must agree with the table's slope at
+zero within 0.1. ``injection_stretch_s`` and ``replica_offset_s`` are read for
+the record and not used. Until the characterisation measures the table, the
+committed parameter files carry rows written by hand for today's ring at tt
+(s(e) = 2.5 ps - 0.44 e) at every corner, under a comment that says so, and
+``make params`` replaces them.
+
+The settle bench's phase-domain stand-in (``model/behavioural/ring_phase.sp``)
+takes the same table as ``.func injection_shift(e)``. The bench measures the
+table at its own lock point through the characterisation's ``char_injection``,
+or reads it from a parameter file named in ``SETTLE_INJECTION_TABLE`` when you
+develop, and then says so in its log. Its ring check takes the period from two
+windows in a row as (T_ref + e[n+1] - s(e[n])) / 16, and fails when two such
+periods differ by 0.02 ps or more.
+
+Settling waits
+--------------
+
+Every wait that depends on the loop's speed is sized from G/(1 + k), which the
+plan keeps at 0.06 or more at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 56
+
+   * - Wait
+     - Value
+     - Sizing
+   * - Trim settling (settle_wait)
+     - 64 cycles
+     - A trim step moves the static error by at most 32 codes (about 6 ps). At
+       0.06 a cycle, 64 cycles leave 1.9% of it (about 0.12 ps, under one code)
+       when the decisions start.
+   * - Lock timeout
+     - 256 cycles
+     - The error falls from the detector's 46 ps capture into the 7.5 ps lock
+       window in 30 cycles at 0.06, and lock needs 16 more.
+   * - Settle bench stop
+     - 28 cycles
+     - Cycles to enter the 8 ps window from the largest start error at 0.06 (15
+       from 20 ps), the 10 held cycles and 3 spare. Starts of 40 ps give 40.
+   * - Loop bench edge run
+     - 20 cycles
+     - From 9 ps the error enters the 8 ps window within 2 cycles at 0.06, and
+       10 held cycles follow.
+   * - Model tracking run
+     - both modes to e^-20
+     - The larger root of z^2 - (1 - G - k) z - k, at least 50 cycles.
+
+Jitter estimate
+---------------
+
+``model/jitter.cpp`` carries k into every source's path to the output through
+A(z) = 1 - (1 - G - k) z^-1 - k z^-2, and prints each source apart:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Source
+   * - jitter_ring_ps
+     - The ring's white and flicker noise. With k the ring's accumulated noise
+       is carried into the next reference period by -k.
+   * - jitter_pump_ps
+     - The pump's and the bias's current noise into VCTRL.
+   * - jitter_reference_ps
+     - The reference receiver and the injection stage's reference branch,
+       which the reference edge passes through. Their noise passes at low
+       offsets and is raised by about (1 + k)/(1 - k) near 200 MHz.
+
+The reference path's noise comes from the parameter file's
+``reference_noise`` table and ``reference_jitter_s`` when they are there. The
+step that measures them is ``char_reference_noise`` in
+``model/characterise_reference_noise.sh``: charge kicks on ref_bar, ref_in,
+mux_ref and inject through the edge with SEL held high, then .noise at the
+edge's bias points, weighted by the kicks' sensitivities. The white part is
+taken once a reference period, and the excess over it as if fully correlated
+across the edge, which bounds the flicker share from above. Without the table
+the estimate takes 0.103 ps of white jitter an edge, from one development run of
+that step at tt, and says so. The estimate leaves out the reference source's own
+noise, supply and substrate noise, the select path, the detector and arbiter,
+the divider chain and output buffers, and the change of the shift with error
+beyond its slope at zero. The phase-noise table has a column for each source.

@@ -1,5 +1,4 @@
 # Reference path noise for the block characterisation
-# Sourced after benches/characterise.sh, once char_ring has set the lock point.
 
 # Nets that the reference edge passes on its way to inject, and the charge kicked onto each
 char_reference_nodes="ref_bar ref_in mux_ref inject"
@@ -10,7 +9,8 @@ char_reference_spacing=300e-12
 # Time the reference edge through the receiver and the reference branch into inject, with charge
 # kicks at phases of the edge, then read the device noise into those nets at the same phases
 # char_reference_noise FOLDER writes FOLDER/reference_noise.txt with reference_jitter_s, the
-# white jitter an edge, and reference_noise rows, the one-sided density of the edge timing
+# white jitter an edge, and reference_noise rows, the one-sided density of the edge timing. It
+# needs the helpers of benches/characterise.sh and the lock point that char_ring sets.
 char_reference_noise() {
     local folder=$1 node half stop count
     mkdir -p "$folder"

@@ -129,8 +129,8 @@ Bfeedback feedback vss V = v(vss) + v(vdd,vss)*(v(counting_a)*box(v(shifted_a,vs
 + + v(counting_a)*box(v(shifted_a,vss), 16, 16.5) + v(counting_b)*box(v(shifted_b,vss), 16, 16.5))
 
 * hold the ring-rate and divider outputs low
-* The settling run needs only the windows. The stand-in has no phase memory, and serves
-* select code 0 alone.
+* The settling run needs only the windows. The stand-in carries nothing across an injection
+* but its shift, and serves select code 0 alone.
 Rckp ckp vss 10k
 Rckn ckn vss 10k
 Rgate sel_gate vss 10k
