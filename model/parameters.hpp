@@ -94,14 +94,29 @@ struct CornerParameters {
     double window_early_s = 0;
     double window_late_s = 0;
 
+    // The injection resets the ring's phase only in part: after an injected edge with error e
+    // (t_natural - t_injected) the ring's later edges come injection_shift(e) after a full reset
+    // would put them, and the transfer k is minus the shift's slope at zero error
+    Curve injection_shift;
+    double injection_transfer = 0;
+    double injection_stretch_s = 0;
+    double replica_offset_s = 0;
+
     // noise
     double ring_jitter_s = 0;
     std::vector<TablePoint> ring_noise;
     std::vector<TablePoint> pump_noise;
 
+    // timing noise of the reference edge through the receiver and the injection stage's reference
+    // branch, one-sided in s^2/Hz, when characterised
+    bool has_reference_noise = false;
+    double reference_jitter_s = 0;
+    std::vector<TablePoint> reference_noise;
+
     double period(int band, double vctrl) const;
     double period_slope(int band, double vctrl) const;
     double static_offset(double vctrl, int trim) const;
+    double shift_after_injection(double error) const;
 };
 
 CornerParameters read_parameters(const std::string& path);
