@@ -175,6 +175,7 @@ source benches/characterise/pump.sh
 source benches/characterise/detector.sh
 source benches/characterise/arbiter.sh
 source benches/characterise/injection.sh
+source benches/characterise/reference_noise.sh
 source benches/characterise/params.sh
 
 # Measure every block figure of the loop model at this corner and write the parameter file
@@ -204,6 +205,9 @@ characterise() {
         "$(awk '$1 == "window_early_s" { print $2 }' "$folder/chain/window.txt")" \
         "$(awk '$1 == "window_late_s" { print $2 }' "$folder/chain/window.txt")"
     cat "$folder/injection/figures.txt"
+    if [ "${char_with_reference_noise:-no}" = yes ]; then
+        char_step "reference path noise" char_reference_noise "$folder/reference"
+    fi
     char_step "ring sensitivity" char_ring_isf "$folder/isf"
     char_step "ring noise" char_ring_noise "$folder/noise" "$folder/isf/isf.txt"
     char_ring_spectrum "$folder/noise/ring_noise.log" "$folder/noise/ring_spectrum.txt"

@@ -21,14 +21,23 @@ for program in model jitter agreement spur; do
 done
 
 # Measure the blocks at this corner into the model's parameters
+# The reference path's noise feeds only the jitter estimate, whose row is at tt, so it is measured
+# there by the model bench alone, to save two CPU-minutes a run elsewhere.
+if [ "$mode" = model ] && [ "$SIGNOFF_CORNER" = tt ]; then
+    char_with_reference_noise=yes
+fi
 characterise "$run/blocks" "$run/params.txt"
 
 # Run the model over references, the target's place in its band, starting phases and noise seeds
 echo "# loop model at $SIGNOFF_CORNER, from the parameters of this run"
 # A run that did not lock or trim leaves its figure out, so that its row fails.
-if ! "$model_bin/model" --mode summary --params "$run/params.txt" > "$run/summary.txt" 2> "$run/summary.err"; then
+status=0
+"$model_bin/model" --mode summary --params "$run/params.txt" > "$run/summary.txt" 2> "$run/summary.err" || status=$?
+if [ "$status" = 1 ]; then
     sed 's/^/# model: /' "$run/summary.err"
     echo "# some of the model's cold starts did not lock or trim; their figures are not printed"
+elif [ "$status" != 0 ]; then
+    fail "the loop model did not run: $(cat "$run/summary.err")"
 fi
 grep '^# ' "$run/summary.txt" | grep -v '^# bandwidth at' || true
 grep -E '^(lock_us|trim_us|bandwidth_mhz|trim_code|trim_band|trim_code_spread|g_lock|error_after_trim_ps) = ' "$run/summary.txt" || true
@@ -303,13 +312,18 @@ window_run() {
 }
 
 # Preset VCTRL where the ring, left to itself, would hold the given error from cycle to cycle.
-# The injected edge resets the ring's phase only in part: the next error falls by k times this
-# one, so the ring holds e where its free-running error over 16 periods is (1 + k) e. Runs of the
-# whole loop at tt put k between 0.56 and 0.75 below 12 ps, and above it at larger errors.
-memory=0.7
+# After an injected edge with error e the ring's later edges move by the shift s(e) of the
+# characterisation's table, so the ring holds e where its free-running error over 16 periods
+# is e - s(e).
 vctrl_for() {
-    awk -v v0="$vctrl_lock" -v k="$memory" -v d="$vctrl_drift" -v s="$period_slope" -v e="$1" \
-        'BEGIN { printf "%.5f", v0 + (1 + k) * e / (16 * s) - d }'
+    awk -v v0="$vctrl_lock" -v d="$vctrl_drift" -v s="$period_slope" -v e="$1" '
+        $1 == "injection_shift" { n++; x[n] = $2; y[n] = $3 }
+        END {
+            if (n < 2) exit 1
+            shift = e <= x[1] ? y[1] : y[n]
+            for (i = 1; i < n; i++) if (e >= x[i] && e <= x[i + 1]) shift = y[i] + (y[i + 1] - y[i]) * (e - x[i]) / (x[i + 1] - x[i])
+            printf "%.5f", v0 + (e - shift) / (16 * s) - d }' "$run/params.txt" \
+        || fail "no injection_shift table in $run/params.txt"
 }
 
 window_run
@@ -322,7 +336,8 @@ window_run
 # held lock for 10 cycles, as the logic counts it, or has run 20 cycles.
 if [[ " $runs " == *" edge "* ]]; then
     edge=$(awk -v e="$edge_error_ps" 'BEGIN { printf "%.4e", e * 1e-12 }')
-    loop_run edge "$edge" "$trim_code" "$(vctrl_for "$edge")" held:20 99 0
+    preset=$(vctrl_for "$edge")
+    loop_run edge "$edge" "$trim_code" "$preset" held:20 99 0
     "$bin/correction" --errors "$run/edge.errors" --cycles 10 | tee "$run/edge.correction"
     "$bin/held_cycles" --errors "$run/edge.errors" --lock-ps "$lock_window_ps"
     "$bin/period_spread" --wave "$run/edge.txt" --clock "v(xtop.ckp)" --ref "v(ref)" --threshold "$half" \
@@ -359,7 +374,8 @@ settled() {
 if [[ " $runs " == *" trimmed "* ]]; then
     trimmed_error=$(settled_error "$trim_code")
     step_cycle=6
-    loop_run trimmed "$trimmed_error" "$trim_code" "$(vctrl_for "$trimmed_error")" $((step_cycle + 8)) "$step_cycle" \
+    preset=$(vctrl_for "$trimmed_error")
+    loop_run trimmed "$trimmed_error" "$trim_code" "$preset" $((step_cycle + 8)) "$step_cycle" \
         "$(awk -v s="$step_ps" 'BEGIN { printf "%.4e", s * 1e-12 }')"
     "$bin/step_response" --errors "$run/trimmed.errors" --step-cycle $((step_cycle + 1)) --settle-cycle 8 --clear-cycle 3 \
         || echo "# no step response from $run/trimmed.errors, so its rows have no figure"
@@ -400,7 +416,8 @@ fi
 # Run the untrimmed loop from its own settled point, its periods 2 and 3 judged as above
 if [[ " $runs " == *" untrimmed "* ]]; then
     untrimmed_error=$(settled_error 0)
-    loop_run untrimmed "$untrimmed_error" 0 "$(vctrl_for "$untrimmed_error")" 5 99 0
+    preset=$(vctrl_for "$untrimmed_error")
+    loop_run untrimmed "$untrimmed_error" 0 "$preset" 5 99 0
     settled untrimmed 2 3 || echo "# the untrimmed run was not settled in windows 2 to 4 of $run/untrimmed.errors"
     untrimmed_from=$(awk -v t="$first_edge" -v p="$ref_period" 'BEGIN { printf "%.6e", t + 1.5 * p }')
     untrimmed_to=$(awk -v t="$first_edge" -v p="$ref_period" 'BEGIN { printf "%.6e", t + 3.5 * p }')

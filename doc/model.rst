@@ -185,7 +185,7 @@ A(z) = 1 - (1 - G - k) z^-1 - k z^-2, and prints each source apart:
 The reference path's noise comes from the parameter file's
 ``reference_noise`` table and ``reference_jitter_s`` when they are there. The
 step that measures them is ``char_reference_noise`` in
-``model/characterise_reference_noise.sh``: charge kicks on ref_bar, ref_in,
+``benches/characterise/reference_noise.sh``: charge kicks on ref_bar, ref_in,
 mux_ref and inject through the edge with SEL held high, then .noise at the
 edge's bias points, weighted by the kicks' sensitivities. The white part is
 taken once a reference period, and the excess over it as if fully correlated

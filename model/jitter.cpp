@@ -22,7 +22,7 @@ const int points_per_decade = 400;
 
 // White jitter an edge of the reference receiver and the injection stage's reference branch, for
 // parameter files without the reference path's noise. It is the figure of one development run of
-// model/characterise_reference_noise.sh at tt, whose flicker part adds about 0.01 ps.
+// benches/characterise/reference_noise.sh at tt, whose flicker part adds about 0.01 ps.
 const double estimated_reference_jitter_s = 0.103e-12;
 
 // Log-log interpolation of a spectrum, held flat past its ends

@@ -58,6 +58,11 @@ char_write() {
         echo "# noise at the lock point, ring in dBc/Hz and pump in A^2/Hz"
         awk '$1 == "ring_jitter_s" { printf "ring_jitter_s = %s\n", $2 } $1 == "ring_noise" { print }' "$folder/noise/ring_spectrum.txt"
         grep '^pump_noise' "$folder/pump/pump_figures.txt"
+        if [ -f "$folder/reference/reference_noise.txt" ]; then
+            echo "# reference receiver and reference branch, white jitter an edge in s and the edge timing's"
+            echo "# one-sided density in s^2/Hz"
+            cat "$folder/reference/reference_noise.txt"
+        fi
     } > "$params"
     char_check_params "$params"
 }

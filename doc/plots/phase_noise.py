@@ -10,12 +10,13 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-COLUMNS = ["freq_hz", "free_ring_dbc", "ring_white_dbc", "ring_flicker_dbc", "pump_dbc", "total_dbc"]
+COLUMNS = ["freq_hz", "free_ring_dbc", "ring_white_dbc", "ring_flicker_dbc", "pump_dbc", "reference_dbc", "total_dbc"]
 LABELS = {
     "free_ring_dbc": "ring free-running",
     "ring_white_dbc": "ring white, in the loop",
     "ring_flicker_dbc": "ring flicker, in the loop",
     "pump_dbc": "pump and bias",
+    "reference_dbc": "reference receiver and branch",
     "total_dbc": "total",
 }
 
@@ -56,7 +57,7 @@ def main():
         parts = line.split()
         if len(parts) == 3 and parts[1] == "=":
             figures[parts[0]] = float(parts[2])
-    for name in ("jitter_ps", "jitter_ring_ps", "jitter_pump_ps"):
+    for name in ("jitter_ps", "jitter_ring_ps", "jitter_pump_ps", "jitter_reference_ps"):
         if name not in figures:
             sys.exit(f"{options.jitter}: no figure {name}")
 
@@ -75,7 +76,7 @@ def main():
     axes.legend(fontsize=7, loc="upper right")
     axes.text(0.02, 0.03,
               f"{figures['jitter_ps']:.2f} ps rms, 10 kHz to 200 MHz (ring {figures['jitter_ring_ps']:.2f},"
-              f" pump and bias {figures['jitter_pump_ps']:.2f})\n"
+              f" pump and bias {figures['jitter_pump_ps']:.2f}, reference {figures['jitter_reference_ps']:.2f})\n"
               "model estimate from simulated sensitivities and device noise,\nBSIM-CMG default flicker",
               transform=axes.transAxes, fontsize=6.5, va="bottom")
     figure.tight_layout()
