@@ -351,6 +351,19 @@ Title line of an included block
     ngspice reads the first line of an included file as a device when it is not
     a comment. Every block file starts with a ``*`` title line.
 
+Vectors lost between transients
+    Each ``tran`` in a control block makes a new plot, and a ``let`` vector of
+    the previous plot is gone from it ("no such variable"). The injection step
+    carries values from one run to the next as strings (``set x = "$&v"``).
+
+awk names that are built in
+    ``-v close=...`` stops awk at run time, because ``close`` is a built-in
+    function, and mawk reads ``printf ..., a > b ? c : d`` as an output
+    redirection. The scripts use other names and parenthesise conditionals in
+    ``printf``. In the phase-domain stand-in, new nodes named ``qa`` and ``qb``
+    met the subcircuit's port ``qb``, so they are now ``shifted_a`` and
+    ``shifted_b``.
+
 Loop model and characterisation
 -------------------------------
 
@@ -399,6 +412,33 @@ Select code off by two
     places SEL on the last edge counted at REF so that REF trails the opening
     and never leads it. With 15 a reference of 215 MHz at tt stalled the ring
     and took 5.6 us to lock.
+
+Reference timed with the window elsewhere
+    The reference's delay to ``inject`` depends on where the window lies and on
+    the error itself (a local slope of up to 1.6 at ss_hot), so aiming the
+    injection sweep from a run with the window elsewhere put both inner points
+    on one side of zero. Each point is now aimed with the window in place, by
+    two runs and a secant.
+
+Stretch read 0.26 ps low
+    Interpolated between points at -2.5 and +2.5 ps, the stretch at zero error
+    read 0.26 ps low at tt, because the curve bends near zero. The inner points
+    of the sweep are aimed at -1 and +1 ps.
+
+Shift taken one period after the injection
+    One ring period after the injected edge the ring's shift has not settled
+    (up to 0.56 ps off at tt), while two to five periods after it agree within
+    0.001 ps. The step takes the shift two periods after the injection and
+    checks at the sweep's ends that a third moves it by under 0.05 ps. The
+    first replica edge after the start also lies 0.065 ps off the settled ones,
+    so the replica offset takes the last rise of its run.
+
+Reference path noise held by a floating node
+    ``mux_ref`` floats near vdd less a threshold before the reference edge, so
+    a charge kicked onto it stays until the edge (0.4 to 0.7 ps per fC). Its
+    noise is bounded by kT/C rather than by the edge's window, and the first
+    edge after a ``uic`` start lies 0.08 ps off the later ones, so the quiet
+    reference is taken from later edges.
 
 Acquisition pumped the wrong way at large leads
     The model's detector rule pumped DN for an edge that led the window by more

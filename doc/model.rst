@@ -4,8 +4,9 @@ Loop model parameters
 The loop model (``model/``) runs the Verilated logic against an event-driven MDLL
 whose ring, dividers, detector, pump and arbiter are described by one parameter
 file per corner. ``benches/characterise.sh`` measures every figure from the
-schematic blocks at the corner that signoff sets, and the model and loop benches
-run it before the model. The logic bench reads the committed files
+schematic blocks at the corner that signoff sets, one step a file under
+``benches/characterise/``, and the model and loop benches run it before the
+model. The logic bench reads the committed files
 ``model/params/CORNER.txt``. Regenerate them with ``make params`` after any block
 change. Each file's first line names the command and the run that made it, and
 its second line the modification times of the block netlists.
@@ -34,6 +35,19 @@ The steps run in this order at the corner's header and netlist.
        window opens and falling 150 ps after the natural edge. The reference
        path delay with SEL held high.
      - window_*, divider_delay_s, replaced_shift, sel_offset, stall_*
+   * - Injection stage
+     - The ring alone at the lock point with REF and SEL from sources, SEL
+       placed by the select window's figures. Ten reference edges from 23 ps
+       late to 23 ps early against the natural edge, each against a run with
+       SEL low, and the replica's edge against the injected one with SEL low
+       at bands 0 and 15 and the lock band.
+     - injection_shift, injection_stretch_s, injection_transfer,
+       replica_offset_s
+   * - Reference path noise (model bench at tt)
+     - Charge kicks on the reference receiver, the reference branch and
+       inject through the reference edge with SEL held high, then .noise at
+       the edge's bias points.
+     - reference_jitter_s, reference_noise
    * - Ring sensitivity and noise
      - Charge kicks on three ring nodes at six phases, then .noise at eight
        bias points of the cycle.
