@@ -8,10 +8,35 @@ Rref pref vss {19k*rscale}
 Npref pref pref vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 Cpref pref vss {cw*cscale}
 
-* Mirror 20 uA out of each bias port
-Npcp ibias_cp pref vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+* Mirror 20 uA to the CML dividers and the ring
 Npcml ibias_cml pref vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 Npring ibias_ring pref vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+
+* Make the pump's current proportional to absolute temperature
+* The loop gain follows the pump current over the loop capacitor. A mirror of the resistor
+* reference moves it by 0.76 at ss_hot and 1.38 at ff_cold, while kT/q ln 8 over a resistor
+* rises from ff_cold to ss_hot about as the resistor and the capacitor do, so the pump runs from
+* this core alone.
+Nptatd ptn ptn vss vss nmos_lvt l=40n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06 $ below 0.1 uA a fin, near weak inversion
+Nptatk ptp ptn ptr vss nmos_lvt l=40n nfin=256 asej=3.732e-13 adej=3.732e-13 psej=1.3932e-05 pdej=1.3932e-05 $ eight diodes
+Rptat ptr vss {27k*rscale} $ 2.1 uA at tt
+Npptatd ptp ptp vdd vdd pmos_lvt l=100n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07 $ long, to keep the mirror out of weak inversion
+Npptatm ptn ptp vdd vdd pmos_lvt l=100n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
+Cptn ptn vss {cw*cscale}
+Cptp ptp vss {cw*cscale}
+Cptr ptr vss {cw*cscale}
+Cptpdec ptp vdd {0.2p*cscale}
+
+* Start the core
+* The core also rests with no current. The resistor reference then lifts kick, which pulls ptp
+* down until the core's diode takes over and drops kick to ground.
+Npkick kick pref vdd vdd pmos_lvt l=100n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnkick kick ptn vss vss nmos_lvt l=40n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
+Nnstart ptp kick vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ckick kick vss {cw*cscale}
+
+* Mirror the core eightfold into the pump
+Npcp ibias_cp ptp vdd vdd pmos_lvt l=100n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
 
 * Divide the supply into the VCTRL references
 * The ladder runs near 250 uA so that vmid settles the 2.5 pF loop capacitor through the hold

@@ -4,7 +4,8 @@
 + vmid vref_hi vref_lo ibias_cp vctrl vhi vlo vdd vss cw=0.15f
 
 * Terminate the bias current in the NMOS diode
-* 8 fins give 2.5 uA per fin for every NMOS mirror below
+* 8 fins give about 2.1 uA per fin at tt for every NMOS mirror below. The current rises with
+* temperature, so every pump current, the offset DAC and the acquisition rate follow it.
 Nnbias ibias_cp ibias_cp vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 
 * Invert hold
@@ -42,8 +43,9 @@ Cdnbi_x dnbi_x vss {cw*cscale}
 Cdnbi dnbi vss {cw*cscale}
 
 * Source and sink the pump current
-* The PMOS carries 120 fins so that it stays out of deep triode at 0.5 V on ss_hot. The NMOS copies the diode tenfold.
-Npmain sp pbias vdd vdd pmos_slvt l=20n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
+* The PMOS carries 140 fins so that it stays out of deep triode at 0.475 V on ss_hot, where the pump
+* current is highest. The NMOS copies the diode tenfold.
+Npmain sp pbias vdd vdd pmos_slvt l=20n nfin=140 asej=2.041e-13 adej=2.041e-13 psej=7.668e-06 pdej=7.668e-06
 Nnmain sn ibias_cp vss vss nmos_lvt l=20n nfin=80 asej=1.166e-13 adej=1.166e-13 psej=4.428e-06 pdej=4.428e-06
 Csp sp vss {cw*cscale}
 Csn sn vss {cw*cscale}
@@ -51,8 +53,8 @@ Csn sn vss {cw*cscale}
 * Steer each current between vctrl and the dump node
 * Near either end of the range one switch of each pair runs as a cascode rather than a closed switch.
 * The switches are lvt because slvt leaks about 100 nA onto vctrl at 125 C.
-Npsup vctrl upbi sp vdd pmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
-Npsud dump upi sp vdd pmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
+Npsup vctrl upbi sp vdd pmos_lvt l=20n nfin=24 asej=3.499e-14 adej=3.499e-14 psej=1.404e-06 pdej=1.404e-06 $ wider than the NMOS pair for the headroom at ss_hot
+Npsud dump upi sp vdd pmos_lvt l=20n nfin=24 asej=3.499e-14 adej=3.499e-14 psej=1.404e-06 pdej=1.404e-06
 Nnsdn vctrl dni sn vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
 Nnsdd dump dnbi sn vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
 
@@ -65,7 +67,7 @@ Nnota1 pbias vctrl otatail vss nmos_slvt l=20n nfin=8 asej=1.166e-14 adej=1.166e
 Nnota2 otab dump otatail vss nmos_slvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 Npota1 pbias otab vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 Npota2 otab otab vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
-Nnotatail otatail ibias_cp vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07 $ 20 uA slews the compensation in about 10 ns
+Nnotatail otatail ibias_cp vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07 $ 17 uA slews the compensation in about 12 ns
 Cpbias pbias vss {cw*cscale}
 Cotab otab vss {cw*cscale}
 Cotatail otatail vss {cw*cscale}
@@ -77,7 +79,7 @@ Rcomp pbias pcomp {2k*rscale}
 Ccomp pcomp vdd {0.75p*cscale}
 Cpcomp pcomp vss {cw*cscale}
 
-* Derive the trim, acquisition and comparator biases at 0.625 uA per fin
+* Derive the trim, acquisition and comparator biases at about 0.54 uA per fin
 Nndacref pdac ibias_cp vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
 Nppdac pdac pdac vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 Npndac ndac pdac vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
@@ -89,10 +91,10 @@ Cndac ndac vss {cw*cscale}
 Cpdacdec pdac vdd {200f*cscale}
 Cndacdec ndac vss {200f*cscale}
 
-* Derive the trim biases at about 20 nA per fin
+* Derive the trim biases at about 17 nA per fin
 * The offset current is steady, so nothing in the DAC switches with the pulses. l=60n keeps the unit
 * currents within a few percent over the vctrl range.
-Nptrimref ntrim pdac vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ 0.625 uA into the trim diodes
+Nptrimref ntrim pdac vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ 0.54 uA into the trim diodes
 Nntrimd ntrim ntrim vss vss nmos_lvt l=60n nfin=48 asej=6.998e-14 adej=6.998e-14 psej=2.7e-06 pdej=2.7e-06 $ 0.2 ps an LSB
 Nntrimm ptrim ntrim vss vss nmos_lvt l=60n nfin=48 asej=6.998e-14 adej=6.998e-14 psej=2.7e-06 pdej=2.7e-06
 Nptrimd ptrim ptrim vdd vdd pmos_lvt l=60n nfin=48 asej=6.998e-14 adej=6.998e-14 psej=2.7e-06 pdej=2.7e-06
@@ -257,7 +259,7 @@ Cadnb_x adnb_x vss {cw*cscale}
 Cadn adn vss {cw*cscale}
 
 * Move vctrl slowly while acquiring
-* 1.25 uA moves the 2.5 pF loop capacitor by about 1.25 mV a reference period.
+* 1.1 uA moves the 2 pF loop capacitor by about 1.35 mV a reference period.
 Npacq acqp pdac vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
 Npacqs vctrl aupb acqp vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nnacq acqn ndac vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
@@ -266,7 +268,7 @@ Cacqp acqp vss {cw*cscale}
 Cacqn acqn vss {cw*cscale}
 
 * Integrate onto the loop capacitor
-Cloop vctrl vss {2.5p*cscale} $ loop gain near 0.12 with the measured ring gain
+Cloop vctrl vss {2p*cscale} $ sets the loop gain against the pump current
 
 * Tie vctrl to vmid during hold
 * 24 fins each keep the switch small against the ladder's 1.2 kohm, which sets most of the settling.

@@ -370,7 +370,9 @@ alter @vddb[pulse] = [ $&vsup $&vsup 0 1n 1n 1 2 ]
 alter @vhold[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vforce[pulse] = [ 1 1 1n 10p 10p 1 2 ]
 let tend = 0
-tran 20p 402n 0 50p
+* Keep the step at 20 ps: with 50 ps steps the run stops where a comparator output switches
+* (timestep too small), at a time that moves with any change of the bias.
+tran 20p 402n 0 20p
 let tend = time[length(time)-1]
 if tend < 401e-9
   echo "pump_dev: FAIL comparator run stopped early at $&tend"
