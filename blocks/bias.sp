@@ -14,7 +14,7 @@ Npring ibias_ring pref vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-
 
 * Make the pump's current proportional to absolute temperature
 * The loop gain follows the pump current over the loop capacitor. A mirror of the resistor
-* reference moves it by 0.76 at ss_hot and 1.38 at ff_cold, while kT/q ln 8 over a resistor
+* reference moves it by 0.73 at ss_hot and 1.45 at ff_cold, while kT/q ln 8 over a resistor
 * rises from ff_cold to ss_hot about as the resistor and the capacitor do, so the pump runs from
 * this core alone.
 Nptatd ptn ptn vss vss nmos_lvt l=40n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06 $ below 0.1 uA a fin, near weak inversion
@@ -28,9 +28,11 @@ Cptr ptr vss {cw*cscale}
 Cptpdec ptp vdd {0.2p*cscale}
 
 * Start the core
-* The core also rests with no current. The resistor reference then lifts kick, which pulls ptp
-* down until the core's diode takes over and drops kick to ground.
-Npkick kick pref vdd vdd pmos_lvt l=100n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+* The core has a second solution with no current. A subthreshold PMOS then lifts kick, which pulls ptp down
+* until the core's diode takes over and drops kick to ground. Its gate is on the ladder rather
+* than on pref: any load on pref couples the pump's comparator edges into the stiff resistor
+* reference, where ngspice stops with a timestep too small at ff_cold.
+Npkick kick vref_hi vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ 0.1 to 0.7 uA
 Nnkick kick ptn vss vss nmos_lvt l=40n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
 Nnstart ptp kick vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Ckick kick vss {cw*cscale}
