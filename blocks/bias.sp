@@ -32,9 +32,9 @@ Cptpdec ptp vdd {0.2p*cscale}
 * until the core's diode takes over and drops kick to ground. Its gate is on the ladder rather
 * than on pref: any load on pref couples the pump's comparator edges into the stiff resistor
 * reference, where ngspice stops with a timestep too small at ff_cold.
-Npkick kick vref_hi vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ 0.1 to 0.7 uA
+Npkick kick vref_hi vdd vdd pmos_lvt l=40n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ 0.03 to 0.3 uA
 Nnkick kick ptn vss vss nmos_lvt l=40n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
-Nnstart ptp kick vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nnstart ptp kick vss vss nmos_lvt l=80n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ long, so that it starts the core gently
 Ckick kick vss {cw*cscale}
 
 * Mirror the core eightfold into the pump
