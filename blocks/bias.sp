@@ -19,7 +19,7 @@ Npring ibias_ring pref vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-
 * this core alone.
 Nptatd ptn ptn vss vss nmos_lvt l=40n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06 $ below 0.1 uA a fin, near weak inversion
 Nptatk ptp ptn ptr vss nmos_lvt l=40n nfin=256 asej=3.732e-13 adej=3.732e-13 psej=1.3932e-05 pdej=1.3932e-05 $ eight diodes
-Rptat ptr vss {27k*rscale} $ 2.1 uA at tt
+Rptat ptr vss {27.5k*rscale} $ 2.1 uA at tt
 Npptatd ptp ptp vdd vdd pmos_lvt l=100n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07 $ long, to keep the mirror out of weak inversion
 Npptatm ptn ptp vdd vdd pmos_lvt l=100n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
 Cptn ptn vss {cw*cscale}
