@@ -28,10 +28,10 @@ Cptr ptr vss {cw*cscale}
 Cptpdec ptp vdd {0.2p*cscale}
 
 * Start the core
-* The core has a second solution with no current. A subthreshold PMOS then lifts kick, which pulls ptp down
-* until the core's diode takes over and drops kick to ground. Its gate is on the ladder rather
-* than on pref: any load on pref couples the pump's comparator edges into the stiff resistor
-* reference, where ngspice stops with a timestep too small at ff_cold.
+* The core has a second solution with no current. A subthreshold PMOS then lifts kick, which
+* pulls ptp down until the core's diode takes over and drops kick to ground. Its gate is on the
+* ladder rather than on pref, because kick next to pref coupled the pump's comparator edges into
+* the stiff resistor reference, where ngspice stopped with a timestep too small at ff_cold.
 Npkick kick vref_hi vdd vdd pmos_lvt l=40n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ 0.03 to 0.3 uA
 Nnkick kick ptn vss vss nmos_lvt l=40n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
 Nnstart ptp kick vss vss nmos_lvt l=80n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ long, so that it starts the core gently
@@ -41,7 +41,7 @@ Ckick kick vss {cw*cscale}
 Npcp ibias_cp ptp vdd vdd pmos_lvt l=100n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
 
 * Divide the supply into the VCTRL references
-* The ladder runs near 250 uA so that vmid settles the 2.5 pF loop capacitor through the hold
+* The ladder runs near 250 uA so that vmid settles the 2 pF loop capacitor through the hold
 * switch to 1 mV within 20 ns at ss_hot.
 Rtop vdd vref_hi {0.8k*rscale}
 Rhi vref_hi vmid {0.6k*rscale}
