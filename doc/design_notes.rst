@@ -18,7 +18,8 @@ Plan's band span cannot cover the corners
 Loop gain twice the plan's
     The wider reach gives about 96 ps/V at 6.4 GHz (tt, band 10, ``loop``
     bench), against the plan's 35 ps/V. With 200 uA into 1 pF the loop gain G
-    would be about 0.3. The loop capacitor is 2.5 pF, which puts G near 0.14.
+    would be about 0.3. The loop capacitor was 2.5 pF, which put G near 0.14
+    (it is now 2 pF, with a pump current scaled to match).
 
 Output duty cycle
     With only the NMOS side starved, ckp ran at 36% duty. A tap inverter with a
@@ -316,7 +317,39 @@ Hold settling with the larger loop capacitor
     Hold settling was first measured with a 1 pF loop capacitor. With 2.5 pF
     and the present reference ladder, VCTRL reaches vmid within 1 mV from
     either reference in 13.3 ns at tt, 18.8 ns at ss_hot and 9.0 ns at ff_cold
-    (``pump_dev.sp``), inside the 20 ns goal.
+    (``pump_dev.sp``), inside the 20 ns goal. The loop capacitor is now 2 pF
+    (see "Loop gain followed the passives").
+
+Loop gain followed the passives
+    The pump's current was mirrored from a resistor reference, so it followed
+    1/rscale while the loop capacitor followed cscale. ICP/C was 0.73 of tt at
+    ss_hot and 1.45 at ff_cold, and with the ring's gain G ran from 0.070 at
+    ss_hot to 0.248 at ff_cold, under the plan's floor at one end and near the
+    bandwidth limit at the other. The pump now runs from a PTAT core in the
+    bias block (kT/q ln 8 across 27.5 kohm), whose current rises from ff_cold
+    to ss_hot about as the resistor and capacitor product does, so ICP/C is
+    within 11% over the corners. The CML and ring bias currents still come
+    from the resistor reference. With the old ring, G at the trim point became
+    0.094, 0.092 and 0.194 (model bench at ss_hot, tt and ff_cold). At ff,
+    125 C and 0.665 V the PTAT current moves G the wrong way, to 0.244 at that
+    crossing's lock point.
+
+UP headroom at ss_hot
+    With the PTAT current at full level the UP path ran out near vref_hi at
+    ss_hot: the dump node sat 27.8 mV below VCTRL, with 11% mismatch and
+    -2.3 ps of offset. The pump current and the loop capacitor are both scaled
+    to 0.8 (2 pF), and the UP switches and source are wider (24 and 140 fins).
+
+Core start-up at ff_cold
+    The PTAT core has a second solution with no current, so a subthreshold
+    PMOS lifts a start node that pulls the core's PMOS gate down. With that
+    PMOS gated from pref, the pump's comparator edges coupled into the stiff
+    resistor reference and the hold run at ff_cold stopped with a timestep too
+    small. Its gate is on vref_hi. From rest the pump current is within 1% in
+    59, 35 and 80 ns at tt, ss_hot and ff_cold (``bias_dev.sp``). The pump
+    decks' operating points at ff_cold remain fragile: plain Newton from zero
+    gives NaN and gmin stepping completes only for some bias variants, which
+    is open.
 
 Simulator traps
 ---------------
