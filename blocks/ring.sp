@@ -5,97 +5,134 @@
 * receive the reference
 Nref1n ref_bar ref vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ light load on the bench source
 Nref1p ref_bar ref vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
-Nref2n ref_in ref_bar vss vss nmos_lvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07 $ drives the mux reference pair
-Nref2p ref_in ref_bar vdd vdd pmos_lvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07
+Nref2n ref_in ref_bar vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07 $ drives the mux reference pair
+Nref2p ref_in ref_bar vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 
 * receive the select
-* sel_fb falls about with sel_ref's rise, and when SEL falls it rises a stage before sel_ref
-* falls, so the NMOS branches overlap. The select path is slvt from the ring tap to here,
-* which shortens its delay and its spread over the corners.
-Nselfbn sel_fb sel vss vss nmos_slvt l=20n nfin=24 asej=3.499e-14 adej=3.499e-14 psej=1.404e-6 pdej=1.404e-6 $ slow fall, so the feedback branch is released late
-Nselfbp sel_fb sel vdd vdd pmos_slvt l=20n nfin=64 asej=9.331e-14 adej=9.331e-14 psej=3.564e-6 pdej=3.564e-6
-Nselbarn sel_bar sel vss vss nmos_slvt l=20n nfin=24 asej=3.499e-14 adej=3.499e-14 psej=1.404e-6 pdej=1.404e-6
-Nselbarp sel_bar sel vdd vdd pmos_slvt l=20n nfin=24 asej=3.499e-14 adej=3.499e-14 psej=1.404e-6 pdej=1.404e-6
-Nselrefn sel_ref sel_bar vss vss nmos_slvt l=20n nfin=64 asej=9.331e-14 adej=9.331e-14 psej=3.564e-6 pdej=3.564e-6 $ reference selects of mux and copy
-Nselrefp sel_ref sel_bar vdd vdd pmos_slvt l=20n nfin=64 asej=9.331e-14 adej=9.331e-14 psej=3.564e-6 pdej=3.564e-6
+Nlate1n sel_d1 sel vss vss nmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nlate1p sel_d1 sel vdd vdd pmos_slvt l=40n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nlate2n sel_d2 sel_d1 vss vss nmos_slvt l=40n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nlate2p sel_d2 sel_d1 vdd vdd pmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nlate3n sel_d3 sel_d2 vss vss nmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nlate3p sel_d3 sel_d2 vdd vdd pmos_slvt l=40n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nlate4n sel_late sel_d3 vss vss nmos_slvt l=40n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nlate4p sel_late sel_d3 vdd vdd pmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nwinpa win_p sel vdd vdd pmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Nwinpb win_bar sel_late win_p vdd pmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Nwinna win_bar sel vss vss nmos_slvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nwinnb win_bar sel_late vss vss nmos_slvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nfbbn feedback_bar feedback vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nfbbp feedback_bar feedback vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Ndonea done inject done_a vdd pmos_slvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
+Ndoneb done_a feedback_bar done_b vdd pmos_slvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
+Ndonec done_b win_bar vdd vdd pmos_slvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
+Ndoner done win_bar vss vss nmos_slvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
+Ndonebn done_bar done vss vss nmos_slvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07
+Ndonebp done_bar done vdd vdd pmos_slvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
+Nkeepn done done_bar vss vss nmos_lvt l=40n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nkeepp done done_bar vdd vdd pmos_lvt l=40n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nguardpa sel_up feedback guard_a vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Nguardpb guard_a done guard_b vdd pmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Nguardpc guard_b win_bar guard_c vdd pmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Nguardpd guard_c ref_bar vdd vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Nguardna sel_up feedback vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nguardnb sel_up done vss vss nmos_slvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nguardnc sel_up win_bar vss vss nmos_slvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
+Nselrefn sel_ref sel_fb vss vss nmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Nselrefp sel_ref sel_fb vdd vdd pmos_slvt l=20n nfin=24 asej=3.499e-14 adej=3.499e-14 psej=1.404e-06 pdej=1.404e-06
+Nselfbpa sel_fb done_bar vdd vdd pmos_slvt l=20n nfin=24 asej=3.499e-14 adej=3.499e-14 psej=1.404e-06 pdej=1.404e-06
+Nselfbpb sel_fb sel selfb_p vdd pmos_slvt l=20n nfin=24 asej=3.499e-14 adej=3.499e-14 psej=1.404e-06 pdej=1.404e-06
+Nselfbpc selfb_p sel_late vdd vdd pmos_slvt l=20n nfin=24 asej=3.499e-14 adej=3.499e-14 psej=1.404e-06 pdej=1.404e-06
+Nselfbnb sel_fb sel selfb_n vss nmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Nselfbnc sel_fb sel_late selfb_n vss nmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Nselfbna selfb_n done_bar vss vss nmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Ncpfbpa copy_fb vdd vdd vdd pmos_slvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Ncpfbpb copy_fb sel cpfb_p vdd pmos_slvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Ncpfbpc cpfb_p vss vdd vdd pmos_slvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Ncpfbnb copy_fb sel cpfb_n vss nmos_slvt l=20n nfin=5 asej=7.29e-15 adej=7.29e-15 psej=3.78e-07 pdej=3.78e-07
+Ncpfbnc copy_fb vss cpfb_n vss nmos_slvt l=20n nfin=5 asej=7.29e-15 adej=7.29e-15 psej=3.78e-07 pdej=3.78e-07
+Ncpfbna cpfb_n vdd vss vss nmos_slvt l=20n nfin=5 asej=7.29e-15 adej=7.29e-15 psej=3.78e-07 pdej=3.78e-07
+Ncprefn copy_ref copy_fb vss vss nmos_slvt l=20n nfin=5 asej=7.29e-15 adej=7.29e-15 psej=3.78e-07 pdej=3.78e-07
+Ncprefp copy_ref copy_fb vdd vdd pmos_slvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 
 * terminate the ring bias
 * The ring does not use this current, which is small against its milliamperes.
 Nbias ibias_ring ibias_ring vss vss nmos_lvt l=40n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ 20 uA diode
 
 * inject through the mux stage
-* Each branch is a series pair. The reference branch has its enable next to the output, so
-* the idle reference never changes the drive or the load of the feedback branch.
-Nmuxna1 mux_ref ref_in vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.968e-06 pdej=4.968e-06 $ many fins for edge matching
-Nmuxna2 inject sel_ref mux_ref vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.968e-06 pdej=4.968e-06
-Nmuxnb1 inject feedback mux_fb vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
-Nmuxnb2 mux_fb sel_fb vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
-Nmuxpa1 mux_upr ref_in vdd vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06 $ series pairs keep the drive free of the idle input
-Nmuxpa2 inject sel_fb mux_upr vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06 $ enable at the output hides the idle input
-Nmuxpb1 inject feedback mux_upf vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
-Nmuxpb2 mux_upf sel_ref vdd vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
+Nmuxna1 mux_ref ref_in ring_foot vss nmos_lvt l=40n nfin=130 asej=1.895e-13 adej=1.895e-13 psej=7.128e-06 pdej=7.128e-06
+Nmuxna2 inject sel_ref mux_ref vss nmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
+Nmuxnb1 mux_fb feedback ring_foot vss nmos_lvt l=40n nfin=84 asej=1.225e-13 adej=1.225e-13 psej=4.644e-06 pdej=4.644e-06
+Nmuxnb2 inject sel_fb mux_fb vss nmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
+Nmuxpa1 mux_upr ref_in vdd vdd pmos_lvt l=40n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nmuxpa2 inject sel_fb mux_upr vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nmuxpb1 mux_upf feedback vdd vdd pmos_lvt l=40n nfin=180 asej=2.624e-13 adej=2.624e-13 psej=9.828e-06 pdej=9.828e-06
+Nmuxpb2 inject sel_up mux_upf vdd pmos_lvt l=20n nfin=64 asej=9.331e-14 adej=9.331e-14 psej=3.564e-06 pdej=3.564e-06
 
 * invert twice to close the ring
-Nstg2n ring2 inject ring_foot vss nmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.59e-06 pdej=6.59e-06 $ l=40n for flicker
-Nstg2p ring2 inject vdd vdd pmos_lvt l=40n nfin=150 asej=2.187e-13 adej=2.187e-13 psej=8.21e-06 pdej=8.21e-06
-Nstg3n feedback ring2 ring_foot vss nmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.59e-06 pdej=6.59e-06
-Nstg3p feedback ring2 vdd vdd pmos_lvt l=40n nfin=150 asej=2.187e-13 adej=2.187e-13 psej=8.21e-06 pdej=8.21e-06
+Nstg2n ring2 inject ring_foot vss nmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
+Nstg2p ring2 inject vdd vdd pmos_lvt l=40n nfin=240 asej=3.499e-13 adej=3.499e-13 psej=1.307e-05 pdej=1.307e-05
+Nstg3n feedback ring2 ring_foot vss nmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
+Nstg3p feedback ring2 vdd vdd pmos_lvt l=40n nfin=240 asej=3.499e-13 adej=3.499e-13 psej=1.307e-05 pdej=1.307e-05
 
 * load the ring nodes with gate pairs
-* These device loads slow band 15 to its target, and unlike plain capacitors they do not move with the corner scale.
-Nldring2n vss ring2 vss vss nmos_lvt l=80n nfin=216 asej=3.149e-13 adej=3.149e-13 psej=1.177e-5 pdej=1.177e-5 $ long gate, more load a fin
-Nldring2p vdd ring2 vdd vdd pmos_lvt l=80n nfin=216 asej=3.149e-13 adej=3.149e-13 psej=1.177e-5 pdej=1.177e-5
-Nldfeedbackn vss feedback vss vss nmos_lvt l=80n nfin=216 asej=3.149e-13 adej=3.149e-13 psej=1.177e-5 pdej=1.177e-5 $ long gate, more load a fin
-Nldfeedbackp vdd feedback vdd vdd pmos_lvt l=80n nfin=216 asej=3.149e-13 adej=3.149e-13 psej=1.177e-5 pdej=1.177e-5
+Nldring2n vss ring2 vss vss nmos_lvt l=80n nfin=60 asej=8.748e-14 adej=8.748e-14 psej=3.348e-06 pdej=3.348e-06
+Nldring2p vdd ring2 vdd vdd pmos_lvt l=80n nfin=60 asej=8.748e-14 adej=8.748e-14 psej=3.348e-06 pdej=3.348e-06
+Nldfeedbackn vss feedback vss vss nmos_lvt l=80n nfin=60 asej=8.748e-14 adej=8.748e-14 psej=3.348e-06 pdej=3.348e-06
+Nldfeedbackp vdd feedback vdd vdd pmos_lvt l=80n nfin=60 asej=8.748e-14 adej=8.748e-14 psej=3.348e-06 pdej=3.348e-06
 
 * starve the ring lightly
-Nfootctrl ring_foot vctrl vss vss nmos_lvt l=40n nfin=220 asej=3.208e-13 adej=3.208e-13 psej=1.199e-5 pdej=1.199e-5 $ tuning
-Nfooton ring_foot vdd vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06 $ floor
+Nfootctrl ring_foot vctrl vss vss nmos_lvt l=40n nfin=220 asej=3.208e-13 adej=3.208e-13 psej=1.199e-05 pdej=1.199e-05
+Nfooton ring_foot vdd vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.968e-06 pdej=4.968e-06
 
 * make the natural edge in the replica
-Nrepna1 natural vss rep_ref vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
-Nrepna2 rep_ref vss vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
-Nrepnb1 natural feedback rep_fb vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
-Nrepnb2 rep_fb vdd vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
-Nreppa1 natural vdd rep_upr vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
-Nreppa2 rep_upr vss vdd vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
-Nreppb1 natural feedback rep_upf vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
-Nreppb2 rep_upf vss vdd vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
-Nrepln natural_load natural rep_foot vss nmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.59e-06 pdej=6.59e-06 $ copy of stage 2
-Nreplp natural_load natural vdd vdd pmos_lvt l=40n nfin=150 asej=2.187e-13 adej=2.187e-13 psej=8.21e-06 pdej=8.21e-06
+Nrepna1 rep_ref vss rep_foot vss nmos_lvt l=40n nfin=130 asej=1.895e-13 adej=1.895e-13 psej=7.128e-06 pdej=7.128e-06
+Nrepna2 natural vss rep_ref vss nmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
+Nrepnb1 rep_fb feedback rep_foot vss nmos_lvt l=40n nfin=84 asej=1.225e-13 adej=1.225e-13 psej=4.644e-06 pdej=4.644e-06
+Nrepnb2 natural vdd rep_fb vss nmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
+Nreppa1 rep_upr vdd vdd vdd pmos_lvt l=40n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nreppa2 natural vdd rep_upr vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nreppb1 rep_upf feedback vdd vdd pmos_lvt l=40n nfin=180 asej=2.624e-13 adej=2.624e-13 psej=9.828e-06 pdej=9.828e-06
+Nreppb2 natural vss rep_upf vdd pmos_lvt l=20n nfin=64 asej=9.331e-14 adej=9.331e-14 psej=3.564e-06 pdej=3.564e-06
+Nrepln natural_load natural rep_foot vss nmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
+Nreplp natural_load natural vdd vdd pmos_lvt l=40n nfin=240 asej=3.499e-13 adej=3.499e-13 psej=1.307e-05 pdej=1.307e-05
+Nrepld2n vss natural_load vss vss nmos_lvt l=80n nfin=60 asej=8.748e-14 adej=8.748e-14 psej=3.348e-06 pdej=3.348e-06
+Nrepld2p vdd natural_load vdd vdd pmos_lvt l=80n nfin=60 asej=8.748e-14 adej=8.748e-14 psej=3.348e-06 pdej=3.348e-06
+Nrep3n natural_load3 natural_load rep_foot vss nmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
+Nrep3p natural_load3 natural_load vdd vdd pmos_lvt l=40n nfin=240 asej=3.499e-13 adej=3.499e-13 psej=1.307e-05 pdej=1.307e-05
+Nrepld3n vss natural_load3 vss vss nmos_lvt l=80n nfin=60 asej=8.748e-14 adej=8.748e-14 psej=3.348e-06 pdej=3.348e-06
+Nrepld3p vdd natural_load3 vdd vdd pmos_lvt l=80n nfin=60 asej=8.748e-14 adej=8.748e-14 psej=3.348e-06 pdej=3.348e-06
 
-* load the replica like the clock tap on the mux output
-Ntapdn natural_tap natural vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-7 pdej=4.32e-7
-Ntapdp natural_tap natural vdd vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-7 pdej=3.24e-7
-Ntapln vss natural_tap vss vss nmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-7 pdej=9.72e-7 $ gate load of the clock buffer
-Ntaplp vdd natural_tap vdd vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-7 pdej=9.72e-7
+* load the replica like the clock tap and release inverter on the mux output
+Ntapdn natural_tap natural vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
+Ntapdp natural_tap natural vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
+Ntapln vss natural_tap vss vss nmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Ntaplp vdd natural_tap vdd vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Nnatldp vdd natural vdd vdd pmos_slvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
 
 * delay the select through a mux copy
-* The copy takes sel_ref and sel_fb as the mux does, so SEL_PD lies about the gated edges as
-* the selects lie about the replaced edge.
-Nsdlna1 sel_copy vdd sdl_ref vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
-Nsdlna2 sdl_ref sel_ref vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
-Nsdlnb1 sel_copy vss sdl_fb vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
-Nsdlnb2 sdl_fb sel_fb vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.97e-06 pdej=4.97e-06
-Nsdlpa1 sel_copy vdd sdl_upr vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
-Nsdlpa2 sdl_upr sel_fb vdd vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
-Nsdlpb1 sel_copy vss sdl_upf vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
-Nsdlpb2 sdl_upf sel_ref vdd vdd pmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
-Nsdlln sel_copy_load sel_copy rep_foot vss nmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.59e-06 pdej=6.59e-06 $ copy of stage 2
-Nsdllp sel_copy_load sel_copy vdd vdd pmos_lvt l=40n nfin=150 asej=2.187e-13 adej=2.187e-13 psej=8.21e-06 pdej=8.21e-06
+Nsdlna1 sdl_ref vdd vss vss nmos_lvt l=40n nfin=43 asej=6.269e-14 adej=6.269e-14 psej=2.43e-06 pdej=2.43e-06
+Nsdlna2 sel_copy copy_ref sdl_ref vss nmos_lvt l=20n nfin=11 asej=1.604e-14 adej=1.604e-14 psej=7.02e-07 pdej=7.02e-07
+Nsdlnb1 sdl_fb vss vss vss nmos_lvt l=40n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-06 pdej=1.62e-06
+Nsdlnb2 sel_copy copy_fb sdl_fb vss nmos_lvt l=20n nfin=11 asej=1.604e-14 adej=1.604e-14 psej=7.02e-07 pdej=7.02e-07
+Nsdlpa1 sdl_upr vdd vdd vdd pmos_lvt l=40n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-07 pdej=2.7e-07
+Nsdlpa2 sel_copy copy_fb sdl_upr vdd pmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.242e-06 pdej=1.242e-06
+Nsdlpb1 sdl_upf vss vdd vdd pmos_lvt l=40n nfin=60 asej=8.748e-14 adej=8.748e-14 psej=3.348e-06 pdej=3.348e-06
+Nsdlpb2 sel_copy copy_ref sdl_upf vdd pmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.242e-06 pdej=1.242e-06
+Nsdlln sel_copy_load sel_copy rep_foot vss nmos_lvt l=40n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
+Nsdllp sel_copy_load sel_copy vdd vdd pmos_lvt l=40n nfin=80 asej=1.166e-13 adej=1.166e-13 psej=4.428e-06 pdej=4.428e-06
 
 * starve the replica and copy loads apart from the ring
-* The copy switches once a reference period, so on the ring's foot it would stretch one ring period in sixteen.
-Nrepfootctrl rep_foot vctrl vss vss nmos_lvt l=40n nfin=220 asej=3.208e-13 adej=3.208e-13 psej=1.199e-5 pdej=1.199e-5 $ copy of the ring foot
-Nrepfooton rep_foot vdd vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.968e-6 pdej=4.968e-6
+Nrepfootctrl rep_foot vctrl vss vss nmos_lvt l=40n nfin=220 asej=3.208e-13 adej=3.208e-13 psej=1.199e-05 pdej=1.199e-05
+Nrepfooton rep_foot vdd vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.968e-06 pdej=4.968e-06
 
 * buffer the edges
-Ninjbn inj_edge inject vss vss nmos_lvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07 $ wide for matching
+Ninjbn inj_edge inject vss vss nmos_lvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07
 Ninjbp inj_edge inject vdd vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
-Nnatbn nat_edge natural vss vss nmos_lvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07
-Nnatbp nat_edge natural vdd vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
-Nsdlbn sel_pd sel_copy vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-7 pdej=5.4e-7 $ weak pull-down and strong pull-up widen the window
-Nsdlbp sel_pd sel_copy vdd vdd pmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-6 pdej=1.188e-6
+Nnatbn2 nat_edge natural vss vss nmos_lvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07
+Nnatbp2 nat_edge natural vdd vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Nsdlbn sel_pd sel_copy vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nsdlbp sel_pd sel_copy vdd vdd pmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
 
 * decode the band
 Ndec1n band3_bar band3 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
@@ -200,74 +237,164 @@ Ndec15upa cap_on15 high3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458
 Ndec15upb cap_on15 low3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 
 * switch the band capacitors
-Cunit1a ring2 unit1a {35.900f*cscale}
-Nsw1a unit1a cap_on1 vss vss nmos_lvt l=20n nfin=54 asej=7.873e-14 adej=7.873e-14 psej=3.02e-06 pdej=3.02e-06 $ on RC near 3 ps
-Cunit1b feedback unit1b {35.900f*cscale}
-Nsw1b unit1b cap_on1 vss vss nmos_lvt l=20n nfin=54 asej=7.873e-14 adej=7.873e-14 psej=3.02e-06 pdej=3.02e-06
-Cunit2a ring2 unit2a {33.400f*cscale}
-Nsw2a unit2a cap_on2 vss vss nmos_lvt l=20n nfin=50 asej=7.29e-14 adej=7.29e-14 psej=2.81e-06 pdej=2.81e-06
-Cunit2b feedback unit2b {33.400f*cscale}
-Nsw2b unit2b cap_on2 vss vss nmos_lvt l=20n nfin=50 asej=7.29e-14 adej=7.29e-14 psej=2.81e-06 pdej=2.81e-06
-Cunit3a ring2 unit3a {31.100f*cscale}
-Nsw3a unit3a cap_on3 vss vss nmos_lvt l=20n nfin=47 asej=6.853e-14 adej=6.853e-14 psej=2.65e-06 pdej=2.65e-06
-Cunit3b feedback unit3b {31.100f*cscale}
-Nsw3b unit3b cap_on3 vss vss nmos_lvt l=20n nfin=47 asej=6.853e-14 adej=6.853e-14 psej=2.65e-06 pdej=2.65e-06
-Cunit4a ring2 unit4a {28.900f*cscale}
+Cunit1a inject unit1a {16.761f*cscale}
+Nsw1a unit1a cap_on1 vss vss nmos_lvt l=20n nfin=54 asej=7.873e-14 adej=7.873e-14 psej=3.024e-06 pdej=3.024e-06
+Cunit1b ring2 unit1b {16.761f*cscale}
+Nsw1b unit1b cap_on1 vss vss nmos_lvt l=20n nfin=54 asej=7.873e-14 adej=7.873e-14 psej=3.024e-06 pdej=3.024e-06
+Cunit1c feedback unit1c {16.761f*cscale}
+Nsw1c unit1c cap_on1 vss vss nmos_lvt l=20n nfin=54 asej=7.873e-14 adej=7.873e-14 psej=3.024e-06 pdej=3.024e-06
+Cunit1d natural unit1d {16.761f*cscale}
+Nsw1d unit1d cap_on1 vss vss nmos_lvt l=20n nfin=54 asej=7.873e-14 adej=7.873e-14 psej=3.024e-06 pdej=3.024e-06
+Cunit1e natural_load unit1e {16.761f*cscale}
+Nsw1e unit1e cap_on1 vss vss nmos_lvt l=20n nfin=54 asej=7.873e-14 adej=7.873e-14 psej=3.024e-06 pdej=3.024e-06
+Cunit2a inject unit2a {15.360f*cscale}
+Nsw2a unit2a cap_on2 vss vss nmos_lvt l=20n nfin=50 asej=7.29e-14 adej=7.29e-14 psej=2.808e-06 pdej=2.808e-06
+Cunit2b ring2 unit2b {15.360f*cscale}
+Nsw2b unit2b cap_on2 vss vss nmos_lvt l=20n nfin=50 asej=7.29e-14 adej=7.29e-14 psej=2.808e-06 pdej=2.808e-06
+Cunit2c feedback unit2c {15.360f*cscale}
+Nsw2c unit2c cap_on2 vss vss nmos_lvt l=20n nfin=50 asej=7.29e-14 adej=7.29e-14 psej=2.808e-06 pdej=2.808e-06
+Cunit2d natural unit2d {15.360f*cscale}
+Nsw2d unit2d cap_on2 vss vss nmos_lvt l=20n nfin=50 asej=7.29e-14 adej=7.29e-14 psej=2.808e-06 pdej=2.808e-06
+Cunit2e natural_load unit2e {15.360f*cscale}
+Nsw2e unit2e cap_on2 vss vss nmos_lvt l=20n nfin=50 asej=7.29e-14 adej=7.29e-14 psej=2.808e-06 pdej=2.808e-06
+Cunit3a inject unit3a {14.087f*cscale}
+Nsw3a unit3a cap_on3 vss vss nmos_lvt l=20n nfin=47 asej=6.853e-14 adej=6.853e-14 psej=2.646e-06 pdej=2.646e-06
+Cunit3b ring2 unit3b {14.087f*cscale}
+Nsw3b unit3b cap_on3 vss vss nmos_lvt l=20n nfin=47 asej=6.853e-14 adej=6.853e-14 psej=2.646e-06 pdej=2.646e-06
+Cunit3c feedback unit3c {14.087f*cscale}
+Nsw3c unit3c cap_on3 vss vss nmos_lvt l=20n nfin=47 asej=6.853e-14 adej=6.853e-14 psej=2.646e-06 pdej=2.646e-06
+Cunit3d natural unit3d {14.087f*cscale}
+Nsw3d unit3d cap_on3 vss vss nmos_lvt l=20n nfin=47 asej=6.853e-14 adej=6.853e-14 psej=2.646e-06 pdej=2.646e-06
+Cunit3e natural_load unit3e {14.087f*cscale}
+Nsw3e unit3e cap_on3 vss vss nmos_lvt l=20n nfin=47 asej=6.853e-14 adej=6.853e-14 psej=2.646e-06 pdej=2.646e-06
+Cunit4a inject unit4a {12.894f*cscale}
 Nsw4a unit4a cap_on4 vss vss nmos_lvt l=20n nfin=43 asej=6.269e-14 adej=6.269e-14 psej=2.43e-06 pdej=2.43e-06
-Cunit4b feedback unit4b {28.900f*cscale}
+Cunit4b ring2 unit4b {12.894f*cscale}
 Nsw4b unit4b cap_on4 vss vss nmos_lvt l=20n nfin=43 asej=6.269e-14 adej=6.269e-14 psej=2.43e-06 pdej=2.43e-06
-Cunit5a ring2 unit5a {27.000f*cscale}
-Nsw5a unit5a cap_on5 vss vss nmos_lvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.27e-06 pdej=2.27e-06
-Cunit5b feedback unit5b {27.000f*cscale}
-Nsw5b unit5b cap_on5 vss vss nmos_lvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.27e-06 pdej=2.27e-06
-Cunit6a ring2 unit6a {25.100f*cscale}
+Cunit4c feedback unit4c {12.894f*cscale}
+Nsw4c unit4c cap_on4 vss vss nmos_lvt l=20n nfin=43 asej=6.269e-14 adej=6.269e-14 psej=2.43e-06 pdej=2.43e-06
+Cunit4d natural unit4d {12.894f*cscale}
+Nsw4d unit4d cap_on4 vss vss nmos_lvt l=20n nfin=43 asej=6.269e-14 adej=6.269e-14 psej=2.43e-06 pdej=2.43e-06
+Cunit4e natural_load unit4e {12.894f*cscale}
+Nsw4e unit4e cap_on4 vss vss nmos_lvt l=20n nfin=43 asej=6.269e-14 adej=6.269e-14 psej=2.43e-06 pdej=2.43e-06
+Cunit5a inject unit5a {11.866f*cscale}
+Nsw5a unit5a cap_on5 vss vss nmos_lvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
+Cunit5b ring2 unit5b {11.866f*cscale}
+Nsw5b unit5b cap_on5 vss vss nmos_lvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
+Cunit5c feedback unit5c {11.866f*cscale}
+Nsw5c unit5c cap_on5 vss vss nmos_lvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
+Cunit5d natural unit5d {11.866f*cscale}
+Nsw5d unit5d cap_on5 vss vss nmos_lvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
+Cunit5e natural_load unit5e {11.866f*cscale}
+Nsw5e unit5e cap_on5 vss vss nmos_lvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
+Cunit6a inject unit6a {10.866f*cscale}
 Nsw6a unit6a cap_on6 vss vss nmos_lvt l=20n nfin=38 asej=5.54e-14 adej=5.54e-14 psej=2.16e-06 pdej=2.16e-06
-Cunit6b feedback unit6b {25.100f*cscale}
+Cunit6b ring2 unit6b {10.866f*cscale}
 Nsw6b unit6b cap_on6 vss vss nmos_lvt l=20n nfin=38 asej=5.54e-14 adej=5.54e-14 psej=2.16e-06 pdej=2.16e-06
-Cunit7a ring2 unit7a {23.400f*cscale}
-Nsw7a unit7a cap_on7 vss vss nmos_lvt l=20n nfin=35 asej=5.103e-14 adej=5.103e-14 psej=2e-06 pdej=2e-06
-Cunit7b feedback unit7b {23.400f*cscale}
-Nsw7b unit7b cap_on7 vss vss nmos_lvt l=20n nfin=35 asej=5.103e-14 adej=5.103e-14 psej=2e-06 pdej=2e-06
-Cunit8a ring2 unit8a {21.800f*cscale}
+Cunit6c feedback unit6c {10.866f*cscale}
+Nsw6c unit6c cap_on6 vss vss nmos_lvt l=20n nfin=38 asej=5.54e-14 adej=5.54e-14 psej=2.16e-06 pdej=2.16e-06
+Cunit6d natural unit6d {10.866f*cscale}
+Nsw6d unit6d cap_on6 vss vss nmos_lvt l=20n nfin=38 asej=5.54e-14 adej=5.54e-14 psej=2.16e-06 pdej=2.16e-06
+Cunit6e natural_load unit6e {10.866f*cscale}
+Nsw6e unit6e cap_on6 vss vss nmos_lvt l=20n nfin=38 asej=5.54e-14 adej=5.54e-14 psej=2.16e-06 pdej=2.16e-06
+Cunit7a inject unit7a {9.978f*cscale}
+Nsw7a unit7a cap_on7 vss vss nmos_lvt l=20n nfin=35 asej=5.103e-14 adej=5.103e-14 psej=1.998e-06 pdej=1.998e-06
+Cunit7b ring2 unit7b {9.978f*cscale}
+Nsw7b unit7b cap_on7 vss vss nmos_lvt l=20n nfin=35 asej=5.103e-14 adej=5.103e-14 psej=1.998e-06 pdej=1.998e-06
+Cunit7c feedback unit7c {9.978f*cscale}
+Nsw7c unit7c cap_on7 vss vss nmos_lvt l=20n nfin=35 asej=5.103e-14 adej=5.103e-14 psej=1.998e-06 pdej=1.998e-06
+Cunit7d natural unit7d {9.978f*cscale}
+Nsw7d unit7d cap_on7 vss vss nmos_lvt l=20n nfin=35 asej=5.103e-14 adej=5.103e-14 psej=1.998e-06 pdej=1.998e-06
+Cunit7e natural_load unit7e {9.978f*cscale}
+Nsw7e unit7e cap_on7 vss vss nmos_lvt l=20n nfin=35 asej=5.103e-14 adej=5.103e-14 psej=1.998e-06 pdej=1.998e-06
+Cunit8a inject unit8a {9.156f*cscale}
 Nsw8a unit8a cap_on8 vss vss nmos_lvt l=20n nfin=33 asej=4.811e-14 adej=4.811e-14 psej=1.89e-06 pdej=1.89e-06
-Cunit8b feedback unit8b {21.800f*cscale}
+Cunit8b ring2 unit8b {9.156f*cscale}
 Nsw8b unit8b cap_on8 vss vss nmos_lvt l=20n nfin=33 asej=4.811e-14 adej=4.811e-14 psej=1.89e-06 pdej=1.89e-06
-Cunit9a ring2 unit9a {20.300f*cscale}
-Nsw9a unit9a cap_on9 vss vss nmos_lvt l=20n nfin=30 asej=4.374e-14 adej=4.374e-14 psej=1.73e-06 pdej=1.73e-06
-Cunit9b feedback unit9b {20.300f*cscale}
-Nsw9b unit9b cap_on9 vss vss nmos_lvt l=20n nfin=30 asej=4.374e-14 adej=4.374e-14 psej=1.73e-06 pdej=1.73e-06
-Cunit10a ring2 unit10a {18.900f*cscale}
+Cunit8c feedback unit8c {9.156f*cscale}
+Nsw8c unit8c cap_on8 vss vss nmos_lvt l=20n nfin=33 asej=4.811e-14 adej=4.811e-14 psej=1.89e-06 pdej=1.89e-06
+Cunit8d natural unit8d {9.156f*cscale}
+Nsw8d unit8d cap_on8 vss vss nmos_lvt l=20n nfin=33 asej=4.811e-14 adej=4.811e-14 psej=1.89e-06 pdej=1.89e-06
+Cunit8e natural_load unit8e {9.156f*cscale}
+Nsw8e unit8e cap_on8 vss vss nmos_lvt l=20n nfin=33 asej=4.811e-14 adej=4.811e-14 psej=1.89e-06 pdej=1.89e-06
+Cunit9a inject unit9a {8.398f*cscale}
+Nsw9a unit9a cap_on9 vss vss nmos_lvt l=20n nfin=30 asej=4.374e-14 adej=4.374e-14 psej=1.728e-06 pdej=1.728e-06
+Cunit9b ring2 unit9b {8.398f*cscale}
+Nsw9b unit9b cap_on9 vss vss nmos_lvt l=20n nfin=30 asej=4.374e-14 adej=4.374e-14 psej=1.728e-06 pdej=1.728e-06
+Cunit9c feedback unit9c {8.398f*cscale}
+Nsw9c unit9c cap_on9 vss vss nmos_lvt l=20n nfin=30 asej=4.374e-14 adej=4.374e-14 psej=1.728e-06 pdej=1.728e-06
+Cunit9d natural unit9d {8.398f*cscale}
+Nsw9d unit9d cap_on9 vss vss nmos_lvt l=20n nfin=30 asej=4.374e-14 adej=4.374e-14 psej=1.728e-06 pdej=1.728e-06
+Cunit9e natural_load unit9e {8.398f*cscale}
+Nsw9e unit9e cap_on9 vss vss nmos_lvt l=20n nfin=30 asej=4.374e-14 adej=4.374e-14 psej=1.728e-06 pdej=1.728e-06
+Cunit10a inject unit10a {7.702f*cscale}
 Nsw10a unit10a cap_on10 vss vss nmos_lvt l=20n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-06 pdej=1.62e-06
-Cunit10b feedback unit10b {18.900f*cscale}
+Cunit10b ring2 unit10b {7.702f*cscale}
 Nsw10b unit10b cap_on10 vss vss nmos_lvt l=20n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-06 pdej=1.62e-06
-Cunit11a ring2 unit11a {17.600f*cscale}
-Nsw11a unit11a cap_on11 vss vss nmos_lvt l=20n nfin=26 asej=3.791e-14 adej=3.791e-14 psej=1.51e-06 pdej=1.51e-06
-Cunit11b feedback unit11b {17.600f*cscale}
-Nsw11b unit11b cap_on11 vss vss nmos_lvt l=20n nfin=26 asej=3.791e-14 adej=3.791e-14 psej=1.51e-06 pdej=1.51e-06
-Cunit12a ring2 unit12a {16.400f*cscale}
-Nsw12a unit12a cap_on12 vss vss nmos_lvt l=20n nfin=25 asej=3.645e-14 adej=3.645e-14 psej=1.46e-06 pdej=1.46e-06
-Cunit12b feedback unit12b {16.400f*cscale}
-Nsw12b unit12b cap_on12 vss vss nmos_lvt l=20n nfin=25 asej=3.645e-14 adej=3.645e-14 psej=1.46e-06 pdej=1.46e-06
-Cunit13a ring2 unit13a {15.200f*cscale}
+Cunit10c feedback unit10c {7.702f*cscale}
+Nsw10c unit10c cap_on10 vss vss nmos_lvt l=20n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-06 pdej=1.62e-06
+Cunit10d natural unit10d {7.702f*cscale}
+Nsw10d unit10d cap_on10 vss vss nmos_lvt l=20n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-06 pdej=1.62e-06
+Cunit10e natural_load unit10e {7.702f*cscale}
+Nsw10e unit10e cap_on10 vss vss nmos_lvt l=20n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-06 pdej=1.62e-06
+Cunit11a inject unit11a {7.064f*cscale}
+Nsw11a unit11a cap_on11 vss vss nmos_lvt l=20n nfin=26 asej=3.791e-14 adej=3.791e-14 psej=1.512e-06 pdej=1.512e-06
+Cunit11b ring2 unit11b {7.064f*cscale}
+Nsw11b unit11b cap_on11 vss vss nmos_lvt l=20n nfin=26 asej=3.791e-14 adej=3.791e-14 psej=1.512e-06 pdej=1.512e-06
+Cunit11c feedback unit11c {7.064f*cscale}
+Nsw11c unit11c cap_on11 vss vss nmos_lvt l=20n nfin=26 asej=3.791e-14 adej=3.791e-14 psej=1.512e-06 pdej=1.512e-06
+Cunit11d natural unit11d {7.064f*cscale}
+Nsw11d unit11d cap_on11 vss vss nmos_lvt l=20n nfin=26 asej=3.791e-14 adej=3.791e-14 psej=1.512e-06 pdej=1.512e-06
+Cunit11e natural_load unit11e {7.064f*cscale}
+Nsw11e unit11e cap_on11 vss vss nmos_lvt l=20n nfin=26 asej=3.791e-14 adej=3.791e-14 psej=1.512e-06 pdej=1.512e-06
+Cunit12a inject unit12a {6.484f*cscale}
+Nsw12a unit12a cap_on12 vss vss nmos_lvt l=20n nfin=25 asej=3.645e-14 adej=3.645e-14 psej=1.458e-06 pdej=1.458e-06
+Cunit12b ring2 unit12b {6.484f*cscale}
+Nsw12b unit12b cap_on12 vss vss nmos_lvt l=20n nfin=25 asej=3.645e-14 adej=3.645e-14 psej=1.458e-06 pdej=1.458e-06
+Cunit12c feedback unit12c {6.484f*cscale}
+Nsw12c unit12c cap_on12 vss vss nmos_lvt l=20n nfin=25 asej=3.645e-14 adej=3.645e-14 psej=1.458e-06 pdej=1.458e-06
+Cunit12d natural unit12d {6.484f*cscale}
+Nsw12d unit12d cap_on12 vss vss nmos_lvt l=20n nfin=25 asej=3.645e-14 adej=3.645e-14 psej=1.458e-06 pdej=1.458e-06
+Cunit12e natural_load unit12e {6.484f*cscale}
+Nsw12e unit12e cap_on12 vss vss nmos_lvt l=20n nfin=25 asej=3.645e-14 adej=3.645e-14 psej=1.458e-06 pdej=1.458e-06
+Cunit13a inject unit13a {5.919f*cscale}
 Nsw13a unit13a cap_on13 vss vss nmos_lvt l=20n nfin=23 asej=3.353e-14 adej=3.353e-14 psej=1.35e-06 pdej=1.35e-06
-Cunit13b feedback unit13b {15.200f*cscale}
+Cunit13b ring2 unit13b {5.919f*cscale}
 Nsw13b unit13b cap_on13 vss vss nmos_lvt l=20n nfin=23 asej=3.353e-14 adej=3.353e-14 psej=1.35e-06 pdej=1.35e-06
-Cunit14a ring2 unit14a {14.200f*cscale}
-Nsw14a unit14a cap_on14 vss vss nmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.24e-06 pdej=1.24e-06
-Cunit14b feedback unit14b {14.200f*cscale}
-Nsw14b unit14b cap_on14 vss vss nmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.24e-06 pdej=1.24e-06
-Cunit15a ring2 unit15a {13.200f*cscale}
-Nsw15a unit15a cap_on15 vss vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.19e-06 pdej=1.19e-06
-Cunit15b feedback unit15b {13.200f*cscale}
-Nsw15b unit15b cap_on15 vss vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.19e-06 pdej=1.19e-06
+Cunit13c feedback unit13c {5.919f*cscale}
+Nsw13c unit13c cap_on13 vss vss nmos_lvt l=20n nfin=23 asej=3.353e-14 adej=3.353e-14 psej=1.35e-06 pdej=1.35e-06
+Cunit13d natural unit13d {5.919f*cscale}
+Nsw13d unit13d cap_on13 vss vss nmos_lvt l=20n nfin=23 asej=3.353e-14 adej=3.353e-14 psej=1.35e-06 pdej=1.35e-06
+Cunit13e natural_load unit13e {5.919f*cscale}
+Nsw13e unit13e cap_on13 vss vss nmos_lvt l=20n nfin=23 asej=3.353e-14 adej=3.353e-14 psej=1.35e-06 pdej=1.35e-06
+Cunit14a inject unit14a {5.447f*cscale}
+Nsw14a unit14a cap_on14 vss vss nmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.242e-06 pdej=1.242e-06
+Cunit14b ring2 unit14b {5.447f*cscale}
+Nsw14b unit14b cap_on14 vss vss nmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.242e-06 pdej=1.242e-06
+Cunit14c feedback unit14c {5.447f*cscale}
+Nsw14c unit14c cap_on14 vss vss nmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.242e-06 pdej=1.242e-06
+Cunit14d natural unit14d {5.447f*cscale}
+Nsw14d unit14d cap_on14 vss vss nmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.242e-06 pdej=1.242e-06
+Cunit14e natural_load unit14e {5.447f*cscale}
+Nsw14e unit14e cap_on14 vss vss nmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.242e-06 pdej=1.242e-06
+Cunit15a inject unit15a {4.987f*cscale}
+Nsw15a unit15a cap_on15 vss vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
+Cunit15b ring2 unit15b {4.987f*cscale}
+Nsw15b unit15b cap_on15 vss vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
+Cunit15c feedback unit15c {4.987f*cscale}
+Nsw15c unit15c cap_on15 vss vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
+Cunit15d natural unit15d {4.987f*cscale}
+Nsw15d unit15d cap_on15 vss vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
+Cunit15e natural_load unit15e {4.987f*cscale}
+Nsw15e unit15e cap_on15 vss vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
 
 * buffer the clock outputs
 * ckp follows the mux output through the swapped drivers. The tap sets where the I and Q
 * quadrants fall against the ring, which the divider's window latch needs, and its low
 * threshold holds ckp high for about 60% of the period, without which the Miller divider's
 * output is too small to clock the CML divider at ss_hot.
-Ntapn clk_a inject vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-7 pdej=4.32e-7 $ sets the ckp duty
-Ntapp clk_a inject vdd vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-7 pdej=3.24e-7
+Ntapn clk_a inject vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07 $ sets the ckp duty
+Ntapp clk_a inject vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
 Nbufbn clk_b clk_a vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 Nbufbp clk_b clk_a vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 Ntgn clk_c vdd clk_a vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
@@ -289,10 +416,8 @@ Nckdn vss ckn vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2
 Nckdp vdd ckn vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
 
 * tap the ring for the select gate
-* Its high half is feedback's low half, which ends at the replaced edge. The selects follow
-* it by about a quarter period through the divider's gate and this block's receiver.
-Ngaten sel_gate feedback vss vss nmos_slvt l=20n nfin=5 asej=7.29e-15 adej=7.29e-15 psej=3.78e-7 pdej=3.78e-7 $ light load on feedback
-Ngatep sel_gate feedback vdd vdd pmos_slvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-7 pdej=3.24e-7
+Ngaten sel_gate feedback vss vss nmos_slvt l=20n nfin=5 asej=7.29e-15 adej=7.29e-15 psej=3.78e-07 pdej=3.78e-07
+Ngatep sel_gate feedback vdd vdd pmos_slvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
 
 * load every internal net
 Cw_band1_bar band1_bar vss {cw*cscale}
@@ -315,6 +440,10 @@ Cw_cap_on9 cap_on9 vss {cw*cscale}
 Cw_clk_a clk_a vss {cw*cscale}
 Cw_clk_b clk_b vss {cw*cscale}
 Cw_clk_c clk_c vss {cw*cscale}
+Cw_copy_fb copy_fb vss {cw*cscale}
+Cw_copy_ref copy_ref vss {cw*cscale}
+Cw_cpfb_n cpfb_n vss {cw*cscale}
+Cw_cpfb_p cpfb_p vss {cw*cscale}
 Cw_dec10u_n dec10u_n vss {cw*cscale}
 Cw_dec10u_p dec10u_p vss {cw*cscale}
 Cw_dec11_mid dec11_mid vss {cw*cscale}
@@ -337,7 +466,15 @@ Cw_dec7u_p dec7u_p vss {cw*cscale}
 Cw_dec9_mid dec9_mid vss {cw*cscale}
 Cw_dec9u_n dec9u_n vss {cw*cscale}
 Cw_dec9u_p dec9u_p vss {cw*cscale}
+Cw_done done vss {cw*cscale}
+Cw_done_a done_a vss {cw*cscale}
+Cw_done_b done_b vss {cw*cscale}
+Cw_done_bar done_bar vss {cw*cscale}
 Cw_feedback feedback vss {cw*cscale}
+Cw_feedback_bar feedback_bar vss {cw*cscale}
+Cw_guard_a guard_a vss {cw*cscale}
+Cw_guard_b guard_b vss {cw*cscale}
+Cw_guard_c guard_c vss {cw*cscale}
 Cw_high1 high1 vss {cw*cscale}
 Cw_high1_bar high1_bar vss {cw*cscale}
 Cw_high2 high2 vss {cw*cscale}
@@ -351,58 +488,112 @@ Cw_low3 low3 vss {cw*cscale}
 Cw_low3_bar low3_bar vss {cw*cscale}
 Cw_mux_fb mux_fb vss {cw*cscale}
 Cw_mux_ref mux_ref vss {cw*cscale}
-Cw_mux_upr mux_upr vss {cw*cscale}
 Cw_mux_upf mux_upf vss {cw*cscale}
+Cw_mux_upr mux_upr vss {cw*cscale}
 Cw_natural natural vss {cw*cscale}
 Cw_natural_load natural_load vss {cw*cscale}
+Cw_natural_load3 natural_load3 vss {cw*cscale}
 Cw_natural_tap natural_tap vss {cw*cscale}
 Cw_ref_bar ref_bar vss {cw*cscale}
 Cw_ref_in ref_in vss {cw*cscale}
 Cw_rep_fb rep_fb vss {cw*cscale}
-Cw_rep_ref rep_ref vss {cw*cscale}
-Cw_rep_upr rep_upr vss {cw*cscale}
-Cw_rep_upf rep_upf vss {cw*cscale}
-Cw_ring2 ring2 vss {cw*cscale}
 Cw_rep_foot rep_foot vss {cw*cscale}
+Cw_rep_ref rep_ref vss {cw*cscale}
+Cw_rep_upf rep_upf vss {cw*cscale}
+Cw_rep_upr rep_upr vss {cw*cscale}
+Cw_ring2 ring2 vss {cw*cscale}
 Cw_ring_foot ring_foot vss {cw*cscale}
 Cw_sdl_fb sdl_fb vss {cw*cscale}
 Cw_sdl_ref sdl_ref vss {cw*cscale}
-Cw_sdl_upr sdl_upr vss {cw*cscale}
 Cw_sdl_upf sdl_upf vss {cw*cscale}
-Cw_sel_bar sel_bar vss {cw*cscale}
+Cw_sdl_upr sdl_upr vss {cw*cscale}
 Cw_sel_copy sel_copy vss {cw*cscale}
 Cw_sel_copy_load sel_copy_load vss {cw*cscale}
+Cw_sel_d1 sel_d1 vss {cw*cscale}
+Cw_sel_d2 sel_d2 vss {cw*cscale}
+Cw_sel_d3 sel_d3 vss {cw*cscale}
 Cw_sel_fb sel_fb vss {cw*cscale}
+Cw_sel_late sel_late vss {cw*cscale}
 Cw_sel_ref sel_ref vss {cw*cscale}
+Cw_sel_up sel_up vss {cw*cscale}
+Cw_selfb_n selfb_n vss {cw*cscale}
+Cw_selfb_p selfb_p vss {cw*cscale}
 Cw_unit10a unit10a vss {cw*cscale}
 Cw_unit10b unit10b vss {cw*cscale}
+Cw_unit10c unit10c vss {cw*cscale}
+Cw_unit10d unit10d vss {cw*cscale}
+Cw_unit10e unit10e vss {cw*cscale}
 Cw_unit11a unit11a vss {cw*cscale}
 Cw_unit11b unit11b vss {cw*cscale}
+Cw_unit11c unit11c vss {cw*cscale}
+Cw_unit11d unit11d vss {cw*cscale}
+Cw_unit11e unit11e vss {cw*cscale}
 Cw_unit12a unit12a vss {cw*cscale}
 Cw_unit12b unit12b vss {cw*cscale}
+Cw_unit12c unit12c vss {cw*cscale}
+Cw_unit12d unit12d vss {cw*cscale}
+Cw_unit12e unit12e vss {cw*cscale}
 Cw_unit13a unit13a vss {cw*cscale}
 Cw_unit13b unit13b vss {cw*cscale}
+Cw_unit13c unit13c vss {cw*cscale}
+Cw_unit13d unit13d vss {cw*cscale}
+Cw_unit13e unit13e vss {cw*cscale}
 Cw_unit14a unit14a vss {cw*cscale}
 Cw_unit14b unit14b vss {cw*cscale}
+Cw_unit14c unit14c vss {cw*cscale}
+Cw_unit14d unit14d vss {cw*cscale}
+Cw_unit14e unit14e vss {cw*cscale}
 Cw_unit15a unit15a vss {cw*cscale}
 Cw_unit15b unit15b vss {cw*cscale}
+Cw_unit15c unit15c vss {cw*cscale}
+Cw_unit15d unit15d vss {cw*cscale}
+Cw_unit15e unit15e vss {cw*cscale}
 Cw_unit1a unit1a vss {cw*cscale}
 Cw_unit1b unit1b vss {cw*cscale}
+Cw_unit1c unit1c vss {cw*cscale}
+Cw_unit1d unit1d vss {cw*cscale}
+Cw_unit1e unit1e vss {cw*cscale}
 Cw_unit2a unit2a vss {cw*cscale}
 Cw_unit2b unit2b vss {cw*cscale}
+Cw_unit2c unit2c vss {cw*cscale}
+Cw_unit2d unit2d vss {cw*cscale}
+Cw_unit2e unit2e vss {cw*cscale}
 Cw_unit3a unit3a vss {cw*cscale}
 Cw_unit3b unit3b vss {cw*cscale}
+Cw_unit3c unit3c vss {cw*cscale}
+Cw_unit3d unit3d vss {cw*cscale}
+Cw_unit3e unit3e vss {cw*cscale}
 Cw_unit4a unit4a vss {cw*cscale}
 Cw_unit4b unit4b vss {cw*cscale}
+Cw_unit4c unit4c vss {cw*cscale}
+Cw_unit4d unit4d vss {cw*cscale}
+Cw_unit4e unit4e vss {cw*cscale}
 Cw_unit5a unit5a vss {cw*cscale}
 Cw_unit5b unit5b vss {cw*cscale}
+Cw_unit5c unit5c vss {cw*cscale}
+Cw_unit5d unit5d vss {cw*cscale}
+Cw_unit5e unit5e vss {cw*cscale}
 Cw_unit6a unit6a vss {cw*cscale}
 Cw_unit6b unit6b vss {cw*cscale}
+Cw_unit6c unit6c vss {cw*cscale}
+Cw_unit6d unit6d vss {cw*cscale}
+Cw_unit6e unit6e vss {cw*cscale}
 Cw_unit7a unit7a vss {cw*cscale}
 Cw_unit7b unit7b vss {cw*cscale}
+Cw_unit7c unit7c vss {cw*cscale}
+Cw_unit7d unit7d vss {cw*cscale}
+Cw_unit7e unit7e vss {cw*cscale}
 Cw_unit8a unit8a vss {cw*cscale}
 Cw_unit8b unit8b vss {cw*cscale}
+Cw_unit8c unit8c vss {cw*cscale}
+Cw_unit8d unit8d vss {cw*cscale}
+Cw_unit8e unit8e vss {cw*cscale}
 Cw_unit9a unit9a vss {cw*cscale}
 Cw_unit9b unit9b vss {cw*cscale}
+Cw_unit9c unit9c vss {cw*cscale}
+Cw_unit9d unit9d vss {cw*cscale}
+Cw_unit9e unit9e vss {cw*cscale}
+Cw_win_bar win_bar vss {cw*cscale}
+Cw_win_p win_p vss {cw*cscale}
 
 .ends ring
