@@ -113,7 +113,9 @@ $bias_ic"
 
 # Time the reference through the injection stage, with the reference selected
 # The deck starts the bias at its operating point, because from zero the bias diode's node stalls
-# the first time step at ff_cold, and the ring's own operating point does not converge there.
+# the first time step at ff_cold, and the ring's own operating point does not converge there. The
+# release latch is held clear, so the stage stays on the reference after its edge, and the mux
+# output starts high, as the ring leaves it before a window.
 cat > "$run/reference.sp" <<DECK
 Reference path delay
 .include $SIGNOFF_HEADER
@@ -129,9 +131,10 @@ Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 ps
 Ncml ibias_cml ibias_cml 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 Vsel sel_src 0 {vdd}
 Rsel sel_src sel 1k
+Vclear xring.done 0 dc 0
 Vctrl vctrl 0 $vctrl_lock
-$(for bit in 3 2 1 0; do echo "Vb$bit b$bit 0 0"; done)
-.ic v(vdd)={vdd}
+$(band_sources "$band" | sed 's/band\([0-3]\)/b\1/g')
+.ic v(vdd)={vdd} v(xring.inject)={vdd}
 $(echo "$bias_ic" | sed 's/v(xtop\./v(/')
 $(reference_delay_control)
 .end

@@ -210,8 +210,14 @@ for band in $(seq 0 15); do
 done
 echo "band_miscounts = $miscounts"
 
-# Time the reference through the injection stage, with the reference selected
-cat > "$run/receiver.sp" <<DECK
+# Time the reference through the injection stage in a band, with the reference selected
+# The delay depends on the band, because the band capacitors load the mux output.
+# The release latch is held clear, so the stage stays on the reference after its edge. The mux
+# output starts high, as the ring leaves it before a window, because the idle reference branch
+# is too weak to raise it within the run.
+reference_delay_at() {
+    local band=$1 vctrl=$2 tag=$3
+    cat > "$run/receiver_$tag.sp" <<DECK
 Reference path delay
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -232,17 +238,16 @@ Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 ps
 Ncml ibias_cml ibias_cml 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 Vsel sel_src 0 {vdd}
 Rsel sel_src sel 1k
-Vctrl vctrl 0 $vmid
-Vb3 b3 0 0
-Vb2 b2 0 0
-Vb1 b1 0 0
-Vb0 b0 0 0
+Vclear xring.done 0 dc 0
+.ic v(xring.inject)={vdd}
+Vctrl vctrl 0 $vctrl
+$(band_sources "$band" | sed 's/band\([0-3]\)/b\1/g')
 $(reference_delay_control)
 .end
 DECK
-run_deck "$run" receiver.sp
-reference_delay=$(figure reference_to_inject "$run/receiver.log")
-echo "# reference to injected edge $reference_delay s"
+    run_deck "$run" "receiver_$tag.sp"
+    figure reference_to_inject "$run/receiver_$tag.log"
+}
 
 # Measure the select windows at the band that serves each end of the range
 least=""
@@ -261,6 +266,8 @@ for target_ghz in 5.6 6.8; do
         || fail "no fine fit of band $band at $target_ghz GHz"
     vctrl=${fit% *}
     echo "# $target_ghz GHz: band $band at VCTRL $vctrl V, dT/dV $(awk -v s="${fit#* }" 'BEGIN { printf "%.1f", s * 1e12 }') ps/V"
+    reference_delay=$(reference_delay_at "$band" "$vctrl" "$tag") || fail "no reference delay in band $band"
+    echo "# $target_ghz GHz: reference to injected edge $reference_delay s"
 
     # Run to the first window after 1.8 ns with the reference low, then place the reference
     # The run pauses as the window latch takes the window. The replaced edge is then the next

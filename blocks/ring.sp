@@ -15,8 +15,12 @@ Nlate2n sel_d2 sel_d1 vss vss nmos_slvt l=40n nfin=2 asej=2.916e-15 adej=2.916e-
 Nlate2p sel_d2 sel_d1 vdd vdd pmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
 Nlate3n sel_d3 sel_d2 vss vss nmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
 Nlate3p sel_d3 sel_d2 vdd vdd pmos_slvt l=40n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
-Nlate4n sel_late sel_d3 vss vss nmos_slvt l=40n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
-Nlate4p sel_late sel_d3 vdd vdd pmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nlate4n sel_d4 sel_d3 vss vss nmos_slvt l=40n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nlate4p sel_d4 sel_d3 vdd vdd pmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nlate5n sel_d5 sel_d4 vss vss nmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nlate5p sel_d5 sel_d4 vdd vdd pmos_slvt l=40n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nlate6n sel_late sel_d5 vss vss nmos_slvt l=40n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nlate6p sel_late sel_d5 vdd vdd pmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
 Nwinpa win_p sel vdd vdd pmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
 Nwinpb win_bar sel_late win_p vdd pmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
 Nwinna win_bar sel vss vss nmos_slvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
@@ -31,10 +35,10 @@ Ndonebn done_bar done vss vss nmos_slvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-1
 Ndonebp done_bar done vdd vdd pmos_slvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
 Nkeepn done done_bar vss vss nmos_lvt l=40n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nkeepp done done_bar vdd vdd pmos_lvt l=40n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nguardpa sel_up feedback guard_a vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
-Nguardpb guard_a done guard_b vdd pmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
-Nguardpc guard_b win_bar guard_c vdd pmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
-Nguardpd guard_c ref_bar vdd vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Nguardpa sel_up feedback guard_a vdd pmos_lvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06 $ turns the feedback pull-up off as soon as REF arrives
+Nguardpb guard_a done guard_b vdd pmos_slvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
+Nguardpc guard_b win_bar guard_c vdd pmos_slvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
+Nguardpd guard_c ref_bar vdd vdd pmos_lvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
 Nguardna sel_up feedback vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nguardnb sel_up done vss vss nmos_slvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nguardnc sel_up win_bar vss vss nmos_slvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
@@ -64,8 +68,8 @@ Nmuxna1 mux_ref ref_in ring_foot vss nmos_lvt l=40n nfin=130 asej=1.895e-13 adej
 Nmuxna2 inject sel_ref mux_ref vss nmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
 Nmuxnb1 mux_fb feedback ring_foot vss nmos_lvt l=40n nfin=84 asej=1.225e-13 adej=1.225e-13 psej=4.644e-06 pdej=4.644e-06
 Nmuxnb2 inject sel_fb mux_fb vss nmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
-Nmuxpa1 mux_upr ref_in vdd vdd pmos_lvt l=40n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
-Nmuxpa2 inject sel_fb mux_upr vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nmuxpa1 mux_upr ref_in vdd vdd pmos_lvt l=40n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06 $ ends a stall as soon as REF falls
+Nmuxpa2 inject sel_fb mux_upr vdd pmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
 Nmuxpb1 mux_upf feedback vdd vdd pmos_lvt l=40n nfin=180 asej=2.624e-13 adej=2.624e-13 psej=9.828e-06 pdej=9.828e-06
 Nmuxpb2 inject sel_up mux_upf vdd pmos_lvt l=20n nfin=64 asej=9.331e-14 adej=9.331e-14 psej=3.564e-06 pdej=3.564e-06
 
@@ -90,8 +94,8 @@ Nrepna1 rep_ref vss rep_foot vss nmos_lvt l=40n nfin=130 asej=1.895e-13 adej=1.8
 Nrepna2 natural vss rep_ref vss nmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
 Nrepnb1 rep_fb feedback rep_foot vss nmos_lvt l=40n nfin=84 asej=1.225e-13 adej=1.225e-13 psej=4.644e-06 pdej=4.644e-06
 Nrepnb2 natural vdd rep_fb vss nmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
-Nreppa1 rep_upr vdd vdd vdd pmos_lvt l=40n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
-Nreppa2 natural vdd rep_upr vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nreppa1 rep_upr vdd vdd vdd pmos_lvt l=40n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
+Nreppa2 natural vdd rep_upr vdd pmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
 Nreppb1 rep_upf feedback vdd vdd pmos_lvt l=40n nfin=180 asej=2.624e-13 adej=2.624e-13 psej=9.828e-06 pdej=9.828e-06
 Nreppb2 natural vss rep_upf vdd pmos_lvt l=20n nfin=64 asej=9.331e-14 adej=9.331e-14 psej=3.564e-06 pdej=3.564e-06
 Nrepln natural_load natural rep_foot vss nmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
@@ -111,28 +115,38 @@ Ntaplp vdd natural_tap vdd vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e
 Nnatldp vdd natural vdd vdd pmos_slvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
 
 * delay the select through a mux copy
-Nsdlna1 sdl_ref vdd vss vss nmos_lvt l=40n nfin=43 asej=6.269e-14 adej=6.269e-14 psej=2.43e-06 pdej=2.43e-06
+Nsdlna1 sdl_ref vdd copy_foot vss nmos_lvt l=40n nfin=43 asej=6.269e-14 adej=6.269e-14 psej=2.43e-06 pdej=2.43e-06
 Nsdlna2 sel_copy copy_ref sdl_ref vss nmos_lvt l=20n nfin=11 asej=1.604e-14 adej=1.604e-14 psej=7.02e-07 pdej=7.02e-07
-Nsdlnb1 sdl_fb vss vss vss nmos_lvt l=40n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-06 pdej=1.62e-06
+Nsdlnb1 sdl_fb vss copy_foot vss nmos_lvt l=40n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-06 pdej=1.62e-06
 Nsdlnb2 sel_copy copy_fb sdl_fb vss nmos_lvt l=20n nfin=11 asej=1.604e-14 adej=1.604e-14 psej=7.02e-07 pdej=7.02e-07
 Nsdlpa1 sdl_upr vdd vdd vdd pmos_lvt l=40n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-07 pdej=2.7e-07
 Nsdlpa2 sel_copy copy_fb sdl_upr vdd pmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.242e-06 pdej=1.242e-06
 Nsdlpb1 sdl_upf vss vdd vdd pmos_lvt l=40n nfin=60 asej=8.748e-14 adej=8.748e-14 psej=3.348e-06 pdej=3.348e-06
 Nsdlpb2 sel_copy copy_ref sdl_upf vdd pmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.242e-06 pdej=1.242e-06
-Nsdlln sel_copy_load sel_copy rep_foot vss nmos_lvt l=40n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
+Nsdlln sel_copy_load sel_copy copy_foot vss nmos_lvt l=40n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
 Nsdllp sel_copy_load sel_copy vdd vdd pmos_lvt l=40n nfin=80 asej=1.166e-13 adej=1.166e-13 psej=4.428e-06 pdej=4.428e-06
 
 * starve the replica and copy loads apart from the ring
 Nrepfootctrl rep_foot vctrl vss vss nmos_lvt l=40n nfin=220 asej=3.208e-13 adej=3.208e-13 psej=1.199e-05 pdej=1.199e-05
 Nrepfooton rep_foot vdd vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.968e-06 pdej=4.968e-06
+Ncopyfootctrl copy_foot vctrl vss vss nmos_lvt l=40n nfin=73 asej=1.064e-13 adej=1.064e-13 psej=4.05e-06 pdej=4.05e-06 $ a third of the ring foot, as the copy is a third of the mux
+Ncopyfooton copy_foot vdd vss vss nmos_lvt l=40n nfin=30 asej=4.374e-14 adej=4.374e-14 psej=1.728e-06 pdej=1.728e-06
 
 * buffer the edges
 Ninjbn inj_edge inject vss vss nmos_lvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07
 Ninjbp inj_edge inject vdd vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
 Nnatbn2 nat_edge natural vss vss nmos_lvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07
 Nnatbp2 nat_edge natural vdd vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
-Nsdlbn sel_pd sel_copy vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
-Nsdlbp sel_pd sel_copy vdd vdd pmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
+Nfbpdn feedback_pd feedback vss vss nmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07 $ own tap, so the release latch keeps its timing
+Nfbpdp feedback_pd feedback vdd vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Nsdlbpa sel_pd_p feedback_pd vdd vdd pmos_lvt l=20n nfin=24 asej=3.499e-14 adej=3.499e-14 psej=1.404e-06 pdej=1.404e-06 $ closes with feedback's fall
+Nsdlbpb sel_pd sel_copy sel_pd_p vdd pmos_lvt l=20n nfin=24 asej=3.499e-14 adej=3.499e-14 psej=1.404e-06 pdej=1.404e-06 $ opens with the copy
+Nsdlbpc sel_pd sel_pd_bar sel_pd_p vdd pmos_lvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07 $ holds the window open after the copy releases
+Nsdlbna sel_pd feedback_pd vss vss nmos_lvt l=20n nfin=24 asej=3.499e-14 adej=3.499e-14 psej=1.404e-06 pdej=1.404e-06
+Nsdlbnb sel_pd sel_copy sel_pd_n vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nsdlbnc sel_pd_n sel_pd_bar vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nsdlkn sel_pd_bar sel_pd vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nsdlkp sel_pd_bar sel_pd vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
 
 * decode the band
 Ndec1n band3_bar band3 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
@@ -247,6 +261,8 @@ Cunit1d natural unit1d {16.761f*cscale}
 Nsw1d unit1d cap_on1 vss vss nmos_lvt l=20n nfin=54 asej=7.873e-14 adej=7.873e-14 psej=3.024e-06 pdej=3.024e-06
 Cunit1e natural_load unit1e {16.761f*cscale}
 Nsw1e unit1e cap_on1 vss vss nmos_lvt l=20n nfin=54 asej=7.873e-14 adej=7.873e-14 psej=3.024e-06 pdej=3.024e-06
+Cunit1f sel_copy unit1f {5.587f*cscale}
+Nsw1f unit1f cap_on1 vss vss nmos_lvt l=20n nfin=18 asej=2.624e-14 adej=2.624e-14 psej=1.08e-06 pdej=1.08e-06
 Cunit2a inject unit2a {15.360f*cscale}
 Nsw2a unit2a cap_on2 vss vss nmos_lvt l=20n nfin=50 asej=7.29e-14 adej=7.29e-14 psej=2.808e-06 pdej=2.808e-06
 Cunit2b ring2 unit2b {15.360f*cscale}
@@ -257,6 +273,8 @@ Cunit2d natural unit2d {15.360f*cscale}
 Nsw2d unit2d cap_on2 vss vss nmos_lvt l=20n nfin=50 asej=7.29e-14 adej=7.29e-14 psej=2.808e-06 pdej=2.808e-06
 Cunit2e natural_load unit2e {15.360f*cscale}
 Nsw2e unit2e cap_on2 vss vss nmos_lvt l=20n nfin=50 asej=7.29e-14 adej=7.29e-14 psej=2.808e-06 pdej=2.808e-06
+Cunit2f sel_copy unit2f {5.120f*cscale}
+Nsw2f unit2f cap_on2 vss vss nmos_lvt l=20n nfin=17 asej=2.479e-14 adej=2.479e-14 psej=1.026e-06 pdej=1.026e-06
 Cunit3a inject unit3a {14.087f*cscale}
 Nsw3a unit3a cap_on3 vss vss nmos_lvt l=20n nfin=47 asej=6.853e-14 adej=6.853e-14 psej=2.646e-06 pdej=2.646e-06
 Cunit3b ring2 unit3b {14.087f*cscale}
@@ -267,6 +285,8 @@ Cunit3d natural unit3d {14.087f*cscale}
 Nsw3d unit3d cap_on3 vss vss nmos_lvt l=20n nfin=47 asej=6.853e-14 adej=6.853e-14 psej=2.646e-06 pdej=2.646e-06
 Cunit3e natural_load unit3e {14.087f*cscale}
 Nsw3e unit3e cap_on3 vss vss nmos_lvt l=20n nfin=47 asej=6.853e-14 adej=6.853e-14 psej=2.646e-06 pdej=2.646e-06
+Cunit3f sel_copy unit3f {4.696f*cscale}
+Nsw3f unit3f cap_on3 vss vss nmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
 Cunit4a inject unit4a {12.894f*cscale}
 Nsw4a unit4a cap_on4 vss vss nmos_lvt l=20n nfin=43 asej=6.269e-14 adej=6.269e-14 psej=2.43e-06 pdej=2.43e-06
 Cunit4b ring2 unit4b {12.894f*cscale}
@@ -277,6 +297,8 @@ Cunit4d natural unit4d {12.894f*cscale}
 Nsw4d unit4d cap_on4 vss vss nmos_lvt l=20n nfin=43 asej=6.269e-14 adej=6.269e-14 psej=2.43e-06 pdej=2.43e-06
 Cunit4e natural_load unit4e {12.894f*cscale}
 Nsw4e unit4e cap_on4 vss vss nmos_lvt l=20n nfin=43 asej=6.269e-14 adej=6.269e-14 psej=2.43e-06 pdej=2.43e-06
+Cunit4f sel_copy unit4f {4.298f*cscale}
+Nsw4f unit4f cap_on4 vss vss nmos_lvt l=20n nfin=14 asej=2.041e-14 adej=2.041e-14 psej=8.64e-07 pdej=8.64e-07
 Cunit5a inject unit5a {11.866f*cscale}
 Nsw5a unit5a cap_on5 vss vss nmos_lvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
 Cunit5b ring2 unit5b {11.866f*cscale}
@@ -287,6 +309,8 @@ Cunit5d natural unit5d {11.866f*cscale}
 Nsw5d unit5d cap_on5 vss vss nmos_lvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
 Cunit5e natural_load unit5e {11.866f*cscale}
 Nsw5e unit5e cap_on5 vss vss nmos_lvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
+Cunit5f sel_copy unit5f {3.955f*cscale}
+Nsw5f unit5f cap_on5 vss vss nmos_lvt l=20n nfin=13 asej=1.895e-14 adej=1.895e-14 psej=8.1e-07 pdej=8.1e-07
 Cunit6a inject unit6a {10.866f*cscale}
 Nsw6a unit6a cap_on6 vss vss nmos_lvt l=20n nfin=38 asej=5.54e-14 adej=5.54e-14 psej=2.16e-06 pdej=2.16e-06
 Cunit6b ring2 unit6b {10.866f*cscale}
@@ -297,6 +321,8 @@ Cunit6d natural unit6d {10.866f*cscale}
 Nsw6d unit6d cap_on6 vss vss nmos_lvt l=20n nfin=38 asej=5.54e-14 adej=5.54e-14 psej=2.16e-06 pdej=2.16e-06
 Cunit6e natural_load unit6e {10.866f*cscale}
 Nsw6e unit6e cap_on6 vss vss nmos_lvt l=20n nfin=38 asej=5.54e-14 adej=5.54e-14 psej=2.16e-06 pdej=2.16e-06
+Cunit6f sel_copy unit6f {3.622f*cscale}
+Nsw6f unit6f cap_on6 vss vss nmos_lvt l=20n nfin=13 asej=1.895e-14 adej=1.895e-14 psej=8.1e-07 pdej=8.1e-07
 Cunit7a inject unit7a {9.978f*cscale}
 Nsw7a unit7a cap_on7 vss vss nmos_lvt l=20n nfin=35 asej=5.103e-14 adej=5.103e-14 psej=1.998e-06 pdej=1.998e-06
 Cunit7b ring2 unit7b {9.978f*cscale}
@@ -307,6 +333,8 @@ Cunit7d natural unit7d {9.978f*cscale}
 Nsw7d unit7d cap_on7 vss vss nmos_lvt l=20n nfin=35 asej=5.103e-14 adej=5.103e-14 psej=1.998e-06 pdej=1.998e-06
 Cunit7e natural_load unit7e {9.978f*cscale}
 Nsw7e unit7e cap_on7 vss vss nmos_lvt l=20n nfin=35 asej=5.103e-14 adej=5.103e-14 psej=1.998e-06 pdej=1.998e-06
+Cunit7f sel_copy unit7f {3.326f*cscale}
+Nsw7f unit7f cap_on7 vss vss nmos_lvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07
 Cunit8a inject unit8a {9.156f*cscale}
 Nsw8a unit8a cap_on8 vss vss nmos_lvt l=20n nfin=33 asej=4.811e-14 adej=4.811e-14 psej=1.89e-06 pdej=1.89e-06
 Cunit8b ring2 unit8b {9.156f*cscale}
@@ -317,6 +345,8 @@ Cunit8d natural unit8d {9.156f*cscale}
 Nsw8d unit8d cap_on8 vss vss nmos_lvt l=20n nfin=33 asej=4.811e-14 adej=4.811e-14 psej=1.89e-06 pdej=1.89e-06
 Cunit8e natural_load unit8e {9.156f*cscale}
 Nsw8e unit8e cap_on8 vss vss nmos_lvt l=20n nfin=33 asej=4.811e-14 adej=4.811e-14 psej=1.89e-06 pdej=1.89e-06
+Cunit8f sel_copy unit8f {3.052f*cscale}
+Nsw8f unit8f cap_on8 vss vss nmos_lvt l=20n nfin=11 asej=1.604e-14 adej=1.604e-14 psej=7.02e-07 pdej=7.02e-07
 Cunit9a inject unit9a {8.398f*cscale}
 Nsw9a unit9a cap_on9 vss vss nmos_lvt l=20n nfin=30 asej=4.374e-14 adej=4.374e-14 psej=1.728e-06 pdej=1.728e-06
 Cunit9b ring2 unit9b {8.398f*cscale}
@@ -327,6 +357,8 @@ Cunit9d natural unit9d {8.398f*cscale}
 Nsw9d unit9d cap_on9 vss vss nmos_lvt l=20n nfin=30 asej=4.374e-14 adej=4.374e-14 psej=1.728e-06 pdej=1.728e-06
 Cunit9e natural_load unit9e {8.398f*cscale}
 Nsw9e unit9e cap_on9 vss vss nmos_lvt l=20n nfin=30 asej=4.374e-14 adej=4.374e-14 psej=1.728e-06 pdej=1.728e-06
+Cunit9f sel_copy unit9f {2.799f*cscale}
+Nsw9f unit9f cap_on9 vss vss nmos_lvt l=20n nfin=10 asej=1.458e-14 adej=1.458e-14 psej=6.48e-07 pdej=6.48e-07
 Cunit10a inject unit10a {7.702f*cscale}
 Nsw10a unit10a cap_on10 vss vss nmos_lvt l=20n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-06 pdej=1.62e-06
 Cunit10b ring2 unit10b {7.702f*cscale}
@@ -337,6 +369,8 @@ Cunit10d natural unit10d {7.702f*cscale}
 Nsw10d unit10d cap_on10 vss vss nmos_lvt l=20n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-06 pdej=1.62e-06
 Cunit10e natural_load unit10e {7.702f*cscale}
 Nsw10e unit10e cap_on10 vss vss nmos_lvt l=20n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-06 pdej=1.62e-06
+Cunit10f sel_copy unit10f {2.567f*cscale}
+Nsw10f unit10f cap_on10 vss vss nmos_lvt l=20n nfin=9 asej=1.312e-14 adej=1.312e-14 psej=5.94e-07 pdej=5.94e-07
 Cunit11a inject unit11a {7.064f*cscale}
 Nsw11a unit11a cap_on11 vss vss nmos_lvt l=20n nfin=26 asej=3.791e-14 adej=3.791e-14 psej=1.512e-06 pdej=1.512e-06
 Cunit11b ring2 unit11b {7.064f*cscale}
@@ -347,6 +381,8 @@ Cunit11d natural unit11d {7.064f*cscale}
 Nsw11d unit11d cap_on11 vss vss nmos_lvt l=20n nfin=26 asej=3.791e-14 adej=3.791e-14 psej=1.512e-06 pdej=1.512e-06
 Cunit11e natural_load unit11e {7.064f*cscale}
 Nsw11e unit11e cap_on11 vss vss nmos_lvt l=20n nfin=26 asej=3.791e-14 adej=3.791e-14 psej=1.512e-06 pdej=1.512e-06
+Cunit11f sel_copy unit11f {2.355f*cscale}
+Nsw11f unit11f cap_on11 vss vss nmos_lvt l=20n nfin=9 asej=1.312e-14 adej=1.312e-14 psej=5.94e-07 pdej=5.94e-07
 Cunit12a inject unit12a {6.484f*cscale}
 Nsw12a unit12a cap_on12 vss vss nmos_lvt l=20n nfin=25 asej=3.645e-14 adej=3.645e-14 psej=1.458e-06 pdej=1.458e-06
 Cunit12b ring2 unit12b {6.484f*cscale}
@@ -357,6 +393,8 @@ Cunit12d natural unit12d {6.484f*cscale}
 Nsw12d unit12d cap_on12 vss vss nmos_lvt l=20n nfin=25 asej=3.645e-14 adej=3.645e-14 psej=1.458e-06 pdej=1.458e-06
 Cunit12e natural_load unit12e {6.484f*cscale}
 Nsw12e unit12e cap_on12 vss vss nmos_lvt l=20n nfin=25 asej=3.645e-14 adej=3.645e-14 psej=1.458e-06 pdej=1.458e-06
+Cunit12f sel_copy unit12f {2.161f*cscale}
+Nsw12f unit12f cap_on12 vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 Cunit13a inject unit13a {5.919f*cscale}
 Nsw13a unit13a cap_on13 vss vss nmos_lvt l=20n nfin=23 asej=3.353e-14 adej=3.353e-14 psej=1.35e-06 pdej=1.35e-06
 Cunit13b ring2 unit13b {5.919f*cscale}
@@ -367,6 +405,8 @@ Cunit13d natural unit13d {5.919f*cscale}
 Nsw13d unit13d cap_on13 vss vss nmos_lvt l=20n nfin=23 asej=3.353e-14 adej=3.353e-14 psej=1.35e-06 pdej=1.35e-06
 Cunit13e natural_load unit13e {5.919f*cscale}
 Nsw13e unit13e cap_on13 vss vss nmos_lvt l=20n nfin=23 asej=3.353e-14 adej=3.353e-14 psej=1.35e-06 pdej=1.35e-06
+Cunit13f sel_copy unit13f {1.973f*cscale}
+Nsw13f unit13f cap_on13 vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 Cunit14a inject unit14a {5.447f*cscale}
 Nsw14a unit14a cap_on14 vss vss nmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.242e-06 pdej=1.242e-06
 Cunit14b ring2 unit14b {5.447f*cscale}
@@ -377,6 +417,8 @@ Cunit14d natural unit14d {5.447f*cscale}
 Nsw14d unit14d cap_on14 vss vss nmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.242e-06 pdej=1.242e-06
 Cunit14e natural_load unit14e {5.447f*cscale}
 Nsw14e unit14e cap_on14 vss vss nmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.242e-06 pdej=1.242e-06
+Cunit14f sel_copy unit14f {1.816f*cscale}
+Nsw14f unit14f cap_on14 vss vss nmos_lvt l=20n nfin=7 asej=1.021e-14 adej=1.021e-14 psej=4.86e-07 pdej=4.86e-07
 Cunit15a inject unit15a {4.987f*cscale}
 Nsw15a unit15a cap_on15 vss vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
 Cunit15b ring2 unit15b {4.987f*cscale}
@@ -387,6 +429,8 @@ Cunit15d natural unit15d {4.987f*cscale}
 Nsw15d unit15d cap_on15 vss vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
 Cunit15e natural_load unit15e {4.987f*cscale}
 Nsw15e unit15e cap_on15 vss vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
+Cunit15f sel_copy unit15f {1.662f*cscale}
+Nsw15f unit15f cap_on15 vss vss nmos_lvt l=20n nfin=7 asej=1.021e-14 adej=1.021e-14 psej=4.86e-07 pdej=4.86e-07
 
 * buffer the clock outputs
 * ckp follows the mux output through the swapped drivers. The tap sets where the I and Q
@@ -444,6 +488,7 @@ Cw_copy_fb copy_fb vss {cw*cscale}
 Cw_copy_ref copy_ref vss {cw*cscale}
 Cw_cpfb_n cpfb_n vss {cw*cscale}
 Cw_cpfb_p cpfb_p vss {cw*cscale}
+Cw_copy_foot copy_foot vss {cw*cscale}
 Cw_dec10u_n dec10u_n vss {cw*cscale}
 Cw_dec10u_p dec10u_p vss {cw*cscale}
 Cw_dec11_mid dec11_mid vss {cw*cscale}
@@ -472,6 +517,7 @@ Cw_done_b done_b vss {cw*cscale}
 Cw_done_bar done_bar vss {cw*cscale}
 Cw_feedback feedback vss {cw*cscale}
 Cw_feedback_bar feedback_bar vss {cw*cscale}
+Cw_feedback_pd feedback_pd vss {cw*cscale}
 Cw_guard_a guard_a vss {cw*cscale}
 Cw_guard_b guard_b vss {cw*cscale}
 Cw_guard_c guard_c vss {cw*cscale}
@@ -512,7 +558,12 @@ Cw_sel_copy_load sel_copy_load vss {cw*cscale}
 Cw_sel_d1 sel_d1 vss {cw*cscale}
 Cw_sel_d2 sel_d2 vss {cw*cscale}
 Cw_sel_d3 sel_d3 vss {cw*cscale}
+Cw_sel_d4 sel_d4 vss {cw*cscale}
+Cw_sel_d5 sel_d5 vss {cw*cscale}
 Cw_sel_fb sel_fb vss {cw*cscale}
+Cw_sel_pd_bar sel_pd_bar vss {cw*cscale}
+Cw_sel_pd_n sel_pd_n vss {cw*cscale}
+Cw_sel_pd_p sel_pd_p vss {cw*cscale}
 Cw_sel_late sel_late vss {cw*cscale}
 Cw_sel_ref sel_ref vss {cw*cscale}
 Cw_sel_up sel_up vss {cw*cscale}
@@ -523,76 +574,91 @@ Cw_unit10b unit10b vss {cw*cscale}
 Cw_unit10c unit10c vss {cw*cscale}
 Cw_unit10d unit10d vss {cw*cscale}
 Cw_unit10e unit10e vss {cw*cscale}
+Cw_unit10f unit10f vss {cw*cscale}
 Cw_unit11a unit11a vss {cw*cscale}
 Cw_unit11b unit11b vss {cw*cscale}
 Cw_unit11c unit11c vss {cw*cscale}
 Cw_unit11d unit11d vss {cw*cscale}
 Cw_unit11e unit11e vss {cw*cscale}
+Cw_unit11f unit11f vss {cw*cscale}
 Cw_unit12a unit12a vss {cw*cscale}
 Cw_unit12b unit12b vss {cw*cscale}
 Cw_unit12c unit12c vss {cw*cscale}
 Cw_unit12d unit12d vss {cw*cscale}
 Cw_unit12e unit12e vss {cw*cscale}
+Cw_unit12f unit12f vss {cw*cscale}
 Cw_unit13a unit13a vss {cw*cscale}
 Cw_unit13b unit13b vss {cw*cscale}
 Cw_unit13c unit13c vss {cw*cscale}
 Cw_unit13d unit13d vss {cw*cscale}
 Cw_unit13e unit13e vss {cw*cscale}
+Cw_unit13f unit13f vss {cw*cscale}
 Cw_unit14a unit14a vss {cw*cscale}
 Cw_unit14b unit14b vss {cw*cscale}
 Cw_unit14c unit14c vss {cw*cscale}
 Cw_unit14d unit14d vss {cw*cscale}
 Cw_unit14e unit14e vss {cw*cscale}
+Cw_unit14f unit14f vss {cw*cscale}
 Cw_unit15a unit15a vss {cw*cscale}
 Cw_unit15b unit15b vss {cw*cscale}
 Cw_unit15c unit15c vss {cw*cscale}
 Cw_unit15d unit15d vss {cw*cscale}
 Cw_unit15e unit15e vss {cw*cscale}
+Cw_unit15f unit15f vss {cw*cscale}
 Cw_unit1a unit1a vss {cw*cscale}
 Cw_unit1b unit1b vss {cw*cscale}
 Cw_unit1c unit1c vss {cw*cscale}
 Cw_unit1d unit1d vss {cw*cscale}
 Cw_unit1e unit1e vss {cw*cscale}
+Cw_unit1f unit1f vss {cw*cscale}
 Cw_unit2a unit2a vss {cw*cscale}
 Cw_unit2b unit2b vss {cw*cscale}
 Cw_unit2c unit2c vss {cw*cscale}
 Cw_unit2d unit2d vss {cw*cscale}
 Cw_unit2e unit2e vss {cw*cscale}
+Cw_unit2f unit2f vss {cw*cscale}
 Cw_unit3a unit3a vss {cw*cscale}
 Cw_unit3b unit3b vss {cw*cscale}
 Cw_unit3c unit3c vss {cw*cscale}
 Cw_unit3d unit3d vss {cw*cscale}
 Cw_unit3e unit3e vss {cw*cscale}
+Cw_unit3f unit3f vss {cw*cscale}
 Cw_unit4a unit4a vss {cw*cscale}
 Cw_unit4b unit4b vss {cw*cscale}
 Cw_unit4c unit4c vss {cw*cscale}
 Cw_unit4d unit4d vss {cw*cscale}
 Cw_unit4e unit4e vss {cw*cscale}
+Cw_unit4f unit4f vss {cw*cscale}
 Cw_unit5a unit5a vss {cw*cscale}
 Cw_unit5b unit5b vss {cw*cscale}
 Cw_unit5c unit5c vss {cw*cscale}
 Cw_unit5d unit5d vss {cw*cscale}
 Cw_unit5e unit5e vss {cw*cscale}
+Cw_unit5f unit5f vss {cw*cscale}
 Cw_unit6a unit6a vss {cw*cscale}
 Cw_unit6b unit6b vss {cw*cscale}
 Cw_unit6c unit6c vss {cw*cscale}
 Cw_unit6d unit6d vss {cw*cscale}
 Cw_unit6e unit6e vss {cw*cscale}
+Cw_unit6f unit6f vss {cw*cscale}
 Cw_unit7a unit7a vss {cw*cscale}
 Cw_unit7b unit7b vss {cw*cscale}
 Cw_unit7c unit7c vss {cw*cscale}
 Cw_unit7d unit7d vss {cw*cscale}
 Cw_unit7e unit7e vss {cw*cscale}
+Cw_unit7f unit7f vss {cw*cscale}
 Cw_unit8a unit8a vss {cw*cscale}
 Cw_unit8b unit8b vss {cw*cscale}
 Cw_unit8c unit8c vss {cw*cscale}
 Cw_unit8d unit8d vss {cw*cscale}
 Cw_unit8e unit8e vss {cw*cscale}
+Cw_unit8f unit8f vss {cw*cscale}
 Cw_unit9a unit9a vss {cw*cscale}
 Cw_unit9b unit9b vss {cw*cscale}
 Cw_unit9c unit9c vss {cw*cscale}
 Cw_unit9d unit9d vss {cw*cscale}
 Cw_unit9e unit9e vss {cw*cscale}
+Cw_unit9f unit9f vss {cw*cscale}
 Cw_win_bar win_bar vss {cw*cscale}
 Cw_win_p win_p vss {cw*cscale}
 

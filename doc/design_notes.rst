@@ -64,18 +64,58 @@ Operating point at ff_cold
     starts with ``uic``.
 
 Injected ring period 2.5 to 2.8 ps long
-    The feedback branch of the mux has its data device next to the output and
+    The feedback branch of the mux had its data device next to the output and
     its enable at the rail. Feedback rises about 18 ps before the injected
-    edge while the enable is still off, so its device charges the inner node
-    ``mux_fb`` from ``inject`` to about 0.29 V, and that charge flows back
-    while ``inject`` falls. The slow tail of the fall delays the next two
-    stages by about 1.6 ps, so the half period after the injected edge comes
-    late (transistor decks of a copy of the loop bench at tt). With the enable
-    next to the output in the mux, the replica and the SEL_PD copy, the
-    trimmed run at tt gave 1.88 ps against 2.80 ps, but the ring ran about 7%
-    slower in every band and missed 6.8 GHz at ss_hot (6.39 GHz). The change
-    is recorded as attempt 4 of the period_error record and is not merged,
-    because the band ladder must be resized with it.
+    edge while the enable is still off, so its device charged the inner node
+    ``mux_fb`` from ``inject`` to about 0.29 V, and that charge flowed back
+    while ``inject`` fell. The slow tail of the fall delayed the next two
+    stages by about 1.6 ps, so the half period after the injected edge came
+    late (the stretch). Every branch of the mux, the replica and the SEL_PD
+    copy now has its enable next to the output (attempt 4 of the period_error
+    record was the first step of this change).
+
+Injection error carried into the next period
+    Each ps that the injected edge came late lengthened the next half period by
+    about 0.44 ps (the transfer k), because the feedback branch stayed off until
+    SEL fell, 20 to 40 ps after the edge, while the ring's other nodes were
+    still moving. The feedback branch is now released by the injected edge
+    itself. A latch (``done``) is set when ``inject`` has fallen with feedback
+    high inside the window (SEL or its delayed copy ``sel_late``), and it turns
+    the reference branch off and the feedback branch on until the window
+    closes, so the mux cannot inject twice. ``injection_sweep.sp`` at tt, lock
+    band and VCTRL gave a stretch of 0.26 ps at zero error and k from -0.02 to
+    0.28 over -16 to +17 ps (ss_hot 0.25 ps and -0.05 to 0.05, ff_cold -0.02
+    ps and -0.01 to 0.30).
+
+Replica edge early against the injected one
+    The replica's copy of stage 2 drove only its wire, while ``ring2`` carries
+    the band units, the fixed loads and stage 3, so the natural edge came
+    about 1.25 ps late and the trim aligned the loop to it. The band units are
+    now spread over ``inject``, ``ring2`` and ``feedback``, with copies on the
+    replica's ``natural`` and ``natural_load``, and the replica carries a copy
+    of stage 3 and the same fixed loads.
+
+SEL_PD copy no longer framed the gated edges
+    With band units on ``inject`` the mux delay follows the band, from about
+    48 ps at 6.8 GHz to 58 ps at 5.6 GHz (``search`` bench, tt), while the
+    SEL_PD copy ran on the supply and kept about 36 ps. The detector window
+    then closed before late natural edges (sel_margin -7.4 ps at ss_hot). The
+    copy now has a foot of its own from VCTRL and band units of a third of the
+    mux's on ``sel_copy``, so that the window opens with the mux delay. The
+    window closes when feedback falls, half a ring period after the replaced
+    edge, through a gate that holds SEL_PD high from the copy's opening until
+    that fall, because a copy alone could not give both a fall late enough at
+    ff_cold and early enough at ss_hot.
+
+Reference delay set by the band
+    The benches that place REF from a delay measured with SEL held high used
+    band 0. With band units on ``inject`` the delay from REF to ``inject``
+    runs from 66 ps at ff_cold to 141 ps at ss_hot in band 0, and 59 to 92 ps
+    in the bands near 5.6 and 6.8 GHz, so the ``search`` bench placed REF 21 to
+    25 ps early at tt. The ``search`` and ``loop`` benches now take the delay
+    in the band that they run. With SEL held high the release latch is held
+    clear by the bench and the mux output starts high, as the ring leaves it
+    before a window.
 
 Miller divider
 --------------

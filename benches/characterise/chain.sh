@@ -4,6 +4,9 @@
 char_ring_selects="sel_ref sel_fb"
 
 # Time the reference through the injection stage to inj_edge, with SEL held high
+# The release latch is held clear, so the stage stays on the reference after its edge. The mux
+# output starts high, as the ring leaves it before a window, because the idle reference branch
+# is too weak to raise it within the run.
 # The run starts from zero, as the operating point with SEL high does not converge at ff_cold.
 char_reference_delay() {
     local folder=$1 half
@@ -26,6 +29,8 @@ Vref ref_src 0 pulse(0 {vdd} 150p $char_edge_time $char_edge_time 400p 1n)
 Rref ref_src ref 100
 Vsel sel_src 0 dc {vdd}
 Rsel sel_src sel 1k
+Vclear xring.done 0 dc 0
+.ic v(xring.inject)={vdd}
 
 .control
 option klu
@@ -52,17 +57,19 @@ char_chain() {
     period=$(awk -v f="$char_target_hz" 'BEGIN { print 1 / f }')
     mkdir -p "$folder"
     write_spiceinit "$folder"
-    for net in $char_ring_selects; do
+    for net in $char_ring_selects done; do
         char_need_net ring "$net"
     done
     char_reference_delay "$folder"
 
     # REF low
-    char_chain_deck "$folder/chain.sp" 3.7e-9 "dc 0" "2.25e-9 1.6e-9"
+    char_chain_deck "$folder/chain.sp" 4.0e-9 "dc 0" "2.25e-9 1.6e-9"
     run_deck "$folder" chain.sp
     char_chain_edges "$folder/chain.txt" > "$folder/edges.txt" || fail "no select window in $folder/chain.txt"
 
     # REF high across the opening, falling 150 ps after the natural edge
+    # A ring stalled by the edge at the opening runs again when the window closes, which the select
+    # watchdog can hold off for about 0.5 ns, so the run goes on 0.6 ns past REF's fall.
     # The run replaces the second counted edge after 1.1 ns, by a code of its own, to stay short.
     # REF is placed from the first run, whose ring and divider start alike.
     local code replaced natural ref_high ref_low stop
@@ -74,7 +81,7 @@ char_chain() {
     [ -n "$natural" ] || fail "no ring edge after 1.1 ns in $folder/edges.txt"
     ref_high=$(awk -v n="$natural" '$1 == "ref_enable" { e = $2 } $1 == "natural" { m = $2 } END { printf "%.4e", n - (m - e) - 100e-12 }' "$folder/edges.txt")
     ref_low=$(awk -v n="$natural" 'BEGIN { printf "%.4e", n + 150e-12 }')
-    stop=$(awk -v p="$period" -v t="$ref_low" 'BEGIN { printf "%.4e", t + 2.6 * p }')
+    stop=$(awk -v p="$period" -v t="$ref_low" 'BEGIN { printf "%.4e", t + 0.6e-9 + 2.6 * p }')
     char_chain_deck "$folder/opening.sp" "$stop" "pwl(0 0 $ref_high 0 $(awk -v t="$ref_high" -v e="$char_edge_time" 'BEGIN { printf "%.4e", t + e }') {vdd}
 + $ref_low {vdd} $(awk -v t="$ref_low" -v e="$char_edge_time" 'BEGIN { printf "%.4e", t + e }') 0)" "" "$code"
     run_deck "$folder" opening.sp

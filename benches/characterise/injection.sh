@@ -16,7 +16,7 @@ char_injection_guard=5e-12
 # Integration step, and the period after the injected edge whose shift is taken
 # The outermost errors run one period more to show that the shift has settled.
 char_injection_step=${CHAR_INJECTION_STEP:-1p}
-char_injection_edge=2
+char_injection_edge=3
 
 # Print a ring deck up to its control lines, with REF and SEL as pulses to be placed by alter
 char_injection_deck() {
@@ -161,7 +161,8 @@ CONTROL
     close=$(awk -v t="$natural" -v l="$late" -v o="$offset" 'BEGIN { printf "%.6e", t + l + o }')
 
     # Time SEL's rise to the opening, SEL's fall to the close with REF low, and REF to inject,
-    # at a 3 ps step from guessed places
+    # at a 3 ps step from guessed places, each run going on 100 ps past its guess because the
+    # close waits for the release latch's delay chain
     local guess_open=38e-12 guess_close=34e-12 guess_reference=50e-12 select_start select_end
     select_start=$(awk -v t="$open" -v d="$guess_open" 'BEGIN { printf "%.6e", t - d }')
     select_end=$(awk -v t="$close" -v d="$guess_close" 'BEGIN { printf "%.6e", t - d }')
@@ -182,7 +183,7 @@ CONTROL
             esac
             char_injection_pulse vref "$reference_start" 2e-9
             cat <<CONTROL
-tran 3p $(awk -v t="$edge" 'BEGIN { printf "%.4e", t + 25e-12 }') 0 3p uic
+tran 3p $(awk -v t="$edge" 'BEGIN { printf "%.4e", t + 100e-12 }') 0 3p uic
 let edge = -1
 meas tran edge when v(xring.inject)=$half fall=1 td=$select_start
 let delay = edge - $timed
