@@ -162,9 +162,10 @@ char_ring_start() {
     awk -v vdd="$SIGNOFF_VDD" '
         tolower($1) == ".subckt" && tolower($2) == "ring" { inside = 1; next }
         inside && tolower($1) == ".ends" { exit }
-        inside && $1 ~ /^[Cc]/ && ($2 == "ring2" || $2 == "feedback") {
-            plates = plates sprintf(" v(xring.%s)=%s", $3, $2 == "feedback" ? vdd : 0) }
-        END { print ".ic v(xring.ring2)=0 v(xring.feedback)=" vdd plates }' "$SIGNOFF_NETLIST"
+        BEGIN { level["inject"] = 0; level["ring2"] = 0; level["feedback"] = vdd
+                level["natural"] = 0; level["natural_load"] = vdd; level["sel_copy"] = vdd }
+        inside && $1 ~ /^[Cc]unit/ && ($2 in level) { plates = plates sprintf(" v(xring.%s)=%s", $3, level[$2]) }
+        END { print ".ic v(xring.inject)=0 v(xring.ring2)=0 v(xring.feedback)=" vdd plates }' "$SIGNOFF_NETLIST"
 }
 
 # Steps, one file each

@@ -131,7 +131,7 @@ Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 ps
 Ncml ibias_cml ibias_cml 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 Vsel sel_src 0 {vdd}
 Rsel sel_src sel 1k
-Vclear xring.done 0 dc 0
+Vclear xring.done_bar 0 dc {vdd}
 Vctrl vctrl 0 $vctrl_lock
 $(band_sources "$band" | sed 's/band\([0-3]\)/b\1/g')
 .ic v(vdd)={vdd} v(xring.inject)={vdd}

@@ -3,10 +3,12 @@
 .subckt ring ref sel vctrl band3 band2 band1 band0 ibias_ring ckp ckn inj_edge nat_edge sel_pd sel_gate vdd vss cw=0.15f
 
 * receive the reference
-Nref1n ref_bar ref vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07 $ light load on the bench source
-Nref1p ref_bar ref vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
-Nref2n ref_in ref_bar vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07 $ drives the mux reference pair
+Nref1n ref_bar ref vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07 $ drives the receiver and the feedback pull-up's gate
+Nref1p ref_bar ref vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nref2n ref_in ref_bar vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07 $ slope of ref_in near feedback's, so the injected edge has the natural one's shape
 Nref2p ref_in ref_bar vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nref3n ref_in_bar ref_in vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nref3p ref_in_bar ref_in vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 
 * receive the select
 Nlate1n sel_d1 sel vss vss nmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
@@ -15,33 +17,26 @@ Nlate2n sel_d2 sel_d1 vss vss nmos_slvt l=40n nfin=2 asej=2.916e-15 adej=2.916e-
 Nlate2p sel_d2 sel_d1 vdd vdd pmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
 Nlate3n sel_d3 sel_d2 vss vss nmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
 Nlate3p sel_d3 sel_d2 vdd vdd pmos_slvt l=40n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
-Nlate4n sel_d4 sel_d3 vss vss nmos_slvt l=40n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
-Nlate4p sel_d4 sel_d3 vdd vdd pmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
-Nlate5n sel_d5 sel_d4 vss vss nmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
-Nlate5p sel_d5 sel_d4 vdd vdd pmos_slvt l=40n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
-Nlate6n sel_late sel_d5 vss vss nmos_slvt l=40n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
-Nlate6p sel_late sel_d5 vdd vdd pmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nlate4n sel_late sel_d3 vss vss nmos_slvt l=40n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nlate4p sel_late sel_d3 vdd vdd pmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
 Nwinpa win_p sel vdd vdd pmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
 Nwinpb win_bar sel_late win_p vdd pmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
 Nwinna win_bar sel vss vss nmos_slvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 Nwinnb win_bar sel_late vss vss nmos_slvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
-Nfbbn feedback_bar feedback vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
-Nfbbp feedback_bar feedback vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
-Ndonea done inject done_a vdd pmos_slvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
-Ndoneb done_a feedback_bar done_b vdd pmos_slvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
-Ndonec done_b win_bar vdd vdd pmos_slvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
-Ndoner done win_bar vss vss nmos_slvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
-Ndonebn done_bar done vss vss nmos_slvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07
-Ndonebp done_bar done vdd vdd pmos_slvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
-Nkeepn done done_bar vss vss nmos_lvt l=40n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nkeepp done done_bar vdd vdd pmos_lvt l=40n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nguardpa sel_up feedback guard_a vdd pmos_lvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06 $ turns the feedback pull-up off as soon as REF arrives
-Nguardpb guard_a done guard_b vdd pmos_slvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
-Nguardpc guard_b win_bar guard_c vdd pmos_slvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
-Nguardpd guard_c ref_bar vdd vdd pmos_lvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
-Nguardna sel_up feedback vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nguardnb sel_up done vss vss nmos_slvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nguardnc sel_up win_bar vss vss nmos_slvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
+Nwinin win win_bar vss vss nmos_slvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
+Nwinip win win_bar vdd vdd pmos_slvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
+Ndonea done_bar inj_edge done_a vss nmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07 $ off inject, whose load must not follow the latch
+Ndoneb done_a feedback done_b vss nmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Ndonec done_b win vss vss nmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Ndoner done_bar win vdd vdd pmos_slvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
+Ndonen done done_bar vss vss nmos_slvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
+Ndonep done done_bar vdd vdd pmos_slvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07
+Nkeepn done_bar done vss vss nmos_lvt l=40n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nkeepp done_bar done vdd vdd pmos_lvt l=40n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nupp1 up_p sel_fb vdd vdd pmos_slvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06 $ feedback pull-up off while REF injects
+Nupp2 sel_up ref_bar up_p vdd pmos_slvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
+Nupn1 sel_up sel_fb vss vss nmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Nupn2 sel_up ref_bar vss vss nmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
 Nselrefn sel_ref sel_fb vss vss nmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
 Nselrefp sel_ref sel_fb vdd vdd pmos_slvt l=20n nfin=24 asej=3.499e-14 adej=3.499e-14 psej=1.404e-06 pdej=1.404e-06
 Nselfbpa sel_fb done_bar vdd vdd pmos_slvt l=20n nfin=24 asej=3.499e-14 adej=3.499e-14 psej=1.404e-06 pdej=1.404e-06
@@ -64,14 +59,15 @@ Ncprefp copy_ref copy_fb vdd vdd pmos_slvt l=20n nfin=8 asej=1.166e-14 adej=1.16
 Nbias ibias_ring ibias_ring vss vss nmos_lvt l=40n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ 20 uA diode
 
 * inject through the mux stage
-Nmuxna1 mux_ref ref_in ring_foot vss nmos_lvt l=40n nfin=130 asej=1.895e-13 adej=1.895e-13 psej=7.128e-06 pdej=7.128e-06
+Nmuxna1 mux_ref ref_in ring_foot vss nmos_lvt l=40n nfin=84 asej=1.225e-13 adej=1.225e-13 psej=4.644e-06 pdej=4.644e-06 $ as the feedback branch's data device, so both edges have one shape
+Nmuxnd ref_dummy ref_in_bar ring_foot vss nmos_lvt l=40n nfin=84 asej=1.225e-13 adej=1.225e-13 psej=4.644e-06 pdej=4.644e-06 $ opposite gate cancels REF's kick on the foot and loads it alike with REF high or low
 Nmuxna2 inject sel_ref mux_ref vss nmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
 Nmuxnb1 mux_fb feedback ring_foot vss nmos_lvt l=40n nfin=84 asej=1.225e-13 adej=1.225e-13 psej=4.644e-06 pdej=4.644e-06
 Nmuxnb2 inject sel_fb mux_fb vss nmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
-Nmuxpa1 mux_upr ref_in vdd vdd pmos_lvt l=40n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06 $ ends a stall as soon as REF falls
-Nmuxpa2 inject sel_fb mux_upr vdd pmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
-Nmuxpb1 mux_upf feedback vdd vdd pmos_lvt l=40n nfin=180 asej=2.624e-13 adej=2.624e-13 psej=9.828e-06 pdej=9.828e-06
-Nmuxpb2 inject sel_up mux_upf vdd pmos_lvt l=20n nfin=64 asej=9.331e-14 adej=9.331e-14 psej=3.564e-06 pdej=3.564e-06
+Nmuxpa1 mux_upr ref_in vdd vdd pmos_lvt l=40n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nmuxpa2 inject sel_fb mux_upr vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nmuxpb1 inject feedback mux_upf vdd pmos_lvt l=40n nfin=180 asej=2.624e-13 adej=2.624e-13 psej=9.828e-06 pdej=9.828e-06 $ data beside the output here, so its inner node sits at vdd whatever the enable did
+Nmuxpb2 mux_upf sel_up vdd vdd pmos_lvt l=20n nfin=64 asej=9.331e-14 adej=9.331e-14 psej=3.564e-06 pdej=3.564e-06
 
 * invert twice to close the ring
 Nstg2n ring2 inject ring_foot vss nmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
@@ -90,14 +86,14 @@ Nfootctrl ring_foot vctrl vss vss nmos_lvt l=40n nfin=220 asej=3.208e-13 adej=3.
 Nfooton ring_foot vdd vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-13 psej=4.968e-06 pdej=4.968e-06
 
 * make the natural edge in the replica
-Nrepna1 rep_ref vss rep_foot vss nmos_lvt l=40n nfin=130 asej=1.895e-13 adej=1.895e-13 psej=7.128e-06 pdej=7.128e-06
+Nrepna1 rep_ref vss rep_foot vss nmos_lvt l=40n nfin=84 asej=1.225e-13 adej=1.225e-13 psej=4.644e-06 pdej=4.644e-06
 Nrepna2 natural vss rep_ref vss nmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
 Nrepnb1 rep_fb feedback rep_foot vss nmos_lvt l=40n nfin=84 asej=1.225e-13 adej=1.225e-13 psej=4.644e-06 pdej=4.644e-06
 Nrepnb2 natural vdd rep_fb vss nmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
-Nreppa1 rep_upr vdd vdd vdd pmos_lvt l=40n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
-Nreppa2 natural vdd rep_upr vdd pmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
-Nreppb1 rep_upf feedback vdd vdd pmos_lvt l=40n nfin=180 asej=2.624e-13 adej=2.624e-13 psej=9.828e-06 pdej=9.828e-06
-Nreppb2 natural vss rep_upf vdd pmos_lvt l=20n nfin=64 asej=9.331e-14 adej=9.331e-14 psej=3.564e-06 pdej=3.564e-06
+Nreppa1 rep_upr vdd vdd vdd pmos_lvt l=40n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nreppa2 natural vdd rep_upr vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Nreppb1 natural feedback rep_upf vdd pmos_lvt l=40n nfin=180 asej=2.624e-13 adej=2.624e-13 psej=9.828e-06 pdej=9.828e-06
+Nreppb2 rep_upf vss vdd vdd pmos_lvt l=20n nfin=64 asej=9.331e-14 adej=9.331e-14 psej=3.564e-06 pdej=3.564e-06
 Nrepln natural_load natural rep_foot vss nmos_lvt l=40n nfin=120 asej=1.75e-13 adej=1.75e-13 psej=6.588e-06 pdej=6.588e-06
 Nreplp natural_load natural vdd vdd pmos_lvt l=40n nfin=240 asej=3.499e-13 adej=3.499e-13 psej=1.307e-05 pdej=1.307e-05
 Nrepld2n vss natural_load vss vss nmos_lvt l=80n nfin=60 asej=8.748e-14 adej=8.748e-14 psej=3.348e-06 pdej=3.348e-06
@@ -112,7 +108,8 @@ Ntapdn natural_tap natural vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.8
 Ntapdp natural_tap natural vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
 Ntapln vss natural_tap vss vss nmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
 Ntaplp vdd natural_tap vdd vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
-Nnatldp vdd natural vdd vdd pmos_slvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
+Nnatldn vss nat_edge vss vss nmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07 $ matches the latch's gate on inj_edge
+Nnattrim vss natural vss vss nmos_lvt l=20n nfin=10 asej=1.458e-14 adej=1.458e-14 psej=6.48e-07 pdej=6.48e-07 $ trims the natural edge onto the injected one
 
 * delay the select through a mux copy
 Nsdlna1 sdl_ref vdd copy_foot vss nmos_lvt l=40n nfin=43 asej=6.269e-14 adej=6.269e-14 psej=2.43e-06 pdej=2.43e-06
@@ -257,180 +254,180 @@ Cunit1b ring2 unit1b {16.761f*cscale}
 Nsw1b unit1b cap_on1 vss vss nmos_lvt l=20n nfin=54 asej=7.873e-14 adej=7.873e-14 psej=3.024e-06 pdej=3.024e-06
 Cunit1c feedback unit1c {16.761f*cscale}
 Nsw1c unit1c cap_on1 vss vss nmos_lvt l=20n nfin=54 asej=7.873e-14 adej=7.873e-14 psej=3.024e-06 pdej=3.024e-06
-Cunit1d natural unit1d {16.761f*cscale}
+Cunit1d natural unit1d {16.996f*cscale}
 Nsw1d unit1d cap_on1 vss vss nmos_lvt l=20n nfin=54 asej=7.873e-14 adej=7.873e-14 psej=3.024e-06 pdej=3.024e-06
 Cunit1e natural_load unit1e {16.761f*cscale}
 Nsw1e unit1e cap_on1 vss vss nmos_lvt l=20n nfin=54 asej=7.873e-14 adej=7.873e-14 psej=3.024e-06 pdej=3.024e-06
-Cunit1f sel_copy unit1f {5.587f*cscale}
-Nsw1f unit1f cap_on1 vss vss nmos_lvt l=20n nfin=18 asej=2.624e-14 adej=2.624e-14 psej=1.08e-06 pdej=1.08e-06
+Cunit1f sel_copy unit1f {2.793f*cscale}
+Nsw1f unit1f cap_on1 vss vss nmos_lvt l=20n nfin=9 asej=1.312e-14 adej=1.312e-14 psej=5.94e-07 pdej=5.94e-07
 Cunit2a inject unit2a {15.360f*cscale}
 Nsw2a unit2a cap_on2 vss vss nmos_lvt l=20n nfin=50 asej=7.29e-14 adej=7.29e-14 psej=2.808e-06 pdej=2.808e-06
 Cunit2b ring2 unit2b {15.360f*cscale}
 Nsw2b unit2b cap_on2 vss vss nmos_lvt l=20n nfin=50 asej=7.29e-14 adej=7.29e-14 psej=2.808e-06 pdej=2.808e-06
 Cunit2c feedback unit2c {15.360f*cscale}
 Nsw2c unit2c cap_on2 vss vss nmos_lvt l=20n nfin=50 asej=7.29e-14 adej=7.29e-14 psej=2.808e-06 pdej=2.808e-06
-Cunit2d natural unit2d {15.360f*cscale}
+Cunit2d natural unit2d {15.575f*cscale}
 Nsw2d unit2d cap_on2 vss vss nmos_lvt l=20n nfin=50 asej=7.29e-14 adej=7.29e-14 psej=2.808e-06 pdej=2.808e-06
 Cunit2e natural_load unit2e {15.360f*cscale}
 Nsw2e unit2e cap_on2 vss vss nmos_lvt l=20n nfin=50 asej=7.29e-14 adej=7.29e-14 psej=2.808e-06 pdej=2.808e-06
-Cunit2f sel_copy unit2f {5.120f*cscale}
-Nsw2f unit2f cap_on2 vss vss nmos_lvt l=20n nfin=17 asej=2.479e-14 adej=2.479e-14 psej=1.026e-06 pdej=1.026e-06
+Cunit2f sel_copy unit2f {2.560f*cscale}
+Nsw2f unit2f cap_on2 vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 Cunit3a inject unit3a {14.087f*cscale}
 Nsw3a unit3a cap_on3 vss vss nmos_lvt l=20n nfin=47 asej=6.853e-14 adej=6.853e-14 psej=2.646e-06 pdej=2.646e-06
 Cunit3b ring2 unit3b {14.087f*cscale}
 Nsw3b unit3b cap_on3 vss vss nmos_lvt l=20n nfin=47 asej=6.853e-14 adej=6.853e-14 psej=2.646e-06 pdej=2.646e-06
 Cunit3c feedback unit3c {14.087f*cscale}
 Nsw3c unit3c cap_on3 vss vss nmos_lvt l=20n nfin=47 asej=6.853e-14 adej=6.853e-14 psej=2.646e-06 pdej=2.646e-06
-Cunit3d natural unit3d {14.087f*cscale}
+Cunit3d natural unit3d {14.284f*cscale}
 Nsw3d unit3d cap_on3 vss vss nmos_lvt l=20n nfin=47 asej=6.853e-14 adej=6.853e-14 psej=2.646e-06 pdej=2.646e-06
 Cunit3e natural_load unit3e {14.087f*cscale}
 Nsw3e unit3e cap_on3 vss vss nmos_lvt l=20n nfin=47 asej=6.853e-14 adej=6.853e-14 psej=2.646e-06 pdej=2.646e-06
-Cunit3f sel_copy unit3f {4.696f*cscale}
-Nsw3f unit3f cap_on3 vss vss nmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Cunit3f sel_copy unit3f {2.348f*cscale}
+Nsw3f unit3f cap_on3 vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 Cunit4a inject unit4a {12.894f*cscale}
 Nsw4a unit4a cap_on4 vss vss nmos_lvt l=20n nfin=43 asej=6.269e-14 adej=6.269e-14 psej=2.43e-06 pdej=2.43e-06
 Cunit4b ring2 unit4b {12.894f*cscale}
 Nsw4b unit4b cap_on4 vss vss nmos_lvt l=20n nfin=43 asej=6.269e-14 adej=6.269e-14 psej=2.43e-06 pdej=2.43e-06
 Cunit4c feedback unit4c {12.894f*cscale}
 Nsw4c unit4c cap_on4 vss vss nmos_lvt l=20n nfin=43 asej=6.269e-14 adej=6.269e-14 psej=2.43e-06 pdej=2.43e-06
-Cunit4d natural unit4d {12.894f*cscale}
+Cunit4d natural unit4d {13.075f*cscale}
 Nsw4d unit4d cap_on4 vss vss nmos_lvt l=20n nfin=43 asej=6.269e-14 adej=6.269e-14 psej=2.43e-06 pdej=2.43e-06
 Cunit4e natural_load unit4e {12.894f*cscale}
 Nsw4e unit4e cap_on4 vss vss nmos_lvt l=20n nfin=43 asej=6.269e-14 adej=6.269e-14 psej=2.43e-06 pdej=2.43e-06
-Cunit4f sel_copy unit4f {4.298f*cscale}
-Nsw4f unit4f cap_on4 vss vss nmos_lvt l=20n nfin=14 asej=2.041e-14 adej=2.041e-14 psej=8.64e-07 pdej=8.64e-07
+Cunit4f sel_copy unit4f {2.149f*cscale}
+Nsw4f unit4f cap_on4 vss vss nmos_lvt l=20n nfin=7 asej=1.021e-14 adej=1.021e-14 psej=4.86e-07 pdej=4.86e-07
 Cunit5a inject unit5a {11.866f*cscale}
 Nsw5a unit5a cap_on5 vss vss nmos_lvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
 Cunit5b ring2 unit5b {11.866f*cscale}
 Nsw5b unit5b cap_on5 vss vss nmos_lvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
 Cunit5c feedback unit5c {11.866f*cscale}
 Nsw5c unit5c cap_on5 vss vss nmos_lvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
-Cunit5d natural unit5d {11.866f*cscale}
+Cunit5d natural unit5d {12.032f*cscale}
 Nsw5d unit5d cap_on5 vss vss nmos_lvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
 Cunit5e natural_load unit5e {11.866f*cscale}
 Nsw5e unit5e cap_on5 vss vss nmos_lvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
-Cunit5f sel_copy unit5f {3.955f*cscale}
-Nsw5f unit5f cap_on5 vss vss nmos_lvt l=20n nfin=13 asej=1.895e-14 adej=1.895e-14 psej=8.1e-07 pdej=8.1e-07
+Cunit5f sel_copy unit5f {1.978f*cscale}
+Nsw5f unit5f cap_on5 vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
 Cunit6a inject unit6a {10.866f*cscale}
 Nsw6a unit6a cap_on6 vss vss nmos_lvt l=20n nfin=38 asej=5.54e-14 adej=5.54e-14 psej=2.16e-06 pdej=2.16e-06
 Cunit6b ring2 unit6b {10.866f*cscale}
 Nsw6b unit6b cap_on6 vss vss nmos_lvt l=20n nfin=38 asej=5.54e-14 adej=5.54e-14 psej=2.16e-06 pdej=2.16e-06
 Cunit6c feedback unit6c {10.866f*cscale}
 Nsw6c unit6c cap_on6 vss vss nmos_lvt l=20n nfin=38 asej=5.54e-14 adej=5.54e-14 psej=2.16e-06 pdej=2.16e-06
-Cunit6d natural unit6d {10.866f*cscale}
+Cunit6d natural unit6d {11.018f*cscale}
 Nsw6d unit6d cap_on6 vss vss nmos_lvt l=20n nfin=38 asej=5.54e-14 adej=5.54e-14 psej=2.16e-06 pdej=2.16e-06
 Cunit6e natural_load unit6e {10.866f*cscale}
 Nsw6e unit6e cap_on6 vss vss nmos_lvt l=20n nfin=38 asej=5.54e-14 adej=5.54e-14 psej=2.16e-06 pdej=2.16e-06
-Cunit6f sel_copy unit6f {3.622f*cscale}
-Nsw6f unit6f cap_on6 vss vss nmos_lvt l=20n nfin=13 asej=1.895e-14 adej=1.895e-14 psej=8.1e-07 pdej=8.1e-07
+Cunit6f sel_copy unit6f {1.811f*cscale}
+Nsw6f unit6f cap_on6 vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
 Cunit7a inject unit7a {9.978f*cscale}
 Nsw7a unit7a cap_on7 vss vss nmos_lvt l=20n nfin=35 asej=5.103e-14 adej=5.103e-14 psej=1.998e-06 pdej=1.998e-06
 Cunit7b ring2 unit7b {9.978f*cscale}
 Nsw7b unit7b cap_on7 vss vss nmos_lvt l=20n nfin=35 asej=5.103e-14 adej=5.103e-14 psej=1.998e-06 pdej=1.998e-06
 Cunit7c feedback unit7c {9.978f*cscale}
 Nsw7c unit7c cap_on7 vss vss nmos_lvt l=20n nfin=35 asej=5.103e-14 adej=5.103e-14 psej=1.998e-06 pdej=1.998e-06
-Cunit7d natural unit7d {9.978f*cscale}
+Cunit7d natural unit7d {10.118f*cscale}
 Nsw7d unit7d cap_on7 vss vss nmos_lvt l=20n nfin=35 asej=5.103e-14 adej=5.103e-14 psej=1.998e-06 pdej=1.998e-06
 Cunit7e natural_load unit7e {9.978f*cscale}
 Nsw7e unit7e cap_on7 vss vss nmos_lvt l=20n nfin=35 asej=5.103e-14 adej=5.103e-14 psej=1.998e-06 pdej=1.998e-06
-Cunit7f sel_copy unit7f {3.326f*cscale}
-Nsw7f unit7f cap_on7 vss vss nmos_lvt l=20n nfin=12 asej=1.75e-14 adej=1.75e-14 psej=7.56e-07 pdej=7.56e-07
+Cunit7f sel_copy unit7f {1.663f*cscale}
+Nsw7f unit7f cap_on7 vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
 Cunit8a inject unit8a {9.156f*cscale}
 Nsw8a unit8a cap_on8 vss vss nmos_lvt l=20n nfin=33 asej=4.811e-14 adej=4.811e-14 psej=1.89e-06 pdej=1.89e-06
 Cunit8b ring2 unit8b {9.156f*cscale}
 Nsw8b unit8b cap_on8 vss vss nmos_lvt l=20n nfin=33 asej=4.811e-14 adej=4.811e-14 psej=1.89e-06 pdej=1.89e-06
 Cunit8c feedback unit8c {9.156f*cscale}
 Nsw8c unit8c cap_on8 vss vss nmos_lvt l=20n nfin=33 asej=4.811e-14 adej=4.811e-14 psej=1.89e-06 pdej=1.89e-06
-Cunit8d natural unit8d {9.156f*cscale}
+Cunit8d natural unit8d {9.284f*cscale}
 Nsw8d unit8d cap_on8 vss vss nmos_lvt l=20n nfin=33 asej=4.811e-14 adej=4.811e-14 psej=1.89e-06 pdej=1.89e-06
 Cunit8e natural_load unit8e {9.156f*cscale}
 Nsw8e unit8e cap_on8 vss vss nmos_lvt l=20n nfin=33 asej=4.811e-14 adej=4.811e-14 psej=1.89e-06 pdej=1.89e-06
-Cunit8f sel_copy unit8f {3.052f*cscale}
-Nsw8f unit8f cap_on8 vss vss nmos_lvt l=20n nfin=11 asej=1.604e-14 adej=1.604e-14 psej=7.02e-07 pdej=7.02e-07
+Cunit8f sel_copy unit8f {1.526f*cscale}
+Nsw8f unit8f cap_on8 vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
 Cunit9a inject unit9a {8.398f*cscale}
 Nsw9a unit9a cap_on9 vss vss nmos_lvt l=20n nfin=30 asej=4.374e-14 adej=4.374e-14 psej=1.728e-06 pdej=1.728e-06
 Cunit9b ring2 unit9b {8.398f*cscale}
 Nsw9b unit9b cap_on9 vss vss nmos_lvt l=20n nfin=30 asej=4.374e-14 adej=4.374e-14 psej=1.728e-06 pdej=1.728e-06
 Cunit9c feedback unit9c {8.398f*cscale}
 Nsw9c unit9c cap_on9 vss vss nmos_lvt l=20n nfin=30 asej=4.374e-14 adej=4.374e-14 psej=1.728e-06 pdej=1.728e-06
-Cunit9d natural unit9d {8.398f*cscale}
+Cunit9d natural unit9d {8.516f*cscale}
 Nsw9d unit9d cap_on9 vss vss nmos_lvt l=20n nfin=30 asej=4.374e-14 adej=4.374e-14 psej=1.728e-06 pdej=1.728e-06
 Cunit9e natural_load unit9e {8.398f*cscale}
 Nsw9e unit9e cap_on9 vss vss nmos_lvt l=20n nfin=30 asej=4.374e-14 adej=4.374e-14 psej=1.728e-06 pdej=1.728e-06
-Cunit9f sel_copy unit9f {2.799f*cscale}
-Nsw9f unit9f cap_on9 vss vss nmos_lvt l=20n nfin=10 asej=1.458e-14 adej=1.458e-14 psej=6.48e-07 pdej=6.48e-07
+Cunit9f sel_copy unit9f {1.399f*cscale}
+Nsw9f unit9f cap_on9 vss vss nmos_lvt l=20n nfin=5 asej=7.29e-15 adej=7.29e-15 psej=3.78e-07 pdej=3.78e-07
 Cunit10a inject unit10a {7.702f*cscale}
 Nsw10a unit10a cap_on10 vss vss nmos_lvt l=20n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-06 pdej=1.62e-06
 Cunit10b ring2 unit10b {7.702f*cscale}
 Nsw10b unit10b cap_on10 vss vss nmos_lvt l=20n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-06 pdej=1.62e-06
 Cunit10c feedback unit10c {7.702f*cscale}
 Nsw10c unit10c cap_on10 vss vss nmos_lvt l=20n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-06 pdej=1.62e-06
-Cunit10d natural unit10d {7.702f*cscale}
+Cunit10d natural unit10d {7.810f*cscale}
 Nsw10d unit10d cap_on10 vss vss nmos_lvt l=20n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-06 pdej=1.62e-06
 Cunit10e natural_load unit10e {7.702f*cscale}
 Nsw10e unit10e cap_on10 vss vss nmos_lvt l=20n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-06 pdej=1.62e-06
-Cunit10f sel_copy unit10f {2.567f*cscale}
-Nsw10f unit10f cap_on10 vss vss nmos_lvt l=20n nfin=9 asej=1.312e-14 adej=1.312e-14 psej=5.94e-07 pdej=5.94e-07
+Cunit10f sel_copy unit10f {1.284f*cscale}
+Nsw10f unit10f cap_on10 vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
 Cunit11a inject unit11a {7.064f*cscale}
 Nsw11a unit11a cap_on11 vss vss nmos_lvt l=20n nfin=26 asej=3.791e-14 adej=3.791e-14 psej=1.512e-06 pdej=1.512e-06
 Cunit11b ring2 unit11b {7.064f*cscale}
 Nsw11b unit11b cap_on11 vss vss nmos_lvt l=20n nfin=26 asej=3.791e-14 adej=3.791e-14 psej=1.512e-06 pdej=1.512e-06
 Cunit11c feedback unit11c {7.064f*cscale}
 Nsw11c unit11c cap_on11 vss vss nmos_lvt l=20n nfin=26 asej=3.791e-14 adej=3.791e-14 psej=1.512e-06 pdej=1.512e-06
-Cunit11d natural unit11d {7.064f*cscale}
+Cunit11d natural unit11d {7.163f*cscale}
 Nsw11d unit11d cap_on11 vss vss nmos_lvt l=20n nfin=26 asej=3.791e-14 adej=3.791e-14 psej=1.512e-06 pdej=1.512e-06
 Cunit11e natural_load unit11e {7.064f*cscale}
 Nsw11e unit11e cap_on11 vss vss nmos_lvt l=20n nfin=26 asej=3.791e-14 adej=3.791e-14 psej=1.512e-06 pdej=1.512e-06
-Cunit11f sel_copy unit11f {2.355f*cscale}
-Nsw11f unit11f cap_on11 vss vss nmos_lvt l=20n nfin=9 asej=1.312e-14 adej=1.312e-14 psej=5.94e-07 pdej=5.94e-07
+Cunit11f sel_copy unit11f {1.177f*cscale}
+Nsw11f unit11f cap_on11 vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
 Cunit12a inject unit12a {6.484f*cscale}
 Nsw12a unit12a cap_on12 vss vss nmos_lvt l=20n nfin=25 asej=3.645e-14 adej=3.645e-14 psej=1.458e-06 pdej=1.458e-06
 Cunit12b ring2 unit12b {6.484f*cscale}
 Nsw12b unit12b cap_on12 vss vss nmos_lvt l=20n nfin=25 asej=3.645e-14 adej=3.645e-14 psej=1.458e-06 pdej=1.458e-06
 Cunit12c feedback unit12c {6.484f*cscale}
 Nsw12c unit12c cap_on12 vss vss nmos_lvt l=20n nfin=25 asej=3.645e-14 adej=3.645e-14 psej=1.458e-06 pdej=1.458e-06
-Cunit12d natural unit12d {6.484f*cscale}
+Cunit12d natural unit12d {6.575f*cscale}
 Nsw12d unit12d cap_on12 vss vss nmos_lvt l=20n nfin=25 asej=3.645e-14 adej=3.645e-14 psej=1.458e-06 pdej=1.458e-06
 Cunit12e natural_load unit12e {6.484f*cscale}
 Nsw12e unit12e cap_on12 vss vss nmos_lvt l=20n nfin=25 asej=3.645e-14 adej=3.645e-14 psej=1.458e-06 pdej=1.458e-06
-Cunit12f sel_copy unit12f {2.161f*cscale}
-Nsw12f unit12f cap_on12 vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Cunit12f sel_copy unit12f {1.081f*cscale}
+Nsw12f unit12f cap_on12 vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
 Cunit13a inject unit13a {5.919f*cscale}
 Nsw13a unit13a cap_on13 vss vss nmos_lvt l=20n nfin=23 asej=3.353e-14 adej=3.353e-14 psej=1.35e-06 pdej=1.35e-06
 Cunit13b ring2 unit13b {5.919f*cscale}
 Nsw13b unit13b cap_on13 vss vss nmos_lvt l=20n nfin=23 asej=3.353e-14 adej=3.353e-14 psej=1.35e-06 pdej=1.35e-06
 Cunit13c feedback unit13c {5.919f*cscale}
 Nsw13c unit13c cap_on13 vss vss nmos_lvt l=20n nfin=23 asej=3.353e-14 adej=3.353e-14 psej=1.35e-06 pdej=1.35e-06
-Cunit13d natural unit13d {5.919f*cscale}
+Cunit13d natural unit13d {6.002f*cscale}
 Nsw13d unit13d cap_on13 vss vss nmos_lvt l=20n nfin=23 asej=3.353e-14 adej=3.353e-14 psej=1.35e-06 pdej=1.35e-06
 Cunit13e natural_load unit13e {5.919f*cscale}
 Nsw13e unit13e cap_on13 vss vss nmos_lvt l=20n nfin=23 asej=3.353e-14 adej=3.353e-14 psej=1.35e-06 pdej=1.35e-06
-Cunit13f sel_copy unit13f {1.973f*cscale}
-Nsw13f unit13f cap_on13 vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
+Cunit13f sel_copy unit13f {0.987f*cscale}
+Nsw13f unit13f cap_on13 vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
 Cunit14a inject unit14a {5.447f*cscale}
 Nsw14a unit14a cap_on14 vss vss nmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.242e-06 pdej=1.242e-06
 Cunit14b ring2 unit14b {5.447f*cscale}
 Nsw14b unit14b cap_on14 vss vss nmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.242e-06 pdej=1.242e-06
 Cunit14c feedback unit14c {5.447f*cscale}
 Nsw14c unit14c cap_on14 vss vss nmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.242e-06 pdej=1.242e-06
-Cunit14d natural unit14d {5.447f*cscale}
+Cunit14d natural unit14d {5.523f*cscale}
 Nsw14d unit14d cap_on14 vss vss nmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.242e-06 pdej=1.242e-06
 Cunit14e natural_load unit14e {5.447f*cscale}
 Nsw14e unit14e cap_on14 vss vss nmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.242e-06 pdej=1.242e-06
-Cunit14f sel_copy unit14f {1.816f*cscale}
-Nsw14f unit14f cap_on14 vss vss nmos_lvt l=20n nfin=7 asej=1.021e-14 adej=1.021e-14 psej=4.86e-07 pdej=4.86e-07
+Cunit14f sel_copy unit14f {0.908f*cscale}
+Nsw14f unit14f cap_on14 vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
 Cunit15a inject unit15a {4.987f*cscale}
 Nsw15a unit15a cap_on15 vss vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
 Cunit15b ring2 unit15b {4.987f*cscale}
 Nsw15b unit15b cap_on15 vss vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
 Cunit15c feedback unit15c {4.987f*cscale}
 Nsw15c unit15c cap_on15 vss vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
-Cunit15d natural unit15d {4.987f*cscale}
+Cunit15d natural unit15d {5.057f*cscale}
 Nsw15d unit15d cap_on15 vss vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
 Cunit15e natural_load unit15e {4.987f*cscale}
 Nsw15e unit15e cap_on15 vss vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
-Cunit15f sel_copy unit15f {1.662f*cscale}
-Nsw15f unit15f cap_on15 vss vss nmos_lvt l=20n nfin=7 asej=1.021e-14 adej=1.021e-14 psej=4.86e-07 pdej=4.86e-07
+Cunit15f sel_copy unit15f {0.831f*cscale}
+Nsw15f unit15f cap_on15 vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
 
 * buffer the clock outputs
 * ckp follows the mux output through the swapped drivers. The tap sets where the I and Q
@@ -516,11 +513,7 @@ Cw_done_a done_a vss {cw*cscale}
 Cw_done_b done_b vss {cw*cscale}
 Cw_done_bar done_bar vss {cw*cscale}
 Cw_feedback feedback vss {cw*cscale}
-Cw_feedback_bar feedback_bar vss {cw*cscale}
 Cw_feedback_pd feedback_pd vss {cw*cscale}
-Cw_guard_a guard_a vss {cw*cscale}
-Cw_guard_b guard_b vss {cw*cscale}
-Cw_guard_c guard_c vss {cw*cscale}
 Cw_high1 high1 vss {cw*cscale}
 Cw_high1_bar high1_bar vss {cw*cscale}
 Cw_high2 high2 vss {cw*cscale}
@@ -541,7 +534,9 @@ Cw_natural_load natural_load vss {cw*cscale}
 Cw_natural_load3 natural_load3 vss {cw*cscale}
 Cw_natural_tap natural_tap vss {cw*cscale}
 Cw_ref_bar ref_bar vss {cw*cscale}
+Cw_ref_dummy ref_dummy vss {cw*cscale}
 Cw_ref_in ref_in vss {cw*cscale}
+Cw_ref_in_bar ref_in_bar vss {cw*cscale}
 Cw_rep_fb rep_fb vss {cw*cscale}
 Cw_rep_foot rep_foot vss {cw*cscale}
 Cw_rep_ref rep_ref vss {cw*cscale}
@@ -558,8 +553,6 @@ Cw_sel_copy_load sel_copy_load vss {cw*cscale}
 Cw_sel_d1 sel_d1 vss {cw*cscale}
 Cw_sel_d2 sel_d2 vss {cw*cscale}
 Cw_sel_d3 sel_d3 vss {cw*cscale}
-Cw_sel_d4 sel_d4 vss {cw*cscale}
-Cw_sel_d5 sel_d5 vss {cw*cscale}
 Cw_sel_fb sel_fb vss {cw*cscale}
 Cw_sel_pd_bar sel_pd_bar vss {cw*cscale}
 Cw_sel_pd_n sel_pd_n vss {cw*cscale}
@@ -567,8 +560,10 @@ Cw_sel_pd_p sel_pd_p vss {cw*cscale}
 Cw_sel_late sel_late vss {cw*cscale}
 Cw_sel_ref sel_ref vss {cw*cscale}
 Cw_sel_up sel_up vss {cw*cscale}
+Cw_up_p up_p vss {cw*cscale}
 Cw_selfb_n selfb_n vss {cw*cscale}
 Cw_selfb_p selfb_p vss {cw*cscale}
+Cw_win win vss {cw*cscale}
 Cw_unit10a unit10a vss {cw*cscale}
 Cw_unit10b unit10b vss {cw*cscale}
 Cw_unit10c unit10c vss {cw*cscale}

@@ -29,7 +29,7 @@ Vref ref_src 0 pulse(0 {vdd} 150p $char_edge_time $char_edge_time 400p 1n)
 Rref ref_src ref 100
 Vsel sel_src 0 dc {vdd}
 Rsel sel_src sel 1k
-Vclear xring.done 0 dc 0
+Vclear xring.done_bar 0 dc {vdd}
 .ic v(xring.inject)={vdd}
 
 .control
@@ -57,7 +57,7 @@ char_chain() {
     period=$(awk -v f="$char_target_hz" 'BEGIN { print 1 / f }')
     mkdir -p "$folder"
     write_spiceinit "$folder"
-    for net in $char_ring_selects done; do
+    for net in $char_ring_selects done_bar; do
         char_need_net ring "$net"
     done
     char_reference_delay "$folder"
@@ -68,22 +68,17 @@ char_chain() {
     char_chain_edges "$folder/chain.txt" > "$folder/edges.txt" || fail "no select window in $folder/chain.txt"
 
     # REF high across the opening, falling 150 ps after the natural edge
-    # A ring stalled by the edge at the opening runs again when the window closes, which the select
+    # The run repeats the first run up to its window, so REF is placed from that run's edges. A
+    # ring stalled by the edge at the opening runs again when the window closes, which the select
     # watchdog can hold off for about 0.5 ns, so the run goes on 0.6 ns past REF's fall.
-    # The run replaces the second counted edge after 1.1 ns, by a code of its own, to stay short.
-    # REF is placed from the first run, whose ring and divider start alike.
-    local code replaced natural ref_high ref_low stop
-    read -r code replaced natural < <(awk -v shift="$(awk '$1 == "index" { print $2 }' "$folder/edges.txt")" '
-        $1 == "ref_enable" { lead = $2 } $1 == "natural" { natural = $2 }
-        $1 == "edge" && $2 > 1.1e-9 && !found { found = 1; time = $2; shown = $3 }
-        $1 == "edge" && found == 1 && $2 > time { found = 2; printf "%d %.6e %.6e\n", (shown + 1 - shift + 32) % 16, $2, $2 }' \
-        "$folder/edges.txt") || true
-    [ -n "$natural" ] || fail "no ring edge after 1.1 ns in $folder/edges.txt"
-    ref_high=$(awk -v n="$natural" '$1 == "ref_enable" { e = $2 } $1 == "natural" { m = $2 } END { printf "%.4e", n - (m - e) - 100e-12 }' "$folder/edges.txt")
+    local natural ref_high ref_low stop
+    natural=$(awk '$1 == "natural" { print $2 }' "$folder/edges.txt")
+    [ -n "$natural" ] || fail "no natural edge in $folder/edges.txt"
+    ref_high=$(awk '$1 == "ref_enable" { e = $2 } END { printf "%.4e", e - 100e-12 }' "$folder/edges.txt")
     ref_low=$(awk -v n="$natural" 'BEGIN { printf "%.4e", n + 150e-12 }')
     stop=$(awk -v p="$period" -v t="$ref_low" 'BEGIN { printf "%.4e", t + 0.6e-9 + 2.6 * p }')
     char_chain_deck "$folder/opening.sp" "$stop" "pwl(0 0 $ref_high 0 $(awk -v t="$ref_high" -v e="$char_edge_time" 'BEGIN { printf "%.4e", t + e }') {vdd}
-+ $ref_low {vdd} $(awk -v t="$ref_low" -v e="$char_edge_time" 'BEGIN { printf "%.4e", t + e }') 0)" "" "$code"
++ $ref_low {vdd} $(awk -v t="$ref_low" -v e="$char_edge_time" 'BEGIN { printf "%.4e", t + e }') 0)" "2.25e-9 1.6e-9"
     run_deck "$folder" opening.sp
     awk -v half="$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" -v period="$period" -v rise_after="$ref_high" \
         -v fall="$(awk -v t="$ref_low" -v e="$char_edge_time" 'BEGIN { printf "%.4e", t + e / 2 }')" '
@@ -126,7 +121,7 @@ char_chain() {
     # The limit is kept as the REF fall that would restart the ring at the same edge.
     if [ "$(awk '$1 == "opening_stall" { print $2 }' "$folder/edges.txt")" = 1 ]; then
         stop=$(awk -v t="$ref_high" -v p="$period" 'BEGIN { printf "%.4e", t + 2e-9 + 2.6 * p }')
-        char_chain_deck "$folder/held.sp" "$stop" "pwl(0 0 $ref_high 0 $(awk -v t="$ref_high" -v e="$char_edge_time" 'BEGIN { printf "%.4e", t + e }') {vdd})" "" "$code"
+        char_chain_deck "$folder/held.sp" "$stop" "pwl(0 0 $ref_high 0 $(awk -v t="$ref_high" -v e="$char_edge_time" 'BEGIN { printf "%.4e", t + e }') {vdd})" "2.25e-9 1.6e-9"
         run_deck "$folder" held.sp
         awk -v half="$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" -v rise_after="$ref_high" '
             function bad(message) { print "error: " message > "/dev/stderr"; failed = 1; exit 1 }
@@ -330,17 +325,20 @@ char_chain_edges() {
             if (m < 8) bad("too few ring edges")
 
             # Delay of i and q after the ring edge that moves them, unwrapped around their mean
+            # Only pin edges before the window count, because the late edge at the close of the window
+            # lengthens one ring period and the pins follow it a chain delay later.
+            opened = rise
             pi = 3.141592653589793
             for (c = 5; c <= 6; c++) { sx = sy = 0
                 for (s = 0; s <= 1; s++) for (k = 1; k <= n[c, s]; k++) {
-                    e = edge[c, s, k]; if (e < 0.9e-9 || e > ring[m]) continue
+                    e = edge[c, s, k]; if (e < 0.9e-9 || e > ring[m] || e > opened) continue
                     j = 1; while (j < m && ring[j + 1] <= e) j++
                     d = e - ring[j]; sx += cos(2 * pi * d / period); sy += sin(2 * pi * d / period) }
                 middle[c] = atan2(sy, sx) / (2 * pi) * period; if (middle[c] < 0) middle[c] += period }
 
             # div_state steps with quadrant 0, so its delay runs from the ring edge that raised i
             for (c = 5; c <= 8; c++) for (s = 0; s <= 1; s++) for (k = 1; k <= n[c, s]; k++) {
-                e = edge[c, s, k]; if (e < 0.9e-9 || e > ring[m]) continue
+                e = edge[c, s, k]; if (e < 0.9e-9 || e > ring[m] || e > opened) continue
                 if (c <= 6) {
                     j = 1; while (j < m && ring[j + 1] <= e) j++
                     d = e - ring[j]; if (d < middle[c] - period / 2) d += period; if (d > middle[c] + period / 2) d -= period }

@@ -235,6 +235,8 @@ CONTROL
         || fail "REF does not move the injected edge as it should (see $folder/aim.log)"
 
     # Sweep the reference edge, holding the window open past any edge that comes too near its close
+    # The shift is read three periods after the injected edge, because a large error still moves
+    # the second period by up to 1.3 ps at tt.
     echo "wave held" > "$folder/runs.txt"
     {
         char_injection_deck "Injection sweep" "$band" "$vctrl"

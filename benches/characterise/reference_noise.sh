@@ -15,7 +15,7 @@ char_reference_noise() {
     local folder=$1 node half stop count
     mkdir -p "$folder"
     write_spiceinit "$folder"
-    for node in $char_reference_nodes done; do
+    for node in $char_reference_nodes done_bar; do
         char_need_net ring "$node"
     done
     half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", v / 2 }')
@@ -95,7 +95,7 @@ char_reference_noise() {
         char_deck_head "Reference path noise at the edge's bias points"
         char_ring_circuit "$char_vctrl_lock" "$char_band" "ac 1" |
             sed -e '/^Vref /d' -e '/^Rref /d' -e 's/^Vsel sel_src 0 dc 0/Vsel sel_src 0 dc {vdd}/'
-        echo "Vclear xring.done 0 dc 0"
+        echo "Vclear xring.done_bar 0 dc {vdd}"
         echo "Vhold_ref ref 0 dc 0"
         local previous=0 index=0
         for node in $char_reference_nodes; do
@@ -172,7 +172,7 @@ char_reference_deck() {
     char_ring_circuit "$char_vctrl_lock" "$char_band" |
         sed -e "s/^Vref ref_src 0 dc 0/Vref ref_src 0 pulse(0 {vdd} 200p $char_edge_time $char_edge_time {$char_reference_spacing\/2-$char_edge_time} $char_reference_spacing)/" \
             -e 's/^Vsel sel_src 0 dc 0/Vsel sel_src 0 dc {vdd}/'
-    echo "Vclear xring.done 0 dc 0"
+    echo "Vclear xring.done_bar 0 dc {vdd}"
     echo "Vprecharge precharge 0 pulse(0 {vdd} {200p+0.55*$char_reference_spacing} 5p 5p {0.3*$char_reference_spacing} $char_reference_spacing)"
     echo "Sprecharge xring.inject vdd precharge 0 precharge_switch"
     echo ".model precharge_switch sw vt={vdd/2} vh=0 ron=100 roff=1e12"
