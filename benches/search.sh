@@ -320,7 +320,7 @@ if now < $limit
   echo "feedback_to_inject = \$&natural"
   echo "predicted_edge = \$&replaced"
   echo "reference_first = \$&first"
-  wrdata windows_$tag.txt v(xring.feedback) v(sel) v(xring.sel_ref) v(xring.sel_fb) v(sel_pd) v(inj_edge) v(nat_edge) v(ckp) v(i)
+  wrdata windows_$tag.txt v(xring.feedback) v(sel) v(xring.sel_ref) v(xring.sel_fb) v(sel_pd) v(inj_edge) v(nat_edge) v(ckp) v(i) v(xring.win)
 else
   echo "no_window"
 end
@@ -352,10 +352,12 @@ CONTROL
     echo "# $target_ghz GHz: ring period $(figure ring_period "$run/${deck%.sp}.log") s in the chain, reference from $first s"
 
     # Check that the chain kept dividing through both windows, then reduce them
+    # The stage's window closes the stage, whose selects fall at the self-timed release.
     "$bin/division" --wave "$run/windows_$tag.txt" --fast "v(ckp)" --slow "v(i)" --ratio 4 --threshold "$half" \
         --from "$first" > "$run/windows_$tag.through"
     [ "$(figure miscount "$run/windows_$tag.through")" = 0 ] || fail "the divider chain miscounted in the $target_ghz GHz window run"
     "$bin/sel_margin" --wave "$run/windows_$tag.txt" --sel-ref "v(xring.sel_ref)" --sel-fb "v(xring.sel_fb)" \
+        --window "v(xring.win)" \
         --sel "v(sel)" --sel-pd "v(sel_pd)" --feedback "v(xring.feedback)" --inj-edge "v(inj_edge)" \
         --nat-edge "v(nat_edge)" --threshold "$half" --from "$(awk -v t="$first" 'BEGIN { printf "%.6e", t - 0.1e-9 }')" \
         > "$run/windows_$tag.fig"

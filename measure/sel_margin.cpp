@@ -41,6 +41,33 @@ Margins worse(const Margins& a, const Margins& b)
     return {std::min(a.rise, b.rise), std::min(a.fall, b.fall), std::min(a.pulses, b.pulses)};
 }
 
+// A self-timed stage releases the reference branch after its injected edge. The release must come
+// after that edge and before feedback falls, while both inputs of the mux still agree.
+struct Release {
+    double before_fall = 0;
+    double after_edge = 0;
+    long pulses = 0;
+};
+
+Release release_margins(const std::vector<Pulse>& reference, const std::vector<double>& feedback_rises,
+                        const std::vector<double>& feedback_falls, const std::vector<double>& injected)
+{
+    Release least;
+    for (const Pulse& pulse : reference) {
+        double edge = nearest(feedback_rises, 0.5 * (pulse.rise + pulse.fall));
+        auto fall = std::upper_bound(feedback_falls.begin(), feedback_falls.end(), edge);
+        auto inject = std::upper_bound(injected.begin(), injected.end(), pulse.rise);
+        if (fall == feedback_falls.end() || inject == injected.end())
+            throw MeasureError("no feedback fall or injected edge after a select window");
+        double before_fall = *fall - pulse.fall;
+        double after_edge = pulse.fall - *inject;
+        least.before_fall = least.pulses == 0 ? before_fall : std::min(least.before_fall, before_fall);
+        least.after_edge = least.pulses == 0 ? after_edge : std::min(least.after_edge, after_edge);
+        ++least.pulses;
+    }
+    return least;
+}
+
 std::vector<Pulse> pulses_from(const std::vector<Pulse>& pulses, double from, const std::string& name)
 {
     std::vector<Pulse> kept;
@@ -75,8 +102,8 @@ std::vector<double> edges_of(const Table& table, const std::string& name, double
 int main(int argc, char** argv)
 {
     try {
-        Options options(argc, argv, {"wave", "sel", "sel-ref", "sel-fb", "sel-pd", "feedback", "mux-out", "inj-edge",
-                                     "nat-edge", "threshold", "hysteresis", "from"});
+        Options options(argc, argv, {"wave", "sel", "sel-ref", "sel-fb", "window", "sel-pd", "feedback", "mux-out",
+                                     "inj-edge", "nat-edge", "threshold", "hysteresis", "from"});
         Table table = Table::read(options.text("wave"));
         const std::vector<double>& time = table.time();
         double level = options.number("threshold");
@@ -109,6 +136,36 @@ int main(int argc, char** argv)
                 options.text("sel-fb"));
             sel_margins = worse(window_margins(reference, feedback, period),
                                 window_margins(feedback_off, feedback, period));
+        }
+
+        // with the stage's own window, the selects open the stage and the window closes it
+        // The selects' falls are then the self-timed release, judged against the injected edge
+        // and feedback's fall instead of the slot.
+        bool self_timed = options.has("window");
+        Release release;
+        if (self_timed) {
+            if (!stage_selects)
+                throw MeasureError("option --window needs --sel-ref and --sel-fb");
+            if (!options.has("inj-edge"))
+                throw MeasureError("option --window needs --inj-edge");
+            std::vector<Pulse> window = pulses_from(
+                high_pulses(time, table.column(options.text("window")), level, hysteresis), from,
+                options.text("window"));
+            Margins closing = window_margins(window, feedback, period);
+            sel_margins.rise = std::min(sel_margins.rise, closing.rise);
+            sel_margins.fall = closing.fall;
+            std::vector<Pulse> reference = pulses_from(
+                high_pulses(time, table.column(options.text("sel-ref")), level, hysteresis), from,
+                options.text("sel-ref"));
+            release = release_margins(
+                reference, feedback,
+                from_time(crossings(time, table.column(options.text("feedback")), level, Direction::falling, hysteresis),
+                          from),
+                edges_of(table, options.text("inj-edge"), level, Direction::rising, hysteresis));
+            if (release.after_edge < 0)
+                throw MeasureError("the stage released the reference branch before its injected edge");
+            if (release.before_fall <= 0)
+                throw MeasureError("the stage released the reference branch after feedback fell");
         }
         Margins port_margins;
         if (options.has("sel")) {
@@ -147,6 +204,10 @@ int main(int argc, char** argv)
         print_figure("sel_fall_margin_ps", sel_margins.fall * 1e12);
         print_figure("sel_pd_rise_margin_ps", sel_pd_margins.rise * 1e12);
         print_figure("sel_pd_fall_margin_ps", sel_pd_margins.fall * 1e12);
+        if (self_timed) {
+            print_figure("release_before_fall_ps", release.before_fall * 1e12);
+            print_figure("release_after_edge_ps", release.after_edge * 1e12);
+        }
         if (stage_selects && options.has("sel"))
             print_detail("select port margins " + format_number(port_margins.rise * 1e12, 4) + " ps rising, "
                          + format_number(port_margins.fall * 1e12, 4) + " ps falling");

@@ -66,6 +66,7 @@ struct StageWave {
     std::vector<Window> sel_pd;
     double inj_ps;
     double nat_ps;
+    std::vector<Window> window = {};
 };
 
 std::string write_stage(const Setup& setup, const StageWave& wave)
@@ -82,10 +83,12 @@ std::string write_stage(const Setup& setup, const StageWave& wave)
         nat.falls.push_back(feedback_edge(cycle) + wave.nat_ps * ps + ring_period / 2);
     }
     std::string path = setup.work + "/stage.txt";
-    write_wave(path,
-               {feedback, inj, nat, windows("v(xdut.sel)", wave.sel_ref, -15 * ps), windows("v(xdut.sel_ref)", wave.sel_ref, 0),
-                low_windows("v(xdut.sel_fb)", wave.sel_fb), windows("v(xdut.sel_pd)", wave.sel_pd, 0)},
-               feedback_edge(30), 1 * ps);
+    std::vector<Logic> signals{feedback, inj, nat, windows("v(xdut.sel)", wave.sel_ref, -15 * ps),
+                               windows("v(xdut.sel_ref)", wave.sel_ref, 0), low_windows("v(xdut.sel_fb)", wave.sel_fb),
+                               windows("v(xdut.sel_pd)", wave.sel_pd, 0)};
+    if (!wave.window.empty())
+        signals.push_back(windows("v(xdut.win)", wave.window, 0));
+    write_wave(path, signals, feedback_edge(30), 1 * ps);
     return path;
 }
 
@@ -151,6 +154,27 @@ int main(int argc, char** argv)
         cases.check("port margins printed as a detail" + suffix,
                     port.out.find("# select port margins") != std::string::npos, port.out + port.err);
     }
+
+    // with the stage's window, take the closing edge from it and judge the self-timed release
+    StageWave timed{{{5, -34, 40}, {21, -26, 45}}, {{5, -52, 38}, {21, -45, 44}}, {{5, -15, 70}, {21, -20, 58}}, 20, 26,
+                    {{5, -60, 50}, {21, -50, 55}}};
+    std::vector<std::string> timed_args = with(stage_args, "--window", "v(xdut.win)");
+    run = run_program(setup, "sel_margin", with(timed_args, "--wave", write_stage(setup, timed)));
+    cases.check_figure("opening margin includes the window's rise", run, "sel_rise_margin_ps", 20, 0.01);
+    cases.check_figure("closing margin from the window", run, "sel_fall_margin_ps", 25, 0.01);
+    cases.check_figure("release before feedback falls", run, "release_before_fall_ps", 35, 0.01);
+    cases.check_figure("release after the injected edge", run, "release_after_edge_ps", 20, 0.01);
+    cases.check_figure("self-timed least margin", run, "sel_margin_ps", 20, 0.01);
+    StageWave late_release = timed;
+    late_release.sel_ref[1].fall_ps = 85;
+    cases.check_fails("release after feedback falls fails",
+                      run_program(setup, "sel_margin", with(timed_args, "--wave", write_stage(setup, late_release))),
+                      "after feedback fell");
+    StageWave early_release = timed;
+    early_release.sel_ref[0].fall_ps = 10;
+    cases.check_fails("release before the injected edge fails",
+                      run_program(setup, "sel_margin", with(timed_args, "--wave", write_stage(setup, early_release))),
+                      "before its injected edge");
 
     // fail on half a pair of selects, no select, no gated edge and a feedback select with no window
     std::string stage = write_stage(setup, stage_a);
