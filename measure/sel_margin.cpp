@@ -47,6 +47,7 @@ struct Release {
     double before_fall = 0;
     double after_edge = 0;
     long pulses = 0;
+    long closed = 0;
 };
 
 Release release_margins(const std::vector<Pulse>& reference, const std::vector<double>& feedback_rises,
@@ -61,6 +62,12 @@ Release release_margins(const std::vector<Pulse>& reference, const std::vector<d
             throw MeasureError("no feedback fall or injected edge after a select window");
         double before_fall = *fall - pulse.fall;
         double after_edge = pulse.fall - *inject;
+
+        // a window that closed before any injected edge released nothing, and its close is judged as the window's
+        if (after_edge < 0) {
+            ++least.closed;
+            continue;
+        }
         least.before_fall = least.pulses == 0 ? before_fall : std::min(least.before_fall, before_fall);
         least.after_edge = least.pulses == 0 ? after_edge : std::min(least.after_edge, after_edge);
         ++least.pulses;
@@ -162,8 +169,8 @@ int main(int argc, char** argv)
                 from_time(crossings(time, table.column(options.text("feedback")), level, Direction::falling, hysteresis),
                           from),
                 edges_of(table, options.text("inj-edge"), level, Direction::rising, hysteresis));
-            if (release.after_edge < 0)
-                throw MeasureError("the stage released the reference branch before its injected edge");
+            if (release.pulses == 0)
+                throw MeasureError("no select window held an injected edge");
             if (release.before_fall <= 0)
                 throw MeasureError("the stage released the reference branch after feedback fell");
         }
@@ -207,6 +214,7 @@ int main(int argc, char** argv)
         if (self_timed) {
             print_figure("release_before_fall_ps", release.before_fall * 1e12);
             print_figure("release_after_edge_ps", release.after_edge * 1e12);
+            print_detail(std::to_string(release.closed) + " select windows closed before an injected edge");
         }
         if (stage_selects && options.has("sel"))
             print_detail("select port margins " + format_number(port_margins.rise * 1e12, 4) + " ps rising, "

@@ -170,11 +170,18 @@ int main(int argc, char** argv)
     cases.check_fails("release after feedback falls fails",
                       run_program(setup, "sel_margin", with(timed_args, "--wave", write_stage(setup, late_release))),
                       "after feedback fell");
-    StageWave early_release = timed;
-    early_release.sel_ref[0].fall_ps = 10;
-    cases.check_fails("release before the injected edge fails",
-                      run_program(setup, "sel_margin", with(timed_args, "--wave", write_stage(setup, early_release))),
-                      "before its injected edge");
+    StageWave closed_early = timed;
+    closed_early.sel_ref[0].fall_ps = 10;
+    run = run_program(setup, "sel_margin", with(timed_args, "--wave", write_stage(setup, closed_early)));
+    cases.check_figure("window closed before its edge left out of the release", run, "release_before_fall_ps", 35, 0.01);
+    cases.check("window closed before its edge counted", run.out.find("# 1 select windows closed") != std::string::npos,
+                run.out + run.err);
+    StageWave none_injected = timed;
+    none_injected.sel_ref[0].fall_ps = 10;
+    none_injected.sel_ref[1].fall_ps = 10;
+    cases.check_fails("no window with an injected edge fails",
+                      run_program(setup, "sel_margin", with(timed_args, "--wave", write_stage(setup, none_injected))),
+                      "no select window held an injected edge");
 
     // fail on half a pair of selects, no select, no gated edge and a feedback select with no window
     std::string stage = write_stage(setup, stage_a);
