@@ -79,13 +79,47 @@ Injection error carried into the next period
     about 0.44 ps (the transfer k), because the feedback branch stayed off until
     SEL fell, 20 to 40 ps after the edge, while the ring's other nodes were
     still moving. The feedback branch is now released by the injected edge
-    itself. A latch (``done``) is set when ``inject`` has fallen with feedback
-    high inside the window (SEL or its delayed copy ``sel_late``), and it turns
-    the reference branch off and the feedback branch on until the window
-    closes, so the mux cannot inject twice. ``injection_sweep.sp`` at tt, lock
-    band and VCTRL gave a stretch of 0.26 ps at zero error and k from -0.02 to
-    0.28 over -16 to +17 ps (ss_hot 0.25 ps and -0.05 to 0.05, ff_cold -0.02
-    ps and -0.01 to 0.30).
+    itself. A latch is set when ``inj_edge`` has risen with feedback high
+    inside the stage's window (``win``, SEL or its delayed copy ``sel_late``),
+    and it turns the reference branch off and the feedback branch on until the
+    window closes, so the mux cannot inject twice.
+
+Latch load on the mux output
+    The first latch had a 32-fin PMOS gate on ``inject``. Its gate capacitance
+    followed the latch's state, which differs after an injected edge, and it
+    lengthened the half period after the injection by about 3.3 ps at tt. That
+    hid a stretch of the opposite sign. The latch now sits on ``inj_edge`` as
+    an NMOS stack, with a matching gate on ``nat_edge``.
+
+Feedback pull-up inner node
+    With the enable beside the output in the PMOS feedback branch, its inner
+    node was discharged by every natural fall of ``inject`` but stayed at vdd
+    through an injected fall, when the enable is off. The rise after an
+    injected edge then came 1.6 to 2.6 ps early (stretch -3.4 ps at tt, -4.9
+    ps at ss_hot). The PMOS feedback branch has its data device beside the
+    output, so its inner node sits at vdd whatever the enable did. The model
+    bench at commit 8374cee gave a stretch of 0.14 ps at tt and 0.26 ps at
+    ff_cold.
+
+Feedback pull-up fought an early reference
+    The PMOS feedback branch was turned off by a four-device guard once REF
+    arrived with feedback low. The guard was too slow, so an edge forced at the
+    window's opening fought the pull-up and the window opened only 3 to 8 ps
+    before the natural edge at tt. The enable is now the NOR of ``sel_fb`` and
+    ``ref_bar``, which turns the pull-up off together with the reference branch
+    turning on. The chain step at commit 8374cee gives a window from 42.3 ps
+    before to 67.1 ps after the natural edge at tt and 57.2 to 51.7 ps at
+    ff_cold.
+
+Reference edges kicked the ring's foot
+    The reference branch's data device sits on the ring's starved foot, so
+    every REF edge coupled into the foot. A REF fall in the third period after
+    an injection shortened that period by 0.56 ps at tt, and the ring ran about
+    0.1% slower with REF high. A device of the same size with its gate on the
+    inverse of ``ref_in`` now sits on the foot, which cancels most of the kick
+    and loads the foot alike with REF high or low. A foot of its own for the
+    reference branch was tried first and moved the stretch to +1.8 ps at tt
+    (+4.6 ps with a third-size foot), so it was not kept.
 
 Replica edge early against the injected one
     The replica's copy of stage 2 drove only its wire, while ``ring2`` carries
@@ -93,14 +127,16 @@ Replica edge early against the injected one
     about 1.25 ps late and the trim aligned the loop to it. The band units are
     now spread over ``inject``, ``ring2`` and ``feedback``, with copies on the
     replica's ``natural`` and ``natural_load``, and the replica carries a copy
-    of stage 3 and the same fixed loads.
+    of stage 3, the same fixed loads and a small trim gate. The model bench at
+    commit 8374cee gives -0.07, -0.26 and -0.12 ps at tt (lock band, band 0,
+    band 15) and 0.03, -0.13 and -0.05 ps at ff_cold.
 
 SEL_PD copy no longer framed the gated edges
     With band units on ``inject`` the mux delay follows the band, from about
     48 ps at 6.8 GHz to 58 ps at 5.6 GHz (``search`` bench, tt), while the
     SEL_PD copy ran on the supply and kept about 36 ps. The detector window
     then closed before late natural edges (sel_margin -7.4 ps at ss_hot). The
-    copy now has a foot of its own from VCTRL and band units of a third of the
+    copy now has a foot of its own from VCTRL and band units of a sixth of the
     mux's on ``sel_copy``, so that the window opens with the mux delay. The
     window closes when feedback falls, half a ring period after the replaced
     edge, through a gate that holds SEL_PD high from the copy's opening until
@@ -116,6 +152,35 @@ Reference delay set by the band
     in the band that they run. With SEL held high the release latch is held
     clear by the bench and the mux output starts high, as the ring leaves it
     before a window.
+
+Second select pulse at ss_hot and 6.8 GHz
+    The quadrant window closed on the next rise of ``sel_gate`` after an early
+    injected edge, so the window latch let a second SEL pulse through one ring
+    period after the first. The decode delay inverters in the TSPC block were
+    made stronger, which moves the quadrant window earlier against the gate.
+
+Stage window against its slot at 6.8 GHz (open)
+    The mux delay from feedback to the natural edge is 48 ps at 6.8 GHz, about
+    two thirds of the half period, because the band units on ``inject`` make
+    the mux the slowest stage. The stage's window must stay open past the
+    natural edge for late references and close 20 ps before feedback falls,
+    which leaves no room at 6.8 GHz. The ``search`` bench at commit 8374cee
+    gave a closing margin of 4.3 ps at tt and 6.8 GHz (21.2 ps at 5.6 GHz).
+    Moving the band units off ``inject`` onto ``ring2`` and ``feedback`` was
+    tried. It made the ring faster in every band (ring_low 6.82 GHz at
+    ff_cold with the stage-2 and stage-3 units scaled by 1.5, 5.56 GHz with
+    2.2) and moved the select window against the ring, so the chain step gave
+    no select window at tt and ss_hot. It was not kept.
+
+Clock tap and the chain bench (open)
+    ``inject`` now falls more slowly than it rises, so the clock tap was
+    changed from 6 n-fins and 4 p-fins to 4 and 6 to keep ckp near 60% duty
+    (60.6% at tt and 62.5% at ss_hot in ``injection_sweep.sp``). The ``chain``
+    bench drives a copy of the tap from an ideal ``inject`` with equal 30 ps
+    edges, and with the new tap it divides right only near 6.2 GHz at ss_hot.
+    With the old tap it passes (5.34 to 7.37 GHz), but the ring's own ckp
+    then moves the select window, and the ``search`` bench miscounted 4 bands
+    at tt. At ss_hot the model bench's chain step gives no select pulse.
 
 Miller divider
 --------------

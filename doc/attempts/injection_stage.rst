@@ -1,0 +1,104 @@
+Attempts at the injection stage
+===============================
+
+These attempts aim at the rows injection_stretch (at most 0.5 ps either way),
+injection_transfer (at most 0.5 over 20 ps late to 20 ps early) and
+replica_offset (within 0.2 ps), while ring_low, ring_high, band_overlap,
+search_path and sel_margin stay met. Unless a commit alone is named, a run was
+made on the working tree of the named commit with the change of its row
+applied. The model bench is ``signoff sim signoff/seiquad.toml model --corner
+C``, the search bench ``signoff sim signoff/seiquad.toml search --corner C``
+and the ring bench ``signoff sim signoff/seiquad.toml ring --corner C``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Attempt
+     - What was changed before the run
+     - What it measured
+   * - 1
+     - Every branch of the mux, replica and SEL_PD copy with its enable beside
+       the output, a latch that releases the feedback branch after the
+       injected edge, band units on ``inject``, ``ring2``, ``feedback`` and the
+       replica, and the band ladder resized (commit e6897de).
+     - ``benches/dev/injection_sweep.sp`` at tt, ss_hot and ff_cold, lock
+       band and VCTRL (commit e6897de): stretch 0.26, 0.25 and -0.02 ps, k
+       from -0.02 to 0.28, -0.05 to 0.05 and -0.01 to 0.30. Ring bench
+       (commit f1f1ca8): 3.31 to 10.02 GHz at tt, 2.13 to 7.35 at ss_hot,
+       5.18 to 13.28 at ff_cold, least overlap 48.5, 38.8 and 57.7%. The
+       search and model benches stopped: no reference delay with SEL held
+       high at tt, sel_margin -7.4 ps at ss_hot, and no natural edge inside
+       the detector window in the model's chain step.
+   * - 2
+     - The SEL_PD copy on a foot of its own with band units, its window held
+       until feedback falls; the search and loop benches take the reference
+       delay in their own band and hold the release latch clear with SEL
+       high (working tree of commit f1f1ca8).
+     - Search bench: sel_margin 19.9 ps at tt and 19.6 ps at ff_cold, both
+       at 6.8 GHz and from the detector window's fall, and -8.8 ps at ss_hot,
+       where a second SEL pulse came one ring period after the first.
+   * - 3
+     - A stronger guard on the feedback pull-up, a stronger reference
+       pull-up and a longer ``sel_late`` (commit d0be05b).
+     - Model bench: window from 3.0 ps before to 80.5 ps after the natural
+       edge at tt, so the sweep could not reach 20 ps early; at ss_hot the
+       chain step found no select window with REF high across the opening.
+   * - 4
+     - The feedback pull-up's enable made the NOR of ``sel_fb`` and
+       ``ref_bar``, a stronger reference receiver, the reference pull-up back
+       to 8 fins (working tree of commit d0be05b).
+     - Model bench: window from 38.4 ps before to 80.1 ps after the natural
+       edge at tt, 28.3 to 104.9 ps at ss_hot, 53.6 to 60.9 ps at ff_cold. At
+       tt stretch -0.54 ps, transfer largest 0.42 at 17 ps, and the shift
+       still moving 0.15 ps a period, because the ring ran about 0.1% slower
+       with REF high.
+   * - 5
+     - A foot of its own for the reference branch, at a third of the ring
+       foot's size (working tree of commit d0be05b).
+     - Model bench: stretch 4.58, 3.22 and 3.71 ps at tt, ss_hot and
+       ff_cold, transfer largest 0.63, 0.71 and 0.47, replica offset at band 0
+       -0.96, -1.35 and -0.61 ps.
+   * - 6
+     - That foot at the ring foot's size, a trim gate on the replica's
+       ``natural`` and its band units 1.4% larger (working tree of commit
+       d0be05b).
+     - Model bench: stretch 1.82, -0.73 and 2.52 ps at tt, ss_hot and
+       ff_cold, transfer largest 0.51, 0.36 and 0.36, replica offset -0.27,
+       -0.39 and -0.27 ps at tt (lock band, band 0, band 15).
+   * - 7
+     - The reference branch back on the ring foot with an opposite dummy
+       device beside it, a larger trim gate (working tree of commit d0be05b).
+     - Model bench: stretch -0.13, -3.46 and 0.74 ps at tt, ss_hot and
+       ff_cold, transfer largest 0.69, 0.51 and 0.58.
+   * - 8
+     - The release latch moved from a PMOS gate on ``inject`` to an NMOS
+       stack on ``inj_edge`` (working tree of commit d0be05b).
+     - Model bench: stretch -3.43, -4.85 and 0.21 ps, so the first latch's
+       load had hidden about 3.3 ps at tt. Replica offset 0.09, 0.24 and
+       -0.09 ps at tt.
+   * - 9
+     - The reference receiver back to 8 fins, the dummy driven from the
+       inverse of ``ref_in``, the reference data device at the feedback
+       branch's 84 fins (working tree of commit d0be05b).
+     - Model bench: stretch -3.09 ps at tt, -4.36 to -4.53 ps at ss_hot.
+   * - 10
+     - The PMOS feedback branch with its data device beside the output, and
+       the sweep reading the shift three periods after the injected edge
+       (commit 8374cee).
+     - Model bench: stretch 0.14 ps at tt and 0.26 ps at ff_cold, transfer
+       0.045 and 0.185 at zero error and largest 0.66 (at 19.5 ps) and 0.46,
+       shift settled to 0.022 and 0.019 ps a period
+       later; replica offset -0.07, -0.26 and -0.12 ps at tt, 0.03, -0.13 and
+       -0.05 ps at ff_cold. The chain step at ss_hot gave no select pulse, so
+       ss_hot has no figure. Search bench at tt: 21.2 ps at 5.6 GHz and 4.3 ps
+       at 6.8 GHz, where the stage's window closes 4.3 ps before feedback
+       falls.
+   * - 11
+     - The band units taken off ``inject``, ``natural`` and the SEL_PD copy,
+       and the units on ``ring2``, ``feedback`` and the replica's
+       ``natural_load`` scaled by 1.5 and then by 2.2 (working tree of commit
+       939ac6d and of commit 8374cee).
+     - Ring bench at ff_cold: ring_low 6.82 GHz with 1.5 and 5.56 GHz with
+       2.2. With 2.2 the model's chain step gave no select window at tt and
+       ss_hot, because the select window moved against the ring. Not kept.
