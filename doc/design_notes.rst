@@ -588,9 +588,9 @@ Transistor loop
 ---------------
 
 Injected error alternated from cycle to cycle
-    The injected edge resets only part of the ring's phase. At tt the half
-    period after the injected edge shortens by 0.56 to 0.78 ps for each ps of
-    error, and the next period by a further 0.3 to 0.5 ps, so the next error
+    The injected edge carries part of its error into the ring's later edges
+    (the transfer k). At tt the half period after the injected edge moves by
+    0.56 to 0.78 ps for each ps of error, and the next period by a further 0.3 to 0.5 ps, so the next error
     falls by k times this one, with k about 0.6 near lock and above 1 between
     10 and 17 ps. Started at the lock window's edge the errors alternate (8.1,
     13.5, 5.4, 13.2, 3.3 ps) and the even cycles stay wide for about ten cycles.
@@ -704,8 +704,9 @@ Settling run's cost
     window. In development runs of the settle bench (``signoff sim ... settle``
     on this landing's blocks) a settling run took 96 and 95 CPU seconds at tt,
     121 and 121 at ss_hot and 71 and 71 at ff_cold, against 700 to 1200 before,
-    with 10 cycles held from +20 and -20 ps at every corner. The stand-in has no
-    phase memory: its injected edge resets the phase fully. The transistor run
+    with 10 cycles held from +20 and -20 ps at every corner. The stand-in's
+    injected edge then reset the phase fully (it now takes the measured shift
+    of the injection step). The transistor run
     that the stand-in's window is fitted to now takes a 2 ps step, which moved
     its window edges by at most 0.2 ps against 1 ps at ff_cold and halved its
     cost to about 60 CPU seconds.

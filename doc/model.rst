@@ -101,10 +101,10 @@ window charge at zero error and the change of the idle current from vmid. The
 idle current at vmid itself is in leak_v_per_s, which the model applies all
 the time.
 
-Partial reset by the injection
-------------------------------
+Transfer of the injection error
+-------------------------------
 
-The injected edge does not reset the ring's phase fully. After an injected edge
+The injected edge carries part of its error into the ring's later edges. After an injected edge
 with error e (t_natural - t_injected, positive when the injected edge is early)
 the ring's later edges come s(e) after the place that a full reset would give
 them. The table ``injection_shift ERROR_S SHIFT_S`` holds s(e), and

@@ -24,7 +24,7 @@ ran the whole bench.
        recorded it).
      - 10 held. Errors 11.7, 5.8, 9.1, 4.5, 7.2, 3.8 ... 1.5, 1.2 ps, first
        error 2.7 ps above its aim; correction 81%, no miscounted period. The
-       alternation showed the ring's phase memory (k about 0.56), under which a
+       alternation showed the ring's transfer of the injection error (k about 0.56), under which a
        dead pump would still show a correction of about k / (1 + k).
    * - 2
      - VCTRL preset where the ring itself holds the start error, with k and

@@ -5,7 +5,8 @@ The row compares VCTRL in the trimmed transistor run with the model's, sampled
 once a reference period, after a 10 ps reference phase step at cycle 6. The
 transistor's injected errors alternate in sign after the step (-10.5, +5.8,
 -2.5, +2.0 ps at tt in both CI runs of 2026-12-21), because the injected edge
-resets only part of the ring's phase, and the model has no such memory.
+carries part of its error into the ring's later edges (the transfer k), which
+the model did not have in those runs.
 
 .. list-table::
    :header-rows: 1
@@ -19,6 +20,6 @@ resets only part of the ring's phase, and the model has no such memory.
        rebuilt with the enable next to the output (attempt 4 of the
        period_error record, same runs, not merged).
      - 46.1% at tt against 66.5% for the unchanged ring. The errors after
-       the step still alternate (-10.3, +6.2, -1.9, +2.3 ps), so the phase
-       memory is reduced but not removed. A model term for the memory needs
-       its own block measurement of the ring's partial reset.
+       the step still alternate (-10.3, +6.2, -1.9, +2.3 ps), so the
+       transfer is reduced but not removed. A model term for it needs its own
+       block measurement of the transfer.

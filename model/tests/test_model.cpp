@@ -192,9 +192,9 @@ void check_phase_step(Cases& cases, const Setup& setup)
                        -loop.pump_gain_v_per_s * 10e-12 * 1e3, 0.01);
 }
 
-// Partial reset: each injected edge moves the ring's later edges by s(e) = s0 - k e, so a 10 ps step
+// Transfer of the injection error: each injected edge moves the ring's later edges by s(e) = s0 - k e, so a 10 ps step
 // gives -10, (G + k) 10 and then e[n+1] = (1 - G - k) e[n] + k e[n-1]
-void check_partial_reset(Cases& cases, const Setup& setup)
+void check_injection_transfer(Cases& cases, const Setup& setup)
 {
     for (auto [transfer, offset_ps] : std::vector<std::pair<double, double>>{{0.44, 0}, {0.44, 2.5}, {0.2, -1}}) {
         KnownLoop loop;
@@ -405,7 +405,7 @@ int main(int argc, char** argv)
     for (double gain : {0.12, 0.06})
         check_decay(cases, setup, gain);
     check_phase_step(cases, setup);
-    check_partial_reset(cases, setup);
+    check_injection_transfer(cases, setup);
     check_reference_high(cases, setup);
     check_bandwidth(cases, setup);
     check_cold_start(cases, setup);

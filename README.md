@@ -72,16 +72,15 @@ its figures are the sweep's ends. At ss_hot 11 of the 20 mismatch seeds of the
 that divide give at most 1.50 deg (the iq_error attempts record). The flow's
 rows have no bench yet. All of these are on the pending list.
 
-The loop's edge run shows the ring's phase memory. The injected edge resets
-only part of the ring's phase, so from +9 ps the errors alternate (9.0, 12.3,
-6.8, 11.7 ps in development runs of the edge run at tt) and lock holds for 10
-cycles only by cycle 20. From -9 ps
-the errors fall steadily. The edge run therefore starts at -9 ps, which is also
-the sign at which a dead pump fails. This phase memory and the 2.8 ps excess
-of the injected ring period are the loop's main open faults; a rebuilt
-injection mux that cuts the period error to 1.88 ps at tt is recorded in the
-period_error attempts and is not merged, because it slows the ring below
-6.8 GHz at ss_hot.
+The loop's edge run shows the ring's transfer of the injection error. Each
+injected edge carries part of its error into the ring's later edges (the
+transfer k), so from +9 ps the errors alternate (9.0, 12.3, 6.8, 11.7 ps in
+development runs of the edge run at tt) and lock holds for 10 cycles only by
+cycle 20. From -9 ps the errors fall steadily. The edge run therefore starts at
+-9 ps, which is also the sign at which a dead pump fails. The transfer and the
+2.8 ps excess of the half period after the injected edge (the stretch) are the
+loop's main open faults. The injection stage is being rebuilt for both, and
+its attempts record gives what each step measured.
 
 ![Ring tuning by band at tt](doc/plots/tuning_curves.png)
 ![Transistor loop at tt: VCTRL and the injected error per reference cycle](doc/plots/lock_transient.png)
