@@ -236,7 +236,7 @@ so plainly where none exists yet.
        bench). What remains at tt is the period holding the injected edge,
        2.5 to 2.8 ps longer than the other fifteen, which agree within
        0.07 ps; it comes from the injection itself (pending list,
-       ring_phase_memory and period_error).
+       ring_injection_transfer and period_error).
    * - L6
      - The Miller divider stops dividing below about 3.7 GHz at tt and 5.2 GHz
        at ss_hot, while the search visits bands down to 2.2 GHz.
@@ -287,3 +287,45 @@ so plainly where none exists yet.
      - None yet; the causes are not traced.
      - ``make crossings``, outside CI, recorded in the datasheet (pending
        list, crossing rows).
+   * - T1
+     - The half period after the injected edge came 2.5 to 2.8 ps long (the
+       stretch), from the mux's inner nodes charged through the data devices
+       in the window and discharged later.
+     - high
+     - Every enable of the mux, the replica and the SEL_PD copy beside the
+       output in the NMOS branches, the data device beside the output in the
+       PMOS feedback branch, and the release latch off the mux output
+       (design notes, injection stage attempts record). Not merged.
+     - Row injection_stretch of the ``model`` bench's injection step: 0.14 ps
+       at tt and 0.26 ps at ff_cold at commit 8374cee; no figure at ss_hot,
+       where the chain step gives no select pulse.
+   * - T2
+     - Each ps of injection error moved the next half period by about 0.44
+       ps (the transfer k), so the step response alternated and the loop did
+       not settle at ff_cold.
+     - high
+     - The feedback branch released by a latch set from the injected edge,
+       and k(e) from the injection step carried into the model and the settle
+       bench's stand-in. Not merged.
+     - Row injection_transfer of the ``model`` bench: 0.045 at zero error and
+       at most 0.66 at 19.5 ps at tt (missed), 0.185 and 0.46 at ff_cold, at
+       commit 8374cee. The step rows step_settled and step_wide of the
+       ``loop`` bench have not run on the rebuilt stage.
+   * - T4
+     - The replica's copy of stage 2 drove only its wire, so the natural edge
+       came about 1.25 ps late and the trim aligned the loop to it.
+     - medium
+     - The replica loaded as ``ring2`` is, with band units, fixed loads, a
+       copy of stage 3 and a trim gate. Not merged.
+     - Row replica_offset of the ``model`` bench: -0.07, -0.26 and -0.12 ps
+       at tt (lock band, band 0, band 15, missed at band 0) and 0.03, -0.13
+       and -0.05 ps at ff_cold, at commit 8374cee.
+   * - T5
+     - The jitter estimate left out the reference receiver, the mux's
+       reference branch and the transfer k, and the spur at tt was within the
+       run's resolution of its limit.
+     - medium
+     - A reference path noise step in the characterisation, and k carried
+       into the jitter transfer (loop model description).
+     - Row jitter of the ``model`` bench at tt: 0.178 ps at commit 8374cee,
+       with the reference path. The spur has not run on the rebuilt stage.
