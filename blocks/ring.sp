@@ -254,7 +254,7 @@ Cunit1b ring2 unit1b {16.761f*cscale}
 Nsw1b unit1b cap_on1 vss vss nmos_lvt l=20n nfin=54 asej=7.873e-14 adej=7.873e-14 psej=3.024e-06 pdej=3.024e-06
 Cunit1c feedback unit1c {16.761f*cscale}
 Nsw1c unit1c cap_on1 vss vss nmos_lvt l=20n nfin=54 asej=7.873e-14 adej=7.873e-14 psej=3.024e-06 pdej=3.024e-06
-Cunit1d natural unit1d {16.996f*cscale}
+Cunit1d natural unit1d {17.166f*cscale}
 Nsw1d unit1d cap_on1 vss vss nmos_lvt l=20n nfin=54 asej=7.873e-14 adej=7.873e-14 psej=3.024e-06 pdej=3.024e-06
 Cunit1e natural_load unit1e {16.761f*cscale}
 Nsw1e unit1e cap_on1 vss vss nmos_lvt l=20n nfin=54 asej=7.873e-14 adej=7.873e-14 psej=3.024e-06 pdej=3.024e-06
@@ -266,7 +266,7 @@ Cunit2b ring2 unit2b {15.360f*cscale}
 Nsw2b unit2b cap_on2 vss vss nmos_lvt l=20n nfin=50 asej=7.29e-14 adej=7.29e-14 psej=2.808e-06 pdej=2.808e-06
 Cunit2c feedback unit2c {15.360f*cscale}
 Nsw2c unit2c cap_on2 vss vss nmos_lvt l=20n nfin=50 asej=7.29e-14 adej=7.29e-14 psej=2.808e-06 pdej=2.808e-06
-Cunit2d natural unit2d {15.575f*cscale}
+Cunit2d natural unit2d {15.731f*cscale}
 Nsw2d unit2d cap_on2 vss vss nmos_lvt l=20n nfin=50 asej=7.29e-14 adej=7.29e-14 psej=2.808e-06 pdej=2.808e-06
 Cunit2e natural_load unit2e {15.360f*cscale}
 Nsw2e unit2e cap_on2 vss vss nmos_lvt l=20n nfin=50 asej=7.29e-14 adej=7.29e-14 psej=2.808e-06 pdej=2.808e-06
@@ -278,7 +278,7 @@ Cunit3b ring2 unit3b {14.087f*cscale}
 Nsw3b unit3b cap_on3 vss vss nmos_lvt l=20n nfin=47 asej=6.853e-14 adej=6.853e-14 psej=2.646e-06 pdej=2.646e-06
 Cunit3c feedback unit3c {14.087f*cscale}
 Nsw3c unit3c cap_on3 vss vss nmos_lvt l=20n nfin=47 asej=6.853e-14 adej=6.853e-14 psej=2.646e-06 pdej=2.646e-06
-Cunit3d natural unit3d {14.284f*cscale}
+Cunit3d natural unit3d {14.427f*cscale}
 Nsw3d unit3d cap_on3 vss vss nmos_lvt l=20n nfin=47 asej=6.853e-14 adej=6.853e-14 psej=2.646e-06 pdej=2.646e-06
 Cunit3e natural_load unit3e {14.087f*cscale}
 Nsw3e unit3e cap_on3 vss vss nmos_lvt l=20n nfin=47 asej=6.853e-14 adej=6.853e-14 psej=2.646e-06 pdej=2.646e-06
@@ -290,7 +290,7 @@ Cunit4b ring2 unit4b {12.894f*cscale}
 Nsw4b unit4b cap_on4 vss vss nmos_lvt l=20n nfin=43 asej=6.269e-14 adej=6.269e-14 psej=2.43e-06 pdej=2.43e-06
 Cunit4c feedback unit4c {12.894f*cscale}
 Nsw4c unit4c cap_on4 vss vss nmos_lvt l=20n nfin=43 asej=6.269e-14 adej=6.269e-14 psej=2.43e-06 pdej=2.43e-06
-Cunit4d natural unit4d {13.075f*cscale}
+Cunit4d natural unit4d {13.206f*cscale}
 Nsw4d unit4d cap_on4 vss vss nmos_lvt l=20n nfin=43 asej=6.269e-14 adej=6.269e-14 psej=2.43e-06 pdej=2.43e-06
 Cunit4e natural_load unit4e {12.894f*cscale}
 Nsw4e unit4e cap_on4 vss vss nmos_lvt l=20n nfin=43 asej=6.269e-14 adej=6.269e-14 psej=2.43e-06 pdej=2.43e-06
@@ -302,7 +302,7 @@ Cunit5b ring2 unit5b {11.866f*cscale}
 Nsw5b unit5b cap_on5 vss vss nmos_lvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
 Cunit5c feedback unit5c {11.866f*cscale}
 Nsw5c unit5c cap_on5 vss vss nmos_lvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
-Cunit5d natural unit5d {12.032f*cscale}
+Cunit5d natural unit5d {12.152f*cscale}
 Nsw5d unit5d cap_on5 vss vss nmos_lvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
 Cunit5e natural_load unit5e {11.866f*cscale}
 Nsw5e unit5e cap_on5 vss vss nmos_lvt l=20n nfin=40 asej=5.832e-14 adej=5.832e-14 psej=2.268e-06 pdej=2.268e-06
@@ -314,7 +314,7 @@ Cunit6b ring2 unit6b {10.866f*cscale}
 Nsw6b unit6b cap_on6 vss vss nmos_lvt l=20n nfin=38 asej=5.54e-14 adej=5.54e-14 psej=2.16e-06 pdej=2.16e-06
 Cunit6c feedback unit6c {10.866f*cscale}
 Nsw6c unit6c cap_on6 vss vss nmos_lvt l=20n nfin=38 asej=5.54e-14 adej=5.54e-14 psej=2.16e-06 pdej=2.16e-06
-Cunit6d natural unit6d {11.018f*cscale}
+Cunit6d natural unit6d {11.128f*cscale}
 Nsw6d unit6d cap_on6 vss vss nmos_lvt l=20n nfin=38 asej=5.54e-14 adej=5.54e-14 psej=2.16e-06 pdej=2.16e-06
 Cunit6e natural_load unit6e {10.866f*cscale}
 Nsw6e unit6e cap_on6 vss vss nmos_lvt l=20n nfin=38 asej=5.54e-14 adej=5.54e-14 psej=2.16e-06 pdej=2.16e-06
@@ -326,7 +326,7 @@ Cunit7b ring2 unit7b {9.978f*cscale}
 Nsw7b unit7b cap_on7 vss vss nmos_lvt l=20n nfin=35 asej=5.103e-14 adej=5.103e-14 psej=1.998e-06 pdej=1.998e-06
 Cunit7c feedback unit7c {9.978f*cscale}
 Nsw7c unit7c cap_on7 vss vss nmos_lvt l=20n nfin=35 asej=5.103e-14 adej=5.103e-14 psej=1.998e-06 pdej=1.998e-06
-Cunit7d natural unit7d {10.118f*cscale}
+Cunit7d natural unit7d {10.219f*cscale}
 Nsw7d unit7d cap_on7 vss vss nmos_lvt l=20n nfin=35 asej=5.103e-14 adej=5.103e-14 psej=1.998e-06 pdej=1.998e-06
 Cunit7e natural_load unit7e {9.978f*cscale}
 Nsw7e unit7e cap_on7 vss vss nmos_lvt l=20n nfin=35 asej=5.103e-14 adej=5.103e-14 psej=1.998e-06 pdej=1.998e-06
@@ -338,7 +338,7 @@ Cunit8b ring2 unit8b {9.156f*cscale}
 Nsw8b unit8b cap_on8 vss vss nmos_lvt l=20n nfin=33 asej=4.811e-14 adej=4.811e-14 psej=1.89e-06 pdej=1.89e-06
 Cunit8c feedback unit8c {9.156f*cscale}
 Nsw8c unit8c cap_on8 vss vss nmos_lvt l=20n nfin=33 asej=4.811e-14 adej=4.811e-14 psej=1.89e-06 pdej=1.89e-06
-Cunit8d natural unit8d {9.284f*cscale}
+Cunit8d natural unit8d {9.377f*cscale}
 Nsw8d unit8d cap_on8 vss vss nmos_lvt l=20n nfin=33 asej=4.811e-14 adej=4.811e-14 psej=1.89e-06 pdej=1.89e-06
 Cunit8e natural_load unit8e {9.156f*cscale}
 Nsw8e unit8e cap_on8 vss vss nmos_lvt l=20n nfin=33 asej=4.811e-14 adej=4.811e-14 psej=1.89e-06 pdej=1.89e-06
@@ -350,7 +350,7 @@ Cunit9b ring2 unit9b {8.398f*cscale}
 Nsw9b unit9b cap_on9 vss vss nmos_lvt l=20n nfin=30 asej=4.374e-14 adej=4.374e-14 psej=1.728e-06 pdej=1.728e-06
 Cunit9c feedback unit9c {8.398f*cscale}
 Nsw9c unit9c cap_on9 vss vss nmos_lvt l=20n nfin=30 asej=4.374e-14 adej=4.374e-14 psej=1.728e-06 pdej=1.728e-06
-Cunit9d natural unit9d {8.516f*cscale}
+Cunit9d natural unit9d {8.601f*cscale}
 Nsw9d unit9d cap_on9 vss vss nmos_lvt l=20n nfin=30 asej=4.374e-14 adej=4.374e-14 psej=1.728e-06 pdej=1.728e-06
 Cunit9e natural_load unit9e {8.398f*cscale}
 Nsw9e unit9e cap_on9 vss vss nmos_lvt l=20n nfin=30 asej=4.374e-14 adej=4.374e-14 psej=1.728e-06 pdej=1.728e-06
@@ -362,7 +362,7 @@ Cunit10b ring2 unit10b {7.702f*cscale}
 Nsw10b unit10b cap_on10 vss vss nmos_lvt l=20n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-06 pdej=1.62e-06
 Cunit10c feedback unit10c {7.702f*cscale}
 Nsw10c unit10c cap_on10 vss vss nmos_lvt l=20n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-06 pdej=1.62e-06
-Cunit10d natural unit10d {7.810f*cscale}
+Cunit10d natural unit10d {7.888f*cscale}
 Nsw10d unit10d cap_on10 vss vss nmos_lvt l=20n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-06 pdej=1.62e-06
 Cunit10e natural_load unit10e {7.702f*cscale}
 Nsw10e unit10e cap_on10 vss vss nmos_lvt l=20n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-06 pdej=1.62e-06
@@ -374,7 +374,7 @@ Cunit11b ring2 unit11b {7.064f*cscale}
 Nsw11b unit11b cap_on11 vss vss nmos_lvt l=20n nfin=26 asej=3.791e-14 adej=3.791e-14 psej=1.512e-06 pdej=1.512e-06
 Cunit11c feedback unit11c {7.064f*cscale}
 Nsw11c unit11c cap_on11 vss vss nmos_lvt l=20n nfin=26 asej=3.791e-14 adej=3.791e-14 psej=1.512e-06 pdej=1.512e-06
-Cunit11d natural unit11d {7.163f*cscale}
+Cunit11d natural unit11d {7.235f*cscale}
 Nsw11d unit11d cap_on11 vss vss nmos_lvt l=20n nfin=26 asej=3.791e-14 adej=3.791e-14 psej=1.512e-06 pdej=1.512e-06
 Cunit11e natural_load unit11e {7.064f*cscale}
 Nsw11e unit11e cap_on11 vss vss nmos_lvt l=20n nfin=26 asej=3.791e-14 adej=3.791e-14 psej=1.512e-06 pdej=1.512e-06
@@ -386,7 +386,7 @@ Cunit12b ring2 unit12b {6.484f*cscale}
 Nsw12b unit12b cap_on12 vss vss nmos_lvt l=20n nfin=25 asej=3.645e-14 adej=3.645e-14 psej=1.458e-06 pdej=1.458e-06
 Cunit12c feedback unit12c {6.484f*cscale}
 Nsw12c unit12c cap_on12 vss vss nmos_lvt l=20n nfin=25 asej=3.645e-14 adej=3.645e-14 psej=1.458e-06 pdej=1.458e-06
-Cunit12d natural unit12d {6.575f*cscale}
+Cunit12d natural unit12d {6.641f*cscale}
 Nsw12d unit12d cap_on12 vss vss nmos_lvt l=20n nfin=25 asej=3.645e-14 adej=3.645e-14 psej=1.458e-06 pdej=1.458e-06
 Cunit12e natural_load unit12e {6.484f*cscale}
 Nsw12e unit12e cap_on12 vss vss nmos_lvt l=20n nfin=25 asej=3.645e-14 adej=3.645e-14 psej=1.458e-06 pdej=1.458e-06
@@ -398,7 +398,7 @@ Cunit13b ring2 unit13b {5.919f*cscale}
 Nsw13b unit13b cap_on13 vss vss nmos_lvt l=20n nfin=23 asej=3.353e-14 adej=3.353e-14 psej=1.35e-06 pdej=1.35e-06
 Cunit13c feedback unit13c {5.919f*cscale}
 Nsw13c unit13c cap_on13 vss vss nmos_lvt l=20n nfin=23 asej=3.353e-14 adej=3.353e-14 psej=1.35e-06 pdej=1.35e-06
-Cunit13d natural unit13d {6.002f*cscale}
+Cunit13d natural unit13d {6.062f*cscale}
 Nsw13d unit13d cap_on13 vss vss nmos_lvt l=20n nfin=23 asej=3.353e-14 adej=3.353e-14 psej=1.35e-06 pdej=1.35e-06
 Cunit13e natural_load unit13e {5.919f*cscale}
 Nsw13e unit13e cap_on13 vss vss nmos_lvt l=20n nfin=23 asej=3.353e-14 adej=3.353e-14 psej=1.35e-06 pdej=1.35e-06
@@ -410,7 +410,7 @@ Cunit14b ring2 unit14b {5.447f*cscale}
 Nsw14b unit14b cap_on14 vss vss nmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.242e-06 pdej=1.242e-06
 Cunit14c feedback unit14c {5.447f*cscale}
 Nsw14c unit14c cap_on14 vss vss nmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.242e-06 pdej=1.242e-06
-Cunit14d natural unit14d {5.523f*cscale}
+Cunit14d natural unit14d {5.578f*cscale}
 Nsw14d unit14d cap_on14 vss vss nmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.242e-06 pdej=1.242e-06
 Cunit14e natural_load unit14e {5.447f*cscale}
 Nsw14e unit14e cap_on14 vss vss nmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.242e-06 pdej=1.242e-06
@@ -422,7 +422,7 @@ Cunit15b ring2 unit15b {4.987f*cscale}
 Nsw15b unit15b cap_on15 vss vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
 Cunit15c feedback unit15c {4.987f*cscale}
 Nsw15c unit15c cap_on15 vss vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
-Cunit15d natural unit15d {5.057f*cscale}
+Cunit15d natural unit15d {5.108f*cscale}
 Nsw15d unit15d cap_on15 vss vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
 Cunit15e natural_load unit15e {4.987f*cscale}
 Nsw15e unit15e cap_on15 vss vss nmos_lvt l=20n nfin=20 asej=2.916e-14 adej=2.916e-14 psej=1.188e-06 pdej=1.188e-06
