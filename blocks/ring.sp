@@ -57,9 +57,9 @@ Nbias ibias_ring ibias_ring vss vss nmos_lvt l=40n nfin=1 asej=1.458e-15 adej=1.
 * inject through the mux stage
 Nmuxna1 mux_ref ref_in ring_foot vss nmos_lvt l=40n nfin=84 asej=1.225e-13 adej=1.225e-13 psej=4.644e-06 pdej=4.644e-06 $ as the feedback branch's data device, so both edges have one shape
 Nmuxnd ref_dummy ref_in_bar ring_foot vss nmos_lvt l=40n nfin=84 asej=1.225e-13 adej=1.225e-13 psej=4.644e-06 pdej=4.644e-06 $ opposite gate cancels REF's kick on the foot and loads it alike with REF high or low
-Nmuxna2 inject sel_ref mux_ref vss nmos_lvt l=20n nfin=64 asej=9.331e-14 adej=9.331e-14 psej=3.564e-06 pdej=3.564e-06
+Nmuxna2 inject sel_ref mux_ref vss nmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
 Nmuxnb1 mux_fb feedback ring_foot vss nmos_lvt l=40n nfin=84 asej=1.225e-13 adej=1.225e-13 psej=4.644e-06 pdej=4.644e-06
-Nmuxnb2 inject sel_fb mux_fb vss nmos_lvt l=20n nfin=64 asej=9.331e-14 adej=9.331e-14 psej=3.564e-06 pdej=3.564e-06
+Nmuxnb2 inject sel_fb mux_fb vss nmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
 Nmuxpa1 mux_upr ref_in vdd vdd pmos_lvt l=40n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 Nmuxpa2 inject sel_fb mux_upr vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 Nmuxpb1 inject feedback mux_upf vdd pmos_lvt l=40n nfin=180 asej=2.624e-13 adej=2.624e-13 psej=9.828e-06 pdej=9.828e-06 $ data beside the output here, so its inner node sits at vdd whatever the enable did
@@ -83,9 +83,9 @@ Nfooton ring_foot vdd vss vss nmos_lvt l=40n nfin=90 asej=1.312e-13 adej=1.312e-
 
 * make the natural edge in the replica
 Nrepna1 rep_ref vss rep_foot vss nmos_lvt l=40n nfin=84 asej=1.225e-13 adej=1.225e-13 psej=4.644e-06 pdej=4.644e-06
-Nrepna2 natural vss rep_ref vss nmos_lvt l=20n nfin=64 asej=9.331e-14 adej=9.331e-14 psej=3.564e-06 pdej=3.564e-06
+Nrepna2 natural vss rep_ref vss nmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
 Nrepnb1 rep_fb feedback rep_foot vss nmos_lvt l=40n nfin=84 asej=1.225e-13 adej=1.225e-13 psej=4.644e-06 pdej=4.644e-06
-Nrepnb2 natural vdd rep_fb vss nmos_lvt l=20n nfin=64 asej=9.331e-14 adej=9.331e-14 psej=3.564e-06 pdej=3.564e-06
+Nrepnb2 natural vdd rep_fb vss nmos_lvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
 Nreppa1 rep_upr vdd vdd vdd pmos_lvt l=40n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 Nreppa2 natural vdd rep_upr vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 Nreppb1 natural feedback rep_upf vdd pmos_lvt l=40n nfin=180 asej=2.624e-13 adej=2.624e-13 psej=9.828e-06 pdej=9.828e-06
@@ -109,9 +109,9 @@ Nnattrim vss natural vss vss nmos_lvt l=20n nfin=10 asej=1.458e-14 adej=1.458e-1
 
 * delay the select through a mux copy
 Nsdlna1 sdl_ref vdd copy_foot vss nmos_lvt l=40n nfin=43 asej=6.269e-14 adej=6.269e-14 psej=2.43e-06 pdej=2.43e-06
-Nsdlna2 sel_copy copy_ref sdl_ref vss nmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.242e-06 pdej=1.242e-06
+Nsdlna2 sel_copy copy_ref sdl_ref vss nmos_lvt l=20n nfin=11 asej=1.604e-14 adej=1.604e-14 psej=7.02e-07 pdej=7.02e-07
 Nsdlnb1 sdl_fb vss copy_foot vss nmos_lvt l=40n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-06 pdej=1.62e-06
-Nsdlnb2 sel_copy copy_fb sdl_fb vss nmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.242e-06 pdej=1.242e-06
+Nsdlnb2 sel_copy copy_fb sdl_fb vss nmos_lvt l=20n nfin=11 asej=1.604e-14 adej=1.604e-14 psej=7.02e-07 pdej=7.02e-07
 Nsdlpa1 sdl_upr vdd vdd vdd pmos_lvt l=40n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-07 pdej=2.7e-07
 Nsdlpa2 sel_copy copy_fb sdl_upr vdd pmos_lvt l=20n nfin=21 asej=3.062e-14 adej=3.062e-14 psej=1.242e-06 pdej=1.242e-06
 Nsdlpb1 sdl_upf vss vdd vdd pmos_lvt l=40n nfin=60 asej=8.748e-14 adej=8.748e-14 psej=3.348e-06 pdej=3.348e-06
