@@ -13,8 +13,12 @@ Nref3p ref_in_bar ref_in vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166
 * receive the select
 Nlate1n sel_d1 sel vss vss nmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
 Nlate1p sel_d1 sel vdd vdd pmos_slvt l=40n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
-Nlate2n sel_late sel_d1 vss vss nmos_slvt l=40n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
-Nlate2p sel_late sel_d1 vdd vdd pmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nlate2n sel_d2 sel_d1 vss vss nmos_slvt l=40n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nlate2p sel_d2 sel_d1 vdd vdd pmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nlate3n sel_d3 sel_d2 vss vss nmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nlate3p sel_d3 sel_d2 vdd vdd pmos_slvt l=40n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nlate4n sel_late sel_d3 vss vss nmos_slvt l=40n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nlate4p sel_late sel_d3 vdd vdd pmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
 Nwinpa win_p sel vdd vdd pmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
 Nwinpb win_bar sel_late win_p vdd pmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
 Nwinna win_bar sel vss vss nmos_slvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
@@ -547,6 +551,8 @@ Cw_sdl_upr sdl_upr vss {cw*cscale}
 Cw_sel_copy sel_copy vss {cw*cscale}
 Cw_sel_copy_load sel_copy_load vss {cw*cscale}
 Cw_sel_d1 sel_d1 vss {cw*cscale}
+Cw_sel_d2 sel_d2 vss {cw*cscale}
+Cw_sel_d3 sel_d3 vss {cw*cscale}
 Cw_sel_fb sel_fb vss {cw*cscale}
 Cw_sel_pd_bar sel_pd_bar vss {cw*cscale}
 Cw_sel_pd_n sel_pd_n vss {cw*cscale}
