@@ -102,3 +102,25 @@ and the ring bench ``signoff sim signoff/seiquad.toml ring --corner C``.
      - Ring bench at ff_cold: ring_low 6.82 GHz with 1.5 and 5.56 GHz with
        2.2. With 2.2 the model's chain step gave no select window at tt and
        ss_hot, because the select window moved against the ring. Not kept.
+   * - 12
+     - The replica's band units 1% above the mux's (commit d782465).
+     - Model bench: replica offset 0.055, 0.051 and -0.118 ps at tt (lock
+       band, band 0, band 15), all within 0.2 ps; stretch and transfer as in
+       attempt 10.
+   * - 13
+     - ``sel_late`` from four inverters to two, so that the stage's window
+       closes earlier (commit cff3473).
+     - Search bench: sel_margin 19.6 ps at tt (6.8 GHz, the window's close);
+       at ff_cold no window held an injected edge, because the window closed
+       before it. Model bench at tt: window from 42.3 ps before to 53.7 ps
+       after the natural edge, transfer largest 0.67. Reverted.
+   * - 14
+     - The mux's and replica's NMOS enables doubled to 64 fins and the SEL_PD
+       copy's to 21, with the two-inverter ``sel_late`` (commit f245504).
+     - Mux delay from feedback 31.6 ps at 6.8 GHz and 38.3 ps at 5.6 GHz at
+       tt (48 and 58 before). Ring bench: 3.52 to 10.66 GHz at tt, 5.51 to
+       14.13 GHz at ff_cold. Search bench: sel_margin 19.2 ps at tt and 22.0
+       ps at ff_cold. Model bench: stretch 0.28 and -0.14 ps at tt and
+       ff_cold, but transfer largest 0.93 and 0.65, replica offset -0.31 ps at
+       band 15 at tt and 0.23 ps at band 0 at ff_cold, and no select pulse in
+       the chain step at ss_hot. Reverted.
