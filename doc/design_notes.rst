@@ -172,6 +172,16 @@ Stage window against its slot at 6.8 GHz (open)
     2.2) and moved the select window against the ring, so the chain step gave
     no select window at tt and ss_hot. It was not kept.
 
+Transfer of early injections (open)
+    The injection step's error is t_natural - t_injected, so a positive error
+    is an early injected edge. At tt the transfer is 0.05 near zero error and
+    about 0.3 up to 13 ps early, but 0.66 to 0.93 from 14 to 22 ps early
+    (attempts 10 and 14 of the injection stage record). An edge that early
+    falls while ``ring2`` and ``feedback`` have not finished their previous
+    transitions, so the next two stages start from part way and their edges
+    come early as well. Sharper stage edges or a window that opens later would
+    reduce it, and neither has been tried.
+
 Clock tap and the chain bench (open)
     ``inject`` now falls more slowly than it rises, so the clock tap was
     changed from 6 n-fins and 4 p-fins to 4 and 6 to keep ckp near 60% duty
