@@ -21,18 +21,27 @@ echo "Miller wire loads x$wire at $SIGNOFF_CORNER; sweep from $high_ghz down to 
 # The frequency holds for 12 periods while the dividers start, then falls by a sixteenth of the
 # rate each period, slowly against the Miller's RC delay of a few periods, and holds for 17
 # periods at the end so that the last divide-by-16 count completes.
+# inject is drawn like the ring's mux output, which the clock tap's threshold reads. Its low
+# level is held near 0.23 vdd by the starved foot, and its ramps take 0.36 and 0.38 of the
+# period, which gives 20 to 80% of the swing in 0.19 to 0.24 of the period and 55 to 58% above
+# mid-rail, as the free-running ring shows from 5.5 to 6.8 GHz at every corner (chain_select.sp).
 sweep_edges() {
     awk -v f0="$high_ghz" -v f1="$low_ghz" -v rate="$rate" -v invert="$1" -v vdd="$vdd" -v edge="$ring_edge_s" '
         BEGIN {
-            low = invert ? vdd : 0
-            high = invert ? 0 : vdd
+            low = invert ? vdd : 0.23 * vdd
+            high = invert ? 0 : 0.96 * vdd
             f = f0 * 1e9
             t = 40e-12
             printf "0 %g", low
             while (held < 17) {
                 period = 1 / f
-                printf " %.6e %g %.6e %g", t, low, t + edge, high
-                printf " %.6e %g %.6e %g\n+", t + period / 2, high, t + period / 2 + edge, low
+                if (invert) {
+                    printf " %.6e %g %.6e %g", t, low, t + edge, high
+                    printf " %.6e %g %.6e %g\n+", t + period / 2, high, t + period / 2 + edge, low
+                } else {
+                    printf " %.6e %g %.6e %g", t, low, t + 0.36 * period, high
+                    printf " %.6e %g %.6e %g\n+", t + 0.46 * period, high, t + 0.84 * period, low
+                }
                 t += period
                 if (++count <= 12)
                     continue

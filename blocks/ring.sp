@@ -104,8 +104,8 @@ Nrepld3n vss natural_load3 vss vss nmos_lvt l=80n nfin=60 asej=8.748e-14 adej=8.
 Nrepld3p vdd natural_load3 vdd vdd pmos_lvt l=80n nfin=60 asej=8.748e-14 adej=8.748e-14 psej=3.348e-06 pdej=3.348e-06
 
 * load the replica like the clock tap and release inverter on the mux output
-Ntapdn natural_tap natural vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07
-Ntapdp natural_tap natural vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
+Ntapdn natural_tap natural vss vss nmos_lvt l=20n nfin=5 asej=7.29e-15 adej=7.29e-15 psej=3.78e-07 pdej=3.78e-07
+Ntapdp natural_tap natural vdd vdd pmos_lvt l=20n nfin=5 asej=7.29e-15 adej=7.29e-15 psej=3.78e-07 pdej=3.78e-07
 Ntapln vss natural_tap vss vss nmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
 Ntaplp vdd natural_tap vdd vdd pmos_lvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
 Nnatldn vss nat_edge vss vss nmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07 $ matches the latch's gate on inj_edge
@@ -431,11 +431,12 @@ Nsw15f unit15f cap_on15 vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e
 
 * buffer the clock outputs
 * ckp follows the mux output through the swapped drivers. The tap sets where the I and Q
-* quadrants fall against the ring, which the divider's window latch needs, and its low
-* threshold holds ckp high for about 60% of the period, without which the Miller divider's
-* output is too small to clock the CML divider at ss_hot.
-Ntapn clk_a inject vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-07 pdej=3.24e-07 $ sets the ckp duty
-Ntapp clk_a inject vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
+* quadrants fall against the ring, which the divider's window latch needs. The mux output falls
+* only to the starved foot, a quarter of the supply, so the tap's threshold sets the ckp duty,
+* 63 to 74% over the corners from 5.5 to 6.8 GHz. With 4 n-fins and 6 p-fins (57 to 61%) the CML
+* divider followed its clock below 5.7 GHz at ss_hot, and with 6 and 4 ckp stayed high there at 5.6 GHz.
+Ntapn clk_a inject vss vss nmos_lvt l=20n nfin=5 asej=7.29e-15 adej=7.29e-15 psej=3.78e-07 pdej=3.78e-07 $ sets the ckp duty
+Ntapp clk_a inject vdd vdd pmos_lvt l=20n nfin=5 asej=7.29e-15 adej=7.29e-15 psej=3.78e-07 pdej=3.78e-07
 Nbufbn clk_b clk_a vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 Nbufbp clk_b clk_a vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 Ntgn clk_c vdd clk_a vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07

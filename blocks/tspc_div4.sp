@@ -11,16 +11,17 @@ Nbqp qb1 q vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16
 
 * delay i and q for the decode
 * Two inverters move the quadrant windows later, which places the select latch's capture
-* between two gate rises over the corners and the band range. With weaker inverters the window
-* closed on the next gate rise at ss_hot and 6.8 GHz, which gave a second select pulse.
-Ndlin id2 ib1 vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7
-Ndlip id2 ib1 vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7
-Ndlqn qd2 qb1 vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7
-Ndlqp qd2 qb1 vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7
-Ndmin ib3 id2 vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-7 pdej=3.24e-7
-Ndmip ib3 id2 vdd vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-7 pdej=3.24e-7
-Ndmqn qb3 qd2 vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-7 pdej=3.24e-7
-Ndmqp qb3 qd2 vdd vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-7 pdej=3.24e-7
+* between two gate rises over the corners and the band range. At ss_hot and 6.8 GHz the window
+* closes only about 25 ps before the next gate rise, and the ring period after an injected edge
+* can be 15 ps short, so these are sized up to keep the window from reaching that rise.
+Ndlin id2 ib1 vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-7 pdej=4.32e-7
+Ndlip id2 ib1 vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-7 pdej=4.32e-7
+Ndlqn qd2 qb1 vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-7 pdej=4.32e-7
+Ndlqp qd2 qb1 vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-7 pdej=4.32e-7
+Ndmin ib3 id2 vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-7 pdej=5.4e-7
+Ndmip ib3 id2 vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-7 pdej=5.4e-7
+Ndmqn qb3 qd2 vss vss nmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-7 pdej=5.4e-7
+Ndmqp qb3 qd2 vdd vdd pmos_lvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-7 pdej=5.4e-7
 
 * make equal-delay copies of both senses
 * The inverted copy passes an always-on transmission gate, which matches the fourth inverter.
@@ -114,20 +115,25 @@ Nf1_n5 f1c cnt_clk vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 p
 
 * restore the state statically
 * x0 and x1 float while the clock is low, so each drives one inverter and nothing else.
-Ns0bn s0b x0 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7 $ only load on the dynamic node
+Ns0bn s0b x0 vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7 $ only load on the dynamic node, fast after the slow x0 rise
 Ns0bp s0b x0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nlds0bn vss s0b vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7 $ slows bit 0 to bit 1's extra inverter
+Nlds0bp vdd s0b vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7
 Ns0n s0 s0b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
 Ns0p s0 s0b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Ns1n s1 x1 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Ns1n s1 x1 vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7 $ fast after the slow x1 rise
 Ns1p s1 x1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Ns1bn s1b s1 vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Ns1bp s1b s1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Ns1bn s1b s1 vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7 $ drives the state and feedback clock outputs
+Ns1bp s1b s1 vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7
 
 * drive the state and feedback clock outputs
-Nos0n div_state0 s0b vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7 $ one logic input
+* Bit 1 reaches its pin through one inverter more than bit 0, and x0 and x1 rise slower than
+* they fall. The skewed and loaded drivers above and here bring the four pin edges within 4 ps
+* of each other at every corner, because the pins are read at one delay after the ring edge.
+Nos0n div_state0 s0b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7 $ one logic input, slow like the bit 1 fall
 Nos0p div_state0 s0b vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nos1n div_state1 s1b vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Nos1p div_state1 s1b vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
+Nos1n div_state1 s1b vss vss nmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-7 pdej=3.24e-7
+Nos1p div_state1 s1b vdd vdd pmos_lvt l=20n nfin=4 asej=5.832e-15 adej=5.832e-15 psej=3.24e-7 pdej=3.24e-7
 Nofbn fb_clk s1b vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7 $ about 5 fF of logic
 Nofbp fb_clk s1b vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7
 
