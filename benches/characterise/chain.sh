@@ -281,6 +281,7 @@ char_chain_edges() {
         function bad(message) { print "error: " message > "/dev/stderr"; failed = 1; exit 1 }
         function cross(c) { return t[r - 1] + (half - v[r - 1, c]) * (t[r] - t[r - 1]) / (v[r, c] - v[r - 1, c]) }
         function row_at(at,    row) { row = 1; while (row < rows && t[row + 1] < at) row++; return row }
+        function stretched(at,    z) { for (z = 1; z <= zones; z++) if (at >= zone_from[z] && at <= zone_to[z]) return 1; return 0 }
         function decode(quadrant_time, state_time,    row, quadrant, state) {
             row = row_at(quadrant_time)
             quadrant = v[row, 5] > half ? (v[row, 6] > half ? 1 : 0) : (v[row, 6] > half ? 2 : 3)
@@ -325,20 +326,22 @@ char_chain_edges() {
             if (m < 8) bad("too few ring edges")
 
             # Delay of i and q after the ring edge that moves them, unwrapped around their mean
-            # Only pin edges before the window count, because the late edge at the close of the window
-            # lengthens one ring period and the pins follow it a chain delay later.
-            opened = rise
+            # Pin edges from a stretched ring period to two periods after it are left out, because
+            # the late edge at the close of the window lengthens one period and the pins follow it a
+            # chain delay later.
+            zones = 0
+            for (j = 1; j < m; j++) if (ring[j + 1] - ring[j] > 1.25 * period) { zones++; zone_from[zones] = ring[j]; zone_to[zones] = ring[j + 1] + 2 * period }
             pi = 3.141592653589793
             for (c = 5; c <= 6; c++) { sx = sy = 0
                 for (s = 0; s <= 1; s++) for (k = 1; k <= n[c, s]; k++) {
-                    e = edge[c, s, k]; if (e < 0.9e-9 || e > ring[m] || e > opened) continue
+                    e = edge[c, s, k]; if (e < 0.9e-9 || e > ring[m] || stretched(e)) continue
                     j = 1; while (j < m && ring[j + 1] <= e) j++
                     d = e - ring[j]; sx += cos(2 * pi * d / period); sy += sin(2 * pi * d / period) }
                 middle[c] = atan2(sy, sx) / (2 * pi) * period; if (middle[c] < 0) middle[c] += period }
 
             # div_state steps with quadrant 0, so its delay runs from the ring edge that raised i
             for (c = 5; c <= 8; c++) for (s = 0; s <= 1; s++) for (k = 1; k <= n[c, s]; k++) {
-                e = edge[c, s, k]; if (e < 0.9e-9 || e > ring[m] || e > opened) continue
+                e = edge[c, s, k]; if (e < 0.9e-9 || e > ring[m] || stretched(e)) continue
                 if (c <= 6) {
                     j = 1; while (j < m && ring[j + 1] <= e) j++
                     d = e - ring[j]; if (d < middle[c] - period / 2) d += period; if (d > middle[c] + period / 2) d -= period }
