@@ -182,15 +182,32 @@ Transfer of early injections (open)
     come early as well. Sharper stage edges or a window that opens later would
     reduce it, and neither has been tried.
 
-Clock tap and the chain bench (open)
-    ``inject`` now falls more slowly than it rises, so the clock tap was
-    changed from 6 n-fins and 4 p-fins to 4 and 6 to keep ckp near 60% duty
-    (60.6% at tt and 62.5% at ss_hot in ``injection_sweep.sp``). The ``chain``
-    bench drives a copy of the tap from an ideal ``inject`` with equal 30 ps
-    edges, and with the new tap it divides right only near 6.2 GHz at ss_hot.
-    With the old tap it passes (5.34 to 7.37 GHz), but the ring's own ckp
-    then moves the select window, and the ``search`` bench miscounted 4 bands
-    at tt. At ss_hot the model bench's chain step gives no select pulse.
+Clock tap and the chain bench
+    ``inject`` falls only to the starved foot, 0.14 to 0.19 V, so the clock
+    tap's threshold sets the ckp duty. With a tap of 4 n-fins and 6 p-fins
+    the CML divider followed its clock at 5.6 GHz at ss_hot, and with 6 and 4
+    ckp stayed high there. The tap is now 5 and 5 fins (ckp 71.5% at ss_hot,
+    65.1% at tt and 63.3% at ff_cold at 6.4 GHz, ``chain_select.sp``). The
+    ``chain`` bench drew ``inject`` rail to rail at 50% duty, which inverted
+    the tap's duty against the ring's. It now draws ``inject`` like the mux
+    output, from 0.23 of the supply, rising over 0.36 of the period and falling
+    over 0.38. The chain bench at ss_hot then divides from 5.20 to 7.25 GHz
+    at both Miller wire loads (commit c7723a0).
+
+Divider state pins read across a step
+    The four edges of the divider state pins came 103.7 to 137.5 ps after the
+    I rise at ss_hot, because bit 1 passes one more inverter and the TSPC
+    outputs rise more slowly than they fall. The chain step read the slowest
+    one, which opens the code-0 window, before it had changed. The state
+    drivers were resized and ``s0b`` carries a matching load, which brings the
+    four edges within 3.6 ps of each other at ss_hot (``tspc_state.sp``,
+    commit c7723a0).
+
+Chain step at the window
+    The chain step estimates the divider pins' delays from their edges. The
+    late edge at the window's close lengthens one ring period, and the pins
+    follow it a chain delay later, so the step leaves out pin edges from a
+    stretched ring period to two periods after it.
 
 Miller divider
 --------------
