@@ -63,7 +63,7 @@ char_chain() {
     char_reference_delay "$folder"
 
     # REF low
-    char_chain_deck "$folder/chain.sp" 4.0e-9 "dc 0" "2.25e-9 1.6e-9"
+    char_chain_deck "$folder/chain.sp" 4.0e-9 "dc 0"
     run_deck "$folder" chain.sp
     char_chain_edges "$folder/chain.txt" > "$folder/edges.txt" || fail "no select window in $folder/chain.txt"
 
@@ -78,7 +78,7 @@ char_chain() {
     ref_low=$(awk -v n="$natural" 'BEGIN { printf "%.4e", n + 150e-12 }')
     stop=$(awk -v p="$period" -v t="$ref_low" 'BEGIN { printf "%.4e", t + 0.6e-9 + 2.6 * p }')
     char_chain_deck "$folder/opening.sp" "$stop" "pwl(0 0 $ref_high 0 $(awk -v t="$ref_high" -v e="$char_edge_time" 'BEGIN { printf "%.4e", t + e }') {vdd}
-+ $ref_low {vdd} $(awk -v t="$ref_low" -v e="$char_edge_time" 'BEGIN { printf "%.4e", t + e }') 0)" "2.25e-9 1.6e-9"
++ $ref_low {vdd} $(awk -v t="$ref_low" -v e="$char_edge_time" 'BEGIN { printf "%.4e", t + e }') 0)"
     run_deck "$folder" opening.sp
     awk -v half="$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" -v period="$period" -v rise_after="$ref_high" \
         -v fall="$(awk -v t="$ref_low" -v e="$char_edge_time" 'BEGIN { printf "%.4e", t + e / 2 }')" '
@@ -121,7 +121,7 @@ char_chain() {
     # The limit is kept as the REF fall that would restart the ring at the same edge.
     if [ "$(awk '$1 == "opening_stall" { print $2 }' "$folder/edges.txt")" = 1 ]; then
         stop=$(awk -v t="$ref_high" -v p="$period" 'BEGIN { printf "%.4e", t + 2e-9 + 2.6 * p }')
-        char_chain_deck "$folder/held.sp" "$stop" "pwl(0 0 $ref_high 0 $(awk -v t="$ref_high" -v e="$char_edge_time" 'BEGIN { printf "%.4e", t + e }') {vdd})" "2.25e-9 1.6e-9"
+        char_chain_deck "$folder/held.sp" "$stop" "pwl(0 0 $ref_high 0 $(awk -v t="$ref_high" -v e="$char_edge_time" 'BEGIN { printf "%.4e", t + e }') {vdd})"
         run_deck "$folder" held.sp
         awk -v half="$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" -v rise_after="$ref_high" '
             function bad(message) { print "error: " message > "/dev/stderr"; failed = 1; exit 1 }
@@ -182,7 +182,7 @@ char_chain() {
 
 # Write the chain deck
 char_chain_deck() {
-    local deck=$1 stop=$2 reference=$3 early=${4:-} code=${5:-0}
+    local deck=$1 stop=$2 reference=$3 code=${4:-0}
     {
         char_deck_head "Ring and divider chain at the lock point"
         cat <<DECK
@@ -246,21 +246,7 @@ set wr_vecnames
 option numdgt=12
 option klu
 let reached = 0
-$([ -z "$early" ] || cat <<EARLY
-* Halt at ${early%% *} s, and go on to the stop only when no select pulse began from 1 ns to ${early#* } s
-stop when time > ${early%% *}
-EARLY
-)
 tran 10p $stop 0 3p uic
-$([ -z "$early" ] || cat <<EARLY
-let first = -1
-meas tran first when v(sel)=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", v / 2 }') rise=1 td=1n
-if first lt 0 or first gt ${early#* }
-  delete all
-  resume
-end
-EARLY
-)
 let reached = time[length(time) - 1]
 echo "chain_end = \$&reached"
 wrdata ${deck%.sp}.txt v(sel) v(inj_edge) v(nat_edge) v(sel_pd) v(i) v(q) v(div_state1) v(div_state0) $(for net in $char_ring_selects; do printf 'v(xring.%s) ' "$net"; done)
