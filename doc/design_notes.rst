@@ -166,6 +166,11 @@ Stage window against its slot at 6.8 GHz (open)
     natural edge for late references and close 20 ps before feedback falls,
     which leaves no room at 6.8 GHz. The ``search`` bench at commit 8374cee
     gave a closing margin of 4.3 ps at tt and 6.8 GHz (21.2 ps at 5.6 GHz).
+    The window's close is SEL's fall delayed by the ``sel_late`` inverters,
+    about 71 ps at ss_hot, so there the window closes 93 to 96 ps after the
+    replaced edge and the margin is -20.4 ps (commit c7723a0). A close that
+    tracks the mux delay is needed, and a shorter mux delay with it (attempts
+    13 and 14 of the injection stage record).
     Moving the band units off ``inject`` onto ``ring2`` and ``feedback`` was
     tried. It made the ring faster in every band (ring_low 6.82 GHz at
     ff_cold with the stage-2 and stage-3 units scaled by 1.5, 5.56 GHz with

@@ -297,8 +297,8 @@ so plainly where none exists yet.
        PMOS feedback branch, and the release latch off the mux output
        (design notes, injection stage attempts record). Not merged.
      - Row injection_stretch of the ``model`` bench's injection step: 0.14 ps
-       at tt and 0.26 ps at ff_cold at commit 8374cee; no figure at ss_hot,
-       where the chain step gives no select pulse.
+       at tt (commit 2e3ac42) and 0.23 ps at ff_cold (commit 7d74284); no
+       figure at ss_hot, where the sweep reaches only 18.9 ps early.
    * - T2
      - Each ps of injection error moved the next half period by about 0.44
        ps (the transfer k), so the step response alternated and the loop did
@@ -308,8 +308,8 @@ so plainly where none exists yet.
        and k(e) from the injection step carried into the model and the settle
        bench's stand-in. Not merged.
      - Row injection_transfer of the ``model`` bench: 0.045 at zero error and
-       at most 0.66 at 19.5 ps at tt (missed), 0.185 and 0.46 at ff_cold, at
-       commit 8374cee. The step rows step_settled and step_wide of the
+       at most 0.65 at 19.5 ps early at tt (missed, commit 2e3ac42), 0.179 and
+       0.455 at ff_cold (commit 7d74284). The step rows step_settled and step_wide of the
        ``loop`` bench have not run on the rebuilt stage.
    * - T4
      - The replica's copy of stage 2 drove only its wire, so the natural edge
@@ -317,9 +317,9 @@ so plainly where none exists yet.
      - medium
      - The replica loaded as ``ring2`` is, with band units, fixed loads, a
        copy of stage 3 and a trim gate. Not merged.
-     - Row replica_offset of the ``model`` bench: -0.07, -0.26 and -0.12 ps
-       at tt (lock band, band 0, band 15, missed at band 0) and 0.03, -0.13
-       and -0.05 ps at ff_cold, at commit 8374cee.
+     - Row replica_offset of the ``model`` bench: 0.044, 0.040 and -0.129 ps
+       at tt (lock band, band 0, band 15, commit 2e3ac42) and 0.208, 0.072
+       and -0.048 ps at ff_cold (commit 7d74284, missed at the lock band).
    * - T5
      - The jitter estimate left out the reference receiver, the mux's
        reference branch and the transfer k, and the spur at tt was within the
@@ -327,5 +327,5 @@ so plainly where none exists yet.
      - medium
      - A reference path noise step in the characterisation, and k carried
        into the jitter transfer (loop model description).
-     - Row jitter of the ``model`` bench at tt: 0.178 ps at commit 8374cee,
+     - Row jitter of the ``model`` bench at tt: 0.178 ps at commit 2e3ac42,
        with the reference path. The spur has not run on the rebuilt stage.

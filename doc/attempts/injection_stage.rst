@@ -124,3 +124,26 @@ and the ring bench ``signoff sim signoff/seiquad.toml ring --corner C``.
        ff_cold, but transfer largest 0.93 and 0.65, replica offset -0.31 ps at
        band 15 at tt and 0.23 ps at band 0 at ff_cold, and no select pulse in
        the chain step at ss_hot. Reverted.
+   * - 15
+     - The clock tap at 5 and 5 fins, the divider state pins balanced, the
+       decode delay inverters at 6 and 8 fins, and the ``chain`` bench's
+       ``inject`` drawn like the mux output (commit c7723a0).
+     - Chain bench at ss_hot: 5.20 to 7.25 GHz at both Miller wire loads.
+       Model bench: the chain step passes at ss_hot (window from 23.5 ps
+       before to 90.4 ps after the natural edge) and ff_cold (56.5 to 51.9
+       ps). Search bench: sel_margin 4.25 ps at tt and -20.4 ps at ss_hot,
+       both at 6.8 GHz and from the stage's window, which closes 93 to 96 ps
+       after the replaced edge at ss_hot.
+   * - 16
+     - The chain step runs every chain deck to its stop and leaves out the
+       pin edges of a stretched ring period (commit 2e3ac42).
+     - Model bench at tt, whole: stretch 0.14 ps, transfer 0.045 at zero
+       error and at most 0.65 (missed), replica offset 0.044, 0.040 and
+       -0.129 ps, lock_time 2.70 us, trim_time 2.59 us, bandwidth 9.10 MHz,
+       jitter 0.178 ps. At ss_hot the injection sweep reached only 18.9 ps
+       early, because the window opens 23.5 ps before the natural edge.
+   * - 17
+     - The feedback select's pull-down and the reference select's driver
+       sized up, for an earlier opening (commit cba8bb8).
+     - Model bench at ss_hot: the chain step stopped with "the replaced edge
+       is not among the counted ring edges". Not traced.
