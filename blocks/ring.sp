@@ -37,14 +37,14 @@ Nupp1 up_p sel_fb vdd vdd pmos_slvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 
 Nupp2 sel_up ref_bar up_p vdd pmos_slvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
 Nupn1 sel_up sel_fb vss vss nmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
 Nupn2 sel_up ref_bar vss vss nmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
-Nselrefn sel_ref sel_fb vss vss nmos_slvt l=20n nfin=24 asej=3.499e-14 adej=3.499e-14 psej=1.404e-06 pdej=1.404e-06
-Nselrefp sel_ref sel_fb vdd vdd pmos_slvt l=20n nfin=36 asej=5.249e-14 adej=5.249e-14 psej=2.052e-06 pdej=2.052e-06
+Nselrefn sel_ref sel_fb vss vss nmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Nselrefp sel_ref sel_fb vdd vdd pmos_slvt l=20n nfin=24 asej=3.499e-14 adej=3.499e-14 psej=1.404e-06 pdej=1.404e-06
 Nselfbpa sel_fb done_bar vdd vdd pmos_slvt l=20n nfin=24 asej=3.499e-14 adej=3.499e-14 psej=1.404e-06 pdej=1.404e-06
 Nselfbpb sel_fb sel selfb_p vdd pmos_slvt l=20n nfin=24 asej=3.499e-14 adej=3.499e-14 psej=1.404e-06 pdej=1.404e-06
 Nselfbpc selfb_p sel_late vdd vdd pmos_slvt l=20n nfin=24 asej=3.499e-14 adej=3.499e-14 psej=1.404e-06 pdej=1.404e-06
-Nselfbnb sel_fb sel selfb_n vss nmos_slvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
-Nselfbnc sel_fb sel_late selfb_n vss nmos_slvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06
-Nselfbna selfb_n done_bar vss vss nmos_slvt l=20n nfin=32 asej=4.666e-14 adej=4.666e-14 psej=1.836e-06 pdej=1.836e-06 $ opens the stage quickly, for 20 ps of early capture at ss_hot
+Nselfbnb sel_fb sel selfb_n vss nmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Nselfbnc sel_fb sel_late selfb_n vss nmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Nselfbna selfb_n done_bar vss vss nmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
 Ncpfbpa copy_fb vdd vdd vdd pmos_slvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 Ncpfbpb copy_fb sel cpfb_p vdd pmos_slvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
 Ncpfbpc cpfb_p vss vdd vdd pmos_slvt l=20n nfin=8 asej=1.166e-14 adej=1.166e-14 psej=5.4e-07 pdej=5.4e-07
