@@ -146,4 +146,4 @@ and the ring bench ``signoff sim signoff/seiquad.toml ring --corner C``.
      - The feedback select's pull-down and the reference select's driver
        sized up, for an earlier opening (commit cba8bb8).
      - Model bench at ss_hot: the chain step stopped with "the replaced edge
-       is not among the counted ring edges". Not traced.
+       is not among the counted ring edges". Not traced, and reverted.
