@@ -23,3 +23,11 @@ the model did not have in those runs.
        the step still alternate (-10.3, +6.2, -1.9, +2.3 ps), so the
        transfer is reduced but not removed. A model term for it needs its own
        block measurement of the transfer.
+   * - 2
+     - The rebuilt injection stage (attempt 16 of the injection stage record),
+       and the model's shift table s(e) from the injection step
+       (``signoff sim signoff/seiquad.toml loop --corner tt`` at commit
+       844a5f4, not merged).
+     - 36.5% at tt. The transistor errors after the step no longer alternate
+       (-10.0, -1.57, +0.30, +0.16 ps). Not run at ss_hot and ff_cold, where
+       the characterisation does not complete on this stage.

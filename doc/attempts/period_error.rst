@@ -58,3 +58,13 @@ Attempts at period_error
        copies), so the change is not merged. It needs the band ladder
        resized with the lighter load, then every bench at every corner.
 
+   * - 5
+     - The rebuilt injection stage of the injection stage attempts record
+       (attempt 16 there), with the model's shift table and the VCTRL preset
+       from it (``signoff sim signoff/seiquad.toml loop --corner tt`` at
+       commit 844a5f4, not merged).
+     - No figure: the trimmed run was not settled before its phase step
+       (errors -2.92, -2.74, -2.37, -1.98 ps in windows 2 to 5, spread 2.90 ps
+       over periods 2 to 4). Untrimmed 3.19 ps. After the 10 ps step the
+       errors fall without alternating (-10.0, -1.57, +0.30, +0.16, +0.13 ps),
+       so the loop now settles, but the VCTRL preset starts it about 3 ps off.
