@@ -310,7 +310,8 @@ so plainly where none exists yet.
      - Row injection_transfer of the ``model`` bench: 0.045 at zero error and
        at most 0.65 at 19.5 ps early at tt (missed, commit 2e3ac42), 0.179 and
        0.455 at ff_cold (commit 7d74284). The step rows step_settled and step_wide of the
-       ``loop`` bench have not run on the rebuilt stage.
+       ``loop`` bench at tt: 0.06 ps and no wide cycle (commit 844a5f4); not
+       run at ss_hot and ff_cold.
    * - T4
      - The replica's copy of stage 2 drove only its wire, so the natural edge
        came about 1.25 ps late and the trim aligned the loop to it.
