@@ -29,6 +29,31 @@ on ASAP7 (BSIM-CMG, predictive) at 0.7 V +-5% from -40 to 125 C.
 
 ## Results
 
+The injection stage was rebuilt for the stretch and the transfer k, and the CI
+run of 2026-12-22 on commit 9f48857 (`.ci/run` on a clean clone, last line
+`SIGNOFF FAIL`, because these rows are not yet on the pending list of that
+commit) gives the rows below where they differ from the table that follows. At
+ss_hot and ff_cold the characterisation of the model, loop and settle benches
+stops, so their rows have no figure there (pending list).
+
+| Row | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| sel_margin | at least 20 ps | 4.2 (open) | -20.4 (open) | 20.3 ps |
+| injection_stretch | within 0.5 ps | 0.14 | no figure | no figure |
+| injection_transfer | at most 0.5 | 0.65 (open) | no figure | no figure |
+| replica_offset | within 0.2 ps | -0.129 | no figure | no figure |
+| step_settled, step_wide | at most 2 ps, 0 cycles | 0.062 ps, 0 | no figure | no figure |
+| lock_start, lock_correction, lock | at least 8 ps, 25%, 10 cycles | 9.01 ps, 70.9%, 10 | no figure | no figure |
+| model_agreement | at most 20% | 36.5 (open) | no figure | no figure |
+| period_error, spur | at most 2 ps, -35 dBc | not settled (open) | no figure | no figure |
+| lock_time, bandwidth | at most 3 us, 20 MHz | 2.70 us, 9.10 MHz | no figure | no figure |
+| settle_start, settle_lock | at least 16 ps, 10 cycles | 19.6 ps, 10 | no figure | no figure |
+| division_low, division_high | at most 5.6, at least 6.8 GHz | 5.20 to 7.39 | 5.20 to 7.25 | 5.20 to 7.39 GHz |
+| iq_error | at most 3 deg | | no figure: no seed divides | |
+| power, jitter | at most 8 mW, 4 ps | 3.70 mW, 0.178 ps | | |
+
+The table below is from the fourth CI run of 2026-12-21, before the rebuild.
+
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
 | ring_low, lowest ring frequency | at most 5.6 GHz | 3.35 | 2.24 | 5.06 GHz | schematic, `ring` |
@@ -119,7 +144,10 @@ is on the pending list.
 | `make sel-codes`, `make lock-power` | development decks at tt: the ring cycle each select code replaces, and the prescaler's and replica foot's supply current |
 
 CI (`.ci/run`) builds everything, runs `make test` and then `signoff run` on
-every configuration. In the fourth CI run of 2026-12-21, on commit d055b3c,
+every configuration. The CI run of 2026-12-22 on commit 9f48857 took 36.5
+minutes and 107.3 CPU-minutes (106.2 user, 1.0 sys) on 8 cores, short because
+the loop bench's transistor runs ran at tt alone. In the fourth CI run of
+2026-12-21, on commit d055b3c,
 `time bash .ci/run` on a clean clone took 53.4 minutes and 192.7 CPU-minutes
 (191.0 user, 1.8 sys) on a machine with 8 cores, within the 200 CPU-minutes
 planned, with no other simulation running. The loop bench takes most of it, 28
