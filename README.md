@@ -144,9 +144,10 @@ is on the pending list.
 | `make sel-codes`, `make lock-power` | development decks at tt: the ring cycle each select code replaces, and the prescaler's and replica foot's supply current |
 
 CI (`.ci/run`) builds everything, runs `make test` and then `signoff run` on
-every configuration. The CI run of 2026-12-22 on commit 9f48857 took 36.5
-minutes and 107.3 CPU-minutes (106.2 user, 1.0 sys) on 8 cores, short because
-the loop bench's transistor runs ran at tt alone. In the fourth CI run of
+every configuration. The CI run of 2026-12-22 on commit 44c137b (`time bash
+.ci/run` on a clean clone with an empty HOME, last line `SIGNOFF OPEN`) took
+33.5 minutes and 97.5 CPU-minutes (96.5 user, 0.9 sys) on 8 cores, short
+because the loop bench's transistor runs ran at tt alone. In the fourth CI run of
 2026-12-21, on commit d055b3c,
 `time bash .ci/run` on a clean clone took 53.4 minutes and 192.7 CPU-minutes
 (191.0 user, 1.8 sys) on a machine with 8 cores, within the 200 CPU-minutes
