@@ -134,8 +134,9 @@ int main(int argc, char** argv)
         if (!stage_selects && !options.has("sel"))
             throw MeasureError("no select given: use --sel-ref and --sel-fb, or --sel");
         Margins sel_margins;
+        std::vector<Pulse> reference;
         if (stage_selects) {
-            std::vector<Pulse> reference = pulses_from(
+            reference = pulses_from(
                 high_pulses(time, table.column(options.text("sel-ref")), level, hysteresis), from,
                 options.text("sel-ref"));
             std::vector<Pulse> feedback_off = pulses_from(
@@ -161,9 +162,6 @@ int main(int argc, char** argv)
             Margins closing = window_margins(window, feedback, period);
             sel_margins.rise = std::min(sel_margins.rise, closing.rise);
             sel_margins.fall = closing.fall;
-            std::vector<Pulse> reference = pulses_from(
-                high_pulses(time, table.column(options.text("sel-ref")), level, hysteresis), from,
-                options.text("sel-ref"));
             release = release_margins(
                 reference, feedback,
                 from_time(crossings(time, table.column(options.text("feedback")), level, Direction::falling, hysteresis),
