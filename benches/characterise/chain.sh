@@ -182,7 +182,7 @@ char_chain() {
 
 # Write the chain deck
 char_chain_deck() {
-    local deck=$1 stop=$2 reference=$3 code=${4:-0}
+    local deck=$1 stop=$2 reference=$3
     {
         char_deck_head "Ring and divider chain at the lock point"
         cat <<DECK
@@ -227,8 +227,8 @@ Rref ref_src ref 100
 Vinj inj_src 0 dc {vdd}
 Rinj inj_src inj_en 1k
 $(for bit in 3 2 1 0; do
-    char_has_port tspc_div4 sel_code$bit && printf 'Vcode%s code%s_src 0 dc %s\nRcode%s code%s_src sel_code%s 1k\n' \
-        $bit $bit "$( (( (code >> bit) & 1 )) && echo '{vdd}' || echo 0)" $bit $bit $bit
+    char_has_port tspc_div4 sel_code$bit && printf 'Vcode%s code%s_src 0 dc 0\nRcode%s code%s_src sel_code%s 1k\n' \
+        $bit $bit $bit $bit $bit
 done)
 
 * start the supply, the ring and the coupled divider nodes at their levels
@@ -245,7 +245,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 option klu
-let reached = 0
 tran 10p $stop 0 3p uic
 let reached = time[length(time) - 1]
 echo "chain_end = \$&reached"
