@@ -211,7 +211,7 @@ characterise() {
     fi
     char_step "ring sensitivity" char_ring_isf "$folder/isf"
     char_step "ring noise" char_ring_noise "$folder/noise" "$folder/isf/isf.txt"
-    char_ring_spectrum "$folder/noise/ring_noise.log" "$folder/noise/ring_spectrum.txt"
+    char_ring_spectrum "$folder/noise" "$folder/noise/ring_spectrum.txt"
     char_ring_load=$(awk '$1 == "ring_vctrl_load_f" { print $2 }' "$folder/noise/ring_spectrum.txt")
     char_ring_gate=$(awk '$1 == "ring_gate_current_a" { print $2 }' "$folder/noise/ring_spectrum.txt")
     char_number "ring control gate load" "$char_ring_load" 1e-15 1e-12

@@ -26,6 +26,7 @@ Cptn ptn vss {cw*cscale}
 Cptp ptp vss {cw*cscale}
 Cptr ptr vss {cw*cscale}
 Cptpdec ptp vdd {0.2p*cscale}
+Cptndec ptn vss {0.1p*cscale} $ a pole near 0.1 GHz on the diode node, where the settle run at ff_cold stopped with a timestep too small
 
 * Start the core
 * The core has a second solution with no current. A subthreshold PMOS then lifts kick, which

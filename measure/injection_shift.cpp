@@ -58,7 +58,7 @@ Edges read_edges(const std::string& path, const Options& options, std::size_t co
     return edges;
 }
 
-// Rows of "wave held", where held marks a run whose select window was held open
+// Rows of "wave held", where held marks a run whose select window was widened about its edge
 std::vector<std::pair<std::string, bool>> read_runs(const std::string& path)
 {
     RawTable raw = read_raw_table(path);

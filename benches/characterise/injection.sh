@@ -10,7 +10,7 @@ char_injection_span=20e-12
 char_injection_early=4.67e-11
 char_injection_late=1.99e-11
 
-# Least time from the injected edge to the window's close
+# Least time from the injected edge to the window's opening and to its close
 char_injection_guard=5e-12
 
 # Integration step, and the period after the injected edge whose shift is taken
@@ -234,21 +234,27 @@ CONTROL
             printf "%.6e\n", s2 + (t - e2) / slope }' "$folder/aim.log") \
         || fail "REF does not move the injected edge as it should (see $folder/aim.log)"
 
-    # Sweep the reference edge, holding the window open past any edge that comes too near its close
+    # Sweep the reference edge, widening the window about any edge that comes too near its
+    # opening or its close, so that the sweep measures the stage over the whole span where the
+    # window itself would cut it short (the window's reach is the search bench's sel_margin and
+    # the loop's lock rows)
     # The shift is read three periods after the injected edge, because a large error still moves
     # the second period by up to 1.3 ps at tt.
     echo "wave held" > "$folder/runs.txt"
     {
         char_injection_deck "Injection sweep" "$band" "$vctrl"
-        local error index=0 count injected closing held stop
+        local error index=0 count injected opening closing held stop
         count=$(echo $char_injection_errors | wc -w)
         for error in $char_injection_errors; do
             index=$((index + 1))
             stop=$(awk -v t="$natural" -v p="$period" -v n="$char_injection_edge" -v outer=$((index == 1 || index == count)) \
                 'BEGIN { printf "%.4e", t + (n + outer) * p + 45e-12 }')
-            read -r injected closing held < <(awk -v t="$natural" -v e="$error" -v c="$close" -v g="$char_injection_guard" 'BEGIN {
-                x = t - e; hold = x + g > c; printf "%.6e %.6e %d\n", x, hold ? x + g : c, hold }')
-            char_injection_pulse vsel "$select_start" "$(awk -v c="$closing" -v d="$close_delay" 'BEGIN { printf "%.6e", c - d }')"
+            read -r injected opening closing held < <(awk -v t="$natural" -v e="$error" -v o="$open" -v c="$close" \
+                -v g="$char_injection_guard" 'BEGIN {
+                x = t - e; early = x - g < o; late = x + g > c
+                printf "%.6e %.6e %.6e %d\n", x, early ? x - g : o, late ? x + g : c, early || late }')
+            char_injection_pulse vsel "$(awk -v o="$opening" -v d="$opening_delay" 'BEGIN { printf "%.6e", o - d }')" \
+                "$(awk -v c="$closing" -v d="$close_delay" 'BEGIN { printf "%.6e", c - d }')"
             char_injection_pulse vref "$(awk -v s="$reference_zero" -v e="$error" 'BEGIN { printf "%.6e", s - e }')" 2e-9
             echo "tran 1p $stop 0 $char_injection_step uic"
             echo "wrdata run$index.txt v(xring.inject)"
@@ -286,10 +292,10 @@ CONTROL
         { value[$1] = $3 }
         END {
             printf "# injection stage: window at inject from %.1f ps before to %.1f ps after the natural edge,", opening, closing
-            printf " %d errors from %.2f to %.2f ps, %d held open\n", value["points"], value["error_low_ps"], value["error_high_ps"], value["held_points"]
+            printf " %d errors from %.2f to %.2f ps, %d with the window widened\n", value["points"], value["error_low_ps"], value["error_high_ps"], value["held_points"]
             printf "# injection stage: transfer %.3f at zero error, largest at %.1f ps, shift settled to %.3f ps a period later\n",
                 value["transfer"], value["transfer_max_at_ps"], value["settle_ps"] }' "$folder/shift.txt"
-    awk 'NR > 1 { printf "# injection error %7.2f ps: shift %7.2f ps, stretch %7.2f ps%s\n", $1 * 1e12, $2 * 1e12, $3 * 1e12, $5 ? ", window held open" : "" }' \
+    awk 'NR > 1 { printf "# injection error %7.2f ps: shift %7.2f ps, stretch %7.2f ps%s\n", $1 * 1e12, $2 * 1e12, $3 * 1e12, $5 ? ", window widened" : "" }' \
         "$folder/shift_table.txt"
     grep '^# band' "$folder/replica.txt" | sed 's/^# band/# replica offset at band/'
 }

@@ -121,7 +121,10 @@ DECK
 # Weight the device noise at each bias point by the sensitivity at its phase
 # Each ring node is held at its voltage for that phase, the current into its source is read
 # through a current-controlled source with the node's sensitivity as gain, and the sum of
-# those outputs is the ring's timing rate noise at that phase.
+# those outputs is the ring's timing rate noise at that phase. The noise deck gives every node
+# 10 Gohm to ground, without which the operating point at a held phase fails at ff_cold (phases
+# 0.3 and 0.6 at commit 1726e86); it moved no noise row of that corner by more than 2 ppm, and it
+# draws about 40 pA from a node, so VCTRL's gate current and load are taken in a deck without it.
 char_ring_noise() {
     local folder=$1 deck=ring_noise.sp
     mkdir -p "$folder"
@@ -146,67 +149,72 @@ char_ring_noise() {
                 print out } }' "$2" > "$folder/points.txt"
     [ "$(wc -l < "$folder/points.txt")" -eq "$char_noise_phases" ] || fail "no bias points in $2"
 
-    {
-        char_deck_head "Ring noise at the cycle's bias points"
-        char_ring_circuit "$char_vctrl_lock" "$char_band" "ac 1"
-        echo
-        echo "* hold the ring nodes and sum their currents, weighted"
-        local previous=0 index=0
-        for node in $char_ring_nodes; do
-            index=$((index + 1))
-            echo "Vhold_$node xring.$node 0 dc 0"
-            echo "Hweight_$node weight$index $previous Vhold_$node 0"
-            previous=weight$index
-        done
-        echo "Rweight $previous 0 1k"
-        echo
-        echo ".control"
-        echo "option numdgt=12"
-        local count
-        count=$(echo $char_ring_nodes | wc -w)
-        while read -r tag phase values; do
-            local volts=($values) column=0
-            echo "destroy all"
+    local kind
+    for kind in noise gate; do
+        {
+            char_deck_head "Ring $kind at the cycle's bias points"
+            [ "$kind" = gate ] || echo ".option rshunt=1e10"
+            char_ring_circuit "$char_vctrl_lock" "$char_band" "ac 1"
+            echo
+            echo "* hold the ring nodes and sum their currents, weighted"
+            local previous=0 index=0
             for node in $char_ring_nodes; do
-                echo "alter Vhold_$node dc = ${volts[$column]}"
-                echo "alter @hweight_$node[gain] = ${volts[$((column + count))]}"
-                column=$((column + 1))
+                index=$((index + 1))
+                echo "Vhold_$node xring.$node 0 dc 0"
+                echo "Hweight_$node weight$index $previous Vhold_$node 0"
+                previous=weight$index
             done
-            echo "noise v($previous) Vctl $char_noise_sweep"
-            echo "setplot noise1"
-            echo "let k = 0"
-            echo "while k < length(frequency)"
-            echo "  let f = frequency[k]"
-            echo "  let s = onoise_spectrum[k]"
-            echo "  echo \"noise_row $phase \$&f \$&s\""
-            echo "  let k = k + 1"
-            echo "end"
-            if awk -v p="$phase" 'BEGIN { exit !(p == 0 || p == 0.5) }'; then
+            echo "Rweight $previous 0 1k"
+            echo
+            echo ".control"
+            echo "option numdgt=12"
+            local count
+            count=$(echo $char_ring_nodes | wc -w)
+            while read -r tag phase values; do
+                local volts=($values) column=0
+                [ "$kind" = noise ] || awk -v p="$phase" 'BEGIN { exit !(p == 0 || p == 0.5) }' || continue
                 echo "destroy all"
-                echo "op"
-                echo "let gate = i(vctl)"
-                echo "echo \"vctrl_gate $phase \$&gate\""
-                echo "ac lin 1 1e8 1e8"
-                echo "let cin = -imag(i(vctl)) / (2 * pi * 1e8)"
-                echo "echo \"vctrl_load $phase \$&cin\""
-            fi
-        done < "$folder/points.txt"
-        echo "echo deck_complete"
-        echo ".endc"
-        echo ".end"
-    } > "$folder/$deck"
-    run_deck "$folder" "$deck"
+                for node in $char_ring_nodes; do
+                    echo "alter Vhold_$node dc = ${volts[$column]}"
+                    echo "alter @hweight_$node[gain] = ${volts[$((column + count))]}"
+                    column=$((column + 1))
+                done
+                if [ "$kind" = noise ]; then
+                    echo "noise v($previous) Vctl $char_noise_sweep"
+                    echo "setplot noise1"
+                    echo "let k = 0"
+                    echo "while k < length(frequency)"
+                    echo "  let f = frequency[k]"
+                    echo "  let s = onoise_spectrum[k]"
+                    echo "  echo \"noise_row $phase \$&f \$&s\""
+                    echo "  let k = k + 1"
+                    echo "end"
+                else
+                    echo "op"
+                    echo "let gate = i(vctl)"
+                    echo "echo \"vctrl_gate $phase \$&gate\""
+                    echo "ac lin 1 1e8 1e8"
+                    echo "let cin = -imag(i(vctl)) / (2 * pi * 1e8)"
+                    echo "echo \"vctrl_load $phase \$&cin\""
+                fi
+            done < "$folder/points.txt"
+            echo "echo deck_complete"
+            echo ".endc"
+            echo ".end"
+        } > "$folder/ring_$kind.sp"
+        run_deck "$folder" "ring_$kind.sp"
+    done
     [ "$(grep -c '^noise_row' "$folder/ring_noise.log")" -ge $((char_noise_phases * 10)) ] \
         || fail "the ring noise deck gave $(grep -c '^noise_row' "$folder/ring_noise.log") rows (see $folder/ring_noise.log)"
-    [ "$(grep -c '^vctrl_load' "$folder/ring_noise.log")" -eq 2 ] \
-        || fail "the ring noise deck gave no VCTRL load (see $folder/ring_noise.log)"
+    [ "$(grep -c '^vctrl_load' "$folder/ring_gate.log")" -eq 2 ] \
+        || fail "the ring gate deck gave no VCTRL load (see $folder/ring_gate.log)"
 }
 
 # Turn the weighted noise into the ring's phase noise and its jitter over 16 periods
 # The noise is averaged in power over the cycle, as is right for white noise. For flicker this
 # takes the rms of the sensitivity rather than its mean, so the flicker share is an upper bound.
 char_ring_spectrum() {
-    local log=$1 out=$2
+    local folder=$1 out=$2
     awk -v f0="$char_target_hz" -v periods="$char_ratio" -v phases="$char_noise_phases" '
         function bad(message) { print "error: " message > "/dev/stderr"; failed = 1; exit 1 }
         $1 == "noise_row" { if ($3 !~ /^[0-9.eE+-]+$/ || $4 !~ /^[0-9.eE+-]+$/) bad("unread noise row: " $0)
@@ -235,6 +243,6 @@ char_ring_spectrum() {
             printf "ring_jitter_s %.4e\n", sqrt(variance)
             printf "ring_white_jitter_s %.4e\n", sqrt(white * span / 2)
             printf "ring_gate_current_a %.4e\n", gate / gates
-            printf "ring_vctrl_load_f %.4e\n", load / loads }' "$log" > "$out" \
-        || fail "no ring spectrum from $log"
+            printf "ring_vctrl_load_f %.4e\n", load / loads }' "$folder/ring_noise.log" "$folder/ring_gate.log" > "$out" \
+        || fail "no ring spectrum from $folder"
 }
