@@ -154,13 +154,6 @@ Rsel sel_src sel 1k
 DECK
 }
 
-# Print the starting levels of the ring nodes and of the band capacitors' lower plates
-# Each plate starts at the level of the ring node above it. A plate left at 0 V under a high
-# node is pumped up through its off switch for tens of periods, which slows the ring by about
-# 0.3% over that time.
-char_ring_start() {
-    awk -v vdd="$SIGNOFF_VDD" '
-        tolower($1) == ".subckt" && tolower($2) == "ring" { inside = 1; next }
         inside && tolower($1) == ".ends" { exit }
         BEGIN { level["inject"] = 0; level["ring2"] = 0; level["feedback"] = vdd
                 level["natural"] = 0; level["natural_load"] = vdd; level["sel_copy"] = vdd }

@@ -331,6 +331,15 @@ vctrl_for() {
 
 window_run
 
+# Find the settled error at a trim code from the model, started at lock
+settled_error() {
+    local code=$1 out=$run/settled_$1.txt
+    "$model_bin/model" --mode step --params "$run/params.txt" --band "$band" --trim "$code" --noise off \
+        --step-ps 0 --step-cycle 1 --cycles 40 --out "$out" > "$out.fig" || fail "the model did not settle at trim $code"
+    awk 'NR > 1 { e = $3 } END { if (e == "" || e == "none") exit 1; printf "%.4e", e * 1e-12 }' "$out" \
+        || fail "no settled error in $out"
+}
+
 # Run at the lock window's edge with the model's trim code
 # The run starts with the reference edge behind the natural one. Every window lifts VCTRL by
 # about 1 mV with no pump current at all, which pulls a positive error down as a pump would, so
@@ -349,14 +358,20 @@ if [[ " $runs " == *" edge "* ]]; then
     echo "miscounted_cycles = $(figure miscounted_cycles "$run/edge.spread")"
 fi
 
-# Find the settled error at a trim code from the model, started at lock
-settled_error() {
-    local code=$1 out=$run/settled_$1.txt
-    "$model_bin/model" --mode step --params "$run/params.txt" --band "$band" --trim "$code" --noise off \
-        --step-ps 0 --step-cycle 1 --cycles 40 --out "$out" > "$out.fig" || fail "the model did not settle at trim $code"
-    awk 'NR > 1 { e = $3 } END { if (e == "" || e == "none") exit 1; printf "%.4e", e * 1e-12 }' "$out" \
-        || fail "no settled error in $out"
-}
+# Take VCTRL's offset in the closed loop into the settled runs' presets
+# The select windows and REF's high halves slow the ring in the loop against the period table's
+# free-running ring, so at tt a run preset from the table alone moved by 2.75 ps in its first
+# cycle and needed five more to settle (trimmed run at commit 1726e86). Two cycles from the
+# trimmed start give that move, and the trimmed and untrimmed presets take it out as a further
+# drift. The edge run keeps the table's preset, so that a fault that moves VCTRL still shows there.
+if [[ " $runs " == *" trimmed "* || " $runs " == *" untrimmed "* ]]; then
+    offset_error=$(settled_error "$trim_code")
+    loop_run offset "$offset_error" "$trim_code" "$(vctrl_for "$offset_error")" 2 99 0
+    vctrl_drift=$(awk -v d="$vctrl_drift" -v s="$period_slope" 'NR > 1 && $3 != "missing" { n++; e[n] = $3 }
+        END { if (n < 2) exit 1; printf "%.6f", d + (e[2] - e[1]) * 1e-12 / (16 * s) }' "$run/offset.errors") \
+        || fail "no two injected errors in $run/offset.errors"
+    echo "# closed loop: VCTRL drift $vctrl_drift V with the first cycle's move"
+fi
 
 # Judge reference periods FIRST to LAST settled when the injected errors of windows FIRST to LAST + 1
 # lie within 0.5 ps of their mean. Each period ends 78 ps after a reference edge, so it holds the

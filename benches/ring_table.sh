@@ -85,6 +85,7 @@ Vref ref_src 0 dc 0
 Rref ref_src ref 100
 Vsel sel_src 0 dc 0
 Rsel sel_src sel 1k
+$(ring_start)
 
 .control
 DECK

@@ -414,6 +414,12 @@ Pump started with its UP source off
     the 5 times 64 reference cycles of the band search that come before the
     pump first acts. Leaving hold moves pbias by at most 0.26 mV.
 
+Settle run stopped at the bias core's diode node
+    At ff_cold the settling run from +20 ps stopped at 13.6 ns with a timestep
+    too small at ``ptn``, the PTAT core's diode node, which carried only its
+    wire. A 0.1 pF capacitor from ``ptn`` to ground puts a pole near 0.1 GHz
+    there, and the same deck then held 10 cycles by cycle 17.
+
 Replica loop gain too low
     With the OTA current fed into a PMOS diode the dump node settled 21 mV below
     VCTRL. A five-transistor OTA drives the PMOS gate directly, compensated by
@@ -534,6 +540,17 @@ awk names that are built in
     met the subcircuit's port ``qb``, so they are now ``shifted_a`` and
     ``shifted_b``.
 
+Held operating points at ff_cold
+    The ring noise deck holds ``inject``, ``ring2`` and ``feedback`` at each of
+    ten phases and solves the rest of the ring. At ff_cold the operating point
+    failed at two phases, after gmin stepping, source stepping and a transient
+    operating point, so the deck gave 88 of its 110 rows and the model bench
+    stopped. With 1 Tohm from every node to ground (``rshunt``) one phase still
+    failed, and with 10 Gohm all ten solved with no noise row moved by more
+    than 2 ppm. Those shunts draw about 40 pA a node, twice VCTRL's gate
+    current, so the gate current and load are taken in a second deck without
+    them.
+
 Loop model and characterisation
 -------------------------------
 
@@ -557,6 +574,29 @@ Operating points at ff_cold
     its most negative code and the PFD on its own had no DC operating point at
     ff_cold. These runs start from zero, and the DAC's currents come from one
     transient that steps through the codes.
+
+Injection sweep short of 20 ps early at ss_hot
+    At ss_hot the select window at ``inject`` opens 23.7 ps before the natural
+    edge, so with the sweep's 5 ps guard the edge aimed 23 ps early came
+    18.9 ps early and the sweep stopped short of its span. The sweep now widens
+    the window about any edge that comes within the guard of its opening, as
+    it already did at its close, and the window's own reach is left to the
+    select margin and lock rows.
+
+Settle bench's sweep in a window of another ring
+    Without a chain step of its own the settle bench placed its injection
+    sweep in a fixed window from an older ring at tt (46.7 ps early, 19.9 ps
+    late). At ss_hot, where SEL's fall reaches the window's close 118 ps later,
+    that left SEL a 19 ps pulse, no window opened, and two points of the sweep
+    gave the same error. The settle bench now runs the chain step and places
+    the sweep in its window, as the model bench does.
+
+Stand-in's select fit at ff_cold
+    The settle bench moves the stand-in's six window edges by their misses
+    until each lies within 0.5 ps of the transistor's. At ff_cold the mux
+    opening moved by up to 1.7 ps from pass to pass while the fit moved it by
+    0.3 ps, so four passes gave 2.66, 0.67, 0.96 and 0.72 ps. The fit now runs
+    up to six passes and takes the best if it lies within 1 ps.
 
 Trim step read as 0.02 ps a code
     The trim fit took the DAC's charge in one window, which suited the first

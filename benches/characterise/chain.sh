@@ -233,7 +233,7 @@ done)
 
 * start the supply, the ring and the coupled divider nodes at their levels
 .ic v(vdd)={vdd}
-$(char_ring_start)
+$(ring_start)
 .ic v(xcml.ckbias)={0.6*vdd} v(xcml.ckpi)={0.6*vdd+0.015} v(xcml.ckni)={0.6*vdd-0.015}
 .ic v(m_p)={0.65*vdd+0.015} v(m_n)={0.65*vdd-0.015} v(ip)={vdd-0.14} v(in)={vdd-0.16}
 .ic v(qp)={vdd-0.14} v(qn)={vdd-0.16}

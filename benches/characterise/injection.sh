@@ -4,12 +4,6 @@
 char_injection_errors="-23e-12 -17.5e-12 -12e-12 -6.5e-12 -1e-12 1e-12 6.5e-12 12e-12 17.5e-12 23e-12"
 char_injection_span=20e-12
 
-# Select window about the natural edge in the detector's edges, for callers without a chain step
-# These are the chain step's figures at tt (signoff sim signoff/seiquad.toml model --corner tt, on
-# the ring of commit c7f4386).
-char_injection_early=4.67e-11
-char_injection_late=1.99e-11
-
 # Least time from the injected edge to the window's opening and to its close
 char_injection_guard=5e-12
 
@@ -25,7 +19,7 @@ char_injection_deck() {
     char_ring_circuit "$vctrl" "$band" "" \
         "pulse(0 {vdd} 10n $char_edge_time $char_edge_time 2n 20n)" \
         "pulse(0 {vdd} 10n $char_edge_time $char_edge_time 50p 20n)"
-    char_ring_start
+    ring_start
     cat <<DECK
 
 .control
@@ -93,13 +87,12 @@ char_injection_value() {
 # Sweep the reference edge about the natural edge of the ring alone and measure how the ring's
 # later edges move, and the replica's natural edge against the injected one with SEL low at
 # bands 0 and 15 and the lock band, all at the lock VCTRL
-# char_injection FOLDER [BAND VCTRL [WINDOW_EARLY_S WINDOW_LATE_S]]
+# char_injection FOLDER BAND VCTRL WINDOW_EARLY_S WINDOW_LATE_S
 # The replaced edge is the first fall of inject after 1.25 ring periods, by which the ring has
 # settled to 0.001%. The shift is taken two periods after it, where it has settled to 0.001 ps at
 # tt, while the first period after it is still up to 0.6 ps away.
 char_injection() {
-    local folder=$1 band=${2:-$char_band} vctrl=${3:-$char_vctrl_lock}
-    local early=${4:-$char_injection_early} late=${5:-$char_injection_late}
+    local folder=$1 band=$2 vctrl=$3 early=$4 late=$5
     local half period from natural natural_period offset other
     char_number "window early" "$early" 0 1e-10
     char_number "window late" "$late" 0 1e-10

@@ -177,7 +177,7 @@ char_reference_deck() {
     echo "Sprecharge xring.inject vdd precharge 0 precharge_switch"
     echo ".model precharge_switch sw vt={vdd/2} vh=0 ron=100 roff=1e12"
     [ -z "$kicks" ] || cat "$kicks"
-    char_ring_start
+    ring_start
     cat <<DECK
 
 .control

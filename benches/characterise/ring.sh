@@ -13,7 +13,7 @@ char_ring_points() {
     {
         char_deck_head "Ring periods"
         char_ring_circuit "$char_vmid" 0
-        char_ring_start
+        ring_start
         echo
         echo ".control"
         echo "option klu"

@@ -46,7 +46,7 @@ char_ring_isf() {
         echo
         echo "* charge kicks on the ring nodes, as currents of 1 A per volt of their waveforms"
         cat "$folder/kicks.inc"
-        char_ring_start
+        ring_start
         cat <<DECK
 
 .control
