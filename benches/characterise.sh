@@ -154,13 +154,6 @@ Rsel sel_src sel 1k
 DECK
 }
 
-        inside && tolower($1) == ".ends" { exit }
-        BEGIN { level["inject"] = 0; level["ring2"] = 0; level["feedback"] = vdd
-                level["natural"] = 0; level["natural_load"] = vdd; level["sel_copy"] = vdd }
-        inside && $1 ~ /^[Cc]unit/ && ($2 in level) { plates = plates sprintf(" v(xring.%s)=%s", $3, level[$2]) }
-        END { print ".ic v(xring.inject)=0 v(xring.ring2)=0 v(xring.feedback)=" vdd plates }' "$SIGNOFF_NETLIST"
-}
-
 # Steps, one file each
 source benches/characterise/ring.sh
 source benches/characterise/chain.sh

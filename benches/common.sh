@@ -155,3 +155,9 @@ CONTROL
 ring_start() {
     awk -v vdd="$SIGNOFF_VDD" '
         tolower($1) == ".subckt" && tolower($2) == "ring" { inside = 1; next }
+        inside && tolower($1) == ".ends" { exit }
+        BEGIN { level["inject"] = 0; level["ring2"] = 0; level["feedback"] = vdd
+                level["natural"] = 0; level["natural_load"] = vdd; level["sel_copy"] = vdd }
+        inside && $1 ~ /^[Cc]unit/ && ($2 in level) { plates = plates sprintf(" v(xring.%s)=%s", $3, level[$2]) }
+        END { print ".ic v(xring.inject)=0 v(xring.ring2)=0 v(xring.feedback)=" vdd plates }' "$SIGNOFF_NETLIST"
+}

@@ -559,9 +559,11 @@ Band plates pumped through their off switches
     through its off switch for tens of periods, so the ring ran 0.3% slow in
     the first nanoseconds of every ring-table run. The characterisation now
     starts each plate at its node's level, and the second period is then
-    within 0.001% of the settled one. ``ring_table.sh``, ``lock_point.sh`` and
-    the loop bench's transistor runs still start the plates at 0 V, which is
-    on the pending list.
+    within 0.001% of the settled one, and ``ring_table.sh`` (with the lock
+    point search that uses it) starts them so too. At ss_hot the settle
+    bench's lock point had taken band 14 at 0.27 V, where the characterisation
+    took band 13 at 0.40 V. The loop bench's transistor runs still start the
+    plates at 0 V, which is on the pending list.
 
 Lock point off by 25 mV
     A three-point fit over the band's whole tuning range missed the 6.4 GHz
@@ -721,6 +723,18 @@ First window at 3.4 ns at ss_hot
     3.4 ns, one whole reference period after a window at 0.86 ns, so each of
     the ten runs of the bench there paid 2.5 ns for nothing. The start time is
     now 0.8 ns, which moves only the ss_hot runs.
+
+Trimmed run not settled before its phase step
+    The loop bench presets VCTRL where the period table's free-running ring
+    would hold the start error. In the closed loop the select windows and
+    REF's high halves slow the ring, so at tt the trimmed run's error moved
+    from -0.17 to -2.92 ps in its first cycle and was still at -1.7 ps at the
+    step, and ``period_error`` had no figure. A two-cycle run at the trimmed
+    start now gives that move, and the trimmed and untrimmed presets are
+    lowered by it (1.9 mV at tt). The trimmed run then held -0.17 to
+    -0.30 ps before the step, with a period error of 0.77 ps. The edge run
+    keeps the table's preset, so that a fault that moves VCTRL still shows in
+    the lock rows.
 
 Behavioural loop
 ----------------

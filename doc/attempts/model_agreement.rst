@@ -31,3 +31,13 @@ the model did not have in those runs.
      - 36.5% at tt. The transistor errors after the step no longer alternate
        (-10.0, -1.57, +0.30, +0.16 ps). Not run at ss_hot and ff_cold, where
        the characterisation does not complete on this stage.
+   * - 3
+     - The trimmed run started settled, its preset lowered by VCTRL's offset
+       in the closed loop (attempt 6 of the period_error record, same run,
+       ``signoff sim signoff/seiquad.toml loop --corner tt`` on commit
+       09980cb with the loop bench of commit 314b515).
+     - 21.4% at tt, 1.4 points over the limit. The transistor's VCTRL moves
+       0.83 mV at the step against the model's 0.99 mV, and its error in the
+       cycle after the step is -0.13 ps against the model's +1.43 ps, so the
+       transistor answers one cycle later than the model. The step cycle
+       itself reads -9.04 ps in the transistor and -10.17 ps in the model.

@@ -68,3 +68,13 @@ Attempts at period_error
        over periods 2 to 4). Untrimmed 3.19 ps. After the 10 ps step the
        errors fall without alternating (-10.0, -1.57, +0.30, +0.16, +0.13 ps),
        so the loop now settles, but the VCTRL preset starts it about 3 ps off.
+   * - 6
+     - The trimmed and untrimmed presets lowered by VCTRL's offset in the
+       closed loop, taken from a two-cycle run at the trimmed start (its
+       error moved from -0.17 to -2.85 ps in one cycle, so VCTRL was lowered
+       by 1.9 mV) (``signoff sim signoff/seiquad.toml loop --corner tt`` on
+       commit 09980cb with the loop bench of commit 314b515).
+     - 0.77 ps peak to peak over periods 2 to 4 at tt, met; errors -0.17,
+       +0.11, -0.30, -0.30, -0.24, -0.21 ps before the step. Spur
+       -44.6 dBc. After the 10 ps step -9.04, -0.13, +1.24, +0.88, +0.77,
+       +0.65, +0.55, +0.47 ps, with no wide cycle after the step's own.
