@@ -414,11 +414,17 @@ Pump started with its UP source off
     the 5 times 64 reference cycles of the band search that come before the
     pump first acts. Leaving hold moves pbias by at most 0.26 mV.
 
-Settle run stopped at the bias core's diode node
+Settle runs stopped at the bias core's nodes
     At ff_cold the settling run from +20 ps stopped at 13.6 ns with a timestep
     too small at ``ptn``, the PTAT core's diode node, which carried only its
-    wire. A 0.1 pF capacitor from ``ptn`` to ground puts a pole near 0.1 GHz
-    there, and the same deck then held 10 cycles by cycle 17.
+    wire. A 0.1 pF capacitor from ``ptn`` to ground, a pole near 0.1 GHz,
+    let that run hold 10 cycles by cycle 17, but the run from -20 ps then
+    stopped at 3.6 ns at the start-up node ``kick``, and 10 fF more on
+    ``kick`` moved the stop back to ``ptn`` at 1.1 ns. The bias alone is
+    quiet at ff_cold (20 ns transient from its operating point, ``ptn`` and
+    ``kick`` constant), so the stops are the trapezoidal rule's. The settle
+    decks now integrate with Gear's method, and the run from -20 ps held 10
+    cycles by cycle 15. The 0.1 pF capacitor stays.
 
 Replica loop gain too low
     With the OTA current fed into a PMOS diode the dump node settled 21 mV below

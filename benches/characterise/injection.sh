@@ -1,7 +1,9 @@
 # Injection stage transfer and replica offset
 
 # Injection errors aimed at, t_natural - t_injected in s, and the span the sweep must cover
-char_injection_errors="-23e-12 -17.5e-12 -12e-12 -6.5e-12 -1e-12 1e-12 6.5e-12 12e-12 17.5e-12 23e-12"
+# The aim holds near zero error only. At ss_hot, band 14 and 0.27 V an edge aimed 23 ps early
+# came 18.65 ps early, so the sweep aims 28 ps out at both ends.
+char_injection_errors="-28e-12 -23e-12 -17.5e-12 -12e-12 -6.5e-12 -1e-12 1e-12 6.5e-12 12e-12 17.5e-12 23e-12 28e-12"
 char_injection_span=20e-12
 
 # Least time from the injected edge to the window's opening and to its close
