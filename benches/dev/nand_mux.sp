@@ -12,6 +12,11 @@ NAND and clocked-inverter injection mux rings
 .include ../../blocks/bias.sp
 .option method=trap
 
+* size the NAND ring's extra inverter here
+* 30 and 64 fins carry the clocked-inverter stage's pull-down and pull-up currents, so that
+* inject is driven as in the other ring.
+.param inverter_n_fins=30 inverter_p_fins=64
+
 .subckt band_decoder band3 band2 band1 band0 cap_on1 cap_on2 cap_on3 cap_on4 cap_on5 cap_on6 cap_on7 cap_on8 cap_on9 cap_on10 cap_on11 cap_on12 cap_on13 cap_on14 cap_on15 vdd vss cw=0.15f
 
 * decode the band
@@ -382,10 +387,8 @@ Nmuxpa inject_n ref_n vdd vdd pmos_lvt l=40n nfin=64 asej=9.331e-14 adej=9.331e-
 Nmuxpb inject_n fb_n vdd vdd pmos_lvt l=40n nfin=64 asej=9.331e-14 adej=9.331e-14 psej=3.564e-06 pdej=3.564e-06
 
 * invert once more to keep the loop odd
-* 30 and 64 fins carry the clocked-inverter stage's pull-down and pull-up currents, so inject
-* is driven as in the other ring.
-Nextn inject inject_n ring_foot vss nmos_lvt l=40n nfin=30 asej=4.374e-14 adej=4.374e-14 psej=1.728e-06 pdej=1.728e-06
-Nextp inject inject_n vdd vdd pmos_lvt l=40n nfin=64 asej=9.331e-14 adej=9.331e-14 psej=3.564e-06 pdej=3.564e-06
+Nextn inject inject_n ring_foot vss nmos_lvt l=40n nfin={inverter_n_fins} asej={inverter_n_fins*1.458e-15} adej={inverter_n_fins*1.458e-15} psej={0.108e-6+inverter_n_fins*0.054e-6} pdej={0.108e-6+inverter_n_fins*0.054e-6}
+Nextp inject inject_n vdd vdd pmos_lvt l=40n nfin={inverter_p_fins} asej={inverter_p_fins*1.458e-15} adej={inverter_p_fins*1.458e-15} psej={0.108e-6+inverter_p_fins*0.054e-6} pdej={0.108e-6+inverter_p_fins*0.054e-6}
 
 * close the ring
 Xtail inject ring2 feedback ring_foot vctrl band3 band2 band1 band0 vdd vss ring_tail cw={cw}
