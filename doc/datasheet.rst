@@ -160,6 +160,19 @@ the corner's spread, 0.15 fF on every internal net and junction areas on every
 device. No row comes from an extracted layout. An open row is on the pending
 list of ``signoff/``.
 
+Injection stage
+---------------
+
+The ring's first stage, which takes either the reference or the ring's own
+feedback, is a clocked inverter and not the NAND mux that the specification
+names. Built of NAND2 gates with the same load on ``feedback``, the same drive
+into ``inject`` and one more inverter to keep the loop odd, the NAND ring's
+fastest band reaches 5.60 GHz at ss_hot against 7.46 GHz for the clocked
+inverter, so it cannot cover 5.6 to 6.8 GHz. An extra inverter sized like the
+ring stages lifts that to 6.19 GHz only, and raises the slowest band at ff_cold
+to 5.63 GHz. The comparison is the development deck ``benches/dev/nand_mux.sp``
+at tt, ss_hot and ff_cold, on commit 98303d0.
+
 Divider chain and quadrature
 ----------------------------
 

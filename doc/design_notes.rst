@@ -214,6 +214,22 @@ Chain step at the window
     follow it a chain delay later, so the step leaves out pin edges from a
     stretched ring period to two periods after it.
 
+NAND injection mux too slow for the range
+    The specification names a NAND reference-injection mux. Built of NAND2
+    gates with the clocked-inverter stage's load on ``feedback`` and its drive
+    into ``inject``, plus the inverter that keeps the loop odd, and with the
+    same stages 2 and 3, band ladder, fixed loads and foot
+    (``nand_mux.sp``), its ring reaches 5.60 GHz at ss_hot in band 15 with
+    VCTRL at the supply, against 7.46 GHz for the clocked-inverter stage,
+    and it does not reach 6.4 GHz there at all. The second gate level and the
+    extra inversion cost about a quarter of the top frequency at every corner
+    (10.08 to 7.64 GHz at tt, 13.15 to 10.04 GHz at ff_cold), and band 15
+    switches no band capacitor in, so the ladder cannot win it back. With the
+    extra inverter sized like stages 2 and 3 the top at ss_hot is 6.19 GHz
+    and the bottom at ff_cold rises to 5.63 GHz. At 6.4 GHz the NAND ring
+    draws slightly less (1.36 against 1.45 mA at tt), so the reason is range,
+    not power. The ring keeps the clocked-inverter stage.
+
 Miller divider
 --------------
 

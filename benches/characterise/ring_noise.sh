@@ -118,15 +118,78 @@ DECK
     echo "# ring sensitivity: $(grep -c '^isf' "$folder/isf.txt") kicks, period $(awk '$1 == "period" { printf "%.3f ps", $2 * 1e12 }' "$folder/isf.txt")"
 }
 
+# Write a deck that holds the ring nodes at the bias points of PHASES and either takes the
+# weighted noise (noise) or VCTRL's gate current and load (gate), with every node shunted to
+# ground by SHUNT ohms if one is given
+# char_ring_noise_deck FILE KIND "PHASES" [SHUNT]
+char_ring_noise_deck() {
+    local file=$1 kind=$2 phases=$3 shunt=${4:-}
+    {
+        char_deck_head "Ring $kind at the cycle's bias points"
+        [ -z "$shunt" ] || echo ".option rshunt=$shunt"
+        char_ring_circuit "$char_vctrl_lock" "$char_band" "ac 1"
+        echo
+        echo "* hold the ring nodes and sum their currents, weighted"
+        local previous=0 index=0
+        for node in $char_ring_nodes; do
+            index=$((index + 1))
+            echo "Vhold_$node xring.$node 0 dc 0"
+            echo "Hweight_$node weight$index $previous Vhold_$node 0"
+            previous=weight$index
+        done
+        echo "Rweight $previous 0 1k"
+        echo
+        echo ".control"
+        echo "option numdgt=12"
+        local count
+        count=$(echo $char_ring_nodes | wc -w)
+        while read -r tag phase values; do
+            local volts=($values) column=0
+            awk -v p="$phase" -v list="$phases" 'BEGIN { n = split(list, a, " "); for (i = 1; i <= n; i++) if (p + 0 == a[i] + 0) exit 0; exit 1 }' \
+                || continue
+            echo "destroy all"
+            for node in $char_ring_nodes; do
+                echo "alter Vhold_$node dc = ${volts[$column]}"
+                echo "alter @hweight_$node[gain] = ${volts[$((column + count))]}"
+                column=$((column + 1))
+            done
+            if [ "$kind" = noise ]; then
+                echo "noise v($previous) Vctl $char_noise_sweep"
+                echo "setplot noise1"
+                echo "let k = 0"
+                echo "while k < length(frequency)"
+                echo "  let f = frequency[k]"
+                echo "  let s = onoise_spectrum[k]"
+                echo "  echo \"noise_row $phase \$&f \$&s\""
+                echo "  let k = k + 1"
+                echo "end"
+            else
+                echo "op"
+                echo "let gate = i(vctl)"
+                echo "echo \"vctrl_gate $phase \$&gate\""
+                echo "ac lin 1 1e8 1e8"
+                echo "let cin = -imag(i(vctl)) / (2 * pi * 1e8)"
+                echo "echo \"vctrl_load $phase \$&cin\""
+            fi
+        done < "$(dirname "$file")/points.txt"
+        echo "echo deck_complete"
+        echo ".endc"
+        echo ".end"
+    } > "$file"
+}
+
 # Weight the device noise at each bias point by the sensitivity at its phase
 # Each ring node is held at its voltage for that phase, the current into its source is read
 # through a current-controlled source with the node's sensitivity as gain, and the sum of
-# those outputs is the ring's timing rate noise at that phase. The noise deck gives every node
-# 10 Gohm to ground, without which the operating point at a held phase fails at ff_cold (phases
-# 0.3 and 0.6 at commit 1726e86); it moved no noise row of that corner by more than 2 ppm, and it
-# draws about 40 pA from a node, so VCTRL's gate current and load are taken in a deck without it.
+# those outputs is the ring's timing rate noise at that phase.
+# At ff_cold the operating point at some held phases fails, or is found only by ngspice's
+# transient fallback, which at phase 0.9 gave 400 times the noise of its neighbours (commit
+# 314b515). Each phase is therefore run in a deck of its own, and a phase whose operating point
+# fails or needs the fallback runs again with every node shunted to ground, by 100 Gohm and
+# then by 10 Gohm. Shunts moved no noise row of a phase that solved without them by more than
+# 2 ppm (ff_cold, commit 1726e86). VCTRL's gate current and load are taken without shunts.
 char_ring_noise() {
-    local folder=$1 deck=ring_noise.sp
+    local folder=$1
     mkdir -p "$folder"
     write_spiceinit "$folder"
 
@@ -149,63 +212,31 @@ char_ring_noise() {
                 print out } }' "$2" > "$folder/points.txt"
     [ "$(wc -l < "$folder/points.txt")" -eq "$char_noise_phases" ] || fail "no bias points in $2"
 
-    local kind
-    for kind in noise gate; do
-        {
-            char_deck_head "Ring $kind at the cycle's bias points"
-            [ "$kind" = gate ] || echo ".option rshunt=1e10"
-            char_ring_circuit "$char_vctrl_lock" "$char_band" "ac 1"
-            echo
-            echo "* hold the ring nodes and sum their currents, weighted"
-            local previous=0 index=0
-            for node in $char_ring_nodes; do
-                index=$((index + 1))
-                echo "Vhold_$node xring.$node 0 dc 0"
-                echo "Hweight_$node weight$index $previous Vhold_$node 0"
-                previous=weight$index
-            done
-            echo "Rweight $previous 0 1k"
-            echo
-            echo ".control"
-            echo "option numdgt=12"
-            local count
-            count=$(echo $char_ring_nodes | wc -w)
-            while read -r tag phase values; do
-                local volts=($values) column=0
-                [ "$kind" = noise ] || awk -v p="$phase" 'BEGIN { exit !(p == 0 || p == 0.5) }' || continue
-                echo "destroy all"
-                for node in $char_ring_nodes; do
-                    echo "alter Vhold_$node dc = ${volts[$column]}"
-                    echo "alter @hweight_$node[gain] = ${volts[$((column + count))]}"
-                    column=$((column + 1))
-                done
-                if [ "$kind" = noise ]; then
-                    echo "noise v($previous) Vctl $char_noise_sweep"
-                    echo "setplot noise1"
-                    echo "let k = 0"
-                    echo "while k < length(frequency)"
-                    echo "  let f = frequency[k]"
-                    echo "  let s = onoise_spectrum[k]"
-                    echo "  echo \"noise_row $phase \$&f \$&s\""
-                    echo "  let k = k + 1"
-                    echo "end"
-                else
-                    echo "op"
-                    echo "let gate = i(vctl)"
-                    echo "echo \"vctrl_gate $phase \$&gate\""
-                    echo "ac lin 1 1e8 1e8"
-                    echo "let cin = -imag(i(vctl)) / (2 * pi * 1e8)"
-                    echo "echo \"vctrl_load $phase \$&cin\""
-                fi
-            done < "$folder/points.txt"
-            echo "echo deck_complete"
-            echo ".endc"
-            echo ".end"
-        } > "$folder/ring_$kind.sp"
-        run_deck "$folder" "ring_$kind.sp"
-    done
+    # Take each phase's noise from the first deck that solves it plainly
+    local phase shunt index=0 deck taken
+    : > "$folder/ring_noise.log"
+    while read -r tag phase values; do
+        index=$((index + 1))
+        taken=""
+        for shunt in "" 1e11 1e10; do
+            deck=ring_noise_${index}${shunt:+_$shunt}.sp
+            char_ring_noise_deck "$folder/$deck" noise "$phase" "$shunt"
+            run_deck "$folder" "$deck"
+            if [ "$(grep -c '^noise_row' "$folder/${deck%.sp}.log")" -ge 10 ] \
+                && ! grep -q "Transient op started" "$folder/${deck%.sp}.log"; then
+                taken=$deck
+                break
+            fi
+        done
+        [ -n "$taken" ] || fail "no plain operating point at ring phase $phase (see $folder/$deck and the decks before it)"
+        [ -z "$shunt" ] || echo "# ring noise at phase $phase: operating point with every node shunted by $shunt ohm"
+        grep '^noise_row' "$folder/${taken%.sp}.log" >> "$folder/ring_noise.log"
+    done < "$folder/points.txt"
     [ "$(grep -c '^noise_row' "$folder/ring_noise.log")" -ge $((char_noise_phases * 10)) ] \
-        || fail "the ring noise deck gave $(grep -c '^noise_row' "$folder/ring_noise.log") rows (see $folder/ring_noise.log)"
+        || fail "the ring noise decks gave $(grep -c '^noise_row' "$folder/ring_noise.log") rows (see $folder)"
+
+    char_ring_noise_deck "$folder/ring_gate.sp" gate "0 0.5" ""
+    run_deck "$folder" ring_gate.sp
     [ "$(grep -c '^vctrl_load' "$folder/ring_gate.log")" -eq 2 ] \
         || fail "the ring gate deck gave no VCTRL load (see $folder/ring_gate.log)"
 }
