@@ -171,7 +171,8 @@ fastest band reaches 5.60 GHz at ss_hot against 7.46 GHz for the clocked
 inverter, so it cannot cover 5.6 to 6.8 GHz. An extra inverter sized like the
 ring stages lifts that to 6.19 GHz only, and raises the slowest band at ff_cold
 to 5.63 GHz. The comparison is the development deck ``benches/dev/nand_mux.sp``
-at tt, ss_hot and ff_cold, on commit 98303d0.
+run by ``benches/dev/run.sh`` at tt, ss_hot and ff_cold on commit 675d5df,
+whose deck is the one in this tree.
 
 Divider chain and quadrature
 ----------------------------

@@ -568,10 +568,14 @@ Held operating points at ff_cold
     failed at two phases, after gmin stepping, source stepping and a transient
     operating point, so the deck gave 88 of its 110 rows and the model bench
     stopped. With 1 Tohm from every node to ground (``rshunt``) one phase still
-    failed, and with 10 Gohm all ten solved with no noise row moved by more
-    than 2 ppm. Those shunts draw about 40 pA a node, twice VCTRL's gate
-    current, so the gate current and load are taken in a second deck without
-    them.
+    failed. With 10 Gohm all ten solved, with no noise row moved by more than
+    2 ppm, until the bias block changed: then phase 0.9 was found by the
+    transient fallback and gave 400 times its neighbours' noise, flat over
+    frequency, where 100 Gohm or no shunt gave a normal row. Each phase now
+    runs in a deck of its own, plainly first, and with 100 Gohm and then
+    10 Gohm shunts only where the plain operating point fails or needs the
+    fallback. VCTRL's gate current and load, which the shunts would swamp
+    (about 40 pA a node), are taken without them.
 
 Loop model and characterisation
 -------------------------------
