@@ -77,10 +77,11 @@ shift_at() {
 # The phase-domain stand-in's edges are smooth functions of counts that rise linearly in time,
 # so the truncation error control times them; at trtol 0.3 its injected error holds within
 # 0.05 ps from cycle to cycle, where the default let it wander by 1 ps. Between windows the
-# step may grow to max_step. Gear integration, because with trap the runs at ff_cold stopped
-# with a timestep too small at the bias core's nodes (ptn at 13.6 ns, kick at 3.6 ns), while
-# the same run from -20 ps with gear held 10 cycles by cycle 15 (commit 314b515).
-options=".option method=gear trtol=0.3"
+# step may grow to max_step. At ff_cold the runs stopped with a timestep too small at the bias
+# and pump nodes (ptn, kick, ibias_cp, inj_edge, from 3.6 to 26 ns), with trap or gear, at trtol
+# 0.3 or 1 and with gmin raised, until the absolute current and voltage tolerances went to 10 pA
+# and 10 uV (commit 811db49), which the pump's microamperes and VCTRL's millivolt steps allow.
+options=".option method=gear trtol=0.3 abstol=1e-11 vntol=1e-5"
 
 # Print the measurements of the first select window after FROM: SEL, SEL_PD, the natural
 # edge, the ring's feedback node and the mux select, which opens on OPEN (rise or fall)

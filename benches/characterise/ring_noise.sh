@@ -221,8 +221,11 @@ char_ring_noise() {
         for shunt in "" 1e11 1e10; do
             deck=ring_noise_${index}${shunt:+_$shunt}.sp
             char_ring_noise_deck "$folder/$deck" noise "$phase" "$shunt"
-            run_deck "$folder" "$deck"
-            if [ "$(grep -c '^noise_row' "$folder/${deck%.sp}.log")" -ge 10 ] \
+            echo "running $deck in $folder" >&2
+            # a failed operating point makes ngspice exit non-zero, which the next deck answers
+            (cd "$folder" && ngspice -b "$deck" > "${deck%.sp}.log" 2>&1) || true
+            if grep -q "^deck_complete" "$folder/${deck%.sp}.log" \
+                && [ "$(grep -c '^noise_row' "$folder/${deck%.sp}.log")" -ge 10 ] \
                 && ! grep -q "Transient op started" "$folder/${deck%.sp}.log"; then
                 taken=$deck
                 break
