@@ -438,9 +438,14 @@ Settle runs stopped at the bias core's nodes
     stopped at 3.6 ns at the start-up node ``kick``, and 10 fF more on
     ``kick`` moved the stop back to ``ptn`` at 1.1 ns. The bias alone is
     quiet at ff_cold (20 ns transient from its operating point, ``ptn`` and
-    ``kick`` constant), so the stops are the trapezoidal rule's. The settle
-    decks now integrate with Gear's method, and the run from -20 ps held 10
-    cycles by cycle 15. The 0.1 pF capacitor stays.
+    ``kick`` constant), so the stops are numerical. Gear's method let the
+    run from -20 ps hold 10 cycles by cycle 15 once, but in the next bench
+    run both runs stopped again (``inj_edge`` at 26 ns, ``ptn`` at 13.6 ns),
+    as they did with trtol 1 (``ibias_cp``) and with gmin raised (``ptn``).
+    With the absolute tolerances at 10 pA and 10 uV, which the pump's
+    microamperes and VCTRL's millivolt steps allow, the run from +20 ps held
+    10 cycles by cycle 18. The settle decks keep Gear's method and those
+    tolerances, and the 0.1 pF capacitor stays.
 
 Replica loop gain too low
     With the OTA current fed into a PMOS diode the dump node settled 21 mV below
