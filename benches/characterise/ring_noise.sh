@@ -123,7 +123,7 @@ DECK
 # ground by SHUNT ohms if one is given
 # char_ring_noise_deck FILE KIND "PHASES" [SHUNT]
 char_ring_noise_deck() {
-    local file=$1 kind=$2 phases=$3 shunt=${4:-}
+    local file=$1 kind=$2 phases=$3 shunt=${4:-} tag phase values
     {
         char_deck_head "Ring $kind at the cycle's bias points"
         [ -z "$shunt" ] || echo ".option rshunt=$shunt"
