@@ -507,13 +507,23 @@ DECK
             node = ($1 ~ /^(wide|early|vhi|vlo)$/) ? $1 : "xtop." $1; printf ".ic v(%s)=%s\n", node, $3 }' "$run/${name}_op.txt")
     [ -n "$detector_ic" ] || fail "no operating point in $run/${name}_op.txt"
 
-    settle_deck "$name.sp" transistor "$vctrl_start" "$enable" "
+    # Run again at another step limit if the run stops with a timestep too small
+    # At ff_cold the stops come at one time point for one step limit and move with it: the run
+    # from +20 ps stopped at 43.6 ns at 20 ps, at 16.1 ns at 10 ps, and held 10 cycles at 15 ps
+    # (commit 811db49).
+    local limit
+    for limit in $max_step 15p 25p; do
+        settle_deck "$name.sp" transistor "$vctrl_start" "$enable" "
 alterparam ref_delay = $ref_start
 reset
 save v(xtop.inj_edge) v(xtop.nat_edge) v(xtop.sel_pd) v(wide) v(xtop.vctrl)
-$(held_stop_control "$ref_start" "$max_cycles" "$hold_cycles" "$lock_window_ps" "$step" "$max_step")
+$(held_stop_control "$ref_start" "$max_cycles" "$hold_cycles" "$lock_window_ps" "$step" "$limit")
 wrdata $name.txt v(xtop.inj_edge) v(xtop.nat_edge) v(xtop.sel_pd) v(wide) v(xtop.vctrl)" "$detector_ic"
-    timed_deck "$run" "$name.sp"
+        timed_deck "$run" "$name.sp"
+        grep -q "Timestep too small" "$run/$name.log" || break
+        echo "# $name stopped with a timestep too small at a step limit of $limit" \
+            "($(grep -m1 -o 'time = [-+.0-9e]*' "$run/$name.log") s)"
+    done
     check_finished "$run" "$name.sp"
     echo "# settling run from $error_ps ps: $(grep -c '^check cycle' "$run/$name.log") reference cycles, $(cat "$run/$name.cpu") CPU s"
 

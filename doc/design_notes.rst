@@ -442,10 +442,14 @@ Settle runs stopped at the bias core's nodes
     run from -20 ps hold 10 cycles by cycle 15 once, but in the next bench
     run both runs stopped again (``inj_edge`` at 26 ns, ``ptn`` at 13.6 ns),
     as they did with trtol 1 (``ibias_cp``) and with gmin raised (``ptn``).
-    With the absolute tolerances at 10 pA and 10 uV, which the pump's
-    microamperes and VCTRL's millivolt steps allow, the run from +20 ps held
-    10 cycles by cycle 18. The settle decks keep Gear's method and those
-    tolerances, and the 0.1 pF capacitor stays.
+    With the absolute tolerances at 10 pA and 10 uV the run from +20 ps held
+    10 cycles by cycle 18 once, and stopped at 43.6 ns in the next bench run.
+    A stop comes at one time point for one step limit, with itl4 at 100 as
+    well, and moves with the limit: at 10 ps the same run stopped at 16.1 ns,
+    and at 15 ps it held 10 cycles by cycle 18. A settle run that stops with
+    a timestep too small now runs again at a step limit of 15 ps and then
+    25 ps, and the bench prints each stop. The decks keep Gear's method and
+    the looser tolerances, and the 0.1 pF capacitor stays.
 
 Replica loop gain too low
     With the OTA current fed into a PMOS diode the dump node settled 21 mV below
