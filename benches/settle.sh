@@ -77,11 +77,8 @@ shift_at() {
 # The phase-domain stand-in's edges are smooth functions of counts that rise linearly in time,
 # so the truncation error control times them; at trtol 0.3 its injected error holds within
 # 0.05 ps from cycle to cycle, where the default let it wander by 1 ps. Between windows the
-# step may grow to max_step. At ff_cold the runs stopped with a timestep too small at the bias
-# and pump nodes (ptn, kick, ibias_cp, inj_edge, from 3.6 to 26 ns), with trap or gear, at trtol
-# 0.3 or 1 and with gmin raised, until the absolute current and voltage tolerances went to 10 pA
-# and 10 uV (commit 811db49), which the pump's microamperes and VCTRL's millivolt steps allow.
-options=".option method=gear trtol=0.3 abstol=1e-11 vntol=1e-5"
+# step may grow to max_step.
+options=".option method=trap trtol=0.3"
 
 # Print the measurements of the first select window after FROM: SEL, SEL_PD, the natural
 # edge, the ring's feedback node and the mux select, which opens on OPEN (rise or fall)
@@ -508,11 +505,13 @@ DECK
     [ -n "$detector_ic" ] || fail "no operating point in $run/${name}_op.txt"
 
     # Run again at another step limit if the run stops with a timestep too small
-    # At ff_cold the stops come at one time point for one step limit and move with it: the run
-    # from +20 ps stopped at 43.6 ns at 20 ps, at 16.1 ns at 10 ps, and held 10 cycles at 15 ps
-    # (commit 811db49).
+    # At ff_cold the runs stopped at the bias and pump nodes (ptn, kick, ibias_cp, inj_edge) with
+    # trap or Gear's method, trtol 0.3 or 1, gmin raised, itl4 at 100 or looser tolerances. A stop
+    # comes at one time point for one step limit and moves with it: with Gear's method the run from
+    # +20 ps stopped at 43.6 ns at 20 ps, at 16.1 ns at 10 ps, and held 10 cycles at 15 ps (commit
+    # 811db49). Gear's method also moved the stand-in's window at ss_hot, so the decks keep trap.
     local limit
-    for limit in $max_step 15p 25p; do
+    for limit in $max_step 15p 25p 10p; do
         settle_deck "$name.sp" transistor "$vctrl_start" "$enable" "
 alterparam ref_delay = $ref_start
 reset

@@ -438,18 +438,15 @@ Settle runs stopped at the bias core's nodes
     stopped at 3.6 ns at the start-up node ``kick``, and 10 fF more on
     ``kick`` moved the stop back to ``ptn`` at 1.1 ns. The bias alone is
     quiet at ff_cold (20 ns transient from its operating point, ``ptn`` and
-    ``kick`` constant), so the stops are numerical. Gear's method let the
-    run from -20 ps hold 10 cycles by cycle 15 once, but in the next bench
-    run both runs stopped again (``inj_edge`` at 26 ns, ``ptn`` at 13.6 ns),
-    as they did with trtol 1 (``ibias_cp``) and with gmin raised (``ptn``).
-    With the absolute tolerances at 10 pA and 10 uV the run from +20 ps held
-    10 cycles by cycle 18 once, and stopped at 43.6 ns in the next bench run.
-    A stop comes at one time point for one step limit, with itl4 at 100 as
-    well, and moves with the limit: at 10 ps the same run stopped at 16.1 ns,
-    and at 15 ps it held 10 cycles by cycle 18. A settle run that stops with
-    a timestep too small now runs again at a step limit of 15 ps and then
-    25 ps, and the bench prints each stop. The decks keep Gear's method and
-    the looser tolerances, and the 0.1 pF capacitor stays.
+    ``kick`` constant), so the stops are numerical. Gear's method, trtol 1,
+    gmin raised, itl4 at 100 and looser absolute tolerances each moved the
+    stops (to ``ibias_cp`` and ``inj_edge`` as well) without removing them,
+    and Gear's method moved the stand-in's select window at ss_hot by 2.4 ps.
+    A stop comes at one time point for one step limit and moves with it: the
+    run from +20 ps stopped at 43.6 ns at a 20 ps limit, at 16.1 ns at 10 ps,
+    and held 10 cycles at 15 ps. A settle run that stops with a timestep too
+    small now runs again at limits of 15, 25 and 10 ps, and the bench prints
+    each stop. The 0.1 pF capacitor stays.
 
 Replica loop gain too low
     With the OTA current fed into a PMOS diode the dump node settled 21 mV below
@@ -580,10 +577,10 @@ Held operating points at ff_cold
     failed. With 10 Gohm all ten solved, with no noise row moved by more than
     2 ppm, until the bias block changed: then phase 0.9 was found by the
     transient fallback and gave 400 times its neighbours' noise, flat over
-    frequency, where 100 Gohm or no shunt gave a normal row. Each phase now
-    runs in a deck of its own, plainly first, and with 100 Gohm and then
-    10 Gohm shunts only where the plain operating point fails or needs the
-    fallback. VCTRL's gate current and load, which the shunts would swamp
+    frequency, where 100 Gohm or no shunt gave a normal row. The phases now
+    run plainly in one deck, and a phase whose operating point fails or
+    needs the fallback there runs again in a deck of its own, with 100 Gohm
+    and then 10 Gohm shunts. VCTRL's gate current and load, which the shunts would swamp
     (about 40 pA a node), are taken without them.
 
 Loop model and characterisation

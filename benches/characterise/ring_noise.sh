@@ -147,6 +147,7 @@ char_ring_noise_deck() {
             local volts=($values) column=0
             awk -v p="$phase" -v list="$phases" 'BEGIN { n = split(list, a, " "); for (i = 1; i <= n; i++) if (p + 0 == a[i] + 0) exit 0; exit 1 }' \
                 || continue
+            echo "echo phase_start $phase"
             echo "destroy all"
             for node in $char_ring_nodes; do
                 echo "alter Vhold_$node dc = ${volts[$column]}"
@@ -184,8 +185,8 @@ char_ring_noise_deck() {
 # those outputs is the ring's timing rate noise at that phase.
 # At ff_cold the operating point at some held phases fails, or is found only by ngspice's
 # transient fallback, which at phase 0.9 gave 400 times the noise of its neighbours (commit
-# 314b515). Each phase is therefore run in a deck of its own, and a phase whose operating point
-# fails or needs the fallback runs again with every node shunted to ground, by 100 Gohm and
+# 314b515). A phase whose operating point fails or needs the fallback in the deck of all phases
+# therefore runs again in a deck of its own, with every node shunted to ground by 100 Gohm and
 # then by 10 Gohm. Shunts moved no noise row of a phase that solved without them by more than
 # 2 ppm (ff_cold, commit 1726e86). VCTRL's gate current and load are taken without shunts.
 char_ring_noise() {
@@ -212,17 +213,31 @@ char_ring_noise() {
                 print out } }' "$2" > "$folder/points.txt"
     [ "$(wc -l < "$folder/points.txt")" -eq "$char_noise_phases" ] || fail "no bias points in $2"
 
-    # Take each phase's noise from the first deck that solves it plainly
-    local phase shunt index=0 deck taken
+    # Take every phase plainly in one deck, then each phase that failed or needed the fallback
+    # in a deck of its own with shunts
+    local all phase shunt index=0 deck taken
+    all=$(awk '{ printf "%s ", $2 }' "$folder/points.txt")
+    char_ring_noise_deck "$folder/ring_noise_plain.sp" noise "$all"
+    echo "running ring_noise_plain.sp in $folder" >&2
+    # a failed operating point makes ngspice exit non-zero, which the decks below answer
+    (cd "$folder" && ngspice -b ring_noise_plain.sp > ring_noise_plain.log 2>&1) || true
+    awk '$1 == "phase_start" { phase = $2; bad[phase] = 0; rows[phase] = 0; order[++n] = phase; next }
+        /Transient op started/ && phase != "" { bad[phase] = 1 }
+        $1 == "noise_row" { rows[phase]++ }
+        END { for (i = 1; i <= n; i++) print order[i], (bad[order[i]] || rows[order[i]] < 10) ? "again" : "plain" }' \
+        "$folder/ring_noise_plain.log" > "$folder/phases.txt"
     : > "$folder/ring_noise.log"
     while read -r tag phase values; do
         index=$((index + 1))
+        if awk -v p="$phase" '$1 + 0 == p + 0 && $2 == "plain" { found = 1 } END { exit !found }' "$folder/phases.txt"; then
+            awk -v p="$phase" '$1 == "noise_row" && $2 + 0 == p + 0' "$folder/ring_noise_plain.log" >> "$folder/ring_noise.log"
+            continue
+        fi
         taken=""
-        for shunt in "" 1e11 1e10; do
-            deck=ring_noise_${index}${shunt:+_$shunt}.sp
+        for shunt in 1e11 1e10; do
+            deck=ring_noise_${index}_$shunt.sp
             char_ring_noise_deck "$folder/$deck" noise "$phase" "$shunt"
             echo "running $deck in $folder" >&2
-            # a failed operating point makes ngspice exit non-zero, which the next deck answers
             (cd "$folder" && ngspice -b "$deck" > "${deck%.sp}.log" 2>&1) || true
             if grep -q "^deck_complete" "$folder/${deck%.sp}.log" \
                 && [ "$(grep -c '^noise_row' "$folder/${deck%.sp}.log")" -ge 10 ] \
@@ -232,7 +247,7 @@ char_ring_noise() {
             fi
         done
         [ -n "$taken" ] || fail "no plain operating point at ring phase $phase (see $folder/$deck and the decks before it)"
-        [ -z "$shunt" ] || echo "# ring noise at phase $phase: operating point with every node shunted by $shunt ohm"
+        echo "# ring noise at phase $phase: operating point with every node shunted by $shunt ohm"
         grep '^noise_row' "$folder/${taken%.sp}.log" >> "$folder/ring_noise.log"
     done < "$folder/points.txt"
     [ "$(grep -c '^noise_row' "$folder/ring_noise.log")" -ge $((char_noise_phases * 10)) ] \
