@@ -37,12 +37,12 @@ The steps run in this order at the corner's header and netlist.
      - window_*, divider_delay_s, replaced_shift, sel_offset, stall_*
    * - Injection stage
      - The ring alone at the lock point with REF and SEL from sources, SEL
-       placed by the select window's figures. Ten reference edges from 23 ps
-       late to 23 ps early against the natural edge, each against a run with
-       SEL low, and the replica's edge against the injected one with SEL low
-       at bands 0 and 15 and the lock band.
-     - injection_shift, injection_stretch_s, injection_transfer,
-       replica_offset_s
+       placed by the select window's figures. Twelve reference edges aimed
+       from 28 ps late to 28 ps early against the natural edge, each against
+       a run with SEL low, and the replica's edge against the injected one
+       with SEL low at bands 0 and 15 and the lock band.
+     - injection_shift, injection_delay, injection_stretch_s,
+       injection_transfer, replica_offset_s
    * - Reference path noise (model bench at tt)
      - Charge kicks on the reference receiver, the reference branch and
        inject through the reference edge with SEL held high, then .noise at
@@ -122,6 +122,22 @@ cycle (``g_settle`` in the model's output), and the alternating mode decays as
 k^n and grows for k > 1 - G/2. The model interpolates the table and holds it at
 its ends. It adds no shift after the restart edges of a stalled ring, because
 those were measured with the whole stall.
+
+The injected edge itself follows REF by a delay that moves with the error. A
+late REF meets an ``inject`` node that has waited longer with the feedback
+branch off, and an early one meets it still rising, so at tt REF aimed 12 ps
+late gives its edge 1.7 ps early and REF aimed 23 ps early gives it 13.8 ps
+early. The table ``injection_delay REF_ERROR_S DELAY_S`` holds that delay
+against its value at zero error, over REF's error t_natural - t_REF, from the
+same sweep, and the model places a REF edge inside the window at its time plus
+the delay, held inside the window. Without the table the delay is zero. Against
+the trimmed transistor run at tt (``signoff sim signoff/seiquad.toml loop
+--corner tt`` on commit 09980cb with the loop bench of commit 314b515) the model
+then gives -8.88, -0.05, +1.16 and +0.86 ps after the 10 ps step where the
+transistor gives -9.04, -0.13, +1.24 and +0.88 ps, and ``model_agreement``
+falls from 21.4% to 14.0%, taken by the model of this tree on that run's
+parameters with the table added from its sweep. The settle bench's stand-in has
+no such delay.
 
 The model fails on a parameter file without the table or without
 ``injection_transfer``. The table needs at least 9 rows from -15 ps or less to

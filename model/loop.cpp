@@ -254,7 +254,8 @@ void Loop::schedule_ring_edge()
     } else {
         ReferenceEdge next_reference = reference_.next_edge(open);
         if (next_reference.rising && next_reference.time <= close)
-            edge = next_reference.time;
+            edge = std::clamp(next_reference.time + parameters_.delay_of_injection(natural - next_reference.time), open,
+                              close);
     }
     ring_next_edge_ = edge;
     injected_shift_ = parameters_.shift_after_injection(natural - edge);

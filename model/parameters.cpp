@@ -74,6 +74,14 @@ double CornerParameters::shift_after_injection(double error) const
     return injection_shift.at(std::clamp(error, injection_shift.first_x(), injection_shift.last_x()));
 }
 
+double CornerParameters::delay_of_injection(double reference_error) const
+{
+    // held at the table's ends
+    if (!has_injection_delay)
+        return 0;
+    return injection_delay.at(std::clamp(reference_error, injection_delay.first_x(), injection_delay.last_x()));
+}
+
 const std::vector<std::string>& scalar_keys()
 {
     static const std::vector<std::string> keys{
@@ -90,7 +98,7 @@ const std::vector<std::string>& scalar_keys()
 const std::vector<std::string>& table_names()
 {
     static const std::vector<std::string> names{"ring_period", "pump_offset", "trim_offset", "detector_pulse",
-                                                "injection_shift", "ring_noise", "pump_noise", "reference_noise"};
+                                                "injection_shift", "injection_delay", "ring_noise", "pump_noise", "reference_noise"};
     return names;
 }
 
@@ -389,6 +397,11 @@ CornerParameters Reader::build()
         fail(scalars_["injection_transfer"].line, "key 'injection_transfer' is " + std::to_string(p.injection_transfer)
                                                       + " but the table 'injection_shift' falls by "
                                                       + std::to_string(table_transfer) + " ps/ps at zero error");
+    p.has_injection_delay = tables_.count("injection_delay") > 0;
+    if (p.has_injection_delay) {
+        const std::vector<Row>& delay = rows("injection_delay", 3);
+        p.injection_delay = Curve(points(delay, "injection_delay"));
+    }
     if (has("injection_stretch_s"))
         p.injection_stretch_s = scalar("injection_stretch_s");
     if (has("replica_offset_s"))

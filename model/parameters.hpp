@@ -98,6 +98,12 @@ struct CornerParameters {
     // (t_natural - t_injected) the ring's later edges come injection_shift(e) after a full reset
     // would put them, and the transfer k is minus the shift's slope at zero error
     Curve injection_shift;
+
+    // The injected edge follows REF by a delay that moves with the error: a REF that comes e_ref
+    // (t_natural - t_REF, REF timed as at zero error) gives its edge injection_delay(e_ref) after
+    // that time, when characterised
+    bool has_injection_delay = false;
+    Curve injection_delay;
     double injection_transfer = 0;
     double injection_stretch_s = 0;
     double replica_offset_s = 0;
@@ -117,6 +123,7 @@ struct CornerParameters {
     double period_slope(int band, double vctrl) const;
     double static_offset(double vctrl, int trim) const;
     double shift_after_injection(double error) const;
+    double delay_of_injection(double reference_error) const;
 };
 
 CornerParameters read_parameters(const std::string& path);

@@ -268,10 +268,18 @@ CONTROL
     awk -v limit=0.05 '$1 == "settle_ps" && !($3 <= limit) { exit 1 }' "$folder/shift.txt" \
         || fail "the shift moves by $(figure settle_ps "$folder/shift.txt") ps from period $char_injection_edge to $((char_injection_edge + 1)) after the injected edge"
 
+    # Pair each aimed error with the error it gave, both in rising order, for the delay from REF
+    # to the injected edge against its delay at zero error
+    awk -v aims="$char_injection_errors" 'BEGIN { n = split(aims, aim, " ") }
+        NR > 1 { i++; printf "injection_delay %.4e %.4e\n", aim[i], aim[i] - $1 }
+        END { if (i != n) exit 1 }' "$folder/shift_table.txt" > "$folder/delay.txt" \
+        || fail "the sweep's table in $folder does not hold one row for each aimed error"
+
     # Write the parameter lines and the figures
     {
         echo "injection_stretch_s = $(awk '$1 == "stretch_ps" { printf "%.4e", $3 * 1e-12 }' "$folder/shift.txt")"
         echo "injection_transfer = $(figure transfer "$folder/shift.txt")"
+        cat "$folder/delay.txt"
         awk 'NR > 1 { printf "injection_shift %.4e %.4e\n", $1, $2 }' "$folder/shift_table.txt"
         echo "replica_offset_s = $(figure replica_offset_s "$folder/replica.txt")"
     } > "$folder/injection.txt"

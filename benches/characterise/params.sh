@@ -47,10 +47,12 @@ char_write() {
         echo
         echo "# injection stage at the lock point, the ring alone: the stretch of the half period after an"
         echo "# injected edge and the transfer k at zero error, and the shift of the ring's later edges against"
-        echo "# a full reset over the injection error t_natural - t_injected, in s; the replica offset is"
-        echo "# t_nat_edge - t_inj_edge with SEL low, the largest of bands 0 and 15 and the lock band"
+        echo "# a full reset over the injection error t_natural - t_injected, in s; the delay of the injected"
+        echo "# edge after REF against its delay at zero error, over REF's error t_natural - t_REF, in s; the"
+        echo "# replica offset is t_nat_edge - t_inj_edge with SEL low, the largest of bands 0 and 15 and the"
+        echo "# lock band"
         awk -v guard="$char_injection_guard" 'NR > 1 && $5 == 1 { held = held sprintf(" %.1f", $1 * 1e12) }
-            END { if (held != "") printf "# The window was held open %g ps past the injected edge at errors of%s ps.\n", guard * 1e12, held }' \
+            END { if (held != "") printf "# The window was widened %g ps about the injected edge at errors of%s ps.\n", guard * 1e12, held }' \
             "$folder/injection/shift_table.txt"
         grep -v '^injection_shift' "$folder/injection/injection.txt"
         grep '^injection_shift' "$folder/injection/injection.txt"

@@ -41,3 +41,15 @@ the model did not have in those runs.
        cycle after the step is -0.13 ps against the model's +1.43 ps, so the
        transistor answers one cycle later than the model. The step cycle
        itself reads -9.04 ps in the transistor and -10.17 ps in the model.
+   * - 4
+     - The model places a REF edge inside the window at its time plus a delay
+       that moves with REF's error, from a table ``injection_delay`` that the
+       injection sweep now writes (the aimed error against the error it
+       gave). The model of commit 811db49's successor was run by hand
+       (``model --mode step`` and ``agreement``, as the loop bench runs them)
+       on the parameters of the tt run of attempt 3 with the table added from
+       that run's sweep.
+     - 14.0% at tt, met: the model gives -8.88, -0.05, +1.16, +0.86 ps after
+       the step against the transistor's -9.04, -0.13, +1.24, +0.88 ps, and a
+       VCTRL step of 0.86 mV against 0.83 mV. The whole loop bench on this
+       model is the CI run.

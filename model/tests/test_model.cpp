@@ -190,6 +190,14 @@ void check_phase_step(Cases& cases, const Setup& setup)
                 read ? number(rows[8].error_ps / rows[7].error_ps) : "");
     cases.check_figure("phase step: VCTRL falls by the DN charge", run, "peak_deviation_mv",
                        -loop.pump_gain_v_per_s * 10e-12 * 1e3, 0.01);
+
+    // a delay from REF to the injected edge that falls by 0.12 ps a ps of lateness brings the step's
+    // edge 1.2 ps early
+    std::ofstream(params, std::ios::app) << "injection_delay -3e-11 -3.6e-12\ninjection_delay 0 0\n"
+                                         << "injection_delay 3e-11 3.6e-12\n";
+    run = run_program(setup, "model", {"--mode", "step", "--params", params, "--band", "10", "--step-ps", "10",
+                                       "--step-cycle", "5", "--cycles", "30", "--noise", "off", "--out", out});
+    cases.check_figure("phase step: the delay table moves the step's edge", run, "step_error_ps", -8.8, 0.01);
 }
 
 // Transfer of the injection error: each injected edge moves the ring's later edges by s(e) = s0 - k e, so a 10 ps step
