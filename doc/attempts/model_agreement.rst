@@ -45,7 +45,7 @@ the model did not have in those runs.
      - The model places a REF edge inside the window at its time plus a delay
        that moves with REF's error, from a table ``injection_delay`` that the
        injection sweep now writes (the aimed error against the error it
-       gave). The model of commit 811db49's successor was run by hand
+       gave). The model of commit 54ab4ca was run by hand
        (``model --mode step`` and ``agreement``, as the loop bench runs them)
        on the parameters of the tt run of attempt 3 with the table added from
        that run's sweep.
