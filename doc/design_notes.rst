@@ -446,7 +446,10 @@ Settle runs stopped at the bias core's nodes
     run from +20 ps stopped at 43.6 ns at a 20 ps limit, at 16.1 ns at 10 ps,
     and held 10 cycles at 15 ps. A settle run that stops with a timestep too
     small now runs again at limits of 15, 25 and 10 ps, and the bench prints
-    each stop. The 0.1 pF capacitor stays.
+    each stop. The 0.1 pF capacitor stays. With trap at commit 4353e64 the
+    run from +20 ps held 10 cycles by cycle 18 at the first limit, and the
+    run from -20 ps stopped at every limit (13.6, 6.1, 1.1 and 26.1 ns), so
+    the settle rows at ff_cold are still open.
 
 Replica loop gain too low
     With the OTA current fed into a PMOS diode the dump node settled 21 mV below
@@ -630,7 +633,12 @@ Stand-in's select fit at ff_cold
     until each lies within 0.5 ps of the transistor's. At ff_cold the mux
     opening moved by up to 1.7 ps from pass to pass while the fit moved it by
     0.3 ps, so four passes gave 2.66, 0.67, 0.96 and 0.72 ps. The fit now runs
-    up to six passes and takes the best if it lies within 1 ps.
+    up to six passes and takes the best if it lies within 1 ps. At ss_hot
+    (band 14, 0.27 V) the transistor's mux window closes 89.2 ps after the
+    replaced feedback edge, past the next feedback fall, and the stand-in's
+    close stayed at 87.6 to 87.7 ps however its parameter moved, so the fit
+    ends 1.43 ps off and the settle bench stops there. That close is the one
+    that misses ``sel_margin`` at ss_hot.
 
 Trim step read as 0.02 ps a code
     The trim fit took the DAC's charge in one window, which suited the first
