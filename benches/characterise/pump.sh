@@ -281,30 +281,14 @@ op
 $(for node in $char_pump_internal; do echo "let level_$node = v(xcp.$node)"; echo "echo \"idle_level $node \$&level_$node\""; done)
 $(for node in $char_pump_internal; do echo "alter Vheld_$node dc = \$&level_$node"; done)
 destroy all
-noise v(current) Vforce $char_noise_sweep
-setplot noise1
-let k = 0
-while k < length(frequency)
-  let f = frequency[k]
-  let s = onoise_spectrum[k]
-  echo "pump_row idle \$&f \$&s"
-  let k = k + 1
-end
+$(char_noise_rows "v(current)" Vforce pump_row idle)
 destroy all
 $(for node in $char_pump_internal; do echo "alter Rheld_$node resistance = 1"; done)
 alter Vup dc = $SIGNOFF_VDD
 alter Vupb dc = 0
 alter Vdn dc = $SIGNOFF_VDD
 alter Vdnb dc = 0
-noise v(current) Vforce $char_noise_sweep
-setplot noise1
-let k = 0
-while k < length(frequency)
-  let f = frequency[k]
-  let s = onoise_spectrum[k]
-  echo "pump_row on \$&f \$&s"
-  let k = k + 1
-end
+$(char_noise_rows "v(current)" Vforce pump_row on)
 echo deck_complete
 .endc
 .end

@@ -118,15 +118,7 @@ char_reference_noise() {
                 echo "alter @hweight_$node[gain] = $gain"
                 column=$((column + 1))
             done
-            echo "noise v($previous) Vctl $char_noise_sweep"
-            echo "setplot noise1"
-            echo "let k = 0"
-            echo "while k < length(frequency)"
-            echo "  let f = frequency[k]"
-            echo "  let s = onoise_spectrum[k]"
-            echo "  echo \"noise_row $offset \$&f \$&s\""
-            echo "  let k = k + 1"
-            echo "end"
+            char_noise_rows "v($previous)" Vctl noise_row "$offset"
         done < <(grep '^bias' "$folder/isf.txt")
         echo "echo deck_complete"
         echo ".endc"

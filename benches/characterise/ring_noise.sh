@@ -118,6 +118,24 @@ DECK
     echo "# ring sensitivity: $(grep -c '^isf' "$folder/isf.txt") kicks, period $(awk '$1 == "period" { printf "%.3f ps", $2 * 1e12 }' "$folder/isf.txt")"
 }
 
+# Print the control lines that take the noise at OUTPUT against SOURCE and echo each frequency's
+# row as "ROW TAG frequency density"
+# char_noise_rows OUTPUT SOURCE ROW TAG
+char_noise_rows() {
+    local output=$1 source=$2 row=$3 tag=$4
+    cat <<CONTROL
+noise $output $source $char_noise_sweep
+setplot noise1
+let k = 0
+while k < length(frequency)
+  let f = frequency[k]
+  let s = onoise_spectrum[k]
+  echo "$row $tag \$&f \$&s"
+  let k = k + 1
+end
+CONTROL
+}
+
 # Write a deck that holds the ring nodes at the bias points of PHASES and either takes the
 # weighted noise (noise) or VCTRL's gate current and load (gate), with every node shunted to
 # ground by SHUNT ohms if one is given
@@ -155,15 +173,7 @@ char_ring_noise_deck() {
                 column=$((column + 1))
             done
             if [ "$kind" = noise ]; then
-                echo "noise v($previous) Vctl $char_noise_sweep"
-                echo "setplot noise1"
-                echo "let k = 0"
-                echo "while k < length(frequency)"
-                echo "  let f = frequency[k]"
-                echo "  let s = onoise_spectrum[k]"
-                echo "  echo \"noise_row $phase \$&f \$&s\""
-                echo "  let k = k + 1"
-                echo "end"
+                char_noise_rows "v($previous)" Vctl noise_row "$phase"
             else
                 echo "op"
                 echo "let gate = i(vctl)"
