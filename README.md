@@ -168,8 +168,8 @@ benches, took 210.1 CPU-minutes, so the untrimmed run is now made at tt alone.
 | chain | the buffer copy, Miller, CML, CML-to-CMOS and TSPC dividers, each loaded by the next, under ring-like edges swept from 7.8 down to 5.2 GHz; every stage's periods are counted against the clock | div_low_ghz, div_high_ghz |
 | iq | the chain without the TSPC divider (its input devices copied as loads) at ss_hot over 20 fixed mismatch seeds | iq_error_deg, duty_i_pct, duty_q_pct |
 | model | the blocks' characterisation at the corner, then the loop model over references, places in the band, starting phases and noise seeds | lock_us, trim_us, bandwidth_mhz, jitter_ps, trim_code |
-| loop | the characterisation and model as above, then the transistor runs of `blocks/mdll_top.sp`: the edge run from -9 ps until it has held lock for 10 cycles (at most 20), the trimmed run with a 10 ps phase step, and at tt the untrimmed run | first_error_ps, correction_pct, held_cycles, miscounted_cycles, period_error_pp_ps, period_error_untrimmed_pp_ps, spur_dbc, power_mw, model_error_pct |
-| settle | the settling run from +20 and -20 ps with a phase-domain stand-in of the ring and dividers, fitted at the corner, around the transistor PFD, arbiter, pump and bias | first_error_ps, held_cycles |
+| loop | the characterisation and model as above, then the transistor runs of `blocks/mdll_top.sp`: the edge run from -9 ps until it has held lock for 10 cycles (at most 20), a two-cycle run that gives VCTRL's offset in the closed loop, the trimmed run with a 10 ps phase step, and at tt the untrimmed run | first_error_ps, correction_pct, held_cycles, miscounted_cycles, period_error_pp_ps, period_error_untrimmed_pp_ps, spur_dbc, power_mw, model_error_pct |
+| settle | the settling run from +20 and -20 ps with a phase-domain stand-in of the ring and dividers, fitted at the corner, around the transistor PFD, arbiter, pump and bias; the stand-in's shift comes from the injection sweep, placed in the window of the chain step at the bench's own lock point | first_error_ps, held_cycles |
 | logic | the loop model with the Verilated logic at each corner's committed parameters, 37 cases a corner | failures |
 | reset | the logic in Icarus after reset | unknown_outputs |
 
