@@ -272,12 +272,12 @@ Nwd_clr win_held wd_clear vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.91
 * Both sel edges come from the gate input, so it sits at the output end of the stack.
 Nsg_pa selb win_held vdd vdd pmos_slvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 Nsg_pb selb sel_gate vdd vdd pmos_slvt l=20n nfin=10 asej=1.458e-14 adej=1.458e-14 psej=6.48e-7 pdej=6.48e-7
-Nsg_nb selb sel_gate sg_n vss nmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07 $ sets both sel edges
-Nsg_na sg_n win_held vss vss nmos_slvt l=20n nfin=16 asej=2.333e-14 adej=2.333e-14 psej=9.72e-07 pdej=9.72e-07
+Nsg_nb selb sel_gate sg_n vss nmos_slvt l=20n nfin=10 asej=1.458e-14 adej=1.458e-14 psej=6.48e-7 pdej=6.48e-7 $ sets both sel edges
+Nsg_na sg_n win_held vss vss nmos_slvt l=20n nfin=10 asej=1.458e-14 adej=1.458e-14 psej=6.48e-7 pdej=6.48e-7
 
 * drive sel to the injection stage and its delayed copy
-Nson sel selb vss vss nmos_slvt l=20n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-06 pdej=1.62e-06 $ ring receiver of 88 fins
-Nsop sel selb vdd vdd pmos_slvt l=20n nfin=36 asej=5.249e-14 adej=5.249e-14 psej=2.052e-06 pdej=2.052e-06
+Nson sel selb vss vss nmos_slvt l=20n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-6 pdej=1.62e-6 $ ring receiver of 176 fins
+Nsop sel selb vdd vdd pmos_slvt l=20n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-6 pdej=1.62e-6
 
 * load every internal net
 Cw_id2 id2 vss {cw*cscale}
