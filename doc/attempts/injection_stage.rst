@@ -147,3 +147,50 @@ and the ring bench ``signoff sim signoff/seiquad.toml ring --corner C``.
        sized up, for an earlier opening (commit cba8bb8).
      - Model bench at ss_hot: the chain step stopped with "the replaced edge
        is not among the counted ring edges". Not traced, and reverted.
+   * - 18
+     - The stage's window made SEL or (``sel_late`` and the replica's
+       ``natural``), so that it closes two gates after the natural edge, the
+       feedback select driven from ``win`` instead of ``sel_late``, and the
+       replica's trim gate cut from 10 to 2 fins for the window gate's 8
+       (commit c5006fc).
+     - Search bench at ss_hot, tt and ff_cold (commit c5006fc): sel_margin
+       4.74, 19.31 and 23.55 ps, band_miscounts 0. At ss_hot and 6.8 GHz the
+       window fell 26 ps after the natural edge, because the gate's PMOS
+       follows the slow fall of ``natural``, for a window fall margin of
+       7.7 ps. At ff_cold and 5.6 GHz ``sel_late`` closed one window before
+       its injected edge.
+   * - 19
+     - The window made a latch that SEL sets and the natural edge clears,
+       through a high-threshold inverter on ``natural`` and an NMOS pull-down
+       on ``win``. ``sel_late`` inverted and slowed, so that it only ends a
+       window that REF stalls (commit 34dad44).
+     - Search bench at ss_hot, tt and ff_cold (commit 34dad44): sel_margin
+       4.77, 25.25 and 23.87 ps, band_miscounts 0. The window closes 12.5 ps
+       after the natural edge at ss_hot and 6.8 GHz (fall margin 21.9 ps),
+       and the release comes at least 6.2 ps after the injected edge. At
+       ss_hot the least margins are the SEL_PD opening (4.77 ps at 6.8 GHz,
+       19.99 ps at 5.6 GHz) and the window's opening (18.6 ps at 6.8 GHz).
+       There the injected edge came 14.9 ps ahead of the natural edge,
+       because the bench places REF by a reference delay of 77.5 ps, taken
+       with SEL high for 100 ps before REF, in which ``mux_ref`` charges to
+       0.53 V through the enable (that deck rerun with its nodes written, on
+       commit a12a0ac); in the window run the stage opens just before REF.
+   * - 20
+     - Attempt 19 with a faster opening: the select gate tap at 6 and 12
+       fins, the divider's select stack at 16 fins and its SEL pull-up at 36,
+       the feedback select's pull-down at 28 fins and its copy at 9 (commit
+       6fe772f).
+     - Search bench (commit 6fe772f): sel_margin 24.78 ps at tt. At ss_hot
+       the bench stopped at 6.8 GHz: the injected edge came 18 ps early,
+       feedback fell 16 ps early and the divider's window latch gave a second
+       SEL pulse one ring period later, which REF stalled. At ff_cold it
+       stopped at 5.6 GHz with the replaced edge 2.3 ps ahead of the
+       predicted one, because the reference branch's pull-up now helps
+       ``inject`` rise. Reverted.
+   * - 21
+     - Attempt 20 with the select gate tap back at 5 and 4 fins and the SEL_PD
+       copy's stage-2 load halved (commit a12a0ac).
+     - Search bench (commit a12a0ac): sel_margin 25.06 ps at tt and 23.51 ps
+       at ff_cold. At ss_hot 26.2 ps at 5.6 GHz, then the second SEL pulse of
+       attempt 20 at 6.8 GHz, after which the tool stopped with the release
+       after feedback's fall. Reverted.
