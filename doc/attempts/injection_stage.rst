@@ -194,3 +194,42 @@ and the ring bench ``signoff sim signoff/seiquad.toml ring --corner C``.
        at ff_cold. At ss_hot 26.2 ps at 5.6 GHz, then the second SEL pulse of
        attempt 20 at 6.8 GHz, after which the tool stopped with the release
        after feedback's fall. Reverted.
+   * - 22
+     - The window latch of attempt 19 with the select path as on main and the
+       SEL_PD copy's stage-2 load halved (commit 92d460c).
+     - Search bench (commit 92d460c): sel_margin 9.56 ps at ss_hot, 25.24 ps
+       at tt and 23.88 ps at ff_cold, band_miscounts 0. At ss_hot and 6.8 GHz
+       the SEL_PD opening gives 9.56 ps in the first window, whose injected
+       edge is 14.9 ps early; in the second, where REF comes 15 ps later
+       against the ring, the edge is 2.8 ps early and SEL_PD opens 21.0 ps
+       ahead of it. ``sel_ref`` rises 18.6 ps ahead of the replaced edge
+       there, and the window's fall margin is 21.9 ps. Model bench (commit
+       92d460c): at ss_hot stretch 0.452 ps, transfer 0.486, replica offset
+       -0.211, -0.224 and -0.276 ps (lock band 13, band 0, band 15), lock_time
+       2.04 us, trim_time 2.59 us. At ff_cold stretch -0.171 ps, transfer
+       0.457, replica offset 0.181, 0.074 and -0.090 ps (lock band 2, band 0,
+       band 15), but two cold starts of the loop model at 350 MHz did not
+       lock, so lock_time and trim_time have no figure. At tt the injection
+       sweep stopped: REF aimed 23 ps early gave an edge 36.8 ps early, before
+       feedback had risen, so the done latch could not fire and the ring
+       stalled about 100 ps until the delayed select cleared the window. The
+       same point gave a 59 ps shift at ff_cold.
+   * - 23
+     - The window latch cleared by ``inj_edge`` as well as by the natural
+       edge, the delayed select chain removed, and a matching load on
+       ``nat_edge`` (commit f65234f).
+     - Search bench (commit f65234f): sel_margin 10.53 ps at ss_hot (SEL_PD
+       opening in the first window at 6.8 GHz, ``sel_ref``'s rise 18.7 ps
+       ahead of the replaced edge in the second), 25.29 ps at tt and 24.67 ps
+       at ff_cold, band_miscounts 0. Model bench (commit f65234f): stretch
+       -0.193, 0.492 and -0.171 ps at tt, ss_hot and ff_cold, transfer 0.643,
+       0.440 and 0.465, replica offset -0.166, -0.282 and 0.165 ps, lock_time
+       4.39, 1.89 and 1.89 us. The chain step passes at each corner, the
+       23 ps early sweep point at tt now stalls the ring for 33 ps, and the
+       window reaches 57.6 ps after the natural edge at tt (66.7 ps on
+       commit 09980cb in the same bench). One cold start of the loop model at
+       tt (350 MHz, place 0.75, phase 0.35) took three closings; the model
+       run on the parameter file alone gives 1.99 us with commit 09980cb's
+       parameters, 4.39 us with only its window_late replaced by 57.6 ps, and
+       2.80 us with only its ring period table replaced, so the figure turns
+       on single cold starts.
