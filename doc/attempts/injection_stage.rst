@@ -233,3 +233,22 @@ and the ring bench ``signoff sim signoff/seiquad.toml ring --corner C``.
        parameters, 4.39 us with only its window_late replaced by 57.6 ps, and
        2.80 us with only its ring period table replaced, so the figure turns
        on single cold starts.
+   * - 24
+     - The feedback select's pull-down at 22 fins and the reference select's
+       pull-up at 30, with the SEL_PD copy's select gates at 7 and 10 fins,
+       the copy's stage-2 load removed and its enable at 20 fins (commit
+       cd69508).
+     - Search bench (commit cd69508): sel_margin 14.99 ps at ss_hot, 25.25 ps
+       at tt and 24.63 ps at ff_cold, band_miscounts 0. At ss_hot and 6.8 GHz
+       the SEL_PD opening gives 14.99 ps in the first window, whose injected
+       edge is 16.1 ps early. In the second, where it is 1.2 ps early, the
+       least margin is the window's opening at 20.1 ps. The opening margin is
+       20.15 ps and the window's fall margin 22.7 ps.
+   * - 25
+     - The SEL_PD copy's enable at 28 fins and its restoring branches at 10
+       and 6 fins, for a lighter ``sel_copy`` (commit e0d36b1).
+     - Search bench (commit e0d36b1): sel_margin 15.01 ps at ss_hot, 25.25 ps
+       at tt and 24.67 ps at ff_cold, as in attempt 24, because SEL_PD opens
+       only once feedback has risen: its pull-up stack takes
+       ``feedback_pd``, and SEL_PD rises 17.3 ps after feedback at ss_hot and
+       6.8 GHz. Reverted (commit ba076df).
