@@ -243,7 +243,16 @@ and the ring bench ``signoff sim signoff/seiquad.toml ring --corner C``.
        the SEL_PD opening gives 14.99 ps in the first window, whose injected
        edge is 16.1 ps early. In the second, where it is 1.2 ps early, the
        least margin is the window's opening at 20.1 ps. The opening margin is
-       20.15 ps and the window's fall margin 22.7 ps.
+       20.15 ps and the window's fall margin 22.7 ps. Model bench on the same
+       blocks (commit ba076df): stretch -0.158 and 0.682 ps at tt and ss_hot,
+       transfer 0.626 and 0.286, replica offset -0.164 and -0.300 ps,
+       lock_time 1.80 and 1.98 us, and the chain step passes at all three
+       corners. At ff_cold the injection sweep stopped, because its late
+       errors reached 19.96 ps of the 20 ps it needs. Ring bench (commit
+       88d4dda): 3.26 to 10.10 GHz at tt, 2.10 to 7.43 GHz at ss_hot and 5.09
+       to 13.31 GHz at ff_cold, least overlap 48.3, 38.5 and 57.3%. Chain
+       bench at ss_hot (commit 88d4dda): 5.20 to 7.25 GHz at both Miller wire
+       loads.
    * - 25
      - The SEL_PD copy's enable at 28 fins and its restoring branches at 10
        and 6 fins, for a lighter ``sel_copy`` (commit e0d36b1).
