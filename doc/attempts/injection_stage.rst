@@ -147,3 +147,117 @@ and the ring bench ``signoff sim signoff/seiquad.toml ring --corner C``.
        sized up, for an earlier opening (commit cba8bb8).
      - Model bench at ss_hot: the chain step stopped with "the replaced edge
        is not among the counted ring edges". Not traced, and reverted.
+   * - 18
+     - The stage's window made SEL or (``sel_late`` and the replica's
+       ``natural``), so that it closes two gates after the natural edge, the
+       feedback select driven from ``win`` instead of ``sel_late``, and the
+       replica's trim gate cut from 10 to 2 fins for the window gate's 8
+       (commit c5006fc).
+     - Search bench at ss_hot, tt and ff_cold (commit c5006fc): sel_margin
+       4.74, 19.31 and 23.55 ps, band_miscounts 0. At ss_hot and 6.8 GHz the
+       window fell 26 ps after the natural edge, because the gate's PMOS
+       follows the slow fall of ``natural``, for a window fall margin of
+       7.7 ps. At ff_cold and 5.6 GHz ``sel_late`` closed one window before
+       its injected edge.
+   * - 19
+     - The window made a latch that SEL sets and the natural edge clears,
+       through a high-threshold inverter on ``natural`` and an NMOS pull-down
+       on ``win``. ``sel_late`` inverted and slowed, so that it only ends a
+       window that REF stalls (commit 34dad44).
+     - Search bench at ss_hot, tt and ff_cold (commit 34dad44): sel_margin
+       4.77, 25.25 and 23.87 ps, band_miscounts 0. The window closes 12.5 ps
+       after the natural edge at ss_hot and 6.8 GHz (fall margin 21.9 ps),
+       and the release comes at least 6.2 ps after the injected edge. At
+       ss_hot the least margins are the SEL_PD opening (4.77 ps at 6.8 GHz,
+       19.99 ps at 5.6 GHz) and the window's opening (18.6 ps at 6.8 GHz).
+       There the injected edge came 14.9 ps ahead of the natural edge,
+       because the bench places REF by a reference delay of 77.5 ps, taken
+       with SEL high for 100 ps before REF, in which ``mux_ref`` charges to
+       0.53 V through the enable (that deck rerun with its nodes written, on
+       commit a12a0ac); in the window run the stage opens just before REF.
+   * - 20
+     - Attempt 19 with a faster opening: the select gate tap at 6 and 12
+       fins, the divider's select stack at 16 fins and its SEL pull-up at 36,
+       the feedback select's pull-down at 28 fins and its copy at 9 (commit
+       6fe772f).
+     - Search bench (commit 6fe772f): sel_margin 24.78 ps at tt. At ss_hot
+       the bench stopped at 6.8 GHz: the injected edge came 18 ps early,
+       feedback fell 16 ps early and the divider's window latch gave a second
+       SEL pulse one ring period later, which REF stalled. At ff_cold it
+       stopped at 5.6 GHz with the replaced edge 2.3 ps ahead of the
+       predicted one, because the reference branch's pull-up now helps
+       ``inject`` rise. Reverted.
+   * - 21
+     - Attempt 20 with the select gate tap back at 5 and 4 fins and the SEL_PD
+       copy's stage-2 load halved (commit a12a0ac).
+     - Search bench (commit a12a0ac): sel_margin 25.06 ps at tt and 23.51 ps
+       at ff_cold. At ss_hot 26.2 ps at 5.6 GHz, then the second SEL pulse of
+       attempt 20 at 6.8 GHz, after which the tool stopped with the release
+       after feedback's fall. Reverted.
+   * - 22
+     - The window latch of attempt 19 with the select path as on main and the
+       SEL_PD copy's stage-2 load halved (commit 92d460c).
+     - Search bench (commit 92d460c): sel_margin 9.56 ps at ss_hot, 25.24 ps
+       at tt and 23.88 ps at ff_cold, band_miscounts 0. At ss_hot and 6.8 GHz
+       the SEL_PD opening gives 9.56 ps in the first window, whose injected
+       edge is 14.9 ps early; in the second, where REF comes 15 ps later
+       against the ring, the edge is 2.8 ps early and SEL_PD opens 21.0 ps
+       ahead of it. ``sel_ref`` rises 18.6 ps ahead of the replaced edge
+       there, and the window's fall margin is 21.9 ps. Model bench (commit
+       92d460c): at ss_hot stretch 0.452 ps, transfer 0.486, replica offset
+       -0.211, -0.224 and -0.276 ps (lock band 13, band 0, band 15), lock_time
+       2.04 us, trim_time 2.59 us. At ff_cold stretch -0.171 ps, transfer
+       0.457, replica offset 0.181, 0.074 and -0.090 ps (lock band 2, band 0,
+       band 15), but two cold starts of the loop model at 350 MHz did not
+       lock, so lock_time and trim_time have no figure. At tt the injection
+       sweep stopped: REF aimed 23 ps early gave an edge 36.8 ps early, before
+       feedback had risen, so the done latch could not fire and the ring
+       stalled about 100 ps until the delayed select cleared the window. The
+       same point gave a 59 ps shift at ff_cold.
+   * - 23
+     - The window latch cleared by ``inj_edge`` as well as by the natural
+       edge, the delayed select chain removed, and a matching load on
+       ``nat_edge`` (commit f65234f).
+     - Search bench (commit f65234f): sel_margin 10.53 ps at ss_hot (SEL_PD
+       opening in the first window at 6.8 GHz, ``sel_ref``'s rise 18.7 ps
+       ahead of the replaced edge in the second), 25.29 ps at tt and 24.67 ps
+       at ff_cold, band_miscounts 0. Model bench (commit f65234f): stretch
+       -0.193, 0.492 and -0.171 ps at tt, ss_hot and ff_cold, transfer 0.643,
+       0.440 and 0.465, replica offset -0.166, -0.282 and 0.165 ps, lock_time
+       4.39, 1.89 and 1.89 us. The chain step passes at each corner, the
+       23 ps early sweep point at tt now stalls the ring for 33 ps, and the
+       window reaches 57.6 ps after the natural edge at tt (66.7 ps on
+       commit 09980cb in the same bench). One cold start of the loop model at
+       tt (350 MHz, place 0.75, phase 0.35) took three closings; the model
+       run on the parameter file alone gives 1.99 us with commit 09980cb's
+       parameters, 4.39 us with only its window_late replaced by 57.6 ps, and
+       2.80 us with only its ring period table replaced, so the figure turns
+       on single cold starts.
+   * - 24
+     - The feedback select's pull-down at 22 fins and the reference select's
+       pull-up at 30, with the SEL_PD copy's select gates at 7 and 10 fins,
+       the copy's stage-2 load removed and its enable at 20 fins (commit
+       cd69508).
+     - Search bench (commit cd69508): sel_margin 14.99 ps at ss_hot, 25.25 ps
+       at tt and 24.63 ps at ff_cold, band_miscounts 0. At ss_hot and 6.8 GHz
+       the SEL_PD opening gives 14.99 ps in the first window, whose injected
+       edge is 16.1 ps early. In the second, where it is 1.2 ps early, the
+       least margin is the window's opening at 20.1 ps. The opening margin is
+       20.15 ps and the window's fall margin 22.7 ps. Model bench on the same
+       blocks (commit ba076df): stretch -0.158 and 0.682 ps at tt and ss_hot,
+       transfer 0.626 and 0.286, replica offset -0.164 and -0.300 ps,
+       lock_time 1.80 and 1.98 us, and the chain step passes at all three
+       corners. At ff_cold the injection sweep stopped, because its late
+       errors reached 19.96 ps of the 20 ps it needs. Ring bench (commit
+       88d4dda): 3.26 to 10.10 GHz at tt, 2.10 to 7.43 GHz at ss_hot and 5.09
+       to 13.31 GHz at ff_cold, least overlap 48.3, 38.5 and 57.3%. Chain
+       bench at ss_hot (commit 88d4dda): 5.20 to 7.25 GHz at both Miller wire
+       loads.
+   * - 25
+     - The SEL_PD copy's enable at 28 fins and its restoring branches at 10
+       and 6 fins, for a lighter ``sel_copy`` (commit e0d36b1).
+     - Search bench (commit e0d36b1): sel_margin 15.01 ps at ss_hot, 25.25 ps
+       at tt and 24.67 ps at ff_cold, as in attempt 24, because SEL_PD opens
+       only once feedback has risen: its pull-up stack takes
+       ``feedback_pd``, and SEL_PD rises 17.3 ps after feedback at ss_hot and
+       6.8 GHz. Reverted (commit ba076df).
