@@ -276,7 +276,7 @@ Nsg_nb selb sel_gate sg_n vss nmos_slvt l=20n nfin=10 asej=1.458e-14 adej=1.458e
 Nsg_na sg_n win_held vss vss nmos_slvt l=20n nfin=10 asej=1.458e-14 adej=1.458e-14 psej=6.48e-7 pdej=6.48e-7
 
 * drive sel to the injection stage and its delayed copy
-Nson sel selb vss vss nmos_slvt l=20n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-6 pdej=1.62e-6 $ ring receiver of 176 fins
+Nson sel selb vss vss nmos_slvt l=20n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-6 pdej=1.62e-6 $ the ring puts 77 fins on sel
 Nsop sel selb vdd vdd pmos_slvt l=20n nfin=28 asej=4.082e-14 adej=4.082e-14 psej=1.62e-6 pdej=1.62e-6
 
 * load every internal net
