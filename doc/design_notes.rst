@@ -80,9 +80,9 @@ Injection error carried into the next period
     SEL fell, 20 to 40 ps after the edge, while the ring's other nodes were
     still moving. The feedback branch is now released by the injected edge
     itself. A latch is set when ``inj_edge`` has risen with feedback high
-    inside the stage's window (``win``, SEL or its delayed copy ``sel_late``),
-    and it turns the reference branch off and the feedback branch on until the
-    window closes, so the mux cannot inject twice.
+    inside the stage's window (``win``), and it turns the reference branch
+    off and the feedback branch on until the window closes, so the mux cannot
+    inject twice.
 
 Latch load on the mux output
     The first latch had a 32-fin PMOS gate on ``inject``. Its gate capacitance
@@ -159,23 +159,43 @@ Second select pulse at ss_hot and 6.8 GHz
     period after the first. The decode delay inverters in the TSPC block were
     made stronger, which moves the quadrant window earlier against the gate.
 
-Stage window against its slot at 6.8 GHz (open)
+Stage window against its slot at 6.8 GHz
     The mux delay from feedback to the natural edge is 48 ps at 6.8 GHz, about
     two thirds of the half period, because the band units on ``inject`` make
     the mux the slowest stage. The stage's window must stay open past the
-    natural edge for late references and close 20 ps before feedback falls,
-    which leaves no room at 6.8 GHz. The ``search`` bench at commit 8374cee
-    gave a closing margin of 4.3 ps at tt and 6.8 GHz (21.2 ps at 5.6 GHz).
-    The window's close is SEL's fall delayed by the ``sel_late`` inverters,
-    about 71 ps at ss_hot, so there the window closes 93 to 96 ps after the
-    replaced edge and the margin is -20.4 ps (commit c7723a0). A close that
-    tracks the mux delay is needed, and a shorter mux delay with it (attempts
-    13 and 14 of the injection stage record).
-    Moving the band units off ``inject`` onto ``ring2`` and ``feedback`` was
-    tried. It made the ring faster in every band (ring_low 6.82 GHz at
-    ff_cold with the stage-2 and stage-3 units scaled by 1.5, 5.56 GHz with
-    2.2) and moved the select window against the ring, so the chain step gave
-    no select window at tt and ss_hot. It was not kept.
+    natural edge for late references and close 20 ps before feedback falls.
+    It closed at SEL's fall delayed by four ``sel_late`` inverters, about
+    71 ps at ss_hot, so there it closed 93 to 96 ps after the replaced edge,
+    a margin of -20.4 ps (commit c7723a0). Moving the band units off
+    ``inject`` made the ring faster in every band (ring_low 6.82 GHz at
+    ff_cold with the stage-2 and stage-3 units scaled by 1.5) and moved the
+    select window against the ring, so it was not kept.
+    The window is now a latch that SEL sets and that, once SEL has fallen,
+    the replica's natural edge or the injected edge clears, so its close
+    follows the ring at every corner (attempts 18 to 24 of the injection
+    stage record). A gate with a PMOS on the slow ``natural`` closed 26 ps
+    after the natural edge at ss_hot, so ``natural`` is read through a
+    high-threshold inverter driving an NMOS pull-down. A fixed backup delay
+    short enough for tt closed the window before the natural edge at ff_cold
+    and 5.6 GHz, and one long enough stalled the ring for about 100 ps when
+    an early REF swallowed feedback's rise, hence the clear from the injected
+    edge. A faster select gate tap clocked the divider's window latch early
+    enough after a short, early-injected period to give a second SEL pulse at
+    ss_hot, and a faster opening turned on the reference branch's pull-up
+    while ``inject`` was still rising, which moved the replaced edge by
+    2.3 ps at ff_cold; neither was kept. SEL_PD's opening is set by
+    feedback's rise through ``feedback_pd`` as well as by the copy.
+
+Reference placed early in the search bench's window run
+    The search bench times REF to ``inject`` with the reference branch
+    selected and places REF by that delay. With SEL held high from the start
+    of that deck the branch's inner node ``mux_ref`` charged to 0.53 V through
+    the enable, so at ss_hot and band 14 the delay read 77.5 ps, about 13 ps
+    longer than in a window, where the stage opens just before REF. The first
+    window's edge then came 15 to 16 ps early and SEL_PD's opening margin read
+    15.0 ps, while the second window, with REF 1.2 ps early, gave at least
+    20.1 ps on every edge (attempt 24 of the injection stage record). SEL now
+    rises 40 ps before REF in that deck.
 
 Transfer of early injections (open)
     The injection step's error is t_natural - t_injected, so a positive error
