@@ -214,10 +214,7 @@ echo "band_miscounts = $miscounts"
 # The delay depends on the band, because the band capacitors load the mux output.
 # The release latch is held clear, so the stage stays on the reference after its edge. The mux
 # output starts high, as the ring leaves it before a window, because the idle reference branch
-# is too weak to raise it within the run. SEL rises 40 ps before REF, about as the stage opens
-# before REF in a window: held high from the start, it let the reference branch's inner node
-# charge to 0.53 V through the enable, so at ss_hot the delay read about 13 ps long and REF was
-# placed 15 ps early in the window run.
+# is too weak to raise it within the run.
 reference_delay_at() {
     local band=$1 vctrl=$2 tag=$3
     cat > "$run/receiver_$tag.sp" <<DECK
@@ -239,7 +236,7 @@ Cload_nat nat_edge 0 1f
 Cload_selpd sel_pd 0 1f
 Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 Ncml ibias_cml ibias_cml 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
-Vsel sel_src 0 pwl(0 0 60p 0 80p {vdd})
+Vsel sel_src 0 {vdd}
 Rsel sel_src sel 1k
 Vclear xring.done_bar 0 dc {vdd}
 .ic v(xring.inject)={vdd}
