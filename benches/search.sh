@@ -276,14 +276,20 @@ for target_ghz in 5.6 6.8; do
     # 16 measured periods later. The Miller and CML dividers can start in a wrong division mode
     # at ss_hot and stay in it for several ns, so the run is repeated from other initial offsets
     # until the chain divides by four over the three I periods before the window.
+    # The reference deck holds the stage open long before REF, and at ss_hot its delay read about
+    # 13 ps longer than in a window, where the stage opens just before REF, so the first window's
+    # injected edge came 15 to 16 ps early (attempt 24 of the injection stage record). A second run
+    # from the start that worked moves REF by the first window's miss.
     step=$(awk -v f="$target_ghz" 'BEGIN { printf "%.3gp", 1e3 / (50 * f) }')
     limit=$(awk -v f="$target_ghz" 'BEGIN { printf "%.4e", (1.9 + 17 / f) * 1e-9 }')
     total=$(awk -v f="$target_ghz" 'BEGIN { printf "%.4gn", 1.9 + 49 / f + 0.5 }')
-    placed=""
-    for start in "+ + + -" "+ + + +" "+ + - +" "- + + +"; do
-        deck=windows_$tag.sp
-        chain_deck "$run/$deck" "$vctrl" "$vdd" "0 0" "$start"
-        { band_lines "$band"; code_lines 0; cat <<CONTROL
+    starts=("+ + + -" "+ + + +" "+ + - +" "- + + +")
+    for pass in 1 2; do
+        placed=""
+        for start in "${starts[@]}"; do
+            deck=windows_$tag.sp
+            chain_deck "$run/$deck" "$vctrl" "$vdd" "0 0" "$start"
+            { band_lines "$band"; code_lines 0; cat <<CONTROL
 stop when time > 1.8n when v(xtspc.win_held) < $half
 tran $step $total 0 $step uic
 delete all
@@ -325,31 +331,40 @@ else
   echo "no_window"
 end
 CONTROL
-        } >> "$run/$deck"
-        close_deck "$run/$deck"
-        begin=$SECONDS
-        run_deck "$run" "$deck"
-        check_transient "$run/${deck%.sp}.log"
-        echo "# window run at $target_ghz GHz from offsets $start took $((SECONDS - begin)) s"
-        grep -q "^no_window" "$run/${deck%.sp}.log" && continue
-        first=$(figure reference_first "$run/${deck%.sp}.log")
+            } >> "$run/$deck"
+            close_deck "$run/$deck"
+            begin=$SECONDS
+            run_deck "$run" "$deck"
+            check_transient "$run/${deck%.sp}.log"
+            echo "# window run at $target_ghz GHz from offsets $start took $((SECONDS - begin)) s"
+            grep -q "^no_window" "$run/${deck%.sp}.log" && continue
+            first=$(figure reference_first "$run/${deck%.sp}.log")
 
-        # Check that the chain divided up to the window, and that the window came where it was expected
-        "$bin/division" --wave "$run/windows_$tag.txt" --fast "v(ckp)" --slow "v(i)" --ratio 4 --min-periods 2 \
-            --threshold "$half" --from "$(awk -v t="$first" -v f="$target_ghz" 'BEGIN { printf "%.5e", t - 13 / f * 1e-9 }')" \
-            --to "$first" > "$run/windows_$tag.chain" || continue
-        [ "$(figure miscount "$run/windows_$tag.chain")" = 0 ] || continue
-        "$bin/window_edge" --wave "$run/windows_$tag.txt" --sel "v(sel)" --feedback "v(xring.feedback)" --threshold "$half" \
-            --from "$(awk -v t="$(figure predicted_edge "$run/${deck%.sp}.log")" -v f="$target_ghz" 'BEGIN { printf "%.5e", t - 0.9 / f * 1e-9 }')" \
-            > "$run/windows_$tag.edge"
-        awk -v a="$(figure replaced_edge_ns "$run/windows_$tag.edge")" -v b="$(figure predicted_edge "$run/${deck%.sp}.log")" \
-            'BEGIN { d = a * 1e-9 - b; exit !(d < 2e-12 && d > -2e-12) }' \
-            || fail "the window at $target_ghz GHz is not at the predicted edge (see $run/windows_$tag.edge)"
-        placed=$start
-        break
+            # Check that the chain divided up to the window, and that the window came where it was expected
+            "$bin/division" --wave "$run/windows_$tag.txt" --fast "v(ckp)" --slow "v(i)" --ratio 4 --min-periods 2 \
+                --threshold "$half" --from "$(awk -v t="$first" -v f="$target_ghz" 'BEGIN { printf "%.5e", t - 13 / f * 1e-9 }')" \
+                --to "$first" > "$run/windows_$tag.chain" || continue
+            [ "$(figure miscount "$run/windows_$tag.chain")" = 0 ] || continue
+            "$bin/window_edge" --wave "$run/windows_$tag.txt" --sel "v(sel)" --feedback "v(xring.feedback)" --threshold "$half" \
+                --from "$(awk -v t="$(figure predicted_edge "$run/${deck%.sp}.log")" -v f="$target_ghz" 'BEGIN { printf "%.5e", t - 0.9 / f * 1e-9 }')" \
+                > "$run/windows_$tag.edge"
+            awk -v a="$(figure replaced_edge_ns "$run/windows_$tag.edge")" -v b="$(figure predicted_edge "$run/${deck%.sp}.log")" \
+                'BEGIN { d = a * 1e-9 - b; exit !(d < 2e-12 && d > -2e-12) }' \
+                || fail "the window at $target_ghz GHz is not at the predicted edge (see $run/windows_$tag.edge)"
+            placed=$start
+            break
+        done
+        [ -n "$placed" ] || fail "the divider chain did not divide by four before a window at $target_ghz GHz from any start"
+        echo "# $target_ghz GHz: ring period $(figure ring_period "$run/${deck%.sp}.log") s in the chain, reference from $first s"
+        [ "$pass" = 1 ] || break
+        "$bin/injected_error" --wave "$run/windows_$tag.txt" --inj "v(inj_edge)" --nat "v(nat_edge)" --window "v(sel_pd)" \
+            --threshold "$half" --from "$(awk -v t="$first" 'BEGIN { printf "%.6e", t - 0.1e-9 }')" > "$run/windows_$tag.miss" \
+            || fail "no injected error in the $target_ghz GHz window run"
+        miss=$(figure first_error_ps "$run/windows_$tag.miss")
+        reference_delay=$(awk -v r="$reference_delay" -v m="$miss" 'BEGIN { printf "%.6e", r - m * 1e-12 }')
+        echo "# $target_ghz GHz: the first window's injected edge came $miss ps early, so REF moves by it"
+        starts=("$placed")
     done
-    [ -n "$placed" ] || fail "the divider chain did not divide by four before a window at $target_ghz GHz from any start"
-    echo "# $target_ghz GHz: ring period $(figure ring_period "$run/${deck%.sp}.log") s in the chain, reference from $first s"
 
     # Check that the chain kept dividing through both windows, then reduce them
     # The stage's window closes the stage, whose selects fall at the self-timed release.
