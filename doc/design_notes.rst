@@ -186,21 +186,21 @@ Stage window against its slot at 6.8 GHz
     2.3 ps at ff_cold; neither was kept. SEL_PD's opening is set by
     feedback's rise through ``feedback_pd`` as well as by the copy.
 
-Reference placed early in the search bench's window run (open)
+Reference placed early in the search bench's window run
     The search bench times REF to ``inject`` with the reference branch
     selected and places REF by that delay. With SEL held high from the start
     of that deck the delay reads 77.5 ps at ss_hot and band 14, about 13 ps
     longer than in a window, where the stage opens just before REF. The first
-    window's edge then comes 15 to 16 ps early and SEL_PD's opening margin
-    reads 15.0 ps, while the second window, with REF 1.2 ps early, gives at
+    window's edge then came 15 to 16 ps early and SEL_PD's opening margin
+    read 15.0 ps, while the second window, with REF 1.2 ps early, gave at
     least 20.1 ps on every edge (attempt 24 of the injection stage record).
     Starting REF 25 or 40 ps into the deck instead of 100 ps, or with
     feedback high as in lock, left the delay within 0.3 ps of 77.5 ps, and
     SEL rising 40 ps before REF let the ring's own edge come first, so the
     delay read 37.5 ps and every window closed before its injected edge
-    (ss_hot, commit 5b2e730). REF is still placed from the first deck; a
-    placement corrected by the first window's miss, as the loop bench's
-    alignment runs do, is the fix still to make.
+    (ss_hot, commit 5b2e730). The bench now runs the window deck a second
+    time from the start that worked, with REF moved by the first window's
+    miss (12.5 and 16.6 ps at ss_hot, under 3.4 ps at tt and ff_cold).
 
 Transfer of early injections (open)
     The injection step's error is t_natural - t_injected, so a positive error

@@ -261,3 +261,14 @@ and the ring bench ``signoff sim signoff/seiquad.toml ring --corner C``.
        only once feedback has risen: its pull-up stack takes
        ``feedback_pd``, and SEL_PD rises 17.3 ps after feedback at ss_hot and
        6.8 GHz. Reverted (commit ba076df).
+   * - 26
+     - The stage of attempt 24 with a faster opening: the feedback select's
+       pull-down at 26 fins, the reference select's pull-up at 36 and the
+       SEL_PD copy's at 8 and 12 (commit 0b7405e), with the search bench's
+       second window run that moves REF by the first window's miss (commit
+       3a01cc6's bench).
+     - Search bench at ss_hot, tt and ff_cold (commit 0b7405e): sel_margin
+       19.43, 25.24 and 26.73 ps, against 19.54, 25.29 and 26.73 ps for the
+       stage of attempt 24 with the same bench (commit 3a01cc6). At ss_hot
+       and 6.8 GHz ``sel_ref`` still rises 19.4 ps before the replaced edge,
+       so the opening is set ahead of these gates, by SEL itself. Reverted.
