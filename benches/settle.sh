@@ -27,8 +27,14 @@ timed_deck() {
     awk 'NF == 2 { printf "%.1f\n", $1 + $2 }' "$folder/${deck%.sp}.time" > "$folder/${deck%.sp}.cpu"
 }
 
-# Find the lock point of the transistor ring at this corner
-lock_point "$run/lock" "$target_ghz"
+# Find the lock point of the transistor ring at this corner, in the characterisation's band
+# At ss_hot the ring table's band nearest 6.4 GHz at vmid was 14, at 0.27 V, where the chain step
+# found no edge at the window opening, while the characterisation's band is 13, at 0.40 V, where
+# the model bench's chain step runs (commit 3ed9514). The chain step and the injection sweep
+# below run at the characterisation's lock point, as the model bench's do.
+source benches/characterise.sh
+char_ring "$run/ring"
+band_fit "$run/lock" "$char_band" "$target_ghz"
 read -r band vctrl_lock period_slope < "$run/lock/lock_point.txt"
 
 # Stop a run once it has held lock, or after the cycles that the slowest loop allowed needs to
@@ -47,13 +53,11 @@ if [ -n "${SETTLE_INJECTION_TABLE:-}" ]; then
     [ -f "$injection_file" ] || fail "no injection table $injection_file"
     echo "# injection shift from $injection_file, not measured in this run"
 else
-    source benches/characterise.sh
     declare -F char_injection > /dev/null || fail "the characterisation has no injection step (char_injection) to measure the ring's shift"
 
     # Place the sweep's window where the chain step finds the select window, as the model bench does
-    char_band=$band char_vctrl_lock=$vctrl_lock
     char_chain "$run/chain"
-    char_injection "$run/injection" "$band" "$vctrl_lock" \
+    char_injection "$run/injection" "$char_band" "$char_vctrl_lock" \
         "$(awk '$1 == "window_early_s" { print $2 }' "$run/chain/window.txt")" \
         "$(awk '$1 == "window_late_s" { print $2 }' "$run/chain/window.txt")"
     injection_file=$run/injection/injection.txt
