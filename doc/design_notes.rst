@@ -619,11 +619,9 @@ Band plates pumped through their off switches
     through its off switch for tens of periods, so the ring ran 0.3% slow in
     the first nanoseconds of every ring-table run. The characterisation now
     starts each plate at its node's level, and the second period is then
-    within 0.001% of the settled one, and ``ring_table.sh`` (with the lock
-    point search that uses it) starts them so too. At ss_hot the settle
-    bench's lock point had taken band 14 at 0.27 V, where the characterisation
-    took band 13 at 0.40 V. The loop bench's transistor runs still start the
-    plates at 0 V, which is on the pending list.
+    within 0.001% of the settled one, and ``ring_table.sh`` starts them so
+    too. The loop bench's transistor runs still start the plates at 0 V,
+    which is on the pending list.
 
 Lock point off by 25 mV
     A three-point fit over the band's whole tuning range missed the 6.4 GHz
@@ -651,7 +649,13 @@ Settle bench's sweep in a window of another ring
     late). At ss_hot, where SEL's fall reaches the window's close 118 ps later,
     that left SEL a 19 ps pulse, no window opened, and two points of the sweep
     gave the same error. The settle bench now runs the chain step and places
-    the sweep in its window, as the model bench does.
+    the sweep in its window, as the model bench does. Its own band search
+    took band 14 at 0.27 V at ss_hot, where the characterisation takes band
+    13 at 0.40 V, and there the chain step found no edge at the window
+    opening on the latch-window stage (CI run on commit 3ed9514). The settle
+    bench now takes the characterisation's band and runs the chain step and
+    the sweep at its lock point; at ss_hot it then started at 20.2 and
+    -19.8 ps and held 10 cycles from each (commit 3ed9514 with this change).
 
 Stand-in's select fit at ff_cold
     The settle bench moves the stand-in's six window edges by their misses
