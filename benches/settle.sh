@@ -15,7 +15,7 @@ errors_ps=${SETTLE_ERRORS_PS:-"20 -20"}
 trim_code=${SETTLE_TRIM_CODE:-0}
 jobs=${SETTLE_JOBS:-2}
 step=${SETTLE_STEP:-2p}
-max_step=${SETTLE_MAX_STEP:-20p}
+max_step=${SETTLE_MAX_STEP:-5p}
 write_spiceinit "$run"
 [ -x /usr/bin/time ] || fail "no /usr/bin/time to count the runs' CPU time"
 
@@ -508,14 +508,13 @@ DECK
             node = ($1 ~ /^(wide|early|vhi|vlo)$/) ? $1 : "xtop." $1; printf ".ic v(%s)=%s\n", node, $3 }' "$run/${name}_op.txt")
     [ -n "$detector_ic" ] || fail "no operating point in $run/${name}_op.txt"
 
-    # Run again at another step limit if the run stops with a timestep too small
-    # At ff_cold the runs stopped at the bias and pump nodes (ptn, kick, ibias_cp, inj_edge) with
-    # trap or Gear's method, trtol 0.3 or 1, gmin raised, itl4 at 100 or looser tolerances. A stop
-    # comes at one time point for one step limit and moves with it: with Gear's method the run from
-    # +20 ps stopped at 43.6 ns at 20 ps, at 16.1 ns at 10 ps, and held 10 cycles at 15 ps (commit
-    # 811db49). Gear's method also moved the stand-in's window at ss_hot, so the decks keep trap.
+    # Run again at a 2 ps step limit if the run stops with a timestep too small
+    # At ff_cold, with a 20 ps limit, the runs stopped at the bias and pump nodes (ptn, kick,
+    # ibias_cp, inj_edge) with trap or Gear's method, trtol 0.3 or 1, gmin raised, itl4 at 100 or
+    # looser tolerances, and at limits of 10 to 25 ps. At 5 ps the run from +20 ps held 10 cycles
+    # in 51 CPU s, and at 2 ps in 93 CPU s (commit 3ed9514), as the loop bench's runs at 2 ps do.
     local limit
-    for limit in $max_step 15p 25p 10p; do
+    for limit in $max_step 2p; do
         settle_deck "$name.sp" transistor "$vctrl_start" "$enable" "
 alterparam ref_delay = $ref_start
 reset
