@@ -41,6 +41,13 @@ elif [ "$status" != 0 ]; then
 fi
 grep '^# ' "$run/summary.txt" | grep -v '^# bandwidth at' || true
 grep -E '^(lock_us|trim_us|bandwidth_mhz|trim_code|trim_band|trim_code_spread|g_lock|error_after_trim_ps) = ' "$run/summary.txt" || true
+# Without a loop gain from the cold starts the jitter has no estimate, and the other figures stand
+# as printed, so that a fault that stops the cold starts still fails its own row
+if ! grep -q '^g_lock = ' "$run/summary.txt"; then
+    echo "# no loop gain from the cold starts, so the jitter is not estimated"
+    [ "$mode" = loop ] && fail "the transistor runs need the model's trim code and loop gain"
+    exit 0
+fi
 g_lock=$(figure g_lock "$run/summary.txt")
 
 # Estimate the jitter from the ring's sensitivity and the device noise
