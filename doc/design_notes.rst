@@ -456,25 +456,20 @@ Pump started with its UP source off
     pump first acts. Leaving hold moves pbias by at most 0.26 mV.
 
 Settle runs stopped at the bias core's nodes
-    At ff_cold the settling run from +20 ps stopped at 13.6 ns with a timestep
-    too small at ``ptn``, the PTAT core's diode node, which carried only its
-    wire. A 0.1 pF capacitor from ``ptn`` to ground, a pole near 0.1 GHz,
-    let that run hold 10 cycles by cycle 17, but the run from -20 ps then
-    stopped at 3.6 ns at the start-up node ``kick``, and 10 fF more on
-    ``kick`` moved the stop back to ``ptn`` at 1.1 ns. The bias alone is
-    quiet at ff_cold (20 ns transient from its operating point, ``ptn`` and
-    ``kick`` constant), so the stops are numerical. Gear's method, trtol 1,
-    gmin raised, itl4 at 100 and looser absolute tolerances each moved the
-    stops (to ``ibias_cp`` and ``inj_edge`` as well) without removing them,
-    and Gear's method moved the stand-in's select window at ss_hot by 2.4 ps.
-    A stop comes at one time point for one step limit and moves with it: the
-    run from +20 ps stopped at 43.6 ns at a 20 ps limit, at 16.1 ns at 10 ps,
-    and held 10 cycles at 15 ps. A settle run that stops with a timestep too
-    small now runs again at limits of 15, 25 and 10 ps, and the bench prints
-    each stop. The 0.1 pF capacitor stays. With trap at commit 4353e64 the
-    run from +20 ps held 10 cycles by cycle 18 at the first limit, and the
-    run from -20 ps stopped at every limit (13.6, 6.1, 1.1 and 26.1 ns), so
-    the settle rows at ff_cold are still open.
+    At ff_cold the settling runs stopped with a timestep too small at the
+    PTAT core's diode node ``ptn``, its start-up node ``kick``, the pump's
+    bias line ``ibias_cp`` or ``inj_edge``, at times from 1.1 to 43.6 ns. The
+    bias alone is quiet at ff_cold (20 ns transient from its operating point,
+    ``ptn`` and ``kick`` constant). A 0.1 pF capacitor on ``ptn``, Gear's
+    method, trtol 1, gmin raised, itl4 at 100, looser absolute tolerances and
+    step limits of 10 to 25 ps each moved the stops without removing them,
+    and Gear's method also moved the stand-in's select window at ss_hot by
+    2.4 ps. With the step limit at 5 ps, against 20 ps before, the run from
+    +20 ps held 10 cycles in 51 CPU s, and at 2 ps in 93 CPU s, as the loop
+    bench's runs at 2 ps do. The settle runs now take a 5 ps limit, and 2 ps
+    after a stop; at commit 4d1b373 they held 10 cycles from both starts at
+    every corner at the first limit. The 0.1 pF capacitor stays, as a pole
+    near 0.1 GHz on the core's diode node.
 
 Replica loop gain too low
     With the OTA current fed into a PMOS diode the dump node settled 21 mV below
@@ -666,8 +661,9 @@ Stand-in's select fit at ff_cold
     (band 14, 0.27 V) the transistor's mux window closes 89.2 ps after the
     replaced feedback edge, past the next feedback fall, and the stand-in's
     close stayed at 87.6 to 87.7 ps however its parameter moved, so the fit
-    ends 1.43 ps off and the settle bench stops there. That close is the one
-    that misses ``sel_margin`` at ss_hot.
+    ended 1.43 ps off and the settle bench stopped there. That was the stage
+    before the window latch, whose close missed ``sel_margin`` at ss_hot;
+    with the latch and the characterisation's band the fit converges there.
 
 Trim step read as 0.02 ps a code
     The trim fit took the DAC's charge in one window, which suited the first

@@ -295,10 +295,9 @@ so plainly where none exists yet.
      - Every enable of the mux, the replica and the SEL_PD copy beside the
        output in the NMOS branches, the data device beside the output in the
        PMOS feedback branch, and the release latch off the mux output
-       (design notes, injection stage attempts record). Not merged.
-     - Row injection_stretch of the ``model`` bench's injection step: 0.14 ps
-       at tt (commit 2e3ac42) and 0.23 ps at ff_cold (commit 7d74284); no
-       figure at ss_hot, where the sweep reaches only 18.9 ps early.
+       (design notes, injection stage attempts record).
+     - Row injection_stretch of the ``model`` bench: -0.158, 0.682 (missed)
+       and -0.223 ps at tt, ss_hot and ff_cold (CI run of 2026-12-22 on commit 3ed9514).
    * - T2
      - Each ps of injection error moved the next half period by about 0.44
        ps (the transfer k), so the step response alternated and the loop did
@@ -306,21 +305,21 @@ so plainly where none exists yet.
      - high
      - The feedback branch released by a latch set from the injected edge,
        and k(e) from the injection step carried into the model and the settle
-       bench's stand-in. Not merged.
-     - Row injection_transfer of the ``model`` bench: 0.045 at zero error and
-       at most 0.65 at 19.5 ps early at tt (missed, commit 2e3ac42), 0.179 and
-       0.455 at ff_cold (commit 7d74284). The step rows step_settled and step_wide of the
-       ``loop`` bench at tt: 0.06 ps and no wide cycle (commit 844a5f4); not
-       run at ss_hot and ff_cold.
+       bench's stand-in, with the delay from REF to the injected edge in the
+       model.
+     - Row injection_transfer of the ``model`` bench: 0.626 (missed), 0.286
+       and 0.490, and 0.021 at zero error at tt. The ``loop`` bench's step
+       rows step_settled and step_wide: 0.29, 4.64 (missed, a static offset of
+       about 5 ps) and 0.17 ps, no wide cycle at any corner; the errors after
+       the step no longer alternate (CI run of 2026-12-22 on commit 3ed9514).
    * - T4
      - The replica's copy of stage 2 drove only its wire, so the natural edge
        came about 1.25 ps late and the trim aligned the loop to it.
      - medium
      - The replica loaded as ``ring2`` is, with band units, fixed loads, a
-       copy of stage 3 and a trim gate. Not merged.
-     - Row replica_offset of the ``model`` bench: 0.044, 0.040 and -0.129 ps
-       at tt (lock band, band 0, band 15, commit 2e3ac42) and 0.208, 0.072
-       and -0.048 ps at ff_cold (commit 7d74284, missed at the lock band).
+       copy of stage 3 and a trim gate.
+     - Row replica_offset of the ``model`` bench: -0.164, -0.300 (missed) and
+       0.164 ps at tt, ss_hot and ff_cold (CI run of 2026-12-22 on commit 3ed9514).
    * - T5
      - The jitter estimate left out the reference receiver, the mux's
        reference branch and the transfer k, and the spur at tt was within the
@@ -328,5 +327,6 @@ so plainly where none exists yet.
      - medium
      - A reference path noise step in the characterisation, and k carried
        into the jitter transfer (loop model description).
-     - Row jitter of the ``model`` bench at tt: 0.178 ps at commit 2e3ac42,
-       with the reference path. The spur has not run on the rebuilt stage.
+     - Row jitter of the ``model`` bench at tt: 0.195 ps with the reference
+       path; row spur of the ``loop`` bench: -48.8 dBc at tt and -56.8 dBc at
+       ff_cold, no figure at ss_hot (CI run of 2026-12-22 on commit 3ed9514).
