@@ -29,28 +29,31 @@ on ASAP7 (BSIM-CMG, predictive) at 0.7 V +-5% from -40 to 125 C.
 
 ## Results
 
-The injection stage was rebuilt for the stretch and the transfer k, and the CI
-run of 2026-12-22 on commit 9f48857 (`.ci/run` on a clean clone, last line
-`SIGNOFF FAIL`, because these rows are not yet on the pending list of that
-commit) gives the rows below where they differ from the table that follows. At
-ss_hot and ff_cold the characterisation of the model, loop and settle benches
-stops, so their rows have no figure there (pending list).
+The CI run of 2026-12-22 on commit 726cb1f (`.ci/run` on a clean clone with an
+empty HOME, last line `SIGNOFF OPEN`) gives the rows below where they differ
+from the older table that follows. The injection stage now has a window latch
+that the replica's natural edge clears.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| sel_margin | at least 20 ps | 4.2 (open) | -20.4 (open) | 20.3 ps |
-| injection_stretch | within 0.5 ps | 0.14 | no figure | no figure |
-| injection_transfer | at most 0.5 | 0.65 (open) | no figure | no figure |
-| replica_offset | within 0.2 ps | -0.129 | no figure | no figure |
-| step_settled, step_wide | at most 2 ps, 0 cycles | 0.062 ps, 0 | no figure | no figure |
-| lock_start, lock_correction, lock | at least 8 ps, 25%, 10 cycles | 9.01 ps, 70.9%, 10 | no figure | no figure |
-| model_agreement | at most 20% | 36.5 (open) | no figure | no figure |
-| period_error, spur | at most 2 ps, -35 dBc | not settled (open) | no figure | no figure |
-| lock_time, bandwidth | at most 3 us, 20 MHz | 2.70 us, 9.10 MHz | no figure | no figure |
-| settle_start, settle_lock | at least 16 ps, 10 cycles | 19.6 ps, 10 | no figure | no figure |
-| division_low, division_high | at most 5.6, at least 6.8 GHz | 5.20 to 7.39 | 5.20 to 7.25 | 5.20 to 7.39 GHz |
-| iq_error | at most 3 deg | | no figure: no seed divides | |
-| power, jitter | at most 8 mW, 4 ps | 3.70 mW, 0.178 ps | | |
+| ring_low, ring_high, band_overlap | 5.6, 6.8 GHz, 20% | 3.26 to 10.10 GHz, 48.3% | 2.10 to 7.42 GHz, 38.6% | 5.09 to 13.31 GHz, 57.3% |
+| sel_margin | at least 20 ps | 25.29 | 19.54 (open) | 26.73 ps |
+| injection_stretch | within 0.5 ps | -0.158 | 0.682 (open) | -0.223 ps |
+| injection_transfer | at most 0.5 | 0.626 (open) | 0.286 | 0.490 |
+| replica_offset | within 0.2 ps | -0.164 | -0.300 (open) | 0.164 ps |
+| lock_start, lock_correction, lock | 8 ps, 25%, 10 cycles | 9.00 ps, 65.9%, 10 | 9.23 ps, 95.1%, 10 | 9.03 ps, 77.8%, 10 |
+| step_settled, step_wide | at most 2 ps, 0 | 0.29 ps, 0 | 4.64 ps (open), 0 | 0.17 ps, 0 |
+| period_error, spur | at most 2 ps, -35 dBc | 0.51 ps, -48.8 dBc | not settled (open) | 0.31 ps, -56.8 dBc |
+| model_agreement | at most 20% | 20.6 (open) | 135.8 (open) | 8.0% |
+| lock_time, trim_time, bandwidth | 3 us, 3 us, 20 MHz | 5.25 us (open), 2.59 us, 9.40 MHz | 1.98, 2.59 us, 8.01 MHz | 2.06, 2.59 us, 14.59 MHz |
+| settle_start, settle_lock | 16 ps, 10 cycles | 19.5 ps, 10 | 19.8 ps, 10 | 19.3 ps, 10 |
+| division_low, division_high | 5.6, 6.8 GHz | 5.20 to 7.39 | 5.20 to 7.25 | 5.20 to 7.39 GHz |
+| miller_margin | at least 6 dB | 11.3 | 11.4 | 9.0 dB |
+| iq_error | at most 3 deg | | no figure: no seed divides (open) | |
+| power, jitter | 8 mW, 4 ps | 3.71 mW, 0.195 ps | | |
+
+The edge run from +9 ps (`make edge-plus CORNER=tt`, commit 811db49) held lock
+for 10 cycles by cycle 11 without alternating (doc/records/edge_plus.rst).
 
 The table below is from the fourth CI run of 2026-12-21, before the rebuild.
 
@@ -144,10 +147,10 @@ is on the pending list.
 | `make sel-codes`, `make lock-power` | development decks at tt: the ring cycle each select code replaces, and the prescaler's and replica foot's supply current |
 
 CI (`.ci/run`) builds everything, runs `make test` and then `signoff run` on
-every configuration. The CI run of 2026-12-22 on commit 44c137b (`time bash
+every configuration. The CI run of 2026-12-22 on commit 726cb1f (`time bash
 .ci/run` on a clean clone with an empty HOME, last line `SIGNOFF OPEN`) took
-33.5 minutes and 97.5 CPU-minutes (96.5 user, 0.9 sys) on 8 cores, short
-because the loop bench's transistor runs ran at tt alone. In the fourth CI run of
+33.1 minutes and 124.2 CPU-minutes (123.2 user, 1.0 sys) on 8 cores, with the
+loop bench's transistor runs at every corner. In the fourth CI run of
 2026-12-21, on commit d055b3c,
 `time bash .ci/run` on a clean clone took 53.4 minutes and 192.7 CPU-minutes
 (191.0 user, 1.8 sys) on a machine with 8 cores, within the 200 CPU-minutes
