@@ -151,13 +151,20 @@ CONTROL
 # Print the starting levels of the ring nodes and of the band capacitors' lower plates
 # Each plate starts at the level of the ring node above it. A plate left at 0 V under a high
 # node is pumped up through its off switch for tens of periods, which slows the ring by about
-# 0.3% over that time.
+# 0.3% over that time. The argument is the ring's instance path (xring. by default). A bench
+# that has found the plates' settled levels puts them in RING_PLATES, in the order inject,
+# ring2, feedback, natural, natural_load and sel_copy.
 ring_start() {
-    awk -v vdd="$SIGNOFF_VDD" '
+    awk -v vdd="$SIGNOFF_VDD" -v ring="${1:-xring.}" -v plates="${RING_PLATES:-}" '
         tolower($1) == ".subckt" && tolower($2) == "ring" { inside = 1; next }
         inside && tolower($1) == ".ends" { exit }
         BEGIN { level["inject"] = 0; level["ring2"] = 0; level["feedback"] = vdd
-                level["natural"] = 0; level["natural_load"] = vdd; level["sel_copy"] = vdd }
-        inside && $1 ~ /^[Cc]unit/ && ($2 in level) { plates = plates sprintf(" v(xring.%s)=%s", $3, level[$2]) }
-        END { print ".ic v(xring.inject)=0 v(xring.ring2)=0 v(xring.feedback)=" vdd plates }' "$SIGNOFF_NETLIST"
+                level["natural"] = 0; level["natural_load"] = vdd; level["sel_copy"] = vdd
+                if (split(plates, settled) == 6) {
+                    level["inject"] = settled[1]; level["ring2"] = settled[2]; level["feedback"] = settled[3]
+                    level["natural"] = settled[4]; level["natural_load"] = settled[5]; level["sel_copy"] = settled[6]
+                }
+                plates = "" }
+        inside && $1 ~ /^[Cc]unit/ && ($2 in level) { plates = plates sprintf(" v(%s%s)=%s", ring, $3, level[$2]) }
+        END { printf ".ic v(%sinject)=0 v(%sring2)=0 v(%sfeedback)=%s%s\n", ring, ring, ring, vdd, plates }' "$SIGNOFF_NETLIST"
 }

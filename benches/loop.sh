@@ -59,8 +59,16 @@ trim_code=$(figure trim_code "$run/summary.txt")
 band=$(figure trim_band "$run/summary.txt")
 
 # Transistor runs of the two-run form, in the band where the model trimmed at 400 MHz
+# The runs last tens of nanoseconds, against the hundreds that the band plates take to settle
+# from the levels the characterisation starts them at, so the plates start settled and the lock
+# point is fitted again with them.
 band_fit "$run/lock" "$band" 6.4
 read -r band vctrl_lock period_slope < "$run/lock/lock_point.txt"
+RING_PLATES=$(plate_levels "$run/plates" "$band" "$vctrl_lock")
+export RING_PLATES
+echo "# band plates start at ${RING_PLATES:-the levels of their nodes} V"
+band_fit "$run/settled" "$band" 6.4
+read -r band vctrl_lock period_slope < "$run/settled/lock_point.txt"
 ref_period=2.5e-9
 lock_window_ps=8
 edge_error_ps=${LOOP_EDGE_ERROR_PS:--9}
@@ -194,6 +202,7 @@ Rinj inj_src inj_en 1k
 * supply's first step would couple into every capacitor to vdd.
 .ic v(vdd)={vdd} v(xtop.vctrl)=$vctrl_start
 $pump_ic
+$(ring_start xtop.xring.)
 
 * Start the coupled clock and buffer nodes at their operating points, slightly off
 * balance, because they would take about 10 ns to charge from zero and an uneven

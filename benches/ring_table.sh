@@ -14,26 +14,11 @@ ring_span() {
     esac
 }
 
-ring_table() {
-    local folder=$1 table=$2 bands=$3 voltages=$4
-    local vdd=$SIGNOFF_VDD half deck=ring_table.sp span slowest fastest
-    half=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
-    span=$(ring_span)
-    slowest=${span% *}
-    fastest=${span#* }
-    mkdir -p "$folder"
-    write_spiceinit "$folder"
-
-    # Read the reference levels from the bias block alone
-    bias_levels "$folder"
-    local vref_lo vmid vref_hi
-    vref_lo=$(figure vref_lo "$folder/bias_levels.txt")
-    vmid=$(figure vmid "$folder/bias_levels.txt")
-    vref_hi=$(figure vref_hi "$folder/bias_levels.txt")
-
-    # Write the deck head
-    cat > "$folder/$deck" <<DECK
-Ring tuning table
+# Print a free-running ring deck up to its control section: the ring with its bias, its loads,
+# and sources Vctl and Vband0 to Vband3 for the logic to alter
+ring_deck_head() {
+    cat <<DECK
+$1
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param miller_wire=${SIGNOFF_MILLER_WIRE:-1}
@@ -87,8 +72,28 @@ Vsel sel_src 0 dc 0
 Rsel sel_src sel 1k
 $(ring_start)
 
-.control
 DECK
+}
+
+ring_table() {
+    local folder=$1 table=$2 bands=$3 voltages=$4
+    local vdd=$SIGNOFF_VDD half deck=ring_table.sp span slowest fastest
+    half=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
+    span=$(ring_span)
+    slowest=${span% *}
+    fastest=${span#* }
+    mkdir -p "$folder"
+    write_spiceinit "$folder"
+
+    # Read the reference levels from the bias block alone
+    bias_levels "$folder"
+    local vref_lo vmid vref_hi
+    vref_lo=$(figure vref_lo "$folder/bias_levels.txt")
+    vmid=$(figure vmid "$folder/bias_levels.txt")
+    vref_hi=$(figure vref_hi "$folder/bias_levels.txt")
+
+    # Write the deck head
+    { ring_deck_head "Ring tuning table"; echo ".control"; } > "$folder/$deck"
 
     # Add one transient for each band and voltage
     # The step gives 50 steps a cycle at the fastest the band can run at this process, and the
@@ -172,4 +177,70 @@ DECK
     run_deck "$folder" "$deck"
     grep "^v[rm]" "$folder/${deck%.sp}.log" > "$folder/bias_levels.txt"
     [ "$(wc -l < "$folder/bias_levels.txt")" -eq 3 ] || fail "no bias levels in $folder/${deck%.sp}.log"
+}
+
+# Find the settled levels of the band capacitors' lower plates
+# An off unit's plate has no DC path but its switch, which leaks it down until its lowest point
+# nears -0.1 V, where the switch conducts backwards. From the levels that ring_start gives, that
+# takes hundreds of nanoseconds at 125 C and slows the ring by about 0.3% meanwhile.
+# plate_levels FOLDER BAND VCTRL runs the free ring from trial starting levels, takes each plate's
+# drift between whole ring periods in 1 to 2 ns and 2 to 3 ns, and bisects each start level
+# between -0.5 V and vdd on the drift's sign. It prints the levels for RING_PLATES, or nothing
+# at band 0, where no unit is off. The sel_copy plates keep their node's level, because with SEL
+# low their node does not switch here, so this run cannot find their level in the loop.
+plate_levels() {
+    local folder=$1 band=$2 vctrl=$3 vdd=$SIGNOFF_VDD half trial bit level rates
+    [ "$band" -ge 1 ] || return 0
+    half=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
+    mkdir -p "$folder"
+    write_spiceinit "$folder"
+    local low="-0.5 -0.5 -0.5 -0.5 -0.5 -0.5" high="$vdd $vdd $vdd $vdd $vdd $vdd" levels
+    for trial in 1 2 3 4 5 6; do
+        levels=$(awk -v l="$low" -v h="$high" 'BEGIN { split(l, a); split(h, b); for (k = 1; k <= 6; k++) printf "%.4f ", (a[k] + b[k]) / 2 }')
+        levels=${levels% }
+        {
+            RING_PLATES=$levels ring_deck_head "Band plate levels"
+            echo ".control"
+            echo "alter Vctl dc = $vctrl"
+            for bit in 0 1 2 3; do
+                if (( (band >> bit) & 1 )); then level=$vdd; else level=0; fi
+                echo "alter Vband$bit dc = $level"
+            done
+            echo "tran 2p 3n 0 2p uic"
+            echo "set wr_singlescale"
+            echo "wrdata plates_$trial.txt v(ckp) v(xring.unit1a) v(xring.unit1b) v(xring.unit1c) v(xring.unit1d) v(xring.unit1e) v(xring.unit1f)"
+            echo "echo deck_complete"
+            echo ".endc"
+            echo ".end"
+        } > "$folder/plates_$trial.sp"
+        run_deck "$folder" "plates_$trial.sp"
+
+        # Take each plate's drift in V/ns between whole periods
+        rates=$(awk -v half="$half" '
+            $1 + 0 == $1 {
+                t = $1 * 1e9
+                if (n) for (k = 1; k <= 6; k++) area[k] += ($(k + 2) + last[k]) / 2 * (t - previous_t)
+                if (n && previous_ckp < half && $2 >= half) {
+                    if (t >= 1 && !a) a = t
+                    if (t <= 2) b = t
+                    if (t <= 3) c = t
+                    for (k = 1; k <= 6; k++) at[k, t] = area[k]
+                }
+                for (k = 1; k <= 6; k++) last[k] = $(k + 2)
+                previous_ckp = $2; previous_t = t; n++
+            }
+            END {
+                if (!a || !(b > a) || !(c > b)) exit 1
+                for (k = 1; k <= 6; k++) {
+                    first = (at[k, b] - at[k, a]) / (b - a); second = (at[k, c] - at[k, b]) / (c - b)
+                    printf "%.6e ", (second - first) / ((c - a) / 2)
+                }
+            }' "$folder/plates_$trial.txt") || fail "plate_levels: no whole ring periods in $folder/plates_$trial.txt"
+        echo "# band plates, trial $trial: start $levels V, drift $rates V/ns" >&2
+
+        # Keep the half of each interval where the drift changes sign
+        low=$(awk -v l="$low" -v m="$levels" -v r="$rates" 'BEGIN { split(l, a); split(m, c); split(r, d); for (k = 1; k <= 6; k++) printf "%s ", (d[k] > 0 ? c[k] : a[k]) }')
+        high=$(awk -v h="$high" -v m="$levels" -v r="$rates" 'BEGIN { split(h, b); split(m, c); split(r, d); for (k = 1; k <= 6; k++) printf "%s ", (d[k] > 0 ? b[k] : c[k]) }')
+    done
+    awk -v l="$low" -v h="$high" -v vdd="$vdd" 'BEGIN { split(l, a); split(h, b); for (k = 1; k <= 5; k++) printf "%.4f ", (a[k] + b[k]) / 2; print vdd }'
 }

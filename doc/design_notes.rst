@@ -615,8 +615,23 @@ Band plates pumped through their off switches
     the first nanoseconds of every ring-table run. The characterisation now
     starts each plate at its node's level, and the second period is then
     within 0.001% of the settled one, and ``ring_table.sh`` starts them so
-    too. The loop bench's transistor runs still start the plates at 0 V,
-    which is on the pending list.
+    too.
+
+Band plates drifting through the transistor runs
+    At ss_hot the trimmed run drifted before its phase step and held about
+    4.8 ps late after it, while VCTRL rose by 0.5 mV a cycle. The ring itself
+    slowed by 0.37 ps a period over 30 ns. The lower plates of the off band
+    units leak down through their switches until their lowest point nears
+    -0.1 V, where the switch conducts backwards, and at 125 C that takes
+    hundreds of nanoseconds from the levels above. The loop tracked the ramp
+    with an error of the ramp over G. The loop bench now finds each plate's
+    settled level by bisection on its drift in short free-running runs,
+    starts its transistor runs there and fits the lock point again with
+    them. At ss_hot the lock point moved from 0.4005 to 0.4114 V, and the
+    trimmed run then held within 0.2 ps before and after the step. The
+    characterisation still starts the plates at their node's level, which
+    is on the pending list. In the chip the plates settle during the band
+    search and acquisition.
 
 Lock point off by 25 mV
     A three-point fit over the band's whole tuning range missed the 6.4 GHz
