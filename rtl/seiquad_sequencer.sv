@@ -124,6 +124,8 @@ module seiquad_sequencer (
     logic               error_coarse, error_coarse_next;
     logic               acq_up_next, acq_dn_next;
     logic [1:0]         walks, walks_next;
+    logic               rechecked, rechecked_next;
+    logic               measured, measured_next;
     logic [3:0]         pinned, pinned_next;
     logic               retried, retried_next;
     logic [3:0]         sel_code_next;
@@ -292,6 +294,8 @@ module seiquad_sequencer (
         pulsed_next        = pulsed;
         error_coarse_next  = error_coarse;
         walks_next         = walks;
+        rechecked_next     = rechecked;
+        measured_next      = measured;
         pinned_next        = (vhi || vlo) ? ((pinned != PIN_LIMIT) ? pinned + 1'b1 : pinned) : 4'd0;
         retried_next       = retried;
         sel_code_next      = sel_code;
@@ -339,7 +343,7 @@ module seiquad_sequencer (
                         if (timer == 16'd0 && step == PULSE && finishing) begin
                             state_next = CLOSE;
                             step_next  = SAMPLE;
-                            walks_next = 2'd0;
+                            measured_next = 1'b1;
                         end else if (timer == 16'd0) begin
                             step_next  = GAP;
                             timer_next = GAP_CYCLES - 1'b1;
@@ -417,7 +421,7 @@ module seiquad_sequencer (
                                     if (error == 13'sd0 || ((error < 0) ? vhi : vlo) || pulse_length == 16'd0) begin
                                         state_next = CLOSE;
                                         step_next  = SAMPLE;
-                                        walks_next = 2'd0;
+                                        measured_next = 1'b1;
                                     end else begin
                                         step_next     = PULSE;
                                         pulse_up_next = error < 0;
@@ -426,7 +430,7 @@ module seiquad_sequencer (
                                 end else if (acq_windows == ACQ_LIMIT) begin
                                     state_next = CLOSE;
                                     step_next  = SAMPLE;
-                                    walks_next = 2'd0;
+                                    measured_next = 1'b1;
                                 end else if ((error < 0) ? vhi : vlo) begin
                                     // VCTRL is pinned on the side the count asks for
                                     request_step = 1'b1;
@@ -474,6 +478,8 @@ module seiquad_sequencer (
                                 state_next        = ACQUIRE;
                                 step_next         = JUDGE;
                                 acq_windows_next  = 4'd0;
+                                walks_next        = 2'd0;
+                                rechecked_next    = 1'b0;
                                 discard_next      = 1'b0;
                                 fine_next         = 1'b0;
                                 finishing_next    = 1'b0;
@@ -496,11 +502,20 @@ module seiquad_sequencer (
                         // Walk the ring's phase away with a pulse out and back,
                         // alternating in sign, so that the residual frequency
                         // error cannot cancel two walks in a row.
+                        //
+                        // The pins lag the ring by about a ring period, so REF
+                        // trails the last edge they counted by more than the
+                        // window reaches late. Replace the edge after it, which
+                        // REF trails by less than a period and never leads by
+                        // the window's early reach. That holds only while the
+                        // frequency is freshly counted, so after a walk with no
+                        // count since, the counted edge is replaced instead.
                         if (quadrant != 2'd0 || walks == WALK_LIMIT) begin
-                            sel_code_next = sample_index + sel_offset;
+                            sel_code_next = sample_index + sel_offset + (measured ? 4'd1 : 4'd0);
                             step_next     = ARM;
                         end else begin
                             walks_next = walks + 1'b1;
+                            measured_next = 1'b0;
                             step_next  = WALK_OUT;
                             timer_next = WALK_CYCLES - 1'b1;
                         end
@@ -528,7 +543,21 @@ module seiquad_sequencer (
                     end
 
                     WALK_REST: begin
-                        if (timer == 16'd0) step_next = SAMPLE;
+                        // The acquisition currents differ, so a walk leaves
+                        // VCTRL a few millivolts off. After the first walk,
+                        // count once more over a fine window and correct.
+                        if (timer == 16'd0 && rechecked) begin
+                            step_next = SAMPLE;
+                        end else if (timer == 16'd0) begin
+                            rechecked_next    = 1'b1;
+                            state_next        = ACQUIRE;
+                            step_next         = GAP;
+                            timer_next        = GAP_CYCLES - 1'b1;
+                            fine_next         = 1'b1;
+                            finishing_next    = 1'b0;
+                            pulsed_next       = 1'b0;
+                            error_coarse_next = 1'b0;
+                        end
                     end
 
                     ARM: begin
@@ -615,6 +644,8 @@ module seiquad_sequencer (
             step_next         = SETTLE;
             timer_next        = HOLD_SETTLE - 1'b1;
             acq_windows_next  = 4'd0;
+            walks_next        = 2'd0;
+            rechecked_next    = 1'b0;
             discard_next      = request_discard;
             fine_next         = 1'b0;
             finishing_next    = 1'b0;
@@ -676,6 +707,8 @@ module seiquad_sequencer (
             pulsed        <= 1'b0;
             error_coarse  <= 1'b0;
             walks         <= '0;
+            rechecked     <= 1'b0;
+            measured      <= 1'b0;
             pinned        <= '0;
             retried       <= 1'b0;
             sel_code      <= '0;
@@ -713,6 +746,8 @@ module seiquad_sequencer (
             pulsed        <= pulsed_next;
             error_coarse  <= error_coarse_next;
             walks         <= walks_next;
+            rechecked     <= rechecked_next;
+            measured      <= measured_next;
             pinned        <= pinned_next;
             retried       <= retried_next;
             sel_code      <= sel_code_next;
