@@ -79,8 +79,9 @@ Times of ring edges are taken in the time of the REF edge that would make them,
 that is the edge at inj_edge less the reference path delay. The divider pins
 lag that time by divider_delay_s. SEL of sel_code s replaces the ring edge after
 which the pins show s + replaced_shift. sel_offset is the register value that
-the model writes, which puts SEL on the last edge that the pins had counted at
-REF.
+the model writes, which names the last edge that the pins had counted at REF.
+The logic replaces the edge after that one when the frequency has been counted
+since its last walk, and that edge itself otherwise.
 
 The window is placed by window_early_s and window_late_s around the natural edge
 at 6.4 GHz and scales with the ring period. With REF low through the window the

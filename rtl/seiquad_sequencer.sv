@@ -508,10 +508,12 @@ module seiquad_sequencer (
                         // window reaches late. Replace the edge after it, which
                         // REF trails by less than a period and never leads by
                         // the window's early reach. That holds only while the
-                        // frequency is freshly counted, so after a walk with no
-                        // count since, the counted edge is replaced instead.
+                        // frequency is freshly counted and the pins lag by more
+                        // than a period less that reach, so after a walk with no
+                        // count since, or after a closing that timed out, the
+                        // counted edge is replaced instead.
                         if (quadrant != 2'd0 || walks == WALK_LIMIT) begin
-                            sel_code_next = sample_index + sel_offset + (measured ? 4'd1 : 4'd0);
+                            sel_code_next = sample_index + sel_offset + ((measured && !retried) ? 4'd1 : 4'd0);
                             step_next     = ARM;
                         end else begin
                             walks_next = walks + 1'b1;
