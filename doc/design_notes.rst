@@ -387,6 +387,23 @@ Enable could cut a select pulse
     In lock the reference edge sits inside the SEL window, so an enable from the
     reference domain can change in it. inj_en is retimed by a TSPC flop on I.
 
+Closing on the counted edge walked in and stalled
+    The pins lag the ring by about a ring period, so REF trailed the last edge
+    they had counted at REF by 110 to 313 ps at tt, beyond the window's 58 ps
+    late reach. Two to five windows then injected at their close with
+    saturated DN pulses, which left the ring up to 25 ps a reference period
+    slow, and REF then slipped past the window's opening and stalled the ring.
+    At tt 12 of 48 cold starts closed two to four times, and lock took
+    5.25 us. CLOSE now replaces the next edge when the frequency has just been
+    counted, and every cold start at the three corners closes once (loop
+    model on each corner's parameters from the model bench, commit ef7846f).
+
+A walk in quadrant 0 changed the frequency
+    acq_dn is 13 to 23% stronger than acq_up, so every walk left VCTRL 2 to
+    3 mV low whatever its sign, and after two walks at ff_cold the ring was
+    20 ps a reference period slow at closing. After the first walk the logic
+    now counts once more over a fine window and corrects.
+
 PFD and arbiter
 ---------------
 

@@ -451,9 +451,11 @@ In quadrant 0 div_state may not have stepped yet, so k can be one behind and the
 index four short. The logic therefore does not close on a quadrant-0 sample.
 Instead it walks the ring's phase away and samples again. A walk is 8 cycles of
 acq_up, 8 cycles of pause and 8 cycles of acq_dn, which moves the phase by about
-one ring period and leaves the frequency where it was. Successive walks
-alternate in sign, so the residual frequency error cannot cancel two of them. It
-closes anyway after three walks.
+one ring period. Because acq_dn is 13 to 23% stronger than acq_up over the
+corners, a walk leaves VCTRL 2 to 3 mV low whatever its sign, so after the first
+walk the logic returns to ACQUIRE for one fine window and its correction before
+it samples again. Successive walks alternate in sign, so the residual frequency
+error cannot cancel two of them. It closes anyway after three walks.
 
 Note that a quadrant sample places REF only within one ring period (156 ps at
 6.4 GHz). Where REF falls relative to the replaced edge is set by sel_offset
@@ -463,16 +465,20 @@ by 50 to 90 ps over the corners. Counted from REF, whose path to the injection
 stage takes 45 to 73 ps, the pins lag the edge that REF makes by 95 ps
 (ff_cold) to 162 ps (ss_hot).
 
-sel_offset resets to 14. SEL then replaces the last ring edge that the pins had
-counted at REF, and REF trails that edge by the pins' lag up to a ring period
-more (121 to 277 ps at 6.4 GHz and tt). Each window then injects at its close,
-and REF walks into the window from its late side within a few reference
-periods. REF must not lead the window's opening. With REF high when SEL opens,
-the injection stage holds the replaced edge, SEL (which is ended by the ring's
-own feedback) never ends, and the ring stops until REF falls, while the
-detector pumps UP for over a nanosecond. sel_offset = 15 would put REF on the
-replaced edge in lock, but lets REF lead it by up to a ring period less the
-pins' lag, which at the low bands and at ff_cold reaches past the opening.
+sel_offset resets to 14, which names the last ring edge that the pins had
+counted at REF. REF trails that edge by the pins' lag up to a ring period more
+(121 to 277 ps at 6.4 GHz and tt), beyond the window's late reach of about
+58 ps. When the frequency has been counted since the last walk, CLOSE therefore
+writes sel_code one higher, so that SEL replaces the next edge, which REF trails
+by less than a ring period and leads by less than the window's early reach.
+After a walk with no count since, or after a closing that timed out, the
+counted edge is replaced instead, and REF walks into the window from its late
+side within a few reference periods. REF must not lead the window's opening.
+With REF high when SEL opens, the injection stage holds the replaced edge, SEL
+(which is ended by the ring's own feedback) never ends, and the ring stops until
+REF falls, while the detector pumps UP for over a nanosecond. The next edge is
+safe only while the pins lag the ring by more than a ring period less the
+window's early reach, which holds at the three corners of the present blocks.
 
 A reference that stops high stops the ring at the next window. fb_clk then
 stops too, and with it the reference monitor, so the logic cannot see the loss.

@@ -53,3 +53,11 @@ the model did not have in those runs.
        the step against the transistor's -9.04, -0.13, +1.24, +0.88 ps, and a
        VCTRL step of 0.86 mV against 0.83 mV. The whole loop bench on this
        model is the CI run.
+   * - 5
+     - The loop bench starts the band plates at their settled levels and fits
+       the lock point with them (``signoff sim signoff/seiquad.toml loop
+       --corner C`` for tt, ss_hot and ff_cold at commit 9013088).
+     - 3.96% at tt and 7.15% at ff_cold, met; 37.2% at ss_hot, missed (from
+       135.8%). At ss_hot the transistor's step starts from a static error
+       of -1.76 ps, so its step error is -11.6 ps against the model's -10 ps,
+       and its VCTRL peak is 1.08 mV against the model's 0.90 mV.

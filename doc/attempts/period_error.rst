@@ -78,3 +78,17 @@ Attempts at period_error
        +0.11, -0.30, -0.30, -0.24, -0.21 ps before the step. Spur
        -44.6 dBc. After the 10 ps step -9.04, -0.13, +1.24, +0.88, +0.77,
        +0.65, +0.55, +0.47 ps, with no wide cycle after the step's own.
+   * - 7
+     - The loop bench starts the band plates at their settled levels, found
+       by bisection on their drift in short free-running runs, and fits the
+       lock point again with them (``signoff sim signoff/seiquad.toml loop
+       --corner C`` for tt, ss_hot and ff_cold at commit 9013088).
+     - 2.82 ps peak to peak at ss_hot, missed, where before there was no
+       figure: the trimmed run now holds at -1.58 to -1.76 ps before the step
+       and at -0.76 to -0.87 ps after it, with VCTRL flat at each, and the
+       period holding the injected edge is 158.5 ps before and 157.65 ps after
+       the step against 156.12 ps for the others. 0.50 ps at tt and 0.31 ps
+       at ff_cold, met. Spur -35.8, -46.8 and -58.3 dBc at ss_hot, tt and
+       ff_cold. The two resting points at ss_hot show a dead band in the
+       detector and pump of at least 0.9 ps, which the model lacks, so the
+       model's trim code leaves the error there.
