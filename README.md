@@ -29,10 +29,11 @@ on ASAP7 (BSIM-CMG, predictive) at 0.7 V +-5% from -40 to 125 C.
 
 ## Results
 
-The CI run of 2026-12-22 on commit 726cb1f (`.ci/run` on a clean clone with an
+The CI run of 2026-12-22 on commit 555ea5e (`.ci/run` on a clean clone with an
 empty HOME, last line `SIGNOFF OPEN`) gives the rows below where they differ
-from the older table that follows. The injection stage now has a window latch
-that the replica's natural edge clears.
+from the older table that follows. The loop bench now starts the band plates at
+their settled levels, and the logic closes on the edge after the one counted at
+REF.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -41,16 +42,16 @@ that the replica's natural edge clears.
 | injection_stretch | within 0.5 ps | -0.158 | 0.682 (open) | -0.223 ps |
 | injection_transfer | at most 0.5 | 0.626 (open) | 0.286 | 0.490 |
 | replica_offset | within 0.2 ps | -0.164 | -0.300 (open) | 0.164 ps |
-| lock_start, lock_correction, lock | 8 ps, 25%, 10 cycles | 9.00 ps, 65.9%, 10 | 9.23 ps, 95.1%, 10 | 9.03 ps, 77.8%, 10 |
-| step_settled, step_wide | at most 2 ps, 0 | 0.29 ps, 0 | 4.64 ps (open), 0 | 0.17 ps, 0 |
-| period_error, spur | at most 2 ps, -35 dBc | 0.51 ps, -48.8 dBc | not settled (open) | 0.31 ps, -56.8 dBc |
-| model_agreement | at most 20% | 20.6 (open) | 135.8 (open) | 8.0% |
-| lock_time, trim_time, bandwidth | 3 us, 3 us, 20 MHz | 5.25 us (open), 2.59 us, 9.40 MHz | 1.98, 2.59 us, 8.01 MHz | 2.06, 2.59 us, 14.59 MHz |
+| lock_start, lock_correction, lock | 8 ps, 25%, 10 cycles | 9.00 ps, 61.1%, 10 | 9.23 ps, 35.8%, 10 | 9.03 ps, 76.8%, 10 |
+| step_settled, step_wide | at most 2 ps, 0 | 0.04 ps, 0 | 0.68 ps, 0 | 0.15 ps, 0 |
+| period_error, spur | at most 2 ps, -35 dBc | 0.50 ps, -46.8 dBc | 2.63 ps (open), -36.4 dBc | 0.31 ps, -58.3 dBc |
+| model_agreement | at most 20% | 3.96 | 36.4 (open) | 7.15% |
+| lock_time, trim_time, bandwidth | 3 us, 3 us, 20 MHz | 1.97, 2.59 us, 9.40 MHz | 2.29, 2.59 us, 8.01 MHz | 2.46, 2.59 us, 14.59 MHz |
 | settle_start, settle_lock | 16 ps, 10 cycles | 19.5 ps, 10 | 19.8 ps, 10 | 19.3 ps, 10 |
 | division_low, division_high | 5.6, 6.8 GHz | 5.20 to 7.39 | 5.20 to 7.25 | 5.20 to 7.39 GHz |
 | miller_margin | at least 6 dB | 11.3 | 11.4 | 9.0 dB |
 | iq_error | at most 3 deg | | no figure: no seed divides (open) | |
-| power, jitter | 8 mW, 4 ps | 3.71 mW, 0.195 ps | | |
+| power, jitter | 8 mW, 4 ps | 3.71 mW, 0.179 ps | | |
 
 The edge run from +9 ps (`make edge-plus CORNER=tt`, commit 811db49) held lock
 for 10 cycles by cycle 11 without alternating (doc/records/edge_plus.rst).
@@ -147,9 +148,9 @@ is on the pending list.
 | `make sel-codes`, `make lock-power` | development decks at tt: the ring cycle each select code replaces, and the prescaler's and replica foot's supply current |
 
 CI (`.ci/run`) builds everything, runs `make test` and then `signoff run` on
-every configuration. The CI run of 2026-12-22 on commit 726cb1f (`time bash
+every configuration. The CI run of 2026-12-22 on commit 555ea5e (`time bash
 .ci/run` on a clean clone with an empty HOME, last line `SIGNOFF OPEN`) took
-33.1 minutes and 124.2 CPU-minutes (123.2 user, 1.0 sys) on 8 cores, with the
+38.8 minutes and 150.1 CPU-minutes (148.9 user, 1.1 sys) on 8 cores, with the
 loop bench's transistor runs at every corner. In the fourth CI run of
 2026-12-21, on commit d055b3c,
 `time bash .ci/run` on a clean clone took 53.4 minutes and 192.7 CPU-minutes
