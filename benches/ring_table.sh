@@ -75,6 +75,15 @@ $(ring_start)
 DECK
 }
 
+# Print the control lines that set the band code
+ring_band_alters() {
+    local bit level
+    for bit in 0 1 2 3; do
+        if (( ($1 >> bit) & 1 )); then level=$SIGNOFF_VDD; else level=0; fi
+        echo "alter Vband$bit dc = $level"
+    done
+}
+
 ring_table() {
     local folder=$1 table=$2 bands=$3 voltages=$4
     local vdd=$SIGNOFF_VDD half deck=ring_table.sp span slowest fastest
@@ -98,7 +107,7 @@ ring_table() {
     # Add one transient for each band and voltage
     # The step gives 50 steps a cycle at the fastest the band can run at this process, and the
     # run holds seven periods of the slowest, of which the third to the seventh rise are timed.
-    local band voltage bit level step stop
+    local band voltage step stop
     for band in $bands; do
         step=$(awk -v b="$band" -v f="$fastest" 'BEGIN { printf "%.3gp", 1e3 / (50 * f / 1.065 ^ (15 - b)) }')
         stop=$(awk -v b="$band" -v f="$slowest" 'BEGIN { printf "%.3gn", 0.2 + 7 / (f * 1.06 ^ b) }')
@@ -106,10 +115,7 @@ ring_table() {
             echo "let vset = $(awk -v vref_lo="$vref_lo" -v vmid="$vmid" -v vref_hi="$vref_hi" \
                 "BEGIN { printf \"%.5f\", $voltage }")"
             echo "alter Vctl dc = \$&vset"
-            for bit in 0 1 2 3; do
-                if (( (band >> bit) & 1 )); then level=$vdd; else level=0; fi
-                echo "alter Vband$bit dc = $level"
-            done
+            ring_band_alters "$band"
             echo "tran $step $stop 0 $step uic"
             echo "let ta = -1"
             echo "let tb = -1"
@@ -189,7 +195,7 @@ DECK
 # at band 0, where no unit is off. The sel_copy plates keep their node's level, because with SEL
 # low their node does not switch here, so this run cannot find their level in the loop.
 plate_levels() {
-    local folder=$1 band=$2 vctrl=$3 vdd=$SIGNOFF_VDD half trial bit level rates
+    local folder=$1 band=$2 vctrl=$3 vdd=$SIGNOFF_VDD half trial rates
     [ "$band" -ge 1 ] || return 0
     half=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
     mkdir -p "$folder"
@@ -202,10 +208,7 @@ plate_levels() {
             RING_PLATES=$levels ring_deck_head "Band plate levels"
             echo ".control"
             echo "alter Vctl dc = $vctrl"
-            for bit in 0 1 2 3; do
-                if (( (band >> bit) & 1 )); then level=$vdd; else level=0; fi
-                echo "alter Vband$bit dc = $level"
-            done
+            ring_band_alters "$band"
             echo "tran 2p 3n 0 2p uic"
             echo "set wr_singlescale"
             echo "wrdata plates_$trial.txt v(ckp) v(xring.unit1a) v(xring.unit1b) v(xring.unit1c) v(xring.unit1d) v(xring.unit1e) v(xring.unit1f)"
