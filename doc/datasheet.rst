@@ -30,6 +30,12 @@ Operating conditions
      - tt (0.70 V, 25 C), ss_hot (0.665 V, 125 C, passives +15%),
        ff_cold (0.735 V, -40 C, passives -15%)
 
+The band is chosen when the loop locks and is not searched again while it is
+locked. A change of supply or temperature after lock, for example from 25 to
+125 C or from 0.7 to 0.665 V, can take the ring beyond the band's reach. That
+ends in loss of lock (lol) and a new acquisition, on another band once a retry
+in the same band has timed out with VCTRL at the end of its range.
+
 Pins
 ----
 

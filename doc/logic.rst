@@ -524,8 +524,9 @@ which the arbiter decided, and passes through two flops. Beside it the swap
 value of that window passes through two flops of its own. The decision is
 early XOR that swap value (the injected edge first). Each decision is thus
 paired with its own window's swap value at a fixed latency, whatever the clock
-tree. Because decisions is even, both swap values count equally and the
-arbiter's own offset cancels.
+tree. Because decisions is even, both swap values count equally, which cancels
+the arbiter's own offset only while that offset is smaller than the jitter it
+sees (see Arbiter offset).
 
 Trial codes far from the balance move the loop's static error past the lock
 window. Wide flags during the trim are therefore not taken for a loss of lock. A
