@@ -3,7 +3,7 @@
 CONFIG := signoff/seiquad.toml
 CORNER ?= tt
 
-.PHONY: all test signoff ring search loop params sel-codes lock-power settle-wide edge-plus miller-curves chain-wide crossings plots clean
+.PHONY: all test signoff ring search loop params sel-codes lock-power settle-wide edge-plus closing-sweep miller-curves chain-wide crossings plots clean
 
 all:
 	$(MAKE) -C measure all
@@ -49,6 +49,17 @@ settle-wide: all
 # Transistor edge run from +9 ps, the sign that CI's edge run does not start from, recorded apart from CI
 edge-plus: all
 	LOOP_RUNS=edge LOOP_EDGE_ERROR_PS=9 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/edge-plus-$(CORNER)
+
+# Closing runs of every case at every corner, recorded apart from CI, which runs one case a corner
+# A corner whose rows fail still lists its cases, so each run's verdict is only logged.
+CLOSING_JOBS ?= 2
+closing-sweep: all
+	@mkdir -p build
+	@for corner in $(PARAM_CORNERS); do \
+	    LOOP_RUNS=closing CLOSING_CASES=all CLOSING_JOBS=$(CLOSING_JOBS) signoff sim $(CONFIG) loop --corner $$corner \
+	        --out build/signoff/closing-$$corner > build/closing-$$corner.log 2>&1 & \
+	done; wait
+	@grep -h '^row\|error' build/closing-*.log || true
 
 # Miller sensitivity from 4.4 to 8 GHz at every corner, single and doubled wire loads, and its plot
 # A corner whose rows fail still gives its curve, so each run's verdict is only logged.

@@ -4,6 +4,7 @@ source benches/common.sh
 source benches/ring_table.sh
 source benches/characterise.sh
 source benches/lock_point.sh
+source benches/closing.sh
 need_signoff
 
 mode=${1:-loop}
@@ -81,9 +82,9 @@ print_step=${LOOP_PRINT_STEP:-5p}
 # The untrimmed run, whose row has no limit, is made at tt alone to keep CI within its CPU budget.
 max_step=${LOOP_MAX_STEP:-2p}
 if [ "$SIGNOFF_CORNER" = tt ]; then
-    runs=${LOOP_RUNS:-edge trimmed untrimmed}
+    runs=${LOOP_RUNS:-edge trimmed untrimmed closing}
 else
-    runs=${LOOP_RUNS:-edge trimmed}
+    runs=${LOOP_RUNS:-edge trimmed closing}
 fi
 feedback_net=xtop.xring.feedback
 inject_net=xtop.xring.inject
@@ -158,7 +159,10 @@ run_deck "$run" reference.sp
 reference_delay=$(figure reference_to_inject "$run/reference.log")
 
 # Write a loop deck: its name, stop, reference PWL, trim code, VCTRL start, saved vectors, and
-# the lines that run it (by default one transient to the stop)
+# the lines that run it (by default one transient to the stop). A caller may set deck_injection,
+# the level that inj_en starts at, and deck_lines, lines added before the control section.
+deck_injection="{vdd}"
+deck_lines=""
 loop_deck() {
     local deck=$1 stop=$2 reference=$3 code=$4 vctrl_start=$5 outputs=$6 bit level
     local analysis=${7:-"tran $print_step $stop 0 $max_step uic"}
@@ -195,7 +199,7 @@ $(for net in hold acq_up acq_dn swap sel_code3 sel_code2 sel_code1 sel_code0; do
     echo "V$net ${net}_src 0 dc 0"
     echo "R$net ${net}_src $net 1k"
 done)
-Vinj inj_src 0 dc {vdd}
+Vinj inj_src 0 dc $deck_injection
 Rinj inj_src inj_en 1k
 
 * Start the supply at its level, because with uic an unlisted node starts at zero and the
@@ -212,6 +216,7 @@ $(ring_start xtop.xring.)
 .ic v(xtop.qp)={vdd-0.14} v(xtop.qn)={vdd-0.16}
 .ic v(xtop.xbuf.ai)={vdd/2+0.01} v(xtop.xbuf.aib)={vdd/2-0.01} v(xtop.xbuf.aq)={vdd/2+0.01} v(xtop.xbuf.aqb)={vdd/2-0.01}
 .ic v(xtop.xbuf.bi)={vdd/2} v(xtop.xbuf.bib)={vdd/2} v(xtop.xbuf.bq)={vdd/2} v(xtop.xbuf.bqb)={vdd/2}
+$deck_lines
 .control
 set wr_singlescale
 set wr_vecnames
@@ -460,6 +465,10 @@ if [[ " $runs " == *" untrimmed "* ]]; then
         || fail "no ring periods in the untrimmed run"
     grep '^#' "$run/untrimmed.spread" || true
     echo "period_error_untrimmed_pp_ps = $(figure period_error_pp_ps "$run/untrimmed.spread")"
+fi
+# Close the loop from the divider pins, as the sequencer does
+if [[ " $runs " == *" closing "* ]]; then
+    closing_runs
 fi
 echo "loop_band = $band"
 echo "vctrl_lock_v = $vctrl_lock"

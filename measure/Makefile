@@ -11,7 +11,7 @@ TESTDIR := $(BUILD)/tests
 CASEDIR := ../tests/cases/measure
 
 PROGRAMS := injected_error held_cycles period_spread power band_overlap sel_margin division window_edge tuning_fit \
-    settling correction division_sweep step_response injection_shift replica_offset
+    settling correction division_sweep step_response injection_shift replica_offset reference_capture
 LIBRARY := waveform edges program
 TESTS := edges $(PROGRAMS)
 
