@@ -13,9 +13,9 @@ char_edge_time=15e-12
 
 # Every block port the characterisation knows, each on the net of the same name
 char_known_ports="ref sel vctrl band3 band2 band1 band0 ibias_ring ckp ckn inj_edge nat_edge sel_pd sel_gate
-    vdd vss inp inn outp outn ip in qp qn ibias_cml i ib q qb inj_en sel_code3 sel_code2 sel_code1 sel_code0
+    vdd vss inp inn outp outn ip in qp qn ibias_cml i ib q qb inj_en count_i sel_code3 sel_code2 sel_code1 sel_code0
     fb_clk div_state1 div_state0 a b up upb dn dnb wide swap early trim6 trim5 trim4 trim3 trim2 trim1 trim0
-    hold acq_up acq_dn vmid vref_hi vref_lo ibias_cp vhi vlo"
+    hold acq_up acq_dn pump_en vmid vref_hi vref_lo ibias_cp vhi vlo"
 
 # Print a block's ports from the netlist
 char_ports() {

@@ -1,8 +1,9 @@
 # Closing runs of the transistor loop
 # Sourced by loop.sh, whose lock point, operating points and loop_deck they use. Each run starts
-# the ring at the lock point with injection off and closes the loop from the divider pins as the
-# sequencer's CLOSE state does it: div_state, I and Q are read at a REF rise, sel_code is written
-# two reference cycles later and inj_en two cycles after that.
+# the ring at the lock point with injection off and the counter on the prescaler, and closes the
+# loop from the divider pins as the sequencer's CLOSE and LOCK states do it: count_i rises, two
+# reference cycles later div_state, I and Q are read at a REF rise, sel_code is written two cycles
+# after that and inj_en two cycles later again, and pump_en rises 12 cycles after inj_en.
 
 # Cases: a first closing from each of the prescaler's four states at power-up, and a retry after
 # injection histories that start a ring period apart and end together, which leave the prescaler
@@ -13,7 +14,8 @@ case $SIGNOFF_CORNER in
     ss_hot) closing_default_cases="first1" ;;
     *) closing_default_cases="first0" ;;
 esac
-closing_cycles=${CLOSING_CYCLES:-16}
+closing_cycles=${CLOSING_CYCLES:-12}
+closing_pull=12
 closing_fraction=0.75
 
 # Take a 3 ps step, which moves a ring period by about 0.2 ps, against the 8 ps of the lock window
@@ -21,7 +23,8 @@ closing_print_step=5p
 closing_max_step=3p
 
 closing_vectors="v(xtop.inj_edge) v(xtop.nat_edge) v(xtop.sel_pd) v(wide) v(ref) v(xtop.xring.ref_in)"
-closing_vectors+=" v(xtop.xring.sel_ref) v(i) v(q) v(div_state1) v(div_state0) v(inj_en) v(xtop.vctrl)"
+closing_vectors+=" v(xtop.xring.sel_ref) v(i) v(q) v(div_state1) v(div_state0) v(inj_en) v(pump_en)"
+closing_vectors+=" v(xtop.vctrl)"
 
 closing_level() {
     if [ "$1" = 1 ]; then echo "{vdd}"; else echo 0; fi
@@ -51,7 +54,7 @@ closing_prescaler_ic() {
 # to its first REF edge. The edge comes after 2.5 ns, past a retry's injection history.
 closing_reference_start() {
     local stop=2.2e-9
-    deck_injection=0 loop_deck closing_phase.sp "$stop" "0 0 $stop 0" 0 "$vctrl_lock" "closing_phase.txt v(i)"
+    deck_injection=0 deck_pump=0 loop_deck closing_phase.sp "$stop" "0 0 $stop 0" 0 "$vctrl_lock" "closing_phase.txt v(i)"
     run_transient "$run" closing_phase.sp closing_phase.txt "$stop"
     awk -v half="$half" -v f="$closing_fraction" -v ring="$(awk -v p="$ref_period" 'BEGIN { print p / 16 }')" '
         NR == 1 { next }
@@ -89,34 +92,45 @@ closing_history_start() {
 }
 closing_history_end=2.2e-9
 
-# Print the control lines of a closing: the history, the sample and the writes, then the run on
+# Print the control lines of a closing: the history, the switch to I, the sample and the writes,
+# then the run on
 # REFERENCE_START SAMPLE_EDGE OFFSET HISTORY STATE STOP
 closing_control() {
-    local start=$1 sample_edge=$2 offset=$3 history=$4 state=$5 stop=$6 sample write enable bit
+    local start=$1 sample_edge=$2 offset=$3 history=$4 state=$5 stop=$6 sample switch write enable pump bit
     sample=$(awk -v t="$start" -v k="$sample_edge" -v p="$ref_period" 'BEGIN { printf "%.6e", t + k * p }')
+    switch=$(awk -v t="$sample" -v p="$ref_period" 'BEGIN { printf "%.6e", t - 2 * p + 50e-12 }')
     write=$(awk -v t="$sample" -v p="$ref_period" 'BEGIN { printf "%.6e", t + 2 * p + 50e-12 }')
     enable=$(awk -v t="$sample" -v p="$ref_period" 'BEGIN { printf "%.6e", t + 4 * p + 50e-12 }')
+    pump=$(awk -v t="$enable" -v n="$closing_pull" -v p="$ref_period" 'BEGIN { printf "%.6e", t + n * p }')
     echo "set wr_singlescale"
     echo "set wr_vecnames"
     echo "option numdgt=12"
     echo "option klu"
 
-    # a closing that timed out leaves injection on until the acquisition starts again
+    # A closing that timed out leaves injection on and the counter on I until the acquisition
+    # starts again. The pump stays off here, so that VCTRL keeps its preset, as the acquisition
+    # before the retry would bring it back.
     if [ "$history" = retry ]; then
         echo "stop when time > $(closing_history_start "$state")"
         echo "tran $closing_print_step $stop 0 $closing_max_step uic"
         echo "alter Vinj dc = $vdd"
+        echo "alter Vcount dc = $vdd"
         echo "delete all"
         echo "stop when time > $closing_history_end"
         echo "resume"
         echo "alter Vinj dc = 0"
+        echo "alter Vcount dc = 0"
         echo "delete all"
-        echo "stop when time > $(awk -v t="$sample" 'BEGIN { printf "%.6e", t + 20e-12 }')"
+        echo "stop when time > $switch"
         echo "resume"
     else
-        echo "stop when time > $(awk -v t="$sample" 'BEGIN { printf "%.6e", t + 20e-12 }')"
+        echo "stop when time > $switch"
         echo "tran $closing_print_step $stop 0 $closing_max_step uic"
     fi
+    echo "alter Vcount dc = $vdd"
+    echo "delete all"
+    echo "stop when time > $(awk -v t="$sample" 'BEGIN { printf "%.6e", t + 20e-12 }')"
+    echo "resume"
 
     # read the pins at the REF rise and form sel_code as the sequencer does
     cat <<CONTROL
@@ -149,29 +163,35 @@ CONTROL
     echo "resume"
     echo "alter Vinj dc = $vdd"
     echo "delete all"
+    echo "stop when time > $pump"
+    echo "resume"
+    echo "alter Vpump dc = $vdd"
+    echo "delete all"
     echo "resume"
 }
 
 # Run one closing case and judge its first window and its lock
 # closing_case NAME
 closing_case() {
-    local name=$1 history=${1%[0-3]} state=${1: -1} start=$closing_start sample_edge=1 offset stop from prescaler
-    local quiet switch
+    local name=$1 history=${1%[0-3]} state=${1: -1} start=$closing_start sample_edge=3 stop from prescaler
+    local quiet switch pull_from
     [ "$history" = first ] || [ "$history" = retry ] || fail "no closing case $name"
 
-    # the sequencer adds one to the index after a fresh count, and nothing on a retry
-    offset=$sel_offset
-    [ "$history" = first ] && offset=$((sel_offset + 1))
-    stop=$(awk -v t="$start" -v k="$sample_edge" -v n="$closing_cycles" -v p="$ref_period" \
-        'BEGIN { printf "%.6e", t + (k + 4 + n + 0.4) * p }')
-    from=$(awk -v t="$start" -v k="$sample_edge" -v p="$ref_period" 'BEGIN { printf "%.6e", t + (k + 4) * p - 0.2e-9 }')
-    switch=$(awk -v t="$start" -v k="$sample_edge" -v p="$ref_period" 'BEGIN { printf "%.6e", t + (k + 4) * p }')
+    # Run on for closing_cycles windows with the pump on, and judge from the first of them, the
+    # window of the REF edge after pump_en rose
+    stop=$(awk -v t="$start" -v k="$sample_edge" -v q="$closing_pull" -v n="$closing_cycles" -v p="$ref_period" \
+        'BEGIN { printf "%.6e", t + (k + 4 + q + n + 0.4) * p }')
+    from=$(awk -v t="$start" -v k="$sample_edge" -v q="$closing_pull" -v p="$ref_period" \
+        'BEGIN { printf "%.6e", t + (k + 5 + q) * p - 0.3e-9 }')
+    switch=$(awk -v t="$start" -v k="$sample_edge" -v p="$ref_period" 'BEGIN { printf "%.6e", t + (k - 2) * p }')
+    pull_from=$(awk -v t="$start" -v k="$sample_edge" -v p="$ref_period" 'BEGIN { printf "%.6e", t + (k + 4) * p }')
     prescaler=$state
     [ "$history" = retry ] && prescaler=0
-    deck_injection=0 deck_lines=$(closing_prescaler_ic "$prescaler") \
-        loop_deck "closing_$name.sp" "$stop" "$(reference_pwl "$start" $((sample_edge + 5 + closing_cycles)) 99 0)" \
+    deck_injection=0 deck_pump=0 deck_lines=$(closing_prescaler_ic "$prescaler") \
+        loop_deck "closing_$name.sp" "$stop" \
+        "$(reference_pwl "$start" $((sample_edge + 5 + closing_pull + closing_cycles)) 99 0)" \
         0 "$vctrl_lock" "closing_$name.txt $closing_vectors" \
-        "$(closing_control "$start" "$sample_edge" "$offset" "$history" "$state" "$stop")"
+        "$(closing_control "$start" "$sample_edge" "$sel_offset" "$history" "$state" "$stop")"
     run_transient "$run" "closing_$name.sp" "closing_$name.txt" "$stop"
     grep '^closing sample' "$run/closing_$name.log" | sed "s/^/# $name: /"
     quiet=1e-9
@@ -179,7 +199,13 @@ closing_case() {
     echo "# $name: before the counter counts I, its state pins step" \
         "$(closing_prescaler_steps "$run/closing_$name.txt" "$quiet" "$switch") ring periods after I rises"
 
-    # REF against the first window with the pump on, and the cycles held at the end
+    # REF in the windows with the pump off, against the first window with the pump on, and the
+    # cycles held at the end
+    "$bin/reference_capture" --wave "$run/closing_$name.txt" --ref "v(xtop.xring.ref_in)" \
+        --enable "v(xtop.xring.sel_ref)" --threshold "$half" --from "$pull_from" --list "$run/closing_$name.pull" \
+        > /dev/null || fail "no select windows after inj_en in closing_$name"
+    echo "# $name: with the pump off REF $(awk 'NR > 1 && !done { if ($4 == "inside") { printf "was inside from window %d", $1; done = 1 } }
+        END { if (!done) printf "was in none of the windows" }' "$run/closing_$name.pull")"
     "$bin/reference_capture" --wave "$run/closing_$name.txt" --ref "v(xtop.xring.ref_in)" \
         --enable "v(xtop.xring.sel_ref)" --threshold "$half" --from "$from" --list "$run/closing_$name.windows" \
         > "$run/closing_$name.capture" || fail "no select windows in closing_$name"

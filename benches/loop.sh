@@ -101,7 +101,7 @@ Vdd vdd 0 {vdd}
 Xbias ibias_cp ibias_cml ibias_ring vmid vref_hi vref_lo vdd 0 bias
 Ncml ibias_cml ibias_cml 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 Nring ibias_ring ibias_ring 0 0 nmos_lvt l=40n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Xcp up upb dn dnb 0 0 0 0 0 0 0 0 0 0 vmid vref_hi vref_lo ibias_cp vctrl vhi vlo vdd 0 charge_pump
+Xcp up upb dn dnb 0 0 0 0 0 0 0 0 0 0 vdd vmid vref_hi vref_lo ibias_cp vctrl vhi vlo vdd 0 charge_pump
 Vup up 0 0
 Vupb upb 0 {vdd}
 Vdn dn 0 0
@@ -160,8 +160,10 @@ reference_delay=$(figure reference_to_inject "$run/reference.log")
 
 # Write a loop deck: its name, stop, reference PWL, trim code, VCTRL start, saved vectors, and
 # the lines that run it (by default one transient to the stop). A caller may set deck_injection,
-# the level that inj_en starts at, and deck_lines, lines added before the control section.
+# the level that inj_en and count_i start at, deck_pump, that of pump_en, and deck_lines, lines
+# added before the control section.
 deck_injection="{vdd}"
+deck_pump="{vdd}"
 deck_lines=""
 loop_deck() {
     local deck=$1 stop=$2 reference=$3 code=$4 vctrl_start=$5 outputs=$6 bit level
@@ -176,7 +178,7 @@ Seiquad transistor loop
 
 Vdd vdd 0 {vdd}
 Xtop ref band3 band2 band1 band0 trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ hold acq_up acq_dn inj_en swap sel_code3 sel_code2 sel_code1 sel_code0
++ hold acq_up acq_dn pump_en inj_en count_i swap sel_code3 sel_code2 sel_code1 sel_code0
 + i ib q qb fb_clk div_state1 div_state0 early wide vhi vlo vdd 0
 + mdll_top miller_wire={miller_wire}
 
@@ -188,7 +190,7 @@ $(for net in div_state1 div_state0 early wide vhi vlo; do echo "Cload_$net $net 
 Vref ref_src 0 pwl($reference)
 Rref ref_src ref 100
 
-* logic inputs: band $band, trim $code, loop closed, injection on, select code 0
+* logic inputs: band $band, trim $code, loop closed, injection and pump on, select code 0
 $(band_sources "$band")
 $(for bit in 6 5 4 3 2 1 0; do
     if (( (code & 127) >> bit & 1 )); then level="{vdd}"; else level=0; fi
@@ -201,6 +203,10 @@ $(for net in hold acq_up acq_dn swap sel_code3 sel_code2 sel_code1 sel_code0; do
 done)
 Vinj inj_src 0 dc $deck_injection
 Rinj inj_src inj_en 1k
+Vcount count_src 0 dc $deck_injection
+Rcount count_src count_i 1k
+Vpump pump_src 0 dc $deck_pump
+Rpump pump_src pump_en 1k
 
 * Start the supply at its level, because with uic an unlisted node starts at zero and the
 * supply's first step would couple into every capacitor to vdd.

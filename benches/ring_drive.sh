@@ -114,7 +114,7 @@ Xmiller ckp ckn m_p m_n vdd 0 miller_div2 wire={miller_wire}
 $(bias_block)
 Xcml m_p m_n ip in qp qn ibias_cml vdd 0 cml_div2
 Xbuf ip in qp qn i ib q qb vdd 0 cml2cmos
-Xtspc i q ckp sel_gate inj_en code3 code2 code1 code0 sel fb_clk div_state1 div_state0 vdd 0 tspc_div4
+Xtspc i q ckp sel_gate inj_en count_i code3 code2 code1 code0 sel fb_clk div_state1 div_state0 vdd 0 tspc_div4
 
 * wires between the blocks, as in the top level
 $(wire_loads ckp ckn sel_gate sel m_p m_n ip in qp qn)
@@ -131,6 +131,7 @@ Cload_sel sel 0 1f
 
 * the select path idle, as in the search state
 Vinj inj_en 0 0
+Vcount count_i 0 0
 Vcode3 code3 0 0
 Vcode2 code2 0 0
 Vcode1 code1 0 0

@@ -30,7 +30,7 @@ Xring ref sel vctrl band3 band2 band1 band0 ibias_ring ckp ckn inj_edge nat_edge
 Xmiller ckp ckn m_p m_n vdd 0 miller_div2 wire={miller_wire}
 Xcml m_p m_n ip in qp qn ibias_cml vdd 0 cml_div2
 Xbuf ip in qp qn i ib q qb vdd 0 cml2cmos
-Xtspc i q ckp sel_gate inj_en sel_code3 sel_code2 sel_code1 sel_code0 sel fb_clk div_state1 div_state0 vdd 0 tspc_div4
+Xtspc i q ckp sel_gate inj_en count_i sel_code3 sel_code2 sel_code1 sel_code0 sel fb_clk div_state1 div_state0 vdd 0 tspc_div4
 
 * wires between the blocks
 Cw_sel sel 0 {0.15f*cscale}
@@ -68,11 +68,12 @@ $(for bit in 3 2 1 0; do
 done)
 Vinj inj_src 0 dc $inj
 Rinj inj_src inj_en 1k
+Rcount inj_src count_i 1k
 Vref ref_src 0 pwl($reference)
 Rref ref_src ref 100
 
 * logic wires, so that the inputs' 1 kohm sources see more than gate capacitance
-$(for net in band3 band2 band1 band0 sel_code3 sel_code2 sel_code1 sel_code0 inj_en; do
+$(for net in band3 band2 band1 band0 sel_code3 sel_code2 sel_code1 sel_code0 inj_en count_i; do
     echo "Cw_$net $net 0 1f"
 done)
 

@@ -144,8 +144,8 @@ Xring ref sel vctrl band3 band2 band1 band0 ibias_ring ckp ckn inj_edge nat_edge
 Xmiller ckp ckn m_p m_n vdd 0 miller_div2
 Xcml m_p m_n ip in qp qn ibias_cml vdd 0 cml_div2
 Xbuf ip in qp qn i ib q qb vdd 0 cml2cmos
-Xtspc i q ckp sel_gate inj_en sel_code3 sel_code2 sel_code1 sel_code0 sel fb_clk div_state1 div_state0
-+ vdd 0 tspc_div4
+Xtspc i q ckp sel_gate inj_en count_i sel_code3 sel_code2 sel_code1 sel_code0 sel fb_clk
++ div_state1 div_state0 vdd 0 tspc_div4
 Xpfd inj_edge nat_edge sel_pd up upb dn dnb wide vdd 0 pfd
 Xarb inj_edge nat_edge sel_pd swap early vdd 0 arbiter
 Ncp ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
@@ -165,6 +165,7 @@ $(for net in swap sel_code3 sel_code2 sel_code1 sel_code0; do
 done)
 Vinj inj_src 0 dc {vdd}
 Rinj inj_src inj_en 1k
+Rcount inj_src count_i 1k
 Vref ref_src 0 dc 0
 Rref ref_src ref 100
 
@@ -324,7 +325,7 @@ $options
 
 Vdd vdd 0 {vdd}
 Xtop ref band3 band2 band1 band0 trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ hold acq_up acq_dn inj_en swap sel_code3 sel_code2 sel_code1 sel_code0
++ hold acq_up acq_dn pump_en inj_en count_i swap sel_code3 sel_code2 sel_code1 sel_code0
 + i ib q qb fb_clk div_state1 div_state0 early wide vhi vlo vdd 0
 + settle_top
 
@@ -346,6 +347,9 @@ $(for net in hold acq_up acq_dn swap sel_code3 sel_code2 sel_code1 sel_code0; do
 done)
 Vinj inj_src 0 pwl(0 0 $enable 0 {$enable+20p} {vdd})
 Rinj inj_src inj_en 1k
+Rcount inj_src count_i 1k
+Vpump pump_src 0 dc {vdd}
+Rpump pump_src pump_en 1k
 
 * Preset VCTRL and start the ring's phase 10 periods into its count. Every run starts with
 * uic, because the pump's operating point does not converge at ff_cold in the loop, so the
@@ -489,7 +493,7 @@ Ncml ibias_cml ibias_cml 0 0 nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15
 Nring ibias_ring ibias_ring 0 0 nmos_lvt l=40n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
 Xpfd inj_edge nat_edge sel_pd up upb dn dnb wide vdd 0 pfd
 Xarb inj_edge nat_edge sel_pd swap early vdd 0 arbiter
-Xcp up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 0 0 0 vmid vref_hi vref_lo ibias_cp vctrl vhi vlo vdd 0 charge_pump
+Xcp up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 0 0 0 vdd vmid vref_hi vref_lo ibias_cp vctrl vhi vlo vdd 0 charge_pump
 $(trim_sources)
 Vinj inj_edge 0 0
 Vnat nat_edge 0 0

@@ -1,6 +1,6 @@
 * Seiquad charge pump
 
-.subckt charge_pump up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 hold acq_up acq_dn
+.subckt charge_pump up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 hold acq_up acq_dn pump_en
 + vmid vref_hi vref_lo ibias_cp vctrl vhi vlo vdd vss cw=0.15f
 
 * Terminate the bias current in the NMOS diode
@@ -13,32 +13,42 @@ Npholdb holdb hold vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 p
 Nnholdb holdb hold vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
 Choldb holdb vss {cw*cscale}
 
-* Gate the UP steering drive with hold
+* Buffer pump_en for the steering drive
+* The closing keeps the pump off while the injection pulls the ring onto REF, with VCTRL left
+* where the acquisition put it. The logic never raises pump_en with hold.
+Npsoff steer_off pump_en vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nnsoff steer_off pump_en vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Npsteer steer_on steer_off vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Nnsteer steer_on steer_off vss vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-07 pdej=2.16e-07
+Csteer_off steer_off vss {cw*cscale}
+Csteer_on steer_on vss {cw*cscale}
+
+* Gate the UP steering drive
 * Each switch gate is one gate away from the opposite PFD output, so the pairs keep the PFD's crossing.
-Npupi1 upi_x hold vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
+Npupi1 upi_x steer_off vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
 Npupi2 upi upb upi_x vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
 Nnupi1 upi upb vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-07 pdej=2.7e-07
-Nnupi2 upi hold vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-07 pdej=2.7e-07
+Nnupi2 upi steer_off vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-07 pdej=2.7e-07
 Cupi_x upi_x vss {cw*cscale}
 Cupi upi vss {cw*cscale}
 Npupbi1 upbi up vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-07 pdej=2.7e-07
-Npupbi2 upbi holdb vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-07 pdej=2.7e-07
+Npupbi2 upbi steer_on vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-07 pdej=2.7e-07
 Nnupbi1 upbi up upbi_x vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
-Nnupbi2 upbi_x holdb vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
+Nnupbi2 upbi_x steer_on vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
 Cupbi_x upbi_x vss {cw*cscale}
 Cupbi upbi vss {cw*cscale}
 
-* Gate the DN steering drive with hold
-Npdni1 dni_x hold vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
+* Gate the DN steering drive
+Npdni1 dni_x steer_off vdd vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
 Npdni2 dni dnb dni_x vdd pmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
 Nndni1 dni dnb vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-07 pdej=2.7e-07
-Nndni2 dni hold vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-07 pdej=2.7e-07
+Nndni2 dni steer_off vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-07 pdej=2.7e-07
 Cdni_x dni_x vss {cw*cscale}
 Cdni dni vss {cw*cscale}
 Npdnbi1 dnbi dn vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-07 pdej=2.7e-07
-Npdnbi2 dnbi holdb vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-07 pdej=2.7e-07
+Npdnbi2 dnbi steer_on vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-07 pdej=2.7e-07
 Nndnbi1 dnbi dn dnbi_x vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
-Nndnbi2 dnbi_x holdb vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
+Nndnbi2 dnbi_x steer_on vss vss nmos_lvt l=20n nfin=6 asej=8.748e-15 adej=8.748e-15 psej=4.32e-07 pdej=4.32e-07
 Cdnbi_x dnbi_x vss {cw*cscale}
 Cdnbi dnbi vss {cw*cscale}
 

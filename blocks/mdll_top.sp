@@ -1,6 +1,6 @@
 * Seiquad MDLL top level
 .subckt mdll_top ref band3 band2 band1 band0 trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ hold acq_up acq_dn inj_en swap sel_code3 sel_code2 sel_code1 sel_code0
++ hold acq_up acq_dn pump_en inj_en count_i swap sel_code3 sel_code2 sel_code1 sel_code0
 + i ib q qb fb_clk div_state1 div_state0 early wide vhi vlo vdd vss
 + cw=0.15f miller_wire=1
 
@@ -15,7 +15,7 @@ Xring ref sel vctrl band3 band2 band1 band0 ibias_ring ckp ckn inj_edge nat_edge
 Xmiller ckp ckn m_p m_n vdd vss miller_div2 cw={cw} wire={miller_wire}
 Xcml m_p m_n ip in qp qn ibias_cml vdd vss cml_div2 cw={cw}
 Xbuf ip in qp qn i ib q qb vdd vss cml2cmos cw={cw}
-Xtspc i q ckp sel_gate inj_en sel_code3 sel_code2 sel_code1 sel_code0 sel fb_clk div_state1 div_state0
+Xtspc i q ckp sel_gate inj_en count_i sel_code3 sel_code2 sel_code1 sel_code0 sel fb_clk div_state1 div_state0
 + vdd vss tspc_div4 cw={cw}
 
 * detectors
@@ -23,7 +23,7 @@ Xpfd inj_edge nat_edge sel_pd up upb dn dnb wide vdd vss pfd cw={cw}
 Xarb inj_edge nat_edge sel_pd swap early vdd vss arbiter cw={cw}
 
 * pump and loop capacitor
-Xcp up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 hold acq_up acq_dn vmid vref_hi vref_lo
+Xcp up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 hold acq_up acq_dn pump_en vmid vref_hi vref_lo
 + ibias_cp vctrl vhi vlo vdd vss charge_pump cw={cw}
 
 * wires between blocks

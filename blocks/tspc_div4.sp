@@ -1,6 +1,6 @@
 * TSPC divide-by-4 and select pulse
-.subckt tspc_div4 i q ckp sel_gate inj_en sel_code3 sel_code2 sel_code1 sel_code0 sel fb_clk div_state1 div_state0
-+ vdd vss cw=0.15f
+.subckt tspc_div4 i q ckp sel_gate inj_en count_i sel_code3 sel_code2 sel_code1 sel_code0 sel fb_clk
++ div_state1 div_state0 vdd vss cw=0.15f
 
 * buffer i and q with equal loads
 * The cml2cmos outputs are IP outputs too, so each sees one equal gate here.
@@ -41,9 +41,9 @@ Nckip clk_i ib1 vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej
 Nckdn qdummy qb1 vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7 $ load match for qb1
 Nckdp qdummy qb1 vdd vdd pmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7
 
-* gate ckp into the prescaler while injection is off
-Nenbn en_b inj_en vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Nenbp en_b inj_en vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+* gate ckp into the prescaler while the counter counts it
+Nenbn en_b count_i vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Nenbp en_b count_i vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
 Npg_pa pclk_b en_b vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7 $ light load on ckp, matched on ckn
 Npg_pb pclk_b ckp vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 Npg_nb pclk_b ckp pg_n vss nmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
@@ -77,15 +77,15 @@ Npbp pre1b xpb vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=
 Npcn pre1 pre1b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
 Npcp pre1 pre1b vdd vdd pmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
 
-* clock the counter from i with injection on, from the prescaler with it off
-* inj_en switches the mux at any phase. A short clock pulse can shift the count, which leaves
-* a legal Johnson state, and the logic discards the count window in which inj_en changed.
-Ncm_pa1 cm_a inj_en vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7 $ AOI22 select
+* clock the counter from i or from the prescaler
+* count_i switches the mux at any phase. A short clock pulse can shift the count, which leaves
+* a legal Johnson state, so the logic neither counts nor samples across a switch.
+Ncm_pa1 cm_a count_i vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7 $ AOI22 select
 Ncm_pb1 cm_a clk_i vdd vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 Ncm_pa2 cnt_clk_b en_b cm_a vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 Ncm_pb2 cnt_clk_b pre1 cm_a vdd pmos_lvt l=20n nfin=2 asej=2.916e-15 adej=2.916e-15 psej=2.16e-7 pdej=2.16e-7
 Ncm_na1 cnt_clk_b clk_i cm_n1 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
-Ncm_na2 cm_n1 inj_en vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
+Ncm_na2 cm_n1 count_i vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
 Ncm_nb1 cnt_clk_b pre1 cm_n2 vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
 Ncm_nb2 cm_n2 en_b vss vss nmos_lvt l=20n nfin=1 asej=1.458e-15 adej=1.458e-15 psej=1.62e-7 pdej=1.62e-7
 Ncntn cnt_clk cnt_clk_b vss vss nmos_lvt l=20n nfin=3 asej=4.374e-15 adej=4.374e-15 psej=2.7e-7 pdej=2.7e-7 $ drives eight clock gates

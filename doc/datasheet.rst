@@ -56,10 +56,18 @@ Pins
      - offset DAC code, two's complement, positive adds UP current
    * - hold
      - in
-     - ties VCTRL to vmid and stops the pump
+     - ties VCTRL to vmid and blocks the acquisition currents
+   * - pump_en
+     - in
+     - lets the detector's pulses reach VCTRL; low, the pump is off and VCTRL
+       holds; never high with hold
    * - inj_en
      - in
      - enables reference injection (retimed on I inside the divider)
+   * - count_i
+     - in
+     - clocks the divide-by-4 counter from I; low, from the prescaler, a
+       divide-by-4 of the ring clock that does not pass the Miller divider
    * - acq_up, acq_dn
      - in
      - move VCTRL up or down with injection off, during acquisition
@@ -92,7 +100,8 @@ Pins
      - 0.7 V
 
 The logic in ``rtl/`` (described in the logic description) drives band, trim,
-hold, acq_up, acq_dn, inj_en, sel_code and swap from the reference clock. In
+hold, pump_en, acq_up, acq_dn, inj_en, count_i, sel_code and swap from the
+reference clock. In
 the transistor benches these pins are driven from sources through 1 kohm, and
 the logic bench closes the loop around the model instead.
 

@@ -352,13 +352,13 @@ Select window from a fixed delay chain
 Band count lost below the Miller divider's range
     The search counted I cycles through the Miller and CML dividers, which stop
     dividing below about 3.7 GHz at tt and 5.2 GHz at ss_hot, so the ``search``
-    bench miscounted 2 bands at tt and 13 at ss_hot. While inj_en is low, ckp
+    bench miscounted 2 bands at tt and 13 at ss_hot. While count_i is low, ckp
     is now gated and divided by four in two TSPC flops, and an AOI22 mux clocks
     the Johnson counter from this prescaler instead of from I. The band count
     no longer passes the Miller divider, and no band miscounts at any corner.
     The prescaler draws 5.4 uA in lock and 24.6 uA during the search at tt
     (``lock_power.sp`` with probes on its sources). A count window in which
-    inj_en changes can be off by one state, so the logic discards it.
+    count_i changes can be off by one state, so the logic discards it.
 
 Select window held open by a high reference
     If REF is already high when the select window opens, the injection stage
@@ -394,9 +394,40 @@ Closing on the counted edge walked in and stalled
     saturated DN pulses, which left the ring up to 25 ps a reference period
     slow, and REF then slipped past the window's opening and stalled the ring.
     At tt 12 of 48 cold starts closed two to four times, and lock took
-    5.25 us. CLOSE now replaces the next edge when the frequency has just been
-    counted, and every cold start at the three corners closes once (loop
-    model on each corner's parameters from the model bench, commit ef7846f).
+    5.25 us. CLOSE then replaced the next edge when the frequency had just been
+    counted (commit ef7846f), which the closing runs below showed to be no
+    cure. The pump is now off while REF walks in.
+
+Closing sampled the prescaler's frame
+    With injection off the divider's counter counted the prescaler, whose
+    phase against I is set at power-up and each time inj_en fell, and inj_en
+    switched the counter to I as it enabled the select. Where the prescaler
+    had not stepped at the sample, the pins read a state one short and SEL
+    replaced a ring edge four periods early. The loop model set the pins from
+    the ring count as if I always clocked the counter, so its cold starts
+    never showed it. With the prescaler modelled, the logic of commit ade784b
+    closed two or three times from every prescaler state on the hand-written
+    tt parameters, and on the parameters of ``make params`` it closed more than
+    once in 14, 4 and 12 of 48 cold starts at tt, ss_hot and ff_cold, with
+    lock times of 6.44, 4.06 and 7.07 us (``model --mode summary``). With this
+    logic every cold start closes once, in 2.21, 2.32 and 2.32 us. The counter now has its own select, count_i, which CLOSE
+    raises two cycles before it samples the pins.
+
+Walk-in with the pump on missed REF
+    A quadrant sample places REF within a ring period, and the stage's window
+    is narrower than that (94 to 116 ps at 6.4 GHz, characterisation of the
+    closing sweep), so REF trails the window
+    at many first injections. With the pump on, the natural edge's DN pulse in
+    each window that REF trailed took VCTRL down by about 5 mV, and REF crossed
+    the window in one or two windows and then led its opening. In the closing
+    runs before the fix REF trailed the first window in 23 of 24 closings and
+    no retry held lock (closing runs record). The logic now replaces the
+    counted edge, which REF never leads, and keeps the pump off for 12 windows,
+    in which each window that REF trails delays the ring by the window's late
+    reach (58.4, 65.4 and 55.1 ps at tt, ss_hot and ff_cold) with VCTRL held.
+    In ``make closing-sweep`` REF was inside from the fifth window or earlier
+    in all 24 closings, inside the first window with the pump on, and every
+    closing held lock (closing runs record).
 
 A walk in quadrant 0 changed the frequency
     acq_dn is 13 to 23% stronger than acq_up, so every walk left VCTRL 2 to

@@ -5,7 +5,7 @@ The findings below come from the design review of the plan, which read only the
 specification and the plan, before any circuit work. Each finding is a case
 worked through the plan, and the plan was changed to answer it. A second reading
 of the plan added the cases S1 to S4, and the review of the first locked loop
-added L1 to L7. The divider benches added D1 to D3. The last column names the test or run that covers the case today, and says
+added L1 to L7. The divider benches added D1 to D3, and the closing runs C1. The last column names the test or run that covers the case today, and says
 so plainly where none exists yet.
 
 .. list-table::
@@ -241,7 +241,7 @@ so plainly where none exists yet.
      - The Miller divider stops dividing below about 3.7 GHz at tt and 5.2 GHz
        at ss_hot, while the search visits bands down to 2.2 GHz.
      - high
-     - While inj_en is low the band count runs from a prescaler on ckp that
+     - While count_i is low the band count runs from a prescaler on ckp that
        bypasses the Miller and CML dividers (5.4 uA in lock and 24.6 uA in the
        search at tt, design notes).
      - ``search`` bench row search_path at every corner, with no band
@@ -330,3 +330,9 @@ so plainly where none exists yet.
      - Row jitter of the ``model`` bench at tt: 0.195 ps with the reference
        path; row spur of the ``loop`` bench: -48.8 dBc at tt and -56.8 dBc at
        ff_cold, no figure at ss_hot (CI run of 2026-12-22 on commit 3ed9514).
+   * - C1
+     - Sampled on the prescaler, CLOSE misplaced SEL; with the pump on, REF
+       trailing the window was never captured.
+     - high
+     - Counter on I before the sample; pump off while injection pulls REF in.
+     - Rows closing_capture, closing_lock; ``make closing-sweep``.

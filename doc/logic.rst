@@ -53,14 +53,15 @@ you write restart or clear enable, and when a stopped reference returns.
      - CLOSE
      - 0
      - 0
-     - Samples the ring's position at REF, writes sel_code, and enables
-       injection.
+     - Switches the divider's counter to I, samples the ring's position at REF,
+       writes sel_code, and enables injection.
    * - 4
      - LOCK
      - 0
      - 1
-     - Waits for 16 consecutive reference cycles with no wide flag, or for the
-       lock timeout.
+     - Keeps the pump off for 12 cycles while the injection pulls REF into the
+       window, then waits for 16 consecutive reference cycles with no wide
+       flag, or for the lock timeout.
    * - 5
      - TRIM
      - 0
@@ -78,9 +79,11 @@ you write restart or clear enable, and when a stopped reference returns.
      - search_fail is set. Left only by restart, by clearing enable, or by a
        stopped reference that returns.
 
-With the reset values, a cold start that closes at the first attempt takes
-about 600 to 700 reference cycles to lock (1.7 to 2 us at 350 MHz). The trim
-takes a further 905 cycles (2.6 us at 350 MHz).
+With the reset values, the loop model's cold starts lock in 350 to 890
+reference cycles (at most 2.32 us over 350 to 425 MHz at the three corners,
+``model --mode summary`` on the committed corner files), most of them in the
+acquisition. The trim takes a further 905 cycles (2.6 us at
+350 MHz).
 
 Ports
 -----
@@ -111,7 +114,7 @@ Ports
      - in
      - 2
      - Divider state in Gray order 00, 01, 11, 10, stepping on each rising edge
-       of I.
+       of I while count_i is high, and of the prescaler while it is low.
    * - i_phase, q_phase
      - in
      - 1
@@ -147,11 +150,23 @@ Ports
      - out
      - 7
      - Offset DAC code, two's complement. Positive codes add UP current. It is
-       0 unless the loop is closed (LOCK, TRIM and RUN).
+       0 unless pump_en is high.
    * - hold
      - out
      - 1
-     - VCTRL tied to vmid, pump off.
+     - VCTRL tied to vmid, acquisition currents blocked. pump_en is low
+       whenever hold is high.
+   * - count_i
+     - out
+     - 1
+     - The divider's counter counts I. Low, it counts the prescaler, which
+       divides the ring clock by 4 without the Miller divider.
+   * - pump_en
+     - out
+     - 1
+     - The detector's pulses reach VCTRL. Low, the pump is off and VCTRL
+       keeps its value unless hold or the acquisition moves it. High only in
+       LOCK after the pull-in, TRIM and RUN.
    * - acq_up, acq_dn
      - out
      - 1
@@ -360,7 +375,9 @@ Counting I cycles
 -----------------
 
 The search and the acquisition measure frequency as the number of I cycles in
-count_window reference cycles. The fb_clk domain counts fb_clk rising edges in
+count_window reference cycles. In both the counter counts the prescaler, whose
+steps come at the rate of I's without passing the Miller divider, which does
+not divide in every band that the search visits. The fb_clk domain counts fb_clk rising edges in
 binary and keeps a registered Gray copy of the count. A second Gray register,
 loaded on the falling edge of fb_clk, holds the count as it stood through the
 high half of fb_clk. Both Gray buses pass to ref_clk through two flops, beside
@@ -429,23 +446,31 @@ When the count asks for more in a direction where VCTRL is already pinned (vhi
 with a low count, vlo with a high count), the band steps one toward that side,
 hold pulls VCTRL back to vmid for 16 cycles, and the acquisition restarts. At an
 end band this sets search_fail. After 15 coarse windows the loop is closed in
-any case. When the acquisition is entered with injection just turned off, the
+any case. When the acquisition is entered with count_i just turned off, the
 first window is discarded, because the divider changes its clock source.
 
 Closing the loop
 ----------------
 
-CLOSE reads the synchronised div_state, i_phase and q_phase and forms the index
-of the ring period that contains REF:
+CLOSE first sets count_i, which clocks the divider's counter from I instead of
+the prescaler, and waits four cycles. The select decoder compares sel_code with
+the counter's state and the I/Q quadrant, so the sample must be taken in the
+frame that the decoder uses once injection is on. The prescaler's phase against
+I is set at power-up and again each time count_i falls, and the switch can add
+a count, so a sample taken with the counter on the prescaler can name a ring
+period four periods from the one that the decoder selects.
+
+CLOSE then reads the synchronised div_state, i_phase and q_phase and forms the
+index of the ring period that contains REF:
 
     index = 4 * k + m
 
 Here k is the Gray position of div_state, and m the I/Q quadrant counted from
 I's rising edge ((i, q) = (1, 0), (1, 1), (0, 1), (0, 0) are 0 to 3).
 sel_code is written as (index + sel_offset) mod 16, and inj_en rises two cycles
-later. Because the ring runs 16 periods per reference period once it is on
-target, the index does not move by a whole period between the sample and the
-first injection.
+later with pump_en still low. Because the ring runs 16 periods per reference
+period once it is on target, the index does not move by a whole period between
+the sample and the first injection.
 
 In quadrant 0 div_state may not have stepped yet, so k can be one behind and the
 index four short. The logic therefore does not close on a quadrant-0 sample.
@@ -454,31 +479,33 @@ acq_up, 8 cycles of pause and 8 cycles of acq_dn, which moves the phase by about
 one ring period. Because acq_dn is 13 to 23% stronger than acq_up over the
 corners, a walk leaves VCTRL 2 to 3 mV low whatever its sign, so after the first
 walk the logic returns to ACQUIRE for one fine window and its correction before
-it samples again. Successive walks alternate in sign, so the residual frequency
-error cannot cancel two of them. It closes anyway after three walks.
-
-Note that a quadrant sample places REF only within one ring period (156 ps at
-6.4 GHz). Where REF falls relative to the replaced edge is set by sel_offset
-and the IP's own delays. In the present blocks SEL of sel_code s replaces the
-ring edge after which the divider pins show s + 2, and I and Q follow the ring
-by 50 to 90 ps over the corners. Counted from REF, whose path to the injection
-stage takes 45 to 73 ps, the pins lag the edge that REF makes by 95 ps
-(ff_cold) to 162 ps (ss_hot).
+it samples again. The counter stays on I for that window. Successive walks
+alternate in sign, so the residual frequency error cannot cancel two of them.
+It closes anyway after three walks.
 
 sel_offset resets to 14, which names the last ring edge that the pins had
-counted at REF. REF trails that edge by the pins' lag up to a ring period more
-(121 to 277 ps at 6.4 GHz and tt), beyond the window's late reach of about
-58 ps. When the frequency has been counted since the last walk, CLOSE therefore
-writes sel_code one higher, so that SEL replaces the next edge, which REF trails
-by less than a ring period and leads by less than the window's early reach.
-After a walk with no count since, or after a closing that timed out, the
-counted edge is replaced instead, and REF walks into the window from its late
-side within a few reference periods. REF must not lead the window's opening.
-With REF high when SEL opens, the injection stage holds the replaced edge, SEL
+counted at REF. SEL of sel_code s replaces the ring edge after which the pins
+show s + 2. The pins lag the ring, and REF's own path to the injection stage
+adds to that lag, so REF trails the counted edge by the lag and up to a ring
+period more. It never leads the window's opening, which matters because with
+REF high when SEL opens, the injection stage holds the replaced edge, SEL
 (which is ended by the ring's own feedback) never ends, and the ring stops until
-REF falls, while the detector pumps UP for over a nanosecond. The next edge is
-safe only while the pins lag the ring by more than a ring period less the
-window's early reach, which holds at the three corners of the present blocks.
+REF falls.
+
+A quadrant sample places REF only within one ring period, and the stage's
+window is narrower than a ring period, so REF often trails the window at the
+first injection. In such a window the stage makes the replaced edge when the
+window closes, which delays the ring by the window's late reach. The pump stays
+off (pump_en low) for the first 12 windows of LOCK, so each window that REF
+trails moves the ring one late reach towards REF (58.4, 65.4 and 55.1 ps at tt,
+ss_hot and ff_cold) while VCTRL keeps the value that the acquisition left. In
+the closing runs REF was inside from the fifth window or earlier. Once REF is
+inside the window, the stage takes REF's edge and REF stays inside from cycle
+to cycle. pump_en and the trim code then
+reach the pump together, and lock detection starts after a blank of 4 cycles.
+With the pump on from the first injection, the natural edge's DN pulse in every
+window that REF trails would slow the ring further each cycle, so that REF
+crossed the window in one step and then led its opening.
 
 A reference that stops high stops the ring at the next window. fb_clk then
 stops too, and with it the reference monitor, so the logic cannot see the loss.
@@ -507,9 +534,9 @@ Offset trim
 
 The offset DAC adds a steady current to VCTRL, about 20 nA a code, which moves
 the static offset by about 0.22 ps a code over a 2.5 ns reference period. The
-trim output is therefore 0 outside LOCK, TRIM and RUN, because with the loop
-open the DAC's current would only drift VCTRL and bias the acquisition's counts.
-The trimmed code is kept and applies again whenever the loop closes.
+trim output is therefore 0 unless pump_en is high, because with the pump off the
+DAC's current would only drift VCTRL and bias the acquisition's counts. The
+trimmed code is kept and applies again whenever the pump closes the loop.
 
 The trim is a binary search over the 7-bit code in seven steps, starting at code
 0. Each step applies its trial code, waits settle_wait cycles and then counts
@@ -565,13 +592,15 @@ Frequency acquisition
 
 Closing the loop (second review, S1)
     Before injection and the pump are enabled, the logic samples the divider
-    state and the I/Q quadrant with REF and moves SEL to the ring cycle nearest
-    the REF edge that REF cannot lead past the window's opening. Without this,
-    the natural edge can start more than a select window away from REF. REF then
-    lies outside SEL_PD for several periods, the PFD sees only one edge and
-    drives VCTRL the wrong way, and the loop runs to a VCTRL end and then to a
-    slower band. The model's lock time is swept over the starting phase as well
-    as over the reference frequency.
+    state and the I/Q quadrant with REF, with the counter on I, and moves SEL to
+    the last ring edge counted at REF, which REF trails and cannot lead past the
+    window's opening. The pump stays off while the injection pulls REF into the
+    window. Without this, the natural edge can start more than a select window
+    away from REF. REF then lies outside SEL_PD for several periods, the PFD
+    sees only one edge and drives VCTRL the wrong way, and the loop runs to a
+    VCTRL end and then to a slower band. The model's lock time is swept over the
+    starting phase and the prescaler's phase against I as well as over the
+    reference frequency.
 
 Lock and timeout
     Lock is declared after 16 consecutive cycles with no wide flag. Loss of
@@ -627,8 +656,10 @@ Checks
        waivers.
    * - ``make -C rtl tb``
      - The directed testbench in Icarus against a clocked stand-in of the IP
-       (``rtl/tb/``). It ends in ``checks = N`` and ``failures = N`` and exits
-       non-zero on a failure. ``TRACE=1`` prints every state change.
+       (``rtl/tb/``). It ends in ``checks = N``, ``listed misses = N`` and
+       ``failures = N`` and exits non-zero on a failure. A listed miss is a
+       check that fails at the stand-in's seed and stays in, printed as
+       ``MISS (listed)``. ``TRACE=1`` prints every state change.
    * - ``make -C rtl reset``
      - The reset test, as the sign-off bench ``reset`` runs it
        (``benches/reset.sh``). It prints ``unknown_outputs = N``.
@@ -640,9 +671,11 @@ Checks
        model at each corner, on the parameters in ``model/params`` that
        ``make params`` characterises, and runs the reference range, the band
        edges, both ends of the ring's range, a reference below range, a stopped
-       reference, the starting phase, clock-tree delays of early and swap, the
-       worst arbiter seed and noise seeds. It lists every miss and ends in
-       ``failures = N``.
+       reference, the starting phase, the prescaler's phase against I,
+       clock-tree delays of early and swap, the worst arbiter seed and noise
+       seeds. It lists every miss and ends in ``failures = N``. A case that
+       fails and stays in as a listed miss is printed as ``MISS (listed)`` and
+       counted in ``listed_misses = N``.
 
 The directed testbench is development collateral, not a sign-off bench. Its
 stand-in has an ideal ring with exponential band steps, a linear tuning law, a
@@ -651,7 +684,9 @@ offset and Gaussian noise. It covers cold starts at 350, 400 and 425 MHz
 (lock and trim within their cycle budgets, trim code within two LSB), a coarse
 trim step, loss of lock in RUN, a reference stopped high and low, two
 below-range references (end-band miss, VCTRL pinned at band 0), a PFD that
-never captures, the overrides and the register reset values. It also compares
-the I-cycle position with the stand-in's count at every cycle. It does not
+never captures, the overrides and the register reset values. Its divider
+steps with the prescaler two ring periods after I while count_i is low. It also
+compares the I-cycle position with the stand-in's count of divider steps at
+every cycle. It does not
 model SEL windows, pull-in or pump kicks at the first injection. Those are the
 loop model's.

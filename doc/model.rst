@@ -33,8 +33,10 @@ The steps run in this order at the corner's header and netlist.
      - The ring and divider chain at the lock point with injection on and
        sel_code 0, once with REF low and once with REF rising 100 ps before the
        window opens and falling 150 ps after the natural edge. The reference
-       path delay with SEL held high.
-     - window_*, divider_delay_s, replaced_shift, sel_offset, stall_*
+       path delay with SEL held high. The chain again with injection off and
+       the counter on the prescaler.
+     - window_*, divider_delay_s, state_delay_s, prescaler_delay_s,
+       replaced_shift, sel_offset, stall_*
    * - Injection stage
      - The ring alone at the lock point with REF and SEL from sources, SEL
        placed by the select window's figures. Twelve reference edges aimed
@@ -76,16 +78,22 @@ Conventions
 -----------
 
 Times of ring edges are taken in the time of the REF edge that would make them,
-that is the edge at inj_edge less the reference path delay. The divider pins
-lag that time by divider_delay_s. SEL of sel_code s replaces the ring edge after
-which the pins show s + replaced_shift. sel_offset is the register value that
-the model writes, which names the last edge that the pins had counted at REF.
-The logic replaces the edge after that one when the frequency has been counted
-since its last walk, and that edge itself otherwise.
+that is the edge at inj_edge less the reference path delay. I and Q lag that
+time by divider_delay_s. The divide-by-4 counter steps as I rises while count_i
+is high, and its state pins follow by state_delay_s. While count_i is low it
+steps when the prescaler, which counts ring edges, wraps, and its pins follow
+by prescaler_delay_s. The prescaler keeps its state while count_i is high, and a
+run sets its phase against I at power-up (--prescaler-phase, 0 to 3 ring
+periods). A switch of count_i that takes the counter's clock from low to high
+steps the counter once more. SEL of sel_code s replaces the ring edge after
+which the counter's state and the quadrant show s + replaced_shift. sel_offset
+is the register value that the model writes, which names the last edge that
+the pins had counted at REF, the edge that the logic replaces.
 
 The window is placed by window_early_s and window_late_s around the natural edge
 at 6.4 GHz and scales with the ring period. With REF low through the window the
-edge comes at its close. With REF high at its opening the edge comes at the
+edge comes at its close. The pump acts on VCTRL only while pump_en is high, so
+the windows of a closing's pull-in move the ring but not VCTRL. With REF high at its opening the edge comes at the
 opening, and when ref_high_stall is 1 the ring then stops until REF falls. Its
 next two edges follow the fall by stall_restart_s and stall_second_s, and the
 detector, which has seen only the injected edge, pumps UP until its window ends

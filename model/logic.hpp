@@ -23,6 +23,8 @@ struct LogicOutputs {
     int band = 0;
     int trim = 0;
     bool hold = true;
+    bool count_i = false;
+    bool pump_en = false;
     bool acq_up = false;
     bool acq_dn = false;
     bool inj_en = false;

@@ -57,6 +57,8 @@ Loop::Loop(const CornerParameters& parameters, const ReferenceSettings& referenc
         throw ModelError("ring scale must be positive");
     if (settings.early_delay_s < 0 || settings.swap_delay_s < 0)
         throw ModelError("clock-tree delays must not be negative");
+    if (settings.prescaler_phase < 0 || settings.prescaler_phase > 3)
+        throw ModelError("prescaler phase must be 0 to 3");
     if (settings.noise) {
         ring_step_jitter_s_ = parameters.ring_jitter_s / 4;
         pump_noise_v_ = pump_noise_per_period_v(parameters, reference_.period());
@@ -67,6 +69,7 @@ Loop::Loop(const CornerParameters& parameters, const ReferenceSettings& referenc
     inputs_.rst_n = false;
     outputs_ = logic_.evaluate(inputs_);
     changes_.push_back({0, outputs_});
+    counting_i_ = outputs_.count_i;
     arbiter_swap_ = outputs_.swap;
 
     // start the reference and the ring
@@ -80,7 +83,8 @@ void Loop::place_ring(double last_edge_s, int last_index, double vctrl)
     // drop a pending window and divider step, and start the ring afresh
     std::vector<Event> kept;
     while (!events_.empty()) {
-        if (events_.top().kind != Kind::window && events_.top().kind != Kind::divider)
+        Kind kind = events_.top().kind;
+        if (kind != Kind::window && kind != Kind::divider && kind != Kind::counter)
             kept.push_back(events_.top());
         events_.pop();
     }
@@ -94,9 +98,11 @@ void Loop::place_ring(double last_edge_s, int last_index, double vctrl)
     ring_index_ = ((last_index % 16) + 16) % 16;
     ring_shift_ = 0;
     ring_next_replaced_ = false;
-    inputs_.div_state = gray_state(ring_index_);
+    counter_ = ring_index_ / 4;
+    prescaler_ = ((ring_index_ - settings_.prescaler_phase) % 4 + 4) % 4;
     inputs_.i_phase = i_phase(ring_index_);
     inputs_.q_phase = q_phase(ring_index_);
+    inputs_.div_state = gray_state(4 * counter_);
     inputs_.fb_clk = (inputs_.div_state & 0b10) != 0;
     schedule_ring_edge();
 }
@@ -162,6 +168,9 @@ void Loop::run_until(double stop_s, const std::function<bool()>& done)
             case Kind::divider:
                 divider_step(static_cast<int>(event.natural));
                 break;
+            case Kind::counter:
+                counter_pins(static_cast<int>(event.natural));
+                break;
             case Kind::window:
                 close_window(event);
                 break;
@@ -189,16 +198,36 @@ void Loop::ring_edge()
     ring_index_ = (ring_index_ + 1) % 16;
     ring_shift_ = ring_next_replaced_ ? injected_shift_ : 0;
     push(Kind::divider, now_ + parameters_.divider_delay_s, false, ring_index_);
+
+    // the counter steps as I rises, or as the prescaler wraps
+    if (counting_i_) {
+        if (ring_index_ % 4 == 0)
+            count_step(parameters_.state_delay_s);
+    } else {
+        prescaler_ = (prescaler_ + 1) % 4;
+        if (prescaler_ == 0)
+            count_step(parameters_.prescaler_delay_s);
+    }
     schedule_ring_edge();
 }
 
 void Loop::divider_step(int index)
 {
-    // divider pins follow the ring count
-    bool fb_before = inputs_.fb_clk;
-    inputs_.div_state = gray_state(index);
+    // I and Q follow the ring count
     inputs_.i_phase = i_phase(index);
     inputs_.q_phase = q_phase(index);
+}
+
+void Loop::count_step(double delay_s)
+{
+    counter_ = (counter_ + 1) % 4;
+    push(Kind::counter, now_ + delay_s, false, counter_);
+}
+
+void Loop::counter_pins(int state)
+{
+    bool fb_before = inputs_.fb_clk;
+    inputs_.div_state = gray_state(4 * state);
     inputs_.fb_clk = (inputs_.div_state & 0b10) != 0;
     if (inputs_.fb_clk != fb_before)
         evaluate();
@@ -221,8 +250,12 @@ void Loop::schedule_ring_edge()
         return;
     }
 
+    // SEL decodes the counter's state and the quadrant, so the replaced edge is counted in the
+    // counter's frame, which follows the ring count only as far as the counter has followed I
     int next = (ring_index_ + 1) % 16;
-    ring_next_replaced_ = outputs_.inj_en && next == (outputs_.sel_code + parameters_.replaced_shift) % 16;
+    int state = (counter_ + (counting_i_ && next % 4 == 0 ? 1 : 0)) % 4;
+    int frame = 4 * state + next % 4;
+    ring_next_replaced_ = outputs_.inj_en && frame == (outputs_.sel_code + parameters_.replaced_shift) % 16;
     if (!ring_next_replaced_) {
         ring_next_edge_ = natural;
         return;
@@ -302,7 +335,8 @@ void Loop::close_window(const Event& event)
         double step = p.pump_gain_up_v_per_s * (event.time - event.edge);
         if (pump_noise_v_ > 0)
             step += pump_noise_v_ * normal_(random_);
-        set_vctrl(vctrl_ + step);
+        if (outputs_.pump_en)
+            set_vctrl(vctrl_ + step);
         bool early = !arbiter_swap_;
         push(Kind::early, event.time + settings_.early_delay_s, early);
         push(Kind::wide, event.time + settings_.early_delay_s, true);
@@ -328,11 +362,13 @@ void Loop::close_window(const Event& event)
     }
     if (pump_noise_v_ > 0)
         step += pump_noise_v_ * normal_(random_);
-    set_vctrl(vctrl_ + step);
 
     // the charge lands when the later edge ends the pulse difference, or at the window's end
-    double landed = seen ? std::max(event.natural, event.edge) : event.time;
-    stretch_ring_period(landed, ring_next_period_);
+    if (outputs_.pump_en) {
+        set_vctrl(vctrl_ + step);
+        double landed = seen ? std::max(event.natural, event.edge) : event.time;
+        stretch_ring_period(landed, ring_next_period_);
+    }
 
     // wide flag and the arbiter's decision through its input swap
     bool wide = !seen || error > p.lock_window_early_s || error < -p.lock_window_late_s;
@@ -362,7 +398,20 @@ void Loop::evaluate()
     if (next.swap != outputs_.swap)
         push(Kind::swap, now_ + settings_.swap_delay_s, next.swap);
 
+    // The counter's clock mux switches at any phase. A source that is high where the other was low
+    // makes a clock edge of its own, which steps the counter once more.
+    if (next.count_i != counting_i_) {
+        bool i_high = ring_index_ % 4 < 2;
+        bool prescaler_high = prescaler_ < 2;
+        bool before = counting_i_ ? i_high : prescaler_high;
+        bool after = next.count_i ? i_high : prescaler_high;
+        if (!before && after)
+            count_step(next.count_i ? parameters_.state_delay_s : parameters_.prescaler_delay_s);
+        counting_i_ = next.count_i;
+    }
+
     bool changed = next.band != outputs_.band || next.trim != outputs_.trim || next.hold != outputs_.hold
+                   || next.count_i != outputs_.count_i || next.pump_en != outputs_.pump_en
                    || next.acq_up != outputs_.acq_up || next.acq_dn != outputs_.acq_dn
                    || next.inj_en != outputs_.inj_en || next.swap != outputs_.swap
                    || next.sel_code != outputs_.sel_code || next.lock != outputs_.lock || next.lol != outputs_.lol

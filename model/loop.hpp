@@ -21,6 +21,9 @@ struct LoopSettings {
     double swap_delay_s = 0.1e-9;
     double reset_release_s = 10e-9;
     double start_vctrl_v = 0;
+
+    // ring periods by which the prescaler's step follows I's at power-up, 0 to 3
+    int prescaler_phase = 0;
     double arbiter_offset_s = 0;
     double arbiter_offset_raw_s = 0;
 };
@@ -61,7 +64,7 @@ public:
     double pump_noise_v() const { return pump_noise_v_; }
 
 private:
-    enum class Kind { reference, divider, window, early, wide, swap };
+    enum class Kind { reference, divider, counter, window, early, wide, swap };
 
     struct Event {
         double time;
@@ -86,6 +89,8 @@ private:
     void advance_vctrl(double t);
     void ring_edge();
     void divider_step(int index);
+    void count_step(double delay_s);
+    void counter_pins(int state);
     void schedule_ring_edge();
     void stretch_ring_period(double from_s, double old_period);
     void reference_edge(const Event& event);
@@ -117,6 +122,12 @@ private:
     bool ring_next_replaced_ = false;
     bool ring_next_forced_ = false;
     std::vector<double> forced_edges_;
+
+    // divide-by-4 counter, clocked by I or by the prescaler as count_i selects; the prescaler
+    // counts ring edges while it clocks the counter and keeps its state while I does
+    int counter_ = 0;
+    int prescaler_ = 0;
+    bool counting_i_ = false;
 
     // pins seen by the logic and by the arbiter
     LogicInputs inputs_;

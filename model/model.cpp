@@ -71,6 +71,7 @@ LoopSettings loop_settings(const Options& options, const CornerParameters& param
     settings.arbiter_offset_raw_s =
         options.number_or("arbiter-offset-raw-ps", parameters.arbiter_offset_raw_s * 1e12) * 1e-12;
     settings.ring_scale = place_scale(parameters, options.number_or("place", 0));
+    settings.prescaler_phase = static_cast<int>(whole(options, "prescaler-phase", 0, 0, 3));
     return settings;
 }
 
@@ -277,18 +278,22 @@ int summary_mode(const Options& options, const CornerParameters& parameters)
     long seeds = whole(options, "seeds", 5, 1, 100);
     bool complete = true;
 
-    // cold start over frequency, place in the band and starting phase
+    // cold start over frequency, place in the band and starting phase, with the prescaler's phase
+    // against I taking each of its four values at every frequency and place
     double worst_lock = 0, worst_trim = 0;
     for (double mhz : summary_frequencies_mhz)
-        for (double place : summary_places)
-            for (double phase : summary_phases) {
+        for (std::size_t place_index = 0; place_index < summary_places.size(); ++place_index)
+            for (std::size_t phase_index = 0; phase_index < summary_phases.size(); ++phase_index) {
+                double place = summary_places[place_index];
+                double phase = summary_phases[phase_index];
                 ColdStartCase run;
                 run.loop = loop_settings(options, parameters);
                 run.loop.ring_scale = place_scale(parameters, place);
+                run.loop.prescaler_phase = static_cast<int>((place_index + phase_index) % 4);
                 run.reference.frequency_hz = mhz * 1e6;
                 run.reference.first_rise_s = phase / run.reference.frequency_hz;
                 std::string label = format_number(mhz) + " MHz, place " + format_number(place) + ", phase "
-                                    + format_number(phase);
+                                    + format_number(phase) + ", prescaler " + std::to_string(run.loop.prescaler_phase);
 
                 // a shifted ring that no longer reaches the frequency belongs to the ring's range rows
                 if (lockable_bands(parameters, run.reference.frequency_hz, run.loop.ring_scale).empty()) {
@@ -370,7 +375,7 @@ int main(int argc, char** argv)
 {
     try {
         Options options(argc, argv,
-                        {"mode", "params", "noise-seed", "noise", "ref-mhz", "duty", "start-phase", "place",
+                        {"mode", "params", "noise-seed", "noise", "ref-mhz", "duty", "start-phase", "place", "prescaler-phase",
                          "early-delay-ns", "swap-delay-ns", "arbiter-offset-ps", "arbiter-offset-raw-ps", "stop-us",
                          "stop-level", "restart-us", "run-us", "trace", "band", "trim", "vctrl", "start-error-ps",
                          "step-ps", "step-cycle", "cycles", "out", "seeds"});

@@ -89,7 +89,8 @@ const std::vector<std::string>& scalar_keys()
         "pump_gain_up_v_per_s", "pump_gain_dn_v_per_s", "pump_on_s", "loop_capacitance_f",
         "acq_rate_up_v_per_s", "acq_rate_dn_v_per_s", "leak_v_per_s", "hold_tau_s",
         "capture_early_s", "capture_late_s", "lock_window_s", "lock_window_early_s", "lock_window_late_s",
-        "arbiter_offset_s", "arbiter_offset_raw_s", "ring_jitter_s", "divider_delay_s", "sel_offset", "replaced_shift",
+        "arbiter_offset_s", "arbiter_offset_raw_s", "ring_jitter_s", "divider_delay_s", "state_delay_s", "prescaler_delay_s",
+        "sel_offset", "replaced_shift",
         "ref_high_stall", "stall_restart_s", "stall_second_s", "stall_window_end_s", "stall_limit_s",
         "window_early_s", "window_late_s", "injection_transfer", "injection_stretch_s", "replica_offset_s", "reference_jitter_s"};
     return keys;
@@ -316,9 +317,12 @@ CornerParameters Reader::build()
     }
     p.arbiter_offset_s = scalar("arbiter_offset_s");
     p.arbiter_offset_raw_s = scalar("arbiter_offset_raw_s");
+    for (const char* key : {"divider_delay_s", "state_delay_s", "prescaler_delay_s"})
+        if (scalar(key) < 0)
+            fail(scalars_[key].line, std::string("key '") + key + "' must not be negative");
     p.divider_delay_s = scalar("divider_delay_s");
-    if (p.divider_delay_s < 0)
-        fail(scalars_["divider_delay_s"].line, "key 'divider_delay_s' must not be negative");
+    p.state_delay_s = scalar("state_delay_s");
+    p.prescaler_delay_s = scalar("prescaler_delay_s");
     double stall = scalar("ref_high_stall");
     if (stall != 0 && stall != 1)
         fail(scalars_["ref_high_stall"].line, "ref_high_stall must be 0 or 1");

@@ -76,8 +76,13 @@ struct CornerParameters {
     double arbiter_offset_raw_s = 0;
 
     // divider outputs lag the ring edge; SEL of sel_code s replaces the ring edge after which they
-    // show index s + replaced_shift, and sel_offset is the register value the logic adds to the index at REF
+    // show index s + replaced_shift, and sel_offset is the register value the logic adds to the index at REF.
+    // I and Q follow the ring edge by divider_delay_s. div_state follows the ring edge that raised I by
+    // state_delay_s while the counter counts I, and the ring edge that stepped the prescaler by
+    // prescaler_delay_s, less whole ring periods, while it counts the prescaler.
     double divider_delay_s = 0;
+    double state_delay_s = 0;
+    double prescaler_delay_s = 0;
     int sel_offset = 0;
     int replaced_shift = 0;
 

@@ -101,10 +101,10 @@ ColdStartResult summarise(const Loop& loop, double from_s)
         }
     }
 
-    // the DAC's current drifts VCTRL unless the loop is closed with injection
+    // the DAC's current drifts VCTRL unless the pump closes the loop
     for (const OutputChange& change : loop.changes()) {
         const LogicOutputs& o = change.outputs;
-        if (change.time >= from_s && o.trim != 0 && (!o.inj_en || o.hold || o.acq_up || o.acq_dn))
+        if (change.time >= from_s && o.trim != 0 && (!o.pump_en || !o.inj_en || o.hold || o.acq_up || o.acq_dn))
             ++result.open_loop_trim;
     }
 
@@ -170,7 +170,7 @@ ColdStartResult run_cold_start(const CornerParameters& parameters, const ColdSta
 void write_trace(const std::string& path, const Loop& loop)
 {
     std::ofstream trace(path);
-    trace << "cycle time_us state band trim vctrl_v error_ps seen hold inj_en acq lock trim_done search_fail lol\n";
+    trace << "cycle time_us state band trim vctrl_v error_ps seen hold inj_en acq lock trim_done search_fail lol count_i pump_en\n";
     char line[256];
     for (const CycleRecord& cycle : loop.cycles()) {
         const LogicOutputs& o = cycle.outputs;
@@ -178,9 +178,9 @@ void write_trace(const std::string& path, const Loop& loop)
         if (cycle.has_error)
             std::snprintf(error, sizeof error, "%.4f", cycle.error_s * 1e12);
         int acq = o.acq_up ? 1 : o.acq_dn ? -1 : 0;
-        std::snprintf(line, sizeof line, "%ld %.6f %d %d %d %.6f %s %d %d %d %d %d %d %d %d\n", cycle.cycle,
+        std::snprintf(line, sizeof line, "%ld %.6f %d %d %d %.6f %s %d %d %d %d %d %d %d %d %d %d\n", cycle.cycle,
                       cycle.time * 1e6, o.state, o.band, o.trim, cycle.vctrl, error, cycle.has_error && cycle.seen ? 1 : 0,
-                      o.hold, o.inj_en, acq, o.lock, o.trim_done, o.search_fail, o.lol);
+                      o.hold, o.inj_en, acq, o.lock, o.trim_done, o.search_fail, o.lol, o.count_i, o.pump_en);
         trace << line;
     }
     trace.close();

@@ -61,6 +61,8 @@ public:
         int trim = top_.trim & 0x7f;
         outputs.trim = trim >= 64 ? trim - 128 : trim;
         outputs.hold = top_.hold;
+        outputs.count_i = top_.count_i;
+        outputs.pump_en = top_.pump_en;
         outputs.acq_up = top_.acq_up;
         outputs.acq_dn = top_.acq_dn;
         outputs.inj_en = top_.inj_en;

@@ -18,6 +18,8 @@ module seiquad_ctrl (
     output logic [3:0]  band,
     output logic [6:0]  trim,
     output logic        hold,
+    output logic        count_i,
+    output logic        pump_en,
     output logic        acq_up,
     output logic        acq_dn,
     output logic        inj_en,
@@ -82,6 +84,8 @@ module seiquad_ctrl (
     logic [2:0]  state_code;
     logic [3:0]  band_search;
     logic        hold_state;
+    logic        count_i_state;
+    logic        pump_en_state;
     logic        inj_en_state;
     logic        acq_up_state;
     logic        acq_dn_state;
@@ -175,14 +179,15 @@ module seiquad_ctrl (
         .trim_finished(trim_finished), .trim_end_code(trim_end_code),
         .lock_clear(lock_clear), .trim_run(trim_run), .trim_clear(trim_clear), .closed(closed),
         .state_code(state_code), .band(band_search), .sel_code(sel_code),
-        .hold(hold_state), .inj_en(inj_en_state), .acq_up(acq_up_state), .acq_dn(acq_dn_state),
+        .hold(hold_state), .count_i(count_i_state), .pump_en(pump_en_state), .inj_en(inj_en_state),
+        .acq_up(acq_up_state), .acq_dn(acq_dn_state),
         .lock(lock_state), .lol(lol_state), .search_fail(search_fail),
         .trim_done(trim_done), .trim_fail(trim_fail), .ref_lost_seen(ref_lost_seen),
         .count(count), .safe(safe)
     );
 
     // Register the codes after the overrides. The trim code reaches the DAC
-    // on the same edge as inj_en, and returns to zero with it.
+    // on the same edge as pump_en, and returns to zero with it.
     assign trim_held = trim_override ? trim_value : trim_code;
 
     always_ff @(posedge ref_clk or negedge rst_ref_n) begin
@@ -197,13 +202,15 @@ module seiquad_ctrl (
 
     // A stopped reference freezes the ref_clk side, so the monitor's own
     // flag forces the safe state on the outputs until the sequencer has it
-    assign hold   = hold_state || lost_fb;
-    assign trim   = lost_fb ? '0 : trim_applied;
-    assign inj_en = inj_en_state && !lost_fb;
-    assign acq_up = acq_up_state && !lost_fb;
-    assign acq_dn = acq_dn_state && !lost_fb;
-    assign lock   = lock_state && !lost_fb;
-    assign lol    = lol_state || lost_fb;
+    assign hold    = hold_state || lost_fb;
+    assign trim    = lost_fb ? '0 : trim_applied;
+    assign count_i = count_i_state && !lost_fb;
+    assign pump_en = pump_en_state && !lost_fb;
+    assign inj_en  = inj_en_state && !lost_fb;
+    assign acq_up  = acq_up_state && !lost_fb;
+    assign acq_dn  = acq_dn_state && !lost_fb;
+    assign lock    = lock_state && !lost_fb;
+    assign lol     = lol_state || lost_fb;
 
     assign status = {5'd0, state_code, 2'd0, ref_lost_seen || lost_fb,
                      trim_fail, trim_done, search_fail, lol, lock};

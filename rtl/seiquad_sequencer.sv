@@ -42,6 +42,8 @@ module seiquad_sequencer (
     output logic [3:0]  band,
     output logic [3:0]  sel_code,
     output logic        hold,
+    output logic        count_i,
+    output logic        pump_en,
     output logic        inj_en,
     output logic        acq_up,
     output logic        acq_dn,
@@ -61,6 +63,8 @@ module seiquad_sequencer (
     localparam logic [15:0] WALK_CYCLES       = 16'd8;
     localparam logic [15:0] WALK_PAUSE_CYCLES = 16'd8;
     localparam logic [15:0] WALK_REST_CYCLES  = 16'd4;
+    localparam logic [15:0] SWITCH_CYCLES     = 16'd4;
+    localparam logic [15:0] PULL_CYCLES       = 16'd12;
     localparam logic [1:0]  WALK_LIMIT        = 2'd3;
     localparam logic [3:0]  ACQ_LIMIT         = 4'd15;
     localparam logic [3:0]  PIN_LIMIT         = 4'd15;
@@ -86,12 +90,14 @@ module seiquad_sequencer (
         JUDGE,
         CHOOSE,
         PULSE,
+        SWITCH,
         SAMPLE,
         WALK_OUT,
         WALK_PAUSE,
         WALK_BACK,
         WALK_REST,
         ARM,
+        PULL,
         BLANK,
         WAIT
     } step_t;
@@ -125,7 +131,6 @@ module seiquad_sequencer (
     logic               acq_up_next, acq_dn_next;
     logic [1:0]         walks, walks_next;
     logic               rechecked, rechecked_next;
-    logic               measured, measured_next;
     logic [3:0]         pinned, pinned_next;
     logic               retried, retried_next;
     logic [3:0]         sel_code_next;
@@ -295,7 +300,6 @@ module seiquad_sequencer (
         error_coarse_next  = error_coarse;
         walks_next         = walks;
         rechecked_next     = rechecked;
-        measured_next      = measured;
         pinned_next        = (vhi || vlo) ? ((pinned != PIN_LIMIT) ? pinned + 1'b1 : pinned) : 4'd0;
         retried_next       = retried;
         sel_code_next      = sel_code;
@@ -342,8 +346,8 @@ module seiquad_sequencer (
                     SETTLE, PULSE: begin
                         if (timer == 16'd0 && step == PULSE && finishing) begin
                             state_next = CLOSE;
-                            step_next  = SAMPLE;
-                            measured_next = 1'b1;
+                            step_next  = SWITCH;
+                            timer_next = SWITCH_CYCLES - 1'b1;
                         end else if (timer == 16'd0) begin
                             step_next  = GAP;
                             timer_next = GAP_CYCLES - 1'b1;
@@ -420,8 +424,8 @@ module seiquad_sequencer (
                                     finishing_next = 1'b1;
                                     if (error == 13'sd0 || ((error < 0) ? vhi : vlo) || pulse_length == 16'd0) begin
                                         state_next = CLOSE;
-                                        step_next  = SAMPLE;
-                                        measured_next = 1'b1;
+                                        step_next  = SWITCH;
+                                        timer_next = SWITCH_CYCLES - 1'b1;
                                     end else begin
                                         step_next     = PULSE;
                                         pulse_up_next = error < 0;
@@ -429,8 +433,8 @@ module seiquad_sequencer (
                                     end
                                 end else if (acq_windows == ACQ_LIMIT) begin
                                     state_next = CLOSE;
-                                    step_next  = SAMPLE;
-                                    measured_next = 1'b1;
+                                    step_next  = SWITCH;
+                                    timer_next = SWITCH_CYCLES - 1'b1;
                                 end else if ((error < 0) ? vhi : vlo) begin
                                     // VCTRL is pinned on the side the count asks for
                                     request_step = 1'b1;
@@ -497,27 +501,28 @@ module seiquad_sequencer (
 
             CLOSE: begin
                 case (step)
+                    // Let the divider's clock switch to I and the pins pass
+                    // the synchronisers before they are read
+                    SWITCH: begin
+                        if (timer == 16'd0)
+                            step_next = SAMPLE;
+                    end
+
                     SAMPLE: begin
                         // In quadrant 0 div_state may not have stepped yet.
                         // Walk the ring's phase away with a pulse out and back,
                         // alternating in sign, so that the residual frequency
                         // error cannot cancel two walks in a row.
                         //
-                        // The pins lag the ring by about a ring period, so REF
-                        // trails the last edge they counted by more than the
-                        // window reaches late. Replace the edge after it, which
-                        // REF trails by less than a period and never leads by
-                        // the window's early reach. That holds only while the
-                        // frequency is freshly counted and the pins lag by more
-                        // than a period less that reach, so after a walk with no
-                        // count since, or after a closing that timed out, the
-                        // counted edge is replaced instead.
+                        // The edge that the pins counted at REF is replaced.
+                        // The pins lag the ring, so REF trails that edge and
+                        // never leads its window's opening, and the injection
+                        // pulls REF in from the late side while the pump is off.
                         if (quadrant != 2'd0 || walks == WALK_LIMIT) begin
-                            sel_code_next = sample_index + sel_offset + ((measured && !retried) ? 4'd1 : 4'd0);
+                            sel_code_next = sample_index + sel_offset;
                             step_next     = ARM;
                         end else begin
                             walks_next = walks + 1'b1;
-                            measured_next = 1'b0;
                             step_next  = WALK_OUT;
                             timer_next = WALK_CYCLES - 1'b1;
                         end
@@ -564,8 +569,8 @@ module seiquad_sequencer (
 
                     ARM: begin
                         state_next = LOCK;
-                        step_next  = BLANK;
-                        timer_next = BLANK_CYCLES - 1'b1;
+                        step_next  = PULL;
+                        timer_next = PULL_CYCLES - 1'b1;
                     end
 
                     default: step_next = SAMPLE;
@@ -573,7 +578,14 @@ module seiquad_sequencer (
             end
 
             LOCK: begin
-                if (step == BLANK) begin
+                // Injection with the pump off delays the ring by the window's
+                // late reach in every window that REF trails, until REF is in
+                if (step == PULL) begin
+                    if (timer == 16'd0) begin
+                        step_next  = BLANK;
+                        timer_next = BLANK_CYCLES - 1'b1;
+                    end
+                end else if (step == BLANK) begin
                     if (timer == 16'd0) begin
                         step_next  = WAIT;
                         timer_next = timeout_cycles - 1'b1;
@@ -710,7 +722,6 @@ module seiquad_sequencer (
             error_coarse  <= 1'b0;
             walks         <= '0;
             rechecked     <= 1'b0;
-            measured      <= 1'b0;
             pinned        <= '0;
             retried       <= 1'b0;
             sel_code      <= '0;
@@ -749,7 +760,6 @@ module seiquad_sequencer (
             error_coarse  <= error_coarse_next;
             walks         <= walks_next;
             rechecked     <= rechecked_next;
-            measured      <= measured_next;
             pinned        <= pinned_next;
             retried       <= retried_next;
             sel_code      <= sel_code_next;
@@ -763,28 +773,39 @@ module seiquad_sequencer (
     end
 
     // Register the IP controls from the state, so they never glitch
+    // The divider counts I from the closing on, and the prescaler before it
+    // and in a fine count after a walk.
+    logic injecting;
+
+    assign injecting = (state == LOCK) || (state == TRIM) || (state == RUN);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            hold   <= 1'b1;
-            inj_en <= 1'b0;
-            acq_up <= 1'b0;
-            acq_dn <= 1'b0;
+            hold    <= 1'b1;
+            count_i <= 1'b0;
+            pump_en <= 1'b0;
+            inj_en  <= 1'b0;
+            acq_up  <= 1'b0;
+            acq_dn  <= 1'b0;
         end else begin
-            hold   <= (state == RESET) || (state == SEARCH) || (state == FAIL) ||
-                      (state == ACQUIRE && (step == SETTLE || discard));
-            inj_en <= closed;
-            acq_up <= acq_up_next;
-            acq_dn <= acq_dn_next;
+            hold    <= (state == RESET) || (state == SEARCH) || (state == FAIL) ||
+                       (state == ACQUIRE && (step == SETTLE || discard));
+            count_i <= (state == CLOSE) || injecting || (state == ACQUIRE && walks != 2'd0);
+            pump_en <= closed;
+            inj_en  <= injecting;
+            acq_up  <= acq_up_next;
+            acq_dn  <= acq_dn_next;
         end
     end
 
     // The offset DAC is a steady current into VCTRL, so the trim code may
-    // reach it only while the loop is closed with injection
-    assign closed     = (state == LOCK) || (state == TRIM) || (state == RUN);
+    // reach it only while the pump closes the loop
+    assign closed     = injecting && !(state == LOCK && step == PULL);
     assign state_code = state;
     assign trim_run   = state == TRIM;
     assign trim_clear = state == RESET;
     assign lock_clear = !((state == LOCK && step == WAIT) || state == RUN);
-    assign safe       = (state == RESET) && hold && !inj_en && !acq_up && !acq_dn && !lock;
+    assign safe       = (state == RESET) && hold && !inj_en && !count_i && !pump_en && !acq_up && !acq_dn &&
+                        !lock;
 
 endmodule

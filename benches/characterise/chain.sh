@@ -64,6 +64,12 @@ char_chain() {
 
     # REF low
     char_chain_deck "$folder/chain.sp" 4.0e-9 "dc 0"
+
+    # Injection off and the counter on the prescaler, as in the search and the acquisition
+    char_chain_deck "$folder/prescaler.sp" 4.0e-9 "dc 0" 0
+    run_deck "$folder" prescaler.sp
+    char_prescaler_delay "$folder/prescaler.txt" > "$folder/prescaler_delay.txt" \
+        || fail "no prescaler steps in $folder/prescaler.txt"
     run_deck "$folder" chain.sp
     char_chain_edges "$folder/chain.txt" > "$folder/edges.txt" || fail "no select window in $folder/chain.txt"
 
@@ -159,11 +165,13 @@ char_chain() {
             printf "opening_against_enable_s %.4e\n", value["opening_stage"] - stage
             printf "detector_lead_s %.4e\ndetector_width_s %.4e\n", natural - value["sel_pd_rise"], value["sel_pd_fall"] - value["sel_pd_rise"]
             printf "divider_delay_s %.4e\n", (pin[1] + pin[2]) / 2 + reference
+            printf "state_delay_s %.4e\n", (pin[3] + pin[4]) / 2 + reference
+            printf "prescaler_delay_s %.4e\n", value["prescaler_delay"] + reference
             printf "replaced_shift %d\nsel_offset %d\nlock_sel_offset %d\nreference_quadrant %d\n", value["index"], (16 - value["index"]) % 16, (16 - value["sample"]) % 16, value["sample"] % 4
             printf "ref_high_stall %d\n", value["opening_stall"]
             if (value["opening_stall"])
                 printf "stall_restart_s %.4e\nstall_second_s %.4e\nstall_window_end_s %.4e\nstall_limit_s %.4e\n", value["stall_restart_s"], value["stall_second_s"], value["stall_window_end_s"], value["stall_limit_s"] }' \
-        "$folder/edges.txt" > "$folder/window.txt" || fail "no window figures from $folder"
+        "$folder/edges.txt" "$folder/prescaler_delay.txt" > "$folder/window.txt" || fail "no window figures from $folder"
     grep '^pin_delay' "$folder/edges.txt" | awk '{ printf "# divider pin %d follows the ring edge by %.1f ps\n", $2, $3 * 1e12 }'
     awk '$1 == "opening_against_enable_s" { printf "# with REF high across the opening the edge comes %.1f ps from the reference enable plus the stage delay\n", $2 * 1e12 }
          $1 == "window_early_s" { e = $2 } $1 == "window_late_s" { l = $2 }
@@ -180,9 +188,9 @@ char_chain() {
     fi
 }
 
-# Write the chain deck
+# Write the chain deck, with injection on and the counter on I unless the fourth argument is 0
 char_chain_deck() {
-    local deck=$1 stop=$2 reference=$3
+    local deck=$1 stop=$2 reference=$3 injection=${4:-\{vdd\}}
     {
         char_deck_head "Ring and divider chain at the lock point"
         cat <<DECK
@@ -224,8 +232,9 @@ Rctl vctl_src vctrl 100
 $(band_sources "$char_band")
 Vref ref_src 0 $reference
 Rref ref_src ref 100
-Vinj inj_src 0 dc {vdd}
+Vinj inj_src 0 dc $injection
 Rinj inj_src inj_en 1k
+Rcount inj_src count_i 1k
 $(for bit in 3 2 1 0; do
     char_has_port tspc_div4 sel_code$bit && printf 'Vcode%s code%s_src 0 dc 0\nRcode%s code%s_src sel_code%s 1k\n' \
         $bit $bit $bit $bit $bit
@@ -254,6 +263,32 @@ echo deck_complete
 .end
 DECK
     } > "$deck"
+}
+
+# Take the delay of the divider state pins after the ring edge that stepped the prescaler, from a
+# run with the counter on the prescaler, as a circular mean over the ring period. Its phase against
+# I is whatever the run started with, so whole ring periods are left out.
+char_prescaler_delay() {
+    awk -v half="$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" \
+        -v period="$(awk -v f="$char_target_hz" 'BEGIN { print 1 / f }')" '
+        function cross(c) { return last_t + (half - last[c]) * ($1 - last_t) / ($c - last[c]) }
+        NR == 1 { next }
+        rows && last[3] < half && $3 >= half { ring[++m] = cross(3) }
+        rows && $1 > 0.9e-9 { for (c = 8; c <= 9; c++) if ((last[c] - half) * ($c - half) < 0) pin[++n] = cross(c) }
+        { rows++; for (c = 2; c <= NF; c++) last[c] = $c; last_t = $1 }
+        END {
+            pi = 3.141592653589793
+            for (k = 1; k <= n; k++) {
+                j = 0; while (j < m && ring[j + 1] <= pin[k]) j++
+                if (!j) continue
+                d[++used] = pin[k] - ring[j]; sx += cos(2 * pi * d[used] / period); sy += sin(2 * pi * d[used] / period) }
+            if (used < 4) { print "error: " used " prescaler steps after 0.9 ns" > "/dev/stderr"; exit 1 }
+            middle = atan2(sy, sx) / (2 * pi) * period; if (middle < 0) middle += period
+            for (k = 1; k <= used; k++) {
+                x = d[k]; if (x < middle - period / 2) x += period; if (x > middle + period / 2) x -= period
+                sum += x; if (!low || x < low) low = x; if (!top || x > top) top = x }
+            if (top - low > period / 3) { printf "error: the state pins follow the ring edges by %g to %g s\n", low, top > "/dev/stderr"; exit 1 }
+            printf "prescaler_delay %.4e\n", sum / used }' "$1"
 }
 
 # Find the first select window in a chain run and read the divider pins around it

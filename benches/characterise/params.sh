@@ -39,7 +39,10 @@ char_write() {
         echo "# each ring edge; SEL of sel_code s replaces the ring edge after which the pins show"
         echo "# s + replaced_shift, and sel_offset is the register value that puts SEL on the last edge"
         echo "# the pins had counted at REF, which REF trails by the pins' delay and never leads"
-        grep '^window_\|^divider_delay_s\|^replaced_shift\|^sel_offset' "$folder/chain/window.txt" | awk '{ printf "%s = %s\n", $1, $2 }'
+        echo "# I and Q follow the ring edge by divider_delay_s, and div_state follows the edge that raised I"
+        echo "# by state_delay_s with the counter on I, and the edge that stepped the prescaler by"
+        echo "# prescaler_delay_s, less whole ring periods, with the counter on the prescaler"
+        grep '^window_\|^divider_delay_s\|^state_delay_s\|^prescaler_delay_s\|^replaced_shift\|^sel_offset' "$folder/chain/window.txt" | awk '{ printf "%s = %s\n", $1, $2 }'
         echo "# with REF high across the window's opening, whether the ring stops until REF falls, and if so"
         echo "# the next two ring edges and the detector window's end after the fall, and the REF fall that the"
         echo "# select watchdog stands for, after the edge at the opening, while REF stays high"
@@ -82,7 +85,7 @@ char_check_params() {
             n = split("corner vdd_v vmid_v vref_lo_v vref_hi_v pump_gain_up_v_per_s pump_gain_dn_v_per_s pump_on_s " \
                 "loop_capacitance_f acq_rate_up_v_per_s acq_rate_dn_v_per_s leak_v_per_s hold_tau_s capture_early_s " \
                 "capture_late_s lock_window_early_s lock_window_late_s arbiter_offset_s arbiter_offset_raw_s " \
-                "ring_jitter_s divider_delay_s sel_offset replaced_shift window_early_s window_late_s ref_high_stall " \
+                "ring_jitter_s divider_delay_s state_delay_s prescaler_delay_s sel_offset replaced_shift window_early_s window_late_s ref_high_stall " \
                 "injection_stretch_s injection_transfer replica_offset_s", need, " ")
             for (i = 1; i <= n; i++) if (!(need[i] in key)) bad("no key " need[i])
             if (rows["ring_period"] < 48 || rows["pump_offset"] < 3 || rows["trim_offset"] < 5 || rows["detector_pulse"] < 10 \

@@ -44,6 +44,8 @@ Vacq_up acq_up_src 0 $acq_up
 Racq_up acq_up_src acq_up 1k
 Vacq_dn acq_dn_src 0 $acq_dn
 Racq_dn acq_dn_src acq_dn 1k
+Vpump_en pump_en_src 0 dc {vdd}
+Rpump_en pump_en_src pump_en 1k
 
 * wires between blocks
 $(for net in inj_edge nat_edge sel_pd up upb dn dnb vctrl ibias_cp vmid vref_hi vref_lo; do
@@ -258,6 +260,7 @@ $(for bit in 6 5 4 3 2 1 0; do echo "Vtrim$bit trim$bit 0 dc 0"; done)
 Vhold hold 0 dc 0
 Vacq_up acq_up 0 dc 0
 Vacq_dn acq_dn 0 dc 0
+Vpump_en pump_en 0 dc {vdd}
 
 * held internal nodes, connected only for the on state
 $(for node in $char_pump_internal; do

@@ -29,7 +29,7 @@ Xpfd inj_edge nat_edge sel_pd up upb dn dnb wide vdd vss pfd_model cw={cw}
 Xarb inj_edge nat_edge sel_pd swap early vdd vss arbiter_model cw={cw}
 
 * pump and loop capacitor
-Xcp up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 hold vmid vref_hi vref_lo
+Xcp up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 hold vss vss vdd vmid vref_hi vref_lo
 + ibias_cp vctrl vhi vlo vdd vss charge_pump_model cw={cw}
 
 * wires between blocks

@@ -27,7 +27,7 @@ Xring ref sel vctrl band3 band2 band1 band0 ibias_ring ckp ckn inj_edge nat_edge
 Xmiller ckp ckn m_p m_n vdd 0 miller_div2
 Xcml m_p m_n ip in qp qn ibias_cml vdd 0 cml_div2
 Xbuf ip in qp qn i ib q qb vdd 0 cml2cmos
-Xtspc i q ckp sel_gate inj_en sel_code3 sel_code2 sel_code1 sel_code0 sel fb_clk div_state1 div_state0 vdd_tspc 0 tspc_div4
+Xtspc i q ckp sel_gate inj_en inj_en sel_code3 sel_code2 sel_code1 sel_code0 sel fb_clk div_state1 div_state0 vdd_tspc 0 tspc_div4
 
 * load the wires and the IP's outputs
 Cw_sel sel 0 {0.15f*cscale}

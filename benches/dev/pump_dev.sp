@@ -70,7 +70,7 @@ Sforce vcf vctrl force 0 swforce
 Vforce force 0 DC 1 PULSE(1 1 1n 10p 10p 1 2)
 .model swforce sw vt=0.5 vh=0.1 ron=1m roff=1e12
 
-Xcp up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 hold acq_up acq_dn vmid vref_hi vref_lo ibias_cp vctrl vhi vlo vddp 0 charge_pump
+Xcp up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 hold acq_up acq_dn vddp vmid vref_hi vref_lo ibias_cp vctrl vhi vlo vddp 0 charge_pump
 
 * Load the comparator outputs with a synchroniser input
 Xlhi vhi vhi_l vddp 0 drv

@@ -37,7 +37,7 @@ Vvc vcs 0 DC 0.35 AC 0
 Rsense vcs vctrl 10k noisy=0
 Iprobe 0 vctrl DC 0 AC 0
 
-Xcp up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 hold acq_up acq_dn vmid vref_hi vref_lo ibias_cp vctrl vhi vlo vddp 0 charge_pump
+Xcp up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 hold acq_up acq_dn vddp vmid vref_hi vref_lo ibias_cp vctrl vhi vlo vddp 0 charge_pump
 
 .control
 set noaskquit

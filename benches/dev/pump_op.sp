@@ -51,7 +51,7 @@ Vivc vctrl_f vctrl 0
 * Start from plain Newton (1) or from gmin stepping (0)
 .csparam plain_newton=0
 
-Xcp up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 hold acq_up acq_dn vmid vref_hi vref_lo ibias_cp vctrl vhi vlo vddp 0 charge_pump
+Xcp up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 hold acq_up acq_dn vddp vmid vref_hi vref_lo ibias_cp vctrl vhi vlo vddp 0 charge_pump
 
 .control
 set noaskquit

@@ -82,7 +82,7 @@ Racqdn acqdns acq_dn 1k
 Vvc vctrl_f 0 0.35
 Vivc vctrl_f vctrl 0
 
-Xcp up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 hold acq_up acq_dn vmid vref_hi vref_lo ibias_cp vctrl vhi vlo vddp 0 charge_pump
+Xcp up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 hold acq_up acq_dn vddp vmid vref_hi vref_lo ibias_cp vctrl vhi vlo vddp 0 charge_pump
 
 .options method=trap
 

@@ -47,7 +47,7 @@ Cc2 sel_code2 0 1f
 Cc1 sel_code1 0 1f
 Cc0 sel_code0 0 1f
 
-Xdut i q ckp sel_gate inj_en sel_code3 sel_code2 sel_code1 sel_code0 sel fb_clk div_state1 div_state0 vblk 0 tspc_div4
+Xdut i q ckp sel_gate inj_en inj_en sel_code3 sel_code2 sel_code1 sel_code0 sel fb_clk div_state1 div_state0 vblk 0 tspc_div4
 
 * load sel with the ring's select receiver
 Nselp sel_b sel vdd vdd pmos_slvt l=20n nfin=64 asej=9.331e-14 adej=9.331e-14 psej=3.6e-6 pdej=3.6e-6

@@ -27,7 +27,7 @@ Vc2 sel_code2 0 0
 Vc1 sel_code1 0 0
 Vc0 sel_code0 0 0
 
-Xdut i q ckp sel_gate inj_en sel_code3 sel_code2 sel_code1 sel_code0 sel fb_clk div_state1 div_state0 vdd 0 tspc_div4
+Xdut i q ckp sel_gate inj_en inj_en sel_code3 sel_code2 sel_code1 sel_code0 sel fb_clk div_state1 div_state0 vdd 0 tspc_div4
 
 * load the outputs as in the IP
 Cload_fb fb_clk 0 2f

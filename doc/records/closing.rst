@@ -102,3 +102,88 @@ then crossed the window in one or two windows and led its opening, which stalls
 the ring until REF falls, and trailed again after the stall. At ff_cold two histories left the prescaler in the same phase
 (1.77 and 1.78 ring periods), so the retries there cover three of its four
 phases.
+
+After the fix
+-------------
+
+``make closing-sweep`` on the tree of the commit that switched the counter to I
+before the sample and held the pump off for the pull-in (the commit after the
+one that added the closing runs). CLOSE raises count_i two cycles before the
+sample, writes sel_code as the index plus sel_offset (14), raises inj_en two
+cycles later with pump_en low, and pump_en follows 12 windows after inj_en.
+Each case runs 12 windows with the pump on. The lock points are band 8 at
+0.3725 V (tt), band 13 at 0.4114 V (ss_hot) and band 2 at 0.3708 V (ff_cold),
+and the stage's window runs from 48.3 ps before to 58.4 ps after the natural
+edge at tt, from 28.6 to 65.4 ps at ss_hot and from 60.9 to 55.1 ps at ff_cold
+(the characterisation of the same runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Case
+     - Prescaler step after I (ring periods)
+     - Sample: state, quadrant, sel_code
+     - First window with REF inside, pump off
+     - REF in the first window with the pump on
+     - Errors with the pump on, first and last (ps)
+     - Cycles held at the end, of 12
+   * - tt
+     - first0 to first3
+     - 1.89, 0.89, 3.87, 2.87
+     - 0, 1, 15; 3, 1, 11; 1, 1, 3; 1, 1, 3
+     - 5 in all four
+     - inside in all four
+     - -1.28, -0.78
+     - 12 in all four
+   * - tt
+     - retry0 to retry3
+     - 2.87, 1.89, 0.89, 3.87
+     - 0, 1, 15; 1, 1, 3; 0, 1, 15; 0, 1, 15
+     - 5 in all four
+     - inside in all four
+     - -1.28, -0.78
+     - 12 in all four
+   * - ss_hot
+     - first0 to first3
+     - 3.01, 2.04, 1.03, 0.01
+     - 3, 1, 11; 3, 1, 11; 1, 1, 3; 1, 1, 3
+     - 5 in all four
+     - inside in all four
+     - -0.57, -0.79
+     - 12 in all four
+   * - ss_hot
+     - retry0 to retry3
+     - 0.01, 3.01, 2.05, 1.03
+     - 0, 1, 15; 0, 1, 15; 1, 1, 3; 0, 1, 15
+     - 5 in all four
+     - inside in all four
+     - -0.57, -0.79
+     - 12 in all four
+   * - ff_cold
+     - first0 to first3
+     - 2.75, 1.76, 0.76, 3.75
+     - 3, 1, 11; 3, 1, 11; 1, 1, 3; 1, 1, 3
+     - 5 in all four
+     - inside in all four
+     - -1.32, -0.34
+     - 12 in all four
+   * - ff_cold
+     - retry0 to retry3
+     - 2.75, 1.77, 0.76, 3.75
+     - 0, 1, 15; 1, 1, 3; 3, 1, 11; 0, 1, 15
+     - 4, 5, 5, 5
+     - inside in all four
+     - -1.32, -0.34
+     - 12 in all four
+
+Every closing has REF inside the first window with the pump on and holds lock
+through its 12 windows. The prescaler's phase now sets only the counter's state
+at the sample, which the select decoder shares, so the windows that follow are
+the same in every case of a corner to within 0.01 ps. With the pump off REF
+trailed the first four windows (three in one retry at ff_cold) and was inside
+from the fifth, so the 12 windows of the pull-in leave seven to spare. VCTRL
+moved by 0.23 mV at most over the pull-in (first0 at each corner), against the
+5 mV a window that the natural edge's DN pulse took before the fix. The retries cover the prescaler's four phases
+at every corner. The sweep took 3992, 3733 and 4040 s of CPU for the eight
+cases at tt, ss_hot and ff_cold, at three cases at a time.

@@ -341,7 +341,8 @@ Bearly early vss V = v(vdd,vss)*v(early_level)
 
 
 * charge pump and loop capacitor
-.subckt charge_pump_model up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 hold acq_up acq_dn vmid vref_hi vref_lo ibias_cp vctrl vhi vlo vdd vss
+.subckt charge_pump_model up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 hold acq_up acq_dn pump_en vmid vref_hi vref_lo
++ ibias_cp vctrl vhi vlo vdd vss
 + cw=0.15f
 .param icp=200u trim_lsb=1u hold_g=10m acq_i=1.5u
 .func norm(x) {x/v(vdd,vss)}
@@ -354,9 +355,9 @@ Rbias ibias_cp vss {15k*rscale}
 Btrim code vss V = -64*bit(v(trim6,vss)) + 32*bit(v(trim5,vss)) + 16*bit(v(trim4,vss))
 + + 8*bit(v(trim3,vss)) + 4*bit(v(trim2,vss)) + 2*bit(v(trim1,vss)) + bit(v(trim0,vss))
 
-* Add the trim current to UP for a positive code and to DN for a negative one
-Bpump vss vctrl I = icp*(norm(v(up,vss)) - norm(v(dn,vss)))
-+ + trim_lsb*(max(v(code,vss), 0)*norm(v(up,vss)) + min(v(code,vss), 0)*norm(v(dn,vss)))
+* Add the trim current to UP for a positive code and to DN for a negative one, with pump_en
+Bpump vss vctrl I = bit(v(pump_en,vss))*(icp*(norm(v(up,vss)) - norm(v(dn,vss)))
++ + trim_lsb*(max(v(code,vss), 0)*norm(v(up,vss)) + min(v(code,vss), 0)*norm(v(dn,vss))))
 Cloop vctrl vss {2.5p*cscale}
 
 * acquisition current, blocked by hold

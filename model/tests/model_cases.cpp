@@ -46,7 +46,7 @@ std::string known_parameters(const KnownLoop& loop)
     std::snprintf(line, sizeof line, "arbiter_offset_s = %.6e\narbiter_offset_raw_s = %.6e\nring_jitter_s = %.6e\n",
                   loop.arbiter_offset_s, loop.arbiter_offset_raw_s, loop.ring_jitter_s);
     text << line;
-    text << "divider_delay_s = 70e-12\nsel_offset = 1\nreplaced_shift = 0\nref_high_stall = 0\nwindow_early_s = 40e-12\nwindow_late_s = 40e-12\n";
+    text << "divider_delay_s = 70e-12\nstate_delay_s = 160e-12\nprescaler_delay_s = 100e-12\nsel_offset = 1\nreplaced_shift = 0\nref_high_stall = 0\nwindow_early_s = 40e-12\nwindow_late_s = 40e-12\n";
 
     // shift of the ring after an injected edge, s(e) = s0 - k e
     std::snprintf(line, sizeof line, "injection_transfer = %.6g\n", loop.injection_transfer);

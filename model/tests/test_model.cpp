@@ -401,6 +401,52 @@ void check_cold_start(Cases& cases, const Setup& setup)
     cases.check_figure("reference below range never locks", below, "locked", 0, 0);
 }
 
+// Closings from every prescaler state: one closing each, the pump off while the injection pulls
+// REF in, and REF inside the window once the pump is on
+void check_closing(Cases& cases, const Setup& setup)
+{
+    std::string params = setup.cases + "/tt.txt";
+    for (int phase = 0; phase < 4; ++phase) {
+        std::string label = "prescaler state " + std::to_string(phase);
+        std::string trace = setup.work + "/closing_" + std::to_string(phase) + ".txt";
+        Run run = run_program(setup, "model", {"--mode", "cold", "--params", params, "--ref-mhz", "400",
+                                               "--prescaler-phase", std::to_string(phase), "--trace", trace});
+        cases.check_figure(label + ": locks", run, "locked", 1, 0);
+        cases.check_figure(label + ": closes once", run, "closings", 1, 0);
+
+        // read VCTRL, the window's result and the pins a reference period
+        std::ifstream input(trace);
+        std::string line;
+        std::getline(input, line);
+        int pulling = 0, first_seen = -1, steps = 0;
+        double worst_step = 0, last_vctrl = NAN;
+        while (std::getline(input, line)) {
+            std::istringstream fields(line);
+            std::vector<std::string> f;
+            std::string field;
+            while (fields >> field)
+                f.push_back(field);
+            if (f.size() != 17)
+                break;
+            bool injecting = f[9] == "1", pumping = f[16] == "1";
+            double vctrl = std::stod(f[5]);
+            if (injecting && !pumping) {
+                ++pulling;
+                if (!std::isnan(last_vctrl))
+                    worst_step = std::max(worst_step, std::fabs(vctrl - last_vctrl));
+            }
+            if (injecting && pumping && first_seen < 0)
+                first_seen = f[7] == "1" ? 1 : 0;
+            last_vctrl = injecting && !pumping ? vctrl : NAN;
+            ++steps;
+        }
+        cases.check(label + ": twelve windows with the pump off", pulling == 12, std::to_string(pulling));
+        cases.check(label + ": VCTRL holds while the pump is off", worst_step < 1e-4, number(worst_step));
+        cases.check(label + ": REF inside the first window with the pump on", first_seen == 1,
+                    std::to_string(first_seen) + " after " + std::to_string(steps) + " rows");
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -417,6 +463,7 @@ int main(int argc, char** argv)
     check_reference_high(cases, setup);
     check_bandwidth(cases, setup);
     check_cold_start(cases, setup);
+    check_closing(cases, setup);
 
     return cases.finish();
 }

@@ -6,6 +6,8 @@ module ip_standin (
     input  logic [3:0] band,
     input  logic [6:0] trim,
     input  logic       hold,
+    input  logic       count_i,
+    input  logic       pump_en,
     input  logic       acq_up,
     input  logic       acq_dn,
     input  logic       inj_en,
@@ -39,6 +41,7 @@ module ip_standin (
     real capture_ps        = 25.0;
     real lock_window_ps    = 8.0;
     real state_delay_ps    = 20.0;
+    integer prescaler_phase = 2;
     real fb_delay_ps       = 12.0;
 
     // Live state, read by the testbench
@@ -46,6 +49,7 @@ module ip_standin (
     real    error_ps      = 0.0;
     integer ring_index    = 15;
     integer i_rises       = 0;
+    integer counter_steps = 0;
     integer misalignments = 0;
     integer closings      = 0;
     bit     injecting     = 1'b0;
@@ -88,6 +92,10 @@ module ip_standin (
     always @* vlo = vctrl < vref_lo;
 
     // Step the ring one period at a time, through the four I/Q quadrants
+    // The divider's state steps with I when count_i is high, and otherwise
+    // prescaler_phase ring periods after I, as the prescaler left it.
+    integer counter = 3;
+
     always begin
         #(locked ? ref_period_ps / 16.0 : free_period_ps(vctrl));
         ring_index = (ring_index + 1) % 16;
@@ -95,13 +103,17 @@ module ip_standin (
             0: begin
                 i_phase = 1'b1;
                 i_rises = i_rises + 1;
-                div_state <= #(state_delay_ps) gray(ring_index / 4);
-                fb_clk    <= #(state_delay_ps + fb_delay_ps) gray(ring_index / 4) >> 1;
             end
             1: q_phase = 1'b1;
             2: i_phase = 1'b0;
             default: q_phase = 1'b0;
         endcase
+        if (ring_index % 4 == (count_i ? 0 : prescaler_phase)) begin
+            counter = (counter + 1) % 4;
+            counter_steps = counter_steps + 1;
+            div_state <= #(state_delay_ps) gray(counter);
+            fb_clk    <= #(state_delay_ps + fb_delay_ps) gray(counter) >> 1;
+        end
     end
 
     // Drop out of lock as soon as injection stops
@@ -127,12 +139,15 @@ module ip_standin (
             if (!injecting) begin
                 injecting  = 1'b1;
                 closings   = closings + 1;
-                misaligned = circular_distance((sel_code + replaced_shift) % 16, ring_index) > 1;
+                misaligned = circular_distance((sel_code + replaced_shift) % 16, (4 * counter + ring_index % 4) % 16) > 1;
                 $display("    closing: sel_code %0d, ring index at REF %0d", sel_code, ring_index);
                 if (misaligned) misalignments = misalignments + 1;
             end
             error_ps = 16.0 * free_period_ps(vctrl) - ref_period_ps;
-            if (misaligned || (error_ps > capture_ps) || (error_ps < -capture_ps)) begin
+            if (!pump_en) begin
+                // Injection alone, with the pump off
+                locked = !misaligned;
+            end else if (misaligned || (error_ps > capture_ps) || (error_ps < -capture_ps)) begin
                 // Outside capture the PFD sees DN alone and VCTRL runs away
                 locked = 1'b0;
                 vctrl  = vctrl - runaway_step_v;

@@ -20,7 +20,7 @@ module reset_tb;
     logic [15:0] reg_rdata;
     logic [3:0]  band;
     logic [6:0]  trim;
-    logic        hold, acq_up, acq_dn, inj_en, swap;
+    logic        hold, count_i, pump_en, acq_up, acq_dn, inj_en, swap;
     logic [3:0]  sel_code;
     logic        lock, lol, search_fail, trim_done, trim_fail;
 
@@ -31,7 +31,8 @@ module reset_tb;
         .ref_clk(ref_clk), .rst_n(rst_n), .fb_clk(fb_clk), .div_state(div_state),
         .i_phase(i_phase), .q_phase(q_phase), .early(early), .wide(wide), .vhi(vhi), .vlo(vlo),
         .reg_addr(reg_addr), .reg_write(reg_write), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
-        .band(band), .trim(trim), .hold(hold), .acq_up(acq_up), .acq_dn(acq_dn), .inj_en(inj_en),
+        .band(band), .trim(trim), .hold(hold), .count_i(count_i), .pump_en(pump_en),
+        .acq_up(acq_up), .acq_dn(acq_dn), .inj_en(inj_en),
         .swap(swap), .sel_code(sel_code), .lock(lock), .lol(lol), .search_fail(search_fail),
         .trim_done(trim_done), .trim_fail(trim_fail)
     );
@@ -54,6 +55,8 @@ module reset_tb;
         expect_known("band", 16'(band));
         expect_known("trim", 16'(trim));
         expect_known("hold", 16'(hold));
+        expect_known("count_i", 16'(count_i));
+        expect_known("pump_en", 16'(pump_en));
         expect_known("acq_up", 16'(acq_up));
         expect_known("acq_dn", 16'(acq_dn));
         expect_known("inj_en", 16'(inj_en));

@@ -142,6 +142,7 @@ is on the pending list.
 | `make params` | characterises the blocks at every corner through the `model` bench and writes `model/params/CORNER.txt`, which the logic bench reads |
 | `make ring`, `make search`, `make loop` | one bench at one corner (`CORNER=ss_hot`, default tt) |
 | `make settle-wide` | the settling runs from +40 and -40 ps at one corner |
+| `make closing-sweep` | the loop bench's closing runs, all eight cases at every corner (CI runs one a corner) |
 | `make miller-curves` | the Miller sensitivity from 4.4 to 8 GHz at every corner and both wire settings, and its plot |
 | `make chain-wide` | the divider chain swept from 10.5 down to 3.4 GHz at half CI's rate, at every corner |
 | `make crossings` | the ring, miller, chain and model benches at the four crossings (ss at -40 C, ff at 125 C and 0.665 V, and each with the passives at the opposite end of their spread) |
@@ -171,10 +172,10 @@ benches, took 210.1 CPU-minutes, so the untrimmed run is now made at tt alone.
 | miller | the Miller divider driven through a copy of the ring's clock buffer with its swing set by the buffer's rails, loaded by the CML divider: the least drive that divides at 5.6, 6.2 and 6.8 GHz, to 1.5 dB, and the output with the input at rest | margin_db, free_running_ghz |
 | chain | the buffer copy, Miller, CML, CML-to-CMOS and TSPC dividers, each loaded by the next, under ring-like edges swept from 7.8 down to 5.2 GHz; every stage's periods are counted against the clock | div_low_ghz, div_high_ghz |
 | iq | the chain without the TSPC divider (its input devices copied as loads) at ss_hot over 20 fixed mismatch seeds | iq_error_deg, duty_i_pct, duty_q_pct |
-| model | the blocks' characterisation at the corner, then the loop model over references, places in the band, starting phases and noise seeds | lock_us, trim_us, bandwidth_mhz, jitter_ps, trim_code |
-| loop | the characterisation and model as above, then the transistor runs of `blocks/mdll_top.sp`: the edge run from -9 ps until it has held lock for 10 cycles (at most 20), a two-cycle run that gives VCTRL's offset in the closed loop, the trimmed run with a 10 ps phase step, and at tt the untrimmed run | first_error_ps, correction_pct, held_cycles, miscounted_cycles, period_error_pp_ps, period_error_untrimmed_pp_ps, spur_dbc, power_mw, model_error_pct |
+| model | the blocks' characterisation at the corner, then the loop model over references, places in the band, starting phases, the prescaler's phases against I and noise seeds | lock_us, trim_us, bandwidth_mhz, jitter_ps, trim_code |
+| loop | the characterisation and model as above, then the transistor runs of `blocks/mdll_top.sp`: the edge run from -9 ps until it has held lock for 10 cycles (at most 20), a two-cycle run that gives VCTRL's offset in the closed loop, the trimmed run with a 10 ps phase step, at tt the untrimmed run, and a closing run that closes the loop from the divider pins as the sequencer does | first_error_ps, correction_pct, held_cycles, miscounted_cycles, period_error_pp_ps, period_error_untrimmed_pp_ps, spur_dbc, power_mw, model_error_pct, closing_missed, closing_held_cycles |
 | settle | the settling run from +20 and -20 ps with a phase-domain stand-in of the ring and dividers, fitted at the corner, around the transistor PFD, arbiter, pump and bias; the stand-in's shift comes from the injection sweep, placed in the window of the chain step at the bench's own lock point | first_error_ps, held_cycles |
-| logic | the loop model with the Verilated logic at each corner's committed parameters, 37 cases a corner | failures |
+| logic | the loop model with the Verilated logic at each corner's committed parameters, 45 cases a corner | failures |
 | reset | the logic in Icarus after reset | unknown_outputs |
 
 Three planted faults guard the benches: `tests/faults/logic_swap_pairing.patch`
