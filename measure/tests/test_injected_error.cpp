@@ -1,5 +1,4 @@
 // Injected error tests
-#include <fstream>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -39,16 +38,6 @@ std::vector<Logic> make_signals(const std::vector<double>& errors_ps)
         }
     }
     return {window, injected, natural};
-}
-
-std::vector<std::string> read_lines(const std::string& path)
-{
-    std::ifstream input(path);
-    std::vector<std::string> lines;
-    std::string line;
-    while (std::getline(input, line))
-        lines.push_back(line);
-    return lines;
 }
 
 }  // namespace

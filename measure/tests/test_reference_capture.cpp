@@ -1,5 +1,4 @@
 // Reference capture tests
-#include <fstream>
 #include <string>
 #include <vector>
 
@@ -26,16 +25,6 @@ std::vector<Logic> make_signals(const std::vector<double>& offsets_ps)
         reference.falls.push_back(rise + reference_period / 2);
     }
     return {enable, reference};
-}
-
-std::vector<std::string> read_lines(const std::string& path)
-{
-    std::ifstream input(path);
-    std::vector<std::string> lines;
-    std::string line;
-    while (std::getline(input, line))
-        lines.push_back(line);
-    return lines;
 }
 
 }  // namespace

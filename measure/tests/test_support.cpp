@@ -200,6 +200,16 @@ void write_text(const std::string& path, const std::string& text)
     output << text;
 }
 
+std::vector<std::string> read_lines(const std::string& path)
+{
+    std::ifstream input(path);
+    std::vector<std::string> lines;
+    std::string line;
+    while (std::getline(input, line))
+        lines.push_back(line);
+    return lines;
+}
+
 std::vector<double> every(double first, double period, int count)
 {
     std::vector<double> times;

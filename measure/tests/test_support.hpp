@@ -59,6 +59,7 @@ void write_table(const std::string& path, const std::vector<std::string>& names,
                  const std::vector<std::vector<double>>& rows);
 void write_wave(const std::string& path, const std::vector<Logic>& signals, double stop, double step);
 void write_text(const std::string& path, const std::string& text);
+std::vector<std::string> read_lines(const std::string& path);
 
 std::vector<double> every(double first, double period, int count);
 
